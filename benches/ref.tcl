@@ -1,0 +1,85 @@
+#!/usr/bin/env tclsh
+# rx_ref bench
+
+source [file join [file dirname [info script]] lib spice.tcl]
+
+set corner [spice::corner [lindex $argv 0]]
+set folder [spice::folder ref $corner]
+set failures {}
+
+# Clock line at the RX end: 8 GHz, 44 mV around the 111 mV mean, 35 Ohm source
+set mean 0.111
+set swing 0.044
+set stop 8n
+
+proc fail {text} {
+    lappend ::failures $text
+    puts "FAIL: $text"
+}
+
+# Pulse behind 70 Ohm into a term70, so the line end has the clock line's 35 Ohm
+proc line {name node low high delay width period} {
+    return "v$name ${name}drive 0 pulse([expr {2 * $low}] [expr {2 * $high}] $delay 10p 10p $width $period)
+r$name ${name}drive $node {70*rscale}
+X${name}term $node vdd 0 term70
+"
+}
+
+puts "ref: rx_ref at [dict get $corner name], clock line at 8 GHz with four data lines toggling"
+set low [expr {$mean - $swing}]
+set high [expr {$mean + $swing}]
+set body "[spice::header $corner][spice::cells]
+vsupply vdd 0 {vdd}
+vrefsupply vddref 0 {vdd}
+vcode code 0 0
+[line clock clk $low $high 0 52.5p 125p]
+Xref clk ref vddref 0 rx_ref
+"
+
+# Five line buffers on ref, four of them on data lines at different rates so their kickback does not line up
+set periods {125p 250p 375p 500p}
+for {set line 1} {$line <= 4} {incr line} {
+    set period [lindex $periods [expr {$line - 1}]]
+    set width [format %gp [expr {[string trimright $period p] / 2.0 - 10}]]
+    append body [line data$line in$line [expr {$mean - 0.06}] [expr {$mean + 0.06}] [expr {$line * 11}]p $width $period]
+    append body "Xbuf$line in$line ref code code code code code outp$line outn$line vdd 0 rx_linebuf\n"
+}
+append body "Xbuf5 clk ref code code code code code outp5 outn5 vdd 0 rx_linebuf\n"
+
+append body "
+.control
+set noaskquit
+tran 1p $stop
+meas tran clock_mean avg v(clk) from=6n to=$stop
+meas tran ref_mean avg v(ref) from=6n to=$stop
+meas tran ref_pp pp v(ref) from=6n to=$stop
+let miss = abs(v(ref) - ref_mean)
+meas tran settle when miss=1e-3 fall=last
+let error_mv = (ref_mean - clock_mean)*1e3
+let ripple_mv = ref_pp*1e3
+let settle_ns = settle*1e9
+meas tran ref_current avg i(vrefsupply) from=6n to=$stop
+let ref_power_mw = -ref_current*[dict get $corner vdd]*1e3
+echo \"error_mv = \$&error_mv\"
+echo \"ripple_mv = \$&ripple_mv\"
+echo \"settle_ns = \$&settle_ns\"
+echo \"ref_power_mw = \$&ref_power_mw\"
+echo bench done
+.endc"
+set log [spice::run $folder ref "rx_ref on the clock line" $body]
+set values [spice::values $log {error_mv ripple_mv settle_ns ref_power_mw}]
+
+spice::figure error_mv [dict get $values error_mv] "ref less the clock line mean, 6 to 8 ns"
+spice::figure ripple_mv [dict get $values ripple_mv] "peak to peak, 6 to 8 ns"
+spice::figure settle_ns [dict get $values settle_ns] "last time ref is 1 mV off its final mean"
+spice::figure ref_power_mw [dict get $values ref_power_mw]
+
+if {abs([dict get $values error_mv]) > 1} { fail "error [dict get $values error_mv] mV is above 1 mV" }
+if {[dict get $values ripple_mv] > 0.25} { fail "ripple [dict get $values ripple_mv] mV is above 0.25 mV" }
+if {[dict get $values settle_ns] > 4} { fail "settling [dict get $values settle_ns] ns is above 4 ns" }
+
+if {[llength $failures]} {
+    puts "ref: [llength $failures] failures at [dict get $corner name]"
+    exit 1
+}
+puts "ref: passed at [dict get $corner name]"

@@ -1,0 +1,73 @@
+* tx_bundle transmitter of one bundle and its clock line
+.subckt tx_bundle b0d0 b0d1 b1d0 b1d1 b2d0 b2d1 b3d0 b3d1 td0 td1 cki ckib ckq ckqb
++ s1_10 s0_10 s1_11 s0_11 s1_12 s0_12 s1_13 s0_13 s1_20 s0_20 s1_21 s0_21 s1_22 s0_22 s1_23 s0_23 s1_30 s0_30 s1_31 s0_31 s1_32 s0_32 s1_33 s0_33 s1_40 s0_40 s1_41 s0_41 s1_42 s0_42 s1_43 s0_43
++ l1 l2 l3 l4 lc vdd vss
+
+* serialize the four bits
+Xmux0 b0d0 b0d1 cki ckib bit0 bit0b vdd vss tx_mux2
+Xmux1 b1d0 b1d1 cki ckib bit1 bit1b vdd vss tx_mux2
+Xmux2 b2d0 b2d1 cki ckib bit2 bit2b vdd vss tx_mux2
+Xmux3 b3d0 b3d1 cki ckib bit3 bit3b vdd vss tx_mux2
+
+* serialize training and clock on the quadrature clock
+Xmux_train td0 td1 ckq ckqb train trainb vdd vss tx_mux2
+Xmux_clock vdd vss ckq ckqb clock clockb vdd vss tx_mux2
+
+* buffer training, one select per line
+* Each buffer is a tx_sel held in its own-bit mode, so the training mux sees the same four-select
+* load as a data mux and each buffer drives four selects.
+Xtrain_buffer1 train trainb vss vdd vss vss train1 train1b vdd vss tx_sel
+Xtrain_buffer2 train trainb vss vdd vss vss train2 train2b vdd vss tx_sel
+Xtrain_buffer3 train trainb vss vdd vss vss train3 train3b vdd vss tx_sel
+Xtrain_buffer4 train trainb vss vdd vss vss train4 train4b vdd vss tx_sel
+
+* select and steer the data lines
+* A cell whose Hadamard sign is negative takes its bit with d and db swapped. The training bit
+* is never swapped, so the four cells of a line in training move together.
+Xsel10 bit0 bit0b train1 train1b s1_10 s0_10 y10 y10b vdd vss tx_sel
+Xcell10 y10 y10b l1 vss vbp vdd vss tx_cell
+Xsel11 bit1 bit1b train1 train1b s1_11 s0_11 y11 y11b vdd vss tx_sel
+Xcell11 y11 y11b l1 vss vbp vdd vss tx_cell
+Xsel12 bit2 bit2b train1 train1b s1_12 s0_12 y12 y12b vdd vss tx_sel
+Xcell12 y12 y12b l1 vss vbp vdd vss tx_cell
+Xsel13 bit3 bit3b train1 train1b s1_13 s0_13 y13 y13b vdd vss tx_sel
+Xcell13 y13 y13b l1 vss vbp vdd vss tx_cell
+Xsel20 bit0 bit0b train2 train2b s1_20 s0_20 y20 y20b vdd vss tx_sel
+Xcell20 y20 y20b l2 vss vbp vdd vss tx_cell
+Xsel21 bit1 bit1b train2 train2b s1_21 s0_21 y21 y21b vdd vss tx_sel
+Xcell21 y21 y21b l2 vss vbp vdd vss tx_cell
+Xsel22 bit2b bit2 train2 train2b s1_22 s0_22 y22 y22b vdd vss tx_sel
+Xcell22 y22 y22b l2 vss vbp vdd vss tx_cell
+Xsel23 bit3b bit3 train2 train2b s1_23 s0_23 y23 y23b vdd vss tx_sel
+Xcell23 y23 y23b l2 vss vbp vdd vss tx_cell
+Xsel30 bit0 bit0b train3 train3b s1_30 s0_30 y30 y30b vdd vss tx_sel
+Xcell30 y30 y30b l3 vss vbp vdd vss tx_cell
+Xsel31 bit1b bit1 train3 train3b s1_31 s0_31 y31 y31b vdd vss tx_sel
+Xcell31 y31 y31b l3 vss vbp vdd vss tx_cell
+Xsel32 bit2 bit2b train3 train3b s1_32 s0_32 y32 y32b vdd vss tx_sel
+Xcell32 y32 y32b l3 vss vbp vdd vss tx_cell
+Xsel33 bit3b bit3 train3 train3b s1_33 s0_33 y33 y33b vdd vss tx_sel
+Xcell33 y33 y33b l3 vss vbp vdd vss tx_cell
+Xsel40 bit0 bit0b train4 train4b s1_40 s0_40 y40 y40b vdd vss tx_sel
+Xcell40 y40 y40b l4 vss vbp vdd vss tx_cell
+Xsel41 bit1b bit1 train4 train4b s1_41 s0_41 y41 y41b vdd vss tx_sel
+Xcell41 y41 y41b l4 vss vbp vdd vss tx_cell
+Xsel42 bit2b bit2 train4 train4b s1_42 s0_42 y42 y42b vdd vss tx_sel
+Xcell42 y42 y42b l4 vss vbp vdd vss tx_cell
+Xsel43 bit3 bit3b train4 train4b s1_43 s0_43 y43 y43b vdd vss tx_sel
+Xcell43 y43 y43b l4 vss vbp vdd vss tx_cell
+
+* select and steer the clock line
+Xsel_clock0 clock clockb vss vdd vss vss yc0 yc0b vdd vss tx_sel
+Xcell_clock0 yc0 yc0b lc vss vbp vdd vss tx_cell
+Xsel_clock1 clock clockb vss vdd vss vss yc1 yc1b vdd vss tx_sel
+Xcell_clock1 yc1 yc1b lc vss vbp vdd vss tx_cell
+Xsel_clock2 clock clockb vss vdd vss vss yc2 yc2b vdd vss tx_sel
+Xcell_clock2 yc2 yc2b lc vss vbp vdd vss tx_cell
+Xsel_clock3 clock clockb vss vdd vss vss yc3 yc3b vdd vss tx_sel
+Xcell_clock3 yc3 yc3b lc vss vbp vdd vss tx_cell
+
+* bias and floors
+Xbias vbp l1 l2 l3 l4 lc vdd vss tx_bias
+
+.ends tx_bundle
