@@ -1,16 +1,13 @@
 * rx_dlyunit switched load unit
 
-.subckt rx_dlyunit a en vdd vss
+.subckt rx_dlyunit a en vdd vss units=1
 
 * switch and unit load
-* 1 fins: about 5.3 kOhm on at 0.15 V, below the stage load so the unit charges within a stage time constant
-Nswitch a en node vss nmos_lvt nfin=1 nf=1
-* 0.4 fF: about 1 ps of delay behind the stage load and the switch
-Cunit node vss {0.4f*cscale}
+Nswitch a en node vss nmos_lvt nfin=1 nf={units} $ 1 fin a unit: about 5.3 kOhm on at 0.15 V, so the unit charges within a stage time constant
+Cunit node vss {0.4f*units*cscale} $ 0.4 fF a unit: 1.1 ps per unit behind the 1.8 kOhm stage load and the switch
 
-* drain stand-ins, 0.05 fF per fin of Nswitch on each side
-Cjunction_a a vss {0.05f*cscale}
-Cjunction_node node vss {0.05f*cscale}
+Cjunction_a a vss {0.05f*units*cscale} $ junction stand-in, 1 fin a unit
+Cjunction_node node vss {0.05f*units*cscale} $ junction stand-in, 1 fin a unit
 Cw_node node vss {0.15f*wirex*cscale}
 
 .ends rx_dlyunit

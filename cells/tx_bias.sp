@@ -17,35 +17,35 @@ Nmirror_diode ota_diode ota_diode vss vss nmos_lvt nfin=2   $ 2 fins: diode near
 Nmirror_out vbp ota_diode vss vss nmos_lvt nfin=2       $ 2 fins: matches the diode
 
 * replica of one cell at one twelfth
-Nref_source ref_common vbp vdd vdd pmos_lvt nfin=8      $ 8 fins: one finger of the 96-fin cell source
-Nref_switch ref vss ref_common vdd pmos_lvt nfin=8      $ 8 fins: one finger of the cell switch held on
-Rref ref vss {2.36k*rscale}                             $ 2.36 kOhm: 83 uA (one twelfth of 2 IU) at the 0.194 V the loop settles to
+Nref_source ref_common vbp vdd vdd pmos_lvt nfin=8      $ 8 fins: one finger of the 160-fin cell source
+Nref_switch ref vss ref_common vdd pmos_lvt nfin=6      $ 6 fins: the cell switch density (128 fins for 20 fingers of source)
+Rref ref vss {4.03k*rscale}                             $ 4.03 kOhm: 2 IU / 20 = 50 uA in the cell, trimmed for the replica switch density and loop error
 
 * hold vbp against cell kickback
-Cvbp vbp vdd {1p*cscale}                                $ 1 pF: 60 times the gate load, keeps the loop pole here
+Cvbp vbp vdd {1p*cscale}                                $ 1 pF: about seven times the gate load, keeps the loop pole here
 
 * floor sources with cascodes
-Nfloor1_source floor1_common vbp vdd vdd pmos_lvt nfin=8 nf=3   $ 24 fins: I0 = 2 IU / 4
-Nfloor1_cascode floor1 vss floor1_common vdd pmos_lvt nfin=8 nf=3   $ 24 fins: same density as a cell switch
-Nfloor2_source floor2_common vbp vdd vdd pmos_lvt nfin=8 nf=3   $ 24 fins: I0
-Nfloor2_cascode floor2 vss floor2_common vdd pmos_lvt nfin=8 nf=3   $ 24 fins: cascode
-Nfloor3_source floor3_common vbp vdd vdd pmos_lvt nfin=8 nf=3   $ 24 fins: I0
-Nfloor3_cascode floor3 vss floor3_common vdd pmos_lvt nfin=8 nf=3   $ 24 fins: cascode
-Nfloor4_source floor4_common vbp vdd vdd pmos_lvt nfin=8 nf=3   $ 24 fins: I0
-Nfloor4_cascode floor4 vss floor4_common vdd pmos_lvt nfin=8 nf=3   $ 24 fins: cascode
-Nfloor5_source floor5_common vbp vdd vdd pmos_lvt nfin=8 nf=14  $ 112 fins: 1.17 mA, 7/6 of a cell
-Nfloor5_cascode floor5 vss floor5_common vdd pmos_lvt nfin=8 nf=14  $ 112 fins: cascode
+Nfloor1_source floor1_common vbp vdd vdd pmos_lvt nfin=8 nf=5   $ 40 fins: I0 = 2 IU / 4
+Nfloor1_cascode floor1 vss floor1_common vdd pmos_lvt nfin=8 nf=4   $ 32 fins: same density as a cell switch
+Nfloor2_source floor2_common vbp vdd vdd pmos_lvt nfin=8 nf=5   $ 40 fins: I0
+Nfloor2_cascode floor2 vss floor2_common vdd pmos_lvt nfin=8 nf=4   $ 32 fins: cascode
+Nfloor3_source floor3_common vbp vdd vdd pmos_lvt nfin=8 nf=5   $ 40 fins: I0
+Nfloor3_cascode floor3 vss floor3_common vdd pmos_lvt nfin=8 nf=4   $ 32 fins: cascode
+Nfloor4_source floor4_common vbp vdd vdd pmos_lvt nfin=8 nf=5   $ 40 fins: I0
+Nfloor4_cascode floor4 vss floor4_common vdd pmos_lvt nfin=8 nf=4   $ 32 fins: cascode
+Nfloor5_source floor5_common vbp vdd vdd pmos_lvt nfin=8 nf=22  $ 176 fins: 1.1 mA puts the clock mean within 1 mV of the data mean
+Nfloor5_cascode floor5 vss floor5_common vdd pmos_lvt nfin=8 nf=18  $ 144 fins: cascode
 
 * junction stand-ins
 Cj_ota_diode ota_diode vss {0.3f*cscale}                $ 0.3 fF: 6 fins
 Cj_vbp vbp vss {0.3f*cscale}                            $ 0.3 fF: 6 fins
-Cj_ref_common ref_common vss {0.8f*cscale}              $ 0.8 fF: 16 fins
-Cj_ref ref vss {0.4f*cscale}                            $ 0.4 fF: 8 fins
-Cj_floor1 floor1_common vss {2.4f*cscale}               $ 2.4 fF: 48 fins
-Cj_floor2 floor2_common vss {2.4f*cscale}               $ 2.4 fF: 48 fins
-Cj_floor3 floor3_common vss {2.4f*cscale}               $ 2.4 fF: 48 fins
-Cj_floor4 floor4_common vss {2.4f*cscale}               $ 2.4 fF: 48 fins
-Cj_floor5 floor5_common vss {11.2f*cscale}              $ 11.2 fF: 224 fins
+Cj_ref_common ref_common vss {0.7f*cscale}              $ 0.7 fF: 14 fins
+Cj_ref ref vss {0.3f*cscale}                            $ 0.3 fF: 6 fins
+Cj_floor1 floor1_common vss {3.6f*cscale}               $ 3.6 fF: 72 fins
+Cj_floor2 floor2_common vss {3.6f*cscale}               $ 3.6 fF: 72 fins
+Cj_floor3 floor3_common vss {3.6f*cscale}               $ 3.6 fF: 72 fins
+Cj_floor4 floor4_common vss {3.6f*cscale}               $ 3.6 fF: 72 fins
+Cj_floor5 floor5_common vss {16f*cscale}                $ 16 fF: 320 fins
 
 * wire loads
 Cw_set set vss {0.15f*wirex*cscale}

@@ -46,10 +46,10 @@ Nmb1_ne mb ckb mb1_n vss nmos_lvt nfin=3                $ 3 fins: mirror of m
 Nmb1_n mb1_n a1 vss vss nmos_lvt nfin=3                 $ 3 fins: mirror of m
 
 * drive the outputs
-Nq_p q m vdd vdd pmos_lvt nfin=4                        $ 4 fins: 12 ps edges into four tx_sel inputs with margin
-Nq_n q m vss vss nmos_lvt nfin=3                        $ 3 fins: equal rise and fall with the pull-up
-Nqb_p qb mb vdd vdd pmos_lvt nfin=4                     $ 4 fins: mirror of q
-Nqb_n qb mb vss vss nmos_lvt nfin=3                     $ 3 fins: mirror of q
+Nq_p q m vdd vdd pmos_lvt nfin=5                        $ 5 fins: 12 ps edges into four tx_sel inputs at 0.665 V and 105 C
+Nq_n q m vss vss nmos_lvt nfin=4                        $ 4 fins: equal rise and fall with the pull-up
+Nqb_p qb mb vdd vdd pmos_lvt nfin=5                     $ 5 fins: mirror of q
+Nqb_n qb mb vss vss nmos_lvt nfin=4                     $ 4 fins: mirror of q
 
 * junction stand-ins
 Cj_a0 a0 vss {0.2f*cscale}                              $ 0.2 fF: 4 fins
@@ -58,8 +58,8 @@ Cj_b0 b0 vss {0.2f*cscale}                              $ 0.2 fF: 4 fins
 Cj_b1 b1 vss {0.2f*cscale}                              $ 0.2 fF: 4 fins
 Cj_m m vss {0.7f*cscale}                                $ 0.7 fF: 14 fins
 Cj_mb mb vss {0.7f*cscale}                              $ 0.7 fF: 14 fins
-Cj_q q vss {0.35f*cscale}                               $ 0.35 fF: 7 fins
-Cj_qb qb vss {0.35f*cscale}                             $ 0.35 fF: 7 fins
+Cj_q q vss {0.45f*cscale}                               $ 0.45 fF: 9 fins
+Cj_qb qb vss {0.45f*cscale}                             $ 0.45 fF: 9 fins
 
 * wire loads
 Cw_a0 a0 vss {0.15f*wirex*cscale}

@@ -14,9 +14,9 @@ Z_EVEN = 150.0
 DELAY_PER_METRE = 6.2e-9
 
 # Modal capacitance of the mixed stackup relative to a homogeneous one (t0, t1, t2, t3).
-# The skin effect's internal inductance slows the low-impedance modes by up to 10 ps over 30 mm,
-# so the build-up between the signal layers is taken slightly lower in permittivity to cancel it at 8 GHz.
-MODE_PERMITTIVITY = (1.0, 0.949, 0.896, 0.949)
+# The skin effect's internal inductance delays the low-impedance modes by up to 7 ps over 30 mm, so the
+# build-up between the signal layers is taken a few percent lower in permittivity to line the modes up again.
+MODE_PERMITTIVITY = (1.0, 0.983, 0.958, 0.983)
 
 # Neighbours and clock, distances in line pitches
 DECAY_PITCH = 0.48
@@ -25,7 +25,7 @@ CLOCK_IMPEDANCE = 68.2  # lossless, 70 ohm at 8 GHz
 
 # Conductor and dielectric loss (ohm/m, ohm/(m sqrt(Hz)))
 R_DC = 190.0
-R_SKIN = 0.0127
+R_SKIN = 0.01226
 TAN_DELTA = 0.015
 F_REFERENCE = 8e9
 SKEW_LINE = 2
@@ -33,10 +33,10 @@ SKEW = 12e-12
 
 # Causal fits shared with the ladder
 DEBYE_POLES = (0.5e9, 5e9, 50e9)
-SKIN_CORNERS = tuple(np.logspace(np.log10(0.1e9), np.log10(40e9), 5))
-FIT_BAND = (0.1e9, 30e9)
+DEBYE_BAND = (0.5e9, 30e9)
+SKIN_CORNERS = tuple(np.logspace(np.log10(0.05e9), np.log10(100e9), 7))
+SKIN_BAND = (0.1e9, 40e9)
 
-NAMES = ("1", "2", "3", "4", "c", "a1", "a2", "a3", "a4")
 BUNDLE = slice(0, 4)
 CLOCK = 4
 AGGRESSORS = (5, 6, 7, 8)
@@ -100,7 +100,7 @@ def coupling(gap=BUNDLE_GAP):
 
 def debye_weights():
     """Debye amplitudes giving a loss tangent near TAN_DELTA over the fit band, unit permittivity at F_REFERENCE."""
-    freqs = np.logspace(np.log10(max(FIT_BAND[0], 0.5e9)), np.log10(FIT_BAND[1]), 200)
+    freqs = np.logspace(np.log10(DEBYE_BAND[0]), np.log10(DEBYE_BAND[1]), 200)
     omega = 2 * np.pi * freqs
     tau = 1 / (2 * np.pi * np.array(DEBYE_POLES))
     loss = np.array([omega * t / (1 + (omega * t) ** 2) for t in tau]).T
@@ -120,7 +120,7 @@ def permittivity(freqs):
 
 def skin_weights():
     """Branch resistances of the R-L skin ladder for unit R_SKIN."""
-    freqs = np.logspace(np.log10(FIT_BAND[0]), np.log10(FIT_BAND[1]), 300)
+    freqs = np.logspace(np.log10(SKIN_BAND[0]), np.log10(SKIN_BAND[1]), 300)
     omega = 2 * np.pi * freqs
     target = np.sqrt(2j * freqs)
     corners = 2 * np.pi * np.array(SKIN_CORNERS)
@@ -165,17 +165,22 @@ def modal(freqs=F_REFERENCE, conductor=True, dielectric=True, gap=BUNDLE_GAP):
 
 
 def mode_table(freq=F_REFERENCE):
-    """Impedance, delay and loss (total, conductor, dielectric) of each mode over LENGTH."""
+    """Impedance, group and phase delay, loss (total, conductor, dielectric) of each mode over LENGTH."""
     impedance, gamma = modal(freq)
     _, gamma_c = modal(freq, dielectric=False)
     _, gamma_d = modal(freq, conductor=False)
     omega = 2 * np.pi * freq
+    nudge = 1e-4 * freq
+    _, below = modal(freq - nudge)
+    _, above = modal(freq + nudge)
+    group = (above - below).imag / (4 * np.pi * nudge) * LENGTH
     db = 20 / np.log(10) * LENGTH
     rows = []
     for k, name in enumerate(MODES):
         rows.append(dict(mode=name,
                          impedance=float(impedance[0, k].real),
-                         delay=float(gamma[0, k].imag / omega * LENGTH),
+                         delay=float(group[0, k]),
+                         phase_delay=float(gamma[0, k].imag / omega * LENGTH),
                          loss=float(gamma[0, k].real * db),
                          conductor=float(gamma_c[0, k].real * db),
                          dielectric=float(gamma_d[0, k].real * db)))
@@ -187,8 +192,26 @@ def modal_impedances(freq=F_REFERENCE):
 
 
 def delay_spread(freq=F_REFERENCE):
+    """Spread of the modal group delays at one frequency."""
     delays = [row["delay"] for row in mode_table(freq)]
     return max(delays) - min(delays)
+
+
+def pulse_delays(width=62.5e-12, fmax=100e9, step=0.1e-12):
+    """Peak time of each mode's 62.5 ps pulse over the matched line, less half the pulse width."""
+    df = 25e6
+    freqs = np.arange(0, fmax + df / 2, df)
+    _, gamma = modal(np.where(freqs == 0, 1e3, freqs))
+    spectrum = np.exp(-gamma * LENGTH) * (width * np.sinc(freqs * width) * np.exp(-1j * np.pi * freqs * width))[:, None]
+    count = int(round(1 / (df * step)))
+    pulses = np.fft.irfft(spectrum, n=count, axis=0)
+    return np.argmax(pulses, axis=0) * step - width / 2
+
+
+def pulse_spread():
+    """Spread of the modal pulse peaks, which is what one sampling clock has to cover."""
+    delays = pulse_delays()
+    return delays.max() - delays.min()
 
 
 def clock_line(freq=F_REFERENCE):
@@ -292,7 +315,11 @@ def realised_impedances(values):
 
 
 def bare_admittance(freqs, gap=BUNDLE_GAP):
-    """Nodal admittance [f, 19, 19] of the bare channel: TX pads 0-8, RX pads 9-17, line 3 skew node 18."""
+    """Nodal admittance [f, 19, 19] of the bare channel: TX pads 0-8, RX pads 9-17, line 3 skew node 18.
+
+    Line 3's extra length sits at the RX end, in its breakout to the receiver's bumps, so the
+    receiver's per-line deskew can remove it. At the TX end it would couple into every mode.
+    """
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
 
     # evaluate DC at 1 kHz, where the line equations are still regular
@@ -301,19 +328,19 @@ def bare_admittance(freqs, gap=BUNDLE_GAP):
     extra = skew_length()
     nodes = 19
     result = np.zeros((len(freqs), nodes, nodes), dtype=complex)
-    inner = list(range(9))
+    tx = list(range(9))
+    inner = list(range(9, 18))
     inner[SKEW_LINE] = 18
-    rx = list(range(9, 18))
     for n in range(len(freqs)):
         near, far = line_admittance(series[n], shunt[n], LENGTH)
+        result[n][np.ix_(tx, tx)] += near
+        result[n][np.ix_(tx, inner)] += far
+        result[n][np.ix_(inner, tx)] += far
         result[n][np.ix_(inner, inner)] += near
-        result[n][np.ix_(inner, rx)] += far
-        result[n][np.ix_(rx, inner)] += far
-        result[n][np.ix_(rx, rx)] += near
         z = series[n, SKEW_LINE, SKEW_LINE]
         y = shunt[n, SKEW_LINE, SKEW_LINE]
         near1, far1 = line_admittance(np.array([[z]]), np.array([[y]]), extra)
-        ports = [SKEW_LINE, 18]
+        ports = [18, 9 + SKEW_LINE]
         result[n][np.ix_(ports, ports)] += np.array([[near1[0, 0], far1[0, 0]], [far1[0, 0], near1[0, 0]]])
     return result
 
@@ -418,19 +445,24 @@ def aggressor_crosstalk(rscale=0.8, cscale=1.2, gap=BUNDLE_GAP, swing=0.055, gai
 
 def main():
     print("modes at 8 GHz over 30 mm")
-    print(f"{'mode':>5} {'Z ohm':>7} {'delay ps':>9} {'loss dB':>8} {'conductor':>10} {'dielectric':>11}")
+    print(f"{'mode':>5} {'Z ohm':>7} {'group ps':>9} {'phase ps':>9} {'pulse ps':>9} {'loss dB':>8}"
+          f" {'conductor':>10} {'dielectric':>11}")
     rows = mode_table()
-    for row in rows:
-        print(f"{row['mode']:>5} {row['impedance']:7.1f} {row['delay'] * 1e12:9.2f} {row['loss']:8.2f}"
-              f" {row['conductor']:10.2f} {row['dielectric']:11.2f}")
+    pulses = pulse_delays()
+    for row, pulse in zip(rows, pulses):
+        print(f"{row['mode']:>5} {row['impedance']:7.1f} {row['delay'] * 1e12:9.2f} {row['phase_delay'] * 1e12:9.2f}"
+              f" {pulse * 1e12:9.2f} {row['loss']:8.2f} {row['conductor']:10.2f} {row['dielectric']:11.2f}")
     print(f"mean modal loss = {np.mean([row['loss'] for row in rows]):.2f} dB")
+    print(f"pulse peak spread = {pulse_spread() * 1e12:.2f} ps")
     for freq in (4e9, 8e9, 16e9):
-        print(f"delay spread at {freq / 1e9:g} GHz = {delay_spread(freq) * 1e12:.2f} ps")
+        print(f"group delay spread at {freq / 1e9:g} GHz = {delay_spread(freq) * 1e12:.2f} ps")
     print(f"eigenvector angle to T = {eigen_angle():.2e} deg")
+    k_l, k_c = coupling()
+    print(f"bundle kL {k_l[0, 1]:.3f} adjacent, {k_l[0, 2]:.3f} diagonal;"
+          f" kC {k_c[0, 1]:.3f} adjacent, {k_c[0, 2]:.3f} diagonal")
 
     # clock line and neighbours
     clock = clock_line()
-    k_l, k_c = coupling()
     print(f"clock line: {clock['impedance']:.1f} ohm, {clock['delay'] * 1e12:.1f} ps, {clock['loss']:.2f} dB,"
           f" largest kL to the bundle {np.abs(k_l[CLOCK, BUNDLE]).max():.1e}")
     print(f"bundle gap {BUNDLE_GAP:g} pitches (bundle pitch {BUNDLE_GAP + 1:g}):"
@@ -444,6 +476,9 @@ def main():
     values = termination_values()
     print(f"rx_termnet: {values['ground']:.1f} ohm to vss, {values['adjacent']:.1f} ohm adjacent,"
           f" diagonal {'omitted' if values['diagonal'] is None else values['diagonal']}")
+    realised = realised_impedances(values)
+    print("rx_termnet against Zk: " + " ".join(
+        f"{m} {r:.1f}/{z:.1f} ohm ({100 * (r / z - 1):+.1f} %)" for m, r, z in zip(MODES, realised, modal_impedances())))
     print("echo share of each decoded bit")
     for rx in ("modal", "diagonal70"):
         for rscale in (0.8, 1.0, 1.2):

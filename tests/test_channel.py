@@ -99,6 +99,7 @@ def test_modes_meet_the_plan():
     rows = channel.mode_table()
     assert abs(np.mean([row["loss"] for row in rows]) - 4.0) < 0.1
     assert rows[2]["loss"] == max(row["loss"] for row in rows)
+    assert channel.pulse_spread() <= 4e-12
     for freq in (4e9, 8e9, 16e9):
         assert channel.delay_spread(freq) <= 4e-12
     for rscale in (0.8, 1.0, 1.2):
@@ -117,6 +118,16 @@ def test_eigenvectors_are_the_code():
     series[0, 1] += 1j * bump
     series[1, 0] += 1j * bump
     assert channel.eigen_angle(series, shunt) > 1.0
+
+
+def test_network_is_reciprocal_and_passive():
+    print("checking the channel's S-parameters")
+    network = channel.network(np.linspace(0.1e9, 20e9, 9))
+    assert network.s.shape == (9, 18, 18)
+    assert np.allclose(network.s, np.swapaxes(network.s, 1, 2), atol=1e-9)
+    assert np.linalg.svd(network.s, compute_uv=False).max() <= 1 + 1e-9
+    through = np.abs(network.s[:, 9, 0])
+    assert through[0] > through[-1] > 0.1
 
 
 def test_echo_share_known_answer():

@@ -130,11 +130,11 @@ proc lane::deck {corner streams codes bits stop ics} {
         append text [source ${prefix}d1 ${prefix}d1 [pwl $odd $period $start $edge 0 $vdd]]
     }
 
-    # aggressors: line-like levels through 70 ohm at both ends
+    # aggressors: line-like levels from a 70 ohm source, 70 ohm at the far end
     foreach index {1 2 3 4} {
         set values [dict get $streams aggressor$index]
         append text "Va$index ta${index}_src 0 [pwl $values $ui [expr {$start + ($index - 1) * $ui / 4}] 15e-12 0.122 0.322]\n"
-        append text "Xta$index ta${index}_src ta$index vdd_tx vss term70\nXpa$index ta$index vdd_tx vss pad_esd\n"
+        append text "Rta$index ta${index}_src ta$index 70\nXpa$index ta$index vdd_tx vss pad_esd\n"
         append text "Xra$index ra$index vdd_rx vss term70\nXqa$index ra$index vdd_rx vss pad_esd\n"
     }
     append text "\n"
@@ -181,7 +181,9 @@ proc lane::deck {corner streams codes bits stop ics} {
     }
     lappend vectors i(vtx) i(vrx)
     append text ".options method=gear reltol=1e-3 klu\n"
-    append text ".control\nsave [join $vectors]\ntran 0.5p [format %.4g $stop] 0 1p\n"
+    # The slow nodes start from their .ic values and the rest settles in the first nanoseconds, which
+    # avoids the operating point of the whole lane (it does not converge with the clocks stopped).
+    append text ".control\nsave [join $vectors]\ntran 0.5p [format %.4g $stop] 0 1p uic\n"
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text "wrdata waves.txt [join $vectors]\necho bench done\n.endc\n"
     return $text
@@ -290,4 +292,23 @@ proc lane::main {corner folder model_only} {
     simulate $corner $folder lane $streams $codes $count [list xrx.ref [dict get $found ref_v]]
     puts [judge $corner $folder $streams_path $settle $period $aperture]
     puts "codes: deskew $deskew centre $centre trim $trim (found by this script's own sweeps, not by the logic)"
+}
+
+# Settled bias and reference nodes from a quiet operating point of the TX bias and one cell
+proc lane::bias_ics {corner folder} {
+    set deck "[spice::header $corner][spice::cells]Vdd vdd 0 {vdd}\n"
+    append deck "Xbias vbp f1 f2 f3 f4 f5 vdd 0 tx_bias\n"
+    foreach node {f1 f2 f3 f4 f5 line} {
+        append deck "V$node $node 0 0.111\n"
+    }
+    append deck "Xcell vdd 0 line 0 vbp vdd 0 tx_cell\n"
+    append deck ".control\nop\nlet vbp = v(vbp)\nlet cell = i(vline)\nlet floor = i(vf5)\n"
+    append deck "echo \"vbp = \$&vbp\"\necho \"cell = \$&cell\"\necho \"floor = \$&floor\"\necho bench done\n.endc\n"
+    set values [spice::values [spice::run $folder bias "tx bias operating point" $deck] {vbp cell floor}]
+
+    # clock line mean: floor plus two of four cells on average, into 70 ohm at each end
+    set mean [expr {([dict get $values floor] + 2 * [dict get $values cell]) * 35.0 * [dict get $corner rscale]}]
+    puts "lane: vbp [format %.4f [dict get $values vbp]] V, cell [format %.3f [expr {[dict get $values cell] * 1e3}]] mA,\
+        clock floor [format %.3f [expr {[dict get $values floor] * 1e3}]] mA, clock mean [format %.4f $mean] V"
+    return [list xtx.xbias.vbp [dict get $values vbp] xrx.xref.mean1 $mean xrx.xref.mean2 $mean xrx.ref $mean]
 }

@@ -128,7 +128,7 @@ proc spice::run {folder name title body} {
     close $handle
     set problems {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|undefined parameter|unable to open|too (few|many) parameters} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|undefined parameter|unable to open|too (few|many) parameters} $line]} {
             lappend problems [string trim $line]
         }
     }

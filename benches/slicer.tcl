@@ -1,0 +1,358 @@
+#!/usr/bin/env tclsh
+# rx_slicer, rx_trim and rx_c2c bench
+
+source [file join [file dirname [info script]] lib spice.tcl]
+
+set corner [spice::corner [lindex $argv 0]]
+set folder [spice::folder slicer $corner]
+set failures {}
+set vdd [dict get $corner vdd]
+set half [expr {$vdd / 2.0}]
+
+# Timing: 8 GHz clock, three cycles to settle, then one sample per slicer per cycle
+set period 125e-12
+set settle 3
+set cycles 48
+set stop [expr {($settle + $cycles + 2) * $period}]
+
+# Decoder outputs seen from a slicer pair: 1 kOhm load and 15 fF of junctions, around 0.25 V
+set common 0.25
+set source_r 1k
+set source_c 15f
+
+# Clock into rx_c2c: a sine, about 100 mV peak differential at the pins after the source pole
+set clock_amplitude 0.062
+
+# Ramps (peak differential, V) and trim codes of the even and odd slicer on each pair
+set pairs {
+    a {ramp 0.012 even 32 odd 32}
+    b {ramp 0.075 even 0 odd 63}
+    c {ramp 0.040 even 16 odd 48}
+    d {edges 0.002 even 32 odd 32}
+}
+
+# Sliding edges on pair d: one per cycle, each 1.5 ps later against the clock than the last
+set edge_start 15e-12
+set edge_step 1.5e-12
+set edge_time 10e-12
+
+proc fail {text} {
+    lappend ::failures $text
+    puts "FAIL: $text"
+}
+
+proc measure_start {cycle} {
+    return [expr {($::settle + $cycle) * $::period}]
+}
+
+# Differential source as two PWL halves around the common level
+proc differential {name points} {
+    set positive {}
+    set negative {}
+    foreach {time value} $points {
+        lappend positive [format %.4g $time] [format %.6f [expr {$::common + $value / 2}]]
+        lappend negative [format %.4g $time] [format %.6f [expr {$::common - $value / 2}]]
+    }
+    return "v${name}p ${name}sp 0 pwl($positive)
+v${name}n ${name}sn 0 pwl($negative)
+r${name}p ${name}sp ${name}p {$::source_r*rscale}
+r${name}n ${name}sn ${name}n {$::source_r*rscale}
+c${name}p ${name}p 0 {$::source_c*cscale}
+c${name}n ${name}n 0 {$::source_c*cscale}
+"
+}
+
+# Ramp value at a time, as the source drives it
+proc ramp_value {peak time} {
+    set start [measure_start 0]
+    set end [measure_start $::cycles]
+    if {$time <= $start} { return [expr {-$peak}] }
+    if {$time >= $end} { return $peak }
+    return [expr {-$peak + 2 * $peak * ($time - $start) / ($end - $start)}]
+}
+
+proc ramp_points {peak} {
+    return [list 0 [expr {-$peak}] [measure_start 0] [expr {-$peak}] [measure_start $::cycles] $peak]
+}
+
+# Level of pair d after the edge of a cycle: high on even cycles
+proc edge_level {cycle amplitude} {
+    return [expr {$cycle % 2 == 0 ? $amplitude : -$amplitude}]
+}
+
+proc edge_points {amplitude} {
+    set points [list 0 [edge_level -1 $amplitude]]
+    for {set cycle 0} {$cycle < $::cycles + 2} {incr cycle} {
+        set centre [expr {[measure_start $cycle] + $::edge_start + $cycle * $::edge_step}]
+        lappend points [expr {$centre - $::edge_time / 2}] [edge_level [expr {$cycle - 1}] $amplitude]
+        lappend points [expr {$centre + $::edge_time / 2}] [edge_level $cycle $amplitude]
+    }
+    return $points
+}
+
+proc bits {code} {
+    set text ""
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append text " [expr {($code >> $bit) & 1 ? "high" : "0"}]"
+    }
+    return $text
+}
+
+# Deck: rx_c2c on eight slicers, each with its own rx_trim
+puts "slicer: rx_c2c driving eight rx_slicer with rx_trim at [dict get $corner name], $cycles cycles"
+set body "[spice::header $corner][spice::cells]
+vc2c vddc2c 0 {vdd}
+vslicers vddslice 0 {vdd}
+vtrims vddtrim 0 {vdd}
+vloads vddload 0 {vdd}
+vhigh high 0 {vdd}
+
+vclockp clocksp 0 sin($common $clock_amplitude 8g 0 0 0)
+vclockn clocksn 0 sin($common $clock_amplitude 8g 0 0 180)
+rclockp clocksp clockp {$source_r*rscale}
+rclockn clocksn clockn {$source_r*rscale}
+cclockp clockp 0 {$source_c*cscale}
+cclockn clockn 0 {$source_c*cscale}
+Xc2c clockp clockn ck ckb vddc2c 0 rx_c2c
+croutep ck 0 {4f*wirex*cscale}
+crouten ckb 0 {4f*wirex*cscale}
+"
+foreach {pair setting} $pairs {
+    if {[dict exists $setting ramp]} {
+        append body [differential in$pair [ramp_points [dict get $setting ramp]]]
+    } else {
+        append body [differential in$pair [edge_points [dict get $setting edges]]]
+    }
+    foreach side {even odd} clock {ck ckb} {
+        set name $pair$side
+        append body "Xtrim$name[bits [dict get $setting $side]] trimp$name trimn$name vddtrim 0 rx_trim
+Xslicer$name in${pair}p in${pair}n $clock trimp$name trimn$name q$name qb$name vddslice 0 rx_slicer
+Nloadp$name ql$name q$name vddload vddload pmos_lvt nfin=2
+Nloadn$name ql$name q$name 0 0 nmos_lvt nfin=2
+Nloadbp$name qbl$name qb$name vddload vddload pmos_lvt nfin=2
+Nloadbn$name qbl$name qb$name 0 0 nmos_lvt nfin=2
+"
+    }
+}
+
+# Per cycle: clock edges at the slicers, the decisions, the rx_c2c input crossing and the pair d edge
+set begin [measure_start 0]
+set end [measure_start $cycles]
+append body "
+.control
+set noaskquit
+tran 1p $stop
+let clockin = v(clockp) - v(clockn)
+let edgein = v(indp) - v(indn)
+let cycle = 0
+let last = $half
+while cycle < $cycles
+  let start = ($settle + cycle) * $period
+  meas tran tin when clockin=0 rise=1 td=\$&start
+  meas tran tck when v(ck)=$half rise=1 td=\$&tin
+  meas tran tckfall when v(ck)=$half fall=1 td=\$&tck
+  meas tran tckb when v(ckb)=$half rise=1 td=\$&tck
+  let next = tck + $period - 20p
+  meas tran tcknext when v(ck)=$half rise=1 td=\$&next
+  let next = tckb + $period - 20p
+  meas tran tckbnext when v(ckb)=$half rise=1 td=\$&next
+  let early = start - 20p
+  meas tran tedge when edgein=0 cross=1 td=\$&early
+"
+foreach pair {a b c d} {
+    append body "  meas tran d${pair}even find v(q${pair}even) at=\$&tcknext\n"
+    append body "  meas tran d${pair}odd find v(q${pair}odd) at=\$&tckbnext\n"
+}
+append body "  let tq = 0
+  if (ddeven - $half) * (last - $half) < 0
+    meas tran tq when v(qdeven)=$half cross=1 td=\$&tck
+  end
+  let last = ddeven
+  echo \"cycle \$&cycle \$&tin \$&tck \$&tckfall \$&tckb \$&tedge \$&tq \$&daeven \$&daodd \$&dbeven \$&dbodd \$&dceven \$&dcodd \$&ddeven \$&ddodd\"
+  let cycle = cycle + 1
+end
+meas tran amplitude pp clockin from=$begin to=$end
+let c2c_input_mv = amplitude * 500
+meas tran current_c2c avg i(vc2c) from=$begin to=$end
+meas tran current_slicers avg i(vslicers) from=$begin to=$end
+meas tran current_trims avg i(vtrims) from=$begin to=$end
+let c2c_power_mw = -current_c2c * $vdd * 1e3
+let slicer_power_mw = -current_slicers * $vdd * 1e3
+let trim_power_mw = -current_trims * $vdd * 1e3
+echo \"c2c_input_mv = \$&c2c_input_mv\"
+echo \"c2c_power_mw = \$&c2c_power_mw\"
+echo \"slicer_power_mw = \$&slicer_power_mw\"
+echo \"trim_power_mw = \$&trim_power_mw\"
+echo bench done
+.endc"
+
+set log [spice::run $folder slicer "rx_c2c, eight rx_slicer and rx_trim" $body]
+set values [spice::values $log {c2c_input_mv c2c_power_mw slicer_power_mw trim_power_mw}]
+puts "slicer: simulation done, reading $cycles cycles"
+
+# A failed measure keeps its old value, so any failure in the log is fatal
+foreach line [split $log \n] {
+    if {[regexp -nocase {^\s*error|meas\S*\s.*failed} $line]} {
+        puts "FAIL: ngspice reported: [string trim $line]"
+        exit 1
+    }
+}
+
+# Collect the per-cycle table
+set rows {}
+foreach line [split $log \n] {
+    if {[regexp {^cycle\s+(.*)$} $line -> fields]} {
+        lappend rows [lrange $fields 0 end]
+    }
+}
+if {[llength $rows] != $cycles} {
+    puts "FAIL: [llength $rows] of $cycles cycles in the log"
+    exit 1
+}
+set columns {cycle tin tck tckfall tckb tedge tq daeven daodd dbeven dbodd dceven dcodd ddeven ddodd}
+set table {}
+foreach row $rows {
+    foreach name $columns value $row {
+        if {![string is double -strict $value]} {
+            puts "FAIL: cycle [lindex $row 0] has no number for $name"
+            exit 1
+        }
+        dict set table [expr {int([lindex $row 0])}] $name $value
+    }
+}
+
+proc column {name} {
+    set list {}
+    for {set cycle 0} {$cycle < $::cycles} {incr cycle} {
+        lappend list [dict get $::table $cycle $name]
+    }
+    return $list
+}
+
+proc mean {list} {
+    return [expr {[tcl::mathop::+ {*}$list] / double([llength $list])}]
+}
+
+# rx_c2c delay and duty, averaged over the second half, after its input coupling has settled
+set delays {}
+set spacing {}
+set high_time {}
+for {set cycle [expr {$cycles / 2}]} {$cycle < $cycles} {incr cycle} {
+    set row [dict get $table $cycle]
+    set tck [dict get $row tck]
+    lappend delays [expr {$tck - [dict get $row tin]}]
+    lappend spacing [expr {[dict get $row tckb] - $tck - $period / 2}]
+    lappend high_time [expr {[dict get $row tckfall] - $tck - $period / 2}]
+}
+set c2c_delay [expr {[mean $delays] * 1e12}]
+set ckb_skew [expr {[mean $spacing] * 1e12}]
+set ck_high [expr {[mean $high_time] * 1e12}]
+set duty_error [expr {max(abs($ckb_skew), abs($ck_high))}]
+
+# Boundary of a decision list that should run one way then the other: the count of the first
+# kind, so a short dither near the threshold averages out; a long one fails
+proc boundary {decisions first what} {
+    set count 0
+    set first_other -1
+    set last_first -1
+    for {set index 0} {$index < [llength $decisions]} {incr index} {
+        if {[lindex $decisions $index] == $first} {
+            incr count
+            set last_first $index
+        } elseif {$first_other < 0} {
+            set first_other $index
+        }
+    }
+    if {$count == 0 || $count == [llength $decisions]} {
+        puts "FAIL: $what never switches"
+        exit 1
+    }
+    if {$last_first - $first_other > 3} {
+        puts "FAIL: $what dithers over [expr {$last_first - $first_other + 1}] cycles"
+        exit 1
+    }
+    return $count
+}
+
+# Sampling instant: where pair d's even slicer stops seeing the new level and sees the old one
+set amplitude [dict get $pairs d edges]
+set seen {}
+foreach cycle [column cycle] level [column ddeven] {
+    set decision [expr {$level > $half ? 1 : -1}]
+    set new [expr {[edge_level [expr {int($cycle)}] $amplitude] > 0 ? 1 : -1}]
+    lappend seen [expr {$decision == $new}]
+}
+set switch [boundary $seen 1 "pair d's sampling"]
+set before [expr {[dict get $table [expr {$switch - 1}] tedge] - [dict get $table [expr {$switch - 1}] tck]}]
+set after [expr {[dict get $table $switch tedge] - [dict get $table $switch tck]}]
+set sample [expr {($before + $after) / 2}]
+set sample_ps [expr {$sample * 1e12}]
+
+# Clock to q with a 2 mV input, from cycles well away from the switch where q toggles
+set delays {}
+for {set cycle 1} {$cycle < $cycles} {incr cycle} {
+    if {abs($cycle - $switch) < 8} {
+        continue
+    }
+    set now [expr {[dict get $table $cycle ddeven] > $half}]
+    set last [expr {[dict get $table [expr {$cycle - 1}] ddeven] > $half}]
+    if {$now != $last} {
+        lappend delays [expr {[dict get $table $cycle tq] - [dict get $table $cycle tck]}]
+    }
+}
+if {[llength $delays] < 10} {
+    puts "FAIL: only [llength $delays] clock-to-q samples on pair d"
+    exit 1
+}
+set clock_to_q [expr {[tcl::mathfunc::max {*}$delays] * 1e12}]
+
+# Trip points on the ramps, the input taken at the source at each sampling instant
+proc trip {pair side} {
+    set peak [dict get $::pairs $pair ramp]
+    set clock [expr {$side eq "even" ? "tck" : "tckb"}]
+    set decisions {}
+    set inputs {}
+    for {set cycle 0} {$cycle < $::cycles} {incr cycle} {
+        lappend decisions [expr {[dict get $::table $cycle d$pair$side] > $::half}]
+        lappend inputs [ramp_value $peak [expr {[dict get $::table $cycle $clock] + $::sample}]]
+    }
+    set index [boundary $decisions 0 "slicer $pair$side on its ramp"]
+    return [expr {([lindex $inputs [expr {$index - 1}]] + [lindex $inputs $index]) / 2 * 1e3}]
+}
+
+set offset [trip a even]
+set offset_odd [trip a odd]
+set trips [dict create 0 [trip b even] 16 [trip c even] 32 $offset 48 [trip c odd] 63 [trip b odd]]
+puts "slicer: trip points (mV) by code: $trips"
+set steps {}
+foreach {low high} {0 16 16 32 32 48 48 63} {
+    lappend steps [expr {([dict get $trips $low] - [dict get $trips $high]) / ($high - $low)}]
+}
+set step_mean [expr {([dict get $trips 0] - [dict get $trips 63]) / 63.0}]
+set step_max [tcl::mathfunc::max {*}$steps]
+set step_min [tcl::mathfunc::min {*}$steps]
+set range [expr {min([dict get $trips 0] - $offset, $offset - [dict get $trips 63])}]
+
+spice::figure offset_mv $offset "trip point of the even slicer at code 32"
+spice::figure offset_odd_mv $offset_odd "trip point of the odd slicer at code 32"
+spice::figure trim_step_mv $step_mean "mean step, codes 0 to 63"
+spice::figure trim_step_max_mv $step_max "largest of the steps between codes 0, 16, 32, 48, 63"
+spice::figure trim_range_mv $range "smaller side of the trim range around code 32"
+spice::figure clock_to_q_ps $clock_to_q "largest, 2 mV input, ck rising to q at vdd/2"
+spice::figure sample_ps $sample_ps "sampling instant after ck rising at the slicer pin"
+spice::figure c2c_delay_ps $c2c_delay "input zero crossing to ck rising"
+spice::figure c2c_duty_ps $duty_error "ck high time [format %.2f $ck_high] ps and ck to ckb [format %.2f $ckb_skew] ps off half a period"
+spice::figure c2c_input_mv [dict get $values c2c_input_mv] "peak differential at the rx_c2c pins"
+spice::figure c2c_power_mw [dict get $values c2c_power_mw]
+spice::figure slicer_power_mw [dict get $values slicer_power_mw] "eight slicers with their clock inverters"
+spice::figure trim_power_mw [dict get $values trim_power_mw] "eight DACs"
+
+# Checks against the block targets
+if {$step_min <= 0} { fail "trim is not monotonic: steps $steps mV" }
+if {$step_max > 2.0} { fail "trim step $step_max mV is above 2 mV" }
+if {$clock_to_q > $period / 2 * 1e12} { fail "clock to q $clock_to_q ps is longer than half a period" }
+if {$duty_error > 2.0} { fail "rx_c2c duty error $duty_error ps is above 2 ps" }
+if {[llength $failures]} {
+    exit 1
+}
+puts "slicer: pass"

@@ -1,0 +1,104 @@
+* rx_trim slicer offset DAC
+.subckt rx_trim code0 code1 code2 code3 code4 code5 trimp trimn vdd vss
+
+* buffer the code bits
+Ncb0p cb0 code0 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
+Ncb0n cb0 code0 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb0p
+Ncd0p cd0 cb0 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb0p
+Ncd0n cd0 cb0 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb0p
+Ncb1p cb1 code1 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
+Ncb1n cb1 code1 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb1p
+Ncd1p cd1 cb1 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb1p
+Ncd1n cd1 cb1 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb1p
+Ncb2p cb2 code2 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
+Ncb2n cb2 code2 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb2p
+Ncd2p cd2 cb2 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb2p
+Ncd2n cd2 cb2 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb2p
+Ncb3p cb3 code3 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
+Ncb3n cb3 code3 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb3p
+Ncd3p cd3 cb3 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb3p
+Ncd3n cd3 cb3 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb3p
+Ncb4p cb4 code4 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
+Ncb4n cb4 code4 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb4p
+Ncd4p cd4 cb4 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb4p
+Ncd4n cd4 cb4 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb4p
+Ncb5p cb5 code5 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
+Ncb5n cb5 code5 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb5p
+Ncd5p cd5 cb5 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb5p
+Ncd5n cd5 cb5 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb5p
+
+* trimp ladder follows the code
+Rpterm p0 vss {200k*rscale} $ 2R termination
+Rpleg0 cd0 p0 {200k*rscale} $ 2R leg, large against the buffer resistance
+Rprung0 p0 p1 {100k*rscale} $ R rung
+Rpleg1 cd1 p1 {200k*rscale} $ 2R leg, large against the buffer resistance
+Rprung1 p1 p2 {100k*rscale} $ R rung
+Rpleg2 cd2 p2 {200k*rscale} $ 2R leg, large against the buffer resistance
+Rprung2 p2 p3 {100k*rscale} $ R rung
+Rpleg3 cd3 p3 {200k*rscale} $ 2R leg, large against the buffer resistance
+Rprung3 p3 p4 {100k*rscale} $ R rung
+Rpleg4 cd4 p4 {200k*rscale} $ 2R leg, large against the buffer resistance
+Rprung4 p4 trimp {100k*rscale} $ R rung
+Rpleg5 cd5 trimp {200k*rscale} $ 2R leg, large against the buffer resistance
+
+* trimn ladder follows the inverted code
+Rnterm n0 vdd {200k*rscale} $ 2R termination to vdd puts code 32 at zero
+Rnleg0 cb0 n0 {200k*rscale} $ 2R leg
+Rnrung0 n0 n1 {100k*rscale} $ R rung
+Rnleg1 cb1 n1 {200k*rscale} $ 2R leg
+Rnrung1 n1 n2 {100k*rscale} $ R rung
+Rnleg2 cb2 n2 {200k*rscale} $ 2R leg
+Rnrung2 n2 n3 {100k*rscale} $ R rung
+Rnleg3 cb3 n3 {200k*rscale} $ 2R leg
+Rnrung3 n3 n4 {100k*rscale} $ R rung
+Rnleg4 cb4 n4 {200k*rscale} $ 2R leg
+Rnrung4 n4 trimn {100k*rscale} $ R rung
+Rnleg5 cb5 trimn {200k*rscale} $ 2R leg
+
+* scale to the slicer input range
+Rpcm trimp vss {250k*rscale} $ common mode 0.714 of vdd/2, near the 0.25 V input level
+Rncm trimn vss {250k*rscale} $ matches Rpcm
+Rdiff trimp trimn {162k*rscale} $ differential gain 0.38, 8.3 mV per code at the trim pair
+Cpf trimp vss {50f*cscale} $ 50 fF: absorbs trim-pair kickback, 3.6 ns time constant
+Cnf trimn vss {50f*cscale} $ matches Cpf
+
+* junction stand-ins at 0.05 fF per fin
+Cjcb0 cb0 vss {0.4f*cscale} $ 8 fins
+Cjcd0 cd0 vss {0.4f*cscale} $ 8 fins
+Cjcb1 cb1 vss {0.4f*cscale} $ 8 fins
+Cjcd1 cd1 vss {0.4f*cscale} $ 8 fins
+Cjcb2 cb2 vss {0.4f*cscale} $ 8 fins
+Cjcd2 cd2 vss {0.4f*cscale} $ 8 fins
+Cjcb3 cb3 vss {0.4f*cscale} $ 8 fins
+Cjcd3 cd3 vss {0.4f*cscale} $ 8 fins
+Cjcb4 cb4 vss {0.4f*cscale} $ 8 fins
+Cjcd4 cd4 vss {0.4f*cscale} $ 8 fins
+Cjcb5 cb5 vss {0.4f*cscale} $ 8 fins
+Cjcd5 cd5 vss {0.4f*cscale} $ 8 fins
+
+* wire loads
+Cwcb0 cb0 vss {0.15f*wirex*cscale}
+Cwcb1 cb1 vss {0.15f*wirex*cscale}
+Cwcb2 cb2 vss {0.15f*wirex*cscale}
+Cwcb3 cb3 vss {0.15f*wirex*cscale}
+Cwcb4 cb4 vss {0.15f*wirex*cscale}
+Cwcb5 cb5 vss {0.15f*wirex*cscale}
+Cwcd0 cd0 vss {0.15f*wirex*cscale}
+Cwcd1 cd1 vss {0.15f*wirex*cscale}
+Cwcd2 cd2 vss {0.15f*wirex*cscale}
+Cwcd3 cd3 vss {0.15f*wirex*cscale}
+Cwcd4 cd4 vss {0.15f*wirex*cscale}
+Cwcd5 cd5 vss {0.15f*wirex*cscale}
+Cwp0 p0 vss {0.15f*wirex*cscale}
+Cwp1 p1 vss {0.15f*wirex*cscale}
+Cwp2 p2 vss {0.15f*wirex*cscale}
+Cwp3 p3 vss {0.15f*wirex*cscale}
+Cwp4 p4 vss {0.15f*wirex*cscale}
+Cwn0 n0 vss {0.15f*wirex*cscale}
+Cwn1 n1 vss {0.15f*wirex*cscale}
+Cwn2 n2 vss {0.15f*wirex*cscale}
+Cwn3 n3 vss {0.15f*wirex*cscale}
+Cwn4 n4 vss {0.15f*wirex*cscale}
+Cwtrimp trimp vss {0.15f*wirex*cscale}
+Cwtrimn trimn vss {0.15f*wirex*cscale}
+.ends rx_trim
