@@ -3,6 +3,8 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
+source [file join $here lib deskew.tcl]
+source [file join $here lib slicer.tcl]
 source [file join $here lib lane.tcl]
 
 # Read the corner and overrides

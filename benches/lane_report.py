@@ -79,7 +79,7 @@ def figures(arguments):
     max_latency = arguments.max_latency
 
     errors = compared = 0
-    eyes, centres, eofs = [], [], []
+    eyes, centres, eofs, traces = [], [], [], []
     for bit in range(BITS):
         sent = streams[f"bit{bit}"]
         instants, decisions = slicer_events(time, waves, bit, vdd, aperture)
@@ -113,10 +113,17 @@ def figures(arguments):
                                 at_sample.best_height, 0.5))
         centres.append((at_sample.best_phase - 0.5) * UI)
         levels = np.interp(sampled[:bits.size], time, volts)
-        eofs.append(measure.eof(levels[bits == 1], levels[bits == 0]))
+        traces.append((time, volts, sampled[:bits.size]))
+
+        # an eye closed on average has no opening factor
+        try:
+            eofs.append(measure.eof(levels[bits == 1], levels[bits == 0]))
+            opening = f"EOF {eofs[-1]:.3f}"
+        except ValueError as error:
+            opening = f"no EOF ({error})"
         print(f"bit {bit}: eye {at_sample.height * 1e3:.1f} mV at the sampling instant, "
               f"{centred.width:.3f} UI wide, best phase {(at_sample.best_phase - 0.5) * UI * 1e12:+.1f} ps "
-              f"from the sampling instant, EOF {eofs[-1]:.3f}")
+              f"from the sampling instant, {opening}")
 
     # energy over the compared window
     window = (time >= settle)
@@ -135,7 +142,34 @@ def figures(arguments):
     print(f"eye_height_mv = {worst['height'] * 1e3:.2f}")
     print(f"eye_width_ui = {worst['width']:.4f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"eof = {min(eofs):.4f}")
+    if len(eofs) == BITS:
+        print(f"eof = {min(eofs):.4f}")
+    if arguments.plot:
+        plot_eyes(traces, arguments.plot, arguments.title)
+
+
+def plot_eyes(traces, path, title):
+    """Decoded eyes at the slicer input, two UI around each sampling instant."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, BITS, figsize=(10, 2.8), dpi=90, sharey=True)
+    offsets = np.linspace(-UI, UI, 161)
+    for bit, (time, volts, instants) in enumerate(traces):
+        for instant in instants:
+            axes[bit].plot(offsets * 1e12, np.interp(instant + offsets, time, volts) * 1e3,
+                           color="tab:blue", linewidth=0.3, alpha=0.4)
+        axes[bit].axvline(0, color="0.5", linewidth=0.6)
+        axes[bit].axhline(0, color="0.5", linewidth=0.6)
+        axes[bit].set_title(f"bit {bit} (t{bit})")
+        axes[bit].set_xlabel("ps from sampling")
+    axes[0].set_ylabel("slicer input (mV)")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    print(f"eyes: {path}")
 
 
 def main():
@@ -152,6 +186,8 @@ def main():
     judge.add_argument("--launch-ns", type=float, required=True)
     judge.add_argument("--aperture-ps", type=float, default=0.0)
     judge.add_argument("--max-latency", type=int, default=24)
+    judge.add_argument("--plot", help="write the decoded eyes to this PNG")
+    judge.add_argument("--title", default="decoded eyes at the slicer input (schematic)")
     arguments = parser.parse_args()
     {"stimulus": stimulus, "figures": figures}[arguments.command](arguments)
 

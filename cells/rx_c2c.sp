@@ -55,17 +55,17 @@ Cjck ck vss {3.6f*cscale} $ 72 fins
 Cjckb ckb vss {3.6f*cscale} $ 72 fins
 
 * wire loads
-Cwvb vb vss {0.15f*wirex*cscale}
-Cwt1 t1 vss {0.15f*wirex*cscale}
-Cwt2 t2 vss {0.15f*wirex*cscale}
-Cwo1p o1p vss {0.15f*wirex*cscale}
-Cwo1n o1n vss {0.15f*wirex*cscale}
-Cwo2p o2p vss {0.15f*wirex*cscale}
-Cwo2n o2n vss {0.15f*wirex*cscale}
-Cwap ap vss {0.15f*wirex*cscale}
-Cwan an vss {0.15f*wirex*cscale}
-Cwapb apb vss {0.15f*wirex*cscale}
-Cwanb anb vss {0.15f*wirex*cscale}
-Cwck ck vss {0.15f*wirex*cscale}
-Cwckb ckb vss {0.15f*wirex*cscale}
+Cwvb vb vss {0.15f*wirex*cscale} $ local wire estimate
+Cwt1 t1 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwt2 t2 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwo1p o1p vss {0.15f*wirex*cscale} $ local wire estimate
+Cwo1n o1n vss {0.15f*wirex*cscale} $ local wire estimate
+Cwo2p o2p vss {0.15f*wirex*cscale} $ local wire estimate
+Cwo2n o2n vss {0.15f*wirex*cscale} $ local wire estimate
+Cwap ap vss {0.15f*wirex*cscale} $ local wire estimate
+Cwan an vss {0.15f*wirex*cscale} $ local wire estimate
+Cwapb apb vss {0.15f*wirex*cscale} $ local wire estimate
+Cwanb anb vss {0.15f*wirex*cscale} $ local wire estimate
+Cwck ck vss {0.15f*wirex*cscale} $ local wire estimate
+Cwckb ckb vss {0.15f*wirex*cscale} $ local wire estimate
 .ends rx_c2c

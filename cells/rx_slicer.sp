@@ -9,11 +9,11 @@ Nckdn ckd ckb vss vss nmos_lvt nfin=8 $ 8 fins: drives 24 fins of latch tail and
 
 * input stage
 Ntail tail ckb vdd vdd pmos_lvt nfin=12 $ 12 fins: fastest decision for the power, larger was slower
-Ninp dp inp tail vdd pmos_lvt nfin=12 $ 12 fins: 5 mV pair sigma at about 1 fF per input
+Ninp dp inp tail vdd pmos_lvt nfin=12 $ 12 fins: 5 mV pair sigma, under 1 fF per input
 Ninn dn inn tail vdd pmos_lvt nfin=12 $ 12 fins: matches Ninp
-Ntrimp dp trimp tail vdd pmos_lvt nfin=2 $ 2 fins: trim gain about 0.18 of the input pair
+Ntrimp dp trimp tail vdd pmos_lvt nfin=2 $ 2 fins: gain 0.18 of the input pair, so 8.3 mV per code from rx_trim is 1.5 mV here
 Ntrimn dn trimn tail vdd pmos_lvt nfin=2 $ 2 fins: matches Ntrimp
-Nresdp dp ckb vss vss nmos_lvt nfin=3 $ 3 fins: empties dp within the low phase at ss_hot, 2 fins did not
+Nresdp dp ckb vss vss nmos_lvt nfin=3 $ 3 fins: empties dp within the low phase at ss_hot
 Nresdn dn ckb vss vss nmos_lvt nfin=3 $ 3 fins: matches Nresdp
 
 * latch stage
@@ -23,7 +23,7 @@ Nlpp lp ln vdd vdd pmos_lvt nfin=3 $ 3 fins: restores the winning side
 Nlnp ln lp vdd vdd pmos_lvt nfin=3 $ 3 fins: matches Nlpp
 Nlpn lp ln ltail vss nmos_lvt nfin=10 $ 10 fins: regeneration time constant near 3 ps
 Nlnn ln lp ltail vss nmos_lvt nfin=10 $ 10 fins: matches Nlpn
-Nlrp lp ckd vdd vdd pmos_lvt nfin=4 $ 4 fins: resets lp directly, since waiting for dp to fall ran into the next sample at ss_hot
+Nlrp lp ckd vdd vdd pmos_lvt nfin=4 $ 4 fins: resets lp directly, since lp waiting for dp to fall is late at ss_hot
 Nlrn ln ckd vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Nlrp
 Nltail ltail ckd vss vss nmos_lvt nfin=20 $ 20 fins: keeps ltail near ground while both sides pull
 
@@ -58,16 +58,16 @@ Cjq q vss {0.6f*cscale} $ 12 fins
 Cjqb qb vss {0.6f*cscale} $ 12 fins
 
 * wire loads
-Cwckb ckb vss {0.15f*wirex*cscale}
-Cwckd ckd vss {0.15f*wirex*cscale}
-Cwtail tail vss {0.15f*wirex*cscale}
-Cwdp dp vss {0.15f*wirex*cscale}
-Cwdn dn vss {0.15f*wirex*cscale}
-Cwlp lp vss {0.15f*wirex*cscale}
-Cwln ln vss {0.15f*wirex*cscale}
-Cwltail ltail vss {0.15f*wirex*cscale}
-Cwlpb lpb vss {0.15f*wirex*cscale}
-Cwlnb lnb vss {0.15f*wirex*cscale}
-Cwq q vss {0.15f*wirex*cscale}
-Cwqb qb vss {0.15f*wirex*cscale}
+Cwckb ckb vss {0.15f*wirex*cscale} $ local wire estimate
+Cwckd ckd vss {0.15f*wirex*cscale} $ local wire estimate
+Cwtail tail vss {0.15f*wirex*cscale} $ local wire estimate
+Cwdp dp vss {0.15f*wirex*cscale} $ local wire estimate
+Cwdn dn vss {0.15f*wirex*cscale} $ local wire estimate
+Cwlp lp vss {0.15f*wirex*cscale} $ local wire estimate
+Cwln ln vss {0.15f*wirex*cscale} $ local wire estimate
+Cwltail ltail vss {0.15f*wirex*cscale} $ local wire estimate
+Cwlpb lpb vss {0.15f*wirex*cscale} $ local wire estimate
+Cwlnb lnb vss {0.15f*wirex*cscale} $ local wire estimate
+Cwq q vss {0.15f*wirex*cscale} $ local wire estimate
+Cwqb qb vss {0.15f*wirex*cscale} $ local wire estimate
 .ends rx_slicer

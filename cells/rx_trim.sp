@@ -56,10 +56,12 @@ Rnrung4 n4 trimn {100k*rscale} $ R rung
 Rnleg5 cb5 trimn {200k*rscale} $ 2R leg
 
 * scale to the slicer input range
-Rpcm trimp vss {250k*rscale} $ common mode 0.714 of vdd/2, near the 0.25 V input level
+* The trim gain moves about 8 % per 10 mV of difference between this common mode and the slicer
+* input common mode, so keep the two together if the decoder output level changes.
+Rpcm trimp vss {250k*rscale} $ common mode 0.357 vdd, the 0.25 V decoder output level at tt
 Rncm trimn vss {250k*rscale} $ matches Rpcm
 Rdiff trimp trimn {162k*rscale} $ differential gain 0.38, 8.3 mV per code at the trim pair
-Cpf trimp vss {50f*cscale} $ 50 fF: absorbs trim-pair kickback, 3.6 ns time constant
+Cpf trimp vss {50f*cscale} $ 50 fF: absorbs trim-pair kickback, settles a full-scale code change to half a step in 10 ns
 Cnf trimn vss {50f*cscale} $ matches Cpf
 
 * junction stand-ins at 0.05 fF per fin
@@ -77,28 +79,28 @@ Cjcb5 cb5 vss {0.4f*cscale} $ 8 fins
 Cjcd5 cd5 vss {0.4f*cscale} $ 8 fins
 
 * wire loads
-Cwcb0 cb0 vss {0.15f*wirex*cscale}
-Cwcb1 cb1 vss {0.15f*wirex*cscale}
-Cwcb2 cb2 vss {0.15f*wirex*cscale}
-Cwcb3 cb3 vss {0.15f*wirex*cscale}
-Cwcb4 cb4 vss {0.15f*wirex*cscale}
-Cwcb5 cb5 vss {0.15f*wirex*cscale}
-Cwcd0 cd0 vss {0.15f*wirex*cscale}
-Cwcd1 cd1 vss {0.15f*wirex*cscale}
-Cwcd2 cd2 vss {0.15f*wirex*cscale}
-Cwcd3 cd3 vss {0.15f*wirex*cscale}
-Cwcd4 cd4 vss {0.15f*wirex*cscale}
-Cwcd5 cd5 vss {0.15f*wirex*cscale}
-Cwp0 p0 vss {0.15f*wirex*cscale}
-Cwp1 p1 vss {0.15f*wirex*cscale}
-Cwp2 p2 vss {0.15f*wirex*cscale}
-Cwp3 p3 vss {0.15f*wirex*cscale}
-Cwp4 p4 vss {0.15f*wirex*cscale}
-Cwn0 n0 vss {0.15f*wirex*cscale}
-Cwn1 n1 vss {0.15f*wirex*cscale}
-Cwn2 n2 vss {0.15f*wirex*cscale}
-Cwn3 n3 vss {0.15f*wirex*cscale}
-Cwn4 n4 vss {0.15f*wirex*cscale}
-Cwtrimp trimp vss {0.15f*wirex*cscale}
-Cwtrimn trimn vss {0.15f*wirex*cscale}
+Cwcb0 cb0 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwcb1 cb1 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwcb2 cb2 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwcb3 cb3 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwcb4 cb4 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwcb5 cb5 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwcd0 cd0 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwcd1 cd1 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwcd2 cd2 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwcd3 cd3 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwcd4 cd4 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwcd5 cd5 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwp0 p0 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwp1 p1 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwp2 p2 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwp3 p3 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwp4 p4 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwn0 n0 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwn1 n1 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwn2 n2 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwn3 n3 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwn4 n4 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwtrimp trimp vss {0.15f*wirex*cscale} $ local wire estimate
+Cwtrimn trimn vss {0.15f*wirex*cscale} $ local wire estimate
 .ends rx_trim

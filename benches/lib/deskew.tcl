@@ -49,6 +49,8 @@ Xref clk ref vddref 0 rx_ref
 }
 
 # Two slicers with their trims at code 32 on a decoder output, clock held low
+# Only the measured decoder carries them, because the other three decoders' outputs do not reach
+# the line buffer.
 proc deskew::slicers {name plus minus supply} {
     set text ""
     foreach side {a b} {
@@ -84,10 +86,17 @@ proc deskew::delay_lines {corner code outputs} {
 }
 
 # rx_linebuf loaded by four decoders: delay at every code, gain, bandwidth and power
-proc deskew::linebuf {corner folder} {
+# Given a list of codes it measures the delay at those alone and interpolates the rest.
+proc deskew::linebuf {corner folder {measured {}}} {
     variable swing
     variable probes
-    puts "deskew: rx_linebuf at [dict get $corner name], codes 0..31"
+    set full [expr {[llength $measured] == 0}]
+    if {$full} {
+        for {set code 0} {$code < 32} {incr code} {
+            lappend measured $code
+        }
+    }
+    puts "deskew: rx_linebuf at [dict get $corner name], codes [expr {$full ? "0..31" : $measured}]"
     set body "[spice::header $corner][spice::cells][drive]
 vbuffer vddbuf 0 {vdd}
 vdecoder vdddec 0 {vdd}
@@ -99,7 +108,7 @@ Xdec1 outp outn idle idle idle idle idle idle d1p d1n vdddec 0 rx_decoder
 Xdec2 idle idle outp outn idle idle idle idle d2p d2n vdddec 0 rx_decoder
 Xdec3 idle idle idle idle outp outn idle idle d3p d3n vdddec 0 rx_decoder
 Xdec4 idle idle idle idle idle idle outp outn d4p d4n vdddec 0 rx_decoder
-[slicers load1 d1p d1n vdddec][slicers load2 d2p d2n vdddec][slicers load3 d3p d3n vdddec][slicers load4 d4p d4n vdddec]
+[slicers load1 d1p d1n vdddec]
 .control
 set noaskquit
 alter voffset dc=[expr {2 * $swing}]
@@ -110,8 +119,11 @@ let ref_v = v(ref)
 echo \"output_cm = \$&output_cm\"
 echo \"power_mw = \$&power_mw\"
 echo \"ref_v = \$&ref_v\"
-[dc_points]"
-    foreach code $probes {
+"
+    if {$full} {
+        append body [dc_points]
+    }
+    foreach code [expr {$full ? $probes : {}}] {
         append body "[set_code $corner $code]ac dec 20 1e8 1e11\n"
         append body "let gdiff = db((v(outp)-v(outn))/(v(in)-v(ref)))\n"
         append body "meas ac gain_c$code find gdiff at=1e8\nlet glow = gain_c$code - 3\n"
@@ -120,9 +132,9 @@ echo \"ref_v = \$&ref_v\"
         append body "echo \"gain_db_c$code = \$&gain_c$code\"\necho \"bw_ghz_c$code = \$&bw_ghz_c$code\"\n"
     }
     append body "alter voffset dc=0\n"
-    for {set code 0} {$code < 32} {incr code} {
+    foreach code $measured {
         set outputs {buf outp outn}
-        if {$code in $probes} {
+        if {$full && $code in $probes} {
             lappend outputs dec d1p d1n
         }
         append body [delay_lines $corner $code $outputs]
@@ -130,17 +142,37 @@ echo \"ref_v = \$&ref_v\"
     append body "echo bench done\n.endc"
     set log [spice::run $folder linebuf "rx_linebuf deskew" $body]
 
-    set names {output_cm power_mw ref_v out_m60 in_m60 out_m10 in_m10 out_p10 in_p10 out_p60 in_p60}
-    foreach code $probes {
-        lappend names gain_db_c$code bw_ghz_c$code dec_delay_c$code
+    set names {output_cm power_mw ref_v}
+    if {$full} {
+        lappend names out_m60 in_m60 out_m10 in_m10 out_p10 in_p10 out_p60 in_p60
+        foreach code $probes {
+            lappend names gain_db_c$code bw_ghz_c$code dec_delay_c$code
+        }
     }
-    set delays {}
-    for {set code 0} {$code < 32} {incr code} {
+    foreach code $measured {
         lappend names buf_delay_c$code
     }
     set values [spice::values $log $names]
+
+    # delay at every code, straight lines between the measured ones
+    set delays {}
     for {set code 0} {$code < 32} {incr code} {
-        lappend delays [expr {[dict get $values buf_delay_c$code] * 1e-12}]
+        set below [lindex $measured 0]
+        foreach known $measured {
+            if {$known <= $code} {
+                set below $known
+            }
+        }
+        set above [lindex $measured end]
+        foreach known [lreverse $measured] {
+            if {$known >= $code} {
+                set above $known
+            }
+        }
+        set low [dict get $values buf_delay_c$below]
+        set high [dict get $values buf_delay_c$above]
+        set share [expr {$above == $below ? 0.0 : double($code - $below) / ($above - $below)}]
+        lappend delays [expr {($low + $share * ($high - $low)) * 1e-12}]
     }
     dict set values delays $delays
     return $values

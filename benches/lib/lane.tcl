@@ -92,7 +92,7 @@ proc lane::code_nets {value width} {
 }
 
 # The whole lane deck
-proc lane::deck {corner streams codes bits stop ics} {
+proc lane::deck {corner streams codes stop} {
     variable ui
     variable period
     variable edge
@@ -165,11 +165,6 @@ proc lane::deck {corner streams codes bits stop ics} {
     }
     append text "Xrx r1 r2 r3 r4 rc\n+ $nets\n+ q0e q0o q1e q1o q2e q2o q3e q3o vdd_rx vss rx_bundle\n\n"
 
-    # start from the settled reference and bias
-    foreach {node value} $ics {
-        append text ".ic v($node)=$value\n"
-    }
-
     # transient and waveforms
     set vectors {}
     foreach bit {0 1 2 3} {
@@ -181,9 +176,11 @@ proc lane::deck {corner streams codes bits stop ics} {
     }
     lappend vectors i(vtx) i(vrx)
     append text ".options method=gear reltol=1e-3 klu\n"
-    # The slow nodes start from their .ic values and the rest settles in the first nanoseconds, which
-    # avoids the operating point of the whole lane (it does not converge with the clocks stopped).
-    append text ".control\nsave [join $vectors]\ntran 0.5p [format %.4g $stop] 0 1p uic\n"
+    # Newton, gmin and source stepping all fail on the whole lane, and a start from uic leaves the
+    # devices' internal nodes at zero, so the operating point comes from a transient with every
+    # source held at its starting value. It must outlast the TX bias loop, which slews 1 pF at 20 uA
+    # and needs about 25 ns at tt.
+    append text ".control\nsave [join $vectors]\noptran 0 0 0 5p 60n 0\ntran 0.5p [format %.4g $stop] 0 1p\n"
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text "wrdata waves.txt [join $vectors]\necho bench done\n.endc\n"
     return $text
@@ -237,18 +234,18 @@ proc lane::deskew_codes {arrivals delays} {
 }
 
 # Figures of one lane run
-proc lane::judge {corner folder streams_path settle launch aperture} {
+proc lane::judge {corner folder streams_path settle launch aperture {extra {}}} {
     return [report figures --waves [file join $folder waves.txt] --stimulus $streams_path \
         --vdd [dict get $corner vdd] --settle-ns [expr {$settle * 1e9}] --launch-ns [expr {$launch * 1e9}] \
-        --aperture-ps [expr {$aperture * 1e12}]]
+        --aperture-ps [expr {$aperture * 1e12}] {*}$extra]
 }
 
 # Run the lane deck once
-proc lane::simulate {corner folder name streams codes count ics} {
+proc lane::simulate {corner folder name streams codes count} {
     variable period
     variable ui
     set stop [expr {$period + $count * $ui}]
-    set text [deck $corner $streams $codes $count $stop $ics]
+    set text [deck $corner $streams $codes $stop]
     set text [string map [list "wrdata waves.txt" "wrdata [file join $folder waves.txt]"] $text]
     set started [clock milliseconds]
     spice::run $folder $name "amamode lane, [dict get $corner name]" $text
@@ -261,14 +258,18 @@ proc lane::main {corner folder model_only} {
     if {$model_only} {
         error "the model does not take block parameters yet, so it has no figures to give"
     }
-    set count 300
+
+    # the reference settles in about 3 ns from the operating point's static clock line
+    set settle 4e-9
+    set scan 112
+    set count 208
     set streams [stimulus $folder $count]
     set streams_path [file join $folder stimulus.txt]
 
     # deskew from each line's arrival and the line buffer's delay per code
     set arrivals [line_skew $corner $folder]
     puts "lane: arrivals (ps) [lmap a $arrivals {format %.1f [expr {$a * 1e12}]}]"
-    set delays [deskew::delays $corner $folder]
+    set delays [dict get [deskew::linebuf $corner $folder {0 4 8 12 16 20 24 28 31}] delays]
     set deskew [deskew_codes $arrivals $delays]
     set unit [expr {([lindex $delays 31] - [lindex $delays 0]) / 31.0}]
     puts "lane: deskew codes $deskew, unit [format %.2f [expr {$unit * 1e12}]] ps"
@@ -278,37 +279,30 @@ proc lane::main {corner folder model_only} {
     set codes [dict create deskew $deskew centre 15 trim [lrepeat 8 $trim]]
     puts "lane: trim code $trim, sampling [format %.1f [expr {$aperture * 1e12}]] ps after ck"
 
-    # centring: a short run at mid-range, then move the clock onto the eye centre
-    set settle 4e-9
-    set short 160
-    simulate $corner $folder centring $streams $codes $short {}
-    set found [spice::values [judge $corner $folder $streams_path $settle $period $aperture] {centre_offset_ps ref_v}]
-    set shift [expr {[dict get $found centre_offset_ps] * 1e-12}]
-    set centre [expr {max(0, min(31, 15 + round($shift / $unit)))}]
+    # eye scan: a short run at mid-range finds the eye centre against the sampling instant
+    simulate $corner $folder scan $streams $codes $scan
+    set text [judge $corner $folder $streams_path $settle $period $aperture]
+    set shift [expr {[dict get [spice::values $text centre_offset_ps] centre_offset_ps] * 1e-12}]
+    puts "lane: eye centre [format %+.1f [expr {$shift * 1e12}]] ps from the sampling instant at mid-range"
+
+    # move the clock half the way later and the data half the way earlier, so both stay in range
+    set steps [expr {round($shift / $unit)}]
+    set later [expr {$steps / 2}]
+    set earlier [expr {$steps - $later}]
+    set limit [expr {min(31 - 15, [tcl::mathfunc::min {*}$deskew])}]
+    if {$earlier > $limit} {
+        set later [expr {$steps - $limit}]
+        set earlier $limit
+    }
+    set centre [expr {max(0, min(31, 15 + $later))}]
+    set deskew [lmap code $deskew {expr {max(0, min(31, $code - $earlier))}}]
     dict set codes centre $centre
-    puts "lane: eye centre [format %+.1f [expr {$shift * 1e12}]] ps from the clock at code 15, centring code $centre"
+    dict set codes deskew $deskew
+    puts "lane: centring code $centre, deskew codes $deskew"
 
     # the whole record with the trained codes
-    simulate $corner $folder lane $streams $codes $count [list xrx.ref [dict get $found ref_v]]
-    puts [judge $corner $folder $streams_path $settle $period $aperture]
+    simulate $corner $folder lane $streams $codes $count
+    puts [judge $corner $folder $streams_path $settle $period $aperture \
+        [list --plot [file join $folder eyes.png] --title "decoded eyes at the slicer input, [dict get $corner name] (schematic, lane bench)"]]
     puts "codes: deskew $deskew centre $centre trim $trim (found by this script's own sweeps, not by the logic)"
-}
-
-# Settled bias and reference nodes from a quiet operating point of the TX bias and one cell
-proc lane::bias_ics {corner folder} {
-    set deck "[spice::header $corner][spice::cells]Vdd vdd 0 {vdd}\n"
-    append deck "Xbias vbp f1 f2 f3 f4 f5 vdd 0 tx_bias\n"
-    foreach node {f1 f2 f3 f4 f5 line} {
-        append deck "V$node $node 0 0.111\n"
-    }
-    append deck "Xcell vdd 0 line 0 vbp vdd 0 tx_cell\n"
-    append deck ".control\nop\nlet vbp = v(vbp)\nlet cell = i(vline)\nlet floor = i(vf5)\n"
-    append deck "echo \"vbp = \$&vbp\"\necho \"cell = \$&cell\"\necho \"floor = \$&floor\"\necho bench done\n.endc\n"
-    set values [spice::values [spice::run $folder bias "tx bias operating point" $deck] {vbp cell floor}]
-
-    # clock line mean: floor plus two of four cells on average, into 70 ohm at each end
-    set mean [expr {([dict get $values floor] + 2 * [dict get $values cell]) * 35.0 * [dict get $corner rscale]}]
-    puts "lane: vbp [format %.4f [dict get $values vbp]] V, cell [format %.3f [expr {[dict get $values cell] * 1e3}]] mA,\
-        clock floor [format %.3f [expr {[dict get $values floor] * 1e3}]] mA, clock mean [format %.4f $mean] V"
-    return [list xtx.xbias.vbp [dict get $values vbp] xrx.xref.mean1 $mean xrx.xref.mean2 $mean xrx.ref $mean]
 }

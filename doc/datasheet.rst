@@ -1,0 +1,181 @@
+amamode datasheet
+=================
+
+amamode carries four bits on one bundle of four coupled lines, one bit per propagation mode, at 16 Gb/s
+per line over 30 mm of a module's organic substrate. A fifth line forwards the 8 GHz half-rate clock.
+The circuits are ASAP7 low-threshold FinFETs at 0.70 V ±5 % and 0 to 105 °C. This page states what the
+design does and what each figure comes from. Figures marked *model* come from the Python model, those
+marked *schematic* from ngspice runs of the transistor netlists with estimated wire loads. Nothing is
+drawn, so no figure is extracted.
+
+Changes from the published form
+-------------------------------
+
+The multimode-signaling paper (Sections III and IV) showed the code on a 20 cm board at 5 Gb/s with an
+ideal codec and 70 Ω diagonal terminations. amamode differs as follows.
+
+- The channel is 30 mm of organic substrate at 16 Gb/s per line, so loss is 4 dB at 8 GHz (mean of the
+  four modes) instead of a long board's.
+- The codec is made of circuits. A current-mode encoder steers signed cells around a per-line bias, and
+  four summing transconductance decoders rebuild the bits. Their gain, bandwidth, noise and offset are in
+  every figure.
+- The receiver terminates each mode in its own impedance (``rx_termnet``). With kL 0.45 and kC 0.34 the
+  modal impedances are 151.8 Ω (t0), 49.9 Ω (t1, t3) and 29.7 Ω (t2), and a 70 Ω diagonal reflects
+  t0 and t2 strongly at both ends. The transmitter keeps 70 Ω source terminations.
+- A forwarded clock, per-line switched-load deskew, a CTLE zero per decoder and training replace the
+  paper's ideal timing.
+
+The model's echo share and eye for both receiver terminations are below. The modal network keeps every
+echo within 5 % at both ends of the resistor spread, where the diagonal 70 Ω termination leaves 8 to
+18 % on t0 and t2. The diagonal termination closes bit 2 at rscale 1.2 (8 mV, 0.24 UI). At rscale 0.8 its
+peak-distortion eye is close to the modal one, so the model confirms the review's case at the typical
+and high resistor corners only.
+
+.. list-table:: Echo share of each decoded bit after one round trip (model, ``python -m model.channel``)
+   :header-rows: 1
+
+   * - RX termination
+     - rscale
+     - t0
+     - t1, t3
+     - t2
+   * - modal
+     - 0.8
+     - +4.86 %
+     - −0.66 %
+     - −3.53 %
+   * - modal
+     - 1.0
+     - 0.00 %
+     - −0.05 %
+     - 0.00 %
+   * - modal
+     - 1.2
+     - −2.68 %
+     - +2.19 %
+     - +4.15 %
+   * - diagonal 70 Ω
+     - 0.8
+     - +16.73 %
+     - +0.33 %
+     - +8.54 %
+   * - diagonal 70 Ω
+     - 1.0
+     - +11.75 %
+     - +2.72 %
+     - +13.68 %
+   * - diagonal 70 Ω
+     - 1.2
+     - +7.58 %
+     - +6.05 %
+     - +17.62 %
+
+.. list-table:: Worst decoded eye at the RX pads, ideal codec, peak distortion (model, ``python -m model.pda``)
+   :header-rows: 1
+
+   * - RX termination
+     - rscale / cscale
+     - worst bit
+     - height
+     - width
+     - width estimate at 1e-12
+   * - modal
+     - 0.8 / 1.2
+     - 2
+     - 28.6 mV
+     - 0.615 UI
+     - 0.266 UI
+   * - modal
+     - 1.0 / 1.0
+     - 2
+     - 25.5 mV
+     - 0.562 UI
+     - 0.202 UI
+   * - modal
+     - 1.2 / 0.8
+     - 2
+     - 21.3 mV
+     - 0.490 UI
+     - 0.118 UI
+   * - diagonal 70 Ω
+     - 0.8 / 1.2
+     - 2
+     - 34.2 mV
+     - 0.616 UI
+     - 0.287 UI
+   * - diagonal 70 Ω
+     - 1.0 / 1.0
+     - 2
+     - 20.7 mV
+     - 0.436 UI
+     - 0.081 UI
+   * - diagonal 70 Ω
+     - 1.2 / 0.8
+     - 2
+     - 8.0 mV
+     - 0.244 UI
+     - 0.000 UI
+
+The width estimate assumes 0.6 ps rms clock jitter and 1.0 mV rms noise and is an estimate, not a
+measured error rate. The eyes are at the pads before any receiver gain, with the deskew that the
+receiver applies to line 3.
+
+.. image:: plots/model_eyes.png
+
+Channel
+-------
+
+The bundle is a 2×2 stacked stripline, symmetric under both mirrors, so ZY has the Hadamard
+eigenvectors at every frequency (the model's angle to T is 5·10⁻¹⁰ degrees). Loss is
+R(f) = Rdc + Rs·√f with Rdc 190 Ω/m and Rs 0.0123 Ω/(m·√Hz), and G = ωC·tanδ with tanδ 0.015. The board
+does not move with the die corner. The SPICE ladder (``channel/channel.sp``) is written by
+``python -m model.ladder`` from the same matrices, with 44 coupled sections, and ``tests/test_channel.py``
+checks it against the analytic transfer.
+
+.. list-table:: Modes at 8 GHz over 30 mm (model, ``python -m model.channel``)
+   :header-rows: 1
+
+   * - mode
+     - Z
+     - group delay
+     - pulse peak
+     - loss
+     - conductor
+     - dielectric
+   * - t0
+     - 151.8 Ω
+     - 186.15 ps
+     - 210.05 ps
+     - 1.73 dB
+     - 1.10 dB
+     - 0.62 dB
+   * - t1, t3
+     - 49.9 Ω
+     - 186.83 ps
+     - 209.75 ps
+     - 3.99 dB
+     - 3.36 dB
+     - 0.61 dB
+   * - t2
+     - 29.7 Ω
+     - 186.90 ps
+     - 208.95 ps
+     - 6.29 dB
+     - 5.65 dB
+     - 0.60 dB
+
+The mean modal loss is 4.00 dB at 8 GHz, 85 % of it in the conductors. The modal delay spread is 1.1 ps
+on pulse peaks and 0.74 ps in group delay at 8 GHz, within the 4 ps the shared sampling clock allows.
+The clock line is a 70.0 Ω line with 3.03 dB at 8 GHz and 190.8 ps. Line 3 carries 12 ps of extra,
+uncoupled length in its breakout at the RX end.
+
+The neighbouring bundles sit 3.5 line pitches away (bundle pitch 4.5 line pitches), which couples their
+near lines to the bundle with kL 0.0025 and kC 0.0018. The model's estimate of aggressor crosstalk at the
+slicer at ss, for ±55 mV aggressors and a receive gain of 3, is 4.1 mV on t0 and under 2.7 mV on the
+other bits.
+
+.. image:: plots/channel_loss.png
+
+Residual decoded crosstalk
+   The model's peak crosstalk share with the modal termination is 10 to 17 % of a bit's swing (15 % at
+   rscale 1), above the 5 % stretch row. Most of it is mode conversion at line 3's uncoupled breakout.
