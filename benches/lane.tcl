@@ -10,11 +10,8 @@ source [file join $here lib lane.tcl]
 # Read the corner and overrides
 set arguments {}
 set overrides {}
-set model_only 0
 foreach word $argv {
-    if {$word eq "--model"} {
-        set model_only 1
-    } elseif {[string match *=* $word]} {
+    if {[string match *=* $word]} {
         lappend overrides $word
     } else {
         lappend arguments $word
@@ -25,7 +22,7 @@ set folder [spice::folder lane $corner]
 puts "lane: corner [dict get $corner name], wirex [dict get $corner wirex], folder $folder"
 
 if {[catch {
-    lane::main $corner $folder $model_only
+    lane::main $corner $folder
 } message]} {
     puts stderr "lane: $message"
     exit 1

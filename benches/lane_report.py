@@ -108,10 +108,15 @@ def figures(arguments):
         if np.max(np.abs(spacing - UI)) > 0.2 * UI:
             raise ValueError(f"bit {bit}: sampling instants are not one UI apart")
         at_sample = measure.eye(time, volts, bits, UI, start, 0.5)
-        centred = measure.eye(time, volts, bits, UI, start + (at_sample.best_phase - 0.5) * UI, 0.5)
+
+        # measure the width again with the window centred on the open run, so no edge is cut off
+        if np.isfinite(at_sample.centre_phase):
+            centres.append((at_sample.centre_phase - 0.5) * UI)
+            centred = measure.eye(time, volts, bits, UI, start + centres[-1], 0.5)
+        else:
+            centred = at_sample
         eyes.append(measure.Eye(at_sample.height, centred.width, at_sample.best_phase,
-                                at_sample.best_height, 0.5))
-        centres.append((at_sample.best_phase - 0.5) * UI)
+                                at_sample.best_height, 0.5, at_sample.centre_phase))
         levels = np.interp(sampled[:bits.size], time, volts)
         traces.append((time, volts, sampled[:bits.size]))
 
@@ -122,7 +127,7 @@ def figures(arguments):
         except ValueError as error:
             opening = f"no EOF ({error})"
         print(f"bit {bit}: eye {at_sample.height * 1e3:.1f} mV at the sampling instant, "
-              f"{centred.width:.3f} UI wide, best phase {(at_sample.best_phase - 0.5) * UI * 1e12:+.1f} ps "
+              f"{centred.width:.3f} UI wide, centre {(at_sample.centre_phase - 0.5) * UI * 1e12:+.1f} ps "
               f"from the sampling instant, {opening}")
 
     # energy over the compared window
@@ -135,7 +140,12 @@ def figures(arguments):
 
     worst = measure.worst_eye(eyes)
     print(f"power: tx {tx_power * 1e3:.2f} mW, rx {rx_power * 1e3:.2f} mW")
-    print(f"centre_offset_ps = {np.mean(centres) * 1e12:.2f}")
+    # with no open eye the clock stays where it is
+    if centres:
+        print(f"centre_offset_ps = {np.mean(centres) * 1e12:.2f}")
+    else:
+        print("note: no decoded eye is open, so no centre was found")
+        print("centre_offset_ps = 0")
     print(f"ref_v = {float(np.mean(waves['v(xrx.ref)'][window])):.5f}")
     print(f"errors = {errors}")
     print(f"bits = {compared}")

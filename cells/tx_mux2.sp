@@ -82,4 +82,8 @@ Cw_mb0_p mb0_p vss {0.15f*wirex*cscale}
 Cw_mb0_n mb0_n vss {0.15f*wirex*cscale}
 Cw_mb1_p mb1_p vss {0.15f*wirex*cscale}
 Cw_mb1_n mb1_n vss {0.15f*wirex*cscale}
+Cw_l0_fb_p l0_fb_p vss {0.15f*wirex*cscale}
+Cw_l0_fb_n l0_fb_n vss {0.15f*wirex*cscale}
+Cw_l1_fb_p l1_fb_p vss {0.15f*wirex*cscale}
+Cw_l1_fb_n l1_fb_n vss {0.15f*wirex*cscale}
 .ends tx_mux2

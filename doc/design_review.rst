@@ -114,7 +114,8 @@ Second reading
      - With the training mux on CK_I, a line with no skew shows no transition inside the centring range.
      - blocks training
      - The training ``tx_mux2`` runs from CK_Q/CK_QB, so training edges arrive near the sampling edge.
-     - Built in ``tx_bundle``. The training state is not built yet.
+     - Built in ``tx_bundle``. The training state, which must measure each line's skew with the
+       centring and deskew sweeps together, is not built yet and stands in the pending list.
    * - C3
      - Switched loads add delay by slowing poles, so four stages cannot give the deskew range at
        10 GHz.
@@ -126,5 +127,6 @@ Second reading
      - A 35 Ω clock line at the data lines' floor sits 32 mV below their mean, so bit 0 is lost.
      - blocks the PRBS rows
      - The clock line's floor is set apart so its RX mean equals the data lines' mean.
-     - ``tx_bias`` gives the clock line 1.10 mA (the realised Z(t0) is 151.8 Ω). ``benches/tx.tcl``
-       prints both means (107.8 and 107.7 mV at tt).
+     - ``tx_bias`` gives the clock line 1.10 mA (the realised Z(t0) is 151.8 Ω). The row
+       ``clock_mean_match`` of ``signoff/amamode.toml`` holds the difference of the means from
+       ``benches/tx.tcl`` within 1 mV at every corner.

@@ -120,6 +120,7 @@ class Eye:
     best_phase: float
     best_height: float
     sample_phase: float
+    centre_phase: float = 0.5
 
 
 def _eye_margins(time, volts, bits, ui, t0, phases):
@@ -140,7 +141,8 @@ def eye(time, volts, bits, ui, t0, sample_phase):
     Bit n occupies [t0 + n*ui, t0 + (n+1)*ui) and phases are fractions of that
     interval. The height (V) is the lowest one minus the highest zero at
     sample_phase and is negative when the eye is closed. The width (UI) is the
-    widest run of phases at which every one is above 0 V and every zero below.
+    widest run of phases at which every one is above 0 V and every zero below,
+    and centre_phase the middle of that run (NaN when the eye is closed).
     """
     time = _time_vector(time)
     volts = _finite_vector("volts", volts)
@@ -165,18 +167,22 @@ def eye(time, volts, bits, ui, t0, sample_phase):
 
     low_at, high_at = _eye_margins(time, volts, bits, ui, t0, np.array([sample_phase]))
     best = int(np.argmax(heights))
+    width, centre = _widest_open_run(phases, margin)
     return Eye(
         height=float(low_at[0] - high_at[0]),
-        width=_widest_open_run(phases, margin),
+        width=width,
         best_phase=float(phases[best]),
         best_height=float(heights[best]),
         sample_phase=float(sample_phase),
+        centre_phase=centre,
     )
 
 
 def _widest_open_run(phases, margin):
+    """Width of the widest open run of phases, and its middle (NaN when the eye is closed)."""
     open_points = margin > 0
     widest = 0.0
+    centre = math.nan
     start = None
     for i in range(phases.size + 1):
         is_open = i < phases.size and open_points[i]
@@ -186,9 +192,11 @@ def _widest_open_run(phases, margin):
             stop = i - 1
             left = phases[start] if start == 0 else _crossing(phases, margin, start - 1, start)
             right = phases[stop] if stop == phases.size - 1 else _crossing(phases, margin, stop, stop + 1)
-            widest = max(widest, right - left)
+            if right - left > widest:
+                widest = right - left
+                centre = (left + right) / 2
             start = None
-    return float(widest)
+    return float(widest), float(centre)
 
 
 def _crossing(phases, margin, first, second):

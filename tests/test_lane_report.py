@@ -81,3 +81,89 @@ def test_slicer_events_missing_vector_fails():
     del waves["v(q0o)"]
     with pytest.raises(KeyError):
         lane_report.slicer_events(time, waves, 0, VDD, 0.0)
+
+
+def synthetic_lane(path, flip=None, latency=5, amplitude=0.05, supply_ma=(20.0, 10.0)):
+    """A waves file and stimulus of a lane whose slicers return the sent bits `latency` UI late."""
+    ui = lane_report.UI
+    count = 160
+    streams = {f"bit{k}": np.roll(np.tile([1, 0, 0, 1, 1, 1, 0, 1], count // 8), 3 * k)[:count] for k in range(4)}
+    stimulus = path / "stimulus.txt"
+    stimulus.write_text("".join(f"{name}: {' '.join(map(str, bits))}\n" for name, bits in streams.items()))
+
+    # sampling instants every UI, even ones on ck
+    time = np.arange(0, (count + 2) * ui, 0.5e-12)
+    launch = 125e-12
+    delay = launch + latency * ui + 0.5 * ui - 5e-12
+    waves = {"v(xrx.ck)": clock(time, delay), "v(xrx.ckb)": clock(time, delay + PERIOD / 2)}
+    edges = {"e": lane_report.rising_crossings(time, waves["v(xrx.ck)"], VDD / 2),
+             "o": lane_report.rising_crossings(time, waves["v(xrx.ckb)"], VDD / 2)}
+    for k in range(4):
+        bits = streams[f"bit{k}"]
+
+        # decoded NRZ that is centred on the sampling instants
+        index = np.clip(np.floor((time - launch) / ui).astype(int) - latency, 0, count - 1)
+        level = np.where(bits[index] == 1, amplitude, -amplitude)
+        waves[f"v(xrx.dec{k}p)"] = 0.25 + level / 2
+        waves[f"v(xrx.dec{k}n)"] = 0.25 - level / 2
+
+        # each decision is the bit at its instant, valid 20 ps after the edge
+        for half, instants in edges.items():
+            q = np.zeros_like(time)
+            for instant in instants:
+                n = int(np.floor((instant - launch) / ui)) - latency
+                value = bits[min(max(n, 0), count - 1)]
+                if flip is not None and (k, round(n)) == flip:
+                    value = 1 - value
+                q[time >= instant + 20e-12] = VDD * value
+            waves[f"v(q{k}{half})"] = q
+    waves["v(xrx.ref)"] = np.full_like(time, 0.11)
+    waves["i(vtx)"] = np.full_like(time, -supply_ma[0] * 1e-3)
+    waves["i(vrx)"] = np.full_like(time, -supply_ma[1] * 1e-3)
+
+    names = list(waves)
+    table = np.column_stack([time] + [waves[name] for name in names])
+    wavefile = path / "waves.txt"
+    np.savetxt(wavefile, table, header=" ".join(["time"] + names), comments="")
+    return wavefile, stimulus
+
+
+def run_figures(wavefile, stimulus, capsys):
+    arguments = type("Arguments", (), dict(waves=str(wavefile), stimulus=str(stimulus), vdd=VDD, settle_ns=2.0,
+                                          launch_ns=0.125, aperture_ps=0.0, max_latency=24, plot=None,
+                                          title=""))
+    lane_report.figures(arguments)
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = float(value)
+    return values
+
+
+def test_figures_of_a_clean_lane(tmp_path, capsys):
+    values = run_figures(*synthetic_lane(tmp_path), capsys)
+    assert values["errors"] == 0
+    assert values["bits"] > 4 * 100
+    assert values["eye_height_mv"] == pytest.approx(100, abs=1)
+    assert values["eye_width_ui"] > 0.95
+    # 30 mA at 0.7 V over four bits a UI
+    assert values["energy_pj_per_bit"] == pytest.approx(0.030 * VDD * lane_report.UI / 4 * 1e12, rel=0.02)
+
+
+def test_figures_count_a_flipped_decision(tmp_path, capsys):
+    values = run_figures(*synthetic_lane(tmp_path, flip=(2, 80)), capsys)
+    assert values["errors"] == 1
+
+
+def test_figures_fail_on_a_missing_clock(tmp_path, capsys):
+    wavefile, stimulus = synthetic_lane(tmp_path)
+    text = wavefile.read_text().splitlines()
+    header = text[0].split()
+    column = header.index("v(xrx.ck)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[column] = "0.0"
+    wavefile.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(ValueError):
+        run_figures(wavefile, stimulus, capsys)

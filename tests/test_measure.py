@@ -338,3 +338,20 @@ def test_read_wrdata_rejects_garbled(tmp_path, text, names):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(OSError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_eye_centre_is_the_middle_of_the_open_run():
+    # a flat-topped eye open from 0.2 to 0.9 UI: the centre is 0.55, whatever phase the height peaks at
+    time = np.arange(0, 40 * UI, 0.25e-12)
+    bits = np.tile([1, 0], 20)
+    phase = np.mod(time / UI, 1.0)
+    level = np.where(bits[np.minimum((time // UI).astype(int), bits.size - 1)] == 1, 1.0, -1.0)
+    volts = np.where((phase > 0.2) & (phase < 0.9), level, -level)
+    found = measure.eye(time, volts, bits[:38], UI, 0.0, 0.5)
+    assert found.width == pytest.approx(0.7, abs=0.02)
+    assert found.centre_phase == pytest.approx(0.55, abs=0.02)
+
+    # the same eye shifted later by 0.1 UI moves its centre the same way
+    shifted = np.interp(time - 0.1 * UI, time, volts)
+    moved = measure.eye(time, shifted, bits[:38], UI, 0.0, 0.5)
+    assert moved.centre_phase == pytest.approx(0.65, abs=0.02)

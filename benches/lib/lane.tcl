@@ -252,12 +252,9 @@ proc lane::simulate {corner folder name streams codes count} {
     puts "lane: $name simulated [format %.2f [expr {$stop * 1e9}]] ns in [expr {([clock milliseconds] - $started) / 1000}] s"
 }
 
-proc lane::main {corner folder model_only} {
+proc lane::main {corner folder} {
     variable period
     variable ui
-    if {$model_only} {
-        error "the model does not take block parameters yet, so it has no figures to give"
-    }
 
     # the reference settles in about 3 ns from the operating point's static clock line
     set settle 4e-9

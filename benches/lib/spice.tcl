@@ -145,11 +145,11 @@ proc spice::run {folder name title body} {
     return $text
 }
 
-# Values printed as 'name = number'; a missing or failed one is fatal
+# Values printed as 'name = number', perhaps with a note after it; a missing or failed one is fatal
 proc spice::values {text names} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value] && [string is double -strict $value]} {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s.*)?$} $line -> key value] && [string is double -strict $value]} {
             dict set found [string tolower $key] $value
         }
     }
