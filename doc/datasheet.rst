@@ -179,3 +179,138 @@ other bits.
 Residual decoded crosstalk
    The model's peak crosstalk share with the modal termination is 10 to 17 % of a bit's swing (15 % at
    rscale 1), above the 5 % stretch row. Most of it is mode conversion at line 3's uncoupled breakout.
+
+Transmitter
+-----------
+
+Each line's current is I0 + Σk IU·(1 + T_jk·d_k): four ``tx_cell`` per line steer 2·IU = 1.0 mA from a
+PMOS source into the line or into ground, and ``tx_bias`` adds the floor I0 = 0.25 mA. The clock line has
+four cells of one sign and a floor of 1.10 mA, so that its mean at the receiver (35 Ω) equals the data
+lines' mean (70 Ω in parallel with the 151.8 Ω t0 termination). ``tx_bias`` holds I·R constant against
+a replica cell and a resistor of the same kind. The half-rate ``tx_mux2`` puts d0 out while CK_I is high
+and d1 while it is low. The select codes of ``tx_sel`` are 00 own bit, 01 training bit, 10 hold on and
+11 hold off.
+
+.. list-table:: Transmitter at tt (schematic, ``tclsh benches/tx.tcl tt``)
+   :header-rows: 1
+
+   * - figure
+     - bit 0
+     - bit 1
+     - bit 2
+     - bit 3
+     - clock line
+   * - delay from the clock edge to the line current (ps)
+     - 67.9
+     - 69.3
+     - 69.3
+     - 69.1
+     - 69.2
+   * - pad edge 20-80 %, mean (ps)
+     - 16.7
+     - 8.1
+     - 7.2
+     - 8.1
+     - 8.3
+   * - swing on every line, peak to peak (mV)
+     - 46.3
+     - 28.9
+     - 20.9
+     - 28.9
+     - 153.1
+
+The quiet data lines sit at 107.8 mV and the clock line at 107.7 mV. IU × rscale moves by −1.0 % and
++0.8 % at rscale 0.8 and 1.2. The transmitter draws 17.3 mW, of which 15.5 mW is cells, floors and bias.
+Bit 0's pad edge misses the 10 ps budget, because its mode sees 47.9 Ω against about 170 fF per line.
+
+Receiver
+--------
+
+The receiver works at a low common mode: every stage has PMOS inputs and resistor loads to ground, and
+each block biases its tails from a diode and a resistor of the same kind, so swings hold over the
+resistor spread.
+
+.. list-table:: Deskew and clock path (schematic, ``tclsh benches/deskew.tcl CORNER``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+   * - largest step between codes (ps)
+     - 1.12
+     - 1.08
+     - 1.08
+   * - range, code 31 less code 0 (ps)
+     - 33.0
+     - 29.2
+     - 29.1
+   * - bandwidth at codes 0 / 15 / 31 (GHz)
+     - 10.1 / 6.5 / 4.9
+     - 13.3 / 7.0 / 5.2
+     - 12.6 / 7.0 / 5.3
+   * - line buffer DC gain
+     - 1.38
+     - 0.012
+     - 0.099
+   * - clock path less data path at code 15 (ps)
+     - 1.5
+     - 0.9
+     - 1.1
+
+The line buffer's gain collapses at the slow corners, so the lane meets its rows at tt only for now
+(see the design failures).
+
+.. list-table:: Decoder per mode (schematic, ``tclsh benches/decoder.tcl tt``)
+   :header-rows: 1
+
+   * - mode
+     - rshunt
+     - rdeg
+     - cdeg
+     - DC gain per input
+     - peaking at 8 GHz
+     - output noise to 20 GHz
+   * - t0
+     - 940 Ω
+     - 1160 Ω
+     - 28 fF
+     - 0.33
+     - 2.6 dB
+     - 0.76 mV rms
+   * - t1, t3
+     - 1.65 kΩ
+     - 570 Ω
+     - 120 fF
+     - 0.56
+     - 2.8 dB
+     - 0.94 mV rms
+   * - t2
+     - 40 kΩ
+     - 950 Ω
+     - 160 fF
+     - 0.80
+     - 3.4 dB
+     - 1.33 mV rms
+
+.. list-table:: Slicer, trim and clock converter at tt (schematic, ``tclsh benches/slicer.tcl tt``)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - offset at trim code 32, even / odd slicer
+     - −0.03 / 0.22 mV
+   * - trim step, mean / largest
+     - 1.46 / 1.53 mV
+   * - trim range
+     - ±45.5 mV
+   * - clock to q, 2 mV input
+     - 37.5 ps
+   * - sampling instant after ck rising at the slicer
+     - 11.8 ps
+   * - ``rx_c2c`` delay and duty error
+     - 30.3 ps, 0.75 ps
+
+The reference ``rx_ref`` follows the clock line's mean with −0.13 mV error, 0.11 mV of ripple and 3.0 ns
+of settling at tt (schematic, ``tclsh benches/ref.tcl tt``). At ss_hot it misses all three budgets
+(1.54 mV, 0.75 mV and 5.5 ns).

@@ -12,6 +12,15 @@ import numpy as np
 PLOTS = Path(__file__).resolve().parent.parent / "doc" / "plots"
 
 
+def _save(figure, path):
+    """Write a figure and report its size."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
+    return path
+
+
 def channel_loss(path=None):
     """Insertion loss of each mode and of the clock line, matched at both ends, 0 to 20 GHz."""
     from model import channel
@@ -38,12 +47,7 @@ def channel_loss(path=None):
     axes.set_title("Channel loss (model, matched ends)")
     figure.tight_layout()
 
-    # write the figure
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
-    print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
-    return path
+    return _save(figure, path)
 
 
 def model_eyes(path=None, rscale=1.0):
@@ -94,12 +98,7 @@ def model_eyes(path=None, rscale=1.0):
     figure.suptitle(f"Decoded eyes, PRBS7 replay and peak-distortion bound (model, rscale {rscale:g})", fontsize=9)
     figure.tight_layout()
 
-    # write the figure
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
-    print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
-    return path
+    return _save(figure, path)
 
 
 def main(argv):

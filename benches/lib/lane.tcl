@@ -92,7 +92,7 @@ proc lane::code_nets {value width} {
 }
 
 # The whole lane deck
-proc lane::deck {corner streams codes stop} {
+proc lane::deck {corner streams codes stop {optran {}}} {
     variable ui
     variable period
     variable edge
@@ -176,14 +176,36 @@ proc lane::deck {corner streams codes stop} {
     }
     lappend vectors i(vtx) i(vrx)
     append text ".options method=gear reltol=1e-3 klu\n"
-    # Newton, gmin and source stepping all fail on the whole lane, and a start from uic leaves the
-    # devices' internal nodes at zero, so the operating point comes from a transient with every
-    # source held at its starting value. It must outlast the TX bias loop, which slews 1 pF at 20 uA
-    # and needs about 25 ns at tt.
-    append text ".control\nsave [join $vectors]\noptran 0 0 0 5p 60n 0\ntran 0.5p [format %.4g $stop] 0 1p\n"
+
+    # an operating point run writes every node as .ic, and the transient starts from it
+    if {$stop eq "op"} {
+        append text ".control\noptran $optran\nop\nwrnodev operating.ic\necho bench done\n.endc\n"
+        return $text
+    }
+    append text ".include operating.ic\n"
+    append text ".control\nsave [join $vectors]\ntran 0.5p [format %.4g $stop] 0 1p uic\n"
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text "wrdata waves.txt [join $vectors]\necho bench done\n.endc\n"
     return $text
+}
+
+# Operating point of the whole lane, written as .ic lines for the transients
+# Newton, gmin and source stepping all fail on the whole lane, and a start from uic alone leaves
+# every node at zero, so the operating point comes from a transient with every source held at its
+# starting value. It must outlast the TX bias loop, which slews 1 pF at 20 uA and needs about 25 ns
+# at tt. That transient can stop on a too small time step, so other steps are tried in turn.
+proc lane::operating_point {corner folder streams codes} {
+    foreach optran {{0 0 0 5p 60n 0} {0 0 0 2p 60n 0} {0 0 0 10p 80n 0} {0 0 0 1p 60n 0}} {
+        set text [deck $corner $streams $codes op $optran]
+        set text [string map [list "wrnodev operating.ic" "wrnodev [file join $folder operating.ic]"] $text]
+        set started [clock milliseconds]
+        if {![catch {spice::run $folder operating "amamode lane operating point, [dict get $corner name]" $text} message]} {
+            puts "lane: operating point by a held transient (optran $optran) in [expr {([clock milliseconds] - $started) / 1000}] s"
+            return
+        }
+        puts "lane: operating point with optran $optran failed: $message"
+    }
+    error "no operating point of the lane was found"
 }
 
 # Arrival of a step on each data line at its RX pad, one line driven at a time
@@ -246,7 +268,8 @@ proc lane::simulate {corner folder name streams codes count} {
     variable ui
     set stop [expr {$period + $count * $ui}]
     set text [deck $corner $streams $codes $stop]
-    set text [string map [list "wrdata waves.txt" "wrdata [file join $folder waves.txt]"] $text]
+    set text [string map [list "wrdata waves.txt" "wrdata [file join $folder waves.txt]" \
+        ".include operating.ic" ".include \"[file join $folder operating.ic]\""] $text]
     set started [clock milliseconds]
     spice::run $folder $name "amamode lane, [dict get $corner name]" $text
     puts "lane: $name simulated [format %.2f [expr {$stop * 1e9}]] ns in [expr {([clock milliseconds] - $started) / 1000}] s"
@@ -277,6 +300,8 @@ proc lane::main {corner folder} {
     puts "lane: trim code $trim, sampling [format %.1f [expr {$aperture * 1e12}]] ps after ck"
 
     # eye scan: a short run at mid-range finds the eye centre against the sampling instant
+    # The codes only switch capacitors in, so one operating point serves every code.
+    operating_point $corner $folder $streams $codes
     simulate $corner $folder scan $streams $codes $scan
     set text [judge $corner $folder $streams_path $settle $period $aperture]
     set shift [expr {[dict get [spice::values $text centre_offset_ps] centre_offset_ps] * 1e-12}]
