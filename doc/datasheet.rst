@@ -314,3 +314,58 @@ The line buffer's gain collapses at the slow corners, so the lane meets its rows
 The reference ``rx_ref`` follows the clock line's mean with −0.13 mV error, 0.11 mV of ripple and 3.0 ns
 of settling at tt (schematic, ``tclsh benches/ref.tcl tt``). At ss_hot it misses all three budgets
 (1.54 mV, 0.75 mV and 5.5 ns).
+
+Lane
+----
+
+The lane bench (``tclsh benches/lane.tcl CORNER``) drives a 127-bit PRBS7 on each decoded bit, at four
+phases of one sequence, through the transmitter, pads, channel and receiver, with the four aggressor
+lines toggling their own PRBS. It simulates 208 bit times per line and compares every decision after
+4 ns with the bits sent. Until the controller trains on the model, the script finds its own codes: the
+deskew codes from each line's arrival and the line buffer's delay per code, the trims from the slicer
+bench's offset, and the centring from a 112-bit eye scan whose eye centre sets the clock half the way
+later and the data half the way earlier.
+
+.. list-table:: Lane at tt (schematic, ``tclsh benches/lane.tcl tt``)
+   :header-rows: 1
+
+   * - bit
+     - errors
+     - bits compared
+     - eye at the sampling instant
+     - eye width
+     - EOF
+   * - 0 (t0)
+     - 0
+     - 139
+     - 41.3 mV
+     - 0.62 UI
+     - 0.83
+   * - 1 (t1)
+     - 0
+     - 139
+     - 44.4 mV
+     - 0.90 UI
+     - 0.84
+   * - 2 (t2)
+     - 0
+     - 139
+     - 15.1 mV
+     - 0.70 UI
+     - 0.61
+   * - 3 (t3)
+     - 0
+     - 139
+     - 40.7 mV
+     - 0.91 UI
+     - 0.83
+
+The trained codes at tt are deskew 16, 15, 2 and 15 for lines 1 to 4, centring 20 and trim 32. The
+lane draws 15.5 mW in the transmitter and 13.7 mW in the receiver, 0.457 pJ per decoded bit. A run of
+556 bits shows that the lane works, not its error rate. Note that the TX current still rises from 19 to
+23 mA through the counted window, so the figures are those of a lane whose bias is still settling.
+
+.. image:: plots/lane_eyes_tt.png
+
+At ss_hot and ss_cold the line and clock buffers' gain collapses and the slicers get no clock, and at
+ff_cold no operating point of the lane is found yet, so the lane has no figures at those corners.

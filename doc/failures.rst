@@ -110,9 +110,19 @@ Lane
 
 Operating point of the whole lane
    Newton iteration, gmin stepping and source stepping all fail on the whole lane. A start from
-   ``uic`` leaves the devices' internal nodes at zero, and the kick drives ``tx_bias`` into a state it
-   leaves only after about 25 ns. The operating point comes from a 40 ns transient with the sources
-   held, and the lane counts bits only after the reference has settled.
+   ``uic`` with only the bias nodes set leaves the rest at zero, and the kick drives ``tx_bias`` into a
+   state it leaves only after about 25 ns. A 60 ns transient with the sources held finds the operating
+   point, but it stopped on a too small time step for some deskew and centring codes at tt and at
+   ff_cold. The lane now finds the operating point once a corner, tries other held-transient steps when
+   one fails, writes every node as ``.ic`` and starts each run from it with ``uic``. The codes only
+   switch capacitors in, so one operating point serves them all. At ff_cold the 5 ps step fails and the
+   2 ps step succeeds, in about 23 minutes. The deskew bench's and the transmitter bench's own
+   operating points also fail at ff_cold. Open.
+
+TX bias disturbed at the start of traffic
+   The operating point is found with the clocks stopped. When traffic starts, the twenty cell sources
+   kick ``vbp``, and the bias amplifier, which slews 1 pF at 20 µA, needs tens of nanoseconds to
+   recover. At tt the TX current rises from 19 to 23 mA through the counted window. Open.
 
 Slow lane
    The first lane had 2,770 devices and ran at about 130 s per nanosecond. The select was slimmed and

@@ -36,7 +36,22 @@ Every figure names the run that made it. *Schematic* figures come from ngspice r
 netlists with estimated wire loads, *model* figures from the Python model. Nothing is drawn on this kit,
 so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+| figure | value | row | run | source |
+|---|---|---|---|---|
+| decoded-bit errors at tt | 0 in 556 bits (139 a decoded bit) | `prbs_tt`: 0, met | `benches/lane.tcl tt` | schematic |
+| worst decoded eye at the slicer input, tt | 15.1 mV at the sampling instant (bit 2), 0.62 UI wide (bit 0) | eye rows are set at ss | `benches/lane.tcl tt` | schematic |
+| eye opening factor, worst bit, tt | 0.61 (bit 2) | stretch | `benches/lane.tcl tt` | schematic |
+| energy per decoded bit, tt | 0.457 pJ/bit (TX 15.5 mW, RX 13.7 mW) | `energy`: ≤ 0.8, met | `benches/lane.tcl tt` | schematic |
+| decoded-bit errors at ss_hot, ss_cold, ff_cold | no decision taken | `prbs`: pending | `signoff run` | schematic |
+| deskew step and range | 1.12 / 33.0 ps at tt, 1.08 / 29.2 ps at ss_hot, 1.08 / 29.1 ps at ss_cold | `deskew_step` ≤ 2.0, `deskew_range` ≥ 24 | `benches/deskew.tcl` | schematic |
+| clock line mean less data line mean | −0.19 mV at tt, −0.49 at ss_hot, −0.33 at ss_cold | `clock_mean_match`: ±1 mV | `benches/tx.tcl` | schematic |
+| modal impedances | 151.8 Ω (t0), 49.9 Ω (t1, t3), 29.7 Ω (t2) | | `python -m model.channel` | model |
+| mean modal loss at 8 GHz, modal delay spread | 4.00 dB (85 % conductor), 1.1 ps | | `python -m model.channel` | model |
+| worst echo share, modal termination | 4.9 % (t0, rscale 0.8) | | `python -m model.channel` | model |
+
+The lane's TX current still rises from 19 to 23 mA through the counted window at tt, because the start
+from the written operating point disturbs the slow TX bias loop, so the energy and the bit-0 eye are
+those of a lane that has not fully settled (see the design failures).
 
 A transistor run proves no low error rate: the lane compares a few hundred bits per decoded bit, and
 ngspice's devices are silent in transient. Rates at 1e-12 come from the model and are estimates with the
@@ -56,7 +71,7 @@ noise and jitter they assume.
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the whole transistor lane at tt (about 25 CPU-minutes) and prints its figures; `make lane CORNER=ss_hot` picks another corner |
+| `make lane` | runs the whole transistor lane at tt (about 45 CPU-minutes) and prints its figures; `make lane CORNER=ss_hot` picks another corner |
 | `make test` | runs the tests and then `signoff run` on every configuration in `signoff/`, and prints the pending list |
 | `make blocks` | runs the block benches (`tx`, `deskew`, `ref`, `decoder`, `slicer`) at `CORNER` |
 | `make channel` | writes the channel ladder `channel/channel.sp` again from the model |
