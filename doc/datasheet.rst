@@ -367,5 +367,6 @@ lane draws 15.5 mW in the transmitter and 13.7 mW in the receiver, 0.457 pJ per 
 
 .. image:: plots/lane_eyes_tt.png
 
-At ss_hot and ss_cold the line and clock buffers' gain collapses and the slicers get no clock, and at
-ff_cold no operating point of the lane is found yet, so the lane has no figures at those corners.
+At ss_hot and ss_cold the line and clock buffers' gain collapses and the slicers get no clock. At
+ff_cold the operating point needs the 2 ps held transient (23 minutes), and the run does not finish
+within the bench's 60 minutes. The lane has no figures at those corners yet.

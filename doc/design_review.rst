@@ -129,4 +129,5 @@ Second reading
      - The clock line's floor is set apart so its RX mean equals the data lines' mean.
      - ``tx_bias`` gives the clock line 1.10 mA (the realised Z(t0) is 151.8 Ω). The row
        ``clock_mean_match`` of ``signoff/amamode.toml`` holds the difference of the means from
-       ``benches/tx.tcl`` within 1 mV at every corner.
+       ``benches/tx.tcl`` within 1 mV at every corner. It is met at tt, ss_hot and ss_cold, and the
+       bench finds no operating point at ff_cold yet.

@@ -42,9 +42,9 @@ so no figure comes from an extracted layout.
 | worst decoded eye at the slicer input, tt | 15.1 mV at the sampling instant (bit 2), 0.62 UI wide (bit 0) | eye rows are set at ss | `benches/lane.tcl tt` | schematic |
 | eye opening factor, worst bit, tt | 0.61 (bit 2) | stretch | `benches/lane.tcl tt` | schematic |
 | energy per decoded bit, tt | 0.457 pJ/bit (TX 15.5 mW, RX 13.7 mW) | `energy`: ≤ 0.8, met | `benches/lane.tcl tt` | schematic |
-| decoded-bit errors at ss_hot, ss_cold, ff_cold | no decision taken | `prbs`: pending | `signoff run` | schematic |
-| deskew step and range | 1.12 / 33.0 ps at tt, 1.08 / 29.2 ps at ss_hot, 1.08 / 29.1 ps at ss_cold | `deskew_step` ≤ 2.0, `deskew_range` ≥ 24 | `benches/deskew.tcl` | schematic |
-| clock line mean less data line mean | −0.19 mV at tt, −0.49 at ss_hot, −0.33 at ss_cold | `clock_mean_match`: ±1 mV | `benches/tx.tcl` | schematic |
+| decoded-bit errors at ss_hot, ss_cold, ff_cold | no decision at ss_hot and ss_cold (no slicer clock); at ff_cold the run does not finish within 60 minutes | `prbs`: pending | `signoff run` | schematic |
+| deskew step and range | 1.12 / 33.0 ps at tt, 1.08 / 29.2 ps at ss_hot, 1.08 / 29.1 ps at ss_cold, no operating point at ff_cold | `deskew_step` ≤ 2.0, `deskew_range` ≥ 24: pending for ff_cold | `benches/deskew.tcl` | schematic |
+| clock line mean less data line mean | −0.18 mV at tt, −0.49 at ss_hot, −0.33 at ss_cold, no operating point at ff_cold | `clock_mean_match`: ±1 mV, pending for ff_cold | `benches/tx.tcl` | schematic |
 | modal impedances | 151.8 Ω (t0), 49.9 Ω (t1, t3), 29.7 Ω (t2) | | `python -m model.channel` | model |
 | mean modal loss at 8 GHz, modal delay spread | 4.00 dB (85 % conductor), 1.1 ps | | `python -m model.channel` | model |
 | worst echo share, modal termination | 4.9 % (t0, rscale 0.8) | | `python -m model.channel` | model |
