@@ -311,7 +311,7 @@ proc lane::main {corner folder} {
     set steps [expr {round($shift / $unit)}]
     set later [expr {$steps / 2}]
     set earlier [expr {$steps - $later}]
-    set limit [expr {min(31 - 15, [tcl::mathfunc::min {*}$deskew])}]
+    set limit [tcl::mathfunc::min {*}$deskew]
     if {$earlier > $limit} {
         set later [expr {$steps - $limit}]
         set earlier $limit
