@@ -45,6 +45,11 @@ def read_stimulus(path):
     return streams
 
 
+def time_average(time, values):
+    """Mean over time of a waveform on ngspice's uneven time steps."""
+    return float(np.trapezoid(values, time) / (time[-1] - time[0]))
+
+
 def rising_crossings(time, volts, level):
     """Times at which volts rises through level, interpolated."""
     above = volts >= level
@@ -135,8 +140,8 @@ def figures(arguments):
     currents = np.vstack([-waves["i(vtx)"][window], -waves["i(vrx)"][window]])
     decoded = int(round((time[window][-1] - time[window][0]) / UI)) * BITS
     energy = measure.energy_per_bit(time[window], currents, vdd, decoded)
-    tx_power = float(np.mean(-waves["i(vtx)"][window])) * vdd
-    rx_power = float(np.mean(-waves["i(vrx)"][window])) * vdd
+    tx_power = time_average(time[window], -waves["i(vtx)"][window]) * vdd
+    rx_power = time_average(time[window], -waves["i(vrx)"][window]) * vdd
 
     worst = measure.worst_eye(eyes)
     print(f"power: tx {tx_power * 1e3:.2f} mW, rx {rx_power * 1e3:.2f} mW")
@@ -146,7 +151,7 @@ def figures(arguments):
     else:
         print("note: no decoded eye is open, so no centre was found")
         print("centre_offset_ps = 0")
-    print(f"ref_v = {float(np.mean(waves['v(xrx.ref)'][window])):.5f}")
+    print(f"ref_v = {time_average(time[window], waves['v(xrx.ref)'][window]):.5f}")
     print(f"errors = {errors}")
     print(f"bits = {compared}")
     print(f"eye_height_mv = {worst['height'] * 1e3:.2f}")

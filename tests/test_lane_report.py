@@ -167,3 +167,11 @@ def test_figures_fail_on_a_missing_clock(tmp_path, capsys):
     wavefile.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(ValueError):
         run_figures(wavefile, stimulus, capsys)
+
+
+def test_time_average_weights_uneven_steps():
+    # 1 V for the first 9 ns on one step, 0 V for the last 1 ns on ten steps: 0.9 V, not the sample mean
+    time = np.concatenate([[0.0, 9e-9], np.linspace(9.0001e-9, 10e-9, 10)])
+    values = np.concatenate([[1.0, 1.0], np.zeros(10)])
+    assert lane_report.time_average(time, values) == pytest.approx(0.9, abs=0.001)
+    assert lane_report.time_average(time, 2 * values) == pytest.approx(1.8, abs=0.002)

@@ -277,7 +277,6 @@ proc lane::simulate {corner folder name streams codes count} {
 
 proc lane::main {corner folder} {
     variable period
-    variable ui
 
     # the reference settles in about 3 ns from the operating point's static clock line
     set settle 4e-9
