@@ -18,7 +18,7 @@ set level {t0 35.0 t1 21.2 t2 15.2 t3 21.2}
 
 set limits {cm_low 0.17 cm_high 0.33 power_mw 2.5 noise_mv 1.2 gain_spread_pct 2 xtalk_pct 5}
 
-set corner [spice::corner [lindex $argv 0]]
+set corner [spice::arguments $argv]
 set folder [spice::folder decoder $corner]
 set failures {}
 

@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
 source [file join $here lib deskew.tcl]
 
-set corner [spice::corner [lindex $argv 0]]
+set corner [spice::arguments $argv]
 set folder [spice::folder deskew $corner]
 
 # Report a budget miss without hiding the figures

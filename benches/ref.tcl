@@ -3,7 +3,7 @@
 
 source [file join [file dirname [info script]] lib spice.tcl]
 
-set corner [spice::corner [lindex $argv 0]]
+set corner [spice::arguments $argv]
 set folder [spice::folder ref $corner]
 set failures {}
 

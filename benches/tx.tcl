@@ -1,7 +1,7 @@
 # Transmitter bench
 source [file join [file dirname [info script]] lib spice.tcl]
 
-set corner [spice::corner [lindex $argv 0]]
+set corner [spice::arguments $argv]
 set folder [spice::folder tx $corner]
 set vdd [dict get $corner vdd]
 set root [file normalize [file join [file dirname [info script]] ..]]

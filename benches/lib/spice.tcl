@@ -2,6 +2,9 @@
 
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable override_keys {process vdd temp rscale cscale wirex}
+    # CPU seconds of every ngspice run of this bench, by deck name
+    variable cpu {}
 }
 
 # Corner of this run, from signoff's environment or the locked table
@@ -21,8 +24,13 @@ proc spice::corner {{name ""}} {
     set limits [file join $root signoff amamode.limits.toml]
     set text [read [set handle [open $limits]]]
     close $handle
+    set names {}
     foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
-        if {![regexp -line {^name = "([^"]+)"} $block -> found] || $found ne $name} {
+        if {![regexp -line {^name = "([^"]+)"} $block -> found]} {
+            continue
+        }
+        lappend names $found
+        if {$found ne $name} {
             continue
         }
         regexp -line {^process = "(\w+)"} $block -> process
@@ -37,40 +45,123 @@ proc spice::corner {{name ""}} {
         }
         return $corner
     }
-    error "no corner named $name in $limits"
+    error "no corner named '$name' (corners: [join $names {, }])"
 }
 
-# Apply overrides such as wirex=2 to a corner
+# Apply overrides such as wirex=2 to a corner; a key or value of the wrong kind is an error
 proc spice::override {corner settings} {
+    variable override_keys
     foreach setting $settings {
-        lassign [split $setting =] key value
-        if {$value eq ""} {
-            error "override '$setting' is not KEY=VALUE"
+        if {![regexp {^([^=]*)=(.*)$} $setting -> key value]} {
+            error "override '$setting' is not KEY=VALUE (keys: [join $override_keys {, }])"
         }
+        if {$key ni $override_keys} {
+            error "override '$setting' has an unknown key '$key' (keys: [join $override_keys {, }])"
+        }
+        if {$value eq ""} {
+            error "override '$setting' has no value"
+        }
+        check_value $key $value
         dict set corner $key $value
+        dict set corner overrides $key $value
     }
     return $corner
 }
 
+# Value of one override key, checked for its kind and range
+proc spice::check_value {key value} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {$key eq "process"} {
+        if {$value ni {tt ss ff}} {
+            error "override 'process=$value' must be tt, ss or ff"
+        }
+        return
+    }
+    if {![regexp $number $value]} {
+        error "override '$key=$value' is not a number"
+    }
+    set limits {vdd {0.3 1.0 V} temp {-55 150 C} rscale {0.5 2.0 {}} cscale {0.5 2.0 {}} wirex {0 10 {}}}
+    lassign [dict get $limits $key] low high unit
+    if {$value < $low || $value > $high} {
+        error "override '$key=$value' is outside $low to $high[expr {$unit eq "" ? "" : " $unit"}]"
+    }
+}
+
+# Corner of a bench from its command line: an optional corner name, then KEY=VALUE overrides
+# Anything else ends the bench with one line and exit code 2, before any simulation.
+proc spice::arguments {words} {
+    set bench [file rootname [file tail $::argv0]]
+    if {[catch {
+        set name ""
+        set settings {}
+        foreach word $words {
+            if {[string first = $word] >= 0} {
+                lappend settings $word
+            } elseif {[llength $settings]} {
+                error "'$word' follows the overrides; give the corner first, then KEY=VALUE overrides"
+            } elseif {$name ne ""} {
+                variable override_keys
+                error "'$word' is not a KEY=VALUE override (keys: [join $override_keys {, }])"
+            } else {
+                set name $word
+            }
+        }
+        set corner [override [corner $name] $settings]
+    } message]} {
+        puts stderr "$bench: $message"
+        exit 2
+    }
+    return $corner
+}
+
+# Command-line words that give another bench the same corner and overrides
+proc spice::words {corner} {
+    set words [list [dict get $corner name]]
+    if {[dict exists $corner overrides]} {
+        dict for {key value} [dict get $corner overrides] {
+            lappend words $key=$value
+        }
+    }
+    return $words
+}
+
 # Run folder: signoff's own, else one per bench and corner under build/runs
-proc spice::folder {bench corner} {
+# Every override given is part of the folder's name, so a crossed corner never writes into the
+# named corner's folder.
+proc spice::folder_name {bench corner} {
     variable root
+    variable override_keys
     if {[info exists ::env(SIGNOFF_DIR)]} {
-        set folder $::env(SIGNOFF_DIR)
-    } else {
-        set tag [dict get $corner name]
-        if {[dict get $corner wirex] != 1} {
+        return $::env(SIGNOFF_DIR)
+    }
+    set tag [dict get $corner name]
+    set given [expr {[dict exists $corner overrides] ? [dict get $corner overrides] : {}}]
+    foreach key $override_keys {
+        if {[dict exists $given $key]} {
+            append tag _$key[dict get $given $key]
+        } elseif {$key eq "wirex" && [dict get $corner wirex] != 1} {
             append tag _wirex[dict get $corner wirex]
         }
-        set folder [file join $root build runs $bench $tag]
     }
+    return [file join $root build runs $bench $tag]
+}
+
+# Run folder, made if it is not there
+proc spice::folder {bench corner} {
+    set folder [folder_name $bench $corner]
     file mkdir $folder
     return $folder
 }
 
 # Models, temperature and corner parameters
 proc spice::header {corner} {
-    if {[info exists ::env(SIGNOFF_HEADER)] && ![dict exists $corner own]} {
+    # signoff's header carries its own models and temperature, so a changed process or temperature
+    # takes the bench's own header
+    set own [expr {[dict exists $corner own] || ![info exists ::env(SIGNOFF_HEADER)]}]
+    if {!$own && ([dict get $corner process] ne $::env(SIGNOFF_PROCESS) || [dict get $corner temp] != $::env(SIGNOFF_TEMP))} {
+        set own 1
+    }
+    if {!$own} {
         set text ".include \"$::env(SIGNOFF_HEADER)\"\n"
         # overrides made by the bench itself come after signoff's header
         foreach param {vdd rscale cscale wirex} {
@@ -116,33 +207,178 @@ proc spice::environment {folder} {
 }
 
 # Write a deck, run ngspice in batch and return its log; any error is fatal
-proc spice::run {folder name title body} {
+# With -cpu N the operating system ends the run after N CPU seconds. ngspice tries a transient
+# with held sources of its own, silently, when Newton, gmin and source stepping fail. That is an
+# error with -newton 1 and a printed note otherwise, unless -held 1 asks for it.
+proc spice::run {folder name title body args} {
+    variable cpu
+    array set option {-cpu 0 -held 0 -newton 0}
+    array set option $args
+    set cpu_limit $option(-cpu)
     environment $folder
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
+
+    # report ngspice's own CPU time of the run just before its end mark
+    set end [string last "echo bench done" $body]
+    if {$end >= 0 && ![regexp {\nrusage} $body]} {
+        set body "[string range $body 0 [expr {$end - 1}]]rusage time\n[string range $body $end end]"
+    }
     set handle [open $deck w]
     puts $handle "* $title\n$body\n.end"
     close $handle
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    if {$cpu_limit > 0} {
+        set status [catch {exec sh -c "ulimit -t $cpu_limit; exec ngspice -b \"\$0\"" $deck >& $log} message]
+    } else {
+        set status [catch {exec ngspice -b $deck >& $log} message]
+    }
     set text [read [set handle [open $log]]]
     close $handle
+    set seconds 0
+    foreach {-> value} [regexp -all -inline -line {^Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
+        set seconds $value
+    }
+    dict set cpu $name $seconds
+    puts "ngspice: $name took [format %.1f $seconds] CPU-s"
+
     set problems {}
+    set held 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|undefined parameter|unable to open|too (few|many) parameters} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|undefined parameter|unable to open|too (few|many) parameters|could not be simulated} $line]} {
             lappend problems [string trim $line]
+        }
+        if {!$option(-held) && [regexp -nocase {transient op started} $line]} {
+            if {$option(-newton)} {
+                lappend problems "the operating point came from ngspice's own held transient"
+            } else {
+                incr held
+            }
         }
     }
     if {[llength $problems]} {
         error "ngspice failed on $deck: [lindex $problems 0]"
+    }
+    if {$held} {
+        puts "note: $held operating points of $name came from ngspice's own held transient, not from Newton"
     }
     if {$status && ![string match *CHILDSTATUS* $::errorCode] && $message ne ""} {
         puts stderr "ngspice: $message"
     }
     # the kit's models can abort with exit code 0, so every deck must end with 'echo bench done'
     if {![regexp -line {^bench done$} $text]} {
+        if {$cpu_limit > 0 && $status} {
+            error "ngspice did not finish $deck within $cpu_limit CPU-s; see $log"
+        }
         error "ngspice did not finish $deck; see $log"
     }
     return $text
+}
+
+# CPU seconds of this bench's ngspice runs so far, and of those named by a pattern
+proc spice::cpu_seconds {{pattern *}} {
+    variable cpu
+    set total 0
+    dict for {name seconds} $cpu {
+        if {[string match $pattern $name]} {
+            set total [expr {$total + $seconds}]
+        }
+    }
+    return $total
+}
+
+# Node voltages of a solution file of .ic lines, as wrnodev writes them
+# Device-internal nodes are left out, because Newton finds them from the nodes around them.
+proc spice::read_solution {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.ic v\(([^)#]+)\) = (\S+)$} $line -> node value]} {
+            if {![string is double -strict $value]} {
+                error "garbled value for $node in $path: $value"
+            }
+            dict set values $node $value
+        }
+    }
+    if {![dict size $values]} {
+        error "no node voltages in $path"
+    }
+    return $values
+}
+
+# Nodeset lines of a solution file
+proc spice::read_nodesets {path} {
+    return [nodesets [read_solution $path]]
+}
+
+# Nodeset lines from a dict of node and voltage
+proc spice::nodesets {values} {
+    set lines {}
+    dict for {node value} $values {
+        lappend lines ".nodeset v($node)=$value"
+    }
+    return [join $lines \n]
+}
+
+# Initial conditions from a dict of node and voltage
+# Without uic, ngspice holds these nodes at their values while it solves the transient's starting
+# point, which then also gives the inductor currents, and releases them at the first step.
+proc spice::initial_conditions {values} {
+    set lines {}
+    dict for {node value} $values {
+        lappend lines ".ic v($node)=$value"
+    }
+    return [join $lines \n]
+}
+
+# Operating point by Newton from nodesets, else a held transient of bounded CPU time
+# The deck's body holds the circuit and its nodesets, and no analysis. With ladder set, ngspice may
+# also step gmin and the sources after Newton. The transient operating point that ngspice tries
+# last of all by default is always switched off, because it returns whatever state its fixed time
+# reaches. The fallback is a transient with the sources held, from the nodesets as initial
+# conditions, stopped by the operating system after fallback_cpu CPU seconds; Newton then confirms
+# its end state. The solution is written to NAME.ic and returned with the way it was found.
+proc spice::operating_point {folder name title body args} {
+    array set option {-ladder 0 -fallback {0.5p 2n} -fallback_cpu 120 -shunt 0}
+    array set option $args
+    if {$option(-shunt) > 0} {
+        append body "\n.options rshunt=$option(-shunt)\n"
+    }
+    set solution [file join $folder $name.ic]
+    set steps [expr {$option(-ladder) ? "1 1" : "0 0"}]
+    set control ".control\noptran 1 $steps 0 1n 0\nop\nwrnodev $solution\n"
+    append control "echo bench done\n.endc\n"
+    if {![catch {run $folder $name $title "$body\n$control" -newton 1} log]} {
+        set method newton
+        if {[regexp -nocase {gmin stepping completed} $log]} {
+            set method "gmin stepping"
+        } elseif {[regexp {Source stepping completed} $log]} {
+            set method "source stepping"
+        }
+        return [dict create method $method cpu [dict get $spice::cpu $name] path $solution log $log]
+    }
+    puts "spice: $name found no operating point by Newton: $log"
+
+    # held transient from the nodesets, then Newton from its end state
+    set held ${name}_held
+    set start [string map {.nodeset .ic} $body]
+    lassign $option(-fallback) step stop
+    set control ".control\noptran 0 0 0 $step $stop 0\nop\nwrnodev [file join $folder $held.ic]\necho bench done\n.endc\n"
+    set failed [catch {run $folder $held "$title, held transient" "$start\n$control" -cpu $option(-fallback_cpu) -held 1} log]
+    set seconds [dict get $spice::cpu $held]
+    if {$failed} {
+        error "no operating point for $name: Newton failed and the held transient failed ($log)"
+    }
+    set seeds [read_nodesets [file join $folder $held.ic]]
+    set control ".control\noptran 1 0 0 0 1n 0\nop\nwrnodev $solution\n"
+    append control "echo bench done\n.endc\n"
+    set plain [regsub -all -line {^\.nodeset .*$} $body ""]
+    if {[catch {run $folder ${name}_confirm "$title, Newton after the held transient" "$plain\n$seeds\n$control" -newton 1} log]} {
+        error "no operating point for $name: Newton failed from the held transient's end state ($log)"
+    }
+    set seconds [expr {$seconds + [dict get $spice::cpu ${name}_confirm]}]
+    return [dict create method "held transient ($step step, $stop), then Newton" cpu $seconds path $solution log $log]
 }
 
 # Values printed as 'name = number', perhaps with a note after it; a missing or failed one is fatal
