@@ -2,6 +2,8 @@
 
 PYTHON := build/venv/bin/python
 CORNER ?= tt
+# KEY=VALUE overrides of the corner, for example OVERRIDES="vdd=0.735 temp=0"
+OVERRIDES ?=
 BENCHES := tx deskew ref decoder slicer
 
 .PHONY: all venv lane blocks $(BENCHES) channel plots test pytest signoff clean
@@ -18,13 +20,13 @@ $(PYTHON): requirements.txt
 
 # the whole transistor lane at one corner
 lane: venv
-	tclsh benches/lane.tcl $(CORNER)
+	tclsh benches/lane.tcl $(CORNER) $(OVERRIDES)
 
 # block benches at one corner
 blocks: $(BENCHES)
 
 $(BENCHES): venv
-	tclsh benches/$@.tcl $(CORNER)
+	tclsh benches/$@.tcl $(CORNER) $(OVERRIDES)
 
 # generated channel ladder and plots
 channel: venv

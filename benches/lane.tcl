@@ -4,22 +4,11 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
 source [file join $here lib deskew.tcl]
-source [file join $here lib slicer.tcl]
 source [file join $here lib lane.tcl]
 
-# Read the corner and overrides
-set arguments {}
-set overrides {}
-foreach word $argv {
-    if {[string match *=* $word]} {
-        lappend overrides $word
-    } else {
-        lappend arguments $word
-    }
-}
-set corner [spice::override [spice::corner [lindex $arguments 0]] $overrides]
+set corner [spice::arguments $argv]
 set folder [spice::folder lane $corner]
-puts "lane: corner [dict get $corner name], wirex [dict get $corner wirex], folder $folder"
+puts "lane: corner [join [spice::words $corner]], folder $folder"
 
 if {[catch {
     lane::main $corner $folder

@@ -50,6 +50,27 @@ def time_average(time, values):
     return float(np.trapezoid(values, time) / (time[-1] - time[0]))
 
 
+def supply_drift(time, current, start, period=PERIOD):
+    """Straight-line fit to a supply current's mean over each whole period from start on.
+
+    Returns the fitted current at the first and the last period's centre. A fit over every
+    period, rather than the ends alone, keeps the data pattern's switching current out of it.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    count = int(np.floor((time[-1] - start) / period))
+    if count < 4:
+        raise ValueError(f"only {count} whole periods after {start * 1e9:.3f} ns for the supply drift")
+    edges = start + period * np.arange(count + 1)
+    fine = np.union1d(time[(time > edges[0]) & (time < edges[-1])], edges)
+    values = np.interp(fine, time, current)
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(fine))])
+    means = np.diff(np.interp(edges, fine, charge)) / period
+    centres = 0.5 * (edges[1:] + edges[:-1])
+    slope, offset = np.polyfit(centres, means, 1)
+    return offset + slope * centres[0], offset + slope * centres[-1]
+
+
 def rising_crossings(time, volts, level):
     """Times at which volts rises through level, interpolated."""
     above = volts >= level
@@ -145,6 +166,12 @@ def figures(arguments):
 
     worst = measure.worst_eye(eyes)
     print(f"power: tx {tx_power * 1e3:.2f} mW, rx {rx_power * 1e3:.2f} mW")
+
+    # TX current through the compared window, which the energy row reads
+    first, last = supply_drift(time, -waves["i(vtx)"], settle)
+    mean = tx_power / vdd
+    print(f"tx current: {first * 1e3:.2f} mA at the start of the compared window, {last * 1e3:.2f} mA at its end")
+    print(f"tx_current_change_pct = {(last - first) / mean * 100:.3f}")
     # with no open eye the clock stays where it is
     if centres:
         print(f"centre_offset_ps = {np.mean(centres) * 1e12:.2f}")

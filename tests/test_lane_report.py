@@ -175,3 +175,36 @@ def test_time_average_weights_uneven_steps():
     values = np.concatenate([[1.0, 1.0], np.zeros(10)])
     assert lane_report.time_average(time, values) == pytest.approx(0.9, abs=0.001)
     assert lane_report.time_average(time, 2 * values) == pytest.approx(1.8, abs=0.002)
+
+
+def drifting_supply(change, ripple=1e-3, periods=120, seed=3):
+    """20 mA that changes by `change` of itself over the window, with a data-like switching ripple."""
+    generator = np.random.default_rng(seed)
+    start = 2e-9
+    time = np.arange(0, start + periods * PERIOD + 1e-12, 0.5e-12)
+    ramp = 20e-3 * (1 + change * np.clip((time - start) / (periods * PERIOD), 0, 1))
+    pattern = generator.integers(0, 2, time.size // 125 + 2)[(time // (PERIOD / 2)).astype(int)]
+    return time, ramp + ripple * pattern, start
+
+
+@pytest.mark.parametrize("change", [0.02, -0.02, 0.005])
+def test_supply_drift_known_ramp(change):
+    print(f"checking the supply drift on a {change:+.1%} ramp")
+    time, current, start = drifting_supply(change)
+    first, last = lane_report.supply_drift(time, current, start)
+    mean = current[time >= start].mean()
+    assert (last - first) / mean == pytest.approx(change, abs=0.002)
+
+
+def test_supply_drift_ignores_the_ripple_alone():
+    print("checking that a flat supply with a switching ripple shows no drift")
+    time, current, start = drifting_supply(0.0, ripple=3e-3)
+    first, last = lane_report.supply_drift(time, current, start)
+    assert abs(last - first) / current.mean() < 0.005
+
+
+def test_supply_drift_needs_a_window():
+    print("checking that a window of under four periods fails")
+    time = np.arange(0, 2.3e-9, 0.5e-12)
+    with pytest.raises(ValueError):
+        lane_report.supply_drift(time, np.full_like(time, 0.02), 2e-9)

@@ -1,4 +1,4 @@
-# Lane deck and training
+# Lane deck, codes and operating point
 
 namespace eval lane {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -8,6 +8,25 @@ namespace eval lane {
     variable source_ohms 100
     # Hadamard signs, row = line 1..4, column = bit 0..3
     variable hadamard {{1 1 1 1} {1 1 -1 -1} {1 -1 1 -1} {1 -1 -1 1}}
+    # bit times simulated per line, and the start of the compared window
+    # The reference settles in about 3 ns from the operating point's static clock line, and the TX
+    # bias must settle within 60 UI of traffic, so decisions count from 4 ns on. 208 UI then leave
+    # at least 127 compared decisions on every decoded bit up to a latency of 14 UI.
+    variable count 208
+    variable settle 4e-9
+    # the latest line sits this many codes above code 0, so data can still move earlier
+    variable floor_code 4
+    # line buffer codes whose delay is simulated; the others are interpolated
+    variable measured_codes {0 4 8 12 16 20 24 28 31}
+    # time step control of the lane transient
+    # The trapezoidal rule at a 2 ps largest step follows a 0.5 ps Gear run as closely as Gear at
+    # 1 ps does (0.6 mV on the decoded bits, 0.2 ps on the slicer clock), at about half the points.
+    variable max_step 2p
+    variable options "method=trap reltol=1e-3 klu"
+    # 1 GOhm from every node to ground while the operating points are solved
+    # The deskew units that are switched off leave nodes held only by leakage, on which Newton
+    # never settles. The shunt costs under 1 nA a node, and the transient runs without it.
+    variable shunt 1e9
 }
 
 # Python of the project
@@ -38,7 +57,8 @@ proc lane::stimulus {folder count} {
     set path [file join $folder stimulus.txt]
     report stimulus --bits $count --out $path
     set streams {}
-    foreach line [split [string trim [read [set handle [open $path]]]] \n] {
+    set handle [open $path]
+    foreach line [split [string trim [read $handle]] \n] {
         lassign [split $line :] name bits
         dict set streams [string trim $name] [string trim $bits]
     }
@@ -91,38 +111,43 @@ proc lane::code_nets {value width} {
     return $nets
 }
 
-# The whole lane deck
-proc lane::deck {corner streams codes stop {optran {}}} {
+# Models, cells, the bundles and the channel
+proc lane::includes {corner} {
+    variable root
+    set text [spice::header $corner]
+    append text [spice::cells]
+    foreach level {tx_bundle rx_bundle} {
+        append text ".include \"[file join $root cells levels $level.sp]\"\n"
+    }
+    append text ".include \"[file join $root channel channel.sp]\"\n\n"
+    return $text
+}
+
+# Bench sources of the transmitter and the aggressors
+proc lane::sources {corner streams} {
     variable ui
     variable period
     variable edge
     set vdd [dict get $corner vdd]
-    set text [spice::header $corner]
-    append text [spice::cells]
-    foreach level {tx_bundle rx_bundle} {
-        append text ".include \"[file join $lane::root cells levels $level.sp]\"\n"
-    }
-    append text ".include \"[file join $lane::root channel channel.sp]\"\n\n"
 
     # supplies of the IP and of the bench
-    append text "Vtx vdd_tx 0 {vdd}\nVrx vdd_rx 0 {vdd}\nVss vss 0 0\n\n"
+    set text "Vtx vdd_tx 0 {vdd}\nVrx vdd_rx 0 {vdd}\nVss vss 0 0\n\n"
 
     # clocks: CK_I rises at t = period, CK_Q a quarter period later
     set start $period
-    set pulse "PULSE(0 $vdd [expr {$start - $edge / 2}] $edge $edge [expr {$period / 2 - $edge}] $period)"
-    set pulseb "PULSE($vdd 0 [expr {$start - $edge / 2}] $edge $edge [expr {$period / 2 - $edge}] $period)"
+    set high [expr {$period / 2 - $edge}]
     set quarter [expr {$period / 4}]
-    set pulseq "PULSE(0 $vdd [expr {$start + $quarter - $edge / 2}] $edge $edge [expr {$period / 2 - $edge}] $period)"
-    set pulseqb "PULSE($vdd 0 [expr {$start + $quarter - $edge / 2}] $edge $edge [expr {$period / 2 - $edge}] $period)"
-    append text [source cki cki $pulse] [source ckib ckib $pulseb] [source ckq ckq $pulseq] [source ckqb ckqb $pulseqb]
+    foreach name {cki ckib ckq ckqb} delay [list 0 0 $quarter $quarter] inverted {0 1 0 1} {
+        set levels [expr {$inverted ? "$vdd 0" : "0 $vdd"}]
+        set shape "PULSE($levels [expr {$start + $delay - $edge / 2}] $edge $edge $high $period)"
+        append text [source $name $name $shape]
+    }
 
     # data pairs: d0 is taken at CK_I rising and changes at falling, d1 the reverse
-    set inputs {}
     foreach stream {bit0 bit1 bit2 bit3 train} prefix {b0 b1 b2 b3 t} {
-        set values [dict get $streams $stream]
         set even {}
         set odd {}
-        foreach {first second} $values {
+        foreach {first second} [dict get $streams $stream] {
             lappend even $first
             lappend odd $second
         }
@@ -130,42 +155,60 @@ proc lane::deck {corner streams codes stop {optran {}}} {
         append text [source ${prefix}d1 ${prefix}d1 [pwl $odd $period $start $edge 0 $vdd]]
     }
 
-    # aggressors: line-like levels from a 70 ohm source, 70 ohm at the far end
+    # aggressors: line-like levels from a 70 ohm source
     foreach index {1 2 3 4} {
         set values [dict get $streams aggressor$index]
         append text "Va$index ta${index}_src 0 [pwl $values $ui [expr {$start + ($index - 1) * $ui / 4}] 15e-12 0.122 0.322]\n"
         append text "Rta$index ta${index}_src ta$index 70\nXpa$index ta$index vdd_tx vss pad_esd\n"
-        append text "Xra$index ra$index vdd_rx vss term70\nXqa$index ra$index vdd_rx vss pad_esd\n"
     }
-    append text "\n"
+    return "$text\n"
+}
 
-    # transmitter in data mode, line pads and source terminations
-    set selects {}
-    foreach line {1 2 3 4} {
-        foreach bit {0 1 2 3} {
-            lappend selects vss vss
-        }
-    }
-    append text "Xtx b0d0 b0d1 b1d0 b1d1 b2d0 b2d1 b3d0 b3d1 td0 td1 cki ckib ckq ckqb\n+ $selects\n+ t1 t2 t3 t4 tc vdd_tx vss tx_bundle\n"
+# Transmitter in data mode with its line pads and source terminations
+proc lane::transmitter {} {
+    set selects [lrepeat 32 vss]
+    set text "Xtx b0d0 b0d1 b1d0 b1d1 b2d0 b2d1 b3d0 b3d1 td0 td1 cki ckib ckq ckqb\n+ $selects\n+ t1 t2 t3 t4 tc vdd_tx vss tx_bundle\n"
     foreach line {t1 t2 t3 t4 tc} {
         append text "Xterm_$line $line vdd_tx vss term70\nXpad_$line $line vdd_tx vss pad_esd\n"
     }
+    return "$text\n"
+}
 
-    # channel
-    append text "Xchannel t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 r1 r2 r3 r4 rc ra1 ra2 ra3 ra4 vss channel\n\n"
-
-    # receiver with its codes tied off
+# Receiver with its codes tied off
+proc lane::receiver {codes} {
     set nets {}
-    foreach line {1 2 3 4} {
-        lappend nets {*}[code_nets [lindex [dict get $codes deskew] [expr {$line - 1}]] 5]
+    foreach code [dict get $codes deskew] {
+        lappend nets {*}[code_nets $code 5]
     }
     lappend nets {*}[code_nets [dict get $codes centre] 5]
     foreach trim [dict get $codes trim] {
         lappend nets {*}[code_nets $trim 6]
     }
-    append text "Xrx r1 r2 r3 r4 rc\n+ $nets\n+ q0e q0o q1e q1o q2e q2o q3e q3o vdd_rx vss rx_bundle\n\n"
+    return "Xrx r1 r2 r3 r4 rc\n+ $nets\n+ q0e q0o q1e q1o q2e q2o q3e q3o vdd_rx vss rx_bundle\n\n"
+}
 
-    # transient and waveforms
+# Far ends of the aggressor lines
+proc lane::aggressor_ends {} {
+    set text ""
+    foreach index {1 2 3 4} {
+        append text "Xra$index ra$index vdd_rx vss term70\nXqa$index ra$index vdd_rx vss pad_esd\n"
+    }
+    return $text
+}
+
+# The whole lane, without its analysis
+proc lane::netlist {corner streams codes} {
+    set text [includes $corner]
+    append text [sources $corner $streams]
+    append text [aggressor_ends]
+    append text [transmitter]
+    append text "Xchannel t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 r1 r2 r3 r4 rc ra1 ra2 ra3 ra4 vss channel\n\n"
+    append text [receiver $codes]
+    return $text
+}
+
+# Vectors that the lane report reads
+proc lane::vectors {} {
     set vectors {}
     foreach bit {0 1 2 3} {
         lappend vectors "v(xrx.dec${bit}p)" "v(xrx.dec${bit}n)"
@@ -175,43 +218,125 @@ proc lane::deck {corner streams codes stop {optran {}}} {
         lappend vectors v(q${bit}e) v(q${bit}o)
     }
     lappend vectors i(vtx) i(vrx)
-    append text ".options method=gear reltol=1e-3 klu\n"
+    return $vectors
+}
 
-    # an operating point run writes every node as .ic, and the transient starts from it
-    if {$stop eq "op"} {
-        append text ".control\noptran $optran\nop\nwrnodev operating.ic\necho bench done\n.endc\n"
-        return $text
-    }
-    append text ".include operating.ic\n"
-    append text ".control\nsave [join $vectors]\ntran 0.5p [format %.4g $stop] 0 1p uic\n"
+# Transient deck of the whole lane, started from the lane's operating point
+proc lane::deck {corner folder streams codes stop} {
+    variable max_step
+    variable options
+    set text [netlist $corner $streams $codes]
+    append text ".include \"[file join $folder start.ic]\"\n"
+    append text ".options $options\n"
+    append text ".control\noptran 1 0 0 0 1n 0\nsave [join [vectors]]\n"
+    append text "tran 0.5p [format %.4g $stop] 0 $max_step\n"
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append text "wrdata waves.txt [join $vectors]\necho bench done\n.endc\n"
+    append text "wrdata [file join $folder waves.txt] [join [vectors]]\nrusage all\necho bench done\n.endc\n"
     return $text
 }
 
-# Operating point of the whole lane, written as .ic lines for the transients
-# Newton, gmin and source stepping all fail on the whole lane, and a start from uic alone leaves
-# every node at zero, so the operating point comes from a transient with every source held at its
-# starting value. It must outlast the TX bias loop, which slews 1 pF at 20 uA and needs about 25 ns
-# at tt. That transient can stop on a too small time step, so other steps are tried in turn.
-proc lane::operating_point {corner folder streams codes} {
-    foreach optran {{0 0 0 5p 60n 0} {0 0 0 2p 60n 0} {0 0 0 10p 80n 0} {0 0 0 1p 60n 0}} {
-        set text [deck $corner $streams $codes op $optran]
-        set text [string map [list "wrnodev operating.ic" "wrnodev [file join $folder operating.ic]"] $text]
-        set started [clock milliseconds]
-        if {![catch {spice::run $folder operating "amamode lane operating point, [dict get $corner name]" $text} message]} {
-            puts "lane: operating point by a held transient (optran $optran) in [expr {([clock milliseconds] - $started) / 1000}] s"
-            return
-        }
-        puts "lane: operating point with optran $optran failed: $message"
+# DC resistance of each channel line, from its series resistors
+# At DC the inductors are shorts and the dielectric branches open, so a line is its series resistors.
+proc lane::channel_resistance {} {
+    variable root
+    set handle [open [file join $root channel channel.sp]]
+    set text [read $handle]
+    close $handle
+    set total {}
+    foreach label {1 2 3 4 c a1 a2 a3 a4} {
+        dict set total $label 0.0
     }
-    error "no operating point of the lane was found"
+    foreach {-> label value} [regexp -all -inline -line {^R(1|2|3|4|c|a[1-4]|x3)_\d+ \S+ \S+ (\S+)$} $text] {
+        set label [expr {$label eq "x3" ? 3 : $label}]
+        dict set total $label [expr {[dict get $total $label] + $value}]
+    }
+    dict for {label value} $total {
+        if {$value <= 0} {
+            error "channel line $label has no series resistance in channel.sp"
+        }
+    }
+    return $total
 }
 
-# Arrival of a step on each data line at its RX pad, one line driven at a time
-proc lane::line_skew {corner folder} {
+# Operating point of the transmitter bundle, loaded by the channel's DC resistance and the RX ends
+proc lane::tx_point {corner folder streams} {
+    set text [includes $corner]
+    append text [sources $corner $streams]
+    append text [aggressor_ends]
+    append text [transmitter]
+    dict for {label ohms} [channel_resistance] {
+        append text "Rdc_$label t$label r$label [format %.6g $ohms]\n"
+    }
+    foreach line {r1 r2 r3 r4 rc} {
+        append text "Xrxpad_$line $line vdd_rx vss pad_esd\n"
+    }
+    append text "Xtermnet r1 r2 r3 r4 vdd_rx vss rx_termnet\nXtermc rc vdd_rx vss term70\n"
+    append text ".options $lane::options\n"
+    return [spice::operating_point $folder tx_point "amamode transmitter operating point, [dict get $corner name]" \
+        $text -ladder 1 -shunt $lane::shunt]
+}
+
+# Operating point of the receiver bundle, its pads held at the transmitter's levels
+proc lane::rx_point {corner folder codes pads} {
+    set text [includes $corner]
+    append text "Vrx vdd_rx 0 {vdd}\nVss vss 0 0\n"
+    dict for {line volts} $pads {
+        append text "Vpad_$line $line 0 $volts\n"
+    }
+    append text [receiver $codes]
+    append text ".options $lane::options\n"
+    return [spice::operating_point $folder rx_point "amamode receiver operating point, [dict get $corner name]" \
+        $text -ladder 1 -shunt $lane::shunt]
+}
+
+# Operating point of the whole lane by Newton from the two bundles' own operating points
+# Newton, gmin stepping and source stepping from zero all fail on the whole lane, and a
+# held transient of it took 12 to 23 minutes, mostly waiting on the TX bias loop. Each bundle
+# on its own finds its point within seconds, so their solutions are handed to the lane as
+# nodesets, and Newton on the lane then only has to settle the channel and the small
+# differences between the bundles' loads and the lane's.
+proc lane::operating_point {corner folder streams codes} {
+    set started [spice::cpu_seconds]
+    set tx [tx_point $corner $folder $streams]
+    puts "lane: transmitter operating point by [dict get $tx method] in [format %.1f [dict get $tx cpu]] CPU-s"
+    set solution [spice::read_solution [dict get $tx path]]
+    set pads {}
+    foreach line {r1 r2 r3 r4 rc} {
+        dict set pads $line [dict get $solution $line]
+    }
+    puts "lane: RX pads (mV) [lmap line {r1 r2 r3 r4 rc} {format %.1f [expr {[dict get $pads $line] * 1e3}]}], vbp [format %.3f [dict get $solution xtx.vbp]] V"
+    set rx [rx_point $corner $folder $codes $pads]
+    puts "lane: receiver operating point by [dict get $rx method] in [format %.1f [dict get $rx cpu]] CPU-s"
+
+    # hand both solutions to the lane; the pads come from the transmitter's run
+    set nodesets [dict merge [spice::read_solution [dict get $rx path]] [spice::read_solution [dict get $tx path]]]
+    set text [netlist $corner $streams $codes]
+    append text "[spice::nodesets $nodesets]\n.options $lane::options\n"
+    set lane [spice::operating_point $folder operating "amamode lane operating point, [dict get $corner name]" \
+        $text -shunt $lane::shunt]
+    puts "lane: lane operating point by [dict get $lane method] from [dict size $nodesets] nodesets in [format %.1f [dict get $lane cpu]] CPU-s"
+
+    # the transient starts from the whole solution
+    set solution [spice::read_solution [dict get $lane path]]
+    puts "lane: vbp [format %.3f [dict get $solution xtx.vbp]] V, ref [format %.4f [dict get $solution xrx.ref]] V, ck [format %.3f [dict get $solution xrx.ck]] V, ckb [format %.3f [dict get $solution xrx.ckb]] V"
+    set handle [open [file join $folder start.ic] w]
+    puts $handle [spice::initial_conditions $solution]
+    close $handle
+    set total [expr {[spice::cpu_seconds] - $started}]
+    puts "lane: operating point took [format %.1f $total] CPU-s in all"
+    return $total
+}
+
+# Arrival of each data line's edges and of the clock line's 8 GHz tone at the RX pads
+# A data line takes a current step behind its termination, one line at a time, and arrives when it
+# reaches half its final level. The clock line carries the clock cells' current (1.1 to 5.1 mA at
+# rscale 1) at 8 GHz and arrives where it crosses its own mean. Its phase delay at 8 GHz is about
+# 5 ps shorter than a step's, which is why the clock line is not timed by a step.
+proc lane::arrivals {corner folder} {
+    variable root
+    variable period
     set body [spice::header $corner][spice::cells]
-    append body ".include \"[file join $lane::root channel channel.sp]\"\n.options klu\nVdd vdd 0 {vdd}\n"
+    append body ".include \"[file join $root channel channel.sp]\"\n.options klu\nVdd vdd 0 {vdd}\n"
     foreach node {t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 rc ra1 ra2 ra3 ra4} {
         append body "Xterm_$node $node vdd 0 term70\nXpad_$node $node vdd 0 pad_esd\n"
     }
@@ -221,7 +346,7 @@ proc lane::line_skew {corner folder} {
     append body "Xtermnet r1 r2 r3 r4 vdd 0 rx_termnet\n"
     append body "Xchannel t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 r1 r2 r3 r4 rc ra1 ra2 ra3 ra4 0 channel\n"
 
-    # drive one line with a 10 ps current step behind its termination
+    # drive one data line with a 10 ps current step behind its termination
     set arrivals {}
     foreach line {1 2 3 4} {
         set deck "${body}Istep 0 t$line PWL(0 0 100p 0 110p 2m)\n.control\ntran 0.5p 700p\n"
@@ -229,24 +354,235 @@ proc lane::line_skew {corner folder} {
         append deck "meas tran arrival when v(r$line) = half rise = 1\n"
         append deck "echo \"arrival = \$&arrival\"\necho bench done\n.endc\n"
         set log [spice::run $folder skew$line "line $line arrival" $deck]
-        lappend arrivals [dict get [spice::values $log arrival] arrival]
+        lappend arrivals [expr {[dict get [spice::values $log arrival] arrival] - 105e-12}]
     }
-    return $arrivals
+
+    # drive the clock line at 8 GHz and time it over three cycles once the line has settled
+    set deck "${body}Iclock 0 tc PULSE({1.1m/rscale} {5.1m/rscale} 100p 10p 10p 52.5p $period)\n"
+    append deck ".control\ntran 0.5p 2.2n\nmeas tran clock_mean avg v(rc) from=1.7n to=2.2n\n"
+    append deck "meas tran clock_low min v(rc) from=1.7n to=2.2n\nmeas tran clock_high max v(rc) from=1.7n to=2.2n\n"
+    foreach cycle {1 2 3} {
+        append deck "meas tran crossing$cycle when v(rc) = clock_mean rise = $cycle td = 1.5n\n"
+        append deck "echo \"crossing$cycle = \$&crossing$cycle\"\n"
+    }
+    append deck "echo \"clock_mean = \$&clock_mean\"\necho \"clock_low = \$&clock_low\"\necho \"clock_high = \$&clock_high\"\n"
+    append deck "echo bench done\n.endc\n"
+    set log [spice::run $folder skewc "clock line arrival at 8 GHz" $deck]
+    set values [spice::values $log {crossing1 crossing2 crossing3 clock_mean clock_low clock_high}]
+
+    # each crossing less the drive's rising midpoint that it carries, the one whose flight comes
+    # closest to the data lines' (the two differ by a few ps, the candidates by 125 ps)
+    set guess [expr {[tcl::mathop::+ {*}$arrivals] / 4.0}]
+    set delays {}
+    foreach cycle {1 2 3} {
+        set crossing [dict get $values crossing$cycle]
+        set flight [expr {$crossing - 105e-12}]
+        lappend delays [expr {$flight - $period * round(($flight - $guess) / $period)}]
+    }
+    set clock [dict create arrival [expr {([tcl::mathop::+ {*}$delays]) / 3.0}] \
+        mean [dict get $values clock_mean] \
+        amplitude [expr {([dict get $values clock_high] - [dict get $values clock_low]) / 2}]]
+    return [list $arrivals $clock]
 }
 
-# Deskew codes: every line lands with the latest one, around mid-range
-proc lane::deskew_codes {arrivals delays} {
+# Straight lines between the measured codes, for all 32 codes
+proc lane::interpolate {measured values} {
+    set result {}
+    for {set code 0} {$code < 32} {incr code} {
+        set below [lindex $measured 0]
+        set above [lindex $measured end]
+        foreach known $measured {
+            if {$known <= $code} {
+                set below $known
+            }
+        }
+        foreach known [lreverse $measured] {
+            if {$known >= $code} {
+                set above $known
+            }
+        }
+        set low [dict get $values $below]
+        set high [dict get $values $above]
+        set share [expr {$above == $below ? 0.0 : double($code - $below) / ($above - $below)}]
+        lappend result [expr {$low + $share * ($high - $low)}]
+    }
+    return $result
+}
+
+# Delay per code of one path from a line-like step, as the deskew bench drives it
+# The deck carries 1 GOhm from every node to ground, because the switched-off deskew units leave
+# nodes held only by leakage and no operating point converges on them otherwise. Against the
+# kilohm nodes of a 130 ps delay it changes nothing.
+proc lane::path_delays {corner folder name title circuit outputs} {
+    variable measured_codes
+    set body "[spice::header $corner][spice::cells][deskew::drive]\n$circuit\n.options rshunt=1e9\n"
+    append body ".control\nset noaskquit\noptran 1 1 1 0 1n 0\nalter voffset dc=0\n"
+    foreach code $measured_codes {
+        append body [deskew::delay_lines $corner $code $outputs]
+    }
+    append body "echo bench done\n.endc"
+    set log [spice::run $folder $name $title $body -newton 1]
+    set names {}
+    foreach code $measured_codes {
+        foreach {tag plus minus} $outputs {
+            lappend names ${tag}_delay_c$code
+        }
+    }
+    set values [spice::values $log $names]
+    set result {}
+    foreach {tag plus minus} $outputs {
+        set delays {}
+        foreach code $measured_codes {
+            dict set delays $code [expr {[dict get $values ${tag}_delay_c$code] * 1e-12}]
+        }
+        dict set result $tag [interpolate $measured_codes $delays]
+    }
+    return $result
+}
+
+# Settings of each bit's decoder, as the receiver bundle gives them
+proc lane::decoder_settings {} {
+    variable root
+    set handle [open [file join $root cells levels rx_bundle.sp]]
+    set text [read $handle]
+    close $handle
+    set settings {}
+    foreach bit {0 1 2 3} {
+        if {![regexp -line "^Xdec$bit .* rx_decoder(.*)\$" $text -> values]} {
+            error "rx_bundle has no decoder for bit $bit"
+        }
+        lappend settings [string trim $values]
+    }
+    return $settings
+}
+
+# Data path delay per code: rx_linebuf loaded by the four decoders, each with its own bit's settings
+# and a slicer pair, to the line buffer's output and to each decoder's
+proc lane::data_path {corner folder} {
+    set circuit "vbuffer vddbuf 0 {vdd}
+vdecoder vdddec 0 {vdd}
+Xbuf in ref code0 code1 code2 code3 code4 outp outn vddbuf 0 rx_linebuf
+Ridlep outp idle {100k*rscale}
+Ridlen outn idle {100k*rscale}
+Cidle idle 0 {50f*cscale}
+"
+    set outputs {buf outp outn}
+    foreach bit {0 1 2 3} settings [decoder_settings] {
+        set inputs [lrepeat 8 idle]
+        set inputs [lreplace $inputs [expr {2 * $bit}] [expr {2 * $bit + 1}] outp outn]
+        append circuit "Xdec$bit $inputs d${bit}p d${bit}n vdddec 0 rx_decoder $settings\n"
+        append circuit [deskew::slicers load$bit d${bit}p d${bit}n vdddec]
+        lappend outputs dec$bit d${bit}p d${bit}n
+    }
+    return [path_delays $corner $folder data_path "rx_linebuf and the four rx_decoder, delay per code" $circuit $outputs]
+}
+
+# Clock path delay per code, from the clock line's crossing of ref to ck rising at the slicers
+# The clock line's own 8 GHz tone at its RX level and swing drives rx_clkbuf, which is loaded by
+# rx_c2c and its eight slicers as in the lane, because both the load and the tone's swing move
+# rx_c2c's and rx_clkbuf's delays by several ps against a step into a slicer pair. The tone's
+# mean is the operating point's input, so rx_c2c's AC coupling starts settled and a few cycles
+# at each code serve.
+proc lane::clock_path {corner folder clock} {
+    variable measured_codes
+    variable period
+    set mean [dict get $clock mean]
+    set amplitude [dict get $clock amplitude]
+    set half [expr {[dict get $corner vdd] / 2.0}]
+    set frequency [expr {1.0 / $period}]
+    set body "[spice::header $corner][spice::cells]
+vline drive 0 SIN([expr {2 * $mean}] [expr {2 * $amplitude}] $frequency 0 0 0)
+rline drive in {70*rscale}
+Xterm in vdd 0 term70
+vclock clockdrive 0 [expr {2 * $mean}]
+rclock clockdrive clk {70*rscale}
+Xclockterm clk vdd 0 term70
+vref vddref 0 {vdd}
+Xref clk ref vddref 0 rx_ref
+[deskew::code_sources]
+vdd vdd 0 {vdd}
+vclkbuf vddclk 0 {vdd}
+Xclk in ref code0 code1 code2 code3 code4 ckp ckn vddclk 0 rx_clkbuf
+Xc2c ckp ckn ck ckb vddclk 0 rx_c2c
+vinput inputp 0 [expr {0.25 + 0.005}]
+vinputb inputn 0 [expr {0.25 - 0.005}]
+"
+    foreach index {0 1 2 3} {
+        foreach side {e o} clock {ck ckb} {
+            set name $index$side
+            append body "Rp$name inputp p$name {1k*rscale}\nRn$name inputn n$name {1k*rscale}\n"
+            append body "Xslice$name p$name n$name $clock tp$name tn$name q$name qb$name vdd 0 rx_slicer\n"
+            append body "Xtrim$name vdd 0 0 0 0 0 tp$name tn$name vdd 0 rx_trim\n"
+        }
+    }
+    append body ".options rshunt=1e9\n.control\nset noaskquit\noptran 1 1 1 0 1n 0\n"
+    set names {}
+    foreach code $measured_codes {
+        append body "[deskew::set_code $corner $code]tran 1p 0.7n\nlet din = v(in)-v(ref)\nlet dout = v(ckp)-v(ckn)\n"
+        foreach cycle {1 2 3} {
+            set tag c${code}_$cycle
+            append body "meas tran tin_$tag when din=0 rise=$cycle td=0.2n\nmeas tran tout_$tag when dout=0 rise=1 td=tin_$tag\n"
+            append body "meas tran tck_$tag when v(ck)=$half rise=1 td=tout_$tag\n"
+            append body "let buf_$tag = (tout_$tag - tin_$tag)*1e12\nlet path_$tag = (tck_$tag - tin_$tag)*1e12\n"
+            append body "echo \"buf_$tag = \$&buf_$tag\"\necho \"path_$tag = \$&path_$tag\"\n"
+            lappend names buf_$tag path_$tag
+        }
+    }
+    append body "echo bench done\n.endc"
+    set log [spice::run $folder clock_path "rx_clkbuf, rx_c2c and eight rx_slicer on the clock line's tone" $body -newton 1]
+    set values [spice::values $log $names]
+    set buf {}
+    set path {}
+    foreach code $measured_codes {
+        foreach tag {buf path} {
+            set sum 0.0
+            foreach cycle {1 2 3} {
+                set sum [expr {$sum + [dict get $values ${tag}_c${code}_$cycle]}]
+            }
+            dict set $tag $code [expr {$sum / 3.0e12}]
+        }
+    }
+    return [dict create clkbuf [interpolate $measured_codes $buf] path [interpolate $measured_codes $path]]
+}
+
+# Trim code and sampling instant from the slicer bench at the same corner
+# The bench exits non-zero when a block budget is missed; its figures still serve here, so a miss
+# is reported and only a missing figure stops the lane.
+proc lane::slicer {corner} {
+    variable root
+    set bench [file join $root benches slicer.tcl]
+    set status [catch {exec tclsh $bench {*}[spice::words $corner] 2>@1} text]
+    set seconds 0
+    foreach line [split $text \n] {
+        if {[string match FAIL:* $line]} {
+            puts "lane: slicer bench: $line"
+        }
+        if {[regexp {^ngspice: \S+ took ([0-9.]+) CPU-s$} $line -> value]} {
+            set seconds [expr {$seconds + $value}]
+        }
+    }
+    if {$status} {
+        puts "lane: slicer bench exited non-zero"
+    }
+    set values [spice::values $text {offset_mv offset_odd_mv trim_step_mv sample_ps}]
+    set offset [expr {([dict get $values offset_mv] + [dict get $values offset_odd_mv]) / 2.0}]
+
+    # a higher code lowers the threshold by one step
+    set trim [expr {32 + round($offset / [dict get $values trim_step_mv])}]
+    return [dict create trim $trim sample [expr {[dict get $values sample_ps] * 1e-12}] cpu $seconds]
+}
+
+# Deskew codes: every line lands with the latest one, which sits floor_code codes above code 0
+proc lane::deskew_codes {arrivals buffer} {
+    variable floor_code
     set latest [tcl::mathfunc::max {*}$arrivals]
-    set middle [lindex $delays 15]
-    # the latest line sits below mid-range by half the spread so every line stays in range
-    set earliest [tcl::mathfunc::min {*}$arrivals]
-    set base [expr {$middle - ($latest - $earliest) / 2.0}]
+    set base [lindex $buffer $floor_code]
     set codes {}
     foreach arrival $arrivals {
         set wanted [expr {$base + ($latest - $arrival)}]
         set best 0
         for {set code 0} {$code < 32} {incr code} {
-            if {abs([lindex $delays $code] - $wanted) < abs([lindex $delays $best] - $wanted)} {
+            if {abs([lindex $buffer $code] - $wanted) < abs([lindex $buffer $best] - $wanted)} {
                 set best $code
             }
         }
@@ -255,75 +591,131 @@ proc lane::deskew_codes {arrivals delays} {
     return $codes
 }
 
+# Sampling instant less the data eye centre, wrapped into half a UI either side
+proc lane::wrap {value} {
+    variable ui
+    return [expr {$value - $ui * round($value / $ui)}]
+}
+
+# Eye centre of each bit at its slicer, less the sampling instant, wrapped into half a UI
+# The clock line's edges leave the transmitter at the data eye centres, so the sampling instant is
+# mid-eye when the clock path (flight, rx_clkbuf, rx_c2c, slicer) equals the bit's data path
+# (each line's flight and rx_linebuf at its deskew code, then the bit's rx_decoder) modulo one UI.
+proc lane::offsets {arrivals clock_arrival deskew data clock centre sample} {
+    set instant [expr {$clock_arrival + [lindex $clock $centre] + $sample}]
+    return [lmap delays $data {
+        set total 0.0
+        foreach arrival $arrivals code $deskew {
+            set total [expr {$total + $arrival + [lindex $delays $code]}]
+        }
+        wrap [expr {$total / [llength $arrivals] - $instant}]
+    }]
+}
+
+# Centring code and a common deskew shift that put the sampling instant mid-eye, on the mean of
+# the four bits
+# The clock path moves first. Only where its range runs out are all deskew codes moved together,
+# earlier or later, by as little as centres the eyes within half a unit of the best reachable.
+proc lane::centring {arrivals clock_arrival deskew data clock sample} {
+    set unit [expr {([lindex $clock 31] - [lindex $clock 0]) / 31.0}]
+    set lowest [tcl::mathfunc::min {*}$deskew]
+    set highest [tcl::mathfunc::max {*}$deskew]
+    set candidates {}
+    for {set shift [expr {-$lowest}]} {$shift <= 31 - $highest} {incr shift} {
+        for {set code 0} {$code < 32} {incr code} {
+            set moved [lmap value $deskew {expr {$value + $shift}}]
+            set offsets [offsets $arrivals $clock_arrival $moved $data $clock $code $sample]
+            lappend candidates [list $code $shift [expr {-[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]]
+        }
+    }
+    set best [tcl::mathfunc::min {*}[lmap item $candidates {expr {abs([lindex $item 2])}}]]
+    set chosen {}
+    foreach item $candidates {
+        lassign $item code shift error
+        if {abs($error) > $best + $unit / 2} {
+            continue
+        }
+        if {$chosen eq "" || abs($shift) < abs([lindex $chosen 1]) ||
+            (abs($shift) == abs([lindex $chosen 1]) && abs($error) < abs([lindex $chosen 2]))} {
+            set chosen $item
+        }
+    }
+    return $chosen
+}
+
 # Figures of one lane run
-proc lane::judge {corner folder streams_path settle launch aperture {extra {}}} {
+proc lane::judge {corner folder streams_path launch aperture {extra {}}} {
+    variable settle
     return [report figures --waves [file join $folder waves.txt] --stimulus $streams_path \
         --vdd [dict get $corner vdd] --settle-ns [expr {$settle * 1e9}] --launch-ns [expr {$launch * 1e9}] \
         --aperture-ps [expr {$aperture * 1e12}] {*}$extra]
 }
 
-# Run the lane deck once
-proc lane::simulate {corner folder name streams codes count} {
-    variable period
-    variable ui
-    set stop [expr {$period + $count * $ui}]
-    set text [deck $corner $streams $codes $stop]
-    set text [string map [list "wrdata waves.txt" "wrdata [file join $folder waves.txt]" \
-        ".include operating.ic" ".include \"[file join $folder operating.ic]\""] $text]
-    set started [clock milliseconds]
-    spice::run $folder $name "amamode lane, [dict get $corner name]" $text
-    puts "lane: $name simulated [format %.2f [expr {$stop * 1e9}]] ns in [expr {([clock milliseconds] - $started) / 1000}] s"
-}
-
 proc lane::main {corner folder} {
     variable period
-
-    # the reference settles in about 3 ns from the operating point's static clock line
-    set settle 4e-9
-    set scan 112
-    set count 208
+    variable ui
+    variable count
+    variable settle
+    variable measured_codes
     set streams [stimulus $folder $count]
     set streams_path [file join $folder stimulus.txt]
+    set ps {x {format %.1f [expr {$x * 1e12}]}}
 
-    # deskew from each line's arrival and the line buffer's delay per code
-    set arrivals [line_skew $corner $folder]
-    puts "lane: arrivals (ps) [lmap a $arrivals {format %.1f [expr {$a * 1e12}]}]"
-    set delays [dict get [deskew::linebuf $corner $folder {0 4 8 12 16 20 24 28 31}] delays]
-    set deskew [deskew_codes $arrivals $delays]
-    set unit [expr {([lindex $delays 31] - [lindex $delays 0]) / 31.0}]
-    puts "lane: deskew codes $deskew, unit [format %.2f [expr {$unit * 1e12}]] ps"
-
-    # trims from the slicer's own offset
-    lassign [slicer::offset $corner $folder] trim aperture
-    set codes [dict create deskew $deskew centre 15 trim [lrepeat 8 $trim]]
-    puts "lane: trim code $trim, sampling [format %.1f [expr {$aperture * 1e12}]] ps after ck"
-
-    # eye scan: a short run at mid-range finds the eye centre against the sampling instant
-    # The codes only switch capacitors in, so one operating point serves every code.
-    operating_point $corner $folder $streams $codes
-    simulate $corner $folder scan $streams $codes $scan
-    set text [judge $corner $folder $streams_path $settle $period $aperture]
-    set shift [expr {[dict get [spice::values $text centre_offset_ps] centre_offset_ps] * 1e-12}]
-    puts "lane: eye centre [format %+.1f [expr {$shift * 1e12}]] ps from the sampling instant at mid-range"
-
-    # move the clock half the way later and the data half the way earlier, so both stay in range
-    set steps [expr {round($shift / $unit)}]
-    set later [expr {$steps / 2}]
-    set earlier [expr {$steps - $later}]
-    set limit [tcl::mathfunc::min {*}$deskew]
-    if {$earlier > $limit} {
-        set later [expr {$steps - $limit}]
-        set earlier $limit
+    # block runs: flight times, delay per code of both paths, slicer offset and sampling instant
+    lassign [arrivals $corner $folder] arrivals clock
+    set clock_arrival [dict get $clock arrival]
+    puts "lane: flight to the RX pads (ps): data lines [lmap a $arrivals {apply $ps $a}] (step), clock line [apply $ps $clock_arrival] (8 GHz, [format %.1f [expr {[dict get $clock mean] * 1e3}]] mV mean, [format %.1f [expr {[dict get $clock amplitude] * 1e3}]] mV amplitude)"
+    puts "lane: delay per code of the data and clock paths at codes $measured_codes"
+    set paths [data_path $corner $folder]
+    set buffer [dict get $paths buf]
+    set data [lmap bit {0 1 2 3} {dict get $paths dec$bit}]
+    set clock_paths [clock_path $corner $folder $clock]
+    set clkbuf [dict get $clock_paths clkbuf]
+    set clock_path [dict get $clock_paths path]
+    set slicer [slicer $corner]
+    set sample [dict get $slicer sample]
+    puts "lane: rx_linebuf [apply $ps [lindex $buffer 0]] to [apply $ps [lindex $buffer 31]] ps over codes 0 to 31"
+    foreach bit {0 1 2 3} delays $data {
+        puts "lane: to bit $bit's decoder output [apply $ps [lindex $delays 0]] to [apply $ps [lindex $delays 31]] ps"
     }
-    set centre [expr {max(0, min(31, 15 + $later))}]
-    set deskew [lmap code $deskew {expr {max(0, min(31, $code - $earlier))}}]
-    dict set codes centre $centre
-    dict set codes deskew $deskew
-    puts "lane: centring code $centre, deskew codes $deskew"
+    puts "lane: rx_clkbuf [apply $ps [lindex $clkbuf 0]] to [apply $ps [lindex $clkbuf 31]] ps over codes 0 to 31, with rx_c2c to ck [apply $ps [lindex $clock_path 0]] to [apply $ps [lindex $clock_path 31]] ps, sampling [apply $ps $sample] ps after ck (slicer bench)"
 
-    # the whole record with the trained codes
-    simulate $corner $folder lane $streams $codes $count
-    puts [judge $corner $folder $streams_path $settle $period $aperture \
+    # deskew from the arrivals, centring from both paths, trims from the slicer's own offset
+    set deskew [deskew_codes $arrivals $buffer]
+    puts "lane: deskew codes $deskew: the latest line at code $lane::floor_code, the others later by their lead on it at the rx_linebuf's delay per code"
+    lassign [centring $arrivals $clock_arrival $deskew $data $clock_path $sample] centre shift
+    set deskew [lmap code $deskew {expr {$code + $shift}}]
+    set offsets [offsets $arrivals $clock_arrival $deskew $data $clock_path $centre $sample]
+    if {$shift == 0} {
+        puts "lane: centring code $centre, where the clock path's delay puts the sampling instant on the four bits' mean eye centre"
+    } else {
+        puts "lane: centring code $centre and every deskew code moved by $shift to $deskew, because the clock path's range alone leaves the eyes off centre"
+    }
+    puts "lane: eye centres from the sampling instant by the block runs (ps): [lmap value $offsets {apply $ps $value}] for bits 0 to 3"
+    set trim [dict get $slicer trim]
+    puts "lane: trim code $trim on every slicer, from the slicer bench's mean offset"
+    set codes [dict create deskew $deskew centre $centre trim [lrepeat 8 $trim]]
+    set block_cpu [expr {[spice::cpu_seconds] + [dict get $slicer cpu]}]
+    puts "lane: block runs took [format %.1f $block_cpu] CPU-s"
+
+    # operating point, then the one transient
+    set point_cpu [operating_point $corner $folder $streams $codes]
+    set stop [expr {$period + $count * $ui}]
+    spice::run $folder lane "amamode lane, [dict get $corner name]" [deck $corner $folder $streams $codes $stop] -newton 1
+    set log [read [set handle [open [file join $folder lane.log]]]]
+    close $handle
+    if {![regexp -line {^Transient analysis time = ([0-9.eE+-]+)} $log -> transient]} {
+        error "the lane log has no transient analysis time"
+    }
+
+    # cost first, so that it stands even when a corner gives no decisions
+    set simulated [expr {$stop / $ui}]
+    puts "lane: simulated [format %.0f $simulated] bit times per line ($count bits of stimulus), decisions compared from [format %.1f [expr {$settle * 1e9}]] ns"
+    spice::figure operating_point_cpu_s $point_cpu "both bundles and the lane"
+    spice::figure transient_cpu_s $transient
+    spice::figure cpu_s_per_ui [expr {$transient / $simulated}] "ngspice's own transient time over [format %.0f $simulated] UI"
+    spice::figure cpu_s [expr {[spice::cpu_seconds] + [dict get $slicer cpu]}] "every ngspice run of the lane bench"
+    puts "codes: deskew $deskew centre $centre trim $trim (from the block runs, not yet from the logic)"
+    puts [judge $corner $folder $streams_path $period $sample \
         [list --plot [file join $folder eyes.png] --title "decoded eyes at the slicer input, [dict get $corner name] (schematic, lane bench)"]]
-    puts "codes: deskew $deskew centre $centre trim $trim (found by this script's own sweeps, not by the logic)"
 }

@@ -234,7 +234,8 @@ proc spice::run {folder name title body args} {
     }
     set text [read [set handle [open $log]]]
     close $handle
-    set seconds 0
+    # a run ended by its CPU limit prints no time of its own
+    set seconds [expr {$status && $cpu_limit > 0 ? $cpu_limit : 0}]
     foreach {-> value} [regexp -all -inline -line {^Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
         set seconds $value
     }
