@@ -231,7 +231,11 @@ def main():
     judge.add_argument("--plot", help="write the decoded eyes to this PNG")
     judge.add_argument("--title", default="decoded eyes at the slicer input (schematic)")
     arguments = parser.parse_args()
-    {"stimulus": stimulus, "figures": figures}[arguments.command](arguments)
+    # a record that cannot be read ends the run with one line
+    try:
+        {"stimulus": stimulus, "figures": figures}[arguments.command](arguments)
+    except (ValueError, KeyError, OSError) as error:
+        raise SystemExit(f"lane_report: {error}")
 
 
 if __name__ == "__main__":

@@ -318,13 +318,29 @@ of settling at tt (schematic, ``tclsh benches/ref.tcl tt``). At ss_hot it misses
 Lane
 ----
 
-The lane bench (``tclsh benches/lane.tcl CORNER``) drives a 127-bit PRBS7 on each decoded bit, at four
-phases of one sequence, through the transmitter, pads, channel and receiver, with the four aggressor
-lines toggling their own PRBS. It simulates 208 bit times per line and compares every decision after
-4 ns with the bits sent. Until the controller trains on the model, the script finds its own codes: the
-deskew codes from each line's arrival and the line buffer's delay per code, the trims from the slicer
-bench's offset, and the centring from a 112-bit eye scan whose eye centre sets the clock half the way
-later and the data half the way earlier.
+The lane bench (``tclsh benches/lane.tcl CORNER [KEY=VALUE ...]``) drives a 127-bit PRBS7 on each
+decoded bit, at four phases of one sequence, through the transmitter, pads, channel and receiver, with
+the four aggressor lines toggling their own PRBS. It simulates 210 bit times per line in one transient
+and compares every decision after 4 ns with the bits sent, which leaves 139 compared bits on each
+decoded bit at tt. The 4 ns cover the reference, which starts from the clock line's static level, and
+the 60 UI that the TX bias may take once traffic starts.
+
+Until the controller trains on the model, the bench takes its codes from block runs at the same
+corner, with no eye scan:
+
+- deskew: each data line's arrival at its RX pad for a current step, and the line buffer's delay per
+  code. The latest line (line 3, with its 12 ps of extra length) sits at code 4, so that the data can
+  still move earlier, and every other line is later by its lead on it.
+- centring: the clock path's delay per code, from the clock line's 8 GHz tone at its RX level through
+  ``rx_clkbuf``, ``rx_c2c`` and eight slicers to the slicer's sampling instant, against each bit's data
+  path, from each line's step through ``rx_linebuf`` at its deskew code and the bit's ``rx_decoder``.
+  The code puts the sampling instant on the four bits' mean eye centre. Only where the clock path's
+  range runs out do the deskew codes move earlier together.
+- trims: the slicer bench's mean offset.
+
+The operating point comes by Newton from nodesets. The transmitter and receiver bundles find their own
+operating points first, and the lane takes their solutions as nodesets. The transient starts from the
+lane's solution, with the trapezoidal rule and a 2 ps largest step.
 
 .. list-table:: Lane at tt (schematic, ``tclsh benches/lane.tcl tt``)
    :header-rows: 1
@@ -334,39 +350,64 @@ later and the data half the way earlier.
      - bits compared
      - eye at the sampling instant
      - eye width
+     - eye centre after the sampling instant
      - EOF
    * - 0 (t0)
      - 0
      - 139
-     - 41.3 mV
-     - 0.62 UI
-     - 0.83
+     - 51.4 mV
+     - 0.82 UI
+     - 2.8 ps
+     - 0.88
    * - 1 (t1)
      - 0
      - 139
-     - 44.4 mV
+     - 49.1 mV
      - 0.90 UI
-     - 0.84
+     - 3.3 ps
+     - 0.87
    * - 2 (t2)
      - 0
      - 139
-     - 15.1 mV
-     - 0.70 UI
-     - 0.61
+     - 22.9 mV
+     - 0.77 UI
+     - 9.2 ps
+     - 0.67
    * - 3 (t3)
      - 0
      - 139
-     - 40.7 mV
-     - 0.91 UI
-     - 0.83
+     - 49.7 mV
+     - 0.90 UI
+     - 2.9 ps
+     - 0.86
 
-The trained codes at tt are deskew 16, 15, 2 and 15 for lines 1 to 4, centring 20 and trim 32. The
-lane draws 15.5 mW in the transmitter and 13.7 mW in the receiver, 0.457 pJ per decoded bit. A run of
-556 bits shows that the lane works, not its error rate. Note that the TX current still rises from 19 to
-23 mA through the counted window, so the figures are those of a lane whose bias is still settling.
+The codes at tt are deskew 18, 18, 4 and 18 for lines 1 to 4, centring 25 and trim 32. The block runs
+put the four eye centres within 2.2 ps of the sampling instant, and the lane shows them 2.8 to 9.2 ps
+later (see the design failures). The lane draws 17.2 mW in the transmitter and 13.7 mW in the receiver,
+0.483 pJ per decoded bit. The TX current is 24.58 mA at both ends of the compared window (0.013 %
+change). A run of 556 bits shows that the lane works, not its error rate.
 
 .. image:: plots/lane_eyes_tt.png
 
-At ss_hot and ss_cold the line and clock buffers' gain collapses and the slicers get no clock. At
-ff_cold the operating point needs the 2 ps held transient (23 minutes), and the run does not finish
-within the bench's 60 minutes. The lane has no figures at those corners yet.
+.. list-table:: Cost of the lane bench (schematic, ngspice's own CPU time, ``tclsh benches/lane.tcl CORNER``)
+   :header-rows: 1
+
+   * - corner
+     - block runs
+     - operating point
+     - transient
+     - per UI
+     - whole bench
+   * - tt
+     - 153 CPU-s
+     - 6.8 CPU-s
+     - 519 CPU-s
+     - 2.5 CPU-s
+     - 681 CPU-s
+
+The budget is 25 CPU-minutes (1,500 CPU-s) for a lane corner. CPU time on a loaded machine varies by
+about 20 % from run to run.
+
+At ss_hot and ss_cold the line and clock buffers' gain collapses and the slicers get no clock, so the
+lane takes no decision there. The bench then centres at code 15, runs its operating point and
+transient, prints their cost and fails for want of decisions.

@@ -109,25 +109,66 @@ Lane
 ----
 
 Operating point of the whole lane
-   Newton iteration, gmin stepping and source stepping all fail on the whole lane. A start from
-   ``uic`` with only the bias nodes set leaves the rest at zero, and the kick drives ``tx_bias`` into a
-   state it leaves only after about 25 ns. A 60 ns transient with the sources held finds the operating
-   point, but it stopped on a too small time step for some deskew and centring codes at tt and at
-   ff_cold. The lane now finds the operating point once a corner, tries other held-transient steps when
-   one fails, writes every node as ``.ic`` and starts each run from it with ``uic``. The codes only
-   switch capacitors in, so one operating point serves them all. At ff_cold the 5 ps step fails and the
-   2 ps step succeeds, in about 23 minutes. The deskew bench's and the transmitter bench's own
-   operating points also fail at ff_cold. Open.
+   Newton iteration, gmin stepping and source stepping all fail on the whole lane. From zero, the
+   BSIM-CMG models return NaN in the first iterations, the deskew units that are switched off leave
+   nodes held only by leakage, on which Newton never settles, and gmin stepping fails on the coupled
+   ladder. The first lane therefore took a 60 ns held transient as its operating point, 12 minutes
+   at tt and 23 at ff_cold, and started each run from it with ``uic``. Now the transmitter bundle
+   (with the channel's DC resistance and the RX terminations) and the receiver bundle (with its pads
+   held at the transmitter's levels) find their own operating points within seconds, with 1 GΩ from
+   every node to ground while they are solved. Their solutions are the lane's nodesets, and Newton
+   alone then settles the lane in about one CPU-second. The transient starts from the lane's solution
+   with every node given as ``.ic`` and no ``uic``, so the inductors carry their DC currents from the
+   first step. The whole operating point takes 6.8 CPU-s at tt, 10.1 at ff_cold and 5.2 at ss_hot.
+
+Latches at their balance point
+   The reference follows the clock line's own static level at DC, so the clock path is balanced in
+   the operating point, and ``rx_c2c`` and every slicer latch rest at their balance points
+   (``ck`` and ``ckb`` at 0.337 V at tt). Nodesets that give them a side made Newton diverge. The
+   balance is a valid DC state and the clock takes the latches out of it within the 4 ns before any
+   decision is compared.
 
 TX bias disturbed at the start of traffic
-   The operating point is found with the clocks stopped. When traffic starts, the twenty cell sources
-   kick ``vbp``, and the bias amplifier, which slews 1 pF at 20 µA, needs tens of nanoseconds to
-   recover. At tt the TX current rises from 19 to 23 mA through the counted window. Open.
+   With the ``uic`` start from the held transient, the TX current rose from 19 to 23 mA through the
+   counted window at tt. From the Newton operating point it is 24.58 mA at both ends of the window
+   (0.013 % change, ``tclsh benches/lane.tcl tt``). The clock line's mean still rises by about
+   1 mV between 4 and 13 ns, and the reference follows it.
 
 Slow lane
    The first lane had 2,770 devices and ran at about 130 s per nanosecond. The select was slimmed and
-   the deskew units of one stage and code were merged into one instance.
+   the deskew units of one stage and code were merged into one instance. A lane corner then cost about
+   60 CPU-minutes in CI: 12 to 23 minutes of held transient, a 112 UI eye scan and a 208 UI record at
+   about 8 CPU-s per UI. The scan is gone (the codes come from block runs), the operating point comes
+   by Newton, and the transient uses the trapezoidal rule at a 2 ps largest step instead of Gear at
+   1 ps. On the same 32 UI from the same start, Gear at 1 ps took 4.9 CPU-s per UI and the
+   trapezoidal rule at 2 ps 2.7, and both stay within 0.6 mV and 0.2 ps of Gear at 0.5 ps on the
+   decoded bits and the slicer clock. Device evaluation takes 87 % of the time and the channel ladder
+   under 2 %, so the ladder keeps its 44 sections.
+
+Centring from block runs
+   Until the controller trains on the model, the centring code comes from block runs: the clock
+   line's tone through ``rx_clkbuf``, ``rx_c2c`` and the slicers against each line's step through
+   ``rx_linebuf`` and each bit's ``rx_decoder``. A step into a slicer pair, with ``rx_c2c`` timed on
+   its own, put the clock 14 ps early, because ``rx_c2c`` loads ``rx_clkbuf`` and the tone's swing
+   sets ``rx_c2c``'s delay. With the path timed in one piece, the eye centres of the lane at tt still
+   sit 2.8, 3.3, 9.2 and 2.9 ps after the sampling instant, where the block runs put them within
+   2.2 ps of it. A step's half-level crossing does not show how intersymbol interference moves the
+   eye centre, least of all on the lossy t2 mode. Open.
 
 Errors that never failed a bench
    The bench library matched ngspice's error lines with ``\b``, which in Tcl is a backspace, so an
    ``Error:`` line never failed a run. It uses ``\y``.
+
+Operating points from ngspice's own held transient
+   When Newton, gmin stepping and source stepping fail, ngspice runs a transient with held sources of
+   its own and returns its end state as the operating point, with no more than a note in the log.
+   The deskew bench's line-buffer run took 36 of its 40 operating points this way at tt. The bench
+   library now prints a note for each such run, fails it where Newton is required, and offers
+   ``spice::operating_point``, which tries Newton from nodesets and falls back to a held transient
+   of at most 2 CPU-minutes. The block benches do not use it yet. Open.
+
+Bad bench arguments
+   ``tclsh benches/lane.tcl tt wirex`` ignored the malformed override and ran the whole lane, and
+   ``tclsh benches/deskew.tcl bogus`` ended in a Tcl stack trace. Every bench now takes its corner
+   and overrides through the bench library, which refuses anything else with one line and exit
+   code 2 before any simulation.

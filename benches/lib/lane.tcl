@@ -273,7 +273,7 @@ proc lane::tx_point {corner folder streams} {
     append text "Xtermnet r1 r2 r3 r4 vdd_rx vss rx_termnet\nXtermc rc vdd_rx vss term70\n"
     append text ".options $lane::options\n"
     return [spice::operating_point $folder tx_point "amamode transmitter operating point, [dict get $corner name]" \
-        $text -ladder 1 -shunt $lane::shunt]
+        $text -stepping 1 -shunt $lane::shunt]
 }
 
 # Operating point of the receiver bundle, its pads held at the transmitter's levels
@@ -286,7 +286,7 @@ proc lane::rx_point {corner folder codes pads} {
     append text [receiver $codes]
     append text ".options $lane::options\n"
     return [spice::operating_point $folder rx_point "amamode receiver operating point, [dict get $corner name]" \
-        $text -ladder 1 -shunt $lane::shunt]
+        $text -stepping 1 -shunt $lane::shunt]
 }
 
 # Operating point of the whole lane by Newton from the two bundles' own operating points
@@ -421,7 +421,7 @@ proc lane::path_delays {corner folder name title circuit outputs} {
         append body [deskew::delay_lines $corner $code $outputs]
     }
     append body "echo bench done\n.endc"
-    set log [spice::run $folder $name $title $body -newton 1]
+    set log [spice::run $folder $name $title $body -held refuse]
     set names {}
     foreach code $measured_codes {
         foreach {tag plus minus} $outputs {
@@ -519,22 +519,34 @@ vinputb inputn 0 [expr {0.25 - 0.005}]
     set names {}
     foreach code $measured_codes {
         append body "[deskew::set_code $corner $code]tran 1p 0.7n\nlet din = v(in)-v(ref)\nlet dout = v(ckp)-v(ckn)\n"
+        append body "meas tran ck_low_c$code min v(ck) from=0.2n to=0.7n\nmeas tran ck_high_c$code max v(ck) from=0.2n to=0.7n\n"
         foreach cycle {1 2 3} {
             set tag c${code}_$cycle
             append body "meas tran tin_$tag when din=0 rise=$cycle td=0.2n\nmeas tran tout_$tag when dout=0 rise=1 td=tin_$tag\n"
+            append body "let buf_$tag = (tout_$tag - tin_$tag)*1e12\necho \"buf_$tag = \$&buf_$tag\"\n"
+            append body "if ck_low_c$code < [expr {0.2 * $half}] & ck_high_c$code > [expr {1.8 * $half}]\n"
             append body "meas tran tck_$tag when v(ck)=$half rise=1 td=tout_$tag\n"
-            append body "let buf_$tag = (tout_$tag - tin_$tag)*1e12\nlet path_$tag = (tck_$tag - tin_$tag)*1e12\n"
-            append body "echo \"buf_$tag = \$&buf_$tag\"\necho \"path_$tag = \$&path_$tag\"\n"
-            lappend names buf_$tag path_$tag
+            append body "let path_$tag = (tck_$tag - tin_$tag)*1e12\necho \"path_$tag = \$&path_$tag\"\nend\n"
+            lappend names buf_$tag
         }
     }
     append body "echo bench done\n.endc"
-    set log [spice::run $folder clock_path "rx_clkbuf, rx_c2c and eight rx_slicer on the clock line's tone" $body -newton 1]
+    set log [spice::run $folder clock_path "rx_clkbuf, rx_c2c and eight rx_slicer on the clock line's tone" $body -held refuse]
     set values [spice::values $log $names]
+
+    # rx_c2c must swing rail to rail at every code, else the path has no slicer clock
+    set clocked 1
+    foreach code $measured_codes {
+        foreach cycle {1 2 3} {
+            if {![dict exists $values path_c${code}_$cycle]} {
+                set clocked 0
+            }
+        }
+    }
     set buf {}
     set path {}
     foreach code $measured_codes {
-        foreach tag {buf path} {
+        foreach tag [expr {$clocked ? {buf path} : {buf}}] {
             set sum 0.0
             foreach cycle {1 2 3} {
                 set sum [expr {$sum + [dict get $values ${tag}_c${code}_$cycle]}]
@@ -542,7 +554,11 @@ vinputb inputn 0 [expr {0.25 - 0.005}]
             dict set $tag $code [expr {$sum / 3.0e12}]
         }
     }
-    return [dict create clkbuf [interpolate $measured_codes $buf] path [interpolate $measured_codes $path]]
+    set result [dict create clkbuf [interpolate $measured_codes $buf]]
+    if {$clocked} {
+        dict set result path [interpolate $measured_codes $path]
+    }
+    return $result
 }
 
 # Trim code and sampling instant from the slicer bench at the same corner
@@ -564,7 +580,11 @@ proc lane::slicer {corner} {
     if {$status} {
         puts "lane: slicer bench exited non-zero"
     }
-    set values [spice::values $text {offset_mv offset_odd_mv trim_step_mv sample_ps}]
+    # a slicer that gets no clock at this corner has no offset or sampling instant
+    if {[catch {spice::values $text {offset_mv offset_odd_mv trim_step_mv sample_ps}} values]} {
+        puts "lane: the slicer bench gives no offset or sampling instant ($values), so the trims stay at code 32"
+        return [dict create trim 32 sample "" cpu $seconds]
+    }
     set offset [expr {([dict get $values offset_mv] + [dict get $values offset_odd_mv]) / 2.0}]
 
     # a higher code lowers the threshold by one step
@@ -614,14 +634,14 @@ proc lane::offsets {arrivals clock_arrival deskew data clock centre sample} {
 
 # Centring code and a common deskew shift that put the sampling instant mid-eye, on the mean of
 # the four bits
-# The clock path moves first. Only where its range runs out are all deskew codes moved together,
-# earlier or later, by as little as centres the eyes within half a unit of the best reachable.
+# The clock path moves first. Only where its range runs out are all deskew codes moved earlier
+# together, by as little as centres the eyes within half a unit of the best reachable, because
+# every unit switched into a data line costs bandwidth.
 proc lane::centring {arrivals clock_arrival deskew data clock sample} {
     set unit [expr {([lindex $clock 31] - [lindex $clock 0]) / 31.0}]
     set lowest [tcl::mathfunc::min {*}$deskew]
-    set highest [tcl::mathfunc::max {*}$deskew]
     set candidates {}
-    for {set shift [expr {-$lowest}]} {$shift <= 31 - $highest} {incr shift} {
+    for {set shift [expr {-$lowest}]} {$shift <= 0} {incr shift} {
         for {set code 0} {$code < 32} {incr code} {
             set moved [lmap value $deskew {expr {$value + $shift}}]
             set offsets [offsets $arrivals $clock_arrival $moved $data $clock $code $sample]
@@ -671,27 +691,33 @@ proc lane::main {corner folder} {
     set data [lmap bit {0 1 2 3} {dict get $paths dec$bit}]
     set clock_paths [clock_path $corner $folder $clock]
     set clkbuf [dict get $clock_paths clkbuf]
-    set clock_path [dict get $clock_paths path]
     set slicer [slicer $corner]
     set sample [dict get $slicer sample]
     puts "lane: rx_linebuf [apply $ps [lindex $buffer 0]] to [apply $ps [lindex $buffer 31]] ps over codes 0 to 31"
     foreach bit {0 1 2 3} delays $data {
         puts "lane: to bit $bit's decoder output [apply $ps [lindex $delays 0]] to [apply $ps [lindex $delays 31]] ps"
     }
-    puts "lane: rx_clkbuf [apply $ps [lindex $clkbuf 0]] to [apply $ps [lindex $clkbuf 31]] ps over codes 0 to 31, with rx_c2c to ck [apply $ps [lindex $clock_path 0]] to [apply $ps [lindex $clock_path 31]] ps, sampling [apply $ps $sample] ps after ck (slicer bench)"
+    puts "lane: rx_clkbuf [apply $ps [lindex $clkbuf 0]] to [apply $ps [lindex $clkbuf 31]] ps over codes 0 to 31"
 
     # deskew from the arrivals, centring from both paths, trims from the slicer's own offset
     set deskew [deskew_codes $arrivals $buffer]
     puts "lane: deskew codes $deskew: the latest line at code $lane::floor_code, the others later by their lead on it at the rx_linebuf's delay per code"
-    lassign [centring $arrivals $clock_arrival $deskew $data $clock_path $sample] centre shift
-    set deskew [lmap code $deskew {expr {$code + $shift}}]
-    set offsets [offsets $arrivals $clock_arrival $deskew $data $clock_path $centre $sample]
-    if {$shift == 0} {
-        puts "lane: centring code $centre, where the clock path's delay puts the sampling instant on the four bits' mean eye centre"
+    if {![dict exists $clock_paths path] || $sample eq ""} {
+        set centre 15
+        puts "lane: centring code $centre, mid-range, because the clock path gives the slicers no clock at this corner"
     } else {
-        puts "lane: centring code $centre and every deskew code moved by $shift to $deskew, because the clock path's range alone leaves the eyes off centre"
+        set clock_path [dict get $clock_paths path]
+        puts "lane: clock path to ck [apply $ps [lindex $clock_path 0]] to [apply $ps [lindex $clock_path 31]] ps over codes 0 to 31, sampling [apply $ps $sample] ps after ck (slicer bench)"
+        lassign [centring $arrivals $clock_arrival $deskew $data $clock_path $sample] centre shift
+        set deskew [lmap code $deskew {expr {$code + $shift}}]
+        set offsets [offsets $arrivals $clock_arrival $deskew $data $clock_path $centre $sample]
+        if {$shift == 0} {
+            puts "lane: centring code $centre, where the clock path's delay puts the sampling instant on the four bits' mean eye centre"
+        } else {
+            puts "lane: centring code $centre and every deskew code moved earlier by [expr {-$shift}] to $deskew, because the clock path's range alone leaves the eyes off centre"
+        }
+        puts "lane: eye centres from the sampling instant by the block runs (ps): [lmap value $offsets {apply $ps $value}] for bits 0 to 3"
     }
-    puts "lane: eye centres from the sampling instant by the block runs (ps): [lmap value $offsets {apply $ps $value}] for bits 0 to 3"
     set trim [dict get $slicer trim]
     puts "lane: trim code $trim on every slicer, from the slicer bench's mean offset"
     set codes [dict create deskew $deskew centre $centre trim [lrepeat 8 $trim]]
@@ -701,7 +727,7 @@ proc lane::main {corner folder} {
     # operating point, then the one transient
     set point_cpu [operating_point $corner $folder $streams $codes]
     set stop [expr {$period + $count * $ui}]
-    spice::run $folder lane "amamode lane, [dict get $corner name]" [deck $corner $folder $streams $codes $stop] -newton 1
+    spice::run $folder lane "amamode lane, [dict get $corner name]" [deck $corner $folder $streams $codes $stop] -held refuse
     set log [read [set handle [open [file join $folder lane.log]]]]
     close $handle
     if {![regexp -line {^Transient analysis time = ([0-9.eE+-]+)} $log -> transient]} {
@@ -716,6 +742,9 @@ proc lane::main {corner folder} {
     spice::figure cpu_s_per_ui [expr {$transient / $simulated}] "ngspice's own transient time over [format %.0f $simulated] UI"
     spice::figure cpu_s [expr {[spice::cpu_seconds] + [dict get $slicer cpu]}] "every ngspice run of the lane bench"
     puts "codes: deskew $deskew centre $centre trim $trim (from the block runs, not yet from the logic)"
+    if {$sample eq ""} {
+        error "no sampling instant from the slicer bench, so the lane's decisions cannot be read"
+    }
     puts [judge $corner $folder $streams_path $period $sample \
         [list --plot [file join $folder eyes.png] --title "decoded eyes at the slicer input, [dict get $corner name] (schematic, lane bench)"]]
 }

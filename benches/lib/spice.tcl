@@ -208,11 +208,12 @@ proc spice::environment {folder} {
 
 # Write a deck, run ngspice in batch and return its log; any error is fatal
 # With -cpu N the operating system ends the run after N CPU seconds. ngspice tries a transient
-# with held sources of its own, silently, when Newton, gmin and source stepping fail. That is an
-# error with -newton 1 and a printed note otherwise, unless -held 1 asks for it.
+# with held sources of its own, silently, when Newton, gmin and source stepping fail. -held says
+# what such an operating point gets: a printed note (note, the default), an error (refuse), or
+# nothing, where the deck asks for it (allow).
 proc spice::run {folder name title body args} {
     variable cpu
-    array set option {-cpu 0 -held 0 -newton 0}
+    array set option {-cpu 0 -held note}
     array set option $args
     set cpu_limit $option(-cpu)
     environment $folder
@@ -248,11 +249,10 @@ proc spice::run {folder name title body args} {
         if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|undefined parameter|unable to open|too (few|many) parameters|could not be simulated} $line]} {
             lappend problems [string trim $line]
         }
-        if {!$option(-held) && [regexp -nocase {transient op started} $line]} {
-            if {$option(-newton)} {
-                lappend problems "the operating point came from ngspice's own held transient"
-            } else {
-                incr held
+        if {[regexp -nocase {transient op started} $line]} {
+            switch -- $option(-held) {
+                refuse {lappend problems "the operating point came from ngspice's own held transient"}
+                note {incr held}
             }
         }
     }
@@ -334,24 +334,25 @@ proc spice::initial_conditions {values} {
 }
 
 # Operating point by Newton from nodesets, else a held transient of bounded CPU time
-# The deck's body holds the circuit and its nodesets, and no analysis. With ladder set, ngspice may
-# also step gmin and the sources after Newton. The transient operating point that ngspice tries
+# The deck's body holds the circuit and its nodesets, and no analysis. With -stepping 1, ngspice
+# may also step gmin and the sources after Newton. -shunt R puts R from every node to ground for
+# this solve alone, which lets Newton settle nodes held only by leakage. The transient operating point that ngspice tries
 # last of all by default is always switched off, because it returns whatever state its fixed time
 # reaches. The fallback is a transient with the sources held, from the nodesets as initial
 # conditions, stopped by the operating system after fallback_cpu CPU seconds; Newton then confirms
 # its end state. The solution is written to NAME.ic and returned with the way it was found.
 proc spice::operating_point {folder name title body args} {
-    array set option {-ladder 0 -fallback {0.5p 2n} -fallback_cpu 120 -shunt 0}
+    array set option {-stepping 0 -fallback {0.5p 2n} -fallback_cpu 120 -shunt 0}
     array set option $args
     if {$option(-shunt) > 0} {
         append body "\n.options rshunt=$option(-shunt)\n"
     }
     set solution [file join $folder $name.ic]
-    set steps [expr {$option(-ladder) ? "1 1" : "0 0"}]
+    set steps [expr {$option(-stepping) ? "1 1" : "0 0"}]
     set control ".control\noptran 1 $steps 0 1n 0\nop\nwrnodev $solution\n"
     append control "echo bench done\n.endc\n"
-    if {![catch {run $folder $name $title "$body\n$control" -newton 1} log]} {
-        set method newton
+    if {![catch {run $folder $name $title "$body\n$control" -held refuse} log]} {
+        set method Newton
         if {[regexp -nocase {gmin stepping completed} $log]} {
             set method "gmin stepping"
         } elseif {[regexp {Source stepping completed} $log]} {
@@ -366,7 +367,7 @@ proc spice::operating_point {folder name title body args} {
     set start [string map {.nodeset .ic} $body]
     lassign $option(-fallback) step stop
     set control ".control\noptran 0 0 0 $step $stop 0\nop\nwrnodev [file join $folder $held.ic]\necho bench done\n.endc\n"
-    set failed [catch {run $folder $held "$title, held transient" "$start\n$control" -cpu $option(-fallback_cpu) -held 1} log]
+    set failed [catch {run $folder $held "$title, held transient" "$start\n$control" -cpu $option(-fallback_cpu) -held allow} log]
     set seconds [dict get $spice::cpu $held]
     if {$failed} {
         error "no operating point for $name: Newton failed and the held transient failed ($log)"
@@ -375,7 +376,7 @@ proc spice::operating_point {folder name title body args} {
     set control ".control\noptran 1 0 0 0 1n 0\nop\nwrnodev $solution\n"
     append control "echo bench done\n.endc\n"
     set plain [regsub -all -line {^\.nodeset .*$} $body ""]
-    if {[catch {run $folder ${name}_confirm "$title, Newton after the held transient" "$plain\n$seeds\n$control" -newton 1} log]} {
+    if {[catch {run $folder ${name}_confirm "$title, Newton after the held transient" "$plain\n$seeds\n$control" -held refuse} log]} {
         error "no operating point for $name: Newton failed from the held transient's end state ($log)"
     }
     set seconds [expr {$seconds + [dict get $spice::cpu ${name}_confirm]}]
