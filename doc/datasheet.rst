@@ -399,15 +399,36 @@ change). A run of 556 bits shows that the lane works, not its error rate.
      - per UI
      - whole bench
    * - tt
-     - 153 CPU-s
-     - 6.8 CPU-s
-     - 519 CPU-s
-     - 2.5 CPU-s
-     - 681 CPU-s
+     - 144 CPU-s
+     - 5.9 CPU-s
+     - 520 CPU-s
+     - 2.48 CPU-s
+     - 672 CPU-s
+   * - ff_cold
+     - 150 CPU-s
+     - 7.6 CPU-s
+     - 551 CPU-s
+     - 2.62 CPU-s
+     - 710 CPU-s
+   * - ss_hot
+     - 129 CPU-s
+     - 3.9 CPU-s
+     - 466 CPU-s
+     - 2.22 CPU-s
+     - 601 CPU-s
 
-The budget is 25 CPU-minutes (1,500 CPU-s) for a lane corner. CPU time on a loaded machine varies by
-about 20 % from run to run.
+Every corner stays within the budget of 25 CPU-minutes (1,500 CPU-s). The first lane took about 8 CPU-s
+per UI, a 112 UI eye scan and a held-transient operating point of 12 to 23 minutes. CPU time on a
+loaded machine varies by about 20 % from run to run. The operating point alone takes 7.4 CPU-s at
+ss_cold, and 10.4 to 15.2 CPU-s at the four crossed corners (ss_cold with vdd=0.735, ff_cold with
+vdd=0.665 temp=105, ss_hot with rscale=1.2 cscale=0.8, ff_cold with rscale=0.8 cscale=1.2), always by
+Newton on the lane.
 
-At ss_hot and ss_cold the line and clock buffers' gain collapses and the slicers get no clock, so the
-lane takes no decision there. The bench then centres at code 15, runs its operating point and
-transient, prints their cost and fails for want of decisions.
+At ff_cold the clock path is 11 ps shorter than at tt. With the centring at code 31 and the data moved
+four codes earlier, the block runs still put the eye centres 7 to 11 ps after the sampling instant, and
+the decoder outputs swing ±0.4 V differentially against ±0.05 V at tt. Bit 0 is error-free with its
+eye centre 13.7 ps after the sampling instant, and bits 1 to 3 have closed eyes and 47 errors in 560
+bits (``tclsh benches/lane.tcl ff_cold``). At ss_hot and ss_cold the line and clock buffers' gain
+collapses and the slicers get no clock, so the lane takes no decision there. The bench then centres
+at code 15, runs its operating point and transient, prints their cost and fails for want of
+decisions.

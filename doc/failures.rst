@@ -119,7 +119,7 @@ Operating point of the whole lane
    every node to ground while they are solved. Their solutions are the lane's nodesets, and Newton
    alone then settles the lane in about one CPU-second. The transient starts from the lane's solution
    with every node given as ``.ic`` and no ``uic``, so the inductors carry their DC currents from the
-   first step. The whole operating point takes 6.8 CPU-s at tt, 10.1 at ff_cold and 5.2 at ss_hot.
+   first step. The whole operating point takes 5.9 CPU-s at tt, 7.6 at ff_cold and 3.9 at ss_hot.
 
 Latches at their balance point
    The reference follows the clock line's own static level at DC, so the clock path is balanced in
@@ -154,6 +154,13 @@ Centring from block runs
    sit 2.8, 3.3, 9.2 and 2.9 ps after the sampling instant, where the block runs put them within
    2.2 ps of it. A step's half-level crossing does not show how intersymbol interference moves the
    eye centre, least of all on the lossy t2 mode. Open.
+
+Lane at ff_cold
+   The clock path (``rx_clkbuf``, ``rx_c2c`` and the slicer clock) is 11 ps shorter at ff_cold than at
+   tt, while the data path barely moves, so even at centring code 31 with the data four codes earlier
+   the block runs put the eye centres 7 to 11 ps after the sampling instant, and the lane shows
+   13.7 ps on bit 0. The decoder outputs also swing ±0.4 V differentially there (±0.05 V at tt), and
+   bits 1 to 3 close with 47 errors in 560 bits. Open.
 
 Errors that never failed a bench
    The bench library matched ngspice's error lines with ``\b``, which in Tcl is a backspace, so an

@@ -6,12 +6,11 @@ namespace eval lane {
     variable period 125e-12
     variable edge 10e-12
     variable source_ohms 100
-    # Hadamard signs, row = line 1..4, column = bit 0..3
-    variable hadamard {{1 1 1 1} {1 1 -1 -1} {1 -1 1 -1} {1 -1 -1 1}}
     # bit times simulated per line, and the start of the compared window
     # The reference settles in about 3 ns from the operating point's static clock line, and the TX
     # bias must settle within 60 UI of traffic, so decisions count from 4 ns on. 208 UI then leave
-    # at least 127 compared decisions on every decoded bit up to a latency of 14 UI.
+    # 144 decisions on each decoded bit, so at least 127 are compared up to a latency of 17 UI
+    # (5 at tt).
     variable count 208
     variable settle 4e-9
     # the latest line sits this many codes above code 0, so data can still move earlier
@@ -273,7 +272,7 @@ proc lane::tx_point {corner folder streams} {
     append text "Xtermnet r1 r2 r3 r4 vdd_rx vss rx_termnet\nXtermc rc vdd_rx vss term70\n"
     append text ".options $lane::options\n"
     return [spice::operating_point $folder tx_point "amamode transmitter operating point, [dict get $corner name]" \
-        $text -stepping 1 -shunt $lane::shunt]
+        $text -stepping 1 -shunt $lane::shunt -fallback {5p 30n}]
 }
 
 # Operating point of the receiver bundle, its pads held at the transmitter's levels
@@ -286,7 +285,7 @@ proc lane::rx_point {corner folder codes pads} {
     append text [receiver $codes]
     append text ".options $lane::options\n"
     return [spice::operating_point $folder rx_point "amamode receiver operating point, [dict get $corner name]" \
-        $text -stepping 1 -shunt $lane::shunt]
+        $text -stepping 1 -shunt $lane::shunt -fallback {5p 30n}]
 }
 
 # Operating point of the whole lane by Newton from the two bundles' own operating points
@@ -313,7 +312,7 @@ proc lane::operating_point {corner folder streams codes} {
     set text [netlist $corner $streams $codes]
     append text "[spice::nodesets $nodesets]\n.options $lane::options\n"
     set lane [spice::operating_point $folder operating "amamode lane operating point, [dict get $corner name]" \
-        $text -shunt $lane::shunt]
+        $text -shunt $lane::shunt -fallback {5p 1n}]
     puts "lane: lane operating point by [dict get $lane method] from [dict size $nodesets] nodesets in [format %.1f [dict get $lane cpu]] CPU-s"
 
     # the transient starts from the whole solution
