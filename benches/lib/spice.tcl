@@ -296,7 +296,7 @@ proc spice::read_solution {path} {
     set values {}
     foreach line [split $text \n] {
         if {[regexp {^\.ic v\(([^)#]+)\) = (\S+)$} $line -> node value]} {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "garbled value for $node in $path: $value"
             }
             dict set values $node $value

@@ -1,0 +1,113 @@
+"""Lane codes from block runs, the channel's DC stand-in and solution files, through tclsh."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from model import channel
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "benches" / "lib"
+
+
+def tcl(script):
+    """Run a script with the bench libraries loaded and return its printed lines."""
+    if shutil.which("tclsh") is None:
+        pytest.fail("tclsh is not installed")
+    text = "".join(f"source {{{LIBRARY / name}}}\n" for name in ("spice.tcl", "deskew.tcl", "lane.tcl"))
+    result = subprocess.run(["tclsh", "/dev/stdin"], input=text + script, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.split("\n")
+
+
+def linear(offset_ps, step_ps):
+    """Tcl list of 32 delays in seconds, offset plus step per code."""
+    codes = " ".join(str(code) for code in range(32))
+    return f"[lmap code {{{codes}}} {{expr {{({offset_ps} + {step_ps} * $code) * 1e-12}}}}]"
+
+
+def test_interpolate_between_measured_codes():
+    print("checking the delay per code between measured codes")
+    line = tcl("puts [lane::interpolate {0 4 31} {0 1.0 4 9.0 31 36.0}]\n")[0]
+    values = [float(value) for value in line.split()]
+    assert len(values) == 32
+    assert values[2] == pytest.approx(5.0)
+    assert values[4] == pytest.approx(9.0)
+    assert values[31] == pytest.approx(36.0)
+    assert values[17] == pytest.approx(9.0 + 27.0 * 13 / 27)
+
+
+@pytest.mark.parametrize("late, expected", [(2, [15, 15, 4, 15]), (0, [4, 15, 15, 15])])
+def test_deskew_puts_the_latest_line_at_the_floor(late, expected):
+    print(f"checking deskew with line {late + 1} latest")
+    arrivals = ["200e-12"] * 4
+    arrivals[late] = "212e-12"
+    line = tcl(f"puts [lane::deskew_codes {{{' '.join(arrivals)}}} {linear(30, 1.1)}]\n")[0]
+    assert [int(code) for code in line.split()] == expected
+
+
+def test_wrap_keeps_half_a_ui_either_side():
+    print("checking the wrap into half a UI")
+    lines = tcl("puts [lane::wrap 62.4e-12]\nputs [lane::wrap -20e-12]\nputs [lane::wrap 95e-12]\n")
+    assert float(lines[0]) == pytest.approx(-0.1e-12, abs=1e-16)
+    assert float(lines[1]) == pytest.approx(-20e-12)
+    assert float(lines[2]) == pytest.approx(-30e-12)
+
+
+def centring(clock_offset, clock_step):
+    """Centre code and shift for lines arriving together, data 30 + 1.1 ps a code."""
+    script = (f"set data [lrepeat 4 {linear(30, 1.1)}]\n"
+              f"puts [lane::centring {{200e-12 200e-12 200e-12 200e-12}} 200e-12 {{4 4 4 4}} $data "
+              f"{linear(clock_offset, clock_step)} 10e-12]\n")
+    centre, shift, error = tcl(script)[0].split()
+    return int(centre), int(shift), float(error)
+
+
+def test_centring_moves_the_clock_first():
+    print("checking that the clock path centres the eye within its range")
+    # sampling 270 + c ps against an eye centre at 234.4 ps: code 27 lands 62.6 ps later, one UI on
+    centre, shift, error = centring(60, 1.0)
+    assert (centre, shift) == (27, 0)
+    assert abs(error) < 0.5e-12
+
+
+def test_centring_moves_the_data_earlier_only_where_the_clock_runs_out():
+    print("checking that the data moves earlier once the clock path's range runs out")
+    # sampling 215 + 0.5 c ps: even code 31 is 3.9 ps early at data code 4, and code 30 is on time
+    # once the data sit at code 0
+    centre, shift, error = centring(5, 0.5)
+    assert (centre, shift) == (30, -4)
+    assert abs(error) < 0.05e-12
+
+
+def test_channel_stand_in_matches_the_model():
+    print("checking the channel's DC resistance against the model")
+    totals = dict(zip(*[iter(tcl("puts [lane::channel_resistance]\n")[0].split())] * 2))
+    for label in ("1", "2", "4", "c", "a1", "a4"):
+        assert float(totals[label]) == pytest.approx(channel.R_DC * channel.LENGTH, rel=1e-4)
+    assert float(totals["3"]) == pytest.approx(channel.R_DC * (channel.LENGTH + channel.skew_length()), rel=1e-4)
+
+
+def test_solution_file_reads_nodes_only(tmp_path):
+    print("checking a solution file and its nodesets")
+    path = tmp_path / "point.ic"
+    path.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 0.7\n.ic v(x1.a) = 1.5e-06\n"
+                    ".ic v(n.x1.nm#di) = 0.3\n")
+    lines = tcl(f"set values [spice::read_solution {{{path}}}]\nputs $values\nputs [spice::nodesets $values]\n"
+                "puts [spice::initial_conditions $values]\n")
+    assert lines[0].split() == ["vdd", "0.7", "x1.a", "1.5e-06"]
+    assert lines[1:3] == [".nodeset v(vdd)=0.7", ".nodeset v(x1.a)=1.5e-06"]
+    assert lines[3:5] == [".ic v(vdd)=0.7", ".ic v(x1.a)=1.5e-06"]
+
+
+@pytest.mark.parametrize("text", [".ic v(vdd) = nan\n", "* empty\n", ".ic v(vdd) = 0.7x\n"])
+def test_garbled_solution_fails(tmp_path, text):
+    print(f"checking that {text.strip()!r} fails")
+    path = tmp_path / "point.ic"
+    path.write_text(text)
+    script = "".join(f"source {{{LIBRARY / 'spice.tcl'}}}\n") + f"spice::read_solution {{{path}}}\n"
+    result = subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
