@@ -418,8 +418,11 @@ change). A run of 556 bits shows that the lane works, not its error rate.
      - 601 CPU-s
 
 Every corner stays within the budget of 25 CPU-minutes (1,500 CPU-s). The first lane took about 8 CPU-s
-per UI, a 112 UI eye scan and a held-transient operating point of 12 to 23 minutes. CPU time on a
-loaded machine varies by about 20 % from run to run. The operating point alone takes 7.4 CPU-s at
+per UI, a 112 UI eye scan and a held-transient operating point of 12 to 23 minutes. CPU time grows
+with the machine's load: under ``signoff sim signoff/amamode.toml lane --corner tt``, which runs the
+doubled-load lane beside it on a shared machine, the tt lane took 3.68 CPU-s per UI and 1,061 CPU-s
+in all, and the doubled-load lane (wirex=2) 3.50 CPU-s per UI and 1,037 CPU-s. The doubled-load lane
+is error-free over 556 bits, with a worst eye of 20.9 mV at the sampling instant and 0.74 UI. The operating point alone takes 7.4 CPU-s at
 ss_cold, and 10.4 to 15.2 CPU-s at the four crossed corners (ss_cold with vdd=0.735, ff_cold with
 vdd=0.665 temp=105, ss_hot with rscale=1.2 cscale=0.8, ff_cold with rscale=0.8 cscale=1.2), always by
 Newton on the lane.

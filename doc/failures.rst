@@ -140,10 +140,14 @@ Slow lane
    60 CPU-minutes in CI: 12 to 23 minutes of held transient, a 112 UI eye scan and a 208 UI record at
    about 8 CPU-s per UI. The scan is gone (the codes come from block runs), the operating point comes
    by Newton, and the transient uses the trapezoidal rule at a 2 ps largest step instead of Gear at
-   1 ps. On the same 32 UI from the same start, Gear at 1 ps took 4.9 CPU-s per UI and the
-   trapezoidal rule at 2 ps 2.7, and both stay within 0.6 mV and 0.2 ps of Gear at 0.5 ps on the
-   decoded bits and the slicer clock. Device evaluation takes 87 % of the time and the channel ladder
-   under 2 %, so the ladder keeps its 44 sections.
+   1 ps. Over the first 32 UI from one start, both stay within 0.6 mV and 0.2 ps of Gear at 0.5 ps
+   on the decoded bits and the slicer clock. Over the whole 210 UI record from one start, run side by
+   side, Gear at 1 ps took 18,455 time points and 5.22 CPU-s per UI, the trapezoidal rule at 2 ps
+   12,299 points and 3.59 CPU-s per UI, and the two differ by at most 0.1 mV on the decoded bits,
+   0.05 ps on the slicer clock and 0.02 mV on the worst eye. Device evaluation takes 87 % of the time
+   and the channel ladder under 2 %, so the ladder keeps its 44 sections. About half the points are
+   the short steps that ngspice takes after each corner of the PWL and pulse sources (12 a UI, two
+   thirds of them from the aggressors).
 
 Centring from block runs
    Until the controller trains on the model, the centring code comes from block runs: the clock
