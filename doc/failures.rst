@@ -145,9 +145,10 @@ Slow lane
    side, Gear at 1 ps took 18,455 time points and 5.22 CPU-s per UI, the trapezoidal rule at 2 ps
    12,299 points and 3.59 CPU-s per UI, and the two differ by at most 0.1 mV on the decoded bits,
    0.05 ps on the slicer clock and 0.02 mV on the worst eye. Device evaluation takes 87 % of the time
-   and the channel ladder under 2 %, so the ladder keeps its 44 sections. About half the points are
-   the short steps that ngspice takes after each corner of the PWL and pulse sources (12 a UI, two
-   thirds of them from the aggressors).
+   and the channel ladder under 2 %, so the ladder keeps its 44 sections. Of the points at a 2 ps
+   largest step, 63 % are shorter than it. ngspice shortens the step after every corner of the PWL
+   and pulse sources, about 12 a UI, two thirds of them on the aggressors, which is the likely cause
+   but was not measured on its own.
 
 Centring from block runs
    Until the controller trains on the model, the centring code comes from block runs: the clock
