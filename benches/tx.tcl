@@ -1,11 +1,33 @@
 # Transmitter bench
 source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib nodeset.tcl]
 
-set corner [spice::corner [lindex $argv 0]]
+# Corner, KEY=VALUE overrides, the operating-point method and the short form
+set name ""
+set settings {}
+set method newton
+set short 0
+foreach word $argv {
+    if {$word eq "short"} {
+        set short 1
+    } elseif {[string match op=* $word]} {
+        set method [string range $word 3 end]
+    } elseif {[string first = $word] >= 0} {
+        lappend settings $word
+    } else {
+        set name $word
+    }
+}
+if {$method ni {newton held}} {
+    error "tx: op=$method is neither newton nor held"
+}
+set corner [spice::override [spice::corner $name] $settings]
 set folder [spice::folder tx $corner]
 set vdd [dict get $corner vdd]
+set rscale [dict get $corner rscale]
 set root [file normalize [file join [file dirname [info script]] ..]]
-puts "tx: corner [dict get $corner name], runs in $folder"
+set python [file join $root build venv bin python]
+puts "tx: corner [dict get $corner name] ($corner), runs in $folder"
 
 # Hadamard code, line j (1..4) by bit k (0..3)
 set hadamard {
@@ -21,12 +43,21 @@ proc sign {j k} {
 # Timing in ps
 set period 125.0
 set unit 62.5
-set first_edge 100.0
-set periods 20
-set settle_periods 4
 set source_edge 10.0
 set data_lead 47.5
 set quadrature [expr {$period / 4}]
+set first_edge 200.0
+set train_periods 20
+set train_skip 4
+set skip_units 64
+set window_units 128
+set edge_units 40
+
+# The held transient of the fallback start, before any stimulus moves
+set hold 4000.0
+if {$method eq "held"} {
+    set first_edge [expr {$first_edge + $hold}]
+}
 
 # Pass limits
 set limit_pad_edge 10.0
@@ -35,13 +66,21 @@ set limit_delay_spread 1.0
 set limit_current_error 0.05
 set limit_mean_error 0.05
 # The I.R set point is a fixed fraction of vdd, so away from 0.70 V it moves with the supply.
-if {[dict get $corner vdd] != 0.70} {
+if {$vdd != 0.70} {
     set limit_current_error 0.12
     set limit_mean_error 0.12
 }
 set limit_mean_match 0.002
 set limit_cell_power 15.75e-3
 set limit_logic_power 2.5e-3
+set limit_settle_units 60
+set limit_window_change 0.01
+set limit_startup 10000.0
+set limit_held_seconds 120
+
+# Modal impedances of the RX network and the clock line's far end
+set modal_impedance {151.8 49.7 29.7 49.7}
+set source_termination 70.0
 
 # PRBS7 stream of a given length from a nonzero seed
 proc prbs7 {seed count} {
@@ -55,14 +94,14 @@ proc prbs7 {seed count} {
     return $bits
 }
 
-# PWL source text with 10 ps edges centred on each change
-proc pwl {name node bits times} {
+# PWL source behind 100 Ohm, with 10 ps edges centred on each change
+proc pwl {name node levels times} {
     global vdd source_edge
     set half [expr {$source_edge / 2}]
-    set value [expr {[lindex $bits 0] * $vdd}]
+    set value [expr {[lindex $levels 0] * $vdd}]
     set points "0 $value"
-    foreach bit [lrange $bits 1 end] time [lrange $times 1 end] {
-        set next [expr {$bit * $vdd}]
+    foreach level [lrange $levels 1 end] time [lrange $times 1 end] {
+        set next [expr {$level * $vdd}]
         if {$next != $value} {
             append points [format " %.2fp %g %.2fp %g" [expr {$time - $half}] $value [expr {$time + $half}] $next]
             set value $next
@@ -73,12 +112,12 @@ proc pwl {name node bits times} {
 
 # Serial stream into d0 and d1 sources, each bit settled before its latch closes
 proc pair_sources {prefix stream shift} {
-    global periods period first_edge data_lead
+    global period first_edge data_lead
     set even {}
     set odd {}
     set even_times {}
     set odd_times {}
-    for {set m 0} {$m < $periods} {incr m} {
+    for {set m 0} {$m < [llength $stream] / 2} {incr m} {
         set rise [expr {$first_edge + $shift + $m * $period}]
         lappend even [lindex $stream [expr {2 * $m}]]
         lappend odd [lindex $stream [expr {2 * $m + 1}]]
@@ -88,7 +127,7 @@ proc pair_sources {prefix stream shift} {
     return "[pwl ${prefix}0 ${prefix}0 $even $even_times][pwl ${prefix}1 ${prefix}1 $odd $odd_times]"
 }
 
-# Clock pair behind 100 Ohm
+# Clock pair behind 100 Ohm, low (its complement high) until its first edge
 proc clock_sources {name shift} {
     global vdd first_edge period source_edge
     set delay [expr {$first_edge + $shift - $source_edge / 2}]
@@ -98,6 +137,11 @@ proc clock_sources {name shift} {
     append text "V${name}b ${name}b_source 0 PULSE($vdd 0 ${delay}p ${source_edge}p ${source_edge}p ${high}p ${period}p)\n"
     append text "R${name}b ${name}b_source ${name}b 100\n"
     return $text
+}
+
+# Static input behind 100 Ohm
+proc static_source {node level} {
+    return "R$node [expr {$level ? "vdd" : "0"}] $node 100\n"
 }
 
 # Pad loads and channel stand-in
@@ -114,34 +158,31 @@ proc loads {} {
     return $text
 }
 
-# Stand-ins for pad cells not yet in the library
-proc standins {} {
-    global root
-    set text ""
-    if {![file exists [file join $root cells term70.sp]] && ![info exists ::env(SIGNOFF_NETLIST)]} {
-        puts "tx: cells/term70.sp missing, using 70 Ohm x rscale to vss"
-        append text ".subckt term70 a vdd vss\nR1 a vss {70*rscale}\n.ends term70\n"
-    }
-    if {![file exists [file join $root cells pad_esd.sp]] && ![info exists ::env(SIGNOFF_NETLIST)]} {
-        puts "tx: cells/pad_esd.sp missing, using 120 fF x cscale to vss"
-        append text ".subckt pad_esd a vdd vss\nC1 a vss {120f*cscale}\n.ends pad_esd\n"
-    }
-    return $text
-}
-
-# Bundle instance with every select given as s1 s0 per cell
-proc bundle {modes} {
-    set text "Xtx b0d0 b0d1 b1d0 b1d1 b2d0 b2d1 b3d0 b3d1 td0 td1 cki ckib ckq ckqb"
+# Bundle nodes with every select given as s1 s0 per cell
+# modes holds one row per line of two-character codes; a code character may also name a node.
+set inputs {b0d0 b0d1 b1d0 b1d1 b2d0 b2d1 b3d0 b3d1 td0 td1 cki ckib ckq ckqb}
+proc bundle_nodes {modes} {
+    set nodes $::inputs
     foreach j {1 2 3 4} {
         foreach k {0 1 2 3} {
-            set mode [lindex $modes [expr {$j - 1}] $k]
-            foreach bit [split $mode ""] {
-                append text " " [expr {$bit ? "vdd" : "0"}]
+            foreach select [lindex $modes [expr {$j - 1}] $k] {
+                lappend nodes $select
             }
         }
     }
-    append text " l1 l2 l3 l4 lc vdd 0 tx_bundle\n"
-    return $text
+    lappend nodes l1 l2 l3 l4 lc vdd 0
+    return $nodes
+}
+proc select_nodes {row} {
+    set result {}
+    foreach code $row {
+        set pair {}
+        foreach bit [split $code ""] {
+            lappend pair [expr {$bit ? "vdd" : "0"}]
+        }
+        lappend result $pair
+    }
+    return $result
 }
 
 proc deck_head {} {
@@ -149,39 +190,171 @@ proc deck_head {} {
     set text [spice::header $corner]
     append text [spice::cells]
     append text ".include \"[file join $root cells levels tx_bundle.sp]\"\n"
-    append text [standins]
     append text "Vdd vdd 0 {vdd}\n"
     return $text
 }
 
-# Bit streams
-set units [expr {2 * $periods}]
-foreach k {0 1 2 3} seed {0x35 0x21 0x13 0x62} {
-    set stream($k) [prbs7 $seed $units]
-}
-set stream(t) [prbs7 0x47 $units]
-set quiet_stream [lrepeat $units 0]
-
-# Mode tables
-set data_modes [lrepeat 4 {00 00 00 00}]
-set quiet_row {10 10 11 11}
-set train_modes [list {01 01 01 01} $quiet_row $quiet_row $quiet_row]
-
-# Transient deck for one set of modes
-proc transient {modes training} {
-    global stream first_edge quadrature periods period
-    set text [deck_head]
-    append text [loads]
-    foreach k {0 1 2 3} {
-        append text [pair_sources b${k}d $stream($k) 0]
+# Transistors of the bundle, from the same netlist that the decks include
+proc bundle_devices {nodes} {
+    global root
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        set paths [list $::env(SIGNOFF_NETLIST)]
+    } else {
+        set paths [glob -directory [file join $root cells] *.sp]
     }
-    append text [pair_sources td $training $quadrature]
-    append text [clock_sources cki 0]
-    append text [clock_sources ckq $quadrature]
-    append text [bundle $modes]
-    set stop [expr {$first_edge + $periods * $period}]
-    append text ".options klu\n.tran 0.5p ${stop}p 0 1p\n"
+    lappend paths [file join $root cells levels tx_bundle.sp]
+    nodeset::flatten [nodeset::read $paths] xtx $nodes tx_bundle
+}
+
+# Start values of every bundle node: logic levels, then the bias, cells and lines
+# The analog values come from the bias run at this corner, moved by each line's own level.
+proc start_values {nodes fixed} {
+    global bias_nodes vdd rscale modal_impedance source_termination hadamard
+    set devices [bundle_devices $nodes]
+    set levels [nodeset::solve $devices $fixed {xtx.xbias.* xtx.vbp *.common l? lc pad*}]
+    set values [dict create]
+    dict for {node level} $levels {
+        dict set values $node [expr {$level * $vdd}]
+    }
+    dict for {node level} $fixed {
+        if {$node ni {vdd 0}} {
+            dict set values $node [expr {$level * $vdd}]
+        }
+    }
+    foreach node {vbp drive ota_diode tail tail_gate set ref ref_common start_gate} {
+        set name [expr {$node eq "vbp" ? "xtx.vbp" : "xtx.xbias.$node"}]
+        dict set values $name [dict get $bias_nodes $node]
+    }
+
+    # line currents from the cells that face their lines
+    set iu [dict get $bias_nodes iu]
+    set i0 [dict get $bias_nodes i0]
+    foreach j {1 2 3 4 c} {
+        set current($j) [expr {$j eq "c" ? [dict get $bias_nodes floor5] : $i0}]
+        foreach k {0 1 2 3} {
+            set cell [expr {$j eq "c" ? "xtx.xcell_clock$k" : "xtx.xcell$j$k"}]
+            set facing($cell) [expr {[dict get $levels $cell.gate_line] == 0}]
+            if {$facing($cell)} {
+                set current($j) [expr {$current($j) + 2 * $iu}]
+            }
+        }
+    }
+
+    # line voltages through each mode's load
+    foreach j {1 2 3 4} {
+        set volts($j) 0.0
+    }
+    foreach k {0 1 2 3} impedance $modal_impedance {
+        set load [expr {$source_termination * $impedance / ($source_termination + $impedance) * $rscale}]
+        set modal 0.0
+        foreach i {1 2 3 4} {
+            set modal [expr {$modal + [lindex $hadamard [expr {$i - 1}] $k] * $current($i)}]
+        }
+        foreach j {1 2 3 4} {
+            set volts($j) [expr {$volts($j) + [lindex $hadamard [expr {$j - 1}] $k] * $load * $modal / 4}]
+        }
+    }
+    set volts(c) [expr {$current(c) * $source_termination / 2 * $rscale}]
+
+    foreach j {1 2 3 4 c} {
+        dict set values l$j $volts($j)
+        dict set values pad$j $volts($j)
+        set cells [expr {$j eq "c" ? {xtx.xcell_clock0 xtx.xcell_clock1 xtx.xcell_clock2 xtx.xcell_clock3} : [list xtx.xcell${j}0 xtx.xcell${j}1 xtx.xcell${j}2 xtx.xcell${j}3]}]
+        foreach cell $cells {
+            set drain [expr {$facing($cell) ? $volts($j) : 0.0}]
+            dict set values $cell.common [expr {[dict get $bias_nodes common] + $drain - [dict get $bias_nodes line]}]
+        }
+        set floor [expr {$j eq "c" ? 5 : $j}]
+        dict set values xtx.xbias.floor${floor}_common [expr {[dict get $bias_nodes floor_common] + $volts($j) - [dict get $bias_nodes line]}]
+    }
+    return $values
+}
+
+# Start cards: nodesets for Newton, or initial conditions for the held transient
+proc start_cards {values} {
+    global method
+    set card [expr {$method eq "newton" ? ".nodeset" : ".ic"}]
+    set text ""
+    foreach node [lsort [dict keys $values]] {
+        append text [format "%s v(%s)=%.6g\n" $card $node [dict get $values $node]]
+    }
+    if {$method eq "newton"} {
+        # Newton alone: no gmin or source stepping, and no transient operating point
+        append text ".options gminsteps=0 srcsteps=0\n"
+    }
     return $text
+}
+set newton_only "optran 1 0 0 0 1n 0\n"
+
+# Run a deck whose operating point must come from Newton, or from the held transient
+proc run_deck {name title text} {
+    global folder method
+    set log [spice::run $folder $name $title $text]
+    if {$method eq "newton" && [regexp -nocase {gmin stepping|source stepping|transient op} $log]} {
+        error "tx: $name: the operating point did not come from Newton alone"
+    }
+    if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+        puts [format "tx: %s took %.1f CPU seconds" $name $seconds]
+    }
+    return $log
+}
+set cpu_time "rusage time\n"
+
+# Edge and delay measures on every transition of a stream between two unit indices
+# Each measure is echoed as NAME = VALUE so a failed one leaves a name missing.
+proc transition_measures {tag stream clock shift current voltage first last} {
+    global first_edge unit vdd
+    set high ""
+    set low ""
+    for {set n $first} {$n < $last} {incr n} {
+        set bit [lindex $stream $n]
+        if {$bit == [lindex $stream [expr {$n - 1}]] && $bit == [lindex $stream [expr {$n + 1}]]} {
+            if {$bit && $high eq ""} {
+                set high $n
+            } elseif {!$bit && $low eq ""} {
+                set low $n
+            }
+        }
+    }
+    if {$high eq "" || $low eq ""} {
+        error "$tag: the pattern has no settled high or low unit"
+    }
+
+    # sample levels inside a run of three equal bits
+    set text ""
+    foreach level {max min} n [list $high $low] {
+        set at [format %.2fp [expr {$first_edge + $shift + ($n + 1) * $unit}]]
+        append text "meas tran ${tag}_i$level find $current at=$at\n"
+        append text "meas tran ${tag}_v$level find $voltage at=$at\n"
+    }
+    append text "let ${tag}_imid = (${tag}_imax + ${tag}_imin) / 2\n"
+    append text "let ${tag}_v20 = ${tag}_vmin + 0.2 * (${tag}_vmax - ${tag}_vmin)\n"
+    append text "let ${tag}_v80 = ${tag}_vmin + 0.8 * (${tag}_vmax - ${tag}_vmin)\n"
+    foreach name {imax imin vmax vmin} {
+        append text "echo \"${tag}_$name = \$&${tag}_$name\"\n"
+    }
+    set names {}
+    for {set n $first} {$n < $last} {incr n} {
+        set before [lindex $stream [expr {$n - 1}]]
+        set after [lindex $stream $n]
+        if {$before == $after} {
+            continue
+        }
+        set edge [expr {$first_edge + $shift + $n * $unit}]
+        set direction [expr {$after ? "rise" : "fall"}]
+        set low [expr {$after ? "${tag}_v20" : "${tag}_v80"}]
+        set high [expr {$after ? "${tag}_v80" : "${tag}_v20"}]
+        set trig [format %.2fp [expr {$edge - 20}]]
+        set targ [format %.2fp $edge]
+        append text "meas tran ${tag}_delay_$n trig v($clock) val=[expr {$vdd / 2}] td=$trig cross=1 targ $current val=\$&${tag}_imid td=$targ $direction=1\n"
+        append text "meas tran ${tag}_edge_$n trig $voltage val=\$&$low td=$targ $direction=1 targ $voltage val=\$&$high td=$targ $direction=1\n"
+        append text "echo \"${tag}_delay_$n = \$&${tag}_delay_$n\"\necho \"${tag}_edge_$n = \$&${tag}_edge_$n\"\n"
+        lappend names ${tag}_delay_$n ${tag}_edge_$n
+    }
+    foreach name {imax imin vmax vmin} {
+        lappend names ${tag}_$name
+    }
+    return [list $text $names]
 }
 
 # Modal vectors from the sensed currents and pad voltages
@@ -202,61 +375,6 @@ proc modal_vectors {} {
     return $text
 }
 
-# Edge and delay measures on every transition of a stream
-# Each measure is echoed as NAME = VALUE so a failed one leaves a name missing.
-proc transition_measures {tag stream clock shift current voltage} {
-    global first_edge unit settle_periods vdd
-    set start [expr {$first_edge + 2 * $settle_periods * $unit}]
-    set stop [expr {$first_edge + ([llength $stream] - 1) * $unit}]
-    set high ""
-    set low ""
-    for {set n [expr {2 * $settle_periods}]} {$n < [llength $stream] - 1} {incr n} {
-        set bit [lindex $stream $n]
-        if {$bit == [lindex $stream [expr {$n - 1}]] && $bit == [lindex $stream [expr {$n + 1}]]} {
-            if {$bit && $high eq ""} {
-                set high $n
-            } elseif {!$bit && $low eq ""} {
-                set low $n
-            }
-        }
-    }
-    if {$high eq "" || $low eq ""} {
-        error "$tag: the pattern has no settled high or low unit"
-    }
-    # sample levels inside a run of three equal bits
-    set text ""
-    foreach level {max min} n [list $high $low] {
-        set at [format %.2fp [expr {$first_edge + $shift + ($n + 1) * $unit}]]
-        append text "meas tran ${tag}_i$level find $current at=$at\n"
-        append text "meas tran ${tag}_v$level find $voltage at=$at\n"
-    }
-    append text "let ${tag}_imid = (${tag}_imax + ${tag}_imin) / 2\n"
-    append text "let ${tag}_v20 = ${tag}_vmin + 0.2 * (${tag}_vmax - ${tag}_vmin)\n"
-    append text "let ${tag}_v80 = ${tag}_vmin + 0.8 * (${tag}_vmax - ${tag}_vmin)\n"
-    foreach name {imax imin vmax vmin} {
-        append text "echo \"${tag}_$name = \$&${tag}_$name\"\n"
-    }
-    set names {}
-    for {set n [expr {2 * $settle_periods}]} {$n < [llength $stream] - 1} {incr n} {
-        set before [lindex $stream [expr {$n - 1}]]
-        set after [lindex $stream $n]
-        if {$before == $after} {
-            continue
-        }
-        set edge [expr {$first_edge + $shift + $n * $unit}]
-        set direction [expr {$after ? "rise" : "fall"}]
-        set low [expr {$after ? "${tag}_v20" : "${tag}_v80"}]
-        set high [expr {$after ? "${tag}_v80" : "${tag}_v20"}]
-        set trig [format %.2fp [expr {$edge - 20}]]
-        set targ [format %.2fp $edge]
-        append text "meas tran ${tag}_delay_$n trig v($clock) val=[expr {$vdd / 2}] td=$trig cross=1 targ $current val=\$&${tag}_imid td=$targ $direction=1\n"
-        append text "meas tran ${tag}_edge_$n trig $voltage val=\$&$low td=$targ $direction=1 targ $voltage val=\$&$high td=$targ $direction=1\n"
-        append text "echo \"${tag}_delay_$n = \$&${tag}_delay_$n\"\necho \"${tag}_edge_$n = \$&${tag}_edge_$n\"\n"
-        lappend names ${tag}_delay_$n ${tag}_edge_$n
-    }
-    return [list $text $names]
-}
-
 # Mean, minimum and maximum of a list
 proc stats {values} {
     set sum 0.0
@@ -266,6 +384,17 @@ proc stats {values} {
     list [expr {$sum / [llength $values]}] [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
 }
 
+# Collect a tagged series of measures from a result dictionary
+proc series {values pattern} {
+    set found {}
+    dict for {name value} $values {
+        if {[string match $pattern $name]} {
+            lappend found $value
+        }
+    }
+    return $found
+}
+
 set failures {}
 proc check {name value low high} {
     if {$value < $low || $value > $high} {
@@ -273,7 +402,15 @@ proc check {name value low high} {
     }
 }
 
-# Run the bias deck
+# Bias nodes that give the start values, in the cell and bias names
+set bias_probes {
+    vbp vbp drive xbias.drive ota_diode xbias.ota_diode tail xbias.tail tail_gate xbias.tail_gate
+    set xbias.set ref xbias.ref ref_common xbias.ref_common floor_common xbias.floor1_common
+    common xcell.common start_gate xbias.start_gate
+}
+
+# Run the bias deck over the resistor spread
+# Newton starts from design values scaled to the supply; each rscale starts again from them.
 puts "tx: bias over rscale 0.8, 1.0 and 1.2"
 set text [spice::header $corner]
 append text [spice::cells]
@@ -282,28 +419,47 @@ append text "Xcell vdd 0 line dump vbp vdd 0 tx_cell\nVline line 0 0.111\nVdump 
 foreach n {1 2 3 4 5} {
     append text "Vfloor$n floor$n 0 0.111\n"
 }
-append text ".control\n"
-set own_rscale [dict get $corner rscale]
-foreach rscale [list 0.8 1.0 1.2 $own_rscale] tag {r08 r10 r12 own} {
-    append text "alterparam rscale=$rscale\nreset\nop\n"
+set guesses [dict create vbp [expr {$vdd - 0.39}] xbias.drive 0.32 xbias.ota_diode 0.29 \
+    xbias.tail [expr {$vdd * 2 / 7 + 0.3}] xbias.tail_gate [expr {$vdd - 0.48}] xbias.set [expr {$vdd * 2 / 7}] \
+    xbias.ref [expr {$vdd * 2 / 7}] xbias.ref_common [expr {$vdd * 2 / 7 + 0.23}] xcell.common 0.41 \
+    xbias.start_gate $vdd \
+    xcell.gate_line 0 xcell.gate_line_mid $vdd xcell.gate_dump $vdd xcell.gate_dump_mid $vdd]
+foreach n {1 2 3 4 5} {
+    dict set guesses xbias.floor${n}_common 0.41
+}
+dict for {node value} $guesses {
+    append text [format ".nodeset v(%s)=%.4g\n" $node $value]
+}
+append text ".options gminsteps=0 srcsteps=0\n.control\n$newton_only"
+foreach scale [list 0.8 1.0 1.2 $rscale] tag {r08 r10 r12 own} {
+    append text "alterparam rscale=$scale\nreset\nop\n"
     append text "let ${tag}_iu = i(vline)/2\nlet ${tag}_i0 = i(vfloor1)\nlet ${tag}_floor5 = i(vfloor5)\n"
     append text "let ${tag}_overhead = -i(vdd) - i(vline) - i(vfloor1) - i(vfloor2) - i(vfloor3) - i(vfloor4) - i(vfloor5)\n"
     foreach name {iu i0 floor5 overhead} {
         append text "echo \"${tag}_$name = \$&${tag}_$name\"\n"
     }
 }
+foreach {name node} $bias_probes {
+    append text "let own_$name = v($node)\necho \"own_$name = \$&own_$name\"\n"
+}
 append text "echo bench done\n.endc\n"
 set log [spice::run $folder bias "tx_bias over rscale" $text]
+if {[regexp -nocase {gmin stepping|source stepping|transient op} $log]} {
+    error "tx: bias: the operating point did not come from Newton alone"
+}
 set names {}
 foreach tag {r08 r10 r12 own} {
     lappend names ${tag}_iu ${tag}_i0 ${tag}_floor5 ${tag}_overhead
 }
+foreach {name node} $bias_probes {
+    lappend names own_$name
+}
 set bias [spice::values $log $names]
-foreach tag {r08 r10 r12} rscale {0.8 1.0 1.2} {
+foreach tag {r08 r10 r12} scale {0.8 1.0 1.2} {
     foreach name {iu i0 floor5} {
         set value [dict get $bias ${tag}_$name]
-        spice::figure ${name}_ma_$tag [expr {$value * 1e3}] "schematic, tx_bias run, rscale $rscale"
-        set product($name,$tag) [expr {$value * $rscale}]
+        spice::figure ${name}_ma_$tag [expr {$value * 1e3}] "schematic, tx_bias run, rscale $scale"
+        set product($name,$tag) [expr {$value * $scale}]
     }
 }
 foreach name {iu i0 floor5} {
@@ -313,90 +469,335 @@ foreach name {iu i0 floor5} {
         check ${name}_ir_change_$tag $change -0.03 0.03
     }
 }
+
 # Check the corner's own currents as I x rscale, which the reference holds constant
-set iu [dict get $bias own_iu]
-set i0 [dict get $bias own_i0]
-set floor5 [dict get $bias own_floor5]
 foreach name {iu i0 floor5} nominal {0.5 0.25 1.1} {
-    set value [expr {[dict get $bias own_$name] * 1e3 * $own_rscale}]
-    spice::figure ${name}_ir_ma [expr {$value}] "schematic, I x rscale at this corner"
+    set value [expr {[dict get $bias own_$name] * 1e3 * $rscale}]
+    spice::figure ${name}_ir_ma $value "schematic, I x rscale at this corner"
     check ${name}_ir_ma $value [expr {$nominal * (1 - $limit_current_error)}] [expr {$nominal * (1 + $limit_current_error)}]
 }
+set bias_nodes [dict create iu [dict get $bias own_iu] i0 [dict get $bias own_i0] \
+    floor5 [dict get $bias own_floor5] line 0.111]
+foreach {name node} $bias_probes {
+    dict set bias_nodes $name [dict get $bias own_$name]
+}
 
-# Run the quiet operating point of the whole bundle
-puts "tx: quiet operating point"
+# Run the power-up from every node at 0 V, quiet mode, clocks stopped
+# vdd ramps in 1 ns; the inputs that sit high follow it through their 100 Ohm.
+puts "tx: power-up from every node at 0 V"
+set quiet_row {10 10 11 11}
+set quiet_modes [lrepeat 4 [select_nodes $quiet_row]]
+set quiet_levels [dict create cki 1 ckib 0 ckq 1 ckqb 0]
+foreach node {b0d0 b0d1 b1d0 b1d1 b2d0 b2d1 b3d0 b3d1 td0 td1} {
+    dict set quiet_levels $node 0
+}
+set startup_stop 12000.0
+set text [spice::header $corner]
+append text [spice::cells]
+append text ".include \"[file join $root cells levels tx_bundle.sp]\"\n"
+append text "Vdd vdd 0 PWL(0 0 1n {vdd})\n"
+append text [loads]
+dict for {node level} $quiet_levels {
+    append text [static_source $node $level]
+}
+append text "Xtx [bundle_nodes $quiet_modes] tx_bundle\n"
+append text ".options klu\n.control\n"
+append text "save i(vdd) v(xtx.vbp) v(pad1) v(padc)\n"
+append text "tran 10p ${startup_stop}p uic\n$cpu_time"
+append text "let supply = -i(vdd)\n"
+append text "set wr_singlescale\nset wr_vecnames\n"
+append text "wrdata [file join $folder startup_current.txt] supply\n"
+append text "meas tran startup_vbp find v(xtx.vbp) at=${startup_stop}p\n"
+append text "echo \"startup_vbp = \$&startup_vbp\"\n"
+append text "echo bench done\n.endc\n"
+set log [run_deck startup "tx_bundle power-up" $text]
+set startup [spice::values $log {startup_vbp}]
+
+# The supply settles once every 125 ps average stays within 1 % of the last nanosecond's.
+# The count starts one period in, because the record's first point is after time 0.
+set startup_units [expr {int($startup_stop / $unit) - 2}]
+set status [catch {exec $python [file join $root benches lib tx_settling.py] [file join $folder startup_current.txt] \
+    --start [expr {$period * 1e-12}] --skip-ui [expr {$startup_units - 16}] --window-ui 16 --vdd $vdd --current startup=supply 2>@1} report]
+puts $report
+if {$status} {
+    error "tx: the power-up measurement failed"
+}
+set startup [dict merge $startup [spice::values $report {startup_ma startup_settle_ui}]]
+
+# Run the quiet operating point
+puts "tx: quiet operating point by $method"
+set nodes [bundle_nodes $quiet_modes]
+set start [start_values $nodes [dict merge $quiet_levels {vdd 1 0 0}]]
 set text [deck_head]
 append text [loads]
-foreach name {b0d0 b0d1 b1d0 b1d1 b2d0 b2d1 b3d0 b3d1 td0 td1 cki ckib ckq ckqb} {
-    append text "V$name $name 0 0\n"
+dict for {node level} $quiet_levels {
+    append text [static_source $node $level]
 }
-append text [bundle [lrepeat 4 $quiet_row]]
-append text ".control\nop\n"
+append text "Xtx $nodes tx_bundle\n"
+append text [start_cards $start]
+append text ".options klu\n.control\n$newton_only"
+append text [expr {$method eq "newton" ? "op\n" : "tran 5p ${hold}p uic\n"}]
+append text $cpu_time
+set quiet_names {}
+proc quiet_probe {name expression} {
+    global method hold
+    if {$method eq "newton"} {
+        return "let $name = $expression\necho \"$name = \$&$name\"\n"
+    }
+    return "let ${name}_wave = $expression\nmeas tran $name find ${name}_wave at=${hold}p\necho \"$name = \$&$name\"\n"
+}
+foreach j {1 2 3 4 c} {
+    append text [quiet_probe quiet_line$j v(pad$j)]
+    lappend quiet_names quiet_line$j
+}
+append text [quiet_probe quiet_supply -i(vdd)]
+append text [quiet_probe quiet_vbp v(xtx.vbp)]
+append text [quiet_probe quiet_tail_vsd v(vdd)-v(xtx.xbias.tail)]
+append text [quiet_probe quiet_sink_vds v(xtx.vbp)]
+append text [quiet_probe quiet_replica_vsd v(vdd)-v(xtx.xbias.ref_common)]
+lappend quiet_names quiet_supply quiet_vbp quiet_tail_vsd quiet_sink_vds quiet_replica_vsd
 foreach j {1 2 3 4} {
-    append text "let quiet_line$j = v(pad$j)\necho \"quiet_line$j = \$&quiet_line$j\"\n"
+    foreach k {0 1 2 3} {
+        append text [quiet_probe quiet_source${j}${k}_vsd v(vdd)-v(xtx.xcell$j$k.common)]
+        lappend quiet_names quiet_source${j}${k}_vsd
+    }
+}
+foreach k {0 1 2 3} {
+    append text [quiet_probe quiet_source_clock${k}_vsd v(vdd)-v(xtx.xcell_clock$k.common)]
+    lappend quiet_names quiet_source_clock${k}_vsd
+}
+foreach n {1 2 3 4 5} {
+    append text [quiet_probe quiet_floor${n}_vsd v(vdd)-v(xtx.xbias.floor${n}_common)]
+    lappend quiet_names quiet_floor${n}_vsd
 }
 append text "echo bench done\n.endc\n"
-set log [spice::run $folder quiet "tx_bundle quiet" $text]
-set quiet [spice::values $log {quiet_line1 quiet_line2 quiet_line3 quiet_line4}]
+set log [run_deck quiet "tx_bundle quiet" $text]
+set quiet [spice::values $log $quiet_names]
+if {$method eq "held" && [regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+    spice::figure held_start_cpu_s $seconds "schematic, held transient of [expr {$hold / 1000}] ns from the start values"
+    check held_start_cpu_s $seconds 0 $limit_held_seconds
+}
 foreach j {1 2 3 4} {
     set mean [dict get $quiet quiet_line$j]
     spice::figure mean_line${j}_mv [expr {$mean * 1e3}] "schematic, quiet mode"
     check mean_line${j}_mv [expr {$mean * 1e3}] [expr {111 * (1 - $limit_mean_error)}] [expr {111 * (1 + $limit_mean_error)}]
 }
+set startup_time [expr {[dict get $startup startup_settle_ui] * $unit + $period}]
+spice::figure startup_ns [expr {$startup_time / 1000}] "schematic, vdd ramped 0 to [dict get $corner vdd] V in 1 ns from every node at 0 V, supply per clock period within 1 % of its end value"
+set startup_match [expr {[dict get $startup startup_ma] * 1e-3 / [dict get $quiet quiet_supply] - 1}]
+spice::figure startup_against_quiet $startup_match "schematic, supply at the end of the power-up against the quiet operating point"
+check startup_ns $startup_time 0 $limit_startup
+check startup_against_quiet $startup_match -0.01 0.01
 
-# Run the data mode
-puts "tx: data mode, $periods clock periods"
-set text [transient $data_modes $quiet_stream]
-append text ".control\nrun\n[modal_vectors]"
-set start [expr {$first_edge + 2 * $settle_periods * $unit}]
-set stop [expr {$first_edge + $periods * $period}]
-set window_stop [expr {$start + int(($stop - $start) / $period) * $period - $period}]
+# Report the headroom of every source and of the amplifier
+set sources {}
+foreach name $quiet_names {
+    if {[string match quiet_source*_vsd $name]} {
+        lappend sources [dict get $quiet $name]
+    }
+}
+set floors {}
+foreach n {1 2 3 4 5} {
+    lappend floors [dict get $quiet quiet_floor${n}_vsd]
+}
+spice::figure quiet_cell_source_vsd_min_mv [expr {[tcl::mathfunc::min {*}$sources] * 1e3}] "schematic, quiet, lowest of the 20 cell sources"
+spice::figure quiet_cell_source_vsd_max_mv [expr {[tcl::mathfunc::max {*}$sources] * 1e3}] "schematic, quiet, highest of the 20 cell sources"
+foreach n {1 2 3 4 5} {
+    spice::figure quiet_floor${n}_source_vsd_mv [expr {[dict get $quiet quiet_floor${n}_vsd] * 1e3}] "schematic, quiet"
+}
+spice::figure bias_tail_vsd_mv [expr {[dict get $quiet quiet_tail_vsd] * 1e3}] "schematic, quiet, amplifier tail of tx_bias"
+spice::figure bias_sink_vds_mv [expr {[dict get $quiet quiet_sink_vds] * 1e3}] "schematic, quiet, vbp sink of tx_bias"
+spice::figure bias_replica_vsd_mv [expr {[dict get $quiet quiet_replica_vsd] * 1e3}] "schematic, quiet, replica source of tx_bias"
+spice::figure vbp_mv [expr {[dict get $quiet quiet_vbp] * 1e3}] "schematic, quiet"
+
+# The short form stops at the bias, the power-up and the quiet operating point
+if {$short} {
+    foreach failure $failures {
+        puts "note: budget missed: $failure"
+    }
+    puts "tx: short form done at [dict get $corner name], [llength $failures] budgets missed"
+    exit 0
+}
+
+# Bit streams
+set traffic_units [expr {$skip_units + $window_units + 2}]
+foreach k {0 1 2 3} seed {0x35 0x21 0x13 0x62} {
+    set stream($k) [prbs7 $seed $traffic_units]
+}
+set stream(t) [prbs7 0x47 [expr {2 * $train_periods}]]
+
+# Run traffic from the quiet operating point
+# Selects leave quiet mode half a period before the first clock edge, which is where the
+# traffic and the settling count start.
+puts "tx: data traffic from the quiet operating point, $traffic_units UI"
+set switch [expr {$first_edge - $period / 2}]
+set settle_row {}
+foreach code $quiet_row {
+    lappend settle_row [list select1 [expr {[string index $code 1] ? "select0" : "0"}]]
+}
+set settle_modes [lrepeat 4 $settle_row]
+set nodes [bundle_nodes $settle_modes]
+set levels [dict create cki 0 ckib 1 ckq 0 ckqb 1 td0 0 td1 0 select1 1 select0 1]
+foreach k {0 1 2 3} {
+    dict set levels b${k}d0 [lindex $stream($k) 0]
+    dict set levels b${k}d1 [lindex $stream($k) 1]
+}
+set start [start_values $nodes [dict merge $levels {vdd 1 0 0}]]
+set text [deck_head]
+append text [loads]
+foreach k {0 1 2 3} {
+    append text [pair_sources b${k}d $stream($k) 0]
+}
+append text [pair_sources td [lrepeat $traffic_units 0] $quadrature]
+append text [clock_sources cki 0]
+append text [clock_sources ckq $quadrature]
+foreach select {select1 select0} {
+    append text [pwl $select $select {1 0} [list 0 $switch]]
+}
+append text "Xtx $nodes tx_bundle\n"
+append text [start_cards $start]
+set stop [expr {$first_edge + $traffic_units * $unit}]
+append text ".options klu\n.control\n$newton_only"
+
+# save only what the measures read
+set saved {i(vdd) v(cki) v(ckq) v(xtx.vbp) v(padc) i(vsensec)}
+foreach j {1 2 3 4} {
+    lappend saved v(pad$j) i(vsense$j)
+}
+foreach k {0 1 2 3} {
+    lappend saved v(xtx.bit$k) v(xtx.bit${k}b)
+}
+set sources {}
+foreach j {1 2 3 4} {
+    foreach k {0 1 2 3} {
+        lappend sources xtx.xcell$j$k
+    }
+}
+foreach k {0 1 2 3} {
+    lappend sources xtx.xcell_clock$k
+}
+set source_currents {}
+foreach cell $sources {
+    lappend saved v($cell.common) @n.$cell.nsource\[ids\]
+    lappend source_currents "@n.$cell.nsource\[ids\]"
+}
+foreach n {1 2 3 4 5} {
+    lappend saved v(xtx.xbias.floor${n}_common) @n.xtx.xbias.nfloor${n}_source\[ids\]
+    lappend source_currents "@n.xtx.xbias.nfloor${n}_source\[ids\]"
+}
+set bias_currents {}
+foreach device {ndiode ntail nbias_diode nref_source} {
+    lappend saved @n.xtx.xbias.$device\[ids\]
+    lappend bias_currents "@n.xtx.xbias.$device\[ids\]"
+}
+lappend saved @r.xtx.xbias.rset_top\[i\]
+append text "save [join $saved]\n"
+append text "tran 0.5p ${stop}p 0 1p [expr {$method eq "held" ? "uic" : ""}]\n$cpu_time"
+
+# currents of the supply, of the cell and floor sources, and of the bias
+append text "let supply = -i(vdd)\n"
+append text "let sources = -([join $source_currents " + "])\n"
+append text "let biasing = -([join $bias_currents " + "]) + @r.xtx.xbias.rset_top\[i\]\n"
+append text "let cells_floors_bias = sources + biasing\n"
+append text "set wr_singlescale\nset wr_vecnames\n"
+append text "wrdata [file join $folder settle_currents.txt] supply cells_floors_bias\n"
+append text [modal_vectors]
+
+# measures after the skipped units
+set window_start [expr {$first_edge + $skip_units * $unit}]
+set window_stop [expr {$window_start + $window_units * $unit}]
 set names {}
 foreach k {0 1 2 3} {
-    lassign [transition_measures bit$k $stream($k) cki 0 current$k voltage$k] measures found
+    lassign [transition_measures bit$k $stream($k) cki 0 current$k voltage$k $skip_units [expr {$skip_units + $edge_units}]] measures found
     append text $measures
     lappend names {*}$found
-    foreach name {imax imin vmax vmin} {
-        lappend names bit${k}_$name
-    }
     foreach node [list xtx.bit$k xtx.bit${k}b] tag [list mux$k mux${k}b] {
-        append text "meas tran ${tag}_edge trig v($node) val=[expr {0.2 * $vdd}] td=${start}p rise=1 targ v($node) val=[expr {0.8 * $vdd}] td=${start}p rise=1\n"
+        append text "meas tran ${tag}_edge trig v($node) val=[expr {0.2 * $vdd}] td=${window_start}p rise=1 targ v($node) val=[expr {0.8 * $vdd}] td=${window_start}p rise=1\n"
         append text "echo \"${tag}_edge = \$&${tag}_edge\"\n"
         lappend names ${tag}_edge
     }
 }
 append text "let clock_current = i(vsensec)\n"
-append text "meas tran clock_mean avg v(padc) from=${start}p to=${window_stop}p\n"
-append text "meas tran clock_vmax max v(padc) from=${start}p to=${window_stop}p\n"
-append text "meas tran clock_vmin min v(padc) from=${start}p to=${window_stop}p\n"
+append text "meas tran clock_mean avg v(padc) from=${window_start}p to=${window_stop}p\n"
+append text "meas tran clock_vmax max v(padc) from=${window_start}p to=${window_stop}p\n"
+append text "meas tran clock_vmin min v(padc) from=${window_start}p to=${window_stop}p\n"
 append text "let clock_v20 = clock_vmin + 0.2 * (clock_vmax - clock_vmin)\nlet clock_v80 = clock_vmin + 0.8 * (clock_vmax - clock_vmin)\n"
-append text "meas tran clock_imax max clock_current from=${start}p to=${window_stop}p\n"
-append text "meas tran clock_imin min clock_current from=${start}p to=${window_stop}p\n"
+append text "meas tran clock_imax max clock_current from=${window_start}p to=${window_stop}p\n"
+append text "meas tran clock_imin min clock_current from=${window_start}p to=${window_stop}p\n"
 append text "let clock_imid = (clock_imax + clock_imin) / 2\n"
-set rise [expr {$first_edge + $quadrature + 2 * $settle_periods * $unit}]
+set rise [expr {$first_edge + $quadrature + $skip_units * $unit}]
 append text "meas tran clock_delay trig v(ckq) val=[expr {$vdd / 2}] td=[expr {$rise - 20}]p cross=1 targ clock_current val=\$&clock_imid td=${rise}p rise=1\n"
 append text "meas tran clock_edge trig v(padc) val=\$&clock_v20 td=${rise}p rise=1 targ v(padc) val=\$&clock_v80 td=${rise}p rise=1\n"
-append text "meas tran supply avg i(vdd) from=${start}p to=${window_stop}p\n"
-foreach name {clock_mean clock_vmax clock_vmin clock_delay clock_edge supply} {
+append text "meas tran vbp_min min v(xtx.vbp) from=${window_start}p to=${window_stop}p\n"
+append text "meas tran vbp_max max v(xtx.vbp) from=${window_start}p to=${window_stop}p\n"
+foreach name {clock_mean clock_vmax clock_vmin clock_delay clock_edge vbp_min vbp_max} {
     append text "echo \"$name = \$&$name\"\n"
     lappend names $name
 }
+foreach cell $sources {
+    set tag [string map {xtx.xcell ""} $cell]
+    append text "let vsd_$tag = $vdd - v($cell.common)\n"
+    append text "meas tran vsd_min_$tag min vsd_$tag from=${window_start}p to=${window_stop}p\n"
+    append text "echo \"vsd_min_$tag = \$&vsd_min_$tag\"\n"
+    lappend names vsd_min_$tag
+}
+foreach n {1 2 3 4 5} {
+    append text "let vsd_floor$n = $vdd - v(xtx.xbias.floor${n}_common)\n"
+    append text "meas tran vsd_min_floor$n min vsd_floor$n from=${window_start}p to=${window_stop}p\n"
+    append text "echo \"vsd_min_floor$n = \$&vsd_min_floor$n\"\n"
+    lappend names vsd_min_floor$n
+}
 append text "echo bench done\n.endc\n"
-set log [spice::run $folder data "tx_bundle data mode" $text]
+set log [run_deck settle "tx_bundle traffic from quiet" $text]
 set data [spice::values $log $names]
+
+# Report the settling and the power once settled
+set status [catch {exec $python [file join $root benches lib tx_settling.py] [file join $folder settle_currents.txt] \
+    --start [expr {$first_edge * 1e-12}] --skip-ui $skip_units --window-ui $window_units --vdd $vdd \
+    --current supply=supply --current cells_floors_bias=cells_floors_bias 2>@1} report]
+puts $report
+if {$status} {
+    error "tx: the settling measurement failed"
+}
+set settle [spice::values $report {supply_ma supply_mw supply_settle_ui supply_window_change
+    cells_floors_bias_ma cells_floors_bias_mw cells_floors_bias_settle_ui cells_floors_bias_window_change}]
+set total [dict get $settle supply_mw]
+set static [dict get $settle cells_floors_bias_mw]
+spice::figure power_total_mw $total "schematic, vdd, settled traffic, $window_units UI after $skip_units"
+spice::figure power_cells_floors_bias_mw $static "schematic, the same window, 20 cell and 5 floor sources and tx_bias"
+spice::figure power_mux_select_mw [expr {$total - $static}] "schematic, the same window, muxes, selects and cell drivers"
+check power_cells_floors_bias_mw $static 0 [expr {$limit_cell_power * 1e3}]
+check power_mux_select_mw [expr {$total - $static}] 0 [expr {$limit_logic_power * 1e3}]
+
+# The muxes' and selects' current follows the data pattern from period to period, so the
+# settling time is read from the cells, floors and bias, the part of the supply that vbp sets.
+spice::figure settle_ui [dict get $settle cells_floors_bias_settle_ui] "schematic, cell, floor and bias currents averaged per clock period, within 1 % of their final value"
+spice::figure window_change [dict get $settle supply_window_change] "schematic, whole TX supply, fitted change over $window_units UI after $skip_units UI"
+spice::figure window_change_cells_floors_bias [dict get $settle cells_floors_bias_window_change] "schematic, cell, floor and bias currents, the same fit"
+spice::figure supply_period_spread [dict get $settle supply_window_spread] "schematic, whole TX supply, largest less smallest period average in the window, from the data pattern"
+spice::figure supply_period_settle_ui [dict get $settle supply_settle_ui] "schematic, whole TX supply per clock period within 1 %, which the data pattern alone prevents"
+check settle_ui [dict get $settle cells_floors_bias_settle_ui] 0 $limit_settle_units
+check window_change [dict get $settle supply_window_change] -$limit_window_change $limit_window_change
+check window_change_cells_floors_bias [dict get $settle cells_floors_bias_window_change] -$limit_window_change $limit_window_change
+spice::figure vbp_ripple_mv [expr {([dict get $data vbp_max] - [dict get $data vbp_min]) * 1e3}] "schematic, vbp peak to peak over the counted window"
+
+# Report the headroom of the sources under traffic
+set lowest {}
+dict for {name value} $data {
+    if {[string match vsd_min_* $name] && ![string match vsd_min_floor* $name]} {
+        lappend lowest $value
+    }
+}
+spice::figure traffic_cell_source_vsd_min_mv [expr {[tcl::mathfunc::min {*}$lowest] * 1e3}] "schematic, lowest of the 20 cell sources over the counted window"
+foreach n {1 2 3 4 5} {
+    spice::figure traffic_floor${n}_source_vsd_min_mv [expr {[dict get $data vsd_min_floor$n] * 1e3}] "schematic, lowest over the counted window"
+}
 
 # Report each bit
 set bit_delays {}
 foreach k {0 1 2 3} {
-    set delays {}
-    set edges {}
-    dict for {name value} $data {
-        if {[string match bit${k}_delay_* $name]} {
-            lappend delays $value
-        } elseif {[string match bit${k}_edge_* $name]} {
-            lappend edges $value
-        }
-    }
+    set delays [series $data bit${k}_delay_*]
+    set edges [series $data bit${k}_edge_*]
     if {[llength $delays] < 4} {
         error "bit $k has only [llength $delays] transitions"
     }
@@ -431,40 +832,51 @@ spice::figure clock_mean_match_mv $match "schematic, clock line mean less the da
 check clock_mean_match_mv $match [expr {-1e3 * $limit_mean_match}] [expr {1e3 * $limit_mean_match}]
 
 # Run the training mode on line 1 with the other lines quiet
-puts "tx: training on line 1, $periods clock periods"
-set text [transient $train_modes $stream(t)]
-append text ".control\nrun\n"
-lassign [transition_measures train $stream(t) ckq $quadrature i(vsense1) v(pad1)] measures names
-append text $measures
-foreach name {imax imin vmax vmin} {
-    lappend names train_$name
+puts "tx: training on line 1, $train_periods clock periods"
+set train_modes [list [select_nodes {01 01 01 01}] {*}[lrepeat 3 [select_nodes $quiet_row]]]
+set nodes [bundle_nodes $train_modes]
+set levels [dict create cki 0 ckib 1 ckq 0 ckqb 1 td0 [lindex $stream(t) 0] td1 [lindex $stream(t) 1]]
+set units [expr {2 * $train_periods}]
+foreach k {0 1 2 3} {
+    set train_stream($k) [prbs7 [lindex {0x35 0x21 0x13 0x62} $k] $units]
+    dict set levels b${k}d0 [lindex $train_stream($k) 0]
+    dict set levels b${k}d1 [lindex $train_stream($k) 1]
 }
+set start [start_values $nodes [dict merge $levels {vdd 1 0 0}]]
+set text [deck_head]
+append text [loads]
+foreach k {0 1 2 3} {
+    append text [pair_sources b${k}d $train_stream($k) 0]
+}
+append text [pair_sources td $stream(t) $quadrature]
+append text [clock_sources cki 0]
+append text [clock_sources ckq $quadrature]
+append text "Xtx $nodes tx_bundle\n"
+append text [start_cards $start]
+set stop [expr {$first_edge + $train_periods * $period}]
+append text ".options klu\n.control\n$newton_only"
+append text "tran 0.5p ${stop}p 0 1p [expr {$method eq "held" ? "uic" : ""}]\n$cpu_time"
+set start_time [expr {$first_edge + 2 * $train_skip * $unit}]
+set window_stop [expr {$start_time + int(($stop - $start_time) / $period) * $period - $period}]
+lassign [transition_measures train $stream(t) ckq $quadrature i(vsense1) v(pad1) [expr {2 * $train_skip}] [expr {$units - 1}]] measures names
+append text $measures
 foreach j {2 3 4} {
-    append text "meas tran held${j}_vmax max v(pad$j) from=${start}p to=${window_stop}p\n"
-    append text "meas tran held${j}_vmin min v(pad$j) from=${start}p to=${window_stop}p\n"
+    append text "meas tran held${j}_vmax max v(pad$j) from=${start_time}p to=${window_stop}p\n"
+    append text "meas tran held${j}_vmin min v(pad$j) from=${start_time}p to=${window_stop}p\n"
     append text "let held${j}_ripple = held${j}_vmax - held${j}_vmin\necho \"held${j}_ripple = \$&held${j}_ripple\"\n"
     lappend names held${j}_ripple
 }
 foreach node {xtx.train xtx.train1} tag {train_mux train_buffer} {
-    append text "meas tran ${tag}_edge trig v($node) val=[expr {0.2 * $vdd}] td=${start}p rise=1 targ v($node) val=[expr {0.8 * $vdd}] td=${start}p rise=1\n"
+    append text "meas tran ${tag}_edge trig v($node) val=[expr {0.2 * $vdd}] td=${start_time}p rise=1 targ v($node) val=[expr {0.8 * $vdd}] td=${start_time}p rise=1\n"
     append text "echo \"${tag}_edge = \$&${tag}_edge\"\n"
     lappend names ${tag}_edge
 }
 append text "echo bench done\n.endc\n"
-set log [spice::run $folder train "tx_bundle training on line 1" $text]
+set log [run_deck train "tx_bundle training on line 1" $text]
 set train [spice::values $log $names]
-set delays {}
-set edges {}
-dict for {name value} $train {
-    if {[string match train_delay_* $name]} {
-        lappend delays $value
-    } elseif {[string match train_edge_* $name]} {
-        lappend edges $value
-    }
-}
-lassign [stats $delays] mean low high
-lassign [stats $edges] edge_mean edge_low edge_high
-spice::figure train_delay_ps [expr {$mean * 1e12}] "schematic, ckq edge to line 1 current crossing, [llength $delays] transitions"
+lassign [stats [series $train train_delay_*]] mean low high
+lassign [stats [series $train train_edge_*]] edge_mean edge_low edge_high
+spice::figure train_delay_ps [expr {$mean * 1e12}] "schematic, ckq edge to line 1 current crossing, [llength [series $train train_delay_*]] transitions"
 spice::figure train_pad_edge_max_ps [expr {$edge_high * 1e12}] "schematic, line 1 pad 20-80 %"
 spice::figure train_swing_mv [expr {([dict get $train train_vmax] - [dict get $train train_vmin]) * 1e3}] "schematic, line 1 peak to peak"
 foreach j {2 3 4} {
@@ -475,15 +887,6 @@ foreach tag {train_mux train_buffer} {
     check ${tag}_edge_ps [expr {[dict get $train ${tag}_edge] * 1e12}] 0 $limit_mux_edge
 }
 check train_pad_edge_max_ps [expr {$edge_high * 1e12}] 0 $limit_pad_edge
-
-# Report power
-set static [expr {(40 * $iu + 4 * $i0 + $floor5 + [dict get $bias own_overhead]) * $vdd}]
-set total [expr {-[dict get $data supply] * $vdd}]
-spice::figure power_total_mw [expr {$total * 1e3}] "schematic, vdd, data mode"
-spice::figure power_static_mw [expr {$static * 1e3}] "schematic, 20 cells, floors and bias from the bias run"
-spice::figure power_switching_mw [expr {($total - $static) * 1e3}] "schematic, muxes, selects and cell drivers"
-check power_static_mw [expr {$static * 1e3}] 0 [expr {$limit_cell_power * 1e3}]
-check power_switching_mw [expr {($total - $static) * 1e3}] 0 [expr {$limit_logic_power * 1e3}]
 
 # Report budget misses as notes, so that every figure still reaches sign-off
 foreach failure $failures {

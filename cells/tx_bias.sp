@@ -3,26 +3,36 @@
 
 * set the I.R target from a divider
 Rset_top vdd set {25k*rscale}                           $ 25 kOhm: 20 uA divider, ratio 2/7 at every rscale
-Rset_bottom set vss {10k*rscale}                        $ 10 kOhm: 0.2 V target at 0.7 V
+Rset_bottom set vss {10k*rscale}                        $ 10 kOhm: 0.2 V target at 0.7 V, so the pair keeps its Vsd above a low NMOS load
 
 * bias the amplifier tail
-Nbias_diode tail_gate tail_gate vdd vdd pmos_lvt nfin=2  $ 2 fins: about 20 uA through the resistor
-Rbias tail_gate vss {15k*rscale}                        $ 15 kOhm: sets the 20 uA tail
-Ntail tail tail_gate vdd vdd pmos_lvt nfin=2            $ 2 fins: mirrors 20 uA into the pair
+Nbias_diode tail_gate tail_gate vdd vdd pmos_lvt nfin=4 l=105n  $ 4 fins: diode and resistor, so the tail is never off
+Rbias tail_gate vss {12k*rscale}                        $ 12 kOhm: about 25 uA
+Ntail tail tail_gate vdd vdd pmos_lvt nfin=4 l=105n     $ 4 fins: mirrors the diode into the pair
 
 * amplifier
-Nin_ref ota_diode ref tail vdd pmos_lvt nfin=4          $ 4 fins: weak inversion for gm at 10 uA
-Nin_set vbp set tail vdd pmos_lvt nfin=4                $ 4 fins: matches the other input
-Nmirror_diode ota_diode ota_diode vss vss nmos_lvt nfin=2   $ 2 fins: diode near 0.25 V, close to vbp
-Nmirror_out vbp ota_diode vss vss nmos_lvt nfin=2       $ 2 fins: matches the diode
+Nin_set ota_diode set tail vdd pmos_lvt nfin=8 nf=2 l=105n   $ 16 fins: near weak inversion, the tail keeps its headroom at 0.665 V
+Nin_ref drive ref tail vdd pmos_lvt nfin=8 nf=2 l=105n       $ 16 fins: matches the other input
+Nmirror_diode ota_diode ota_diode vss vss nmos_lvt nfin=8 nf=2 l=105n   $ 16 fins: low density, so the pair keeps its Vsd
+Nmirror_out drive ota_diode vss vss nmos_lvt nfin=8 nf=2 l=105n         $ 16 fins: matches the diode
+Ccomp drive vss {500f*cscale}                           $ 500 fF: dominant pole, crossover below the vbp pole
 
-* replica of one cell at one twelfth
+* drive vbp through a diode
+Nsink vbp drive vss vss nmos_lvt nfin=8 nf=48 l=105n    $ 384 fins: the mirror diode's density, so drive sits at its voltage
+Ndiode vbp vbp vdd vdd pmos_lvt nfin=8 nf=4             $ 32 fins: a fifth of a cell source, holds vbp at 1/gm
+Cvbp vbp vdd {0.5p*cscale}                              $ 0.5 pF: about three times the gate load, cuts the cells' kick
+
+* start-up path
+* With no cell current the sense device is off, the resistor pulls start_gate low and the start
+* device drives the sink on. Once vbp is low enough for the cells to conduct, it lets go.
+Nstart_sense start_gate vbp vdd vdd pmos_lvt nfin=2     $ 2 fins: a 1/80 cell source, about 12 uA when the cells run
+Rstart start_gate vss {400k*rscale}                     $ 400 kOhm: 2 uA, a third of the weakest sense current (ff_cold)
+Nstart drive start_gate vdd vdd pmos_lvt nfin=2         $ 2 fins: slews the compensation cap in about 2 ns
+
+* replica of one cell at one twentieth
 Nref_source ref_common vbp vdd vdd pmos_lvt nfin=8      $ 8 fins: one finger of the 160-fin cell source
 Nref_switch ref vss ref_common vdd pmos_lvt nfin=6      $ 6 fins: the cell switch density (128 fins for 20 fingers of source)
-Rref ref vss {4.03k*rscale}                             $ 4.03 kOhm: 2 IU / 20 = 50 uA in the cell, trimmed for the replica switch density and loop error
-
-* hold vbp against cell kickback
-Cvbp vbp vdd {1p*cscale}                                $ 1 pF: about seven times the gate load, keeps the loop pole here
+Rref ref vss {4.05k*rscale}                             $ 4.05 kOhm: 2 IU / 20 = 50 uA, trimmed for the replica switch density
 
 * floor sources with cascodes
 Nfloor1_source floor1_common vbp vdd vdd pmos_lvt nfin=8 nf=5   $ 40 fins: I0 = 2 IU / 4
@@ -37,8 +47,11 @@ Nfloor5_source floor5_common vbp vdd vdd pmos_lvt nfin=8 nf=22  $ 176 fins: 1.1 
 Nfloor5_cascode floor5 vss floor5_common vdd pmos_lvt nfin=8 nf=18  $ 144 fins: cascode
 
 * junction stand-ins
-Cj_ota_diode ota_diode vss {0.3f*cscale}                $ 0.3 fF: 6 fins
-Cj_vbp vbp vss {0.3f*cscale}                            $ 0.3 fF: 6 fins
+Cj_tail tail vss {0.8f*cscale}                          $ 0.8 fF: 16 fins
+Cj_ota_diode ota_diode vss {0.4f*cscale}                $ 0.4 fF: 8 fins
+Cj_drive drive vss {0.5f*cscale}                        $ 0.5 fF: 10 fins
+Cj_vbp vbp vss {1.6f*cscale}                            $ 1.6 fF: 32 fins
+Cj_start_gate start_gate vss {0.1f*cscale}              $ 0.1 fF: 2 fins
 Cj_ref_common ref_common vss {0.7f*cscale}              $ 0.7 fF: 14 fins
 Cj_ref ref vss {0.3f*cscale}                            $ 0.3 fF: 6 fins
 Cj_floor1 floor1_common vss {3.6f*cscale}               $ 3.6 fF: 72 fins
@@ -52,7 +65,9 @@ Cw_set set vss {0.15f*wirex*cscale}
 Cw_tail_gate tail_gate vss {0.15f*wirex*cscale}
 Cw_tail tail vss {0.15f*wirex*cscale}
 Cw_ota_diode ota_diode vss {0.15f*wirex*cscale}
+Cw_drive drive vss {0.15f*wirex*cscale}
 Cw_vbp vbp vss {0.15f*wirex*cscale}
+Cw_start_gate start_gate vss {0.15f*wirex*cscale}
 Cw_ref_common ref_common vss {0.15f*wirex*cscale}
 Cw_ref ref vss {0.15f*wirex*cscale}
 Cw_floor1_common floor1_common vss {0.15f*wirex*cscale}
