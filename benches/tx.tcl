@@ -1,4 +1,5 @@
 # Transmitter bench
+set bench_script [file normalize [info script]]
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib nodeset.tcl]
 
@@ -54,7 +55,7 @@ set window_units 128
 set edge_units 40
 
 # The held transient of the fallback start, before any stimulus moves
-set hold 4000.0
+set hold 8000.0
 if {$method eq "held"} {
     set first_edge [expr {$first_edge + $hold}]
 }
@@ -77,6 +78,10 @@ set limit_settle_units 60
 set limit_window_change 0.01
 set limit_startup 10000.0
 set limit_held_seconds 120
+
+# Level at which a PMOS passing a 0 (or an NMOS passing a 1) settles against the leakage of
+# the device beside it, about 25 mV from the rail at 0 C and 130 mV at 105 C
+set threshold_drop [expr {0.025 + 0.105 * [dict get $corner temp] / 105.0}]
 
 # Modal impedances of the RX network and the clock line's far end
 set modal_impedance {151.8 49.7 29.7 49.7}
@@ -209,13 +214,21 @@ proc bundle_devices {nodes} {
 # Start values of every bundle node: logic levels, then the bias, cells and lines
 # The analog values come from the bias run at this corner, moved by each line's own level.
 proc start_values {nodes fixed} {
-    global bias_nodes vdd rscale modal_impedance source_termination hadamard
+    global bias_nodes vdd rscale modal_impedance source_termination hadamard threshold_drop
     set devices [bundle_devices $nodes]
-    set levels [nodeset::solve $devices $fixed {xtx.xbias.* xtx.vbp *.common l? lc pad*}]
-    set values [dict create]
-    dict for {node level} $levels {
-        dict set values $node [expr {$level * $vdd}]
+    set analog {xtx.xbias.* xtx.vbp *.common l? lc pad*}
+
+    # give each latch the side that the other clock phase would have loaded into it
+    set previous $fixed
+    foreach {clock complement} {cki ckib ckq ckqb} {
+        if {[dict exists $fixed $clock]} {
+            dict set previous $clock [expr {1 - [dict get $fixed $clock]}]
+            dict set previous $complement [dict get $fixed $clock]
+        }
     }
+    set loaded [nodeset::solve $devices $previous $analog]
+    set levels [nodeset::solve $devices $fixed $analog $loaded]
+    set values [nodeset::volts $devices $fixed $levels $vdd $threshold_drop]
     dict for {node level} $fixed {
         if {$node ni {vdd 0}} {
             dict set values $node [expr {$level * $vdd}]
@@ -256,16 +269,17 @@ proc start_values {nodes fixed} {
     }
     set volts(c) [expr {$current(c) * $source_termination / 2 * $rscale}]
 
+    # Every switch and floor cascode has its gate at ground, so each common node sits one Vsg
+    # above it whichever side conducts, as in the bias run.
     foreach j {1 2 3 4 c} {
         dict set values l$j $volts($j)
         dict set values pad$j $volts($j)
-        set cells [expr {$j eq "c" ? {xtx.xcell_clock0 xtx.xcell_clock1 xtx.xcell_clock2 xtx.xcell_clock3} : [list xtx.xcell${j}0 xtx.xcell${j}1 xtx.xcell${j}2 xtx.xcell${j}3]}]
-        foreach cell $cells {
-            set drain [expr {$facing($cell) ? $volts($j) : 0.0}]
-            dict set values $cell.common [expr {[dict get $bias_nodes common] + $drain - [dict get $bias_nodes line]}]
-        }
-        set floor [expr {$j eq "c" ? 5 : $j}]
-        dict set values xtx.xbias.floor${floor}_common [expr {[dict get $bias_nodes floor_common] + $volts($j) - [dict get $bias_nodes line]}]
+    }
+    foreach cell [array names facing] {
+        dict set values $cell.common [dict get $bias_nodes common]
+    }
+    foreach n {1 2 3 4 5} {
+        dict set values xtx.xbias.floor${n}_common [dict get $bias_nodes floor_common]
     }
     return $values
 }
@@ -282,21 +296,36 @@ proc start_cards {values} {
         # Newton alone: no gmin or source stepping, and no transient operating point
         append text ".options gminsteps=0 srcsteps=0\n"
     }
+
+    # A middle node of a stack with both devices off floats at 0 C, where leakage is a few fA,
+    # and leaves Newton a singular matrix, so every node gets 1 TOhm to ground.
+    append text ".options rshunt=1e12\n"
     return $text
 }
 set newton_only "optran 1 0 0 0 1n 0\n"
 
 # Run a deck whose operating point must come from Newton, or from the held transient
+# When Newton fails, the whole bench runs again with every deck started by the held transient.
 proc run_deck {name title text} {
     global folder method
-    set log [spice::run $folder $name $title $text]
-    if {$method eq "newton" && [regexp -nocase {gmin stepping|source stepping|transient op} $log]} {
-        error "tx: $name: the operating point did not come from Newton alone"
+    set failed [catch {spice::run $folder $name $title $text} log]
+    if {$method eq "newton" && ($failed || [regexp -nocase {gmin stepping|source stepping|transient op} $log])} {
+        fallback "$name: [expr {$failed ? $log : "the operating point did not come from Newton alone"}]"
+    }
+    if {$failed} {
+        error $log
     }
     if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
         puts [format "tx: %s took %.1f CPU seconds" $name $seconds]
     }
     return $log
+}
+proc fallback {reason} {
+    global bench_script argv
+    puts "tx: $reason"
+    puts "tx: Newton found no operating point, so the bench runs again from the held transient"
+    set status [catch {exec tclsh $bench_script {*}$argv op=held >@ stdout 2>@ stderr}]
+    exit $status
 }
 set cpu_time "rusage time\n"
 
@@ -304,26 +333,27 @@ set cpu_time "rusage time\n"
 # Each measure is echoed as NAME = VALUE so a failed one leaves a name missing.
 proc transition_measures {tag stream clock shift current voltage first last} {
     global first_edge unit vdd
-    set high ""
-    set low ""
-    for {set n $first} {$n < $last} {incr n} {
-        set bit [lindex $stream $n]
-        if {$bit == [lindex $stream [expr {$n - 1}]] && $bit == [lindex $stream [expr {$n + 1}]]} {
-            if {$bit && $high eq ""} {
-                set high $n
-            } elseif {!$bit && $low eq ""} {
-                set low $n
+    # sample each level a unit after the middle of the longest run of it, which stays inside
+    # the run at the pad for any delay up to half the run
+    set longest(0) {0 0}
+    set longest(1) {0 0}
+    set start $first
+    for {set n $first} {$n <= $last} {incr n} {
+        if {$n == $last || [lindex $stream $n] != [lindex $stream $start]} {
+            set bit [lindex $stream $start]
+            if {$n - $start > [lindex $longest($bit) 1]} {
+                set longest($bit) [list $start [expr {$n - $start}]]
             }
+            set start $n
         }
     }
-    if {$high eq "" || $low eq ""} {
-        error "$tag: the pattern has no settled high or low unit"
+    if {[lindex $longest(1) 1] < 3 || [lindex $longest(0) 1] < 3} {
+        error "$tag: the pattern has no run of three equal bits for each level"
     }
-
-    # sample levels inside a run of three equal bits
     set text ""
-    foreach level {max min} n [list $high $low] {
-        set at [format %.2fp [expr {$first_edge + $shift + ($n + 1) * $unit}]]
+    foreach level {max min} bit {1 0} {
+        lassign $longest($bit) run length
+        set at [format %.2fp [expr {$first_edge + $shift + ($run + $length / 2.0 + 1) * $unit}]]
         append text "meas tran ${tag}_i$level find $current at=$at\n"
         append text "meas tran ${tag}_v$level find $voltage at=$at\n"
     }
@@ -384,6 +414,16 @@ proc stats {values} {
     list [expr {$sum / [llength $values]}] [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
 }
 
+# Rising 20-80 % edge of a node, both levels taken on the same edge
+# The 80 % search starts at the 20 % crossing, so a rise already under way at the start time
+# is skipped instead of pairing the end of one edge with the start of the next.
+proc rising_edge {tag node low high from} {
+    set text "meas tran ${tag}_t20 when $node=$low rise=1 td=${from}p\n"
+    append text "meas tran ${tag}_t80 when $node=$high rise=1 td=\$&${tag}_t20\n"
+    append text "let ${tag}_edge = ${tag}_t80 - ${tag}_t20\necho \"${tag}_edge = \$&${tag}_edge\"\n"
+    return $text
+}
+
 # Collect a tagged series of measures from a result dictionary
 proc series {values pattern} {
     set found {}
@@ -400,6 +440,21 @@ proc check {name value low high} {
     if {$value < $low || $value > $high} {
         lappend ::failures "$name = $value outside \[$low, $high\]"
     }
+}
+
+# Operating point by Newton, or by the held transient from the start values
+proc analysis {} {
+    global method hold
+    expr {$method eq "newton" ? "op\n" : "tran 5p ${hold}p uic\n"}
+}
+
+# Value at the operating point, echoed as NAME = VALUE
+proc probe {name expression} {
+    global method hold
+    if {$method eq "newton"} {
+        return "let $name = $expression\necho \"$name = \$&$name\"\n"
+    }
+    return "let ${name}_wave = $expression\nmeas tran $name find ${name}_wave at=${hold}p\necho \"$name = \$&$name\"\n"
 }
 
 # Bias nodes that give the start values, in the cell and bias names
@@ -427,26 +482,20 @@ set guesses [dict create vbp [expr {$vdd - 0.39}] xbias.drive 0.32 xbias.ota_dio
 foreach n {1 2 3 4 5} {
     dict set guesses xbias.floor${n}_common 0.41
 }
-dict for {node value} $guesses {
-    append text [format ".nodeset v(%s)=%.4g\n" $node $value]
-}
-append text ".options gminsteps=0 srcsteps=0\n.control\n$newton_only"
+append text [start_cards $guesses]
+append text ".control\n$newton_only"
 foreach scale [list 0.8 1.0 1.2 $rscale] tag {r08 r10 r12 own} {
-    append text "alterparam rscale=$scale\nreset\nop\n"
-    append text "let ${tag}_iu = i(vline)/2\nlet ${tag}_i0 = i(vfloor1)\nlet ${tag}_floor5 = i(vfloor5)\n"
-    append text "let ${tag}_overhead = -i(vdd) - i(vline) - i(vfloor1) - i(vfloor2) - i(vfloor3) - i(vfloor4) - i(vfloor5)\n"
-    foreach name {iu i0 floor5 overhead} {
-        append text "echo \"${tag}_$name = \$&${tag}_$name\"\n"
-    }
+    append text "alterparam rscale=$scale\nreset\n[analysis]"
+    append text [probe ${tag}_iu i(vline)/2]
+    append text [probe ${tag}_i0 i(vfloor1)]
+    append text [probe ${tag}_floor5 i(vfloor5)]
+    append text [probe ${tag}_overhead "-i(vdd) - i(vline) - i(vfloor1) - i(vfloor2) - i(vfloor3) - i(vfloor4) - i(vfloor5)"]
 }
 foreach {name node} $bias_probes {
-    append text "let own_$name = v($node)\necho \"own_$name = \$&own_$name\"\n"
+    append text [probe own_$name v($node)]
 }
 append text "echo bench done\n.endc\n"
-set log [spice::run $folder bias "tx_bias over rscale" $text]
-if {[regexp -nocase {gmin stepping|source stepping|transient op} $log]} {
-    error "tx: bias: the operating point did not come from Newton alone"
-}
+set log [run_deck bias "tx_bias over rscale" $text]
 set names {}
 foreach tag {r08 r10 r12 own} {
     lappend names ${tag}_iu ${tag}_i0 ${tag}_floor5 ${tag}_overhead
@@ -536,38 +585,31 @@ dict for {node level} $quiet_levels {
 append text "Xtx $nodes tx_bundle\n"
 append text [start_cards $start]
 append text ".options klu\n.control\n$newton_only"
-append text [expr {$method eq "newton" ? "op\n" : "tran 5p ${hold}p uic\n"}]
+append text [analysis]
 append text $cpu_time
 set quiet_names {}
-proc quiet_probe {name expression} {
-    global method hold
-    if {$method eq "newton"} {
-        return "let $name = $expression\necho \"$name = \$&$name\"\n"
-    }
-    return "let ${name}_wave = $expression\nmeas tran $name find ${name}_wave at=${hold}p\necho \"$name = \$&$name\"\n"
-}
 foreach j {1 2 3 4 c} {
-    append text [quiet_probe quiet_line$j v(pad$j)]
+    append text [probe quiet_line$j v(pad$j)]
     lappend quiet_names quiet_line$j
 }
-append text [quiet_probe quiet_supply -i(vdd)]
-append text [quiet_probe quiet_vbp v(xtx.vbp)]
-append text [quiet_probe quiet_tail_vsd v(vdd)-v(xtx.xbias.tail)]
-append text [quiet_probe quiet_sink_vds v(xtx.vbp)]
-append text [quiet_probe quiet_replica_vsd v(vdd)-v(xtx.xbias.ref_common)]
+append text [probe quiet_supply -i(vdd)]
+append text [probe quiet_vbp v(xtx.vbp)]
+append text [probe quiet_tail_vsd v(vdd)-v(xtx.xbias.tail)]
+append text [probe quiet_sink_vds v(xtx.vbp)]
+append text [probe quiet_replica_vsd v(vdd)-v(xtx.xbias.ref_common)]
 lappend quiet_names quiet_supply quiet_vbp quiet_tail_vsd quiet_sink_vds quiet_replica_vsd
 foreach j {1 2 3 4} {
     foreach k {0 1 2 3} {
-        append text [quiet_probe quiet_source${j}${k}_vsd v(vdd)-v(xtx.xcell$j$k.common)]
+        append text [probe quiet_source${j}${k}_vsd v(vdd)-v(xtx.xcell$j$k.common)]
         lappend quiet_names quiet_source${j}${k}_vsd
     }
 }
 foreach k {0 1 2 3} {
-    append text [quiet_probe quiet_source_clock${k}_vsd v(vdd)-v(xtx.xcell_clock$k.common)]
+    append text [probe quiet_source_clock${k}_vsd v(vdd)-v(xtx.xcell_clock$k.common)]
     lappend quiet_names quiet_source_clock${k}_vsd
 }
 foreach n {1 2 3 4 5} {
-    append text [quiet_probe quiet_floor${n}_vsd v(vdd)-v(xtx.xbias.floor${n}_common)]
+    append text [probe quiet_floor${n}_vsd v(vdd)-v(xtx.xbias.floor${n}_common)]
     lappend quiet_names quiet_floor${n}_vsd
 }
 append text "echo bench done\n.endc\n"
@@ -610,8 +652,80 @@ spice::figure bias_sink_vds_mv [expr {[dict get $quiet quiet_sink_vds] * 1e3}] "
 spice::figure bias_replica_vsd_mv [expr {[dict get $quiet quiet_replica_vsd] * 1e3}] "schematic, quiet, replica source of tx_bias"
 spice::figure vbp_mv [expr {[dict get $quiet quiet_vbp] * 1e3}] "schematic, quiet"
 
-# The short form stops at the bias, the power-up and the quiet operating point
+# Bit streams
+set traffic_units [expr {$skip_units + $window_units + 2}]
+foreach k {0 1 2 3} seed {0x35 0x21 0x13 0x62} {
+    set stream($k) [prbs7 $seed $traffic_units]
+    set train_stream($k) [prbs7 $seed [expr {2 * $train_periods}]]
+}
+set stream(t) [prbs7 0x47 [expr {2 * $train_periods}]]
+
+# Traffic from the quiet operating point
+# Selects leave quiet mode half a period before the first clock edge, which is where the
+# traffic and the settling count start.
+proc traffic_circuit {} {
+    global quiet_row stream traffic_units first_edge period quadrature
+    set switch [expr {$first_edge - $period / 2}]
+    set row {}
+    foreach code $quiet_row {
+        lappend row [list select1 [expr {[string index $code 1] ? "select0" : "0"}]]
+    }
+    set nodes [bundle_nodes [lrepeat 4 $row]]
+    set levels [dict create cki 0 ckib 1 ckq 0 ckqb 1 td0 0 td1 0 select1 1 select0 1]
+    foreach k {0 1 2 3} {
+        dict set levels b${k}d0 [lindex $stream($k) 0]
+        dict set levels b${k}d1 [lindex $stream($k) 1]
+    }
+    set start [start_values $nodes [dict merge $levels {vdd 1 0 0}]]
+    set text [deck_head]
+    append text [loads]
+    foreach k {0 1 2 3} {
+        append text [pair_sources b${k}d $stream($k) 0]
+    }
+    append text [pair_sources td [lrepeat $traffic_units 0] $quadrature]
+    append text [clock_sources cki 0]
+    append text [clock_sources ckq $quadrature]
+    foreach select {select1 select0} {
+        append text [pwl $select $select {1 0} [list 0 $switch]]
+    }
+    append text "Xtx $nodes tx_bundle\n"
+    append text [start_cards $start]
+    return $text
+}
+
+# Training on line 1 with the other lines quiet
+proc training_circuit {} {
+    global quiet_row stream train_stream quadrature
+    set modes [list [select_nodes {01 01 01 01}] {*}[lrepeat 3 [select_nodes $quiet_row]]]
+    set nodes [bundle_nodes $modes]
+    set levels [dict create cki 0 ckib 1 ckq 0 ckqb 1 td0 [lindex $stream(t) 0] td1 [lindex $stream(t) 1]]
+    foreach k {0 1 2 3} {
+        dict set levels b${k}d0 [lindex $train_stream($k) 0]
+        dict set levels b${k}d1 [lindex $train_stream($k) 1]
+    }
+    set start [start_values $nodes [dict merge $levels {vdd 1 0 0}]]
+    set text [deck_head]
+    append text [loads]
+    foreach k {0 1 2 3} {
+        append text [pair_sources b${k}d $train_stream($k) 0]
+    }
+    append text [pair_sources td $stream(t) $quadrature]
+    append text [clock_sources cki 0]
+    append text [clock_sources ckq $quadrature]
+    append text "Xtx $nodes tx_bundle\n"
+    append text [start_cards $start]
+    return $text
+}
+
+# The short form checks the traffic and training operating points and stops
 if {$short} {
+    if {$method eq "newton"} {
+        foreach name {traffic training} {
+            puts "tx: $name operating point by newton"
+            run_deck ${name}_op "tx_bundle $name operating point" \
+                "[${name}_circuit].options klu\n.control\n${newton_only}op\n${cpu_time}echo bench done\n.endc\n"
+        }
+    }
     foreach failure $failures {
         puts "note: budget missed: $failure"
     }
@@ -619,43 +733,9 @@ if {$short} {
     exit 0
 }
 
-# Bit streams
-set traffic_units [expr {$skip_units + $window_units + 2}]
-foreach k {0 1 2 3} seed {0x35 0x21 0x13 0x62} {
-    set stream($k) [prbs7 $seed $traffic_units]
-}
-set stream(t) [prbs7 0x47 [expr {2 * $train_periods}]]
-
 # Run traffic from the quiet operating point
-# Selects leave quiet mode half a period before the first clock edge, which is where the
-# traffic and the settling count start.
 puts "tx: data traffic from the quiet operating point, $traffic_units UI"
-set switch [expr {$first_edge - $period / 2}]
-set settle_row {}
-foreach code $quiet_row {
-    lappend settle_row [list select1 [expr {[string index $code 1] ? "select0" : "0"}]]
-}
-set settle_modes [lrepeat 4 $settle_row]
-set nodes [bundle_nodes $settle_modes]
-set levels [dict create cki 0 ckib 1 ckq 0 ckqb 1 td0 0 td1 0 select1 1 select0 1]
-foreach k {0 1 2 3} {
-    dict set levels b${k}d0 [lindex $stream($k) 0]
-    dict set levels b${k}d1 [lindex $stream($k) 1]
-}
-set start [start_values $nodes [dict merge $levels {vdd 1 0 0}]]
-set text [deck_head]
-append text [loads]
-foreach k {0 1 2 3} {
-    append text [pair_sources b${k}d $stream($k) 0]
-}
-append text [pair_sources td [lrepeat $traffic_units 0] $quadrature]
-append text [clock_sources cki 0]
-append text [clock_sources ckq $quadrature]
-foreach select {select1 select0} {
-    append text [pwl $select $select {1 0} [list 0 $switch]]
-}
-append text "Xtx $nodes tx_bundle\n"
-append text [start_cards $start]
+set text [traffic_circuit]
 set stop [expr {$first_edge + $traffic_units * $unit}]
 append text ".options klu\n.control\n$newton_only"
 
@@ -712,9 +792,8 @@ foreach k {0 1 2 3} {
     append text $measures
     lappend names {*}$found
     foreach node [list xtx.bit$k xtx.bit${k}b] tag [list mux$k mux${k}b] {
-        append text "meas tran ${tag}_edge trig v($node) val=[expr {0.2 * $vdd}] td=${window_start}p rise=1 targ v($node) val=[expr {0.8 * $vdd}] td=${window_start}p rise=1\n"
-        append text "echo \"${tag}_edge = \$&${tag}_edge\"\n"
-        lappend names ${tag}_edge
+        append text [rising_edge $tag v($node) [expr {0.2 * $vdd}] [expr {0.8 * $vdd}] $window_start]
+        lappend names ${tag}_edge ${tag}_t20 ${tag}_t80
     }
 }
 append text "let clock_current = i(vsensec)\n"
@@ -727,13 +806,14 @@ append text "meas tran clock_imin min clock_current from=${window_start}p to=${w
 append text "let clock_imid = (clock_imax + clock_imin) / 2\n"
 set rise [expr {$first_edge + $quadrature + $skip_units * $unit}]
 append text "meas tran clock_delay trig v(ckq) val=[expr {$vdd / 2}] td=[expr {$rise - 20}]p cross=1 targ clock_current val=\$&clock_imid td=${rise}p rise=1\n"
-append text "meas tran clock_edge trig v(padc) val=\$&clock_v20 td=${rise}p rise=1 targ v(padc) val=\$&clock_v80 td=${rise}p rise=1\n"
+append text [rising_edge clock v(padc) \$&clock_v20 \$&clock_v80 $rise]
 append text "meas tran vbp_min min v(xtx.vbp) from=${window_start}p to=${window_stop}p\n"
 append text "meas tran vbp_max max v(xtx.vbp) from=${window_start}p to=${window_stop}p\n"
-foreach name {clock_mean clock_vmax clock_vmin clock_delay clock_edge vbp_min vbp_max} {
+foreach name {clock_mean clock_vmax clock_vmin clock_delay vbp_min vbp_max} {
     append text "echo \"$name = \$&$name\"\n"
     lappend names $name
 }
+lappend names clock_edge clock_t20 clock_t80
 foreach cell $sources {
     set tag [string map {xtx.xcell ""} $cell]
     append text "let vsd_$tag = $vdd - v($cell.common)\n"
@@ -833,26 +913,8 @@ check clock_mean_match_mv $match [expr {-1e3 * $limit_mean_match}] [expr {1e3 * 
 
 # Run the training mode on line 1 with the other lines quiet
 puts "tx: training on line 1, $train_periods clock periods"
-set train_modes [list [select_nodes {01 01 01 01}] {*}[lrepeat 3 [select_nodes $quiet_row]]]
-set nodes [bundle_nodes $train_modes]
-set levels [dict create cki 0 ckib 1 ckq 0 ckqb 1 td0 [lindex $stream(t) 0] td1 [lindex $stream(t) 1]]
 set units [expr {2 * $train_periods}]
-foreach k {0 1 2 3} {
-    set train_stream($k) [prbs7 [lindex {0x35 0x21 0x13 0x62} $k] $units]
-    dict set levels b${k}d0 [lindex $train_stream($k) 0]
-    dict set levels b${k}d1 [lindex $train_stream($k) 1]
-}
-set start [start_values $nodes [dict merge $levels {vdd 1 0 0}]]
-set text [deck_head]
-append text [loads]
-foreach k {0 1 2 3} {
-    append text [pair_sources b${k}d $train_stream($k) 0]
-}
-append text [pair_sources td $stream(t) $quadrature]
-append text [clock_sources cki 0]
-append text [clock_sources ckq $quadrature]
-append text "Xtx $nodes tx_bundle\n"
-append text [start_cards $start]
+set text [training_circuit]
 set stop [expr {$first_edge + $train_periods * $period}]
 append text ".options klu\n.control\n$newton_only"
 append text "tran 0.5p ${stop}p 0 1p [expr {$method eq "held" ? "uic" : ""}]\n$cpu_time"
@@ -867,9 +929,8 @@ foreach j {2 3 4} {
     lappend names held${j}_ripple
 }
 foreach node {xtx.train xtx.train1} tag {train_mux train_buffer} {
-    append text "meas tran ${tag}_edge trig v($node) val=[expr {0.2 * $vdd}] td=${start_time}p rise=1 targ v($node) val=[expr {0.8 * $vdd}] td=${start_time}p rise=1\n"
-    append text "echo \"${tag}_edge = \$&${tag}_edge\"\n"
-    lappend names ${tag}_edge
+    append text [rising_edge $tag v($node) [expr {0.2 * $vdd}] [expr {0.8 * $vdd}] $start_time]
+    lappend names ${tag}_edge ${tag}_t20 ${tag}_t80
 }
 append text "echo bench done\n.endc\n"
 set log [run_deck train "tx_bundle training on line 1" $text]

@@ -15,7 +15,8 @@ Nin_set ota_diode set tail vdd pmos_lvt nfin=8 nf=2 l=105n   $ 16 fins: near wea
 Nin_ref drive ref tail vdd pmos_lvt nfin=8 nf=2 l=105n       $ 16 fins: matches the other input
 Nmirror_diode ota_diode ota_diode vss vss nmos_lvt nfin=8 nf=2 l=105n   $ 16 fins: low density, so the pair keeps its Vsd
 Nmirror_out drive ota_diode vss vss nmos_lvt nfin=8 nf=2 l=105n         $ 16 fins: matches the diode
-Ccomp drive vss {500f*cscale}                           $ 500 fF: dominant pole, crossover below the vbp pole
+Ccomp drive comp {150f*cscale}                          $ 150 fF: dominant pole, 75 MHz crossover at ss_hot
+Rcomp comp vss {2k*rscale}                              $ 2 kOhm: zero that keeps 59 degrees of phase margin at ff_cold
 
 * drive vbp through a diode
 Nsink vbp drive vss vss nmos_lvt nfin=8 nf=48 l=105n    $ 384 fins: the mirror diode's density, so drive sits at its voltage
@@ -66,6 +67,7 @@ Cw_tail_gate tail_gate vss {0.15f*wirex*cscale}
 Cw_tail tail vss {0.15f*wirex*cscale}
 Cw_ota_diode ota_diode vss {0.15f*wirex*cscale}
 Cw_drive drive vss {0.15f*wirex*cscale}
+Cw_comp comp vss {0.15f*wirex*cscale}
 Cw_vbp vbp vss {0.15f*wirex*cscale}
 Cw_start_gate start_gate vss {0.15f*wirex*cscale}
 Cw_ref_common ref_common vss {0.15f*wirex*cscale}

@@ -96,10 +96,11 @@ proc nodeset::flatten {cells instance nodes cell {prefix ""}} {
     return $flat
 }
 
-# Switch-level levels of every logic node
+# Switch-level levels of the logic nodes
 # fixed holds driven nodes (0 or 1). Nodes matching an analog pattern take no level, and
-# devices whose gate has no level never conduct. A node with no path to a driven node keeps
-# its start value, which gives each latch and keeper its side.
+# devices whose gate has no level never conduct. The start values give each latch and keeper
+# its side. A node left with no path to a driven node, such as the middle of a stack whose
+# devices are both off, floats and is left out.
 proc nodeset::solve {devices fixed analog {start {}}} {
     set levels [dict merge $start $fixed]
     set logic {}
@@ -175,7 +176,10 @@ proc nodeset::solve {devices fixed analog {start {}}} {
         if {![llength $changes]} {
             set result [dict create]
             foreach node [dict keys $logic] {
-                dict set result $node [dict get $levels $node]
+                set group [find parent $node]
+                if {[info exists driven($group)] && [llength [lsort -unique $driven($group)]] == 1} {
+                    dict set result $node [dict get $levels $node]
+                }
             }
             return $result
         }
@@ -200,6 +204,73 @@ proc nodeset::find {name node} {
         set node $parent($node)
     }
     return $node
+}
+
+# Voltages of solved logic nodes, with a threshold drop where a level arrives only weakly
+# A PMOS passes a 0 and an NMOS a 1 only to within a threshold of the rail, so a node that no
+# strong path reaches is set drop away from its rail. Nodes reached through a weak device
+# from a strong one are searched after every strong one.
+proc nodeset::volts {devices fixed levels vdd drop} {
+    set neighbours [dict create]
+    foreach device $devices {
+        lassign $device name type drain gate source
+        set level [expr {[dict exists $fixed $gate] ? [dict get $fixed $gate] : ([dict exists $levels $gate] ? [dict get $levels $gate] : "")}]
+        if {$level eq "" || ($type eq "n" ? $level != 1 : $level != 0)} {
+            continue
+        }
+        dict lappend neighbours $drain [list $source $type]
+        dict lappend neighbours $source [list $drain $type]
+    }
+
+    # breadth-first from the driven nodes, strong paths first
+    set strong {}
+    set weak {}
+    set queue {}
+    dict for {node level} $fixed {
+        lappend queue $node
+        dict set strong $node $level
+    }
+    set later {}
+    while {[llength $queue] || [llength $later]} {
+        if {![llength $queue]} {
+            set queue $later
+            set later {}
+        }
+        set queue [lassign $queue node]
+        set is_strong [dict exists $strong $node]
+        set level [expr {$is_strong ? [dict get $strong $node] : [dict get $weak $node]}]
+        if {![dict exists $neighbours $node]} {
+            continue
+        }
+        foreach pair [dict get $neighbours $node] {
+            lassign $pair next type
+            if {![dict exists $levels $next] || [dict get $levels $next] != $level} {
+                continue
+            }
+            if {[dict exists $strong $next] || (!$is_strong && [dict exists $weak $next])} {
+                continue
+            }
+            set passes [expr {$is_strong && (($type eq "n" && $level == 0) || ($type eq "p" && $level == 1))}]
+            if {$passes} {
+                dict set strong $next $level
+                dict unset weak $next
+                lappend queue $next
+            } elseif {![dict exists $weak $next]} {
+                dict set weak $next $level
+                lappend later $next
+            }
+        }
+    }
+
+    set result [dict create]
+    dict for {node level} $levels {
+        if {[dict exists $strong $node]} {
+            dict set result $node [expr {$level * $vdd}]
+        } elseif {[dict exists $weak $node]} {
+            dict set result $node [expr {$level ? $vdd - $drop : $drop}]
+        }
+    }
+    return $result
 }
 
 # .nodeset cards from logic levels and analog voltages
