@@ -74,6 +74,8 @@ if {$vdd != 0.70} {
 set limit_mean_match 0.002
 set limit_cell_power 15.75e-3
 set limit_logic_power 2.5e-3
+# Edges and power are budgeted at tt; the other corners print them against nothing.
+set typical [expr {[dict get $corner process] eq "tt" && $vdd == 0.70 && [dict get $corner temp] == 25}]
 set limit_settle_units 60
 set limit_window_change 0.01
 set limit_startup 10000.0
@@ -377,9 +379,15 @@ proc transition_measures {tag stream clock shift current voltage first last} {
         set trig [format %.2fp [expr {$edge - 20}]]
         set targ [format %.2fp $edge]
         append text "meas tran ${tag}_delay_$n trig v($clock) val=[expr {$vdd / 2}] td=$trig cross=1 targ $current val=\$&${tag}_imid td=$targ $direction=1\n"
-        append text "meas tran ${tag}_edge_$n trig $voltage val=\$&$low td=$targ $direction=1 targ $voltage val=\$&$high td=$targ $direction=1\n"
-        append text "echo \"${tag}_delay_$n = \$&${tag}_delay_$n\"\necho \"${tag}_edge_$n = \$&${tag}_edge_$n\"\n"
-        lappend names ${tag}_delay_$n ${tag}_edge_$n
+        append text "echo \"${tag}_delay_$n = \$&${tag}_delay_$n\"\n"
+        lappend names ${tag}_delay_$n
+
+        # A lone bit need not reach 80 % of the settled swing, so edges are taken into runs only.
+        if {[lindex $stream [expr {$n + 1}]] == $after} {
+            append text "meas tran ${tag}_edge_$n trig $voltage val=\$&$low td=$targ $direction=1 targ $voltage val=\$&$high td=$targ $direction=1\n"
+            append text "echo \"${tag}_edge_$n = \$&${tag}_edge_$n\"\n"
+            lappend names ${tag}_edge_$n
+        }
     }
     foreach name {imax imin vmax vmin} {
         lappend names ${tag}_$name
@@ -530,6 +538,67 @@ set bias_nodes [dict create iu [dict get $bias own_iu] i0 [dict get $bias own_i0
 foreach {name node} $bias_probes {
     dict set bias_nodes $name [dict get $bias own_$name]
 }
+
+# Run the bias loop opened at the sink gate for its loop gain
+# A copy of tx_bias takes its sink gate through 1 MH, which closes the loop for the
+# operating point only, and 1 F couples the test signal in. A second sink gate, drained to
+# ground, keeps the load on the amplifier's output.
+puts "tx: bias loop gain"
+set paths [expr {[info exists ::env(SIGNOFF_NETLIST)] ? [list $::env(SIGNOFF_NETLIST)] : [list [file join $root cells tx_bias.sp]]}]
+set cell ""
+foreach path $paths {
+    set handle [open $path]
+    set netlist [read $handle]
+    close $handle
+    if {[regexp -nocase {(\.subckt tx_bias .*?\.ends tx_bias)} $netlist -> cell]} {
+        break
+    }
+}
+if {$cell eq "" || ![regexp -line -nocase {^(Nsink vbp )drive( vss vss .*)$} $cell -> sink_head sink_tail]} {
+    error "tx: no tx_bias with a sink gated by drive in $paths"
+}
+set sink_tail [lindex [split $sink_tail \$] 0]
+set open_cell [string map [list ".subckt tx_bias " ".subckt tx_bias_open " ".ends tx_bias" ".ends tx_bias_open"] $cell]
+regsub -line -nocase {^Nsink vbp drive (vss vss .*)$} $open_cell "Nsink vbp drive_open \\1\nNsink_load vss drive$sink_tail\nLopen drive drive_open 1e6\nCopen drive_open loop_in 1\nVopen loop_in vss 0 ac 1" open_cell
+set text [spice::header $corner]
+append text [spice::cells]
+append text "$open_cell\n"
+append text "Vdd vdd 0 {vdd}\nXbias vbp floor1 floor2 floor3 floor4 floor5 vdd 0 tx_bias_open\n"
+for {set n 0} {$n < 20} {incr n} {
+    append text "Xcell$n vdd 0 line dump vbp vdd 0 tx_cell\n"
+}
+append text "Vline line 0 0.111\nVdump dump 0 0\n"
+foreach n {1 2 3 4 5} {
+    append text "Vfloor$n floor$n 0 0.111\n"
+}
+set start [dict create vbp [dict get $bias_nodes vbp] xbias.drive_open [dict get $bias_nodes drive]]
+foreach {name node} $bias_probes {
+    if {[string match xbias.* $node]} {
+        dict set start $node [dict get $bias_nodes $name]
+    }
+}
+foreach n {1 2 3 4 5} {
+    dict set start xbias.floor${n}_common [dict get $bias_nodes floor_common]
+}
+for {set n 0} {$n < 20} {incr n} {
+    dict set start xcell$n.common [dict get $bias_nodes common]
+    foreach {node value} [list gate_line 0 gate_line_mid $vdd gate_dump $vdd gate_dump_mid $vdd] {
+        dict set start xcell$n.$node $value
+    }
+}
+append text [start_cards $start]
+append text ".control\n$newton_only"
+append text "ac dec 40 1e5 1e11\n"
+append text "let loop = -v(xbias.drive) / v(xbias.drive_open)\nlet loop_db = db(loop)\nlet loop_phase = 180 / pi * cph(loop)\n"
+append text "meas ac loop_crossover when loop_db=0\nmeas ac loop_phase_at find loop_phase at=\$&loop_crossover\nmeas ac loop_low_db find loop_db at=1e5\n"
+append text "let loop_margin = 180 + loop_phase_at\necho \"loop_margin = \$&loop_margin\"\n"
+append text "echo bench done\n.endc\n"
+set log [run_deck loop "tx_bias loop gain" $text]
+set loop [spice::values $log {loop_crossover loop_phase_at loop_low_db loop_margin}]
+spice::figure loop_crossover_mhz [expr {[dict get $loop loop_crossover] / 1e6}] "schematic, tx_bias loop opened at the sink gate, 20 cells"
+spice::figure loop_phase_margin_deg [dict get $loop loop_margin] "schematic, the same loop"
+spice::figure loop_gain_db [dict get $loop loop_low_db] "schematic, the same loop at 100 kHz"
+check loop_phase_margin_deg [dict get $loop loop_margin] 45 180
 
 # Run the power-up from every node at 0 V, quiet mode, clocks stopped
 # vdd ramps in 1 ns; the inputs that sit high follow it through their 100 Ohm.
@@ -846,8 +915,10 @@ set static [dict get $settle cells_floors_bias_mw]
 spice::figure power_total_mw $total "schematic, vdd, settled traffic, $window_units UI after $skip_units"
 spice::figure power_cells_floors_bias_mw $static "schematic, the same window, 20 cell and 5 floor sources and tx_bias"
 spice::figure power_mux_select_mw [expr {$total - $static}] "schematic, the same window, muxes, selects and cell drivers"
-check power_cells_floors_bias_mw $static 0 [expr {$limit_cell_power * 1e3}]
-check power_mux_select_mw [expr {$total - $static}] 0 [expr {$limit_logic_power * 1e3}]
+if {$typical} {
+    check power_cells_floors_bias_mw $static 0 [expr {$limit_cell_power * 1e3}]
+    check power_mux_select_mw [expr {$total - $static}] 0 [expr {$limit_logic_power * 1e3}]
+}
 
 # The muxes' and selects' current follows the data pattern from period to period, so the
 # settling time is read from the cells, floors and bias, the part of the supply that vbp sets.
@@ -878,22 +949,26 @@ set bit_delays {}
 foreach k {0 1 2 3} {
     set delays [series $data bit${k}_delay_*]
     set edges [series $data bit${k}_edge_*]
-    if {[llength $delays] < 4} {
-        error "bit $k has only [llength $delays] transitions"
+    if {[llength $delays] < 4 || [llength $edges] < 4} {
+        error "bit $k has only [llength $delays] transitions and [llength $edges] edges into runs"
     }
     lassign [stats $delays] mean low high
     lassign [stats $edges] edge_mean edge_low edge_high
     spice::figure bit${k}_delay_ps [expr {$mean * 1e12}] "schematic, cki edge to modal current crossing, [llength $delays] transitions"
     spice::figure bit${k}_delay_range_ps [expr {($high - $low) * 1e12}]
-    spice::figure bit${k}_pad_edge_ps [expr {$edge_mean * 1e12}] "schematic, modal pad voltage 20-80 %"
+    spice::figure bit${k}_pad_edge_ps [expr {$edge_mean * 1e12}] "schematic, modal pad voltage 20-80 %, [llength $edges] edges into runs of two or more"
     spice::figure bit${k}_pad_edge_max_ps [expr {$edge_high * 1e12}]
     set swing [expr {[dict get $data bit${k}_vmax] - [dict get $data bit${k}_vmin]}]
     spice::figure bit${k}_swing_mv [expr {$swing * 1e3}] "schematic, peak to peak on every line"
     foreach tag [list mux$k mux${k}b] {
         spice::figure ${tag}_edge_ps [expr {[dict get $data ${tag}_edge] * 1e12}] "schematic, 20-80 % at the select inputs"
-        check ${tag}_edge_ps [expr {[dict get $data ${tag}_edge] * 1e12}] 0 $limit_mux_edge
+        if {$typical} {
+            check ${tag}_edge_ps [expr {[dict get $data ${tag}_edge] * 1e12}] 0 $limit_mux_edge
+        }
     }
-    check bit${k}_pad_edge_max_ps [expr {$edge_high * 1e12}] 0 $limit_pad_edge
+    if {$typical} {
+        check bit${k}_pad_edge_max_ps [expr {$edge_high * 1e12}] 0 $limit_pad_edge
+    }
     lappend bit_delays $mean
 }
 lassign [stats $bit_delays] mean low high
@@ -906,7 +981,9 @@ spice::figure clock_delay_ps [expr {[dict get $data clock_delay] * 1e12}] "schem
 spice::figure clock_pad_edge_ps [expr {[dict get $data clock_edge] * 1e12}]
 spice::figure clock_mean_mv [expr {$clock_mean * 1e3}] "schematic, pad average, far-end termination"
 spice::figure clock_swing_mv [expr {([dict get $data clock_vmax] - [dict get $data clock_vmin]) * 1e3}]
-check clock_pad_edge_ps [expr {[dict get $data clock_edge] * 1e12}] 0 $limit_pad_edge
+if {$typical} {
+    check clock_pad_edge_ps [expr {[dict get $data clock_edge] * 1e12}] 0 $limit_pad_edge
+}
 set match [expr {($clock_mean - [dict get $quiet quiet_line1]) * 1e3}]
 spice::figure clock_mean_match_mv $match "schematic, clock line mean less the data lines' quiet mean"
 check clock_mean_match_mv $match [expr {-1e3 * $limit_mean_match}] [expr {1e3 * $limit_mean_match}]
@@ -938,16 +1015,20 @@ set train [spice::values $log $names]
 lassign [stats [series $train train_delay_*]] mean low high
 lassign [stats [series $train train_edge_*]] edge_mean edge_low edge_high
 spice::figure train_delay_ps [expr {$mean * 1e12}] "schematic, ckq edge to line 1 current crossing, [llength [series $train train_delay_*]] transitions"
-spice::figure train_pad_edge_max_ps [expr {$edge_high * 1e12}] "schematic, line 1 pad 20-80 %"
+spice::figure train_pad_edge_max_ps [expr {$edge_high * 1e12}] "schematic, line 1 pad 20-80 %, edges into runs of two or more"
 spice::figure train_swing_mv [expr {([dict get $train train_vmax] - [dict get $train train_vmin]) * 1e3}] "schematic, line 1 peak to peak"
 foreach j {2 3 4} {
     spice::figure held${j}_ripple_mv [expr {[dict get $train held${j}_ripple] * 1e3}] "schematic, quiet line $j peak to peak"
 }
 foreach tag {train_mux train_buffer} {
     spice::figure ${tag}_edge_ps [expr {[dict get $train ${tag}_edge] * 1e12}] "schematic, 20-80 %"
-    check ${tag}_edge_ps [expr {[dict get $train ${tag}_edge] * 1e12}] 0 $limit_mux_edge
+    if {$typical} {
+        check ${tag}_edge_ps [expr {[dict get $train ${tag}_edge] * 1e12}] 0 $limit_mux_edge
+    }
 }
-check train_pad_edge_max_ps [expr {$edge_high * 1e12}] 0 $limit_pad_edge
+if {$typical} {
+    check train_pad_edge_max_ps [expr {$edge_high * 1e12}] 0 $limit_pad_edge
+}
 
 # Report budget misses as notes, so that every figure still reaches sign-off
 foreach failure $failures {
