@@ -7,7 +7,7 @@ Rset_bottom set vss {10k*rscale}                        $ 10 kOhm: 0.2 V target 
 
 * bias the amplifier tail
 Nbias_diode tail_gate tail_gate vdd vdd pmos_lvt nfin=4 l=105n  $ 4 fins: diode and resistor, so the tail is never off
-Rbias tail_gate vss {12k*rscale}                        $ 12 kOhm: about 25 uA
+Rbias tail_gate vss {12k*rscale}                        $ 12 kOhm: about 17 uA at tt
 Ntail tail tail_gate vdd vdd pmos_lvt nfin=4 l=105n     $ 4 fins: mirrors the diode into the pair
 
 * amplifier
@@ -15,8 +15,8 @@ Nin_set ota_diode set tail vdd pmos_lvt nfin=8 nf=2 l=105n   $ 16 fins: near wea
 Nin_ref drive ref tail vdd pmos_lvt nfin=8 nf=2 l=105n       $ 16 fins: matches the other input
 Nmirror_diode ota_diode ota_diode vss vss nmos_lvt nfin=8 nf=2 l=105n   $ 16 fins: low density, so the pair keeps its Vsd
 Nmirror_out drive ota_diode vss vss nmos_lvt nfin=8 nf=2 l=105n         $ 16 fins: matches the diode
-Ccomp drive comp {150f*cscale}                          $ 150 fF: dominant pole, 75 MHz crossover at ss_hot
-Rcomp comp vss {2k*rscale}                              $ 2 kOhm: zero that keeps 59 degrees of phase margin at ff_cold
+Ccomp drive comp {150f*cscale}                          $ 150 fF: dominant pole, 74 MHz crossover at ss_hot
+Rcomp comp vss {2k*rscale}                              $ 2 kOhm: zero that keeps 58 degrees of phase margin at ff_cold
 
 * drive vbp through a diode
 Nsink vbp drive vss vss nmos_lvt nfin=8 nf=48 l=105n    $ 384 fins: the mirror diode's density, so drive sits at its voltage
@@ -27,7 +27,7 @@ Cvbp vbp vdd {0.5p*cscale}                              $ 0.5 pF: about three ti
 * With no cell current the sense device is off, the resistor pulls start_gate low and the start
 * device drives the sink on. Once vbp is low enough for the cells to conduct, it lets go.
 Nstart_sense start_gate vbp vdd vdd pmos_lvt nfin=2     $ 2 fins: a 1/80 cell source, about 12 uA when the cells run
-Rstart start_gate vss {400k*rscale}                     $ 400 kOhm: 2 uA, a third of the weakest sense current (ff_cold)
+Rstart start_gate vss {400k*rscale}                     $ 400 kOhm: under 2 uA, a fraction of what the sense device carries once the cells run
 Nstart drive start_gate vdd vdd pmos_lvt nfin=2         $ 2 fins: slews the compensation cap in about 2 ns
 
 * replica of one cell at one twentieth
@@ -48,10 +48,11 @@ Nfloor5_source floor5_common vbp vdd vdd pmos_lvt nfin=8 nf=22  $ 176 fins: 1.1 
 Nfloor5_cascode floor5 vss floor5_common vdd pmos_lvt nfin=8 nf=18  $ 144 fins: cascode
 
 * junction stand-ins
-Cj_tail tail vss {0.8f*cscale}                          $ 0.8 fF: 16 fins
-Cj_ota_diode ota_diode vss {0.4f*cscale}                $ 0.4 fF: 8 fins
-Cj_drive drive vss {0.5f*cscale}                        $ 0.5 fF: 10 fins
-Cj_vbp vbp vss {1.6f*cscale}                            $ 1.6 fF: 32 fins
+Cj_tail_gate tail_gate vss {0.2f*cscale}                $ 0.2 fF: 4 fins
+Cj_tail tail vss {1.8f*cscale}                          $ 1.8 fF: 36 fins
+Cj_ota_diode ota_diode vss {1.6f*cscale}                $ 1.6 fF: 32 fins
+Cj_drive drive vss {1.7f*cscale}                        $ 1.7 fF: 34 fins
+Cj_vbp vbp vss {20.8f*cscale}                           $ 20.8 fF: 416 fins
 Cj_start_gate start_gate vss {0.1f*cscale}              $ 0.1 fF: 2 fins
 Cj_ref_common ref_common vss {0.7f*cscale}              $ 0.7 fF: 14 fins
 Cj_ref ref vss {0.3f*cscale}                            $ 0.3 fF: 6 fins
