@@ -71,7 +71,7 @@ if {$vdd != 0.70} {
     set limit_current_error 0.12
     set limit_mean_error 0.12
 }
-set limit_mean_match 0.002
+set limit_mean_match 0.001
 set limit_cell_power 15.75e-3
 set limit_logic_power 2.5e-3
 # Edges and power are budgeted at tt; the other corners print them against nothing.
@@ -85,7 +85,7 @@ set limit_held_seconds 120
 # the device beside it, about 25 mV from the rail at 0 C and 130 mV at 105 C
 set threshold_drop [expr {0.025 + 0.105 * [dict get $corner temp] / 105.0}]
 
-# Modal impedances of the RX network and the clock line's far end
+# Modal impedances of the RX network, t0 to t3
 set modal_impedance {151.8 49.7 29.7 49.7}
 set source_termination 70.0
 
@@ -214,7 +214,8 @@ proc bundle_devices {nodes} {
 }
 
 # Start values of every bundle node: logic levels, then the bias, cells and lines
-# The analog values come from the bias run at this corner, moved by each line's own level.
+# The bias and common nodes take the bias run's values, and each line its current through the
+# modal loads.
 proc start_values {nodes fixed} {
     global bias_nodes vdd rscale modal_impedance source_termination hadamard threshold_drop
     set devices [bundle_devices $nodes]
@@ -362,6 +363,7 @@ proc transition_measures {tag stream clock shift current voltage first last} {
     append text "let ${tag}_imid = (${tag}_imax + ${tag}_imin) / 2\n"
     append text "let ${tag}_v20 = ${tag}_vmin + 0.2 * (${tag}_vmax - ${tag}_vmin)\n"
     append text "let ${tag}_v80 = ${tag}_vmin + 0.8 * (${tag}_vmax - ${tag}_vmin)\n"
+    append text "let ${tag}_v50 = (${tag}_vmax + ${tag}_vmin) / 2\n"
     foreach name {imax imin vmax vmin} {
         append text "echo \"${tag}_$name = \$&${tag}_$name\"\n"
     }
@@ -383,10 +385,17 @@ proc transition_measures {tag stream clock shift current voltage first last} {
         lappend names ${tag}_delay_$n
 
         # A lone bit need not reach 80 % of the settled swing, so edges are taken into runs only.
+        # Both levels are searched around the edge's own 50 % crossing, because the other bits'
+        # common-mode dips cross the 80 % level of bit 0 before its edge.
         if {[lindex $stream [expr {$n + 1}]] == $after} {
-            append text "meas tran ${tag}_edge_$n trig $voltage val=\$&$low td=$targ $direction=1 targ $voltage val=\$&$high td=$targ $direction=1\n"
+            set base ${tag}_e$n
+            append text "meas tran ${base}_mid when $voltage=\$&${tag}_v50 $direction=1 td=$targ\n"
+            append text "let ${base}_from = ${base}_mid - 30e-12\n"
+            append text "meas tran ${base}_first when $voltage=\$&$low $direction=1 td=\$&${base}_from\n"
+            append text "meas tran ${base}_second when $voltage=\$&$high $direction=1 td=\$&${base}_mid\n"
+            append text "let ${tag}_edge_$n = ${base}_second - ${base}_first\n"
             append text "echo \"${tag}_edge_$n = \$&${tag}_edge_$n\"\n"
-            lappend names ${tag}_edge_$n
+            lappend names ${tag}_edge_$n ${base}_mid ${base}_first ${base}_second
         }
     }
     foreach name {imax imin vmax vmin} {
