@@ -186,10 +186,177 @@ Transmitter
 Each line's current is I0 + Σk IU·(1 + T_jk·d_k): four ``tx_cell`` per line steer 2·IU = 1.0 mA from a
 PMOS source into the line or into ground, and ``tx_bias`` adds the floor I0 = 0.25 mA. The clock line has
 four cells of one sign and a floor of 1.10 mA, so that its mean at the receiver (35 Ω) equals the data
-lines' mean (70 Ω in parallel with the 151.8 Ω t0 termination). ``tx_bias`` holds I·R constant against
-a replica cell and a resistor of the same kind. The half-rate ``tx_mux2`` puts d0 out while CK_I is high
-and d1 while it is low. The select codes of ``tx_sel`` are 00 own bit, 01 training bit, 10 hold on and
-11 hold off.
+lines' mean (70 Ω in parallel with the 151.8 Ω t0 termination). The half-rate ``tx_mux2`` puts d0 out
+while CK_I is high and d1 while it is low. The select codes of ``tx_sel`` are 00 own bit, 01 training
+bit, 10 hold on and 11 hold off.
+
+Bias
+~~~~
+
+``tx_bias`` holds I·R constant. A replica of one twentieth of a cell (one 8-fin finger of source and a
+6-fin switch) drives 4.05 kΩ, and a PMOS-input amplifier compares its drop with 2/7 of the supply from a
+divider of the same resistor kind. The amplifier drives a 384-fin NMOS sink into a diode-connected PMOS
+of a fifth of a cell source, which sets vbp with about 0.2 mA. With 0.5 pF from vbp to vdd, the diode
+holds vbp at its own 1/gm, so the kick of the twenty sources dies within a few hundred picoseconds, and
+the loop only trims the diode's current. The compensation is 150 fF in series with 2 kΩ at the
+amplifier's output.
+
+A start-up path keeps the bias out of the state in which no cell conducts. A 2-fin sense device on vbp
+holds start_gate high while the cells run. With no cell current, a 400 kΩ resistor pulls start_gate low
+and a start device drives the sink on. The transmitter bench checks this with a power-up from every
+node at 0 V, vdd ramped in 1 ns, in quiet mode with the clocks stopped.
+
+.. list-table:: Bias at each corner (schematic, ``tclsh benches/tx.tcl CORNER``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - IU × rscale (mA)
+     - 0.499
+     - 0.479
+     - 0.479
+     - 0.523
+   * - I0 × rscale, clock floor × rscale (mA)
+     - 0.250, 1.101
+     - 0.239, 1.059
+     - 0.239, 1.058
+     - 0.262, 1.153
+   * - change of IU × rscale at rscale 0.8 / 1.2
+     - +0.34 / −0.14 %
+     - +0.19 / −0.25 %
+     - +0.72 / −0.33 %
+     - +0.12 / −0.05 %
+   * - loop crossover, phase margin, gain at 100 kHz
+     - 383 MHz, 74°, 39 dB
+     - 74 MHz, 91°, 20 dB
+     - 165 MHz, 84°, 33 dB
+     - 800 MHz, 58°, 45 dB
+   * - power-up, supply within 1 % of its end value
+     - 2.9 ns
+     - 4.1 ns
+     - 5.0 ns
+     - 2.4 ns
+   * - vbp, which is also the sink's Vds (mV)
+     - 309
+     - 203
+     - 206
+     - 375
+   * - amplifier tail Vsd (mV)
+     - 200
+     - 207
+     - 163
+     - 219
+   * - replica source Vsd (mV)
+     - 271
+     - 185
+     - 186
+     - 339
+   * - lowest cell source Vsd, quiet / under traffic (mV)
+     - 280 / 224
+     - 195 / 168
+     - 194 / 159
+     - 347 / 276
+   * - lowest floor source Vsd under traffic (mV)
+     - 280
+     - 195
+     - 194
+     - 345
+
+The I·R set point is 2/7 of the supply, so IU × rscale follows vdd (0.475 mA at 0.665 V, 0.525 mA at
+0.735 V). At ss_hot and ss_cold with rscale 0.8 the cell sources, their replica and the floors keep
+less than 0.2 V of Vsd and run close to triode. The loop's gain is lowest there, because the replica
+source's output conductance is 60 % of its gm.
+
+Operating point and settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every operating point of the transmitter bench comes from Newton alone. The bench derives the level of
+every logic node from the bundle's transistors by a switch-level pass, and the bias, cell and line
+voltages from its bias run, and writes them as ``.nodeset``. Each latch that holds takes the level
+that the other clock phase would have loaded, a level passed by a PMOS (a 0) or an NMOS (a 1) is set a
+leakage drop from the rail, and a stack node between two off devices is left free. gmin stepping,
+source stepping and ngspice's transient operating point are off, and every deck has 1 TΩ from each
+node to ground so that the nodes that float at 0 °C leave no singular matrix. If Newton fails, the
+bench runs again with every deck started from the same values as ``.ic`` and held for 8 ns (you can
+force this with ``op=held``). That held start costs 18.8 CPU seconds at ss_cold (``tclsh
+benches/tx.tcl ss_cold short op=held``) and lands within 0.03 % of Newton's quiet supply. The short form
+(``tclsh benches/tx.tcl CORNER short``) stops after the bias, the power-up and the quiet, traffic and
+training operating points, and runs in under a minute.
+
+To measure settling, the bench starts from the quiet operating point with the clocks stopped. Half a
+clock period before the first clock edge, the selects leave quiet mode for the own bits, and the four
+bits run PRBS7 from their 100 Ω sources with 10 ps edges for 194 UI. The supply is averaged over each
+125 ps clock period from the first clock edge. The final value is the mean over 128 UI after the first
+64 UI, and the change over that window is the slope of a straight line fitted to it.
+
+.. list-table:: Traffic from the quiet operating point (schematic, ``tclsh benches/tx.tcl CORNER``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - cells, floors and bias within 1 % of final (UI, budget 60)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - whole supply, fitted change over the counted window (budget ±1 %)
+     - +0.02 %
+     - +0.06 %
+     - +0.06 %
+     - −0.21 %
+   * - cells, floors and bias, fitted change over the counted window
+     - +0.01 %
+     - −0.01 %
+     - +0.01 %
+     - +0.03 %
+   * - whole supply, largest less smallest period average
+     - 8.1 %
+     - 6.0 %
+     - 6.3 %
+     - 10.2 %
+   * - vbp ripple, peak to peak (mV)
+     - 4.0
+     - 1.8
+     - 2.2
+     - 6.3
+   * - power once settled: total (mW)
+     - 17.25
+     - 19.28
+     - 19.25
+     - 16.11
+   * - cells, floors and bias (mW)
+     - 15.66
+     - 17.87
+     - 17.85
+     - 14.37
+   * - muxes, selects and switch drivers (mW)
+     - 1.59
+     - 1.41
+     - 1.40
+     - 1.74
+   * - clock line mean less the data lines' quiet mean (row ±1 mV)
+     - −0.17 mV
+     - −0.62 mV
+     - −0.42 mV
+     - +0.01 mV
+
+The cells', floors' and bias's current is within 1 % of its final value from the first clock period at
+every corner, so the bias is settled long before the 60 UI budget. The whole supply's period averages
+spread by 6 to 10 % with the data pattern alone, because the muxes, selects and switch drivers switch
+with the data, so no bias could hold it within 1 % from one period to the next. The settling time is
+therefore read from the part of the supply that vbp sets, and the whole supply is held to the 1 % budget
+by its fitted change. The cells, floors and bias are the part of the transmitter that the energy row
+charges as "TX cells, floors and bias": 15.66 mW at tt once settled, with 1.59 mW for the muxes and
+selects.
+
+Timing and edges
+~~~~~~~~~~~~~~~~
 
 .. list-table:: Transmitter at tt (schematic, ``tclsh benches/tx.tcl tt``)
    :header-rows: 1
@@ -201,27 +368,162 @@ and d1 while it is low. The select codes of ``tx_sel`` are 00 own bit, 01 traini
      - bit 3
      - clock line
    * - delay from the clock edge to the line current (ps)
-     - 67.9
-     - 69.3
-     - 69.3
-     - 69.1
+     - 68.3
+     - 69.4
      - 69.2
-   * - pad edge 20-80 %, mean (ps)
-     - 16.7
-     - 8.1
-     - 7.2
-     - 8.1
-     - 8.3
+     - 69.4
+     - 69.2
+   * - pad edge 20-80 % into runs, mean / worst (ps)
+     - 13.4 / 21.7
+     - 8.2 / 8.3
+     - 7.1 / 7.2
+     - 8.3 / 8.4
+     - 8.4
    * - swing on every line, peak to peak (mV)
-     - 46.3
-     - 28.9
+     - 51.6
+     - 29.0
      - 20.9
-     - 28.9
-     - 153.1
+     - 29.1
+     - 153.2
 
-The quiet data lines sit at 107.8 mV and the clock line at 107.7 mV. IU × rscale moves by −1.0 % and
-+0.8 % at rscale 0.8 and 1.2. The transmitter draws 17.3 mW, of which 15.5 mW is cells, floors and bias.
-Bit 0's pad edge misses the 10 ps budget, because its mode sees 47.9 Ω against about 170 fF per line.
+The bench measures delays and edges over 40 UI after the first 64 UI of traffic. Each level is sampled
+a unit after the middle of the longest run of that level, and a pad edge is timed only into a run of
+two or more bits, with both crossings searched around the edge's own 50 % crossing. The quiet data
+lines sit at 107.7 mV at tt. The four bit delays spread by 1.10 ps at tt against the 1 ps budget,
+because bit 0 leads by about 1 ps, and by 0.61, 0.58 and 1.10 ps at ss_hot, ss_cold and ff_cold. The
+training line's pad edge is 10.7 ps at tt against 10 ps, because one line alone carries part of t0.
+The muxes' edges at the select inputs are 7.8 to 8.0 ps at tt.
+
+Bit 0's pad edge
+~~~~~~~~~~~~~~~~
+
+Bit 0's mode sees 47.9 Ω (70 Ω in parallel with the 151.8 Ω t0 termination) against about 170 fF a
+line, 120 fF of it pad, so its pad edge is 13.4 ps mean and 21.7 ps worst at tt against the 10 ps
+budget. With 170 fF the mode is an 8.1 ps pole, whose step alone has an 11.3 ps 20-80 % edge. A
+faster cell edge cannot mend that, and the terminations and the pad are fixed, so the budget stays
+missed and its cost is stated here from the model.
+
+``benches/lib/tx_edge_cost.py`` finds the current ramp that gives a pad edge through the model's t0
+pad pole, gives bit 0's symbol that ramp and every other symbol the ramp of a 10 ps pad edge, and
+reruns the peak-distortion eye. The width estimate assumes 0.6 ps rms clock jitter and 1.0 mV rms
+noise at 1e-12.
+
+.. list-table:: Eye at the RX pads with bit 0's pad edge (model, ``build/venv/bin/python benches/lib/tx_edge_cost.py --measured EDGE``)
+   :header-rows: 1
+
+   * - rscale / cscale
+     - bit 0's pad edge
+     - bit 0 height
+     - bit 0 width
+     - bit 0 width estimate
+     - bit 2 height
+     - bit 2 width estimate
+   * - 1.0 / 1.0
+     - 10 ps (budget)
+     - 110.8 mV
+     - 0.739 UI
+     - 0.549 UI
+     - 25.4 mV
+     - 0.197 UI
+   * - 1.0 / 1.0
+     - 13.4 ps (mean)
+     - 106.4 mV
+     - 0.733 UI
+     - 0.540 UI
+     - 24.8 mV
+     - 0.197 UI
+   * - 1.0 / 1.0
+     - 21.7 ps (worst)
+     - 92.3 mV
+     - 0.705 UI
+     - 0.506 UI
+     - 24.1 mV
+     - 0.195 UI
+   * - 0.8 / 1.2
+     - 10 ps (budget)
+     - 95.4 mV
+     - 0.718 UI
+     - 0.523 UI
+     - 28.5 mV
+     - 0.262 UI
+   * - 0.8 / 1.2
+     - 13.4 ps (mean)
+     - 91.8 mV
+     - 0.711 UI
+     - 0.514 UI
+     - 27.9 mV
+     - 0.263 UI
+   * - 0.8 / 1.2
+     - 21.7 ps (worst)
+     - 79.5 mV
+     - 0.683 UI
+     - 0.480 UI
+     - 27.1 mV
+     - 0.263 UI
+
+At the mean edge bit 0 loses 4.5 mV of its 110.8 mV peak-distortion eye at tt and 0.009 UI of its width
+estimate, and at the worst edge 18.6 mV and 0.043 UI. Through the code, bit 2, the worst bit, loses
+0.6 mV (mean) to 1.3 mV (worst) at rscale 1.0 and keeps its width. Bit 0 keeps about four times bit 2's
+eye, so its slow edge does not set the bundle's eye.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The bench takes KEY=VALUE settings after the corner, so you can run it where process, supply,
+temperature and passives disagree. Each crossed corner below was run once, outside CI, with the full
+bench (``tclsh benches/tx.tcl ss_cold vdd=0.735 name=cross_ss_0v735_0c`` and so on).
+
+.. list-table:: Crossed corners (schematic, full transmitter bench)
+   :header-rows: 1
+
+   * - figure
+     - ss, 0.735 V, 0 °C, rscale 0.8
+     - ff, 0.665 V, 105 °C, rscale 1.2
+     - ss, 0.665 V, 105 °C, rscale 1.2
+     - ff, 0.735 V, 0 °C, rscale 0.8
+   * - IU × rscale (mA)
+     - 0.528
+     - 0.476
+     - 0.476
+     - 0.524
+   * - loop crossover, phase margin
+     - 256 MHz, 79°
+     - 364 MHz, 71°
+     - 194 MHz, 78°
+     - 571 MHz, 70°
+   * - power-up within 1 % (ns)
+     - 3.9
+     - 2.9
+     - 4.4
+     - 2.1
+   * - amplifier tail Vsd, lowest cell source Vsd under traffic (mV)
+     - 199, 198
+     - 227, 253
+     - 217, 211
+     - 208, 242
+   * - cells, floors and bias within 1 % of final (UI)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - whole supply, fitted change over the counted window
+     - +0.05 %
+     - −0.06 %
+     - +0.08 %
+     - −0.06 %
+   * - clock line mean less the data lines' quiet mean (mV)
+     - −0.58
+     - −0.26
+     - −0.27
+     - −0.16
+   * - spread of the four bit delays (ps, budget 1.0)
+     - 0.84
+     - 1.004
+     - 0.88
+     - 1.036
+
+Every operating point came from Newton and the bias started and settled at all four. Only the delay
+spread missed, by bit 0 (see the design failures).
 
 Receiver
 --------

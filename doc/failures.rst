@@ -54,8 +54,75 @@ Gate kick into the line
 Common-mode dip on bit 0
    Switch drivers with a fast fall and slow rise moved the common node, so the line current dipped by
    about 0.3 mA whenever other bits switched. Make-before-break NOR drivers brought bit 0's delay range
-   from 8.9 ps to under 7 ps. Bit 0's pad edge (17 ps mean) still misses the 10 ps budget, because its
-   mode sees 47.9 Ω against about 170 fF per line.
+   from 8.9 ps to under 7 ps. Bit 0's delay still sits about 1 ps ahead of the other bits', so the
+   spread of the four delays is 1.10 ps at tt and ff_cold against the 1 ps budget (``tclsh
+   benches/tx.tcl CORNER``). Open.
+
+Bit 0's pad edge
+   Bit 0's mode sees 47.9 Ω (70 Ω in parallel with the 151.8 Ω t0 termination) against about 170 fF a
+   line, 120 fF of it pad, so its pad edge is 13.4 ps mean and 21.7 ps worst at tt (``tclsh
+   benches/tx.tcl tt``) against the 10 ps budget. With 170 fF the mode is an 8.1 ps pole, whose step
+   alone has an 11.3 ps 20-80 % edge, so no cell edge brings it to 10 ps. The model
+   (``benches/lib/tx_edge_cost.py``) puts the cost at 4.5 mV of bit 0's 110.8 mV peak-distortion eye at
+   tt for the mean edge and 18.6 mV for the worst, and 0.6 to 1.3 mV on bit 2, the worst bit. Open.
+
+Bias loop with no start-up path
+   The first ``tx_bias`` set vbp with its amplifier alone, slewing 1 pF at 20 µA, and nothing pulled
+   it out of the state where vbp sits near vdd and no cell conducts. A power-up of that bias with
+   twenty cells into resistor loads (a deck run outside the benches) drew 0.7 mA at 5 ns and
+   16.7 mA at 20 ns, and the lane's start from a written operating point kicked it the same way. The
+   amplifier now drives an NMOS sink into a diode-connected PMOS of a fifth of a cell source with
+   0.5 pF to vdd, so vbp is held at the diode's 1/gm and the loop only trims the diode's current. A
+   sense device and a resistor turn a start device on while no cell current flows. Fixed.
+
+Amplifier pair in triode
+   With the set point moved to the lines' quiet level (0.108 V), the amplifier's PMOS pair sat 50 to
+   80 mV above its NMOS load and ran in triode, and the loop error reached 30 mV. The set point stays
+   at 2/7 of the supply (0.2 V at 0.7 V), which leaves the pair in saturation. Fixed.
+
+Offset from the sink's density
+   A 112-fin or 224-fin sink carried up to 300 µA at ss_hot against the mirror's 6 µA on 16 fins, so
+   the amplifier's output sat 80 mV above the mirror diode, the pair lost its Vsd and I·R fell 5 % at
+   rscale 0.8. The sink has 384 fins, about the mirror's current density. Fixed.
+
+vbp kick with the diode alone
+   With the diode and no capacitor, the twenty sources' overlap kicked vbp by 13.5 mV peak to peak
+   under traffic at tt. The 0.5 pF from vbp to vdd brings it to 4.0 mV, and an ideal vbp (100 pF, a
+   deck run outside the benches) leaves bit 0's pad voltage unchanged. Fixed.
+
+Slow loop at ss_hot
+   At ss_hot with rscale 0.8 the replica source runs near triode and the loop's low-frequency gain
+   falls to 20 dB. With 500 fF of compensation the power-up at ss_hot and ss_cold crept to its end
+   value over 10 ns, and with 250 fF the loop still crossed over at only 49 MHz at ss_hot. A 2 kΩ
+   zero in series with 150 fF keeps 58° of phase margin at ff_cold and raises the crossover at
+   ss_hot to 74 MHz. Fixed.
+
+Transmitter bench without an operating point
+   The bench's quiet operating point started every node at 0 V with both clock phases at 0 V, and
+   Newton, gmin stepping, source stepping and the transient operating point all failed at ff_cold
+   (timestep too small). The bench now derives every logic level from the bundle's transistors and
+   every bias and line voltage from the bias run, and Newton converges from those nodesets in about
+   1 CPU second at every corner. Three details were needed. A latch that holds takes the level the
+   other clock phase would have loaded, because source stepping had parked the clock mux's latch at
+   its metastable point. A level passed by a PMOS (a 0) or an NMOS (a 1) sits a leakage drop from the
+   rail, 25 mV at 0 °C and 130 mV at 105 °C. A stack node between two off devices floats at 0 °C,
+   where the leakage leaves Newton a singular matrix, so every deck has 1 TΩ from each node to
+   ground. Fixed.
+
+Supply per clock period follows the data
+   The whole transmitter supply, averaged over each 125 ps clock period, moves by 6 to 10 % peak to
+   peak with the data pattern alone, because the muxes, selects and switch drivers switch with the
+   data. No bias can hold it within 1 % per period, so the settling time is read from the cells',
+   floors' and bias's current, which vbp sets, and the drift from a straight line fitted to the
+   whole supply over the counted window.
+
+Edge measures across two edges
+   A 20-80 % measure that searched both levels from one start time paired the end of one rise with
+   the start of the next when a rise was under way at that time (−117 ps on the training buffer at
+   ff_cold). The 80 % search now starts at the 20 % crossing. The level samples at fixed places in runs
+   of three fell in the wrong bit at ss_hot's longer training delay and gave a negative swing, so the
+   levels are sampled a unit after the middle of the longest run of each level. A lone bit of bit 0
+   does not reach 80 % of the settled swing, so pad edges are taken into runs of two or more.
 
 Starved source at ss_hot
    At rscale 0.8 and 0.665 V the 96-fin source and switch fell into triode and I·R dropped 21 %. The
