@@ -556,9 +556,7 @@ puts "tx: bias loop gain"
 set paths [expr {[info exists ::env(SIGNOFF_NETLIST)] ? [list $::env(SIGNOFF_NETLIST)] : [list [file join $root cells tx_bias.sp]]}]
 set cell ""
 foreach path $paths {
-    set handle [open $path]
-    set netlist [read $handle]
-    close $handle
+    set netlist [nodeset::expand $path]
     if {[regexp -nocase {(\.subckt tx_bias .*?\.ends tx_bias)} $netlist -> cell]} {
         break
     }

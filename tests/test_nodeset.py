@@ -103,3 +103,27 @@ def test_wrong_port_count_fails(tmp_path):
     print("an instance with too few nodes fails")
     with pytest.raises(RuntimeError, match="ports"):
         solve(tmp_path, "vdd 1 0 0", nodes="d en enb a b q y vdd")
+
+
+def test_includes_are_followed(tmp_path):
+    print("cells reached through .include lines")
+    (tmp_path / "inner.sp").write_text(CELLS)
+    (tmp_path / "outer.sp").write_text(f'* list\n.include "{tmp_path / "inner.sp"}"\n')
+    script = tmp_path / "run.tcl"
+    script.write_text(
+        f"source {LIBRARY}\n"
+        f"set cells [nodeset::read {tmp_path / 'outer.sp'}]\n"
+        "puts [lsort [dict keys $cells]]\n"
+    )
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["inv", "latch", "nand", "top"]
+
+
+def test_missing_include_fails(tmp_path):
+    print("an include of a missing file fails")
+    (tmp_path / "outer.sp").write_text('.include "nokit_missing.sp"\n')
+    script = tmp_path / "run.tcl"
+    script.write_text(f"source {LIBRARY}\nnodeset::read {tmp_path / 'outer.sp'}\n")
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert result.returncode != 0

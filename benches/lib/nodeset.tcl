@@ -2,13 +2,33 @@
 
 namespace eval nodeset {}
 
+# Text of a SPICE file with its .include lines replaced by the files they name
+proc nodeset::expand {path {depth 0}} {
+    if {$depth > 8} {
+        error "nodeset: .include nested too deep at $path"
+    }
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+    set result ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> included]} {
+            if {[file pathtype $included] ne "absolute"} {
+                set included [file join [file dirname $path] $included]
+            }
+            append result [expand $included [expr {$depth + 1}]] \n
+        } else {
+            append result $line \n
+        }
+    }
+    return $result
+}
+
 # Subcircuits of some SPICE files: ports, transistors and instances of each
 proc nodeset::read {paths} {
     set cells [dict create]
     foreach path $paths {
-        set handle [open $path]
-        set text [::read $handle]
-        close $handle
+        set text [expand $path]
 
         # join continuation lines and drop comments
         set lines {}
