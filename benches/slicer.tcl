@@ -113,7 +113,7 @@ rclockp clocksp clockp {$source_r*rscale}
 rclockn clocksn clockn {$source_r*rscale}
 cclockp clockp 0 {$source_c*cscale}
 cclockn clockn 0 {$source_c*cscale}
-Xc2c clockp clockn ck ckb vddc2c 0 rx_c2c
+Xc2c clockp clockn 0 0 0 vddc2c ck ckb vddc2c 0 rx_c2c
 croutep ck 0 {4f*wirex*cscale}
 crouten ckb 0 {4f*wirex*cscale}
 "

@@ -1,71 +1,142 @@
 * rx_c2c clock converter and driver
-.subckt rx_c2c inp inn ck ckb vdd vss
+.subckt rx_c2c inp inn duty0 duty1 duty2 duty3 ck ckb vdd vss
 
-* tail bias, I*R constant
-Nbias vb vb vdd vdd pmos_lvt nfin=4 $ 4 fins: diode for the tail mirrors
-Rbias vb vss {1.5k*rscale} $ 1.5 kOhm: 0.09 mA, scaling as 1/rscale so tail current times load holds
+* AC coupling, so the clock buffer's output level cannot bound this stage
+Ccp inp ap {20f*cscale} $ 20 fF: several times the first stage's input with its Miller share
+Ccn inn an {20f*cscale} $ matches Ccp
 
-* first gain stage
-Ntail1 t1 vb vdd vdd pmos_lvt nfin=24 $ 24 fins: 0.22 mA with only 0.1 V across it
-N1p o1n inp t1 vdd pmos_lvt nfin=24 $ 24 fins: low current density leaves the tail some headroom
-N1n o1p inn t1 vdd pmos_lvt nfin=24 $ 24 fins: matches N1p
-R1p o1p vss {2k*rscale} $ 2 kOhm: common mode 0.22 V for the second pair, pole above 30 GHz
-R1n o1n vss {2k*rscale} $ matches R1p
+* first gain stage, self-biased at its trip point
+Rf1p a1p ap {50k*rscale} $ 50 kOhm: holds the input at the trip point, settles the coupling in under 2 ns
+Rf1n a1n an {50k*rscale} $ matches Rf1p
+N1pp a1p ap vdd vdd pmos_lvt nfin=24 $ 24 fins: gain about 5 at 8 GHz from a 50 mV tone; a smaller stage was slower at every corner
+N1pn a1p ap vss vss nmos_lvt nfin=24 $ 24 fins: equal to N1pp, trip point near vdd/2
+N1np a1n an vdd vdd pmos_lvt nfin=24 $ matches N1pp
+N1nn a1n an vss vss nmos_lvt nfin=24 $ matches N1pn
 
-* second gain stage
-Ntail2 t2 vb vdd vdd pmos_lvt nfin=24 $ 24 fins: same as Ntail1
-N2p o2n o1p t2 vdd pmos_lvt nfin=24 $ 24 fins: same as N1p
-N2n o2p o1n t2 vdd pmos_lvt nfin=24 $ 24 fins: matches N2p
-R2p o2p vss {2k*rscale} $ same as R1p
-R2n o2n vss {2k*rscale} $ matches R2p
+* second gain stage, coupled again so the first stage's offset cannot move the duty
+Cc2p a1p bp {20f*cscale} $ 20 fF: as Ccp
+Cc2n a1n bn {20f*cscale} $ matches Cc2p
+Rf2p a2p bp {50k*rscale} $ as Rf1p
+Rf2n a2n bn {50k*rscale} $ matches Rf2p
+N2pp a2p bp vdd vdd pmos_lvt nfin=32 $ 32 fins: reaches nearly rail to rail at ss_hot
+N2pn a2p bp vss vss nmos_lvt nfin=32 $ 32 fins: equal to N2pp
+N2np a2n bn vdd vdd pmos_lvt nfin=32 $ matches N2pp
+N2nn a2n bn vss vss nmos_lvt nfin=32 $ matches N2pn
 
-* AC coupling into self-biased inverters, so the CML level cannot move the duty cycle
-Ccp o2p ap {10f*cscale} $ 10 fF: about ten times the inverter input
-Ccn o2n an {10f*cscale} $ matches Ccp
-Rfp apb ap {100k*rscale} $ 100 kOhm: coupling corner near 0.2 GHz, settles in about 3 ns
-Rfn anb an {100k*rscale} $ matches Rfp
-Nip apb ap vdd vdd pmos_lvt nfin=16 $ 16 fins: drives the output stage at fanout 2
-Nin apb ap vss vss nmos_lvt nfin=16 $ 16 fins: equal to Nip, trip point near vdd/2
-Nibp anb an vdd vdd pmos_lvt nfin=16 $ 16 fins: matches Nip
-Nibn anb an vss vss nmos_lvt nfin=16 $ 16 fins: matches Nin
+* squaring stage
+N3pp a3p a2p vdd vdd pmos_lvt nfin=48 $ 48 fins: fanout 4 into the drivers
+N3pn a3p a2p vss vss nmos_lvt nfin=48 $ 48 fins: equal to N3pp
+N3np a3n a2n vdd vdd pmos_lvt nfin=48 $ matches N3pp
+N3nn a3n a2n vss vss nmos_lvt nfin=48 $ matches N3pn
 
-* clock drivers
-Nckp ck apb vdd vdd pmos_lvt nfin=32 $ 32 fins: four slicer clock inputs plus 4 fF of route
-Nckn ck apb vss vss nmos_lvt nfin=32 $ 32 fins: equal to Nckp for equal edges
-Nckbp ckb anb vdd vdd pmos_lvt nfin=32 $ 32 fins: matches Nckp
-Nckbn ckb anb vss vss nmos_lvt nfin=32 $ 32 fins: matches Nckn
+* tie the phases weakly so ck and ckb cross at half a period
+Nx3pp a3p a3n vdd vdd pmos_lvt nfin=6 $ 6 fins: an eighth of the squaring stage
+Nx3pn a3p a3n vss vss nmos_lvt nfin=6 $ matches Nx3pp
+Nx3np a3n a3p vdd vdd pmos_lvt nfin=6 $ matches Nx3pp
+Nx3nn a3n a3p vss vss nmos_lvt nfin=6 $ matches Nx3pp
 
-* tie ck and ckb together weakly so their high times follow the differential input, not the P to N ratio
-Nxckp ck ckb vdd vdd pmos_lvt nfin=4 $ 4 fins: an eighth of the driver, costs about 1 ps
-Nxckn ck ckb vss vss nmos_lvt nfin=4 $ 4 fins: matches Nxckp
-Nxckbp ckb ck vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Nxckp
-Nxckbn ckb ck vss vss nmos_lvt nfin=4 $ 4 fins: matches Nxckp
+* duty trim
+* The coupling above blocks any offset of rx_clkbuf, so the even/odd trim moves the squaring
+* stage's trip point instead. Each bit adds its PMOS fingers when high and its NMOS fingers when
+* low, on both phases, and a fixed NMOS unit balances code 8.
+Ndb0p db0 duty0 vdd vdd pmos_lvt nfin=2 $ 2 fins: code bit inverter, static
+Ndb0n db0 duty0 vss vss nmos_lvt nfin=2 $ 2 fins: code bit inverter, static
+Ndb1p db1 duty1 vdd vdd pmos_lvt nfin=2 $ as Ndb0p
+Ndb1n db1 duty1 vss vss nmos_lvt nfin=2 $ as Ndb0n
+Ndb2p db2 duty2 vdd vdd pmos_lvt nfin=2 $ as Ndb0p
+Ndb2n db2 duty2 vss vss nmos_lvt nfin=2 $ as Ndb0n
+Ndb3p db3 duty3 vdd vdd pmos_lvt nfin=2 $ as Ndb0p
+Ndb3n db3 duty3 vss vss nmos_lvt nfin=2 $ as Ndb0n
+Ntup0 a3p a2p sup0 vdd pmos_lvt nfin=2 $ 2 fins: 1 units of pull-up
+Nsup0 sup0 db0 vdd vdd pmos_lvt nfin=4 $ 4 fins: switch, twice its finger
+Ntdp0 a3p a2p sdp0 vss nmos_lvt nfin=2 $ 2 fins: 1 units of pull-down
+Nsdp0 sdp0 db0 vss vss nmos_lvt nfin=4 $ 4 fins: switch, twice its finger
+Ntup1 a3p a2p sup1 vdd pmos_lvt nfin=4 $ 4 fins: 2 units of pull-up
+Nsup1 sup1 db1 vdd vdd pmos_lvt nfin=8 $ 8 fins: switch, twice its finger
+Ntdp1 a3p a2p sdp1 vss nmos_lvt nfin=4 $ 4 fins: 2 units of pull-down
+Nsdp1 sdp1 db1 vss vss nmos_lvt nfin=8 $ 8 fins: switch, twice its finger
+Ntup2 a3p a2p sup2 vdd pmos_lvt nfin=8 $ 8 fins: 4 units of pull-up
+Nsup2 sup2 db2 vdd vdd pmos_lvt nfin=16 $ 16 fins: switch, twice its finger
+Ntdp2 a3p a2p sdp2 vss nmos_lvt nfin=8 $ 8 fins: 4 units of pull-down
+Nsdp2 sdp2 db2 vss vss nmos_lvt nfin=16 $ 16 fins: switch, twice its finger
+Ntup3 a3p a2p sup3 vdd pmos_lvt nfin=16 $ 16 fins: 8 units of pull-up
+Nsup3 sup3 db3 vdd vdd pmos_lvt nfin=32 $ 32 fins: switch, twice its finger
+Ntdp3 a3p a2p sdp3 vss nmos_lvt nfin=16 $ 16 fins: 8 units of pull-down
+Nsdp3 sdp3 db3 vss vss nmos_lvt nfin=32 $ 32 fins: switch, twice its finger
+Ntfp a3p a2p sfp vss nmos_lvt nfin=2 $ 2 fins: the fixed unit that balances code 8
+Nsfp sfp vdd vss vss nmos_lvt nfin=4 $ 4 fins: always on, as the other switches
+Ntun0 a3n a2n sun0 vdd pmos_lvt nfin=2 $ 2 fins: 1 units of pull-up
+Nsun0 sun0 db0 vdd vdd pmos_lvt nfin=4 $ 4 fins: switch, twice its finger
+Ntdn0 a3n a2n sdn0 vss nmos_lvt nfin=2 $ 2 fins: 1 units of pull-down
+Nsdn0 sdn0 db0 vss vss nmos_lvt nfin=4 $ 4 fins: switch, twice its finger
+Ntun1 a3n a2n sun1 vdd pmos_lvt nfin=4 $ 4 fins: 2 units of pull-up
+Nsun1 sun1 db1 vdd vdd pmos_lvt nfin=8 $ 8 fins: switch, twice its finger
+Ntdn1 a3n a2n sdn1 vss nmos_lvt nfin=4 $ 4 fins: 2 units of pull-down
+Nsdn1 sdn1 db1 vss vss nmos_lvt nfin=8 $ 8 fins: switch, twice its finger
+Ntun2 a3n a2n sun2 vdd pmos_lvt nfin=8 $ 8 fins: 4 units of pull-up
+Nsun2 sun2 db2 vdd vdd pmos_lvt nfin=16 $ 16 fins: switch, twice its finger
+Ntdn2 a3n a2n sdn2 vss nmos_lvt nfin=8 $ 8 fins: 4 units of pull-down
+Nsdn2 sdn2 db2 vss vss nmos_lvt nfin=16 $ 16 fins: switch, twice its finger
+Ntun3 a3n a2n sun3 vdd pmos_lvt nfin=16 $ 16 fins: 8 units of pull-up
+Nsun3 sun3 db3 vdd vdd pmos_lvt nfin=32 $ 32 fins: switch, twice its finger
+Ntdn3 a3n a2n sdn3 vss nmos_lvt nfin=16 $ 16 fins: 8 units of pull-down
+Nsdn3 sdn3 db3 vss vss nmos_lvt nfin=32 $ 32 fins: switch, twice its finger
+Ntfn a3n a2n sfn vss nmos_lvt nfin=2 $ 2 fins: the fixed unit that balances code 8
+Nsfn sfn vdd vss vss nmos_lvt nfin=4 $ 4 fins: always on, as the other switches
 
-* junction stand-ins at 0.05 fF per fin on each drain or internal source
-Cjvb vb vss {0.2f*cscale} $ 4 fins
-Cjt1 t1 vss {3.6f*cscale} $ 72 fins
-Cjt2 t2 vss {3.6f*cscale} $ 72 fins
-Cjo1p o1p vss {1.2f*cscale} $ 24 fins
-Cjo1n o1n vss {1.2f*cscale} $ 24 fins
-Cjo2p o2p vss {1.2f*cscale} $ 24 fins
-Cjo2n o2n vss {1.2f*cscale} $ 24 fins
-Cjapb apb vss {1.6f*cscale} $ 32 fins
-Cjanb anb vss {1.6f*cscale} $ 32 fins
-Cjck ck vss {3.6f*cscale} $ 72 fins
-Cjckb ckb vss {3.6f*cscale} $ 72 fins
+* slicer clock drivers
+Nckp ck a3p vdd vdd pmos_lvt nfin=96 $ 96 fins: eight slicer clock inputs and 8 fF of route, under 5 ps edges
+Nckn ck a3p vss vss nmos_lvt nfin=96 $ 96 fins: equal to Nckp for equal edges
+Nckbp ckb a3n vdd vdd pmos_lvt nfin=96 $ matches Nckp
+Nckbn ckb a3n vss vss nmos_lvt nfin=96 $ matches Nckn
+Nxckp ck ckb vdd vdd pmos_lvt nfin=12 $ 12 fins: an eighth of the driver, holds the high times equal
+Nxckn ck ckb vss vss nmos_lvt nfin=12 $ matches Nxckp
+Nxckbp ckb ck vdd vdd pmos_lvt nfin=12 $ matches Nxckp
+Nxckbn ckb ck vss vss nmos_lvt nfin=12 $ matches Nxckp
+
+* junction stand-ins at 0.05 fF per fin on each drain
+Cja1p a1p vss {2.4f*cscale} $ 48 fins
+Cja1n a1n vss {2.4f*cscale} $ 48 fins
+Cja2p a2p vss {3.2f*cscale} $ 64 fins
+Cja2n a2n vss {3.2f*cscale} $ 64 fins
+Cja3p a3p vss {8.5f*cscale} $ 170 fins
+Cja3n a3n vss {8.5f*cscale} $ 170 fins
+Cjck ck vss {10.8f*cscale} $ 216 fins
+Cjckb ckb vss {10.8f*cscale} $ 216 fins
 
 * wire loads
-Cwvb vb vss {0.15f*wirex*cscale} $ local wire estimate
-Cwt1 t1 vss {0.15f*wirex*cscale} $ local wire estimate
-Cwt2 t2 vss {0.15f*wirex*cscale} $ local wire estimate
-Cwo1p o1p vss {0.15f*wirex*cscale} $ local wire estimate
-Cwo1n o1n vss {0.15f*wirex*cscale} $ local wire estimate
-Cwo2p o2p vss {0.15f*wirex*cscale} $ local wire estimate
-Cwo2n o2n vss {0.15f*wirex*cscale} $ local wire estimate
 Cwap ap vss {0.15f*wirex*cscale} $ local wire estimate
 Cwan an vss {0.15f*wirex*cscale} $ local wire estimate
-Cwapb apb vss {0.15f*wirex*cscale} $ local wire estimate
-Cwanb anb vss {0.15f*wirex*cscale} $ local wire estimate
+Cwa1p a1p vss {0.15f*wirex*cscale} $ local wire estimate
+Cwa1n a1n vss {0.15f*wirex*cscale} $ local wire estimate
+Cwbp bp vss {0.15f*wirex*cscale} $ local wire estimate
+Cwbn bn vss {0.15f*wirex*cscale} $ local wire estimate
+Cwa2p a2p vss {0.15f*wirex*cscale} $ local wire estimate
+Cwa2n a2n vss {0.15f*wirex*cscale} $ local wire estimate
+Cwa3p a3p vss {0.15f*wirex*cscale} $ local wire estimate
+Cwa3n a3n vss {0.15f*wirex*cscale} $ local wire estimate
 Cwck ck vss {0.15f*wirex*cscale} $ local wire estimate
 Cwckb ckb vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsup0 sup0 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsdp0 sdp0 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsup1 sup1 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsdp1 sdp1 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsup2 sup2 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsdp2 sdp2 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsup3 sup3 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsdp3 sdp3 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsfp sfp vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsun0 sun0 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsdn0 sdn0 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsun1 sun1 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsdn1 sdn1 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsun2 sun2 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsdn2 sdn2 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsun3 sun3 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsdn3 sdn3 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwsfn sfn vss {0.15f*wirex*cscale} $ local wire estimate
+Cwdb0 db0 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwdb1 db1 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwdb2 db2 vss {0.15f*wirex*cscale} $ local wire estimate
+Cwdb3 db3 vss {0.15f*wirex*cscale} $ local wire estimate
 .ends rx_c2c

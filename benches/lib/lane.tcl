@@ -502,7 +502,7 @@ Xref clk ref vddref 0 rx_ref
 vdd vdd 0 {vdd}
 vclkbuf vddclk 0 {vdd}
 Xclk in ref code0 code1 code2 code3 code4 ckp ckn vddclk 0 rx_clkbuf
-Xc2c ckp ckn ck ckb vddclk 0 rx_c2c
+Xc2c ckp ckn 0 0 0 vddclk ck ckb vddclk 0 rx_c2c
 vinput inputp 0 [expr {0.25 + 0.005}]
 vinputb inputn 0 [expr {0.25 - 0.005}]
 "

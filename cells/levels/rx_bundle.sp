@@ -29,7 +29,8 @@ Xline4 r4 ref dk4_0 dk4_1 dk4_2 dk4_3 dk4_4 o4p o4n vdd vss rx_linebuf
 
 * clock path with centring, then the slicer clock driver
 Xclock rc ref cc0 cc1 cc2 cc3 cc4 ckp ckn vdd vss rx_clkbuf
-Xc2c ckp ckn ck ckb vdd vss rx_c2c
+* The duty trim is held at its middle code (8) until the bundle has duty code ports.
+Xc2c ckp ckn vss vss vss vdd ck ckb vdd vss rx_c2c
 
 * decoders, Hadamard signs by wiring: a line whose sign is negative enters swapped
 * Gain trim and CTLE per mode, from each mode's loss at 8 GHz (t0 least, t2 most)
