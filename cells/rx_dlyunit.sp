@@ -2,12 +2,11 @@
 
 .subckt rx_dlyunit a en vdd vss units=1
 
-* switch and unit load
-Nswitch a en node vss nmos_lvt nfin=1 nf={units} $ 1 fin a unit: about 5.3 kOhm on at 0.15 V, so the unit charges within a stage time constant
-Cunit node vss {0.4f*units*cscale} $ 0.4 fF a unit: 1.1 ps per unit behind the 1.8 kOhm stage load and the switch
+* unit load, switched at its ground end
+Cunit a node {2.5f*units*cscale} $ 2.5 fF a unit: about 1 ps behind a diode node
+Nswitch node en vss vss nmos_lvt nfin=4 nf={units} $ 4 fins a unit: about 1 kOhm at full gate drive, so the unit loads the node up to 30 GHz
 
-Cjunction_a a vss {0.05f*units*cscale} $ junction stand-in, 1 fin a unit
-Cjunction_node node vss {0.05f*units*cscale} $ junction stand-in, 1 fin a unit
+Cjunction_node node vss {0.2f*units*cscale} $ junction stand-in, 4 fins a unit
 Cw_node node vss {0.15f*wirex*cscale}
 
 .ends rx_dlyunit
