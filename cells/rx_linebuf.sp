@@ -5,28 +5,28 @@
 * constant-gm bias
 * Every NMOS diode node below runs at the density of Nbias1, so its gm is ln(4)/Rbias times its
 * current ratio and the deskew unit delay tracks Rbias*Cunit rather than the process corner.
-Nbias1 nbias nbias vss vss nmos_lvt nfin=4 nf=4 $ 16 fins: reference diode at 1.7 uA a fin, the density of the deskew nodes
+Nbias1 nbias nbias vss vss nmos_lvt nfin=4 nf=4 $ 16 fins: reference diode at 1.4 uA a fin at tt, the density of the stage 1 diodes
 Nbias2 pbias nbias rbias vss nmos_lvt nfin=4 nf=16 $ 64 fins: four times Nbias1, the ln(4) of the constant-gm loop
 Rbias rbias vss {2.2k*rscale} $ 2.2 kOhm: about 22 uA at tt
-Nbias3 pbias pbias vdd vdd pmos_lvt nfin=5 nf=2 l=42n $ 10 fins: PMOS diode of the loop, each tail copies it 8.5 times
-Nbias4 nbias pbias vdd vdd pmos_lvt nfin=5 nf=2 l=42n $ 10 fins: matches Nbias3
+Nbias3 pbias pbias vdd vdd pmos_lvt nfin=5 nf=4 l=42n $ 20 fins: PMOS diode of the loop, each tail copies it 8.5 times
+Nbias4 nbias pbias vdd vdd pmos_lvt nfin=5 nf=4 l=42n $ 20 fins: matches Nbias3
 Rstart vdd nbias {2meg*rscale} $ 2 MOhm: start-up leak, 1 % of the bias current, removes the zero-current state
 Cjunction_nbias nbias vss {1.3f*cscale} $ junction stand-in, 26 fins
-Cjunction_pbias pbias vss {3.7f*cscale} $ junction stand-in, 74 fins
+Cjunction_pbias pbias vss {4.2f*cscale} $ junction stand-in, 84 fins
 Cjunction_rbias rbias vss {3.2f*cscale} $ junction stand-in, 64 fins
 Cw_nbias nbias vss {0.15f*wirex*cscale}
 Cw_pbias pbias vss {0.15f*wirex*cscale}
 Cw_rbias rbias vss {0.15f*wirex*cscale}
 
 * stage 1, weak-inversion pair at the line level
-Ntailp s1p pbias vdd vdd pmos_lvt nfin=5 nf=17 l=42n $ 85 fins: half of the split tail, 230 uA a side
-Ntailn s1n pbias vdd vdd pmos_lvt nfin=5 nf=17 l=42n $ 85 fins: matches Ntailp
-Ninp x1p in s1p vdd pmos_lvt nfin=8 nf=26 l=42n $ 208 fins: about 1.2 uA a fin, near weak inversion for the most gm per current, and Vsg low enough that the tail holds 0.1 V at the line's peak
+Ntailp s1p pbias vdd vdd pmos_lvt nfin=5 nf=34 l=42n $ 170 fins: half of the split tail, 190 uA a side at tt, low density so it saturates at 0.1 V
+Ntailn s1n pbias vdd vdd pmos_lvt nfin=5 nf=34 l=42n $ 170 fins: matches Ntailp
+Ninp x1p in s1p vdd pmos_lvt nfin=8 nf=26 l=42n $ 208 fins: about 0.9 uA a fin at tt, near weak inversion for the most gm per current, and Vsg low enough that the tail holds 0.1 V at the line's peak
 Ninn x1n ref s1n vdd pmos_lvt nfin=8 nf=26 l=42n $ 208 fins: matches Ninp
 Rdeg1 s1p s1n {100*rscale} $ 100 Ohm: linearises the pair to 60 mV and holds its gm over the corners
 Cdeg1 s1p s1n {250f*cscale} $ 250 fF: zero near 6.4 GHz, lifts the poles of the diode nodes
-Cjunction_s1p s1p vss {14.7f*cscale} $ junction stand-in, 293 fins
-Cjunction_s1n s1n vss {14.7f*cscale} $ junction stand-in, 293 fins
+Cjunction_s1p s1p vss {18.9f*cscale} $ junction stand-in, 378 fins
+Cjunction_s1n s1n vss {18.9f*cscale} $ junction stand-in, 378 fins
 Cw_s1p s1p vss {0.15f*wirex*cscale}
 Cw_s1n s1n vss {0.15f*wirex*cscale}
 Nd1p x1p x1p vss vss nmos_lvt nfin=4 nf=17 $ 68 fins: diode at the density of Nbias1, so its gm tracks 1/Rbias
@@ -43,8 +43,8 @@ Nm2p x2p x1p vss vss nmos_lvt nfin=4 nf=17 $ 68 fins: unity mirror of Nd1p
 Nm2n x2n x1n vss vss nmos_lvt nfin=4 nf=17 $ 68 fins: matches Nm2p
 Nd2p x2p x2p vdd vdd pmos_lvt nfin=4 nf=6 $ 24 fins: PMOS diode, mirrored by the next stage
 Nd2n x2n x2n vdd vdd pmos_lvt nfin=4 nf=6 $ 24 fins: matches Nd2p
-Cjunction_x2p x2p vss {2.9f*cscale} $ junction stand-in, 58 fins
-Cjunction_x2n x2n vss {2.9f*cscale} $ junction stand-in, 58 fins
+Cjunction_x2p x2p vss {4.6f*cscale} $ junction stand-in, 92 fins
+Cjunction_x2n x2n vss {4.6f*cscale} $ junction stand-in, 92 fins
 Cw_x2p x2p vss {0.15f*wirex*cscale}
 Cw_x2n x2n vss {0.15f*wirex*cscale}
 
@@ -58,13 +58,21 @@ Cjunction_x3n x3n vss {2.4f*cscale} $ junction stand-in, 48 fins
 Cw_x3p x3p vss {0.15f*wirex*cscale}
 Cw_x3n x3n vss {0.15f*wirex*cscale}
 
-* stage 4, NMOS mirrors into the PMOS diodes that the decoders copy
-Nm4p outp x3p vss vss nmos_lvt nfin=4 nf=6 $ 24 fins: unity mirror of Nd3p
-Nm4n outn x3n vss vss nmos_lvt nfin=4 nf=6 $ 24 fins: matches Nm4p
-Nd4p outp outp vdd vdd pmos_lvt nfin=4 nf=3 $ 12 fins: output diode, the decoder inputs mirror it
-Nd4n outn outn vdd vdd pmos_lvt nfin=4 nf=3 $ 12 fins: matches Nd4p
-Cjunction_outp outp vss {1.8f*cscale} $ junction stand-in, 36 fins
-Cjunction_outn outn vss {1.8f*cscale} $ junction stand-in, 36 fins
+* stage 4, NMOS mirrors into PMOS diodes, shifted down for the decoder pairs
+* Rshift puts outp and outn I*Rshift below the diodes. The decoder tails keep that drop as headroom, on
+* top of the lower Vsg of the decoder pairs.
+Nm4p outp x3p vss vss nmos_lvt nfin=4 nf=12 $ 48 fins: mirror of Nd3p at twice its current
+Nm4n outn x3n vss vss nmos_lvt nfin=4 nf=12 $ 48 fins: matches Nm4p
+Nd4p outdp outdp vdd vdd pmos_lvt nfin=4 nf=6 $ 24 fins: output diode, twice the density of a decoder pair
+Nd4n outdn outdn vdd vdd pmos_lvt nfin=4 nf=6 $ 24 fins: matches Nd4p
+Rshiftp outdp outp {150*rscale} $ 150 Ohm: 0.13 V across the decoder tails at ss_cold, while Nm4p keeps 0.17 V at ss_hot
+Rshiftn outdn outn {150*rscale} $ matches Rshiftp
+Cjunction_outdp outdp vss {1.2f*cscale} $ junction stand-in, 24 fins
+Cjunction_outdn outdn vss {1.2f*cscale} $ junction stand-in, 24 fins
+Cjunction_outp outp vss {2.4f*cscale} $ junction stand-in, 48 fins
+Cjunction_outn outn vss {2.4f*cscale} $ junction stand-in, 48 fins
+Cw_outdp outdp vss {0.15f*wirex*cscale}
+Cw_outdn outdn vss {0.15f*wirex*cscale}
 Cw_outp outp vss {0.15f*wirex*cscale}
 Cw_outn outn vss {0.15f*wirex*cscale}
 
