@@ -49,9 +49,28 @@ spice::figure dc_gain $dc_gain
 spice::figure compression_pct $compression "gain lost at 60 mV"
 spice::figure output_cm_v $cm
 spice::figure linebuf_power_mw [dict get $values power_mw]
-if {$dc_gain < 1} { note "DC gain [format %.3f $dc_gain] is below 1" }
+if {$dc_gain < 1.5} { note "DC gain [format %.3f $dc_gain] is below the 1.5 budget" }
 if {$compression > 10} { note "gain falls by [format %.1f $compression] % at 60 mV" }
 if {$cm < 0.17 || $cm > 0.33} { note "output common mode [format %.3f $cm] V is outside 0.17 to 0.33 V" }
+
+# Bandwidth budget at code 0 and at the codes a trained line uses
+if {[dict get $values bw_ghz_c0] < 12} {
+    note "bandwidth [format %.2f [dict get $values bw_ghz_c0]] GHz at code 0 is below the 12 GHz budget"
+}
+foreach code $deskew::trained {
+    if {[dict get $values bw_ghz_c$code] < 10} {
+        note "bandwidth [format %.2f [dict get $values bw_ghz_c$code]] GHz at trained code $code is below the 10 GHz budget"
+    }
+}
+
+# Headroom: balanced, and with the line at its positive peak
+foreach {name label} {tail_vsd "stage 1 tail" pair_vsd "stage 1 pair" decoder_tail_vsd "rx_decoder tail" decoder_pair_vsd "rx_decoder pair"} {
+    spice::figure ${name}_v [dict get $values $name] "$label, balanced"
+    spice::figure ${name}_peak_v [dict get $values ${name}_peak] "$label, line at [format %.3f [dict get $values line_v_peak]] V"
+}
+if {[dict get $values tail_vsd_peak] < 0.1} {
+    note "stage 1 tail keeps [format %.3f [dict get $values tail_vsd_peak]] V at the line's peak, below 0.1 V"
+}
 
 # Clock path against line buffer plus decoder
 set worst 0

@@ -6,7 +6,9 @@ namespace eval deskew {
     variable swing 0.030
     variable start 20e-12
     variable window 130p
-    variable probes {0 15 31}
+    variable probes {0 4 15 31}
+    # codes a trained line uses: the latest line at lane::floor_code, the earliest some 12 ps later
+    variable trained {4 15}
 }
 
 # Code inputs driven as CMOS levels
@@ -68,8 +70,26 @@ proc deskew::dc_points {} {
         append text "alter voffset dc=[expr {2 * ($swing + $offset)}]\nop\n"
         append text "let out_$tag = v(outp)-v(outn)\nlet in_$tag = v(in)-v(ref)\n"
         append text "echo \"out_$tag = \$&out_$tag\"\necho \"in_$tag = \$&in_$tag\"\n"
+        if {$tag eq "p60"} {
+            append text [headroom _peak]
+        }
     }
     return "${text}alter voffset dc=[expr {2 * $swing}]\n"
+}
+
+# Vsd of the stage 1 tail and pair and of a decoder tail, on the side that the line's rise squeezes
+proc deskew::headroom {suffix} {
+    set text ""
+    foreach {name expression} {
+        tail_vsd {v(vddbuf)-v(xbuf.s1p)}
+        pair_vsd {v(xbuf.s1p)-v(xbuf.x1p)}
+        decoder_tail_vsd {v(vdddec)-v(xdec1.s1p)}
+        decoder_pair_vsd {v(xdec1.s1p)-v(d1n)}
+        line_v {v(in)}
+    } {
+        append text "let $name$suffix = $expression\necho \"$name$suffix = \$&$name$suffix\"\n"
+    }
+    return $text
 }
 
 # Delay measurement of one code into the transient plot
@@ -119,7 +139,7 @@ let ref_v = v(ref)
 echo \"output_cm = \$&output_cm\"
 echo \"power_mw = \$&power_mw\"
 echo \"ref_v = \$&ref_v\"
-"
+[headroom {}]"
     if {$full} {
         append body [dc_points]
     }
@@ -142,9 +162,10 @@ echo \"ref_v = \$&ref_v\"
     append body "echo bench done\n.endc"
     set log [spice::run $folder linebuf "rx_linebuf deskew" $body]
 
-    set names {output_cm power_mw ref_v}
+    set names {output_cm power_mw ref_v tail_vsd pair_vsd decoder_tail_vsd decoder_pair_vsd line_v}
     if {$full} {
         lappend names out_m60 in_m60 out_m10 in_m10 out_p10 in_p10 out_p60 in_p60
+        lappend names tail_vsd_peak pair_vsd_peak decoder_tail_vsd_peak decoder_pair_vsd_peak line_v_peak
         foreach code $probes {
             lappend names gain_db_c$code bw_ghz_c$code dec_delay_c$code
         }
