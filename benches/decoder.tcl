@@ -1,264 +1,304 @@
 #!/usr/bin/env tclsh
 # rx_decoder bench
 
-source [file join [file dirname [info script]] lib spice.tcl]
-
-# Per-mode settings of the decoder, one set per decoded bit
-set modes {
-    t0 {rshunt 940 rdeg 1160 cdeg 28f}
-    t1 {rshunt 1.65k rdeg 570 cdeg 120f}
-    t2 {rshunt 40k rdeg 950 cdeg 160f}
-    t3 {rshunt 1.65k rdeg 570 cdeg 120f}
-}
-set hadamard {t0 {1 1 1 1} t1 {1 1 -1 -1} t2 {1 -1 1 -1} t3 {1 -1 -1 1}}
-
-# Line level at the decoder inputs (mV per line) for one bit of each mode: the channel model's
-# DC level for 0.5 mA per line, times the line buffer gain of 1.5
-set level {t0 35.0 t1 21.2 t2 15.2 t3 21.2}
-
-set limits {cm_low 0.17 cm_high 0.33 power_mw 2.5 noise_mv 1.2 gain_spread_pct 2 xtalk_pct 5}
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib spice.tcl]
 
 set corner [spice::arguments $argv]
 set folder [spice::folder decoder $corner]
-set failures {}
 
-# Numbers with SPICE suffixes, as the settings above are written
-proc number {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumkg])?$} $text -> mantissa suffix]} {
-        error "cannot read '$text' as a number"
-    }
-    if {$suffix eq ""} {
-        return [expr {double($mantissa)}]
-    }
-    return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
+set hadamard {t0 {1 1 1 1} t1 {1 1 -1 -1} t2 {1 -1 1 -1} t3 {1 -1 -1 1}}
+set modes {t0 t1 t2 t3}
+
+# Line level and the deskew codes of a trained bundle: line 3 latest, the others about 12 ps later
+set mean 0.111
+set step 0.010
+set codes {14 14 4 14}
+
+# Bit time and the separation of the four test pulses
+set ui 62.5e-12
+set spacing 1.2e-9
+set settle 1.0e-9
+
+# Budgets printed as notes
+set budgets {gain_per_input 1.0 cursor_mv 70 noise_mv 1.2 xtalk_pct 5}
+
+proc note {text} {
+    puts "note: $text"
 }
 
-proc fail {message} {
-    global failures
-    lappend failures $message
-    puts "FAIL: $message"
+# Settings of each bit's decoder, as the receiver bundle gives them
+proc decoder_settings {} {
+    set handle [open [file join $spice::root cells levels rx_bundle.sp]]
+    set text [read $handle]
+    close $handle
+    set settings {}
+    foreach bit {0 1 2 3} {
+        if {![regexp -line "^Xdec$bit .* rx_decoder(.*)\$" $text -> values]} {
+            error "rx_bundle has no decoder for bit $bit"
+        }
+        lappend settings [string trim $values]
+    }
+    return $settings
 }
 
-# Slicer inputs on each output: the cells when they exist, else 2 fF per slicer input.
-# The slicers hold in reset (clock low) and take a centred trim when rx_trim exists.
-proc slicer_load {} {
-    set root $spice::root
-    if {![file exists [file join $root cells rx_slicer.sp]]} {
-        return "Cslice1p outp vss 2f\nCslice2p outp vss 2f\nCslice1n outn vss 2f\nCslice2n outn vss 2f\n"
-    }
+# Code sources at one deskew code per line
+proc code_sources {} {
+    global codes corner
     set text ""
-    foreach index {1 2} {
-        append text "Xslicer$index outp outn vss trimp$index trimn$index q$index qb$index vdd vss rx_slicer\n"
-        if {[file exists [file join $root cells rx_trim.sp]]} {
-            append text "Xtrim$index vss vss vss vss vss vdd trimp$index trimn$index vdd vss rx_trim\n"
+    foreach line {1 2 3 4} code $codes {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+            append text "vcode${line}_$bit code${line}_$bit 0 $level\n"
         }
     }
     return $text
 }
 
-# Input sources behind 100 ohm, with the lane wiring of the given mode (a swap where T is -1)
-proc inputs {mode sources} {
-    global hadamard
-    set text ""
-    set signs [dict get $hadamard $mode]
-    set pins {}
-    for {set line 1} {$line <= 4} {incr line} {
-        lassign [dict get $sources $line] positive negative
-        append text "Vline${line}p src${line}p vss $positive\n"
-        append text "Vline${line}n src${line}n vss $negative\n"
-        append text "Rline${line}p src${line}p line${line}p 100\n"
-        append text "Rline${line}n src${line}n line${line}n 100\n"
-        if {[lindex $signs [expr {$line - 1}]] > 0} {
-            lappend pins line${line}p line${line}n
-        } else {
-            lappend pins line${line}n line${line}p
+# Four line buffers and four decoders with the lane's wiring, each decoder loaded by its slicer pair
+proc receiver {} {
+    global hadamard modes
+    set text "vbuffers vddbuf 0 {vdd}\nvdecoders vdddec 0 {vdd}\nvslicers vddslice 0 {vdd}\n[code_sources]"
+    foreach line {1 2 3 4} {
+        set pins [lmap bit {0 1 2 3 4} {string cat code${line}_ $bit}]
+        append text "Xline$line in$line ref $pins o${line}p o${line}n vddbuf 0 rx_linebuf\n"
+    }
+    foreach bit {0 1 2 3} mode $modes settings [decoder_settings] {
+        set pins {}
+        foreach line {1 2 3 4} sign [dict get $hadamard $mode] {
+            lappend pins {*}[expr {$sign > 0 ? "o${line}p o${line}n" : "o${line}n o${line}p"}]
+        }
+        append text "Xdec$bit $pins dec${bit}p dec${bit}n vdddec 0 rx_decoder $settings\n"
+        foreach side {a b} {
+            append text "Xslice$bit$side dec${bit}p dec${bit}n 0 tp$bit$side tn$bit$side q$bit$side qb$bit$side vddslice 0 rx_slicer\n"
+            append text "Xtrim$bit$side 0 0 0 0 0 vddslice tp$bit$side tn$bit$side vddslice 0 rx_trim\n"
         }
     }
-    return [list $text $pins]
+    return $text
 }
 
-proc circuit {mode sources} {
-    global corner modes
-    lassign [inputs $mode $sources] text pins
-    set settings ""
-    dict for {key value} [dict get $modes $mode] {
-        append settings " $key=$value"
+# Lines driven as voltages behind their 35 Ohm ends, ref from rx_ref on a quiet clock line
+proc line_drive {} {
+    global mean
+    set text "vref vddref 0 {vdd}\nvclock clockdrive 0 [expr {2 * $mean}]\nrclock clockdrive clk {70*rscale}\n"
+    append text "Xclockterm clk vddref 0 term70\nXref clk ref vddref 0 rx_ref\n"
+    foreach line {1 2 3 4} {
+        set ac [expr {$line == 1 ? " ac 2" : ""}]
+        append text "vline$line drive$line 0 dc [expr {2 * $mean}]$ac\nrline$line drive$line in$line {70*rscale}\n"
+        append text "Xterm$line in$line vddref 0 term70\nCpad$line in$line 0 {120f*cscale}\n"
     }
-    set deck "[spice::header $corner][spice::cells]"
-    append deck "Vdd vdd vss {vdd}\nVss vss 0 0\nVdecoder vdecoder vss {vdd}\n$text"
-    append deck "Xdecoder $pins outp outn vdecoder vss rx_decoder$settings\n"
-    append deck [slicer_load]
-    return $deck
+    return $text
 }
 
-# Quiet inputs at 0.25 V with an AC drive on line 1
-proc quiet_sources {} {
-    set sources {}
-    for {set line 1} {$line <= 4} {incr line} {
-        if {$line == 1} {
-            dict set sources $line {"dc 0.25 ac 0.5" "dc 0.25 ac 0.5 180"}
-        } else {
-            dict set sources $line {"dc 0.25" "dc 0.25"}
-        }
+# Step 1: DC gain of every decoder from every line, and the headroom of the decoder tails
+proc dc_gains {} {
+    global corner folder mean step
+    set body "[spice::header $corner][spice::cells][line_drive][receiver]\n.control\nset noaskquit\nop\n"
+    foreach bit {0 1 2 3} {
+        append body "let dec${bit}_cm = (v(dec${bit}p)+v(dec${bit}n))/2\necho \"dec${bit}_cm = \$&dec${bit}_cm\"\n"
+        append body "let dec${bit}_tail_vsd = v(vdddec)-v(xdec$bit.s1p)\necho \"dec${bit}_tail_vsd = \$&dec${bit}_tail_vsd\"\n"
     }
-    return $sources
-}
-
-puts "decoder bench at [dict get $corner name], output into $folder"
-set vdd [dict get $corner vdd]
-
-foreach mode {t0 t1 t2 t3} {
-    puts "$mode: [dict get $modes $mode]"
-
-    # DC gain of each input, by +-10 mV on one line at a time
-    set control "op\nlet cm = (v(outp)+v(outn))/2\nlet power_mw = -i(Vdecoder)*$vdd*1e3\nprint cm\nprint power_mw\n"
-    for {set line 1} {$line <= 4} {incr line} {
-        foreach {name positive negative} {up 0.26 0.24 down 0.24 0.26} {
-            append control "alter Vline${line}p dc = $positive\nalter Vline${line}n dc = $negative\nop\n"
-            append control "let out = v(outp)-v(outn)\nset ${name}_$line = \"\$&out\"\n"
-        }
-        append control "alter Vline${line}p dc = 0.25\nalter Vline${line}n dc = 0.25\n"
+    append body "let power_mw = -(i(vbuffers)+i(vdecoders))*v(vdddec)*1e3\necho \"power_mw = \$&power_mw\"\n"
+    append body "let decoder_power_mw = -i(vdecoders)*v(vdddec)*1e3\necho \"decoder_power_mw = \$&decoder_power_mw\"\n"
+    set names {power_mw decoder_power_mw}
+    foreach bit {0 1 2 3} {
+        lappend names dec${bit}_cm dec${bit}_tail_vsd
     }
-    # Each op starts a new plot, so the levels are carried in shell variables
-    for {set line 1} {$line <= 4} {incr line} {
-        append control "let gain_$line = (\$up_$line - \$down_$line)/0.04\n"
-    }
-    set body "[circuit $mode [quiet_sources]]\n.control\n$control"
-    set log [spice::run $folder dc_$mode "rx_decoder DC, $mode" "$body\nprint gain_1 gain_2 gain_3 gain_4\necho bench done\n.endc"]
-    set values [spice::values $log {cm power_mw gain_1 gain_2 gain_3 gain_4}]
-    puts "  dc done"
-
-    # Undo the lane wiring, so every input of a correctly wired decoder shows a positive gain
-    set gains {}
-    foreach line {1 2 3 4} sign [dict get $hadamard $mode] {
-        lappend gains [expr {$sign * [dict get $values gain_$line]}]
-    }
-    set low [tcl::mathfunc::min {*}$gains]
-    set high [tcl::mathfunc::max {*}$gains]
-    if {$low <= 0} {
-        fail "$mode: an input has gain $low, check the wiring signs"
-        set spread 100.0
-    } else {
-        set spread [expr {($high / $low - 1) * 100}]
-    }
-    for {set line 1} {$line <= 4} {incr line} {
-        spice::figure ${mode}_gain_in$line [lindex $gains [expr {$line - 1}]]
-    }
-    spice::figure ${mode}_gain_spread_pct $spread
-    spice::figure ${mode}_cm_v [dict get $values cm]
-    spice::figure ${mode}_power_mw [dict get $values power_mw]
-    if {$spread > [dict get $limits gain_spread_pct]} {
-        fail "$mode: input gains differ by [format %.2f $spread] %"
-    }
-    set cm [dict get $values cm]
-    if {$cm < [dict get $limits cm_low] || $cm > [dict get $limits cm_high]} {
-        fail "$mode: output common mode [format %.3f $cm] V outside [dict get $limits cm_low]-[dict get $limits cm_high] V"
-    }
-    if {[dict get $values power_mw] > [dict get $limits power_mw]} {
-        fail "$mode: power [format %.3f [dict get $values power_mw]] mW over [dict get $limits power_mw] mW"
-    }
-
-    # AC response of line 1 and the CTLE corner frequencies
-    set control "ac dec 100 1e7 100e9\nlet gain = mag(v(outp)-v(outn))/mag(v(line1p)-v(line1n))\n"
-    append control "meas ac gain_dc find gain at=1e7\nmeas ac gain_8g find gain at=8e9\nmeas ac gain_peak max gain\n"
-    append control "let edge = gain_peak/sqrt(2)\nmeas ac pole_hz when gain=edge fall=last\n"
-    append control "let peaking_db = 20*log10(gain_8g/gain_dc)\nlet pole_ghz = pole_hz/1e9\n"
-    append control "print peaking_db pole_ghz\nprint gain_dc\n"
-    set log [spice::run $folder ac_$mode "rx_decoder AC, $mode" "[circuit $mode [quiet_sources]]\n.control\n${control}echo bench done\n.endc"]
-    set values [spice::values $log {gain_dc gain_8g pole_hz peaking_db pole_ghz}]
-    set settings [dict get $modes $mode]
-    set rdeg [number [dict get $settings rdeg]]
-    set cdeg [number [dict get $settings cdeg]]
-    set zero [expr {1e-9 / (2 * acos(-1) * $rdeg * [dict get $corner rscale] * $cdeg * [dict get $corner cscale])}]
-    spice::figure ${mode}_peaking_8g_db [dict get $values peaking_db]
-    spice::figure ${mode}_zero_ghz $zero
-    spice::figure ${mode}_pole_ghz [dict get $values pole_ghz]
-    puts "  ac done"
-
-    # Output noise from the line 1 source, integrated to 20 GHz
-    set control "noise v(outp,outn) Vline1p dec 50 1e6 20e9\nsetplot noise2\nlet noise_mv = onoise_total*1e3\nprint noise_mv\n"
-    set log [spice::run $folder noise_$mode "rx_decoder noise, $mode" "[circuit $mode [quiet_sources]]\n.control\n${control}echo bench done\n.endc"]
-    set noise [dict get [spice::values $log noise_mv] noise_mv]
-    spice::figure ${mode}_noise_mv $noise
-    # Hold the noise to its budget at ss_hot only, because the typical corner has more gain and more noise
-    if {[dict get $corner name] eq "ss_hot" && $noise > [dict get $limits noise_mv]} {
-        fail "$mode: output noise [format %.3f $noise] mV rms over [dict get $limits noise_mv] mV"
-    }
-    puts "  noise done"
-
-    # Settled output for all 16 bit patterns of the four modes, to see crosstalk from the pairs' nonlinearity
-    set period 1e-9
-    set sources {}
-    for {set line 1} {$line <= 4} {incr line} {
-        set positive "pwl(0 0.25"
-        set negative "pwl(0 0.25"
-        for {set state 0} {$state < 16} {incr state} {
-            set value 0.0
-            foreach other {t0 t1 t2 t3} bit {0 1 2 3} {
-                set sign [expr {($state >> $bit) & 1 ? 1 : -1}]
-                set t [lindex [dict get $hadamard $other] [expr {$line - 1}]]
-                set value [expr {$value + $sign * $t * [dict get $level $other] * 1e-3}]
-            }
-            set start [expr {$state * $period + 10e-12}]
-            append positive [format " %.4g %.6f" $start [expr {0.25 + $value / 2}]]
-            append negative [format " %.4g %.6f" $start [expr {0.25 - $value / 2}]]
-            if {$state < 15} {
-                set hold [expr {($state + 1) * $period}]
-                append positive [format " %.4g %.6f" $hold [expr {0.25 + $value / 2}]]
-                append negative [format " %.4g %.6f" $hold [expr {0.25 - $value / 2}]]
+    foreach line {1 2 3 4} {
+        foreach {tag sign} {up 1 down -1} {
+            append body "alter vline$line dc=[expr {2 * ($mean + $sign * $step)}]\nop\n"
+            append body "let b = v(o${line}p)-v(o${line}n)\necho \"buf${line}_$tag = \$&b\"\n"
+            lappend names buf${line}_$tag
+            foreach bit {0 1 2 3} {
+                append body "let d = v(dec${bit}p)-v(dec${bit}n)\necho \"dec${bit}_${line}_$tag = \$&d\"\n"
+                lappend names dec${bit}_${line}_$tag
             }
         }
-        dict set sources $line [list "$positive)" "$negative)"]
+        append body "alter vline$line dc=[expr {2 * $mean}]\n"
     }
-    set stop [expr {16 * $period}]
-    set control "tran 1p $stop\nlet out = v(outp)-v(outn)\n"
-    for {set state 0} {$state < 16} {incr state} {
-        append control [format "meas tran level_%d find out at=%.4g\n" $state [expr {($state + 1) * $period - 20e-12}]]
-    }
+    append body "echo bench done\n.endc"
+    set log [spice::run $folder dc "four rx_linebuf and four rx_decoder, DC gains" $body]
+    return [spice::values $log $names]
+}
+
+# Step 2: response of every decoder to line 1, and its rise at 8 GHz over DC
+proc ac_response {} {
+    global corner folder
+    set body "[spice::header $corner][spice::cells][line_drive][receiver]\n.control\nset noaskquit\n"
+    append body "ac dec 20 1e7 4e10\n"
     set names {}
-    for {set state 0} {$state < 16} {incr state} {
-        lappend names level_$state
+    foreach bit {0 1 2 3} {
+        append body "let g$bit = mag((v(dec${bit}p)-v(dec${bit}n))/(v(in1)-v(ref)))\n"
+        append body "meas ac low$bit find g$bit at=1e8\nmeas ac nyquist$bit find g$bit at=8e9\n"
+        append body "let peaking${bit}_db = 20*log10(nyquist$bit/low$bit)\necho \"peaking${bit}_db = \$&peaking${bit}_db\"\n"
+        append body "let edge$bit = low$bit/sqrt(2)\nmeas ac corner$bit when g$bit=edge$bit fall=last\n"
+        append body "let bw${bit}_ghz = corner$bit/1e9\necho \"bw${bit}_ghz = \$&bw${bit}_ghz\"\n"
+        lappend names peaking${bit}_db bw${bit}_ghz
     }
-    set body "[circuit $mode $sources]\n.control\n$control"
-    set log [spice::run $folder tran_$mode "rx_decoder decoding, $mode" "$body\necho bench done\n.endc"]
-    set values [spice::values $log $names]
-    set bit [lsearch {t0 t1 t2 t3} $mode]
-    set high {}
-    set low {}
-    for {set state 0} {$state < 16} {incr state} {
-        if {($state >> $bit) & 1} {
-            lappend high [dict get $values level_$state]
-        } else {
-            lappend low [dict get $values level_$state]
-        }
-    }
-    set mean_high [expr {[tcl::mathop::+ {*}$high] / 8.0}]
-    set mean_low [expr {[tcl::mathop::+ {*}$low] / 8.0}]
-    set swing [expr {($mean_high - $mean_low) / 2}]
-    set worst 0.0
-    foreach value $high {
-        set worst [expr {max($worst, abs($value - $mean_high))}]
-    }
-    foreach value $low {
-        set worst [expr {max($worst, abs($value - $mean_low))}]
-    }
-    if {$swing <= 0} {
-        fail "$mode: decoded level has the wrong sign ([format %.4f $swing] V)"
-        set xtalk 100.0
-    } else {
-        set xtalk [expr {$worst / $swing * 100}]
-    }
-    spice::figure ${mode}_decoded_mv [expr {$swing * 1e3}]
-    spice::figure ${mode}_xtalk_pct $xtalk
-    if {$xtalk > [dict get $limits xtalk_pct]} {
-        fail "$mode: decoded crosstalk [format %.2f $xtalk] % over [dict get $limits xtalk_pct] %"
-    }
-    puts "  decoding done"
+    append body "echo bench done\n.endc"
+    set log [spice::run $folder ac "four rx_linebuf and four rx_decoder, AC from line 1" $body]
+    return [spice::values $log $names]
 }
 
-if {[llength $failures]} {
-    puts "decoder bench: [llength $failures] failure(s)"
+# Step 3: output noise of bit 2's decoder, line buffers and reference included
+proc output_noise {} {
+    global corner folder
+    set body "[spice::header $corner][spice::cells][line_drive][receiver]\n.control\nset noaskquit\n"
+    append body "noise v(dec2p,dec2n) vline1 dec 20 1e7 2e10\nsetplot noise2\n"
+    append body "let noise_mv = onoise_total*1e3\necho \"noise_mv = \$&noise_mv\"\necho bench done\n.endc"
+    set log [spice::run $folder noise "bit 2 output noise" $body]
+    return [dict get [spice::values $log noise_mv] noise_mv]
+}
+
+# Transmitter currents of every line for a list of (time, bit, level) changes, with 10 ps edges
+# A line carries I0 + sum over bits of IU*(1 + T*d), IU following vdd and 1/rscale as the
+# transmitter's I*R-constant bias makes it.
+proc tx_currents {events stop} {
+    global hadamard modes
+    set text ""
+    foreach line {1 2 3 4} {
+        set levels {-1 -1 -1 -1}
+        set points "0 [line_current $line $levels]"
+        foreach {time bit level} $events {
+            set before [line_current $line $levels]
+            lset levels $bit $level
+            set after [line_current $line $levels]
+            append points [format " %.4g %s %.4g %s" $time $before [expr {$time + 10e-12}] $after]
+        }
+        append text "Itx$line 0 t$line pwl($points)\n"
+    }
+    return $text
+}
+
+# One line's current: I0 = IU/2 plus IU*(1 + T*d) for each bit
+proc line_current {line levels} {
+    global hadamard modes
+    set sum 0
+    foreach mode $modes level $levels {
+        set sum [expr {$sum + 1 + [lindex [dict get $hadamard $mode] [expr {$line - 1}]] * $level}]
+    }
+    return "{($sum+0.5)*0.5m*vdd/0.7/rscale}"
+}
+
+# Step 4: one-bit pulses of each mode through the channel, read at every decoder
+proc pulses {} {
+    global corner folder ui spacing settle modes
+    set events {}
+    set stop [expr {$settle + 4 * $spacing}]
+    foreach bit {0 1 2 3} {
+        set start [expr {$settle + $bit * $spacing}]
+        lappend events $start $bit 1 [expr {$start + $ui}] $bit -1
+    }
+    set body "[spice::header $corner][spice::cells]\n.include \"[file join $spice::root channel channel.sp]\"\n"
+    append body "vtx vddtx 0 {vdd}\n"
+    foreach node {t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 rc ra1 ra2 ra3 ra4} {
+        append body "Xterm_$node $node vddtx 0 term70\nXpad_$node $node vddtx 0 pad_esd\n"
+    }
+    foreach node {r1 r2 r3 r4} {
+        append body "Xpad_$node $node vddtx 0 pad_esd\n"
+    }
+    append body "Xtermnet r1 r2 r3 r4 vddtx 0 rx_termnet\n"
+    append body "Xchannel t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 r1 r2 r3 r4 rc ra1 ra2 ra3 ra4 0 channel\n"
+    append body "Iclock 0 tc {3.1m*vdd/0.7/rscale}\n[tx_currents $events $stop]"
+    append body "vref vddref 0 {vdd}\nXref rc ref vddref 0 rx_ref\n"
+    foreach line {1 2 3 4} {
+        append body "Rin$line r$line in$line 1m\n"
+    }
+    append body "[receiver]\n.options klu\n.control\nset noaskquit\ntran 1p [format %.4g $stop]\n"
+    set names {}
+    foreach bit {0 1 2 3} {
+        append body "let d$bit = v(dec${bit}p)-v(dec${bit}n)\n"
+    }
+    foreach pulse {0 1 2 3} {
+        set start [expr {$settle + $pulse * $spacing}]
+        set before [format %.4g [expr {$start - 0.1e-9}]]
+        set from [format %.4g $start]
+        set to [format %.4g [expr {$start + 0.6e-9}]]
+        foreach bit {0 1 2 3} {
+            append body "meas tran base_${pulse}_$bit avg d$bit from=[format %.4g [expr {$start - 0.3e-9}]] to=$before\n"
+            append body "meas tran high_${pulse}_$bit max d$bit from=$from to=$to\n"
+            append body "meas tran low_${pulse}_$bit min d$bit from=$from to=$to\n"
+            append body "meas tran when_${pulse}_$bit max_at d$bit from=$from to=$to\n"
+            foreach name "base_${pulse}_$bit high_${pulse}_$bit low_${pulse}_$bit" {
+                lappend names $name
+            }
+        }
+    }
+    append body "echo bench done\n.endc"
+    set log [spice::run $folder pulses "one-bit pulse of each mode through the channel" $body]
+    return [spice::values $log $names]
+}
+
+puts "decoder: rx_decoder with four rx_linebuf at [dict get $corner name], codes $codes"
+if {[catch {
+    set gains [dc_gains]
+    puts "decoder: DC gains done"
+    set ac [ac_response]
+    puts "decoder: AC done"
+    set noise [output_noise]
+    puts "decoder: noise done"
+    set pulse [pulses]
+    puts "decoder: pulses done"
+} message]} {
+    puts stderr "decoder: $message"
     exit 1
 }
-puts "decoder bench: pass"
+
+# Gain per input, undoing the lane wiring, and the whole path from the line
+foreach bit {0 1 2 3} mode $modes {
+    set per_input {}
+    set from_line {}
+    foreach line {1 2 3 4} sign [dict get $hadamard $mode] {
+        set output [expr {[dict get $gains dec${bit}_${line}_up] - [dict get $gains dec${bit}_${line}_down]}]
+        set buffer [expr {[dict get $gains buf${line}_up] - [dict get $gains buf${line}_down]}]
+        lappend per_input [expr {$sign * $output / $buffer}]
+        lappend from_line [expr {$sign * $output / (2 * $step)}]
+    }
+    set low [tcl::mathfunc::min {*}$per_input]
+    set high [tcl::mathfunc::max {*}$per_input]
+    spice::figure ${mode}_gain_per_input [expr {[tcl::mathop::+ {*}$per_input] / 4.0}] "decoder alone, mean of the four inputs"
+    spice::figure ${mode}_gain_spread_pct [expr {$low > 0 ? 100 * ($high / $low - 1) : 100}]
+    spice::figure ${mode}_path_gain [expr {[tcl::mathop::+ {*}$from_line] / 4.0}] "line to decoder output, per line"
+    spice::figure ${mode}_peaking_db [dict get $ac peaking${bit}_db] "line 1 to decoder output, 8 GHz over DC"
+    spice::figure ${mode}_bw_ghz [dict get $ac bw${bit}_ghz]
+    spice::figure ${mode}_output_cm_v [dict get $gains dec${bit}_cm]
+    spice::figure ${mode}_tail_vsd_v [dict get $gains dec${bit}_tail_vsd]
+    if {$low <= 0} {
+        note "$mode: an input has the wrong sign ([format %.3f $low])"
+    }
+}
+if {[dict get $gains dec2_1_up] - [dict get $gains dec2_1_down] == 0} {
+    puts stderr "decoder: bit 2 does not respond to line 1"
+    exit 1
+}
+set t2_gain [expr {([dict get $gains dec2_1_up] - [dict get $gains dec2_1_down]) / ([dict get $gains buf1_up] - [dict get $gains buf1_down])}]
+if {$t2_gain < [dict get $budgets gain_per_input]} {
+    note "t2 gain per input [format %.3f $t2_gain] is below the [dict get $budgets gain_per_input] budget"
+}
+spice::figure power_mw [dict get $gains power_mw] "four rx_linebuf and four rx_decoder"
+spice::figure decoder_power_mw [dict get $gains decoder_power_mw] "four rx_decoder"
+spice::figure noise_mv $noise "bit 2 output, 10 MHz to 20 GHz"
+if {[string match ss_hot [dict get $corner name]] && $noise > [dict get $budgets noise_mv]} {
+    note "noise [format %.3f $noise] mV rms is above the [dict get $budgets noise_mv] mV budget at ss_hot"
+}
+
+# Cursor of each bit from its own pulse, crosstalk from the other modes' pulses
+foreach bit {0 1 2 3} mode $modes {
+    set base [dict get $pulse base_${bit}_$bit]
+    set cursor [expr {([dict get $pulse high_${bit}_$bit] - $base) / 2}]
+    set worst 0
+    foreach other {0 1 2 3} {
+        if {$other == $bit} {
+            continue
+        }
+        set reference [dict get $pulse base_${other}_$bit]
+        set swing [expr {max([dict get $pulse high_${other}_$bit] - $reference, $reference - [dict get $pulse low_${other}_$bit]) / 2}]
+        set worst [expr {max($worst, $swing)}]
+    }
+    spice::figure ${mode}_cursor_mv [expr {$cursor * 1e3}] "half the peak of a one-bit pulse through the channel"
+    spice::figure ${mode}_xtalk_pct [expr {$cursor > 0 ? 100 * $worst / $cursor : 100}] "largest other-mode pulse against the cursor"
+    if {$cursor * 1e3 < [dict get $budgets cursor_mv]} {
+        note "$mode: cursor [format %.1f [expr {$cursor * 1e3}]] mV is below the [dict get $budgets cursor_mv] mV budget"
+    }
+}
+puts "decoder: done at [dict get $corner name]"

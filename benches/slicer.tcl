@@ -15,9 +15,9 @@ set settle 3
 set cycles 48
 set stop [expr {($settle + $cycles + 2) * $period}]
 
-# Decoder outputs seen from a slicer pair: 1 kOhm load and 15 fF of junctions, around 0.25 V
-set common 0.25
-set source_r 1k
+# Decoder outputs seen from a slicer pair: about 750 Ohm and 15 fF, around 0.19 V
+set common 0.19
+set source_r 750
 set source_c 15f
 
 # Clock into rx_c2c: a sine, about 100 mV peak differential at the pins after the source pole

@@ -58,8 +58,8 @@ Rnleg5 cb5 trimn {200k*rscale} $ 2R leg
 * scale to the slicer input range
 * The trim gain moves about 8 % per 10 mV of difference between this common mode and the slicer
 * input common mode, so keep the two together if the decoder output level changes.
-Rpcm trimp vss {250k*rscale} $ common mode 0.357 vdd, the 0.25 V decoder output level at tt
-Rncm trimn vss {250k*rscale} $ matches Rpcm
+Rpcm trimp vss {117k*rscale} $ common mode 0.27 vdd, the 0.19 V decoder output level
+Rncm trimn vss {117k*rscale} $ matches Rpcm
 Rdiff trimp trimn {162k*rscale} $ differential gain 0.38, 8.3 mV per code at the trim pair
 Cpf trimp vss {50f*cscale} $ 50 fF: absorbs trim-pair kickback, settles a full-scale code change to half a step in 10 ns
 Cnf trimn vss {50f*cscale} $ matches Cpf
