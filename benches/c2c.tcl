@@ -94,6 +94,9 @@ if {$range <= 0 || $step <= 0} {
 # Duty trim at centring code 15
 set low [expr {[dict get $results d0 high] * 1e12}]
 set high [expr {[dict get $results d15 high] * 1e12}]
+foreach code {0 15} {
+    spice::figure duty_skew_ps_d$code [expr {[dict get $results d$code skew] * 1e12}] "ckb rising less half a period after ck rising at duty code $code"
+}
 spice::figure duty_high_ps_d0 $low "ck high time less half a period at duty code 0"
 spice::figure duty_high_ps_d8 [expr {[dict get $middle high] * 1e12}] "at duty code 8"
 spice::figure duty_high_ps_d15 $high "at duty code 15"

@@ -107,8 +107,8 @@ proc edge_source {index times} {
     set plus {}
     set minus {}
     foreach {time value} $points {
-        lappend plus $time [format %.5f [expr {0.25 + $value / 2}]]
-        lappend minus $time [format %.5f [expr {0.25 - $value / 2}]]
+        lappend plus $time [format %.5f [expr {$clock::common + $value / 2}]]
+        lappend minus $time [format %.5f [expr {$clock::common - $value / 2}]]
     }
     return "vedgep$index edgep$index 0 pwl($plus)\nvedgen$index edgen$index 0 pwl($minus)\n"
 }

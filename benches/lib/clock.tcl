@@ -12,6 +12,8 @@ namespace eval clock {
     # settling before the measured cycles, and the cycles measured
     variable settle 0.4e-9
     variable cycles 3
+    # decoder output level at the slicer inputs (V)
+    variable common 0.19
 }
 
 # Code sources of one bus, driven as CMOS levels
@@ -52,11 +54,12 @@ Xref clk ref vddref 0 rx_ref
 }
 
 # rx_clkbuf, rx_c2c and sixteen slicer clock inputs with their route
-# The slicers' data inputs sit 5 mV apart through 1 kOhm, except where the caller gives even
+# The slicers' data inputs sit 10 mV apart through 1 kOhm, except where the caller gives even
 # slicers their own inputs, and one rx_trim at its middle code serves every trim input.
 proc clock::path {{inputs {}}} {
     variable route
     variable slicers
+    variable common
     set text "vdd vdd 0 {vdd}
 vclkbuf vddclk 0 {vdd}
 vc2c vddc2c 0 {vdd}
@@ -66,9 +69,9 @@ Xclk in ref code0 code1 code2 code3 code4 ckp ckn vddclk 0 rx_clkbuf
 Xc2c ckp ckn duty0 duty1 duty2 duty3 ck ckb vddc2c 0 rx_c2c
 Croute_ck ck 0 {$route*wirex*cscale}
 Croute_ckb ckb 0 {$route*wirex*cscale}
-vinputp inputp 0 0.255
-vinputn inputn 0 0.245
-Xtrim vdd 0 0 0 0 0 trimp trimn vdd 0 rx_trim
+vinputp inputp 0 [expr {$common + 0.005}]
+vinputn inputn 0 [expr {$common - 0.005}]
+Xtrim 0 0 0 0 0 vdd trimp trimn vdd 0 rx_trim
 "
     for {set index 0} {$index < $slicers} {incr index} {
         foreach side {e o} phase {ck ckb} {
