@@ -91,19 +91,20 @@ if {$range <= 0 || $step <= 0} {
     fail "the delay does not rise with the centring code"
 }
 
-# Duty trim at centring code 15
-set low [expr {[dict get $results d0 high] * 1e12}]
-set high [expr {[dict get $results d15 high] * 1e12}]
+# Duty trim at centring code 15: ck rising to ckb rising, which spaces the even and odd samples
 foreach code {0 15} {
-    spice::figure duty_skew_ps_d$code [expr {[dict get $results d$code skew] * 1e12}] "ckb rising less half a period after ck rising at duty code $code"
+    spice::figure duty_high_ps_d$code [expr {[dict get $results d$code high] * 1e12}] "ck high time less half a period at duty code $code"
 }
-spice::figure duty_high_ps_d0 $low "ck high time less half a period at duty code 0"
-spice::figure duty_high_ps_d8 [expr {[dict get $middle high] * 1e12}] "at duty code 8"
-spice::figure duty_high_ps_d15 $high "at duty code 15"
+set low [expr {[dict get $results d0 skew] * 1e12}]
+set high [expr {[dict get $results d15 skew] * 1e12}]
+spice::figure duty_skew_ps_d0 $low "ckb rising less half a period after ck rising at duty code 0"
+spice::figure duty_skew_ps_d8 [expr {[dict get $middle skew] * 1e12}] "at duty code 8"
+spice::figure duty_skew_ps_d15 $high "at duty code 15"
 spice::figure duty_range_ps [expr {$low - $high}] "duty code 0 less code 15"
 spice::figure duty_step_ps [expr {($low - $high) / 15}] "mean step"
-if {$low - $high <= 0} {
-    fail "the duty trim does not shorten ck's high time as its code rises"
+set middle_skew [expr {[dict get $middle skew] * 1e12}]
+if {!($low > $middle_skew && $middle_skew > $high)} {
+    fail "the duty trim does not bring ckb earlier against ck as its code rises"
 }
 
 # Headroom and power

@@ -11,7 +11,7 @@ set corner [spice::arguments $argv]
 set folder [spice::folder drift $corner]
 set typical [spice::corner tt]
 
-# Deskew code of the latest line (line 3, with the 12 ps of extra length), as the lane trains it
+# Floor code of the latest line (line 3, with the 12 ps of extra length), as the lane trains it
 set line 3
 set deskew $lane::floor_code
 set ui 62.5e-12
@@ -33,8 +33,8 @@ proc flights {corner folder} {
     return [dict create clock [dict get $clock arrival] data [lindex $arrivals [expr {$::line - 1}]]]
 }
 
-# rx_linebuf at code 0 and at the deskew code, loaded by four decoders, one of them measured
-proc data_path {corner folder} {
+# rx_linebuf at code 0 and at a deskew code, loaded by four decoders, one of them measured
+proc data_path {corner folder deskew} {
     set body "[spice::header $corner][spice::cells][deskew::drive]
 vbuffer vddbuf 0 {vdd}
 vdecoder vdddec 0 {vdd}
@@ -54,7 +54,7 @@ optran 1 1 1 0 1n 0
 alter voffset dc=0
 "
     set names {}
-    foreach code [lsort -unique [list 0 $::deskew]] {
+    foreach code [lsort -unique [list 0 $deskew]] {
         append body [deskew::delay_lines $corner $code {buf outp outn dec d1p d1n}]
         lappend names buf_delay_c$code dec_delay_c$code
     }
@@ -180,10 +180,10 @@ optran 1 1 1 0 1n 0
 }
 
 # Every term of one corner at the given centring code
-proc terms {corner folder code} {
-    puts "drift: runs at [dict get $corner name], centring code $code, deskew code $::deskew"
+proc terms {corner folder code deskew} {
+    puts "drift: runs at [dict get $corner name], centring code $code, deskew code $deskew"
     set flight [flights $corner $folder]
-    set data [data_path $corner $folder]
+    set data [data_path $corner $folder $deskew]
     set clock [clock_codes $corner $folder clock [lsort -unique [list 0 $code]]]
     set sample [sampling $corner $folder $code [dict get $clock $code]]
     set result [dict create \
@@ -192,8 +192,8 @@ proc terms {corner folder code} {
         clock_units [expr {[dict get $clock $code buffer] - [dict get $clock 0 buffer]}] \
         c2c [dict get $clock $code c2c] \
         sample $sample \
-        data_stages [expr {[dict get $data buf_delay_c0] + [dict get $data dec_delay_c$::deskew] - [dict get $data buf_delay_c$::deskew]}] \
-        data_units [expr {[dict get $data buf_delay_c$::deskew] - [dict get $data buf_delay_c0]}]]
+        data_stages [expr {[dict get $data buf_delay_c0] + [dict get $data dec_delay_c$deskew] - [dict get $data buf_delay_c$deskew]}] \
+        data_units [expr {[dict get $data buf_delay_c$deskew] - [dict get $data buf_delay_c0]}]]
     return $result
 }
 
@@ -209,29 +209,45 @@ if {[catch {
     file mkdir $training
     puts "drift: training the centring code at tt"
     set flight [flights $typical $training]
-    set data [data_path $typical $training]
+    set data [data_path $typical $training $deskew]
     set clock [clock_codes $typical $training clock {0 31}]
     set sample [sampling $typical $training 0 [dict get $clock 0]]
-    set data_delay [expr {[dict get $flight data] + [dict get $data dec_delay_c$deskew]}]
+
+    # The clock path moves first. Only where its range runs out does the latest line move below
+    # its floor code, by as little as brings the eyes within half a unit of the best reachable,
+    # because every unit switched into a data line costs bandwidth.
     set unit [expr {([dict get $clock 31 buffer] - [dict get $clock 0 buffer]) / 31.0}]
-    set best ""
-    for {set code 0} {$code < 32} {incr code} {
-        set clock_delay [expr {[dict get $flight clock] + [dict get $clock 0 buffer] + $code * $unit + [dict get $clock 0 c2c] + $sample}]
-        set error [expr {$clock_delay - $data_delay}]
-        set wrapped [expr {$error - $ui * round($error / $ui)}]
-        if {$best eq "" || abs($wrapped) < abs([lindex $best 1])} {
-            set best [list $code $wrapped]
+    set data_unit [expr {([dict get $data dec_delay_c$deskew] - [dict get $data dec_delay_c0]) / double($deskew)}]
+    set candidates {}
+    for {set shift 0} {$shift <= $deskew} {incr shift} {
+        set data_delay [expr {[dict get $flight data] + [dict get $data dec_delay_c$deskew] - $shift * $data_unit}]
+        for {set code 0} {$code < 32} {incr code} {
+            set clock_delay [expr {[dict get $flight clock] + [dict get $clock 0 buffer] + $code * $unit + [dict get $clock 0 c2c] + $sample}]
+            set error [expr {$clock_delay - $data_delay}]
+            lappend candidates [list $code $shift [expr {$error - $ui * round($error / $ui)}]]
         }
     }
-    lassign $best centre residual
-    puts "drift: centring code $centre at tt, the sampling instant [ps $residual] ps from the eye centre by the code-0 and code-31 runs"
+    set best [tcl::mathfunc::min {*}[lmap item $candidates {expr {abs([lindex $item 2])}}]]
+    set chosen ""
+    foreach item $candidates {
+        lassign $item code shift error
+        if {abs($error) > $best + $unit / 2} {
+            continue
+        }
+        if {$chosen eq "" || $shift < [lindex $chosen 1] || ($shift == [lindex $chosen 1] && abs($error) < abs([lindex $chosen 2]))} {
+            set chosen $item
+        }
+    }
+    lassign $chosen centre shift residual
+    set deskew [expr {$deskew - $shift}]
+    puts "drift: centring code $centre and deskew code $deskew at tt, the sampling instant [ps $residual] ps from the eye centre by the code-0 and code-31 runs"
 
     # the same codes at this corner, and at tt for the reference
-    set here_terms [terms $corner $folder $centre]
+    set here_terms [terms $corner $folder $centre $deskew]
     if {[dict get $corner name] eq "tt" && ![dict exists $corner overrides]} {
         set typical_terms $here_terms
     } else {
-        set typical_terms [terms $typical [file join $folder typical] $centre]
+        set typical_terms [terms $typical [file join $folder typical] $centre $deskew]
     }
 } message]} {
     puts stderr "drift: $message"

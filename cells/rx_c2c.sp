@@ -13,6 +13,19 @@ N1pn a1p ap vss vss nmos_lvt nfin=24 $ 24 fins: equal to N1pp, trip point near v
 N1np a1n an vdd vdd pmos_lvt nfin=24 $ matches N1pp
 N1nn a1n an vss vss nmos_lvt nfin=24 $ matches N1pn
 
+* common-mode loads on the first stage
+* Each input side is a single-ended inverter, so any common-mode part of the tone would move ck
+* against ckb. Diode-connected inverters load the common mode, and cross-coupled ones of the same
+* size cancel their load on the difference.
+Ndpp a1p a1p vdd vdd pmos_lvt nfin=6 $ 6 fins: a quarter of the stage, holds the common-mode gain near 1
+Ndpn a1p a1p vss vss nmos_lvt nfin=6 $ 6 fins: equal to Ndpp
+Ndnp a1n a1n vdd vdd pmos_lvt nfin=6 $ matches Ndpp
+Ndnn a1n a1n vss vss nmos_lvt nfin=6 $ matches Ndpn
+Nxpp a1p a1n vdd vdd pmos_lvt nfin=6 $ 6 fins: equal to the diode loads, so the difference sees no load
+Nxpn a1p a1n vss vss nmos_lvt nfin=6 $ matches Nxpp
+Nxnp a1n a1p vdd vdd pmos_lvt nfin=6 $ matches Nxpp
+Nxnn a1n a1p vss vss nmos_lvt nfin=6 $ matches Nxpp
+
 * second gain stage, coupled again so the first stage's offset cannot move the duty
 Cc2p a1p bp {20f*cscale} $ 20 fF: as Ccp
 Cc2n a1n bn {20f*cscale} $ matches Cc2p
@@ -37,8 +50,9 @@ Nx3nn a3n a3p vss vss nmos_lvt nfin=6 $ matches Nx3pp
 
 * duty trim
 * The coupling above blocks any offset of rx_clkbuf, so the even/odd trim moves the squaring
-* stage's trip point instead. Each bit adds its PMOS fingers when high and its NMOS fingers when
-* low, on both phases, and a fixed NMOS unit balances code 8.
+* stage's trip points instead, in opposite directions on the two phases. On the ck side each bit
+* adds its PMOS fingers when high and its NMOS fingers when low, on the ckb side the reverse, and
+* a fixed unit on each side balances code 8.
 Ndb0p db0 duty0 vdd vdd pmos_lvt nfin=2 $ 2 fins: code bit inverter, static
 Ndb0n db0 duty0 vss vss nmos_lvt nfin=2 $ 2 fins: code bit inverter, static
 Ndb1p db1 duty1 vdd vdd pmos_lvt nfin=2 $ as Ndb0p
@@ -47,42 +61,42 @@ Ndb2p db2 duty2 vdd vdd pmos_lvt nfin=2 $ as Ndb0p
 Ndb2n db2 duty2 vss vss nmos_lvt nfin=2 $ as Ndb0n
 Ndb3p db3 duty3 vdd vdd pmos_lvt nfin=2 $ as Ndb0p
 Ndb3n db3 duty3 vss vss nmos_lvt nfin=2 $ as Ndb0n
-Ntup0 a3p a2p sup0 vdd pmos_lvt nfin=2 $ 2 fins: 1 units of pull-up
-Nsup0 sup0 db0 vdd vdd pmos_lvt nfin=4 $ 4 fins: switch, twice its finger
-Ntdp0 a3p a2p sdp0 vss nmos_lvt nfin=2 $ 2 fins: 1 units of pull-down
-Nsdp0 sdp0 db0 vss vss nmos_lvt nfin=4 $ 4 fins: switch, twice its finger
-Ntup1 a3p a2p sup1 vdd pmos_lvt nfin=4 $ 4 fins: 2 units of pull-up
-Nsup1 sup1 db1 vdd vdd pmos_lvt nfin=8 $ 8 fins: switch, twice its finger
-Ntdp1 a3p a2p sdp1 vss nmos_lvt nfin=4 $ 4 fins: 2 units of pull-down
-Nsdp1 sdp1 db1 vss vss nmos_lvt nfin=8 $ 8 fins: switch, twice its finger
-Ntup2 a3p a2p sup2 vdd pmos_lvt nfin=8 $ 8 fins: 4 units of pull-up
-Nsup2 sup2 db2 vdd vdd pmos_lvt nfin=16 $ 16 fins: switch, twice its finger
-Ntdp2 a3p a2p sdp2 vss nmos_lvt nfin=8 $ 8 fins: 4 units of pull-down
-Nsdp2 sdp2 db2 vss vss nmos_lvt nfin=16 $ 16 fins: switch, twice its finger
-Ntup3 a3p a2p sup3 vdd pmos_lvt nfin=16 $ 16 fins: 8 units of pull-up
-Nsup3 sup3 db3 vdd vdd pmos_lvt nfin=32 $ 32 fins: switch, twice its finger
-Ntdp3 a3p a2p sdp3 vss nmos_lvt nfin=16 $ 16 fins: 8 units of pull-down
-Nsdp3 sdp3 db3 vss vss nmos_lvt nfin=32 $ 32 fins: switch, twice its finger
-Ntfp a3p a2p sfp vss nmos_lvt nfin=2 $ 2 fins: the fixed unit that balances code 8
-Nsfp sfp vdd vss vss nmos_lvt nfin=4 $ 4 fins: always on, as the other switches
-Ntun0 a3n a2n sun0 vdd pmos_lvt nfin=2 $ 2 fins: 1 units of pull-up
-Nsun0 sun0 db0 vdd vdd pmos_lvt nfin=4 $ 4 fins: switch, twice its finger
-Ntdn0 a3n a2n sdn0 vss nmos_lvt nfin=2 $ 2 fins: 1 units of pull-down
-Nsdn0 sdn0 db0 vss vss nmos_lvt nfin=4 $ 4 fins: switch, twice its finger
-Ntun1 a3n a2n sun1 vdd pmos_lvt nfin=4 $ 4 fins: 2 units of pull-up
-Nsun1 sun1 db1 vdd vdd pmos_lvt nfin=8 $ 8 fins: switch, twice its finger
-Ntdn1 a3n a2n sdn1 vss nmos_lvt nfin=4 $ 4 fins: 2 units of pull-down
-Nsdn1 sdn1 db1 vss vss nmos_lvt nfin=8 $ 8 fins: switch, twice its finger
-Ntun2 a3n a2n sun2 vdd pmos_lvt nfin=8 $ 8 fins: 4 units of pull-up
-Nsun2 sun2 db2 vdd vdd pmos_lvt nfin=16 $ 16 fins: switch, twice its finger
-Ntdn2 a3n a2n sdn2 vss nmos_lvt nfin=8 $ 8 fins: 4 units of pull-down
-Nsdn2 sdn2 db2 vss vss nmos_lvt nfin=16 $ 16 fins: switch, twice its finger
-Ntun3 a3n a2n sun3 vdd pmos_lvt nfin=16 $ 16 fins: 8 units of pull-up
-Nsun3 sun3 db3 vdd vdd pmos_lvt nfin=32 $ 32 fins: switch, twice its finger
-Ntdn3 a3n a2n sdn3 vss nmos_lvt nfin=16 $ 16 fins: 8 units of pull-down
-Nsdn3 sdn3 db3 vss vss nmos_lvt nfin=32 $ 32 fins: switch, twice its finger
-Ntfn a3n a2n sfn vss nmos_lvt nfin=2 $ 2 fins: the fixed unit that balances code 8
-Nsfn sfn vdd vss vss nmos_lvt nfin=4 $ 4 fins: always on, as the other switches
+Ntup0 a3p a2p sup0 vdd pmos_lvt nfin=4 $ 4 fins: 1 unit of pull-up
+Nsup0 sup0 db0 vdd vdd pmos_lvt nfin=8 $ 8 fins: switch, twice its finger
+Ntdp0 a3p a2p sdp0 vss nmos_lvt nfin=4 $ 4 fins: 1 unit of pull-down
+Nsdp0 sdp0 db0 vss vss nmos_lvt nfin=8 $ 8 fins: switch, twice its finger
+Ntup1 a3p a2p sup1 vdd pmos_lvt nfin=8 $ 8 fins: 2 units of pull-up
+Nsup1 sup1 db1 vdd vdd pmos_lvt nfin=16 $ 16 fins: switch, twice its finger
+Ntdp1 a3p a2p sdp1 vss nmos_lvt nfin=8 $ 8 fins: 2 units of pull-down
+Nsdp1 sdp1 db1 vss vss nmos_lvt nfin=16 $ 16 fins: switch, twice its finger
+Ntup2 a3p a2p sup2 vdd pmos_lvt nfin=16 $ 16 fins: 4 units of pull-up
+Nsup2 sup2 db2 vdd vdd pmos_lvt nfin=32 $ 32 fins: switch, twice its finger
+Ntdp2 a3p a2p sdp2 vss nmos_lvt nfin=16 $ 16 fins: 4 units of pull-down
+Nsdp2 sdp2 db2 vss vss nmos_lvt nfin=32 $ 32 fins: switch, twice its finger
+Ntup3 a3p a2p sup3 vdd pmos_lvt nfin=32 $ 32 fins: 8 units of pull-up
+Nsup3 sup3 db3 vdd vdd pmos_lvt nfin=64 $ 64 fins: switch, twice its finger
+Ntdp3 a3p a2p sdp3 vss nmos_lvt nfin=32 $ 32 fins: 8 units of pull-down
+Nsdp3 sdp3 db3 vss vss nmos_lvt nfin=64 $ 64 fins: switch, twice its finger
+Ntfp a3p a2p sfp vss nmos_lvt nfin=4 $ 4 fins: the fixed unit that balances code 8
+Nsfp sfp vdd vss vss nmos_lvt nfin=8 $ 8 fins: always on, as the other switches
+Ntun0 a3n a2n sun0 vdd pmos_lvt nfin=4 $ 4 fins: 1 unit of pull-up
+Nsun0 sun0 duty0 vdd vdd pmos_lvt nfin=8 $ 8 fins: switch, twice its finger
+Ntdn0 a3n a2n sdn0 vss nmos_lvt nfin=4 $ 4 fins: 1 unit of pull-down
+Nsdn0 sdn0 duty0 vss vss nmos_lvt nfin=8 $ 8 fins: switch, twice its finger
+Ntun1 a3n a2n sun1 vdd pmos_lvt nfin=8 $ 8 fins: 2 units of pull-up
+Nsun1 sun1 duty1 vdd vdd pmos_lvt nfin=16 $ 16 fins: switch, twice its finger
+Ntdn1 a3n a2n sdn1 vss nmos_lvt nfin=8 $ 8 fins: 2 units of pull-down
+Nsdn1 sdn1 duty1 vss vss nmos_lvt nfin=16 $ 16 fins: switch, twice its finger
+Ntun2 a3n a2n sun2 vdd pmos_lvt nfin=16 $ 16 fins: 4 units of pull-up
+Nsun2 sun2 duty2 vdd vdd pmos_lvt nfin=32 $ 32 fins: switch, twice its finger
+Ntdn2 a3n a2n sdn2 vss nmos_lvt nfin=16 $ 16 fins: 4 units of pull-down
+Nsdn2 sdn2 duty2 vss vss nmos_lvt nfin=32 $ 32 fins: switch, twice its finger
+Ntun3 a3n a2n sun3 vdd pmos_lvt nfin=32 $ 32 fins: 8 units of pull-up
+Nsun3 sun3 duty3 vdd vdd pmos_lvt nfin=64 $ 64 fins: switch, twice its finger
+Ntdn3 a3n a2n sdn3 vss nmos_lvt nfin=32 $ 32 fins: 8 units of pull-down
+Nsdn3 sdn3 duty3 vss vss nmos_lvt nfin=64 $ 64 fins: switch, twice its finger
+Ntfn a3n a2n sfn vdd pmos_lvt nfin=4 $ 4 fins: the fixed unit that balances code 8
+Nsfn sfn vss vdd vdd pmos_lvt nfin=8 $ 8 fins: always on, as the other switches
 
 * slicer clock drivers
 Nckp ck a3p vdd vdd pmos_lvt nfin=96 $ 96 fins: eight slicer clock inputs and 8 fF of route, under 5 ps edges
@@ -95,12 +109,12 @@ Nxckbp ckb ck vdd vdd pmos_lvt nfin=12 $ matches Nxckp
 Nxckbn ckb ck vss vss nmos_lvt nfin=12 $ matches Nxckp
 
 * junction stand-ins at 0.05 fF per fin on each drain
-Cja1p a1p vss {2.4f*cscale} $ 48 fins
-Cja1n a1n vss {2.4f*cscale} $ 48 fins
+Cja1p a1p vss {3.6f*cscale} $ 72 fins
+Cja1n a1n vss {3.6f*cscale} $ 72 fins
 Cja2p a2p vss {3.2f*cscale} $ 64 fins
 Cja2n a2n vss {3.2f*cscale} $ 64 fins
-Cja3p a3p vss {8.5f*cscale} $ 170 fins
-Cja3n a3n vss {8.5f*cscale} $ 170 fins
+Cja3p a3p vss {11.6f*cscale} $ 232 fins
+Cja3n a3n vss {11.6f*cscale} $ 232 fins
 Cjck ck vss {10.8f*cscale} $ 216 fins
 Cjckb ckb vss {10.8f*cscale} $ 216 fins
 
