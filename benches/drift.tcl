@@ -181,6 +181,7 @@ optran 1 1 1 0 1n 0
 
 # Every term of one corner at the given centring code
 proc terms {corner folder code deskew} {
+    file mkdir $folder
     puts "drift: runs at [dict get $corner name], centring code $code, deskew code $deskew"
     set flight [flights $corner $folder]
     set data [data_path $corner $folder $deskew]
@@ -216,13 +217,14 @@ if {[catch {
     # The clock path moves first. Only where its range runs out does the latest line move below
     # its floor code, by as little as brings the eyes within half a unit of the best reachable,
     # because every unit switched into a data line costs bandwidth.
-    set unit [expr {([dict get $clock 31 buffer] - [dict get $clock 0 buffer]) / 31.0}]
+    set start [expr {[dict get $clock 0 buffer] + [dict get $clock 0 c2c]}]
+    set unit [expr {([dict get $clock 31 buffer] + [dict get $clock 31 c2c] - $start) / 31.0}]
     set data_unit [expr {([dict get $data dec_delay_c$deskew] - [dict get $data dec_delay_c0]) / double($deskew)}]
     set candidates {}
     for {set shift 0} {$shift <= $deskew} {incr shift} {
         set data_delay [expr {[dict get $flight data] + [dict get $data dec_delay_c$deskew] - $shift * $data_unit}]
         for {set code 0} {$code < 32} {incr code} {
-            set clock_delay [expr {[dict get $flight clock] + [dict get $clock 0 buffer] + $code * $unit + [dict get $clock 0 c2c] + $sample}]
+            set clock_delay [expr {[dict get $flight clock] + $start + $code * $unit + $sample}]
             set error [expr {$clock_delay - $data_delay}]
             lappend candidates [list $code $shift [expr {$error - $ui * round($error / $ui)}]]
         }
@@ -266,15 +268,14 @@ foreach term {clock_stages c2c} {
 # Whole UIs are fixed by the typical run, so only the drift moves the figure
 set whole [expr {round([lead $typical_terms] / $ui)}]
 set clock_data [expr {[lead $here_terms] - $whole * $ui}]
-set names {
-    flight "clock line less line $line, pad to pad"
-    clock_stages "rx_clkbuf at centring code 0"
-    clock_units "rx_clkbuf at the centring code less code 0"
-    c2c "rx_c2c, rx_clkbuf output to ck"
-    sample "slicer clock to sampling instant"
-    data_stages "rx_linebuf at code 0 and rx_decoder"
-    data_units "rx_linebuf at the deskew code less code 0"
-}
+set names [list \
+    flight "clock line less line $line, pad to pad" \
+    clock_stages "rx_clkbuf at centring code 0" \
+    clock_units "rx_clkbuf at the centring code less code 0" \
+    c2c "rx_c2c, rx_clkbuf output to ck" \
+    sample "slicer clock to sampling instant" \
+    data_stages "rx_linebuf at code 0 and rx_decoder" \
+    data_units "rx_linebuf at the deskew code less code 0"]
 puts "drift: term at [dict get $corner name] and at tt (ps)"
 foreach {term about} $names {
     set value [dict get $here_terms $term]

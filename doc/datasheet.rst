@@ -617,6 +617,119 @@ The reference ``rx_ref`` follows the clock line's mean with −0.13 mV error, 0.
 of settling at tt (schematic, ``tclsh benches/ref.tcl tt``). At ss_hot it misses all three budgets
 (1.54 mV, 0.75 mV and 5.5 ns).
 
+Clock path
+----------
+
+The forwarded clock's 8 GHz tone enters ``rx_clkbuf``, which is an ``rx_linebuf`` whose 31 switched
+units serve as the centring delay, followed by a replica ``rx_decoder``. The clock line drives all four
+input pairs of the replica, so the line buffer carries the load of a data line (one pair in each of
+four decoders) and the replica's output swings as far as a decoded bit's. ``rx_c2c`` couples that
+output through 20 fF capacitors into two self-biased inverter stages, so the decoder's 0.19 V level
+and any offset of ``rx_clkbuf`` cannot bound it or move the clock's duty. A squaring stage with the
+duty trim and 96-fin drivers then clock sixteen slicer inputs (eight on ``ck``, eight on ``ckb``) with
+8 fF of route on each phase. ``rx_c2c`` has no tail, so its headroom is the inverters' bias, which sits
+at the trip point (0.32 to 0.35 V).
+
+.. list-table:: ``rx_c2c`` ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - ``inp``, ``inn``
+     - in
+     - replica decoder output, AC-coupled
+   * - ``duty0`` to ``duty3``
+     - in
+     - even/odd trim, binary, CMOS levels; code 8 is the middle
+   * - ``ck``, ``ckb``
+     - out
+     - slicer clocks, even slicers on ``ck`` and odd slicers on ``ckb``
+
+The duty trim moves the squaring stage's trip point in opposite directions on the two phases, which
+moves ``ckb``'s rising edge against ``ck``'s. A higher code brings ``ckb`` earlier. It is trained by
+equalising the even and odd eye centres. The coupling blocks every DC offset ahead of it, so a trim
+in ``rx_clkbuf`` would have no effect (see the design failures). ``rx_bundle`` holds the code at 8
+until the bundle has duty code ports.
+
+.. list-table:: Clock path from the clock line's RX level to ``ck`` (schematic, ``tclsh benches/c2c.tcl CORNER``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - tone at the ``rx_c2c`` pins, peak differential (mV)
+     - 218
+     - 72
+     - 159
+     - 291
+   * - ``ck`` low / high (V)
+     - −0.01 / 0.72
+     - −0.01 / 0.67
+     - −0.01 / 0.68
+     - −0.02 / 0.76
+   * - ``rx_clkbuf`` at centring code 0 (ps)
+     - 45.2
+     - 43.5
+     - 45.6
+     - 44.3
+   * - ``rx_c2c`` at centring code 0 / 31 (ps)
+     - 33.8 / 40.1
+     - 54.1 / 62.2
+     - 45.5 / 56.4
+     - 24.9 / 27.4
+   * - centring range, code 31 less code 0 (ps)
+     - 28.2
+     - 28.3
+     - 32.3
+     - 24.0
+   * - centring step, mean / code 15 to 16 (ps)
+     - 0.91 / 0.88
+     - 0.91 / 0.90
+     - 1.04 / 1.03
+     - 0.77 / 0.77
+   * - ``ckb`` less half a period after ``ck`` at duty code 8 (ps)
+     - −2.14
+     - −0.55
+     - −1.56
+     - −2.61
+   * - duty trim, code 0 / code 15 (ps)
+     - +1.65 / −5.33
+     - +6.73 / −6.77
+     - +3.68 / −6.01
+     - +0.08 / −4.87
+   * - duty trim step, mean (ps)
+     - 0.47
+     - 0.90
+     - 0.65
+     - 0.33
+   * - ``rx_linebuf`` stage 1 tail Vsd (V)
+     - 0.296
+     - 0.233
+     - 0.227
+     - 0.346
+   * - replica decoder tail Vsd, least (V)
+     - 0.143
+     - 0.167
+     - 0.133
+     - 0.128
+   * - ``rx_c2c`` inverter bias (V)
+     - 0.337
+     - 0.326
+     - 0.324
+     - 0.351
+   * - ``rx_clkbuf`` / ``rx_c2c`` power (mW)
+     - 1.45 / 0.97
+     - 2.16 / 0.86
+     - 1.58 / 0.78
+     - 1.18 / 1.23
+
+The ``rx_c2c`` power includes the sixteen slicer clock inputs and their route. At ff_cold the trim's
+code 0 only just reaches the skew at code 8, so the trim's range is centred about 2 ps off the
+untrimmed skew there.
+
 Lane
 ----
 

@@ -168,9 +168,44 @@ Slicer speed
    latch tail ran on ck itself, and it made wrong decisions at ss_hot, because the latch nodes were not
    reset in time. The latch tail now switches one gate later and the latch nodes have their own reset.
 
+Clock path
+----------
+
 Clock converter duty
-   An all-inverter converter took about 44 ps. Two CML stages drive AC-coupled inverters, and a 2.9 ps
-   high-time error at ff_cold is held under 1 ps by weak cross-coupling of ck and ckb.
+   An all-inverter converter took about 44 ps. The first converter used two PMOS CML stages into
+   AC-coupled inverters, and weak cross-coupling of ck and ckb held its 2.9 ps high-time error at
+   ff_cold under 1 ps. The cross-coupling stays in the present converter.
+
+Clock buffer without gain at the slow corners
+   The eight-stage line buffer gave the clock path a gain of 0.1 at ss_hot and ss_cold, so ``rx_c2c``
+   never switched there. ``rx_clkbuf`` is now built on the current-mode ``rx_linebuf``. With the clock
+   on one input of the replica decoder the tone reached ``rx_c2c`` at 19 mV at ss_hot, too little to
+   switch it within a period, so the replica now takes the clock on all four inputs, as a decoded bit
+   sums four lines. That gives 72 mV at ss_hot (``tclsh benches/c2c.tcl ss_hot``). Fixed.
+
+Converter input at the decoder's level
+   The PMOS-input converter could not run from the decoder's output level (review case R13). Its input
+   is now AC-coupled into self-biased inverters, so it takes any level. Fixed.
+
+CML gain stages at the coupled input
+   NMOS pairs with resistor loads at a 0.5 V input level, their tails mirrored from a diode and a
+   resistor, ran their tails in triode at 0.665 V and gave a gain of 0.7 over two stages at ss_hot (a
+   deck run outside the benches). The converter uses self-biased inverters instead.
+
+Duty trim in the clock buffer
+   A current DAC that steered 1.5 µA units into the replica decoder's loads moved ck's high time by
+   0.07 ps over its whole range at tt, because ``rx_c2c``'s coupling removes every DC offset ahead of
+   it. The trim moved into ``rx_c2c``'s squaring stage. Its first version moved both phases' trip
+   points the same way, which changes each phase's high time but hardly moves ckb against ck, so the
+   two phases now move in opposite directions. With 2-fin units its range (3.9 ps at tt) did not reach
+   the untrimmed skew of −2.2 ps, so the unit is now 4 fins. Fixed.
+
+Even and odd clock skew
+   Each phase of ``rx_c2c`` is a single-ended inverter chain, so the tone's common-mode part moves ckb
+   against ck. Diode-connected and cross-coupled inverters on the first stage reject it and brought the
+   untrimmed skew at ss_hot from −3.6 to −1.3 ps (c2c bench, before the trim's unit was doubled). The
+   skew at code 8 is −0.6 to −2.6 ps over the corners and the trim takes it out, though at ff_cold
+   only at code 0.
 
 Lane
 ----
