@@ -218,7 +218,12 @@ proc pulses {} {
             append body "meas tran base_${pulse}_$bit avg d$bit from=[format %.4g [expr {$start - 0.3e-9}]] to=$before\n"
             append body "meas tran high_${pulse}_$bit max d$bit from=$from to=$to\n"
             append body "meas tran low_${pulse}_$bit min d$bit from=$from to=$to\n"
-            append body "meas tran when_${pulse}_$bit max_at d$bit from=$from to=$to\n"
+            if {$pulse == $bit} {
+                append body "meas tran when_$bit max_at d$bit from=$from to=$to\n"
+                append body "let later = when_$bit + $ui\nlet earlier = when_$bit - $ui\n"
+                append body "meas tran post_$bit find d$bit at=\$&later\nmeas tran pre_$bit find d$bit at=\$&earlier\n"
+                lappend names post_$bit pre_$bit
+            }
             foreach name "base_${pulse}_$bit high_${pulse}_$bit low_${pulse}_$bit" {
                 lappend names $name
             }
@@ -296,6 +301,8 @@ foreach bit {0 1 2 3} mode $modes {
         set worst [expr {max($worst, $swing)}]
     }
     spice::figure ${mode}_cursor_mv [expr {$cursor * 1e3}] "half the peak of a one-bit pulse through the channel"
+    spice::figure ${mode}_post_mv [expr {([dict get $pulse post_$bit] - $base) / 2 * 1e3}] "one bit after the peak"
+    spice::figure ${mode}_pre_mv [expr {([dict get $pulse pre_$bit] - $base) / 2 * 1e3}] "one bit before the peak"
     spice::figure ${mode}_xtalk_pct [expr {$cursor > 0 ? 100 * $worst / $cursor : 100}] "largest other-mode pulse against the cursor"
     if {$cursor * 1e3 < [dict get $budgets cursor_mv]} {
         note "$mode: cursor [format %.1f [expr {$cursor * 1e3}]] mV is below the [dict get $budgets cursor_mv] mV budget"

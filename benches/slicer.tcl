@@ -99,8 +99,9 @@ proc bits {code} {
 }
 
 # Deck: rx_c2c on eight slicers, each with its own rx_trim
-puts "slicer: rx_c2c driving eight rx_slicer with rx_trim at [dict get $corner name], $cycles cycles"
-set body "[spice::header $corner][spice::cells]
+proc slicer_deck {} {
+    global corner common clock_amplitude source_r source_c pairs cycles settle period half stop vdd
+    set body "[spice::header $corner][spice::cells]
 vc2c vddc2c 0 {vdd}
 vslicers vddslice 0 {vdd}
 vtrims vddtrim 0 {vdd}
@@ -117,28 +118,32 @@ Xc2c clockp clockn ck ckb vddc2c 0 rx_c2c
 croutep ck 0 {4f*wirex*cscale}
 crouten ckb 0 {4f*wirex*cscale}
 "
-foreach {pair setting} $pairs {
-    if {[dict exists $setting ramp]} {
-        append body [differential in$pair [ramp_points [dict get $setting ramp]]]
-    } else {
-        append body [differential in$pair [edge_points [dict get $setting edges]]]
-    }
-    foreach side {even odd} clock {ck ckb} {
-        set name $pair$side
-        append body "Xtrim$name[bits [dict get $setting $side]] trimp$name trimn$name vddtrim 0 rx_trim
+    foreach {pair setting} $pairs {
+        if {[dict exists $setting ramp]} {
+            append body [differential in$pair [ramp_points [dict get $setting ramp]]]
+        } else {
+            append body [differential in$pair [edge_points [dict get $setting edges]]]
+        }
+        foreach side {even odd} clock {ck ckb} {
+            set name $pair$side
+            append body "Xtrim$name[bits [dict get $setting $side]] trimp$name trimn$name vddtrim 0 rx_trim
 Xslicer$name in${pair}p in${pair}n $clock trimp$name trimn$name q$name qb$name vddslice 0 rx_slicer
 Nloadp$name ql$name q$name vddload vddload pmos_lvt nfin=2
 Nloadn$name ql$name q$name 0 0 nmos_lvt nfin=2
 Nloadbp$name qbl$name qb$name vddload vddload pmos_lvt nfin=2
 Nloadbn$name qbl$name qb$name 0 0 nmos_lvt nfin=2
 "
+        }
     }
+    return "$body[cycle_control]"
 }
 
 # Per cycle: clock edges at the slicers, the decisions, the rx_c2c input crossing and the pair d edge
-set begin [measure_start 0]
-set end [measure_start $cycles]
-append body "
+proc cycle_control {} {
+    global cycles settle period half stop vdd
+    set begin [measure_start 0]
+    set end [measure_start $cycles]
+    set body "
 .control
 set noaskquit
 tran 1p $stop
@@ -159,11 +164,11 @@ while cycle < $cycles
   let early = start - 20p
   meas tran tedge when edgein=0 cross=1 td=\$&early
 "
-foreach pair {a b c d} {
-    append body "  meas tran d${pair}even find v(q${pair}even) at=\$&tcknext\n"
-    append body "  meas tran d${pair}odd find v(q${pair}odd) at=\$&tckbnext\n"
-}
-append body "  let tq = 0
+    foreach pair {a b c d} {
+        append body "  meas tran d${pair}even find v(q${pair}even) at=\$&tcknext\n"
+        append body "  meas tran d${pair}odd find v(q${pair}odd) at=\$&tckbnext\n"
+    }
+    append body "  let tq = 0
   if (ddeven - $half) * (last - $half) < 0
     meas tran tq when v(qdeven)=$half cross=1 td=\$&tck
   end
@@ -185,12 +190,15 @@ echo \"slicer_power_mw = \$&slicer_power_mw\"
 echo \"trim_power_mw = \$&trim_power_mw\"
 echo bench done
 .endc"
+    return $body
+}
 
-set log [spice::run $folder slicer "rx_c2c, eight rx_slicer and rx_trim" $body]
+# Step 1: the slicers on their ramps and edges; a failed measure keeps its old value, so any
+# failure in the log is fatal
+puts "slicer: rx_c2c driving eight rx_slicer with rx_trim at [dict get $corner name], $cycles cycles"
+set log [spice::run $folder slicer "rx_c2c, eight rx_slicer and rx_trim" [slicer_deck]]
 set values [spice::values $log {c2c_input_mv c2c_power_mw slicer_power_mw trim_power_mw}]
 puts "slicer: simulation done, reading $cycles cycles"
-
-# A failed measure keeps its old value, so any failure in the log is fatal
 foreach line [split $log \n] {
     if {[regexp -nocase {^\s*error|meas\S*\s.*failed} $line]} {
         puts "FAIL: ngspice reported: [string trim $line]"
@@ -347,6 +355,116 @@ spice::figure c2c_input_mv [dict get $values c2c_input_mv] "peak differential at
 spice::figure c2c_power_mw [dict get $values c2c_power_mw]
 spice::figure slicer_power_mw [dict get $values slicer_power_mw] "eight slicers with their clock inverters"
 spice::figure trim_power_mw [dict get $values trim_power_mw] "eight DACs"
+
+# Step 2: offset of the path ahead of the slicers over fixed mismatch seeds
+# Every device of four rx_linebuf and four rx_decoder takes a Vth shift of 15 mV/sqrt(fins) from a
+# seeded Gaussian; rx_ref stays nominal (bits 1 to 3 cancel its error), and the slicer pair's own
+# part is its Pelgrom estimate.
+proc gaussian {} {
+    set u [expr {max(rand(), 1e-12)}]
+    return [expr {sqrt(-2 * log($u)) * cos(2 * acos(-1) * rand())}]
+}
+
+# One cell's subcircuit under a new name, every device with its own Vth shift
+proc mismatched {cell name} {
+    set handle [open [file join $spice::root cells $cell.sp]]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.(subckt|ends) } $line]} {
+            set line [string map [list " $cell" " $name"] $line]
+        } elseif {[regexp {^N\S+ .*nfin=(\d+) nf=(\d+)} $line -> nfin nf]} {
+            set sigma [expr {0.015 / sqrt($nfin * $nf)}]
+            set shift [format %.6f [expr {$sigma * [gaussian]}]]
+            regsub {\$.*$} $line "" line
+            set line "[string trimright $line] delvtrand=$shift"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# Settings of each bit's decoder, as the receiver bundle gives them
+proc decoder_settings {} {
+    set handle [open [file join $spice::root cells levels rx_bundle.sp]]
+    set text [read $handle]
+    close $handle
+    set settings {}
+    foreach bit {0 1 2 3} {
+        if {![regexp -line "^Xdec$bit .* rx_decoder(.*)\$" $text -> values]} {
+            error "rx_bundle has no decoder for bit $bit"
+        }
+        lappend settings [string trim $values]
+    }
+    return $settings
+}
+
+proc path_offsets {seeds} {
+    global corner folder common
+    set hadamard {t0 {1 1 1 1} t1 {1 1 -1 -1} t2 {1 -1 1 -1} t3 {1 -1 -1 1}}
+    set offsets {}
+    foreach seed $seeds {
+        expr {srand($seed)}
+        set body "[spice::header $corner][spice::cells]"
+        for {set line 1} {$line <= 4} {incr line} {
+            append body "[mismatched rx_linebuf rx_linebuf_$line]\n"
+        }
+        for {set bit 0} {$bit < 4} {incr bit} {
+            append body "[mismatched rx_decoder rx_decoder_$bit]\n"
+        }
+        append body "vdd vdd 0 {vdd}\nvclock clockdrive 0 0.222\nrclock clockdrive clk {70*rscale}\nXclockterm clk vdd 0 term70\nXref clk ref vdd 0 rx_ref\n"
+        for {set line 1} {$line <= 4} {incr line} {
+            append body "vline$line drive$line 0 0.222\nrline$line drive$line in$line {70*rscale}\nXterm$line in$line vdd 0 term70\n"
+            append body "Xline$line in$line ref 0 0 0 0 0 o${line}p o${line}n vdd 0 rx_linebuf_$line\n"
+        }
+        foreach bit {0 1 2 3} mode {t0 t1 t2 t3} settings [decoder_settings] {
+            set pins {}
+            foreach line {1 2 3 4} sign [dict get $hadamard $mode] {
+                lappend pins {*}[expr {$sign > 0 ? "o${line}p o${line}n" : "o${line}n o${line}p"}]
+            }
+            append body "Xdec$bit $pins dec${bit}p dec${bit}n vdd 0 rx_decoder_$bit $settings\n"
+        }
+        append body ".control\nset noaskquit\nop\n"
+        foreach bit {0 1 2 3} {
+            append body "let offset$bit = (v(dec${bit}p)-v(dec${bit}n))*1e3\necho \"offset$bit = \$&offset$bit\"\n"
+        }
+        append body "echo bench done\n.endc"
+        set log [spice::run $folder offset_$seed "receive path offset, seed $seed" $body]
+        set values [spice::values $log {offset0 offset1 offset2 offset3}]
+        lappend offsets [lmap bit {0 1 2 3} {dict get $values offset$bit}]
+    }
+    return $offsets
+}
+
+set seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
+set offsets [path_offsets $seeds]
+puts "slicer: path offsets over [llength $seeds] seeds done"
+set pair_sigma [expr {15.0 * sqrt(2.0 / 12)}]
+set worst_sigma 0
+foreach bit {0 1 2 3} {
+    set column [lmap row $offsets {lindex $row $bit}]
+    set average [mean $column]
+    set spread [expr {sqrt([tcl::mathop::+ {*}[lmap value $column {expr {($value - $average) ** 2}}]] / ([llength $column] - 1))}]
+    set total [expr {sqrt($spread ** 2 + $pair_sigma ** 2)}]
+    set worst_sigma [expr {max($worst_sigma, $total)}]
+    spice::figure path_offset_sigma_mv_b$bit $spread "four rx_linebuf and rx_decoder $bit, [llength $seeds] seeds"
+}
+spice::figure slicer_pair_sigma_mv $pair_sigma "Pelgrom estimate of the 12-fin input pair"
+spice::figure offset_sigma_mv $worst_sigma "worst bit, path and slicer pair together"
+spice::figure trim_cover_sigma [expr {$range / $worst_sigma}] "trim half-range over the worst offset sigma"
+if {$range < 5 * $worst_sigma} {
+    puts "note: the trim covers [format %.2f [expr {$range / $worst_sigma}]] sigma of the path offset, short of 5"
+}
+
+# Step 3: headroom of the slicer's input pair with the clock high and the inputs at their level
+set body "[spice::header $corner][spice::cells]vdd vdd 0 {vdd}\nvck ck 0 {vdd}\nvinp inp 0 $common\nvinn inn 0 $common
+Xtrim 0 0 0 0 0 vdd trimp trimn vdd 0 rx_trim\nXslicer inp inn ck trimp trimn q qb vdd 0 rx_slicer
+.control\nset noaskquit\nop\nlet tail_vsd = v(vdd)-v(xslicer.tail)\nlet pair_vsg = v(xslicer.tail)-v(inp)
+echo \"tail_vsd = \$&tail_vsd\"\necho \"pair_vsg = \$&pair_vsg\"\necho bench done\n.endc"
+set headroom [spice::values [spice::run $folder headroom "rx_slicer with its clock high" $body] {tail_vsd pair_vsg}]
+spice::figure slicer_tail_vsd_v [dict get $headroom tail_vsd] "clock high, inputs at [format %.2f $common] V"
+spice::figure slicer_pair_vsg_v [dict get $headroom pair_vsg]
 
 # Checks against the block targets
 if {$step_min <= 0} { fail "trim is not monotonic: steps $steps mV" }

@@ -1,11 +1,11 @@
 * rx_decoder summing decoder with CTLE zero
 
-.subckt rx_decoder a1p a1n a2p a2n a3p a3n a4p a4n outp outn vdd vss rshunt=40k rdeg=1.2k cdeg=200f
+.subckt rx_decoder a1p a1n a2p a2n a3p a3n a4p a4n outp outn vdd vss rshunt=40k rdeg=3k cdeg=100f
 
 * settings per decoded bit, the defaults being t2
-*   t0        rshunt=1.3k   rdeg=300    cdeg=60f
-*   t1, t3    rshunt=3.3k   rdeg=700    cdeg=120f
-*   t2        rshunt=40k    rdeg=1.2k   cdeg=200f
+*   t0        rshunt=2k     rdeg=700    cdeg=40f
+*   t1, t3    rshunt=4k     rdeg=1.5k   cdeg=80f
+*   t2        rshunt=40k    rdeg=3k     cdeg=100f
 
 * constant-gm bias, a copy of rx_linebuf's
 * The tails then follow rx_linebuf's output current over the corners, so the pairs' Vsg and with it the

@@ -33,10 +33,10 @@ Xc2c ckp ckn ck ckb vdd vss rx_c2c
 
 * decoders, Hadamard signs by wiring: a line whose sign is negative enters swapped
 * Gain trim and CTLE per mode, from each mode's loss at 8 GHz (t0 least, t2 most)
-Xdec0 o1p o1n o2p o2n o3p o3n o4p o4n dec0p dec0n vdd vss rx_decoder rshunt=940 rdeg=1160 cdeg=28f
-Xdec1 o1p o1n o2p o2n o3n o3p o4n o4p dec1p dec1n vdd vss rx_decoder rshunt=1.65k rdeg=570 cdeg=120f
-Xdec2 o1p o1n o2n o2p o3p o3n o4n o4p dec2p dec2n vdd vss rx_decoder rshunt=40k rdeg=950 cdeg=160f
-Xdec3 o1p o1n o2n o2p o3n o3p o4p o4n dec3p dec3n vdd vss rx_decoder rshunt=1.65k rdeg=570 cdeg=120f
+Xdec0 o1p o1n o2p o2n o3p o3n o4p o4n dec0p dec0n vdd vss rx_decoder rshunt=2k rdeg=700 cdeg=40f
+Xdec1 o1p o1n o2p o2n o3n o3p o4n o4p dec1p dec1n vdd vss rx_decoder rshunt=4k rdeg=1.5k cdeg=80f
+Xdec2 o1p o1n o2n o2p o3p o3n o4n o4p dec2p dec2n vdd vss rx_decoder rshunt=40k rdeg=3k cdeg=100f
+Xdec3 o1p o1n o2n o2p o3n o3p o4p o4n dec3p dec3n vdd vss rx_decoder rshunt=4k rdeg=1.5k cdeg=80f
 
 * slicers: even on ck, odd on ckb, each with its own trim
 Xslice0e dec0p dec0n ck t0p t0n q0e q0eb vdd vss rx_slicer
