@@ -71,7 +71,7 @@ proc receiver {} {
         append text "Xdec$bit $pins dec${bit}p dec${bit}n vdddec 0 rx_decoder $settings\n"
         foreach side {a b} {
             append text "Xslice$bit$side dec${bit}p dec${bit}n 0 tp$bit$side tn$bit$side q$bit$side qb$bit$side vddslice 0 rx_slicer\n"
-            append text "Xtrim$bit$side 0 0 0 0 0 vddslice tp$bit$side tn$bit$side vddslice 0 rx_trim\n"
+            append text "Xtrim$bit$side 0 0 0 0 0 0 vddslice tp$bit$side tn$bit$side vddslice 0 rx_trim\n"
         }
     }
     return $text

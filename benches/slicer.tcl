@@ -25,10 +25,10 @@ set clock_amplitude 0.062
 
 # Ramps (peak differential, V) and trim codes of the even and odd slicer on each pair
 set pairs {
-    a {ramp 0.012 even 32 odd 32}
-    b {ramp 0.075 even 0 odd 63}
-    c {ramp 0.040 even 16 odd 48}
-    d {edges 0.002 even 32 odd 32}
+    a {ramp 0.012 even 64 odd 64}
+    b {ramp 0.120 even 0 odd 127}
+    c {ramp 0.060 even 32 odd 96}
+    d {edges 0.002 even 64 odd 64}
 }
 
 # Sliding edges on pair d: one per cycle, each 1.5 ps later against the clock than the last
@@ -92,7 +92,7 @@ proc edge_points {amplitude} {
 
 proc bits {code} {
     set text ""
-    for {set bit 0} {$bit < 6} {incr bit} {
+    for {set bit 0} {$bit < 7} {incr bit} {
         append text " [expr {($code >> $bit) & 1 ? "high" : "0"}]"
     }
     return $text
@@ -331,22 +331,22 @@ proc trip {pair side} {
 
 set offset [trip a even]
 set offset_odd [trip a odd]
-set trips [dict create 0 [trip b even] 16 [trip c even] 32 $offset 48 [trip c odd] 63 [trip b odd]]
+set trips [dict create 0 [trip b even] 32 [trip c even] 64 $offset 96 [trip c odd] 127 [trip b odd]]
 puts "slicer: trip points (mV) by code: $trips"
 set steps {}
-foreach {low high} {0 16 16 32 32 48 48 63} {
+foreach {low high} {0 32 32 64 64 96 96 127} {
     lappend steps [expr {([dict get $trips $low] - [dict get $trips $high]) / ($high - $low)}]
 }
-set step_mean [expr {([dict get $trips 0] - [dict get $trips 63]) / 63.0}]
+set step_mean [expr {([dict get $trips 0] - [dict get $trips 127]) / 127.0}]
 set step_max [tcl::mathfunc::max {*}$steps]
 set step_min [tcl::mathfunc::min {*}$steps]
-set range [expr {min([dict get $trips 0] - $offset, $offset - [dict get $trips 63])}]
+set range [expr {min([dict get $trips 0] - $offset, $offset - [dict get $trips 127])}]
 
-spice::figure offset_mv $offset "trip point of the even slicer at code 32"
-spice::figure offset_odd_mv $offset_odd "trip point of the odd slicer at code 32"
-spice::figure trim_step_mv $step_mean "mean step, codes 0 to 63"
-spice::figure trim_step_max_mv $step_max "largest of the steps between codes 0, 16, 32, 48, 63"
-spice::figure trim_range_mv $range "smaller side of the trim range around code 32"
+spice::figure offset_mv $offset "trip point of the even slicer at code 64"
+spice::figure offset_odd_mv $offset_odd "trip point of the odd slicer at code 64"
+spice::figure trim_step_mv $step_mean "mean step, codes 0 to 127"
+spice::figure trim_step_max_mv $step_max "largest of the steps between codes 0, 32, 64, 96, 127"
+spice::figure trim_range_mv $range "smaller side of the trim range around code 64"
 spice::figure clock_to_q_ps $clock_to_q "largest, 2 mV input, ck rising to q at vdd/2"
 spice::figure sample_ps $sample_ps "sampling instant after ck rising at the slicer pin"
 spice::figure c2c_delay_ps $c2c_delay "input zero crossing to ck rising"
@@ -457,14 +457,13 @@ if {$range < 5 * $worst_sigma} {
     puts "note: the trim covers [format %.2f [expr {$range / $worst_sigma}]] sigma of the path offset, short of 5"
 }
 
-# Step 3: headroom of the slicer's input pair with the clock high and the inputs at their level
+# Step 3: gate drive of the slicer's input pair as evaluation starts, its clocked tail being a switch
 set body "[spice::header $corner][spice::cells]vdd vdd 0 {vdd}\nvck ck 0 {vdd}\nvinp inp 0 $common\nvinn inn 0 $common
-Xtrim 0 0 0 0 0 vdd trimp trimn vdd 0 rx_trim\nXslicer inp inn ck trimp trimn q qb vdd 0 rx_slicer
-.control\nset noaskquit\nop\nlet tail_vsd = v(vdd)-v(xslicer.tail)\nlet pair_vsg = v(xslicer.tail)-v(inp)
-echo \"tail_vsd = \$&tail_vsd\"\necho \"pair_vsg = \$&pair_vsg\"\necho bench done\n.endc"
-set headroom [spice::values [spice::run $folder headroom "rx_slicer with its clock high" $body] {tail_vsd pair_vsg}]
-spice::figure slicer_tail_vsd_v [dict get $headroom tail_vsd] "clock high, inputs at [format %.2f $common] V"
-spice::figure slicer_pair_vsg_v [dict get $headroom pair_vsg]
+Xtrim 0 0 0 0 0 0 vdd trimp trimn vdd 0 rx_trim\nXslicer inp inn ck trimp trimn q qb vdd 0 rx_slicer
+.control\nset noaskquit\nop\nlet pair_vsg = v(xslicer.tail)-v(inp)
+echo \"pair_vsg = \$&pair_vsg\"\necho bench done\n.endc"
+set headroom [spice::values [spice::run $folder headroom "rx_slicer with its clock high" $body] {pair_vsg}]
+spice::figure slicer_pair_vsg_v [dict get $headroom pair_vsg] "clock high, inputs at [format %.2f $common] V"
 
 # Checks against the block targets
 if {$step_min <= 0} { fail "trim is not monotonic: steps $steps mV" }

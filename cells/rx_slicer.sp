@@ -11,10 +11,10 @@ Nckdn ckd ckb vss vss nmos_lvt nfin=8 $ 8 fins: drives 24 fins of latch tail and
 Ntail tail ckb vdd vdd pmos_lvt nfin=12 $ 12 fins: fastest decision for the power, larger was slower
 Ninp dp inp tail vdd pmos_lvt nfin=12 $ 12 fins: 5 mV pair sigma, under 1 fF per input
 Ninn dn inn tail vdd pmos_lvt nfin=12 $ 12 fins: matches Ninp
-Ntrimp dp trimp tail vdd pmos_lvt nfin=2 $ 2 fins: gain 0.18 of the input pair, so 8.3 mV per code from rx_trim is 1.5 mV here
-Ntrimn dn trimn tail vdd pmos_lvt nfin=2 $ 2 fins: matches Ntrimp
-Nresdp dp ckb vss vss nmos_lvt nfin=3 $ 3 fins: empties dp within the low phase at ss_hot
-Nresdn dn ckb vss vss nmos_lvt nfin=3 $ 3 fins: matches Nresdp
+Ntrimp dp trimp tail vdd pmos_lvt nfin=4 $ 4 fins: gain 0.3 of the input pair, so 4.2 mV per code from rx_trim is about 1.3 mV here
+Ntrimn dn trimn tail vdd pmos_lvt nfin=4 $ 4 fins: matches Ntrimp
+Nresdp dp ckb vss vss nmos_lvt nfin=4 $ 4 fins: empties dp and the trim pair drain within the low phase at ss_hot
+Nresdn dn ckb vss vss nmos_lvt nfin=4 $ 4 fins: matches Nresdp
 
 * latch stage
 Nswp lp dp vdd vdd pmos_lvt nfin=6 $ 6 fins: holds lp high against the latch until dp rises
@@ -46,9 +46,9 @@ Nkqbn qb q vss vss nmos_lvt nfin=1 $ 1 fin: keeper
 * junction stand-ins at 0.05 fF per fin on each drain or internal source
 Cjckb ckb vss {0.7f*cscale} $ 14 fins
 Cjckd ckd vss {0.8f*cscale} $ 16 fins
-Cjtail tail vss {2.0f*cscale} $ 40 fins
-Cjdp dp vss {0.85f*cscale} $ 17 fins
-Cjdn dn vss {0.85f*cscale} $ 17 fins
+Cjtail tail vss {2.2f*cscale} $ 44 fins
+Cjdp dp vss {1.0f*cscale} $ 20 fins
+Cjdn dn vss {1.0f*cscale} $ 20 fins
 Cjlp lp vss {1.15f*cscale} $ 23 fins
 Cjln ln vss {1.15f*cscale} $ 23 fins
 Cjltail ltail vss {2.0f*cscale} $ 40 fins

@@ -141,26 +141,80 @@ Receiver
 --------
 
 Line buffer gain at ss_hot
-   Each of the eight stages has a gain of gm/Id times a load voltage near 0.1 V, and gm/Id falls from
-   7.8 at tt to 5.35 at ss_hot. Over eight stages the DC gain falls to 0.012 at ss_hot. A constant-gm
-   bias did not help, because the tails leave saturation at 0.665 V. Open.
+   Each of the eight resistor-loaded stages had a gain of gm/Id times a load voltage near 0.1 V, and
+   gm/Id falls from 7.8 at tt to 5.35 at ss_hot, so the DC gain fell to 0.012 at ss_hot. A constant-gm
+   bias did not help, because the tails left saturation at 0.665 V. The line buffer is now current-mode
+   and the attempts on it went as follows (DC gain tt / ss_hot / ss_cold / ff_cold, schematic, from
+   scratch runs of the line buffer loaded by decoder-like gates).
 
-Line buffer bandwidth at high codes
-   Real poles at this gm per unit capacitance cannot carry a 33 ps range above about 5 GHz at code 31.
-   Series resistors between stages cut the code-0 bandwidth to 8.3 GHz and were dropped. The last stage
-   was raised to 40 fins and 800 µA to drive the decoders, which brought code 0 to 10.1 GHz. Open.
+   - NMOS diodes of 16 fins under the first pair sat at 0.43 V and left the pair 0.065 V of Vsd, so
+     it ran in triode: 0.74 / 0.37 / 0.59 / 0.93.
+   - Weak-inversion diodes of 128 fins gave the pair 0.18 V: 1.08 / 0.75 / 1.01 / 1.13.
+   - A constant-gm bias made the unit delay track over the corners, but its current rises with
+     temperature, and at ss_hot the tails and mirrors ran into triode again: 1.00 / 0.41 / 0.77 / 1.14.
+   - Bleed sinks that take half the tail current at the first diodes let every later stage run at
+     half the current with the whole signal, and a 208-fin pair at 0.9 µA a fin: 2.46 / 1.66 / 2.43 /
+     2.51.
+   - The output level shift for the decoder pairs (150 Ω) costs Nm4p some Vsd at ss_hot:
+     3.01 / 1.49 / 2.70 / 3.36 (``tclsh benches/deskew.tcl CORNER``).
+
+   A bias of the I·R kind (14 kΩ) gave 1.85 at ss_hot but spread the unit delay over the corners by
+   1.9 times, which left ff_cold 22.6 ps of range. Open at 1.49, 0.01 under the 1.5 budget.
+
+Line buffer bandwidth at code 0 and at the trained codes
+   The resistor-loaded buffer reached 13.3 GHz at code 0 but 7.0 GHz at code 15 at ss_hot. The
+   current-mode buffer reaches 8.5 GHz at code 0 and 4.3 GHz at code 15 at ss_hot. Its five poles (the
+   line, the first diodes, two mirror nodes and the shifted output) sit between 15 and 25 GHz each,
+   and the mirror after the weak-inversion first diodes must run at their density, so its 68-fin drain
+   loads the next node. A switched unit adds its whole time constant to the pole it sits on, while
+   the step's half-level delay counts only about two thirds of it, so the bandwidth falls faster
+   than the delay rises. With four unit nodes a Gaussian estimate needs about 12.5 GHz at code 0 for
+   10 GHz at the 15 ps of a trained code. Attempts, bandwidth at code 13 at ss_hot: switches of 2, 4
+   and 8 fins a unit gave 4.25, 4.54 and 4.62 GHz (the larger switch costs code 0 through its own
+   capacitance); weighting the units onto the first diodes gave 4.39 GHz; spreading them over four
+   nodes gave 4.60 GHz; dropping the two middle mirror stages shortened the delay by 10 ps but gave
+   7.8 GHz at code 0 and 4.2 GHz at code 13, because the units then crowd two nodes. Open.
 
 Reference ripple and error
    Kickback from five line buffers into 100 fF gave 1.03 mV of ripple, so the output capacitor is 1 pF.
    The output device ran at 0.11 V against the mirror diode's 0.3 V and gave a 2 mV error. It now has
    24 fins.
 
-Decoder gain
-   Gain 2 from four pairs at a 0.25 V output common mode needs a gm/Id of 32. NMOS bleed sinks take
-   most of the current, and a common-mode loop drives them, because with no loop the common mode fell to
-   0.15 V at ss_cold. The target comes from a supply divider, because the reference diode moved ±15 %.
-   Four drain loads on one output still cap gain times bandwidth near 21 GHz per input, so the gain per
-   input is 0.33 to 0.80 by mode and the main cursor about 44 mV at tt. Open.
+Decoder gain and main cursor
+   Four pairs on one output cap the gain per input, because the output carries all four pairs'
+   current and their drains. Attempts (bit 2's DC gain from a line to its decoder output, in dB, at
+   tt / ss_hot / ss_cold / ff_cold, schematic scratch runs):
+
+   - PMOS pairs at the density of the line buffer's output diodes behind a 600 Ω shift left the
+     line buffer's output mirror in triode at ss_hot.
+   - Pseudo-differential mirror inputs with their own source resistors leave no room for a zero and
+     gave 3.5 / −8.6 / 0.0 / 7.2.
+   - Pairs at a quarter of the diode density behind a 150 Ω shift, 160-fin tails, a 0.19 V output and
+     a bleed at 40 fins gave 7.6 / −1.4 / 6.1 / 9.3.
+   - The I·R bias above raised the ss_hot cursor by 15 % and was not kept, for the deskew range.
+   - Retuning the zeros for these pairs raised the t0 cursor at ss_hot from 17.8 to 28.9 mV and left
+     bits 1 to 3 within 1 mV.
+
+   The main cursor through the channel is 28.9, 18.9, 15.7 and 18.8 mV on bits 0 to 3 at ss_hot
+   against the 70 mV budget (``tclsh benches/decoder.tcl ss_hot``). Open.
+
+Decoded crosstalk from the deskew codes
+   A one-bit pulse on t0 puts 30 % of bit 1's and bit 3's cursor on them at ss_hot, and t1 and t3 put
+   24 % on bit 2. The decoders' inputs match (spread 0 %), so the crosstalk comes from the lines
+   themselves: line 3 runs at code 4 and the others at code 14, so their line buffers differ in
+   bandwidth (6.5 against 4.5 GHz) as well as in delay, and a decoder that subtracts them keeps the
+   difference. Deskew by switched loads cannot avoid this while a unit costs bandwidth. Open.
+
+Receive noise
+   Bit 2's output carries 2.4 mV rms at ss_hot (10 MHz to 20 GHz, ``tclsh benches/decoder.tcl
+   ss_hot``), against the 1.2 mV budget. Four line buffers at gains of 1.5 to 3 feed each decoder, and
+   the mirror chain's diodes are its main sources. Open.
+
+Slicer offset coverage
+   Over 16 fixed seeds, four line buffers and a decoder put 15.7 to 17.6 mV of offset sigma on the
+   slicer input at tt, 7.8 to 8.8 mV at ss_hot, and the slicer pair adds about 6.1 mV. A six-bit trim
+   of ±39 mV covered 2.1 sigma at tt. The trim now has a seventh bit and a twice wider trim pair in the
+   slicer, for about ±80 mV at the same 1.26 mV step.
 
 Slicer speed
    A PMOS StrongARM resolved 2 mV in about 60 ps at tt, with three devices stacked at 0.7 V. The slicer

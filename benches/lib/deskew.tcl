@@ -50,14 +50,14 @@ Xref clk ref vddref 0 rx_ref
 [code_sources]"
 }
 
-# Two slicers with their trims at code 32 on a decoder output, clock held low
+# Two slicers with their trims at code 64 on a decoder output, clock held low
 # Only the measured decoder carries them, because the other three decoders' outputs do not reach
 # the line buffer.
 proc deskew::slicers {name plus minus supply} {
     set text ""
     foreach side {a b} {
         append text "X${name}s$side $plus $minus 0 ${name}t${side}p ${name}t${side}n ${name}q$side ${name}qb$side $supply 0 rx_slicer\n"
-        append text "X${name}t$side 0 0 0 0 0 $supply ${name}t${side}p ${name}t${side}n $supply 0 rx_trim\n"
+        append text "X${name}t$side 0 0 0 0 0 0 $supply ${name}t${side}p ${name}t${side}n $supply 0 rx_trim\n"
     }
     return $text
 }

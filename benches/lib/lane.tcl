@@ -181,7 +181,7 @@ proc lane::receiver {codes} {
     }
     lappend nets {*}[code_nets [dict get $codes centre] 5]
     foreach trim [dict get $codes trim] {
-        lappend nets {*}[code_nets $trim 6]
+        lappend nets {*}[code_nets $trim 7]
     }
     return "Xrx r1 r2 r3 r4 rc\n+ $nets\n+ q0e q0o q1e q1o q2e q2o q3e q3o vdd_rx vss rx_bundle\n\n"
 }
@@ -511,7 +511,7 @@ vinputb inputn 0 [expr {0.25 - 0.005}]
             set name $index$side
             append body "Rp$name inputp p$name {1k*rscale}\nRn$name inputn n$name {1k*rscale}\n"
             append body "Xslice$name p$name n$name $clock tp$name tn$name q$name qb$name vdd 0 rx_slicer\n"
-            append body "Xtrim$name vdd 0 0 0 0 0 tp$name tn$name vdd 0 rx_trim\n"
+            append body "Xtrim$name vdd 0 0 0 0 0 0 tp$name tn$name vdd 0 rx_trim\n"
         }
     }
     append body ".options rshunt=1e9\n.control\nset noaskquit\noptran 1 1 1 0 1n 0\n"
@@ -581,13 +581,13 @@ proc lane::slicer {corner} {
     }
     # a slicer that gets no clock at this corner has no offset or sampling instant
     if {[catch {spice::values $text {offset_mv offset_odd_mv trim_step_mv sample_ps}} values]} {
-        puts "lane: the slicer bench gives no offset or sampling instant ($values), so the trims stay at code 32"
-        return [dict create trim 32 sample "" cpu $seconds]
+        puts "lane: the slicer bench gives no offset or sampling instant ($values), so the trims stay at code 64"
+        return [dict create trim 64 sample "" cpu $seconds]
     }
     set offset [expr {([dict get $values offset_mv] + [dict get $values offset_odd_mv]) / 2.0}]
 
     # a higher code lowers the threshold by one step
-    set trim [expr {32 + round($offset / [dict get $values trim_step_mv])}]
+    set trim [expr {64 + round($offset / [dict get $values trim_step_mv])}]
     return [dict create trim $trim sample [expr {[dict get $values sample_ps] * 1e-12}] cpu $seconds]
 }
 

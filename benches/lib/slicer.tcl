@@ -23,6 +23,6 @@ proc slicer::offset {corner folder} {
     set offset [expr {([dict get $values offset_mv] + [dict get $values offset_odd_mv]) / 2.0}]
 
     # a higher code lowers the threshold by one step
-    set trim [expr {32 + round($offset / [dict get $values trim_step_mv])}]
+    set trim [expr {64 + round($offset / [dict get $values trim_step_mv])}]
     return [list $trim [expr {[dict get $values sample_ps] * 1e-12}]]
 }

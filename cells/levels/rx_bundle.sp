@@ -3,10 +3,10 @@
 + dk1_0 dk1_1 dk1_2 dk1_3 dk1_4 dk2_0 dk2_1 dk2_2 dk2_3 dk2_4
 + dk3_0 dk3_1 dk3_2 dk3_3 dk3_4 dk4_0 dk4_1 dk4_2 dk4_3 dk4_4
 + cc0 cc1 cc2 cc3 cc4
-+ tr0_0 tr0_1 tr0_2 tr0_3 tr0_4 tr0_5 tr1_0 tr1_1 tr1_2 tr1_3 tr1_4 tr1_5
-+ tr2_0 tr2_1 tr2_2 tr2_3 tr2_4 tr2_5 tr3_0 tr3_1 tr3_2 tr3_3 tr3_4 tr3_5
-+ tr4_0 tr4_1 tr4_2 tr4_3 tr4_4 tr4_5 tr5_0 tr5_1 tr5_2 tr5_3 tr5_4 tr5_5
-+ tr6_0 tr6_1 tr6_2 tr6_3 tr6_4 tr6_5 tr7_0 tr7_1 tr7_2 tr7_3 tr7_4 tr7_5
++ tr0_0 tr0_1 tr0_2 tr0_3 tr0_4 tr0_5 tr0_6 tr1_0 tr1_1 tr1_2 tr1_3 tr1_4 tr1_5 tr1_6
++ tr2_0 tr2_1 tr2_2 tr2_3 tr2_4 tr2_5 tr2_6 tr3_0 tr3_1 tr3_2 tr3_3 tr3_4 tr3_5 tr3_6
++ tr4_0 tr4_1 tr4_2 tr4_3 tr4_4 tr4_5 tr4_6 tr5_0 tr5_1 tr5_2 tr5_3 tr5_4 tr5_5 tr5_6
++ tr6_0 tr6_1 tr6_2 tr6_3 tr6_4 tr6_5 tr6_6 tr7_0 tr7_1 tr7_2 tr7_3 tr7_4 tr7_5 tr7_6
 + q0e q0o q1e q1o q2e q2o q3e q3o vdd vss
 
 * pads and terminations
@@ -40,20 +40,20 @@ Xdec3 o1p o1n o2n o2p o3n o3p o4p o4n dec3p dec3n vdd vss rx_decoder rshunt=4k r
 
 * slicers: even on ck, odd on ckb, each with its own trim
 Xslice0e dec0p dec0n ck t0p t0n q0e q0eb vdd vss rx_slicer
-Xtrim0e tr0_0 tr0_1 tr0_2 tr0_3 tr0_4 tr0_5 t0p t0n vdd vss rx_trim
+Xtrim0e tr0_0 tr0_1 tr0_2 tr0_3 tr0_4 tr0_5 tr0_6 t0p t0n vdd vss rx_trim
 Xslice0o dec0p dec0n ckb t1p t1n q0o q0ob vdd vss rx_slicer
-Xtrim0o tr1_0 tr1_1 tr1_2 tr1_3 tr1_4 tr1_5 t1p t1n vdd vss rx_trim
+Xtrim0o tr1_0 tr1_1 tr1_2 tr1_3 tr1_4 tr1_5 tr1_6 t1p t1n vdd vss rx_trim
 Xslice1e dec1p dec1n ck t2p t2n q1e q1eb vdd vss rx_slicer
-Xtrim1e tr2_0 tr2_1 tr2_2 tr2_3 tr2_4 tr2_5 t2p t2n vdd vss rx_trim
+Xtrim1e tr2_0 tr2_1 tr2_2 tr2_3 tr2_4 tr2_5 tr2_6 t2p t2n vdd vss rx_trim
 Xslice1o dec1p dec1n ckb t3p t3n q1o q1ob vdd vss rx_slicer
-Xtrim1o tr3_0 tr3_1 tr3_2 tr3_3 tr3_4 tr3_5 t3p t3n vdd vss rx_trim
+Xtrim1o tr3_0 tr3_1 tr3_2 tr3_3 tr3_4 tr3_5 tr3_6 t3p t3n vdd vss rx_trim
 Xslice2e dec2p dec2n ck t4p t4n q2e q2eb vdd vss rx_slicer
-Xtrim2e tr4_0 tr4_1 tr4_2 tr4_3 tr4_4 tr4_5 t4p t4n vdd vss rx_trim
+Xtrim2e tr4_0 tr4_1 tr4_2 tr4_3 tr4_4 tr4_5 tr4_6 t4p t4n vdd vss rx_trim
 Xslice2o dec2p dec2n ckb t5p t5n q2o q2ob vdd vss rx_slicer
-Xtrim2o tr5_0 tr5_1 tr5_2 tr5_3 tr5_4 tr5_5 t5p t5n vdd vss rx_trim
+Xtrim2o tr5_0 tr5_1 tr5_2 tr5_3 tr5_4 tr5_5 tr5_6 t5p t5n vdd vss rx_trim
 Xslice3e dec3p dec3n ck t6p t6n q3e q3eb vdd vss rx_slicer
-Xtrim3e tr6_0 tr6_1 tr6_2 tr6_3 tr6_4 tr6_5 t6p t6n vdd vss rx_trim
+Xtrim3e tr6_0 tr6_1 tr6_2 tr6_3 tr6_4 tr6_5 tr6_6 t6p t6n vdd vss rx_trim
 Xslice3o dec3p dec3n ckb t7p t7n q3o q3ob vdd vss rx_slicer
-Xtrim3o tr7_0 tr7_1 tr7_2 tr7_3 tr7_4 tr7_5 t7p t7n vdd vss rx_trim
+Xtrim3o tr7_0 tr7_1 tr7_2 tr7_3 tr7_4 tr7_5 tr7_6 t7p t7n vdd vss rx_trim
 
 .ends rx_bundle
