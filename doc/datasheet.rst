@@ -528,90 +528,291 @@ spread missed, by bit 0 (see the design failures).
 Receiver
 --------
 
-The receiver works at a low common mode: every stage has PMOS inputs and resistor loads to ground, and
-each block biases its tails from a diode and a resistor of the same kind, so swings hold over the
-resistor spread.
+The receive data path is current-mode from the line buffer's first stage to the decoders, so no
+stage's load voltage is bounded by the input of the stage after it. Each stage's output level is set
+for the input that it drives, and the slow corners keep every tail in saturation without a
+common-mode loop in the line buffer.
 
-.. list-table:: Deskew and clock path (schematic, ``tclsh benches/deskew.tcl CORNER``)
-   :header-rows: 1
+``rx_linebuf`` takes the line against ``ref`` with a weak-inversion PMOS pair (208 fins a side at
+l = 42 nm) on a split tail of 170 fins a side, with 100 Ω of source degeneration and a 250 fF zero
+near 6.4 GHz. The pair drives NMOS diodes at the bias density, and NMOS bleed sinks take half of the
+tail current there, so every later stage runs at half the current with the whole signal. Stage 2 is
+NMOS mirrors into PMOS diodes, stage 3 PMOS mirrors into NMOS diodes, and stage 4 NMOS mirrors at
+twice the current into PMOS diodes. A 150 Ω resistor puts ``outp`` and ``outn`` below those diodes, so
+that the decoder pairs keep the drop across their tails. A constant-gm reference (ln 4 over 2.2 kΩ)
+biases every tail, so the diode nodes' gm, and with it the delay of a switched unit, follows the
+resistor rather than the process corner. The 31 deskew units sit on the first three diode nodes
+(11, 10 and 10 units a side, binary in ``code[4:0]``). Each ``rx_dlyunit`` is 2.5 fF switched at its
+ground end by a 4-fin NMOS.
 
-   * - figure
-     - tt
-     - ss_hot
-     - ss_cold
-   * - largest step between codes (ps)
-     - 1.12
-     - 1.08
-     - 1.08
-   * - range, code 31 less code 0 (ps)
-     - 33.0
-     - 29.2
-     - 29.1
-   * - bandwidth at codes 0 / 15 / 31 (GHz)
-     - 10.1 / 6.5 / 4.9
-     - 13.3 / 7.0 / 5.2
-     - 12.6 / 7.0 / 5.3
-   * - line buffer DC gain
-     - 1.38
-     - 0.012
-     - 0.099
-   * - clock path less data path at code 15 (ps)
-     - 1.5
-     - 0.9
-     - 1.1
+``rx_decoder`` sums four PMOS pairs (48 fins, split tails of 160 fins) into 1.5 kΩ loads to ground.
+NMOS bleed sinks under a common-mode loop take all but about 0.13 mA, and hold the output at 0.19 V for
+the slicer's PMOS pair. The decoder has its own copy of the constant-gm reference, so its tails follow
+the line buffer's output current. The Hadamard signs are set by wiring. Per mode, ``rdeg`` and
+``cdeg`` set the zero and ``rshunt`` trims the gain.
 
-The line buffer's gain collapses at the slow corners, so the lane meets its rows at tt only for now
-(see the design failures).
-
-.. list-table:: Decoder per mode (schematic, ``tclsh benches/decoder.tcl tt``)
+.. list-table:: Decoder settings per mode (``cells/levels/rx_bundle.sp``)
    :header-rows: 1
 
    * - mode
      - rshunt
      - rdeg
      - cdeg
-     - DC gain per input
-     - peaking at 8 GHz
-     - output noise to 20 GHz
    * - t0
-     - 940 Ω
-     - 1160 Ω
-     - 28 fF
-     - 0.33
-     - 2.6 dB
-     - 0.76 mV rms
+     - 2 kΩ
+     - 700 Ω
+     - 40 fF
    * - t1, t3
-     - 1.65 kΩ
-     - 570 Ω
-     - 120 fF
-     - 0.56
-     - 2.8 dB
-     - 0.94 mV rms
+     - 4 kΩ
+     - 1.5 kΩ
+     - 80 fF
    * - t2
      - 40 kΩ
-     - 950 Ω
-     - 160 fF
-     - 0.80
-     - 3.4 dB
-     - 1.33 mV rms
+     - 3 kΩ
+     - 100 fF
 
-.. list-table:: Slicer, trim and clock converter at tt (schematic, ``tclsh benches/slicer.tcl tt``)
+``rx_slicer`` is a double-tail comparator with a PMOS input pair of 12 fins and a 4-fin trim pair.
+``rx_trim`` is a 7-bit R-2R DAC (100 kΩ rungs) whose common mode is 0.27 vdd, the decoder's output
+level. Code 64 is the middle of its range, and a higher code lowers the threshold.
+
+Topology of the first stages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three fronts were compared at the slow corners with the same 10 fF load a side, each sized to about
+the same power: the current-mode line buffer (all four stages at code 0), two resistor-loaded PMOS
+pairs whose outputs sit near 0.1 V for the next pair, and a PMOS pair into resistors at half the
+supply followed by an inverter transconductor with common-mode inverters.
+
+.. list-table:: First-stage topologies (schematic, ``tclsh benches/topology.tcl CORNER``)
+   :header-rows: 1
+
+   * - candidate
+     - gain ss_hot / ss_cold
+     - bandwidth (GHz)
+     - tail Vsd at the line's peak (V)
+     - power (mW)
+   * - current-mode
+     - 1.50 / 2.71
+     - 8.1 / 8.0
+     - 0.201 / 0.191
+     - 1.21 / 0.91
+   * - resistor-loaded
+     - 0.29 / 0.48
+     - 35.8 / 35.2
+     - 0.138 / 0.120
+     - 0.85 / 0.85
+   * - inverter-based
+     - 3.83 / 7.45
+     - 4.8 / 4.4
+     - 0.173 / 0.151
+     - 0.74 / 0.67
+
+The current-mode front is used. The resistor-loaded pairs lose their gain at the slow corners,
+because each load voltage is bounded by the next pair's input. The inverter-based front has more gain
+times bandwidth, but its gain follows the inverters' self-gain (twice as much at ss_cold as at
+ss_hot), its input must sit at the inverters' trip point (0.31 V against 0.33 V here), and its
+output at half the supply would need NMOS decoder pairs. In the current-mode front the gain is a
+ratio of devices and every level is a diode's, so it needs no common-mode loop.
+
+Operating levels
+~~~~~~~~~~~~~~~~
+
+The line's positive peak is its mean plus 60 mV (0.171 V).
+
+.. list-table:: Headroom (schematic, ``tclsh benches/deskew.tcl CORNER``, V)
+   :header-rows: 1
+
+   * - device
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - stage 1 tail Vsd, balanced / line at its peak
+     - 0.289 / 0.259
+     - 0.228 / 0.201
+     - 0.220 / 0.191
+     - 0.338 / 0.309
+   * - stage 1 pair Vsd, balanced
+     - 0.139
+     - 0.145
+     - 0.141
+     - 0.141
+   * - decoder tail Vsd, balanced / line at its peak
+     - 0.142 / 0.060
+     - 0.168 / 0.118
+     - 0.133 / 0.058
+     - 0.128 / 0.033
+   * - slicer pair Vsg as evaluation starts (``benches/slicer.tcl``)
+     - 0.510
+     - 0.475
+     - 0.475
+     - 0.545
+
+A line held 60 mV above ``ref`` moves the line buffer's output by about 90 mV, so one decoder tail
+keeps only 0.06 V at tt and ss_cold and 0.03 V at ff_cold, where the line buffer's gain also rises by
+23 % at 60 mV. A line that stays there is the code's worst case (one line at
+I0 alone), and it is where the pulses below gain their crosstalk.
+
+Line buffer and deskew
+~~~~~~~~~~~~~~~~~~~~~~
+
+The deskew bench drives the line through its 35 Ω end, takes ``ref`` from ``rx_ref`` on a quiet clock
+line, and loads the line buffer with four decoders and a slicer pair. Code 4 is where the latest line
+trains and code 15 about where the earliest one does.
+
+.. list-table:: Line buffer and deskew (schematic, ``tclsh benches/deskew.tcl CORNER``)
    :header-rows: 1
 
    * - figure
-     - value
-   * - offset at trim code 32, even / odd slicer
-     - −0.03 / 0.22 mV
-   * - trim step, mean / largest
-     - 1.46 / 1.53 mV
-   * - trim range
-     - ±45.5 mV
-   * - clock to q, 2 mV input
-     - 37.5 ps
-   * - sampling instant after ck rising at the slicer
-     - 11.8 ps
-   * - ``rx_c2c`` delay and duty error
-     - 30.3 ps, 0.75 ps
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - largest step between codes (ps)
+     - 1.43
+     - 1.75
+     - 1.69
+     - 1.20
+   * - range, code 31 less code 0 (ps)
+     - 34.1
+     - 39.5
+     - 40.1
+     - 28.9
+   * - DC gain
+     - 3.01
+     - 1.49
+     - 2.70
+     - 3.36
+   * - gain change at 60 mV
+     - +3.9 %
+     - +5.0 %
+     - +1.6 %
+     - +23 %
+   * - bandwidth at codes 0 / 4 / 15 / 31 (GHz)
+     - 9.0 / 7.4 / 5.2 / 3.6
+     - 8.6 / 6.6 / 4.4 / 3.0
+     - 8.5 / 6.7 / 4.5 / 3.0
+     - 9.8 / 8.3 / 6.1 / 4.4
+   * - power of one line buffer (mW)
+     - 0.87
+     - 1.21
+     - 0.91
+     - 0.73
+
+The deskew rows are met at all four corners. The DC gain misses its 1.5 budget at ss_hot by 0.01,
+and the bandwidth misses 12 GHz at code 0 and 10 GHz at the trained codes at every corner (see the
+design failures).
+
+Decoder and main cursor
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The decoder bench drives four line buffers and the four decoders with the lane's wiring, at deskew
+codes 14, 14, 4 and 14. The pulses run through the channel model's SPICE ladder with the transmitter's
+currents behind 70 Ω, the modal termination and the pads. A pulse is one bit of one mode against all
+bits low, and its cursor is half its peak at the decoder output.
+
+.. list-table:: Decoder and cursor (schematic, ``tclsh benches/decoder.tcl CORNER``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - t2 gain per input, decoder alone
+     - 0.50
+     - 0.40
+     - 0.49
+     - 0.53
+   * - t2 gain from a line to the decoder output
+     - 1.52
+     - 0.60
+     - 1.32
+     - 1.80
+   * - t2 response at 8 GHz over DC
+     - +0.3 dB
+     - −2.5 dB
+     - −1.7 dB
+     - +2.2 dB
+   * - main cursor, bits 0 / 1 / 2 / 3 (mV)
+     - 90 / 63 / 54 / 63
+     - 29 / 19 / 16 / 19
+     - 63 / 44 / 39 / 44
+     - 105 / 75 / 65 / 75
+   * - post-cursor on bit 2 (mV)
+     - 12.5
+     - 4.1
+     - 10.3
+     - 11.2
+   * - largest crosstalk, bits 0 / 1 / 2 / 3 (%)
+     - 6 / 25 / 30 / 25
+     - 3 / 30 / 24 / 30
+     - 5 / 28 / 29 / 29
+     - 14 / 52 / 69 / 52
+   * - bit 2 output noise, 10 MHz to 20 GHz (mV rms)
+     - 4.05
+     - 2.41
+     - 3.12
+     - 4.72
+   * - four line buffers and four decoders (mW)
+     - 5.80
+     - 8.62
+     - 6.32
+     - 4.73
+
+The cursor misses its 70 mV budget at the slow corners and the noise misses 1.2 mV at ss_hot. The
+crosstalk comes from the lines' different deskew codes (see the design failures).
+
+Slicer and trim
+~~~~~~~~~~~~~~~
+
+The slicer bench runs eight slicers on ``rx_c2c`` with ramps, a sliding edge and trim codes across
+the range. Its offset step holds four line buffers and four decoders over 16 fixed seeds, each device
+shifted by 15 mV/√fins, and adds the slicer pair's own Pelgrom estimate. ``rx_ref`` stays nominal
+there, because bits 1 to 3 cancel its error.
+
+.. list-table:: Slicer and trim (schematic, ``tclsh benches/slicer.tcl CORNER``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - trim step, mean / largest (mV)
+     - 1.24 / 1.26
+     - 1.24 / 1.25
+     - 1.32 / 1.41
+     - FF_TRIMSTEP
+   * - trim range around code 64 (mV)
+     - ±77.8
+     - ±77.7
+     - ±83.0
+     - FF_TRIMRANGE
+   * - path offset sigma, worst bit, with the slicer pair (mV)
+     - 18.6
+     - 10.7
+     - 16.0
+     - FF_SIGMA
+   * - trim half-range over that sigma
+     - 4.18
+     - 7.23
+     - 5.17
+     - FF_COVER
+   * - sampling instant after ck rising (ps)
+     - 11.9
+     - 16.2
+     - 13.8
+     - FF_SAMPLE
+   * - clock to q, 2 mV input (ps)
+     - 38.3
+     - 58.3
+     - 54.1
+     - FF_CQ
+
+The trim covers ±5 sigma at ss_hot and ss_cold but only 4.2 sigma at tt and FF_COVER sigma at
+ff_cold, where the path's gain and with it its offset are highest. The slicer's sampling instant spans
+FF_SPAN ps over the corners, all of it untracked CMOS delay.
 
 The reference ``rx_ref`` follows the clock line's mean with −0.13 mV error, 0.11 mV of ripple and 3.0 ns
 of settling at tt (schematic, ``tclsh benches/ref.tcl tt``). At ss_hot it misses all three budgets
