@@ -783,36 +783,36 @@ there, because bits 1 to 3 cancel its error.
      - 1.24 / 1.26
      - 1.24 / 1.25
      - 1.32 / 1.41
-     - FF_TRIMSTEP
+     - 1.24 / 1.26
    * - trim range around code 64 (mV)
      - ±77.8
      - ±77.7
      - ±83.0
-     - FF_TRIMRANGE
+     - ±78.0
    * - path offset sigma, worst bit, with the slicer pair (mV)
      - 18.6
      - 10.7
      - 16.0
-     - FF_SIGMA
+     - 21.2
    * - trim half-range over that sigma
      - 4.18
      - 7.23
      - 5.17
-     - FF_COVER
+     - 3.68
    * - sampling instant after ck rising (ps)
      - 11.9
      - 16.2
      - 13.8
-     - FF_SAMPLE
+     - 10.4
    * - clock to q, 2 mV input (ps)
      - 38.3
      - 58.3
      - 54.1
-     - FF_CQ
+     - 27.0
 
-The trim covers ±5 sigma at ss_hot and ss_cold but only 4.2 sigma at tt and FF_COVER sigma at
+The trim covers ±5 sigma at ss_hot and ss_cold but only 4.2 sigma at tt and 3.68 sigma at
 ff_cold, where the path's gain and with it its offset are highest. The slicer's sampling instant spans
-FF_SPAN ps over the corners, all of it untracked CMOS delay.
+5.7 ps over the corners, all of it untracked CMOS delay.
 
 The reference ``rx_ref`` follows the clock line's mean with −0.13 mV error, 0.11 mV of ripple and 3.0 ns
 of settling at tt (schematic, ``tclsh benches/ref.tcl tt``). At ss_hot it misses all three budgets
