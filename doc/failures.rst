@@ -212,9 +212,18 @@ Receive noise
 
 Slicer offset coverage
    Over 16 fixed seeds, four line buffers and a decoder put 15.7 to 17.6 mV of offset sigma on the
-   slicer input at tt, 7.8 to 8.8 mV at ss_hot, and the slicer pair adds about 6.1 mV. A six-bit trim
-   of ±39 mV covered 2.1 sigma at tt. The trim now has a seventh bit and a twice wider trim pair in the
-   slicer, for about ±80 mV at the same 1.26 mV step.
+   slicer input at tt and 7.8 to 8.8 mV at ss_hot, and the slicer pair adds about 6.1 mV
+   (``tclsh benches/slicer.tcl CORNER``). The six-bit trim of ±39 mV covered 2.1 sigma at tt. The trim
+   has a seventh bit and the slicer's trim pair twice the fins, for ±77.8 mV at 1.24 mV a step. The
+   wider trim pair made the sliding-edge test at ss_hot dither over 8 cycles, because the input
+   stage no longer emptied within the low phase, and the reset devices went from 3 to 4 fins. The trim
+   now covers 4.18, 7.23, 5.17 and 3.68 sigma at tt, ss_hot, ss_cold and ff_cold. The path's gain, and
+   with it its offset, is highest at tt and ff_cold. Open at tt and ff_cold.
+
+Slicer sampling instant over the corners
+   The slicer samples 11.9, 16.2, 13.8 and 10.4 ps after ck rising at tt, ss_hot, ss_cold and ff_cold,
+   a 5.7 ps span of untracked CMOS delay. The wider trim pair and resets moved ss_hot from 14.7 to
+   16.2 ps. The slicer's clock path was not changed in this round. Open.
 
 Slicer speed
    A PMOS StrongARM resolved 2 mV in about 60 ps at tt, with three devices stacked at 0.7 V. The slicer
