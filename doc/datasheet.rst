@@ -814,6 +814,56 @@ The trim covers ±5 sigma at ss_hot and ss_cold but only 4.2 sigma at tt and 3.6
 ff_cold, where the path's gain and with it its offset are highest. The slicer's sampling instant spans
 5.7 ps over the corners, all of it untracked CMOS delay.
 
+Receiver crossed corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deskew bench takes KEY=VALUE settings after the corner. Each crossed corner below was run once,
+outside CI (``tclsh benches/deskew.tcl ss_cold vdd=0.735``, ``tclsh benches/deskew.tcl ff_cold temp=105
+vdd=0.665``, ``tclsh benches/deskew.tcl tt rscale=0.8 cscale=1.2`` and ``tclsh benches/deskew.tcl tt
+rscale=1.2 cscale=0.8``).
+
+.. list-table:: Crossed corners (schematic, deskew bench)
+   :header-rows: 1
+
+   * - figure
+     - ss, 0 °C, 0.735 V, rscale 0.8, cscale 1.2
+     - ff, 105 °C, 0.665 V, rscale 1.2, cscale 0.8
+     - tt, rscale 0.8, cscale 1.2
+     - tt, rscale 1.2, cscale 0.8
+   * - largest step (ps)
+     - 1.58
+     - 1.14
+     - 1.47
+     - 1.31
+   * - range (ps)
+     - 37.3
+     - 27.1
+     - 35.0
+     - 31.2
+   * - DC gain
+     - 2.92
+     - 2.61
+     - 2.84
+     - 3.10
+   * - bandwidth at codes 0 / 15 (GHz)
+     - 8.9 / 4.7
+     - 9.6 / 6.0
+     - 9.4 / 5.1
+     - 9.0 / 5.5
+   * - stage 1 tail Vsd, line at its peak (V)
+     - 0.256
+     - 0.272
+     - 0.244
+     - 0.271
+   * - decoder tail Vsd, line at its peak (V)
+     - 0.075
+     - 0.090
+     - 0.071
+     - 0.051
+
+The deskew rows hold at all four. The bandwidth budgets fail at all four, as at the named corners,
+and the decoder tail keeps under 0.1 V when a line stays at its peak.
+
 The reference ``rx_ref`` follows the clock line's mean with −0.13 mV error, 0.11 mV of ripple and 3.0 ns
 of settling at tt (schematic, ``tclsh benches/ref.tcl tt``). At ss_hot it misses all three budgets
 (1.54 mV, 0.75 mV and 5.5 ns).
