@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
+source [file join $here lib receive.tcl]
 
 set corner [spice::arguments $argv]
 set folder [spice::folder decoder $corner]
@@ -251,12 +252,10 @@ if {[catch {
 
 # Gain per input, undoing the lane wiring, and the whole path from the line
 foreach bit {0 1 2 3} mode $modes {
-    set per_input {}
+    set per_input [receive::input_gains $gains $bit $mode]
     set from_line {}
     foreach line {1 2 3 4} sign [dict get $hadamard $mode] {
         set output [expr {[dict get $gains dec${bit}_${line}_up] - [dict get $gains dec${bit}_${line}_down]}]
-        set buffer [expr {[dict get $gains buf${line}_up] - [dict get $gains buf${line}_down]}]
-        lappend per_input [expr {$sign * $output / $buffer}]
         lappend from_line [expr {$sign * $output / (2 * $step)}]
     }
     set low [tcl::mathfunc::min {*}$per_input]
@@ -289,21 +288,12 @@ if {[string match ss_hot [dict get $corner name]] && $noise > [dict get $budgets
 
 # Cursor of each bit from its own pulse, crosstalk from the other modes' pulses
 foreach bit {0 1 2 3} mode $modes {
-    set base [dict get $pulse base_${bit}_$bit]
-    set cursor [expr {([dict get $pulse high_${bit}_$bit] - $base) / 2}]
-    set worst 0
-    foreach other {0 1 2 3} {
-        if {$other == $bit} {
-            continue
-        }
-        set reference [dict get $pulse base_${other}_$bit]
-        set swing [expr {max([dict get $pulse high_${other}_$bit] - $reference, $reference - [dict get $pulse low_${other}_$bit]) / 2}]
-        set worst [expr {max($worst, $swing)}]
-    }
+    set figures [receive::pulse_figures $pulse $bit]
+    set cursor [dict get $figures cursor]
     spice::figure ${mode}_cursor_mv [expr {$cursor * 1e3}] "half the peak of a one-bit pulse through the channel"
-    spice::figure ${mode}_post_mv [expr {([dict get $pulse post_$bit] - $base) / 2 * 1e3}] "one bit after the peak"
-    spice::figure ${mode}_pre_mv [expr {([dict get $pulse pre_$bit] - $base) / 2 * 1e3}] "one bit before the peak"
-    spice::figure ${mode}_xtalk_pct [expr {$cursor > 0 ? 100 * $worst / $cursor : 100}] "largest other-mode pulse against the cursor"
+    spice::figure ${mode}_post_mv [expr {[dict get $figures post] * 1e3}] "one bit after the peak"
+    spice::figure ${mode}_pre_mv [expr {[dict get $figures pre] * 1e3}] "one bit before the peak"
+    spice::figure ${mode}_xtalk_pct [dict get $figures xtalk_pct] "largest other-mode pulse against the cursor, from t[dict get $figures from]"
     if {$cursor * 1e3 < [dict get $budgets cursor_mv]} {
         note "$mode: cursor [format %.1f [expr {$cursor * 1e3}]] mV is below the [dict get $budgets cursor_mv] mV budget"
     }

@@ -2,6 +2,7 @@
 # rx_slicer, rx_trim and rx_c2c bench
 
 source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib receive.tcl]
 
 set corner [spice::arguments $argv]
 set folder [spice::folder slicer $corner]
@@ -360,29 +361,12 @@ spice::figure trim_power_mw [dict get $values trim_power_mw] "eight DACs"
 # Every device of four rx_linebuf and four rx_decoder takes a Vth shift of 15 mV/sqrt(fins) from a
 # seeded Gaussian; rx_ref stays nominal (bits 1 to 3 cancel its error), and the slicer pair's own
 # part is its Pelgrom estimate.
-proc gaussian {} {
-    set u [expr {max(rand(), 1e-12)}]
-    return [expr {sqrt(-2 * log($u)) * cos(2 * acos(-1) * rand())}]
-}
-
 # One cell's subcircuit under a new name, every device with its own Vth shift
 proc mismatched {cell name} {
     set handle [open [file join $spice::root cells $cell.sp]]
     set text [read $handle]
     close $handle
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\.(subckt|ends) } $line]} {
-            set line [string map [list " $cell" " $name"] $line]
-        } elseif {[regexp {^N\S+ .*nfin=(\d+) nf=(\d+)} $line -> nfin nf]} {
-            set sigma [expr {0.015 / sqrt($nfin * $nf)}]
-            set shift [format %.6f [expr {$sigma * [gaussian]}]]
-            regsub {\$.*$} $line "" line
-            set line "[string trimright $line] delvtrand=$shift"
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]
+    return [receive::mismatched $text $cell $name]
 }
 
 # Settings of each bit's decoder, as the receiver bundle gives them
@@ -444,8 +428,7 @@ set pair_sigma [expr {15.0 * sqrt(2.0 / 12)}]
 set worst_sigma 0
 foreach bit {0 1 2 3} {
     set column [lmap row $offsets {lindex $row $bit}]
-    set average [mean $column]
-    set spread [expr {sqrt([tcl::mathop::+ {*}[lmap value $column {expr {($value - $average) ** 2}}]] / ([llength $column] - 1))}]
+    set spread [receive::sigma $column]
     set total [expr {sqrt($spread ** 2 + $pair_sigma ** 2)}]
     set worst_sigma [expr {max($worst_sigma, $total)}]
     spice::figure path_offset_sigma_mv_b$bit $spread "four rx_linebuf and rx_decoder $bit, [llength $seeds] seeds"
