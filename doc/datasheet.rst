@@ -760,8 +760,9 @@ bits low, and its cursor is half its peak at the decoder output.
      - 6.32
      - 4.73
 
-The cursor misses its 70 mV budget at the slow corners and the noise misses 1.2 mV at ss_hot. The
-crosstalk comes from the lines' different deskew codes (see the design failures).
+The cursor misses its 70 mV budget at the slow corners and the noise misses 1.2 mV at ss_hot. About
+half of the crosstalk is large-signal and the rest comes from line 3's extra length (see the design
+failures).
 
 Slicer and trim
 ~~~~~~~~~~~~~~~

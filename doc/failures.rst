@@ -198,12 +198,15 @@ Decoder gain and main cursor
    The main cursor through the channel is 28.9, 18.9, 15.7 and 18.8 mV on bits 0 to 3 at ss_hot
    against the 70 mV budget (``tclsh benches/decoder.tcl ss_hot``). Open.
 
-Decoded crosstalk from the deskew codes
+Decoded crosstalk
    A one-bit pulse on t0 puts 30 % of bit 1's and bit 3's cursor on them at ss_hot, and t1 and t3 put
-   24 % on bit 2. The decoders' inputs match (spread 0 %), so the crosstalk comes from the lines
-   themselves: line 3 runs at code 4 and the others at code 14, so their line buffers differ in
-   bandwidth (6.5 against 4.5 GHz) as well as in delay, and a decoder that subtracts them keeps the
-   difference. Deskew by switched loads cannot avoid this while a unit costs bandwidth. Open.
+   24 % on bit 2 (``tclsh benches/decoder.tcl ss_hot``, deskew codes 14, 14, 4 and 14). The decoders'
+   inputs match (spread 0 %). At a quarter of the transmitter's signal the crosstalk falls to 12 to
+   13 %, so about half of it is large-signal: the all-low background holds line 1 64 mV below
+   ``ref``, and a decoder tail keeps only 0.06 V when a line sits at its peak. The rest is linear and
+   comes from line 3, whose 12 ps of extra length its lower deskew code offsets in delay but not in
+   bandwidth. With every line at code 4 the crosstalk is 23 to 29 %, and with every line at code 14
+   22 to 28 %, so the deskew codes move it between the bits rather than causing it. Open.
 
 Receive noise
    Bit 2's output carries 2.4 mV rms at ss_hot (10 MHz to 20 GHz, ``tclsh benches/decoder.tcl
