@@ -51,7 +51,9 @@ spice::figure output_cm_v $cm
 spice::figure linebuf_power_mw [dict get $values power_mw]
 if {$dc_gain < 1.5} { note "DC gain [format %.3f $dc_gain] is below the 1.5 budget" }
 if {$compression > 10} { note "gain falls by [format %.1f $compression] % at 60 mV" }
-if {$cm < 0.17 || $cm > 0.33} { note "output common mode [format %.3f $cm] V is outside 0.17 to 0.33 V" }
+if {[dict get $values decoder_tail_vsd] < 0.1} {
+    note "the line buffer's output level leaves the decoder tails [format %.3f [dict get $values decoder_tail_vsd]] V, below 0.1 V"
+}
 
 # Bandwidth budget at code 0 and at the codes a trained line uses
 if {[dict get $values bw_ghz_c0] < 12} {

@@ -27,8 +27,8 @@ set clock_amplitude 0.062
 # Ramps (peak differential, V) and trim codes of the even and odd slicer on each pair
 set pairs {
     a {ramp 0.012 even 64 odd 64}
-    b {ramp 0.120 even 0 odd 127}
-    c {ramp 0.060 even 32 odd 96}
+    b {ramp 0.150 even 0 odd 127}
+    c {ramp 0.080 even 32 odd 96}
     d {edges 0.002 even 64 odd 64}
 }
 
