@@ -59,6 +59,14 @@ let error_mv = (ref_mean - clock_mean)*1e3
 let ripple_mv = ref_pp*1e3
 let settle_ns = settle*1e9
 meas tran ref_current avg i(vrefsupply) from=6n to=$stop
+let tail1_drop = v(vddref) - v(xref.tail1)
+let tail2_drop = v(vddref) - v(xref.tail2)
+let pair_source = v(xref.tail1) - v(ref)
+let pair_drain = v(xref.sb) - v(xref.x1b)
+meas tran tail1_vsd avg tail1_drop from=6n to=$stop
+meas tran tail2_vsd avg tail2_drop from=6n to=$stop
+meas tran pair_vsg avg pair_source from=6n to=$stop
+meas tran pair_vsd avg pair_drain from=6n to=$stop
 let ref_power_mw = -ref_current*[dict get $corner vdd]*1e3
 echo \"error_mv = \$&error_mv\"
 echo \"ripple_mv = \$&ripple_mv\"
@@ -67,16 +75,24 @@ echo \"ref_power_mw = \$&ref_power_mw\"
 echo bench done
 .endc"
 set log [spice::run $folder ref "rx_ref on the clock line" $body]
-set values [spice::values $log {error_mv ripple_mv settle_ns ref_power_mw}]
+set values [spice::values $log {error_mv ripple_mv settle_ns ref_power_mw tail1_vsd tail2_vsd pair_vsg pair_vsd}]
 
 spice::figure error_mv [dict get $values error_mv] "ref less the clock line mean, 6 to 8 ns"
 spice::figure ripple_mv [dict get $values ripple_mv] "peak to peak, 6 to 8 ns"
 spice::figure settle_ns [dict get $values settle_ns] "last time ref is 1 mV off its final mean"
 spice::figure ref_power_mw [dict get $values ref_power_mw]
+spice::figure tail1_vsd [dict get $values tail1_vsd] "input pair tail, mean over 6 to 8 ns"
+spice::figure tail2_vsd [dict get $values tail2_vsd] "mirror stage tail"
+spice::figure pair_vsg [dict get $values pair_vsg] "input pair"
+spice::figure pair_vsd [dict get $values pair_vsd] "input pair, feedback side"
 
 if {abs([dict get $values error_mv]) > 1} { fail "error [dict get $values error_mv] mV is above 1 mV" }
 if {[dict get $values ripple_mv] > 0.25} { fail "ripple [dict get $values ripple_mv] mV is above 0.25 mV" }
 if {[dict get $values settle_ns] > 4} { fail "settling [dict get $values settle_ns] ns is above 4 ns" }
+foreach name {tail1_vsd tail2_vsd pair_vsd} {
+    if {[dict get $values $name] < 0.1} { fail "$name [dict get $values $name] V is below 0.1 V" }
+}
+if {[dict get $values pair_vsg] > 0.4} { fail "input pair Vsg [dict get $values pair_vsg] V is above 0.4 V" }
 
 if {[llength $failures]} {
     puts "ref: [llength $failures] failures at [dict get $corner name]"
