@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("lane", "deskew", "tx", "ref", "decoder", "slicer")
+BENCHES = ("lane", "deskew", "tx", "ref", "decoder", "slicer", "offset")
 REFUSED = (
     ["bogus"],
     ["tt", "wirex"],

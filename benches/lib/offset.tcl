@@ -223,18 +223,41 @@ proc offset::read_waves {path names} {
     return $data
 }
 
-# Decisions of one slicer, read just before the clock edge after each sampling edge
-# Each decision is paired with the slicer's input at its own sampling edge.
-proc offset::decisions {waves clock output input half {guard 5e-12}} {
+# Decisions of one slicer, each read a fixed delay after its sampling edge
+# Each decision is paired with the slicer's input at its own sampling edge. The delay must be
+# longer than the slicer's clock to q and shorter than a clock period.
+proc offset::decisions {waves clock output input half delay} {
     set times [dict get $waves time]
-    set edges [rising $times [dict get $waves $clock] $half]
     set result {}
-    for {set index 0} {$index + 1 < [llength $edges]} {incr index} {
-        set edge [lindex $edges $index]
-        set level [at $times [dict get $waves $output] [expr {[lindex $edges [expr {$index + 1}]] - $guard}]]
+    foreach edge [rising $times [dict get $waves $clock] $half] {
+        if {$edge + $delay > [lindex $times end]} {
+            break
+        }
+        set level [at $times [dict get $waves $output] [expr {$edge + $delay}]]
         lappend result [list $edge [expr {$level > $half ? 1 : 0}] [at $times [dict get $waves $input] $edge]]
     }
     return $result
+}
+
+# Time average of a waveform between two times, by the trapezoidal rule
+proc offset::average {times values start stop} {
+    if {$stop <= $start} {
+        error "an average needs a window, got $start to $stop"
+    }
+    set points [list [list $start [at $times $values $start]]]
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} {
+            lappend points [list $time $value]
+        }
+    }
+    lappend points [list $stop [at $times $values $stop]]
+    set area 0.0
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] t0 v0
+        lassign [lindex $points $index] t1 v1
+        set area [expr {$area + ($t1 - $t0) * ($v0 + $v1) / 2.0}]
+    }
+    return [expr {$area / ($stop - $start)}]
 }
 
 # Sample standard deviation
