@@ -34,10 +34,10 @@ set gain_step 0.002
 # Runs, in clock periods of 125 ps
 # Every run starts from held node voltages: the quiet operating point without mismatch for a
 # seed's first run, else the end of its previous run, with the trim DACs at their new code. A first
-# run lets the seed's mismatch settle for five periods before its three decisions, later search
+# run lets the seed's mismatch settle for 13 periods before its three decisions, later search
 # steps take their three decisions in four periods, and every run ends on a whole period so that
 # the clock line's tone goes on at the phase where it stopped.
-set first_periods 8
+set first_periods 16
 set step_periods 4
 set quiet_start 0.125e-9
 set quiet_stop 0.375e-9
