@@ -726,9 +726,143 @@ until the bundle has duty code ports.
      - 1.58 / 0.78
      - 1.18 / 1.23
 
-The ``rx_c2c`` power includes the sixteen slicer clock inputs and their route. At ff_cold the trim's
-code 0 only just reaches the skew at code 8, so the trim's range is centred about 2 ps off the
-untrimmed skew there.
+The ``rx_c2c`` power includes the sixteen slicer clock inputs and their route. The untrimmed skew is
+−0.6 to −2.6 ps, so zero skew lies between codes 0 and 8, and at ff_cold it takes code 0. The replica
+decoder drives ``rx_c2c``'s input, 3.0 fF a pin at 8 GHz and tt, where a data decoder drives a slicer
+pair of 1.0 fF a pin (a deck run outside the benches).
+
+Clock-to-data drift
+~~~~~~~~~~~~~~~~~~~
+
+The drift bench (``tclsh benches/drift.tcl CORNER``) trains the codes at tt inside every run, holds
+them at the corner, and gives the sampling instant less the decoded data's crossing (the
+``clock_data`` figure, with the whole UIs of tt taken off). The codes are trained as the lane trains
+them: the latest line (line 3) at code 4, and the centring code that puts the sampling instant on the
+eye centre, the latest line moving below code 4 only where the clock path's range runs out. At tt this
+gives centring code 31 and deskew code 4, 0.09 ps from the eye centre. The data path is line 3's step
+through ``rx_linebuf`` (loaded by four decoders) and one ``rx_decoder`` with a slicer pair. The clock
+path is the clock line's tone through ``rx_clkbuf``, ``rx_c2c`` and the sixteen slicer clock inputs.
+The sampling instant comes from edges that slide past eight even slicers half a picosecond apart, as
+seen at their pins. The flights of both lines through the channel and pads come from the lane's own
+arrival runs. The transmitter launches clock and data through equal paths and is not in the bench.
+
+.. list-table:: Clock-to-data delay and its terms, codes trained at tt (schematic, ``tclsh benches/drift.tcl CORNER``)
+   :header-rows: 1
+
+   * - term (ps)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - span
+   * - flight, clock line less line 3
+     - −15.71
+     - −15.68
+     - −15.68
+     - −15.50
+     - 0.21
+   * - ``rx_clkbuf`` at centring code 0
+     - 45.15
+     - 43.50
+     - 45.60
+     - 44.31
+     - 2.10
+   * - centring units, code 31 less code 0
+     - 21.85
+     - 20.20
+     - 21.46
+     - 21.47
+     - 1.65
+   * - ``rx_c2c``
+     - 40.13
+     - 62.24
+     - 56.38
+     - 27.38
+     - 34.86
+   * - slicer clock to sampling instant
+     - 10.97
+     - 15.40
+     - 14.17
+     - 7.80
+     - 7.60
+   * - ``rx_linebuf`` at code 0 and ``rx_decoder``
+     - 35.35
+     - 35.49
+     - 36.66
+     - 34.38
+     - 2.28
+   * - deskew units, code 4 less code 0
+     - 4.62
+     - 5.10
+     - 5.26
+     - 4.01
+     - 1.25
+   * - untracked CMOS (``rx_c2c`` and slicer)
+     - 51.09
+     - 77.64
+     - 70.55
+     - 35.18
+     - 42.46
+   * - clock to data
+     - −0.09
+     - 22.57
+     - 17.51
+     - −15.44
+     - 38.00
+
+The clock-to-data delay spans 38.0 ps against the specification's 6 ps, and the untracked CMOS delay
+42.5 ps against the 2 ps budget. Every CML term moves by at most 2.3 ps, while ``rx_c2c`` alone spans
+34.9 ps. Its tone arrives with 72 mV at ss_hot and 291 mV at ff_cold, because it follows the data
+path's gain, and the phase lag of its inverter gain stages grows both with a slower device and with
+a smaller tone. The design failures give the attempts so far. A drift run costs about 8 minutes at a
+corner other than tt, because it also repeats the tt runs.
+
+Clock path at crossed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each crossed corner was run once, outside CI, through the clock path bench
+(``tclsh benches/c2c.tcl CORNER KEY=VALUE ...``, schematic). At ss, 0 °C and 0.735 V the bench finds
+no operating point for its centring code 15 transient and fails there. Its code 0 run gave 312 mV at
+the ``rx_c2c`` pins and 39.2 ps through ``rx_c2c``.
+
+.. list-table:: Clock path at crossed corners (schematic, ``tclsh benches/c2c.tcl``)
+   :header-rows: 1
+
+   * - figure
+     - ff, 105 °C, 0.665 V
+     - tt, rscale 0.8, cscale 1.2
+     - tt, rscale 1.2, cscale 0.8
+   * - tone at the ``rx_c2c`` pins (mV)
+     - 214
+     - 204
+     - 238
+   * - ``rx_clkbuf`` at centring code 0 (ps)
+     - 43.0
+     - 43.0
+     - 45.7
+   * - ``rx_c2c`` at centring code 0 / 31 (ps)
+     - 31.3 / 36.4
+     - 35.9 / 43.2
+     - 31.5 / 36.5
+   * - centring range / mean step (ps)
+     - 24.8 / 0.80
+     - 29.0 / 0.93
+     - 26.3 / 0.85
+   * - ``ckb`` less half a period after ``ck`` at duty code 8 (ps)
+     - −1.85
+     - −1.91
+     - −2.20
+   * - duty trim, code 0 / code 15 (ps)
+     - +1.50 / −4.68
+     - +2.26 / −5.43
+     - +1.21 / −5.06
+   * - ``rx_clkbuf`` / ``rx_c2c`` power (mW)
+     - 1.43 / 0.98
+     - 1.86 / 1.03
+     - 1.18 / 0.91
+
+Every crossed corner that ran clocks the slicers rail to rail and keeps the trim's zero in range.
+Against tt, ``rx_c2c`` moves by −2.3 to +2.1 ps at code 0 with the passives alone.
 
 Lane
 ----

@@ -207,6 +207,41 @@ Even and odd clock skew
    skew at code 8 is −0.6 to −2.6 ps over the corners and the trim takes it out, though at ff_cold
    only at code 0.
 
+Untracked clock delay
+   The drift budget (review case R16) allows 2 ps of span for the clock path's CMOS delay. The slicer
+   samples 7.8 to 15.4 ps after ck and ``rx_c2c`` takes 27.4 to 62.2 ps at centring code 31, so the
+   untracked delay spans 42.5 ps and the clock-to-data delay 38.0 ps against the specification's 6 ps
+   (``tclsh benches/drift.tcl CORNER``). The attempts, each on decks run outside the benches unless
+   named:
+
+   - Larger inverter stages (first stage 8 to 24 fins, drivers 72 to 96 fins) took a fixed 100 mV
+     tone from a 1 kΩ source through ``rx_c2c`` in 29.6 ps at tt and 37.8 ps at ss_hot, against
+     38.4 and 48.9 ps before.
+   - The second stage coupled to the first without a capacitor was slower at every corner (42.4 ps at
+     tt).
+   - One inverter gain stage instead of two took 51.0 ps at ss_hot at centring code 0 and gave no
+     clock at code 31, where the tone is smaller.
+   - Two PMOS CML stages with 600 Ω loads, their tails on a copy of ``rx_linebuf``'s constant-gm bias,
+     ahead of the inverter stage took 54.7 ps at ss_hot and 29.4 ps at ff_cold at centring code 0
+     (``rx_c2c`` span 25.3 ps against 29.2 ps), and gave no clock at ss_hot at code 31 or at duty
+     code 0.
+
+   The cause is twofold. The tone reaches ``rx_c2c`` with the data path's gain, 72 mV at ss_hot and
+   291 mV at ff_cold, and the lag of its inverter stages grows both with slower devices and with a
+   smaller tone. The slicer's own 7.6 ps span alone is over the 2 ps budget. Not yet tried: gain
+   stages whose delay follows R·C at every corner and that limit the tone already at ss_hot, and slicer
+   clock drivers starved from an I·R-constant reference. Open.
+
+Sampling instant from slicers at a trim extreme
+   The drift bench's first sampling run took one shared ``rx_trim`` at code 1, as the lane's clock
+   path run does, which offsets the slicers by about 45 mV, so no 10 mV edge ever flipped them and the
+   measure refused the run. The shared trim is at code 32. Fixed.
+
+Operating point at ss, 0 °C and 0.735 V
+   The crossed corner ``tclsh benches/c2c.tcl ss_cold vdd=0.735`` finds no operating point for its
+   centring code 15 transient (Newton, gmin and source stepping fail), after the code 0 run gave
+   312 mV at the ``rx_c2c`` pins and 39.2 ps through ``rx_c2c``. The bench fails there. Open.
+
 Lane
 ----
 
