@@ -179,23 +179,28 @@ optran 1 1 1 0 1n 0
     return [expr {[dict get [spice::values $text sample_ps] sample_ps] * 1e-12}]
 }
 
-# Every term of one corner at the given centring code
-proc terms {corner folder code deskew} {
+# Runs of one corner at a centring code and a deskew code
+proc runs {corner folder code deskew} {
     file mkdir $folder
     puts "drift: runs at [dict get $corner name], centring code $code, deskew code $deskew"
-    set flight [flights $corner $folder]
-    set data [data_path $corner $folder $deskew]
     set clock [clock_codes $corner $folder clock [lsort -unique [list 0 $code]]]
-    set sample [sampling $corner $folder $code [dict get $clock $code]]
-    set result [dict create \
-        flight [expr {[dict get $flight clock] - [dict get $flight data]}] \
-        clock_stages [dict get $clock 0 buffer] \
-        clock_units [expr {[dict get $clock $code buffer] - [dict get $clock 0 buffer]}] \
-        c2c [dict get $clock $code c2c] \
-        sample $sample \
-        data_stages [expr {[dict get $data buf_delay_c0] + [dict get $data dec_delay_c$deskew] - [dict get $data buf_delay_c$deskew]}] \
-        data_units [expr {[dict get $data buf_delay_c$deskew] - [dict get $data buf_delay_c0]}]]
-    return $result
+    return [dict create code $code deskew $deskew flight [flights $corner $folder] \
+        data [data_path $corner $folder $deskew] clock $clock \
+        sample [sampling $corner $folder $code [dict get $clock $code]]]
+}
+
+# Every term of a set of runs
+proc terms {runs} {
+    dict with runs {
+        return [dict create \
+            flight [expr {[dict get $flight clock] - [dict get $flight data]}] \
+            clock_stages [dict get $clock 0 buffer] \
+            clock_units [expr {[dict get $clock $code buffer] - [dict get $clock 0 buffer]}] \
+            c2c [dict get $clock $code c2c] \
+            sample $sample \
+            data_stages [expr {[dict get $data buf_delay_c0] + [dict get $data dec_delay_c$deskew] - [dict get $data buf_delay_c$deskew]}] \
+            data_units [expr {[dict get $data buf_delay_c$deskew] - [dict get $data buf_delay_c0]}]]
+    }
 }
 
 # Clock less data, before the whole UIs are taken off
@@ -205,14 +210,13 @@ proc lead {terms} {
 }
 
 if {[catch {
-    # train the centring code at tt: the sampling instant on the decoded eye centre, modulo one UI
-    set training [file join $folder training]
-    file mkdir $training
+    # train the codes at tt: the sampling instant on the decoded eye centre, modulo one UI
     puts "drift: training the centring code at tt"
-    set flight [flights $typical $training]
-    set data [data_path $typical $training $deskew]
-    set clock [clock_codes $typical $training clock {0 31}]
-    set sample [sampling $typical $training 0 [dict get $clock 0]]
+    set training [runs $typical [file join $folder typical] 31 $deskew]
+    set flight [dict get $training flight]
+    set data [dict get $training data]
+    set clock [dict get $training clock]
+    set sample [dict get $training sample]
 
     # The clock path moves first. Only where its range runs out does the latest line move below
     # its floor code, by as little as brings the eyes within half a unit of the best reachable,
@@ -244,12 +248,16 @@ if {[catch {
     set deskew [expr {$deskew - $shift}]
     puts "drift: centring code $centre and deskew code $deskew at tt, the sampling instant [ps $residual] ps from the eye centre by the code-0 and code-31 runs"
 
-    # the same codes at this corner, and at tt for the reference
-    set here_terms [terms $corner $folder $centre $deskew]
-    if {[dict get $corner name] eq "tt" && ![dict exists $corner overrides]} {
-        set typical_terms $here_terms
+    # the same codes at tt, where the training runs serve when they match, and at this corner
+    if {$centre == 31 && $deskew == $lane::floor_code} {
+        set typical_terms [terms $training]
     } else {
-        set typical_terms [terms $typical [file join $folder typical] $centre $deskew]
+        set typical_terms [terms [runs $typical [file join $folder typical_codes] $centre $deskew]]
+    }
+    if {[dict get $corner name] eq "tt" && ![dict exists $corner overrides]} {
+        set here_terms $typical_terms
+    } else {
+        set here_terms [terms [runs $corner $folder $centre $deskew]]
     }
 } message]} {
     puts stderr "drift: $message"
