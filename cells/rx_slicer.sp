@@ -11,7 +11,7 @@ Nckdn ckd ckb vss vss nmos_lvt nfin=8 $ 8 fins: drives 24 fins of latch tail and
 Ntail tail ckb vdd vdd pmos_lvt nfin=12 $ 12 fins: fastest decision for the power, larger was slower
 Ninp dp inp tail vdd pmos_lvt nfin=12 $ 12 fins: 5 mV pair sigma, under 1 fF per input
 Ninn dn inn tail vdd pmos_lvt nfin=12 $ 12 fins: matches Ninp
-Ntrimp dp trimp tail vdd pmos_lvt nfin=4 $ 4 fins: gain 0.3 of the input pair, so 5.1 mV per code from rx_trim is about 1.75 mV here
+Ntrimp dp trimp tail vdd pmos_lvt nfin=4 $ 4 fins: gain 0.3 of the input pair, so 4.8 mV per code from rx_trim is about 1.7 mV here
 Ntrimn dn trimn tail vdd pmos_lvt nfin=4 $ 4 fins: matches Ntrimp
 Nresdp dp ckb vss vss nmos_lvt nfin=4 $ 4 fins: empties dp and the trim pair drain within the low phase at ss_hot
 Nresdn dn ckb vss vss nmos_lvt nfin=4 $ 4 fins: matches Nresdp
