@@ -573,7 +573,8 @@ the line buffer's output current. The Hadamard signs are set by wiring. Per mode
 
 ``rx_slicer`` is a double-tail comparator with a PMOS input pair of 12 fins and a 4-fin trim pair.
 ``rx_trim`` is a 7-bit R-2R DAC (100 kΩ rungs) whose common mode is 0.27 vdd, the decoder's output
-level. Code 64 is the middle of its range, and a higher code lowers the threshold.
+level, with a differential gain of 0.46 into the trim pair. Code 64 is the middle of its range, and a
+higher code lowers the threshold.
 
 Topology of the first stages
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -611,8 +612,8 @@ The current-mode front is used. The resistor-loaded pairs lose their gain at the
 because each load voltage is bounded by the next pair's input. The inverter-based front has more gain
 times bandwidth, but its gain follows the inverters' self-gain (twice as much at ss_cold as at
 ss_hot), its input must sit at the inverters' trip point (0.31 V against 0.33 V here), and its
-output at half the supply would need NMOS decoder pairs. In the current-mode front the gain is a
-ratio of devices and every level is a diode's, so it needs no common-mode loop.
+output at half the supply would need NMOS decoder pairs. In the current-mode front the mirrors'
+current gain is a ratio of devices and every level is a diode's, so it needs no common-mode loop.
 
 Operating levels
 ~~~~~~~~~~~~~~~~
@@ -781,39 +782,40 @@ there, because bits 1 to 3 cancel its error.
      - ss_cold
      - ff_cold
    * - trim step, mean / largest (mV)
-     - 1.24 / 1.26
-     - 1.24 / 1.25
-     - 1.32 / 1.41
-     - 1.24 / 1.26
+     - 1.75 / 1.84
+     - 1.75 / 1.85
+     - 1.85 / 1.95
+     - 1.70 / 1.87
    * - trim range around code 64 (mV)
-     - ±77.8
-     - ±77.7
-     - ±83.0
-     - ±78.0
+     - ±109.8
+     - ±109.6
+     - ±116.1
+     - ±105.7
    * - path offset sigma, worst bit, with the slicer pair (mV)
      - 18.6
      - 10.7
      - 16.0
      - 21.2
    * - trim half-range over that sigma
-     - 4.18
+     - 5.89
+     - 10.2
      - 7.23
-     - 5.17
-     - 3.68
+     - 4.99
    * - sampling instant after ck rising (ps)
      - 11.9
-     - 16.2
-     - 13.8
+     - 14.7
+     - 15.3
      - 10.4
    * - clock to q, 2 mV input (ps)
-     - 38.3
-     - 58.3
-     - 54.1
-     - 27.0
+     - 38.2
+     - 58.1
+     - 53.9
+     - 26.9
 
-The trim covers ±5 sigma at ss_hot and ss_cold but only 4.2 sigma at tt and 3.68 sigma at
-ff_cold, where the path's gain and with it its offset are highest. The slicer's sampling instant spans
-5.7 ps over the corners, all of it untracked CMOS delay.
+The trim covers ±5 sigma at tt, ss_hot and ss_cold, and 4.99 sigma at ff_cold, where the path's gain
+and with it its offset are highest. Its largest step at ss_cold (1.95 mV) leaves no room for more
+gain within the 2 mV step. The sliding edge moves 1.5 ps a cycle, so the sampling instant is known to
+about ±0.75 ps. It spans 4.9 ps over the corners, all of it untracked CMOS delay.
 
 Receiver crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -215,18 +215,24 @@ Receive noise
 
 Slicer offset coverage
    Over 16 fixed seeds, four line buffers and a decoder put 15.7 to 17.6 mV of offset sigma on the
-   slicer input at tt and 7.8 to 8.8 mV at ss_hot, and the slicer pair adds about 6.1 mV
-   (``tclsh benches/slicer.tcl CORNER``). The six-bit trim of ±39 mV covered 2.1 sigma at tt. The trim
-   has a seventh bit and the slicer's trim pair twice the fins, for ±77.8 mV at 1.24 mV a step. The
-   wider trim pair made the sliding-edge test at ss_hot dither over 8 cycles, because the input
-   stage no longer emptied within the low phase, and the reset devices went from 3 to 4 fins. The trim
-   now covers 4.18, 7.23, 5.17 and 3.68 sigma at tt, ss_hot, ss_cold and ff_cold. The path's gain, and
-   with it its offset, is highest at tt and ff_cold. Open at tt and ff_cold.
+   slicer input at tt, 7.8 to 8.8 mV at ss_hot and 17.9 to 20.3 mV at ff_cold, and the slicer pair
+   adds about 6.1 mV (``tclsh benches/slicer.tcl CORNER``). Attempts:
+
+   - The six-bit trim of ±39 mV covered 2.1 sigma at tt.
+   - A seventh bit and a trim pair of twice the fins gave ±78 mV at 1.24 mV a step, 4.18 sigma at tt
+     and 3.68 at ff_cold. The wider trim pair made the sliding-edge test at ss_hot dither over 8
+     cycles, because the input stage no longer emptied within the low phase, and the reset devices
+     went from 3 to 4 fins.
+   - A differential gain of 0.46 gave 1.85 mV a step at tt but 2.14 mV at ss_cold, over the 2 mV step.
+   - A gain of 0.44 gives 1.70 to 1.85 mV a step (1.95 mV largest, at ss_cold) and covers 5.89, 10.2,
+     7.23 and 4.99 sigma at tt, ss_hot, ss_cold and ff_cold.
+
+   Open at ff_cold, 0.01 sigma short, with no room left in the step.
 
 Slicer sampling instant over the corners
-   The slicer samples 11.9, 16.2, 13.8 and 10.4 ps after ck rising at tt, ss_hot, ss_cold and ff_cold,
-   a 5.7 ps span of untracked CMOS delay. The wider trim pair and resets moved ss_hot from 14.7 to
-   16.2 ps. The slicer's clock path was not changed in this round. Open.
+   The slicer samples 11.9, 14.7, 15.3 and 10.4 ps after ck rising at tt, ss_hot, ss_cold and
+   ff_cold (±0.75 ps, the sliding edge's resolution), a 4.9 ps span of untracked CMOS delay. The
+   slicer's clock path was not changed in this round. Open.
 
 Slicer speed
    A PMOS StrongARM resolved 2 mV in about 60 ps at tt, with three devices stacked at 0.7 V. The slicer
