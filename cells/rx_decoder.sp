@@ -93,7 +93,7 @@ Cw_s4p s4p vss {0.15f*wirex*cscale}
 Cw_s4n s4n vss {0.15f*wirex*cscale}
 
 * load and bleed
-Rlp outp vss {1.5k*rscale} $ 1.5 kOhm: sets the gain, the output pole sits near 12 GHz
+Rlp outp vss {1.5k*rscale} $ 1.5 kOhm: sets the gain against the output pole
 Rln outn vss {1.5k*rscale} $ matches Rlp
 Rsh outp outn {rshunt*rscale} $ per-mode gain trim, carries no common-mode current
 Nbp outp bn vss vss nmos_lvt nfin=4 nf=20 $ 80 fins: bleeds all but the 0.13 mA that the load carries

@@ -10,8 +10,8 @@ Nbias2 pbias nbias rbias vss nmos_lvt nfin=4 nf=16 $ 64 fins: four times Nbias1,
 Rbias rbias vss {2.2k*rscale} $ 2.2 kOhm: about 22 uA at tt
 Nbias3 pbias pbias vdd vdd pmos_lvt nfin=5 nf=4 l=42n $ 20 fins: PMOS diode of the loop, each tail copies it 8.5 times
 Nbias4 nbias pbias vdd vdd pmos_lvt nfin=5 nf=4 l=42n $ 20 fins: matches Nbias3
-Rstart vdd nbias {2meg*rscale} $ 2 MOhm: start-up leak, 1 % of the bias current, removes the zero-current state
-Cjunction_nbias nbias vss {1.3f*cscale} $ junction stand-in, 26 fins
+Rstart vdd nbias {2meg*rscale} $ 2 MOhm: start-up leak, under 2 % of the bias current, removes the zero-current state
+Cjunction_nbias nbias vss {1.8f*cscale} $ junction stand-in, 36 fins
 Cjunction_pbias pbias vss {4.2f*cscale} $ junction stand-in, 84 fins
 Cjunction_rbias rbias vss {3.2f*cscale} $ junction stand-in, 64 fins
 Cw_nbias nbias vss {0.15f*wirex*cscale}
