@@ -1,11 +1,11 @@
 * rx_decoder summing decoder with CTLE zero
 
-.subckt rx_decoder a1p a1n a2p a2n a3p a3n a4p a4n outp outn vdd vss rshunt=40k rdeg=1.2k cdeg=200f
+.subckt rx_decoder a1p a1n a2p a2n a3p a3n a4p a4n outp outn vdd vss rshunt=40k rdeg=3k cdeg=100f
 
 * settings per decoded bit, the defaults being t2
-*   t0        rshunt=1.3k   rdeg=300    cdeg=60f
-*   t1, t3    rshunt=3.3k   rdeg=700    cdeg=120f
-*   t2        rshunt=40k    rdeg=1.2k   cdeg=200f
+*   t0        rshunt=2k     rdeg=700    cdeg=40f
+*   t1, t3    rshunt=4k     rdeg=1.5k   cdeg=80f
+*   t2        rshunt=40k    rdeg=3k     cdeg=100f
 
 * constant-gm bias, a copy of rx_linebuf's
 * The tails then follow rx_linebuf's output current over the corners, so the pairs' Vsg and with it the
@@ -93,7 +93,7 @@ Cw_s4p s4p vss {0.15f*wirex*cscale}
 Cw_s4n s4n vss {0.15f*wirex*cscale}
 
 * load and bleed
-Rlp outp vss {1.5k*rscale} $ 1.5 kOhm: sets the gain, the output pole sits near 12 GHz
+Rlp outp vss {1.5k*rscale} $ 1.5 kOhm: sets the gain against the output pole
 Rln outn vss {1.5k*rscale} $ matches Rlp
 Rsh outp outn {rshunt*rscale} $ per-mode gain trim, carries no common-mode current
 Nbp outp bn vss vss nmos_lvt nfin=4 nf=20 $ 80 fins: bleeds all but the 0.13 mA that the load carries

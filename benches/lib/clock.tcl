@@ -71,7 +71,7 @@ Croute_ck ck 0 {$route*wirex*cscale}
 Croute_ckb ckb 0 {$route*wirex*cscale}
 vinputp inputp 0 [expr {$common + 0.005}]
 vinputn inputn 0 [expr {$common - 0.005}]
-Xtrim 0 0 0 0 0 vdd trimp trimn vdd 0 rx_trim
+Xtrim 0 0 0 0 0 0 vdd trimp trimn vdd 0 rx_trim
 "
     for {set index 0} {$index < $slicers} {incr index} {
         foreach side {e o} phase {ck ckb} {
