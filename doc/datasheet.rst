@@ -915,45 +915,45 @@ until the bundle has duty code ports.
      - ss_cold
      - ff_cold
    * - tone at the ``rx_c2c`` pins, peak differential (mV)
-     - 218
+     - 217
      - 72
      - 159
-     - 291
+     - 289
    * - ``ck`` low / high (V)
      - −0.01 / 0.72
      - −0.01 / 0.67
      - −0.01 / 0.68
      - −0.02 / 0.76
    * - ``rx_clkbuf`` at centring code 0 (ps)
-     - 45.2
-     - 43.5
-     - 45.6
-     - 44.3
+     - 44.4
+     - 43.0
+     - 44.9
+     - 43.3
    * - ``rx_c2c`` at centring code 0 / 31 (ps)
-     - 33.8 / 40.1
-     - 54.1 / 62.2
-     - 45.5 / 56.4
-     - 24.9 / 27.4
+     - 33.5 / 39.7
+     - 53.7 / 62.0
+     - 45.2 / 56.0
+     - 24.7 / 27.3
    * - centring range, code 31 less code 0 (ps)
+     - 28.0
      - 28.2
-     - 28.3
-     - 32.3
-     - 24.0
+     - 32.1
+     - 23.8
    * - centring step, mean / code 15 to 16 (ps)
-     - 0.91 / 0.88
+     - 0.90 / 0.88
      - 0.91 / 0.90
-     - 1.04 / 1.03
-     - 0.77 / 0.77
+     - 1.04 / 1.02
+     - 0.77 / 0.76
    * - ``ckb`` less half a period after ``ck`` at duty code 8 (ps)
-     - −2.14
-     - −0.55
-     - −1.56
-     - −2.61
+     - −1.95
+     - −0.24
+     - −1.33
+     - −2.36
    * - duty trim, code 0 / code 15 (ps)
-     - +1.65 / −5.33
-     - +6.73 / −6.77
-     - +3.68 / −6.01
-     - +0.08 / −4.87
+     - +1.84 / −5.15
+     - +7.08 / −6.48
+     - +3.92 / −5.77
+     - +0.33 / −4.62
    * - duty trim step, mean (ps)
      - 0.47
      - 0.90
@@ -961,9 +961,9 @@ until the bundle has duty code ports.
      - 0.33
    * - ``rx_linebuf`` stage 1 tail Vsd (V)
      - 0.296
-     - 0.233
+     - 0.234
      - 0.227
-     - 0.346
+     - 0.345
    * - replica decoder tail Vsd, least (V)
      - 0.143
      - 0.167
@@ -976,12 +976,12 @@ until the bundle has duty code ports.
      - 0.351
    * - ``rx_clkbuf`` / ``rx_c2c`` power (mW)
      - 1.45 / 0.97
-     - 2.16 / 0.86
+     - 2.16 / 0.87
      - 1.58 / 0.78
      - 1.18 / 1.23
 
 The ``rx_c2c`` power includes the sixteen slicer clock inputs and their route. The untrimmed skew is
-−0.6 to −2.6 ps, so zero skew lies between codes 0 and 8, and at ff_cold it takes code 0. The replica
+−0.2 to −2.4 ps, so zero skew lies between codes 0 and 8, and at ff_cold it takes code 1. The replica
 decoder drives ``rx_c2c``'s input, 3.0 fF a pin at 8 GHz and tt, where a data decoder drives a slicer
 pair of 1.0 fF a pin (a deck run outside the benches).
 
@@ -992,8 +992,9 @@ The drift bench (``tclsh benches/drift.tcl CORNER``) trains the codes at tt insi
 them at the corner, and gives the sampling instant less the decoded data's crossing (the
 ``clock_data`` figure, with the whole UIs of tt taken off). The codes are trained as the lane trains
 them: the latest line (line 3) at code 4, and the centring code that puts the sampling instant on the
-eye centre, the latest line moving below code 4 only where the clock path's range runs out. At tt this
-gives centring code 31 and deskew code 4, 0.09 ps from the eye centre. The data path is line 3's step
+eye centre, the latest line moving below code 4 only where the clock path's range runs out. The tt
+runs at codes 0 and 31 give centring code 25 and deskew code 4, and the tt run at code 25 then puts
+the sampling instant 1.21 ps after the eye centre. The data path is line 3's step
 through ``rx_linebuf`` (loaded by four decoders) and one ``rx_decoder`` with a slicer pair. The clock
 path is the clock line's tone through ``rx_clkbuf``, ``rx_c2c`` and the sixteen slicer clock inputs.
 The sampling instant comes from edges that slide past eight even slicers half a picosecond apart, as
@@ -1016,60 +1017,60 @@ arrival runs. The transmitter launches clock and data through equal paths and is
      - −15.50
      - 0.21
    * - ``rx_clkbuf`` at centring code 0
-     - 45.15
-     - 43.50
-     - 45.60
-     - 44.31
-     - 2.10
-   * - centring units, code 31 less code 0
-     - 21.85
-     - 20.20
-     - 21.46
-     - 21.47
-     - 1.65
+     - 44.39
+     - 43.00
+     - 44.94
+     - 43.31
+     - 1.94
+   * - centring units, code 25 less code 0
+     - 18.86
+     - 17.30
+     - 18.62
+     - 18.03
+     - 1.56
    * - ``rx_c2c``
-     - 40.13
-     - 62.24
-     - 56.38
-     - 27.38
-     - 34.86
+     - 38.27
+     - 61.61
+     - 54.10
+     - 26.69
+     - 34.92
    * - slicer clock to sampling instant
-     - 10.97
-     - 15.40
-     - 14.17
-     - 7.80
-     - 7.60
+     - 11.68
+     - 16.21
+     - 14.91
+     - 7.92
+     - 8.29
    * - ``rx_linebuf`` at code 0 and ``rx_decoder``
-     - 35.35
-     - 35.49
-     - 36.66
-     - 34.38
-     - 2.28
+     - 29.20
+     - 30.29
+     - 30.56
+     - 28.34
+     - 2.22
    * - deskew units, code 4 less code 0
-     - 4.62
-     - 5.10
-     - 5.26
-     - 4.01
+     - 4.57
+     - 5.05
+     - 5.21
+     - 3.96
      - 1.25
    * - untracked CMOS (``rx_c2c`` and slicer)
-     - 51.09
-     - 77.64
-     - 70.55
-     - 35.18
-     - 42.46
+     - 49.95
+     - 77.83
+     - 69.01
+     - 34.61
+     - 43.22
    * - clock to data
-     - −0.09
-     - 22.57
-     - 17.51
-     - −15.44
-     - 38.00
+     - 1.21
+     - 24.61
+     - 18.62
+     - −14.35
+     - 38.96
 
-The clock-to-data delay spans 38.0 ps against the specification's 6 ps, and the untracked CMOS delay
-42.5 ps against the 2 ps budget. Every CML term moves by at most 2.3 ps, while ``rx_c2c`` alone spans
-34.9 ps. Its tone arrives with 72 mV at ss_hot and 291 mV at ff_cold, because it follows the data
+The clock-to-data delay spans 39.0 ps against the specification's 6 ps, and the untracked CMOS delay
+43.2 ps against the 2 ps budget. Every CML term moves by at most 2.3 ps, while ``rx_c2c`` alone spans
+34.9 ps. Its tone arrives with 72 mV at ss_hot and 289 mV at ff_cold, because it follows the data
 path's gain, and the phase lag of its inverter gain stages grows both with a slower device and with
-a smaller tone. The design failures give the attempts so far. A drift run costs about 8 minutes at a
-corner other than tt, because it also repeats the tt runs.
+a smaller tone. The design failures give the attempts so far. A drift run took 5 to 7 minutes of
+wall time per corner with two corners at once, because it repeats the tt runs at the trained codes.
 
 Clock path at crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

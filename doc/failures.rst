@@ -269,20 +269,20 @@ Duty trim in the clock buffer
    0.07 ps over its whole range at tt, because ``rx_c2c``'s coupling removes every DC offset ahead of
    it. The trim moved into ``rx_c2c``'s squaring stage. Its first version moved both phases' trip
    points the same way, which changes each phase's high time but hardly moves ckb against ck, so the
-   two phases now move in opposite directions. With 2-fin units its range (3.9 ps at tt) did not reach
-   the untrimmed skew of −2.2 ps, so the unit is now 4 fins. Fixed.
+   two phases now move in opposite directions. With 2-fin units it reached only 1.9 ps either side of
+   code 8 at tt, short of the untrimmed skew of −2.2 ps, so the unit is now 4 fins. Fixed.
 
 Even and odd clock skew
    Each phase of ``rx_c2c`` is a single-ended inverter chain, so the tone's common-mode part moves ckb
    against ck. Diode-connected and cross-coupled inverters on the first stage reject it and brought the
    untrimmed skew at ss_hot from −3.6 to −1.3 ps (c2c bench, before the trim's unit was doubled). The
-   skew at code 8 is −0.6 to −2.6 ps over the corners and the trim takes it out, though at ff_cold
-   only at code 0.
+   skew at code 8 is −0.2 to −2.4 ps over the corners and the trim takes it out, at ff_cold near
+   code 1.
 
 Untracked clock delay
    The drift budget (review case R16) allows 2 ps of span for the clock path's CMOS delay. The slicer
-   samples 7.8 to 15.4 ps after ck and ``rx_c2c`` takes 27.4 to 62.2 ps at centring code 31, so the
-   untracked delay spans 42.5 ps and the clock-to-data delay 38.0 ps against the specification's 6 ps
+   samples 7.9 to 16.2 ps after ck and ``rx_c2c`` takes 26.7 to 61.6 ps at centring code 25, so the
+   untracked delay spans 43.2 ps and the clock-to-data delay 39.0 ps against the specification's 6 ps
    (``tclsh benches/drift.tcl CORNER``). The attempts, each on decks run outside the benches unless
    named:
 
@@ -299,8 +299,8 @@ Untracked clock delay
      code 0.
 
    The cause is twofold. The tone reaches ``rx_c2c`` with the data path's gain, 72 mV at ss_hot and
-   291 mV at ff_cold, and the lag of its inverter stages grows both with slower devices and with a
-   smaller tone. The slicer's own 7.6 ps span alone is over the 2 ps budget. Not yet tried: gain
+   289 mV at ff_cold, and the lag of its inverter stages grows both with slower devices and with a
+   smaller tone. The slicer's own 8.3 ps span alone is over the 2 ps budget. Not yet tried: gain
    stages whose delay follows R·C at every corner and that limit the tone already at ss_hot, and slicer
    clock drivers starved from an I·R-constant reference. Open.
 
