@@ -1076,48 +1076,60 @@ Clock path at crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each crossed corner was run once, outside CI, through the clock path bench
-(``tclsh benches/c2c.tcl CORNER KEY=VALUE ...``, schematic). At ss, 0 °C and 0.735 V the bench finds
-no operating point for its centring code 15 transient and fails there. Its code 0 run gave 312 mV at
-the ``rx_c2c`` pins and 39.2 ps through ``rx_c2c``.
+(``tclsh benches/c2c.tcl CORNER KEY=VALUE ...``, schematic).
 
 .. list-table:: Clock path at crossed corners (schematic, ``tclsh benches/c2c.tcl``)
    :header-rows: 1
 
    * - figure
+     - ss, 0 °C, 0.735 V
      - ff, 105 °C, 0.665 V
      - tt, rscale 0.8, cscale 1.2
      - tt, rscale 1.2, cscale 0.8
    * - tone at the ``rx_c2c`` pins (mV)
-     - 214
-     - 204
-     - 238
+     - 193
+     - 213
+     - 203
+     - 237
    * - ``rx_clkbuf`` at centring code 0 (ps)
-     - 43.0
-     - 43.0
-     - 45.7
+     - 43.4
+     - 42.3
+     - 42.2
+     - 44.8
    * - ``rx_c2c`` at centring code 0 / 31 (ps)
-     - 31.3 / 36.4
-     - 35.9 / 43.2
-     - 31.5 / 36.5
+     - 38.8 / 47.2
+     - 30.9 / 35.7
+     - 35.6 / 42.7
+     - 31.2 / 36.1
    * - centring range / mean step (ps)
-     - 24.8 / 0.80
-     - 29.0 / 0.93
-     - 26.3 / 0.85
+     - 29.9 / 0.96
+     - 24.6 / 0.79
+     - 28.7 / 0.93
+     - 26.1 / 0.84
    * - ``ckb`` less half a period after ``ck`` at duty code 8 (ps)
-     - −1.85
-     - −1.91
-     - −2.20
+     - −1.63
+     - −1.73
+     - −1.76
+     - −2.01
    * - duty trim, code 0 / code 15 (ps)
-     - +1.50 / −4.68
-     - +2.26 / −5.43
-     - +1.21 / −5.06
+     - +3.06 / −5.58
+     - +1.62 / −4.56
+     - +2.41 / −5.28
+     - +1.39 / −4.88
+   * - ``rx_linebuf`` stage 1 tail Vsd / least replica tail Vsd (V)
+     - 0.293 / 0.153
+     - 0.308 / 0.166
+     - 0.280 / 0.149
+     - 0.307 / 0.138
    * - ``rx_clkbuf`` / ``rx_c2c`` power (mW)
+     - 1.92 / 1.04
      - 1.43 / 0.98
      - 1.86 / 1.03
      - 1.18 / 0.91
 
-Every crossed corner that ran clocks the slicers rail to rail and keeps the trim's zero in range.
-Against tt, ``rx_c2c`` moves by −2.3 to +2.1 ps at code 0 with the passives alone.
+Every crossed corner clocks the slicers rail to rail and keeps the trim's zero in range. Against tt,
+``rx_c2c`` moves by −2.3 to +2.1 ps at code 0 with the passives alone, and by +5.3 and −2.6 ps at the
+two crossed process corners.
 
 Lane
 ----

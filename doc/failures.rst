@@ -310,9 +310,11 @@ Sampling instant from slicers at a trim extreme
    measure refused the run. The shared trim is at code 32. Fixed.
 
 Operating point at ss, 0 °C and 0.735 V
-   The crossed corner ``tclsh benches/c2c.tcl ss_cold vdd=0.735`` finds no operating point for its
-   centring code 15 transient (Newton, gmin and source stepping fail), after the code 0 run gave
-   312 mV at the ``rx_c2c`` pins and 39.2 ps through ``rx_c2c``. The bench fails there. Open.
+   With the decoder's earlier degeneration (1.2 kΩ, 200 fF), the crossed corner
+   ``tclsh benches/c2c.tcl ss_cold vdd=0.735`` found no operating point for its centring code 15
+   transient (Newton, gmin and source stepping failed), and the bench failed there. With the present
+   decoder it finds every operating point. The cause was not traced, so a change to the decoder or the
+   line buffer can bring it back.
 
 Lane
 ----
