@@ -895,7 +895,7 @@ at the trip point (0.32 to 0.35 V).
      - replica decoder output, AC-coupled
    * - ``duty0`` to ``duty3``
      - in
-     - even/odd trim, binary, CMOS levels; code 8 is the middle
+     - even/odd trim, binary at CMOS levels, middle code 8
    * - ``ck``, ``ckb``
      - out
      - slicer clocks, even slicers on ``ck`` and odd slicers on ``ckb``
@@ -982,7 +982,7 @@ until the bundle has duty code ports.
 
 The ``rx_c2c`` power includes the sixteen slicer clock inputs and their route. The untrimmed skew is
 −0.2 to −2.4 ps, so zero skew lies between codes 0 and 8, and at ff_cold it takes code 1. The replica
-decoder drives ``rx_c2c``'s input, 3.0 fF a pin at 8 GHz and tt, where a data decoder drives a slicer
+decoder drives ``rx_c2c``'s input, 2.4 fF a pin at 8 GHz and tt, where a data decoder drives a slicer
 pair of 1.0 fF a pin (a deck run outside the benches).
 
 Clock-to-data drift
