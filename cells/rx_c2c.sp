@@ -6,9 +6,9 @@ Ccp inp ap {20f*cscale} $ 20 fF: several times the first stage's input with its 
 Ccn inn an {20f*cscale} $ matches Ccp
 
 * first gain stage, self-biased at its trip point
-Rf1p a1p ap {50k*rscale} $ 50 kOhm: holds the input at the trip point, settles the coupling in under 2 ns
+Rf1p a1p ap {50k*rscale} $ 50 kOhm: holds the input at the trip point
 Rf1n a1n an {50k*rscale} $ matches Rf1p
-N1pp a1p ap vdd vdd pmos_lvt nfin=24 $ 24 fins: gain about 5 at 8 GHz from a 50 mV tone; a smaller stage was slower at every corner
+N1pp a1p ap vdd vdd pmos_lvt nfin=24 $ 24 fins: a smaller stage was slower at every corner
 N1pn a1p ap vss vss nmos_lvt nfin=24 $ 24 fins: equal to N1pp, trip point near vdd/2
 N1np a1n an vdd vdd pmos_lvt nfin=24 $ matches N1pp
 N1nn a1n an vss vss nmos_lvt nfin=24 $ matches N1pn
@@ -31,7 +31,7 @@ Cc2p a1p bp {20f*cscale} $ 20 fF: as Ccp
 Cc2n a1n bn {20f*cscale} $ matches Cc2p
 Rf2p a2p bp {50k*rscale} $ as Rf1p
 Rf2n a2n bn {50k*rscale} $ matches Rf2p
-N2pp a2p bp vdd vdd pmos_lvt nfin=32 $ 32 fins: reaches nearly rail to rail at ss_hot
+N2pp a2p bp vdd vdd pmos_lvt nfin=32 $ 32 fins: drives the squaring stage at fanout 1.5
 N2pn a2p bp vss vss nmos_lvt nfin=32 $ 32 fins: equal to N2pp
 N2np a2n bn vdd vdd pmos_lvt nfin=32 $ matches N2pp
 N2nn a2n bn vss vss nmos_lvt nfin=32 $ matches N2pn
@@ -99,7 +99,7 @@ Ntfn a3n a2n sfn vdd pmos_lvt nfin=4 $ 4 fins: the fixed unit that balances code
 Nsfn sfn vss vdd vdd pmos_lvt nfin=8 $ 8 fins: always on, as the other switches
 
 * slicer clock drivers
-Nckp ck a3p vdd vdd pmos_lvt nfin=96 $ 96 fins: eight slicer clock inputs and 8 fF of route, under 5 ps edges
+Nckp ck a3p vdd vdd pmos_lvt nfin=96 $ 96 fins: eight slicer clock inputs and 8 fF of route
 Nckn ck a3p vss vss nmos_lvt nfin=96 $ 96 fins: equal to Nckp for equal edges
 Nckbp ckb a3n vdd vdd pmos_lvt nfin=96 $ matches Nckp
 Nckbn ckb a3n vss vss nmos_lvt nfin=96 $ matches Nckn
