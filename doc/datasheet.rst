@@ -573,7 +573,8 @@ the line buffer's output current. The Hadamard signs are set by wiring. Per mode
 
 ``rx_slicer`` is a double-tail comparator with a PMOS input pair of 12 fins and a 4-fin trim pair.
 ``rx_trim`` is a 7-bit R-2R DAC (100 kΩ rungs) whose common mode is 0.27 vdd, the decoder's output
-level. Code 64 is the middle of its range, and a higher code lowers the threshold.
+level, with a differential gain of 0.46 into the trim pair. Code 64 is the middle of its range, and a
+higher code lowers the threshold.
 
 Topology of the first stages
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -611,8 +612,8 @@ The current-mode front is used. The resistor-loaded pairs lose their gain at the
 because each load voltage is bounded by the next pair's input. The inverter-based front has more gain
 times bandwidth, but its gain follows the inverters' self-gain (twice as much at ss_cold as at
 ss_hot), its input must sit at the inverters' trip point (0.31 V against 0.33 V here), and its
-output at half the supply would need NMOS decoder pairs. In the current-mode front the gain is a
-ratio of devices and every level is a diode's, so it needs no common-mode loop.
+output at half the supply would need NMOS decoder pairs. In the current-mode front the mirrors'
+current gain is a ratio of devices and every level is a diode's, so it needs no common-mode loop.
 
 Operating levels
 ~~~~~~~~~~~~~~~~
@@ -781,39 +782,40 @@ there, because bits 1 to 3 cancel its error.
      - ss_cold
      - ff_cold
    * - trim step, mean / largest (mV)
-     - 1.24 / 1.26
-     - 1.24 / 1.25
-     - 1.32 / 1.41
-     - 1.24 / 1.26
+     - 1.75 / 1.84
+     - 1.75 / 1.85
+     - 1.85 / 1.95
+     - 1.70 / 1.87
    * - trim range around code 64 (mV)
-     - ±77.8
-     - ±77.7
-     - ±83.0
-     - ±78.0
+     - ±109.8
+     - ±109.6
+     - ±116.1
+     - ±105.7
    * - path offset sigma, worst bit, with the slicer pair (mV)
      - 18.6
      - 10.7
      - 16.0
      - 21.2
    * - trim half-range over that sigma
-     - 4.18
+     - 5.89
+     - 10.2
      - 7.23
-     - 5.17
-     - 3.68
+     - 4.99
    * - sampling instant after ck rising (ps)
      - 11.9
-     - 16.2
-     - 13.8
+     - 14.7
+     - 15.3
      - 10.4
    * - clock to q, 2 mV input (ps)
-     - 38.3
-     - 58.3
-     - 54.1
-     - 27.0
+     - 38.2
+     - 58.1
+     - 53.9
+     - 26.9
 
-The trim covers ±5 sigma at ss_hot and ss_cold but only 4.2 sigma at tt and 3.68 sigma at
-ff_cold, where the path's gain and with it its offset are highest. The slicer's sampling instant spans
-5.7 ps over the corners, all of it untracked CMOS delay.
+The trim covers ±5 sigma at tt, ss_hot and ss_cold, and 4.99 sigma at ff_cold, where the path's gain
+and with it its offset are highest. Its largest step at ss_cold (1.95 mV) leaves no room for more
+gain within the 2 mV step. The sliding edge moves 1.5 ps a cycle, so the sampling instant is known to
+about ±0.75 ps. It spans 4.9 ps over the corners, all of it untracked CMOS delay.
 
 Receiver crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -893,7 +895,7 @@ at the trip point (0.32 to 0.35 V).
      - replica decoder output, AC-coupled
    * - ``duty0`` to ``duty3``
      - in
-     - even/odd trim, binary, CMOS levels; code 8 is the middle
+     - even/odd trim, binary at CMOS levels, middle code 8
    * - ``ck``, ``ckb``
      - out
      - slicer clocks, even slicers on ``ck`` and odd slicers on ``ckb``
@@ -913,45 +915,45 @@ until the bundle has duty code ports.
      - ss_cold
      - ff_cold
    * - tone at the ``rx_c2c`` pins, peak differential (mV)
-     - 218
+     - 217
      - 72
      - 159
-     - 291
+     - 289
    * - ``ck`` low / high (V)
      - −0.01 / 0.72
      - −0.01 / 0.67
      - −0.01 / 0.68
      - −0.02 / 0.76
    * - ``rx_clkbuf`` at centring code 0 (ps)
-     - 45.2
-     - 43.5
-     - 45.6
-     - 44.3
+     - 44.4
+     - 43.0
+     - 44.9
+     - 43.3
    * - ``rx_c2c`` at centring code 0 / 31 (ps)
-     - 33.8 / 40.1
-     - 54.1 / 62.2
-     - 45.5 / 56.4
-     - 24.9 / 27.4
+     - 33.5 / 39.7
+     - 53.7 / 62.0
+     - 45.2 / 56.0
+     - 24.7 / 27.3
    * - centring range, code 31 less code 0 (ps)
+     - 28.0
      - 28.2
-     - 28.3
-     - 32.3
-     - 24.0
+     - 32.1
+     - 23.8
    * - centring step, mean / code 15 to 16 (ps)
-     - 0.91 / 0.88
+     - 0.90 / 0.88
      - 0.91 / 0.90
-     - 1.04 / 1.03
-     - 0.77 / 0.77
+     - 1.04 / 1.02
+     - 0.77 / 0.76
    * - ``ckb`` less half a period after ``ck`` at duty code 8 (ps)
-     - −2.14
-     - −0.55
-     - −1.56
-     - −2.61
+     - −1.95
+     - −0.24
+     - −1.33
+     - −2.36
    * - duty trim, code 0 / code 15 (ps)
-     - +1.65 / −5.33
-     - +6.73 / −6.77
-     - +3.68 / −6.01
-     - +0.08 / −4.87
+     - +1.84 / −5.15
+     - +7.08 / −6.48
+     - +3.92 / −5.77
+     - +0.33 / −4.62
    * - duty trim step, mean (ps)
      - 0.47
      - 0.90
@@ -959,9 +961,9 @@ until the bundle has duty code ports.
      - 0.33
    * - ``rx_linebuf`` stage 1 tail Vsd (V)
      - 0.296
-     - 0.233
+     - 0.234
      - 0.227
-     - 0.346
+     - 0.345
    * - replica decoder tail Vsd, least (V)
      - 0.143
      - 0.167
@@ -974,13 +976,160 @@ until the bundle has duty code ports.
      - 0.351
    * - ``rx_clkbuf`` / ``rx_c2c`` power (mW)
      - 1.45 / 0.97
-     - 2.16 / 0.86
+     - 2.16 / 0.87
      - 1.58 / 0.78
      - 1.18 / 1.23
 
-The ``rx_c2c`` power includes the sixteen slicer clock inputs and their route. At ff_cold the trim's
-code 0 only just reaches the skew at code 8, so the trim's range is centred about 2 ps off the
-untrimmed skew there.
+The ``rx_c2c`` power includes the sixteen slicer clock inputs and their route. The untrimmed skew is
+−0.2 to −2.4 ps, so zero skew lies between codes 0 and 8, and at ff_cold it takes code 1. The replica
+decoder drives ``rx_c2c``'s input, 2.4 fF a pin at 8 GHz and tt, where a data decoder drives a slicer
+pair of 1.0 fF a pin (a deck run outside the benches).
+
+Clock-to-data drift
+~~~~~~~~~~~~~~~~~~~
+
+The drift bench (``tclsh benches/drift.tcl CORNER``) trains the codes at tt inside every run, holds
+them at the corner, and gives the sampling instant less the decoded data's crossing (the
+``clock_data`` figure, with the whole UIs of tt taken off). The codes are trained as the lane trains
+them: the latest line (line 3) at code 4, and the centring code that puts the sampling instant on the
+eye centre, the latest line moving below code 4 only where the clock path's range runs out. The tt
+runs at codes 0 and 31 give centring code 25 and deskew code 4, and the tt run at code 25 then puts
+the sampling instant 1.21 ps after the eye centre. The data path is line 3's step
+through ``rx_linebuf`` (loaded by four decoders) and one ``rx_decoder`` with a slicer pair. The clock
+path is the clock line's tone through ``rx_clkbuf``, ``rx_c2c`` and the sixteen slicer clock inputs.
+The sampling instant comes from edges that slide past eight even slicers half a picosecond apart, as
+seen at their pins. The flights of both lines through the channel and pads come from the lane's own
+arrival runs. The transmitter launches clock and data through equal paths and is not in the bench.
+
+.. list-table:: Clock-to-data delay and its terms, codes trained at tt (schematic, ``tclsh benches/drift.tcl CORNER``)
+   :header-rows: 1
+
+   * - term (ps)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - span
+   * - flight, clock line less line 3
+     - −15.71
+     - −15.68
+     - −15.68
+     - −15.50
+     - 0.21
+   * - ``rx_clkbuf`` at centring code 0
+     - 44.39
+     - 43.00
+     - 44.94
+     - 43.31
+     - 1.94
+   * - centring units, code 25 less code 0
+     - 18.86
+     - 17.30
+     - 18.62
+     - 18.03
+     - 1.56
+   * - ``rx_c2c``
+     - 38.27
+     - 61.61
+     - 54.10
+     - 26.69
+     - 34.92
+   * - slicer clock to sampling instant
+     - 11.68
+     - 16.21
+     - 14.91
+     - 7.92
+     - 8.29
+   * - ``rx_linebuf`` at code 0 and ``rx_decoder``
+     - 29.20
+     - 30.29
+     - 30.56
+     - 28.34
+     - 2.22
+   * - deskew units, code 4 less code 0
+     - 4.57
+     - 5.05
+     - 5.21
+     - 3.96
+     - 1.25
+   * - untracked CMOS (``rx_c2c`` and slicer)
+     - 49.95
+     - 77.83
+     - 69.01
+     - 34.61
+     - 43.22
+   * - clock to data
+     - 1.21
+     - 24.61
+     - 18.62
+     - −14.35
+     - 38.96
+
+The clock-to-data delay spans 39.0 ps against the specification's 6 ps, and the untracked CMOS delay
+43.2 ps against the 2 ps budget. Every CML term moves by at most 2.3 ps, while ``rx_c2c`` alone spans
+34.9 ps. Its tone arrives with 72 mV at ss_hot and 289 mV at ff_cold, because it follows the data
+path's gain, and the phase lag of its inverter gain stages grows both with a slower device and with
+a smaller tone. The design failures give the attempts so far. A drift run took 5 to 7 minutes of
+wall time per corner with two corners at once, because it repeats the tt runs at the trained codes.
+
+Clock path at crossed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each crossed corner was run once, outside CI, through the clock path bench
+(``tclsh benches/c2c.tcl CORNER KEY=VALUE ...``, schematic).
+
+.. list-table:: Clock path at crossed corners (schematic, ``tclsh benches/c2c.tcl``)
+   :header-rows: 1
+
+   * - figure
+     - ss, 0 °C, 0.735 V
+     - ff, 105 °C, 0.665 V
+     - tt, rscale 0.8, cscale 1.2
+     - tt, rscale 1.2, cscale 0.8
+   * - tone at the ``rx_c2c`` pins (mV)
+     - 193
+     - 213
+     - 203
+     - 237
+   * - ``rx_clkbuf`` at centring code 0 (ps)
+     - 43.4
+     - 42.3
+     - 42.2
+     - 44.8
+   * - ``rx_c2c`` at centring code 0 / 31 (ps)
+     - 38.8 / 47.2
+     - 30.9 / 35.7
+     - 35.6 / 42.7
+     - 31.2 / 36.1
+   * - centring range / mean step (ps)
+     - 29.9 / 0.96
+     - 24.6 / 0.79
+     - 28.7 / 0.93
+     - 26.1 / 0.84
+   * - ``ckb`` less half a period after ``ck`` at duty code 8 (ps)
+     - −1.63
+     - −1.73
+     - −1.76
+     - −2.01
+   * - duty trim, code 0 / code 15 (ps)
+     - +3.06 / −5.58
+     - +1.62 / −4.56
+     - +2.41 / −5.28
+     - +1.39 / −4.88
+   * - ``rx_linebuf`` stage 1 tail Vsd / least replica tail Vsd (V)
+     - 0.293 / 0.153
+     - 0.308 / 0.166
+     - 0.280 / 0.149
+     - 0.307 / 0.138
+   * - ``rx_clkbuf`` / ``rx_c2c`` power (mW)
+     - 1.92 / 1.04
+     - 1.43 / 0.98
+     - 1.86 / 1.03
+     - 1.18 / 0.91
+
+Every crossed corner clocks the slicers rail to rail and keeps the trim's zero in range. Against tt,
+``rx_c2c`` moves by −2.3 to +2.1 ps at code 0 with the passives alone, and by +5.3 and −2.6 ps at the
+two crossed process corners.
 
 Lane
 ----

@@ -215,18 +215,24 @@ Receive noise
 
 Slicer offset coverage
    Over 16 fixed seeds, four line buffers and a decoder put 15.7 to 17.6 mV of offset sigma on the
-   slicer input at tt and 7.8 to 8.8 mV at ss_hot, and the slicer pair adds about 6.1 mV
-   (``tclsh benches/slicer.tcl CORNER``). The six-bit trim of ±39 mV covered 2.1 sigma at tt. The trim
-   has a seventh bit and the slicer's trim pair twice the fins, for ±77.8 mV at 1.24 mV a step. The
-   wider trim pair made the sliding-edge test at ss_hot dither over 8 cycles, because the input
-   stage no longer emptied within the low phase, and the reset devices went from 3 to 4 fins. The trim
-   now covers 4.18, 7.23, 5.17 and 3.68 sigma at tt, ss_hot, ss_cold and ff_cold. The path's gain, and
-   with it its offset, is highest at tt and ff_cold. Open at tt and ff_cold.
+   slicer input at tt, 7.8 to 8.8 mV at ss_hot and 17.9 to 20.3 mV at ff_cold, and the slicer pair
+   adds about 6.1 mV (``tclsh benches/slicer.tcl CORNER``). Attempts:
+
+   - The six-bit trim of ±39 mV covered 2.1 sigma at tt.
+   - A seventh bit and a trim pair of twice the fins gave ±78 mV at 1.24 mV a step, 4.18 sigma at tt
+     and 3.68 at ff_cold. The wider trim pair made the sliding-edge test at ss_hot dither over 8
+     cycles, because the input stage no longer emptied within the low phase, and the reset devices
+     went from 3 to 4 fins.
+   - A differential gain of 0.46 gave 1.85 mV a step at tt but 2.14 mV at ss_cold, over the 2 mV step.
+   - A gain of 0.44 gives 1.70 to 1.85 mV a step (1.95 mV largest, at ss_cold) and covers 5.89, 10.2,
+     7.23 and 4.99 sigma at tt, ss_hot, ss_cold and ff_cold.
+
+   Open at ff_cold, 0.01 sigma short, with no room left in the step.
 
 Slicer sampling instant over the corners
-   The slicer samples 11.9, 16.2, 13.8 and 10.4 ps after ck rising at tt, ss_hot, ss_cold and ff_cold,
-   a 5.7 ps span of untracked CMOS delay. The wider trim pair and resets moved ss_hot from 14.7 to
-   16.2 ps. The slicer's clock path was not changed in this round. Open.
+   The slicer samples 11.9, 14.7, 15.3 and 10.4 ps after ck rising at tt, ss_hot, ss_cold and
+   ff_cold (±0.75 ps, the sliding edge's resolution), a 4.9 ps span of untracked CMOS delay. The
+   slicer's clock path was not changed in this round. Open.
 
 Slicer speed
    A PMOS StrongARM resolved 2 mV in about 60 ps at tt, with three devices stacked at 0.7 V. The slicer
@@ -263,15 +269,52 @@ Duty trim in the clock buffer
    0.07 ps over its whole range at tt, because ``rx_c2c``'s coupling removes every DC offset ahead of
    it. The trim moved into ``rx_c2c``'s squaring stage. Its first version moved both phases' trip
    points the same way, which changes each phase's high time but hardly moves ckb against ck, so the
-   two phases now move in opposite directions. With 2-fin units its range (3.9 ps at tt) did not reach
-   the untrimmed skew of −2.2 ps, so the unit is now 4 fins. Fixed.
+   two phases now move in opposite directions. With 2-fin units it reached only 1.9 ps either side of
+   code 8 at tt, short of the untrimmed skew of −2.2 ps, so the unit is now 4 fins. Fixed.
 
 Even and odd clock skew
    Each phase of ``rx_c2c`` is a single-ended inverter chain, so the tone's common-mode part moves ckb
    against ck. Diode-connected and cross-coupled inverters on the first stage reject it and brought the
    untrimmed skew at ss_hot from −3.6 to −1.3 ps (c2c bench, before the trim's unit was doubled). The
-   skew at code 8 is −0.6 to −2.6 ps over the corners and the trim takes it out, though at ff_cold
-   only at code 0.
+   skew at code 8 is −0.2 to −2.4 ps over the corners and the trim takes it out, at ff_cold near
+   code 1.
+
+Untracked clock delay
+   The drift budget (review case R16) allows 2 ps of span for the clock path's CMOS delay. The slicer
+   samples 7.9 to 16.2 ps after ck and ``rx_c2c`` takes 26.7 to 61.6 ps at centring code 25, so the
+   untracked delay spans 43.2 ps and the clock-to-data delay 39.0 ps against the specification's 6 ps
+   (``tclsh benches/drift.tcl CORNER``). The attempts, each on decks run outside the benches unless
+   named:
+
+   - Larger inverter stages (first stage 8 to 24 fins, drivers 72 to 96 fins) took a fixed 100 mV
+     tone from a 1 kΩ source through ``rx_c2c`` in 29.6 ps at tt and 37.8 ps at ss_hot, against
+     38.4 and 48.9 ps before.
+   - The second stage coupled to the first without a capacitor was slower at every corner (42.4 ps at
+     tt).
+   - One inverter gain stage instead of two took 51.0 ps at ss_hot at centring code 0 and gave no
+     clock at code 31, where the tone is smaller.
+   - Two PMOS CML stages with 600 Ω loads, their tails on a copy of ``rx_linebuf``'s constant-gm bias,
+     ahead of the inverter stage took 54.7 ps at ss_hot and 29.4 ps at ff_cold at centring code 0
+     (``rx_c2c`` span 25.3 ps against 29.2 ps), and gave no clock at ss_hot at code 31 or at duty
+     code 0.
+
+   The cause is twofold. The tone reaches ``rx_c2c`` with the data path's gain, 72 mV at ss_hot and
+   289 mV at ff_cold, and the lag of its inverter stages grows both with slower devices and with a
+   smaller tone. The slicer's own 8.3 ps span alone is over the 2 ps budget. Not yet tried: gain
+   stages whose delay follows R·C at every corner and that limit the tone already at ss_hot, and slicer
+   clock drivers starved from an I·R-constant reference. Open.
+
+Sampling instant from slicers at a trim extreme
+   The drift bench's first sampling run took one shared ``rx_trim`` at code 1, as the lane's clock
+   path run does, which offsets the slicers by about 45 mV, so no 10 mV edge ever flipped them and the
+   measure refused the run. The shared trim is at code 32. Fixed.
+
+Operating point at ss, 0 °C and 0.735 V
+   With the decoder's earlier degeneration (1.2 kΩ, 200 fF), the crossed corner
+   ``tclsh benches/c2c.tcl ss_cold vdd=0.735`` found no operating point for its centring code 15
+   transient (Newton, gmin and source stepping failed), and the bench failed there. With the present
+   decoder it finds every operating point. The cause was not traced, so a change to the decoder or the
+   line buffer can bring it back.
 
 Lane
 ----
