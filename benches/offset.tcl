@@ -78,7 +78,8 @@ proc bundle_instance {} {
     foreach port [string map {"\n+" " "} $ports] {
         switch -regexp -- $port {
             {^r[1-4c]$} - {^q[0-3][eo]$} - {^vdd$} - {^vss$} - {^tr[0-7]_[0-5]$} { lappend nets $port }
-            {^dk[1-4]_[0-4]$} - {^cc[0-4]$} { lappend nets vss }
+            {^dk[1-4]_[0-4]$} - {^cc[0-4]$} - {^dt[0-2]$} { lappend nets vss }
+            {^dt3$} { lappend nets vdd }
             default { error "rx_bundle port '$port' has no tie in the offset bench" }
         }
     }

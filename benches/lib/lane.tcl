@@ -180,6 +180,7 @@ proc lane::receiver {codes} {
         lappend nets {*}[code_nets $code 5]
     }
     lappend nets {*}[code_nets [dict get $codes centre] 5]
+    lappend nets {*}[code_nets [dict get $codes duty] 4]
     foreach trim [dict get $codes trim] {
         lappend nets {*}[code_nets $trim 7]
     }
@@ -719,7 +720,9 @@ proc lane::main {corner folder} {
     }
     set trim [dict get $slicer trim]
     puts "lane: trim code $trim on every slicer, from the slicer bench's mean offset"
-    set codes [dict create deskew $deskew centre $centre trim [lrepeat 8 $trim]]
+    # the duty trim stays at its middle code, where the clock path bench puts ckb within 2.4 ps of
+    # half a period at every corner
+    set codes [dict create deskew $deskew centre $centre duty 8 trim [lrepeat 8 $trim]]
     set block_cpu [expr {[spice::cpu_seconds] + [dict get $slicer cpu]}]
     puts "lane: block runs took [format %.1f $block_cpu] CPU-s"
 
@@ -740,7 +743,7 @@ proc lane::main {corner folder} {
     spice::figure transient_cpu_s $transient
     spice::figure cpu_s_per_ui [expr {$transient / $simulated}] "ngspice's own transient time over [format %.0f $simulated] UI"
     spice::figure cpu_s [expr {[spice::cpu_seconds] + [dict get $slicer cpu]}] "every ngspice run of the lane bench"
-    puts "codes: deskew $deskew centre $centre trim $trim (from the block runs, not yet from the logic)"
+    puts "codes: deskew $deskew centre $centre duty 8 trim $trim (from the block runs, not yet from the logic)"
     if {$sample eq ""} {
         error "no sampling instant from the slicer bench, so the lane's decisions cannot be read"
     }

@@ -2,7 +2,7 @@
 .subckt rx_bundle r1 r2 r3 r4 rc
 + dk1_0 dk1_1 dk1_2 dk1_3 dk1_4 dk2_0 dk2_1 dk2_2 dk2_3 dk2_4
 + dk3_0 dk3_1 dk3_2 dk3_3 dk3_4 dk4_0 dk4_1 dk4_2 dk4_3 dk4_4
-+ cc0 cc1 cc2 cc3 cc4
++ cc0 cc1 cc2 cc3 cc4 dt0 dt1 dt2 dt3
 + tr0_0 tr0_1 tr0_2 tr0_3 tr0_4 tr0_5 tr0_6 tr1_0 tr1_1 tr1_2 tr1_3 tr1_4 tr1_5 tr1_6
 + tr2_0 tr2_1 tr2_2 tr2_3 tr2_4 tr2_5 tr2_6 tr3_0 tr3_1 tr3_2 tr3_3 tr3_4 tr3_5 tr3_6
 + tr4_0 tr4_1 tr4_2 tr4_3 tr4_4 tr4_5 tr4_6 tr5_0 tr5_1 tr5_2 tr5_3 tr5_4 tr5_5 tr5_6
@@ -29,8 +29,7 @@ Xline4 r4 ref dk4_0 dk4_1 dk4_2 dk4_3 dk4_4 o4p o4n vdd vss rx_linebuf
 
 * clock path with centring, then the slicer clock driver
 Xclock rc ref cc0 cc1 cc2 cc3 cc4 ckp ckn vdd vss rx_clkbuf
-* The duty trim is held at its middle code (8) until the bundle has duty code ports.
-Xc2c ckp ckn vss vss vss vdd ck ckb vdd vss rx_c2c
+Xc2c ckp ckn dt0 dt1 dt2 dt3 ck ckb vdd vss rx_c2c
 
 * decoders, Hadamard signs by wiring: a line whose sign is negative enters swapped
 * Gain trim and CTLE per mode, from each mode's loss at 8 GHz (t0 least, t2 most)
