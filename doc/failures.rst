@@ -155,6 +155,54 @@ Reference ripple and error
    The output device ran at 0.11 V against the mirror diode's 0.3 V and gave a 2 mV error. It now has
    24 fins.
 
+Reference at ss_hot
+   The first ``rx_ref`` (a 16-fin pair at l = 105 nm into an NMOS mirror, an NMOS output device at the
+   0.11 V output) missed all three budgets at ss_hot: 1.54 mV of error, 0.75 mV of ripple and 5.5 ns of
+   settling (``tclsh benches/ref.tcl ss_hot``). Its systematic error moved from −0.6 to +1.8 mV over
+   the corners, because the output device's Vds (0.11 V) and the mirror diode's (0.3 V) differ and
+   the long-channel bias diode left only 0.1 V on vbias at ss_hot. The reference is rebuilt as a
+   resistor-loaded pair, a mirror stage, a Miller-compensated gain stage and a source follower.
+   Fixed.
+
+Reference pair into a mirror diode
+   A 64-fin pair loaded by an NMOS mirror kept only 0.03 to 0.07 V of Vsd, because the pair's source
+   sits one weak-inversion Vsg (0.25 V) above the 0.11 V input while the diode needs 0.25 to 0.3 V.
+   The error reached −9.2 mV at ss_hot. Resistor loads put the pair's drains at 0.18 V. Fixed.
+
+Reference slewing at ss_hot
+   With 1 pF of Miller capacitance and a 30 µA mirror stage the loop slewed at about 25 mV/ns, and the
+   44 mV start of the bench took over 7 ns at ss_hot. The mirror stage now carries 60 µA into 0.45 pF,
+   and 1 kΩ source resistors hold the input stage's gain near 2, so the loop still crosses over well
+   below the follower's pole. Settling at ss_hot is 3.3 ns with the first line buffers. Fixed.
+
+Reference ripple from the rebuilt line buffers
+   The rebuilt ``rx_linebuf`` takes ref on a 208-fin pair device at l = 42 nm whose source follows the
+   line through its 250 fF degeneration capacitor. Five of them kick the reference by 2.5 mV peak to
+   peak at tt and 1.7 mV at ss_hot into its 1 pF (``tclsh benches/ref.tcl CORNER``), against
+   0.25 mV, and the settling figure then reads the ripple. A 15 pF capacitor behind 30 Ω outside the
+   loop made the follower ring (8.9 mV of ripple at tt, 12 mV of error at ss_hot) and was taken out.
+   About 10 pF inside the loop would be needed, which would push the follower's pole below the
+   crossover. The kickback has to be cut where it starts, in the line buffer's ref input. Open.
+
+Receive-chain offset bench cost
+   The first offset bench solved a fresh operating point for every step of the trim search. Newton
+   from the quiet point's nodesets failed once the trim codes moved, and gmin and source stepping took
+   50 to 60 CPU-s a step. Every run now starts from held node voltages: the quiet operating point for
+   a seed's first run, else the end of the run before, with the eight trim DACs' levels for the new
+   codes taken from a small operating point of the DACs alone (they drive only the slicers' trim
+   gates). A search step then costs about 6 CPU-s at tt. Fixed.
+
+Reference kicked by the clock tone's start
+   A clock tone that starts at its mean gives the reference's filter a net charge in its first half
+   cycle. The reference rose by 0.5 mV and took 3 ns to return, which moved bit 0's decoder output by
+   0.9 mV. The offset bench starts the tone at its crest behind a 2 ps step from the mean. Fixed.
+
+Seed settling in the offset bench
+   With mismatch the reference and its filter settle for about 3 ns after a start from the quiet
+   point without mismatch, and bit 0's quiet output moved by 15 mV over the search of seed 1 at tt.
+   The first run of every seed now lasts 16 clock periods, so the later, finer steps of the search see
+   a settled input. Fixed.
+
 Decoder gain
    Gain 2 from four pairs at a 0.25 V output common mode needs a gm/Id of 32. NMOS bleed sinks take
    most of the current, and a common-mode loop drives them, because with no loop the common mode fell to
