@@ -391,7 +391,13 @@ if {[catch {
     set quiet [file join $folder nominal.ic]
     set nominal [offsets nominal "receive path at code 32, no mismatch" 0 [lrepeat 8 $offset::middle] $quiet 1 [dict get $ramps fine] $gains]
     set probe [offsets probe "receive path at code $probe_code, no mismatch" 0 [lrepeat 8 $probe_code] $quiet 1 [dict get $ramps low] $gains]
-    puts "offset: without mismatch, reference [format %+.3f [expr {[dict get $nominal reference_error] * 1e3}]] mV against the clock line's mean"
+    # A reference error acts as every line moving the other way, and a t0 source step reaches the
+    # lines through 151.8 Ohm against the 70 Ohm source.
+    set error [dict get $nominal reference_error]
+    set share [expr {-[lindex $gains 0] * (151.8 + 70) / 151.8 * $error}]
+    puts "offset: without mismatch, reference [format %+.3f [expr {$error * 1e3}]] mV against the clock line's mean, [format %+.3f $share] mV at bit 0's slicers"
+    spice::figure reference_error_mv [expr {$error * 1e3}] "no mismatch, over two clock periods"
+    spice::figure bit0_reference_mv $share "the reference error at bit 0's slicer input"
     puts [format "%-8s %10s %12s %12s %10s" slicer "quiet mV" "trip mV" "offset mV" "step mV"]
     set steps {}
     foreach slicer $slicers {

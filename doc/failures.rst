@@ -177,9 +177,11 @@ Reference slewing at ss_hot
 
 Reference ripple from the rebuilt line buffers
    The rebuilt ``rx_linebuf`` takes ref on a 208-fin pair device at l = 42 nm whose source follows the
-   line through its 250 fF degeneration capacitor. Five of them kick the reference by 2.5 mV peak to
-   peak at tt and 1.7 mV at ss_hot into its 1 pF (``tclsh benches/ref.tcl CORNER``), against
-   0.25 mV, and the settling figure then reads the ripple. A 15 pF capacitor behind 30 Ω outside the
+   line through its 250 fF degeneration capacitor. Five of them kick the reference by 2.5, 1.7, 1.9
+   and 3.6 mV peak to peak at tt, ss_hot, ss_cold and ff_cold into its 1 pF (``tclsh
+   benches/ref.tcl CORNER``), against 0.25 mV, and the settling figure then reads the ripple. With
+   the four data lines held at their mean (a copy of the bench run outside the project) the ripple at
+   tt is 0.39 mV and the settling 2.4 ns, so the data lines' kickback is most of it. A 15 pF capacitor behind 30 Ω outside the
    loop made the follower ring (8.9 mV of ripple at tt, 12 mV of error at ss_hot) and was taken out.
    About 10 pF inside the loop would be needed, which would push the follower's pole below the
    crossover. The kickback has to be cut where it starts, in the line buffer's ref input. Open.
