@@ -290,3 +290,20 @@ def test_average_over_uneven_steps(tmp_path):
         tcl(tmp_path, "offset::average {0 1 2} {0 1 2} 1 1")
     with pytest.raises(RuntimeError, match="outside"):
         tcl(tmp_path, "offset::average {0 1 2} {0 1 2} 1 3")
+
+
+def test_trip_tolerates_a_dither_of_a_quarter(tmp_path):
+    inputs = [round(-10.0 + index, 3) for index in range(20)]
+    decisions = decisions_above(inputs, 0.5)
+    for index in (inputs.index(-1.0), inputs.index(0.0)):
+        decisions[index] = 1
+    for index in (inputs.index(1.0), inputs.index(2.0)):
+        decisions[index] = 0
+    print(f"four of 20 decisions dither around the threshold: {decisions}")
+    found = tcl(tmp_path, f"puts [offset::trip {{{' '.join(map(str, inputs))}}} {{{' '.join(map(str, decisions))}}}]")
+    assert float(found) == pytest.approx(0.5)
+    decisions[inputs.index(-2.0)] = 1
+    decisions[inputs.index(3.0)] = 0
+    print("six of 20 on the wrong side must fail")
+    with pytest.raises(RuntimeError, match="wrong side"):
+        tcl(tmp_path, f"offset::trip {{{' '.join(map(str, inputs))}}} {{{' '.join(map(str, decisions))}}}")
