@@ -613,9 +613,324 @@ The line buffer's gain collapses at the slow corners, so the lane meets its rows
    * - ``rx_c2c`` delay and duty error
      - 30.3 ps, 0.75 ps
 
-The reference ``rx_ref`` follows the clock line's mean with −0.13 mV error, 0.11 mV of ripple and 3.0 ns
-of settling at tt (schematic, ``tclsh benches/ref.tcl tt``). At ss_hot it misses all three budgets
-(1.54 mV, 0.75 mV and 5.5 ns).
+Reference
+~~~~~~~~~
+
+``rx_ref`` gives the level against which every line is taken, so it must sit on the mean of the data
+lines. The clock line's mean equals that mean, and ``rx_ref`` follows it through a two-pole RC filter
+near 0.55 GHz (32 kΩ and 9 fF, then 64 kΩ and 3 fF with the pair's gate) into a unity-gain loop:
+
+- a 128-fin PMOS pair at about 0.25 V of Vsg, loaded by 6 kΩ resistors, with 1 kΩ in each source,
+- a mirror stage (a 64-fin PMOS pair into an NMOS mirror),
+- an NMOS gain stage with 0.45 pF and 1 kΩ of Miller compensation,
+- an NMOS source follower with 550 Ω to ground and 1 pF on ref.
+
+The resistor loads put the pair's drains at 0.18 V, so the pair keeps its Vsd above a 0.11 V input,
+which a mirror diode at 0.25 V would not allow. The source resistors hold the first stage's gain near
+2, so the mirror stage slews the Miller capacitor at 70 mV/ns or more while the loop crosses over
+below the follower's pole. The gain stage is twice the mirror diode at twice its current, so the mirror
+stage rests balanced and the systematic error stays under 0.4 mV at every corner. The pair and mirror
+stage are large because the reference's offset reaches bit 0 through all four lines. A reference error
+δ moves bit 0's slicer input by about −6δ at tt (the gain of the t0 decoder path from one line), and
+bits 1 to 3 cancel it.
+
+The reference bench (``tclsh benches/ref.tcl CORNER``) drives the clock line from a 70 Ω source into
+its 70 Ω termination (44 mV around 111 mV at 8 GHz) and loads ref with five line buffers, four of them
+on data lines toggling ±60 mV at different rates. It starts from the operating point with the clock
+line at its low level and reads the last 2 ns of 8 ns.
+
+.. list-table:: Reference with the rebuilt line buffers (schematic, ``tclsh benches/ref.tcl CORNER``)
+   :header-rows: 1
+
+   * - figure
+     - budget
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - error against the clock line's mean (mV)
+     - ±1
+     - −0.06
+     - −0.31
+     - −0.11
+     - −0.02
+   * - ripple, peak to peak (mV)
+     - 0.25
+     - 2.49
+     - 1.75
+     - 1.87
+     - 3.61
+   * - last time 1 mV off the final mean (ns)
+     - 4
+     - 7.6
+     - 5.1
+     - 4.6
+     - 7.9
+   * - input pair tail Vsd (V)
+     - ≥ 0.1
+     - 0.343
+     - 0.352
+     - 0.293
+     - 0.364
+   * - mirror stage tail Vsd (V)
+     - ≥ 0.1
+     - 0.284
+     - 0.301
+     - 0.262
+     - 0.287
+   * - input pair Vsg (V)
+     - ≤ 0.40
+     - 0.246
+     - 0.202
+     - 0.261
+     - 0.260
+   * - power (mW)
+     -
+     - 0.284
+     - 0.315
+     - 0.302
+     - 0.268
+
+With the first line buffers (8-fin inputs) the same reference met every budget at every corner: error
+−0.07, −0.31, −0.11 and −0.04 mV, ripple 0.10, 0.17, 0.06 and 0.18 mV, settling 2.4, 3.3, 2.3 and
+2.4 ns at tt, ss_hot, ss_cold and ff_cold. The rebuilt line buffers take ref on a 208-fin device whose
+source follows the line through a 250 fF degeneration capacitor, and their kickback into the 1 pF is
+what the ripple row now shows. The settling figure then reads the ripple, not the loop. This miss is
+open in the design failures.
+
+Receive-chain offset and trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each slicer sees the offset of its whole path: the reference (bit 0 only), four line buffers, its
+decoder and its own input pair. The controller nulls it in OFFSET_CAL with the transmitter quiet, by a
+binary search on each slicer's 6-bit trim code:
+
+1. Start from code 0 and try bit 5 down to bit 0 in turn.
+2. At each bit, set the bit and take three decisions of the slicer.
+3. Keep the bit if the majority is 0, else clear it. A higher code lowers the slicer's threshold, so a
+   majority of 1 means that the trial code is too high.
+4. A search that ends at code 0 or 63 has an offset at or beyond the trim range and fails the
+   calibration. Such a code is never kept as a clipped result.
+
+All eight slicers are searched at once. The same procedure is ``offset::search`` in the bench library
+(``offset::trial`` and ``offset::settle`` for one step), and the bench runs it step by step.
+
+The offset bench (``tclsh benches/offset.tcl CORNER``) runs the receive path of one bundle as
+``rx_bundle`` connects it: pads, ``rx_termnet`` and the clock line's ``term70``, ``rx_ref``, four
+``rx_linebuf``, four ``rx_decoder``, and ``rx_clkbuf`` with ``rx_c2c`` clocking eight ``rx_slicer``
+with their ``rx_trim``. The data lines are held at 111 mV from 70 Ω sources, and the clock line
+carries its 8 GHz tone, 44 mV around the same mean, from a 70 Ω source. The bench finds each bit's
+gain to its own mode from operating points. A slicer's offset is the mean quiet level at its own
+sampling edges less the input at which its decisions change, while every mode is ramped at the
+sources so that each slicer input sweeps about ±12 mV (0.75 mV a clock period within ±3 mV).
+
+Without mismatch every slicer is measured at code 32, and at code 40 for the trim step. With mismatch
+the bench runs 16 fixed seeds (1 to 16), each with delvtrand on every device of the receive path at
+σ = 15 mV/√(nfin·nf). Every slicer is trimmed by the search above from its own decisions, and its
+residual is then measured at the code that the search found. A search that ends at an end of the range
+is printed as a failure. The untrimmed σ of each slicer is taken from its codes and residuals with the
+trim step without mismatch. Every run starts from held node voltages (the quiet operating point for a
+seed's first run, else the end of the run before) with the trim DACs at their new code, and a seed's
+first run lasts 16 clock periods so that its mismatch settles before the finer steps.
+
+.. list-table:: Offset at each slicer without mismatch, trim code 32, mV (schematic, ``tclsh benches/offset.tcl CORNER``)
+   :header-rows: 1
+
+   * - slicer
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 0e
+     - −0.01
+     - 0.15
+     - 0.02
+     - …
+   * - 0o
+     - 1.13
+     - −0.23
+     - 0.43
+     - …
+   * - 1e
+     - −0.01
+     - −0.77
+     - −0.01
+     - …
+   * - 1o
+     - 0.37
+     - −1.17
+     - −0.40
+     - …
+   * - 2e
+     - 0.25
+     - −1.30
+     - −0.69
+     - …
+   * - 2o
+     - 0.17
+     - −0.93
+     - −0.32
+     - …
+   * - 3e
+     - −0.01
+     - −0.77
+     - −0.02
+     - …
+   * - 3o
+     - 0.37
+     - −1.17
+     - −0.40
+     - …
+
+.. list-table:: Quiet levels and gains without mismatch (schematic, ``tclsh benches/offset.tcl CORNER``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - quiet level at bit 0's even / odd slicer (mV)
+     - −0.56 / 1.42
+     - 0.69 / 0.92
+     - 0.09 / 1.03
+     - …
+   * - reference error δ (mV)
+     - −0.07
+     - −0.35
+     - −0.11
+     - …
+   * - δ at bit 0's slicers (mV)
+     - 0.44
+     - 0.82
+     - 0.55
+     - …
+   * - trim step, mean of 8 slicers (mV)
+     - 1.26
+     - 1.56
+     - 1.25
+     - …
+   * - bit gain from its mode at the sources, bits 0 / 1 / 2 (V/V)
+     - 4.23 / 2.52 / 1.81
+     - 1.58 / 0.97 / 0.71
+     - 3.47 / 2.12 / 1.58
+     - …
+
+Bits 1 to 3 rest at zero, because each takes two lines with each sign and the reference cancels. Bit 0
+sums all four lines against the reference, so its eye sits off centre by two terms. The reference's
+own error δ reaches both of bit 0's slicers as about −6δ at tt, which is the mean of the two quiet
+levels. An 8 GHz ripple common to the four lines against the reference (the reference's own ripple and the
+kickback of the clock line's buffer) is sampled by the even and odd slicers at opposite phases of the
+clock, so their two quiet levels differ (by 2.0 mV at tt). A trim taken at the final clock phase removes both, as OFFSET_CAL does after
+CENTRE.
+
+.. list-table:: Trimmed offset over 16 seeds (schematic, ``tclsh benches/offset.tcl CORNER``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - largest residual, ``offset.residual_mv`` (mV)
+     - ≥ 17.7
+     - ≥ 16.0
+     - ≥ 16.3
+     - …
+   * - residuals beyond the measuring ramp
+     - 19
+     - 10
+     - 17
+     - …
+   * - searches ended at code 0 or 63 (of 128)
+     - 34
+     - 18
+     - 33
+     - …
+   * - largest residual of the other searches (mV)
+     - 1.81
+     - 4.79
+     - 2.73
+     - …
+   * - seeds, ``offset.seeds``
+     - 16
+     - 16
+     - 16
+     - …
+   * - trim range, 31 steps, smallest slicer (mV)
+     - 37.8
+     - 46.1
+     - 37.7
+     - …
+   * - untrimmed σ, smallest / largest slicer (mV)
+     - 23.0 / 38.9
+     - 21.5 / 35.4
+     - 22.3 / 36.1
+     - …
+   * - ngspice CPU seconds
+     - 1540
+     - 1350
+     - 1529
+     - …
+
+.. list-table:: Untrimmed offset σ of each slicer's whole path over 16 seeds, mV (schematic, ``tclsh benches/offset.tcl CORNER``)
+   :header-rows: 1
+
+   * - slicer
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 0e
+     - 29.0
+     - 21.5
+     - 26.7
+     - …
+   * - 0o
+     - 38.9
+     - 35.4
+     - 36.1
+     - …
+   * - 1e
+     - 31.2
+     - 31.5
+     - 30.0
+     - …
+   * - 1o
+     - 24.6
+     - 25.7
+     - 22.3
+     - …
+   * - 2e
+     - 23.0
+     - 25.0
+     - 23.4
+     - …
+   * - 2o
+     - 33.9
+     - 34.0
+     - 31.3
+     - …
+   * - 3e
+     - 23.6
+     - 28.0
+     - 24.1
+     - …
+   * - 3o
+     - 31.0
+     - 34.8
+     - 29.7
+     - …
+
+The trim does not cover ±5σ of any slicer's whole path at any corner. Its range is 31 steps each way
+(37.8, 46.1 and 37.7 mV at tt, ss_hot and ss_cold for the narrowest slicer), against a σ of 21 to
+39 mV, so it covers only about ±1.5σ. Between 18 and 34 of the 128 searches at a corner end at code 0
+or 63, and the largest residual
+of the offset row is therefore set by slicers that the trim cannot reach. Where a residual lies beyond
+the measuring ramp, the σ is a lower bound. The searches that stay inside the range leave at most
+1.8, 4.8 and 2.7 mV at tt, ss_hot and ss_cold. The row is open in the design failures.
+
+A corner costs 1350 to 1540 CPU-s of ngspice at tt, ss_hot and ss_cold, which is printed as ``offset.cpu_s``.
 
 Lane
 ----

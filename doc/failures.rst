@@ -199,6 +199,15 @@ Reference kicked by the clock tone's start
    cycle. The reference rose by 0.5 mV and took 3 ns to return, which moved bit 0's decoder output by
    0.9 mV. The offset bench starts the tone at its crest behind a 2 ps step from the mean. Fixed.
 
+Trim range against the whole path
+   Over 16 seeds the untrimmed offset σ of each slicer's whole path (reference, four line buffers,
+   decoder, slicer) is 21 to 39 mV at the slicer input, against a trim range of 31 steps each way
+   (38 to 50 mV) (``tclsh benches/offset.tcl CORNER``). The trim covers about ±1.5σ instead of ±5σ,
+   so 18 to 34 of the 128 searches at each corner end at code 0 or 63 and the largest residual is at
+   least 16 to 18 mV against 10 mV. The searches that stay inside the range leave 1.8 to 4.8 mV. The
+   path's σ must come down about 3.5 times (line-buffer and decoder pairs sized for offset), or a
+   coarse offset DAC per decoder must take the rest, before this row can be met. Open.
+
 Seed settling in the offset bench
    With mismatch the reference and its filter settle for about 3 ns after a start from the quiet
    point without mismatch, and bit 0's quiet output moved by 15 mV over the search of seed 1 at tt.
