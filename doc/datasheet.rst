@@ -631,8 +631,8 @@ which a mirror diode at 0.25 V would not allow. The source resistors hold the fi
 below the follower's pole. The gain stage is twice the mirror diode at twice its current, so the mirror
 stage rests balanced and the systematic error stays under 0.4 mV at every corner. The pair and mirror
 stage are large because the reference's offset reaches bit 0 through all four lines. A reference error
-δ moves bit 0's slicer input by about −6δ at tt (the gain of the t0 decoder path from one line), and
-bits 1 to 3 cancel it.
+δ acts as every line moving by −δ, so it moves bit 0's slicer input by about −6.2δ at tt and −2.3δ at
+ss_hot (from the offset bench's gains), while bits 1 to 3 cancel it.
 
 The reference bench (``tclsh benches/ref.tcl CORNER``) drives the clock line from a 70 Ω source into
 its 70 Ω termination (44 mV around 111 mV at 8 GHz) and loads ref with five line buffers, four of them
@@ -693,7 +693,8 @@ line at its low level and reads the last 2 ns of 8 ns.
 
 With the first line buffers (8-fin inputs) the same reference met every budget at every corner: error
 −0.07, −0.31, −0.11 and −0.04 mV, ripple 0.10, 0.17, 0.06 and 0.18 mV, settling 2.4, 3.3, 2.3 and
-2.4 ns at tt, ss_hot, ss_cold and ff_cold. The rebuilt line buffers take ref on a 208-fin device whose
+2.4 ns at tt, ss_hot, ss_cold and ff_cold (schematic, ``tclsh benches/ref.tcl CORNER`` before the line
+buffers were rebuilt). The rebuilt line buffers take ref on a 208-fin device whose
 source follows the line through a 250 fF degeneration capacitor, and their kickback into the 1 pF is
 what the ripple row now shows. The settling figure then reads the ripple, not the loop. This miss is
 open in the design failures.
@@ -818,11 +819,11 @@ first run lasts 16 clock periods so that its mismatch settles before the finer s
 
 Bits 1 to 3 rest at zero, because each takes two lines with each sign and the reference cancels. Bit 0
 sums all four lines against the reference, so its eye sits off centre by two terms. The reference's
-own error δ reaches both of bit 0's slicers as about −6δ at tt, which is the mean of the two quiet
-levels. An 8 GHz ripple common to the four lines against the reference (the reference's own ripple and the
-kickback of the clock line's buffer) is sampled by the even and odd slicers at opposite phases of the
-clock, so their two quiet levels differ (by 2.0 mV at tt). A trim taken at the final clock phase removes both, as OFFSET_CAL does after
-CENTRE.
+own error δ reaches both of bit 0's slicers as about −6.2δ at tt (0.44 mV), which is the mean of the
+two quiet levels. An 8 GHz ripple common to the four lines against the reference (the reference's own
+ripple and the kickback of the clock line's buffer) is sampled by the even and odd slicers at opposite
+phases of the clock, so their two quiet levels differ (by 2.0 mV at tt). A trim taken at the final
+clock phase removes both, which is why OFFSET_CAL runs again after CENTRE.
 
 .. list-table:: Trimmed offset over 16 seeds (schematic, ``tclsh benches/offset.tcl CORNER``)
    :header-rows: 1
