@@ -292,6 +292,20 @@ def test_average_over_uneven_steps(tmp_path):
         tcl(tmp_path, "offset::average {0 1 2} {0 1 2} 1 3")
 
 
+def test_trip_tolerates_an_alternating_band(tmp_path):
+    # the ramp of slicer 3o, seed 8, at ff_cold: it alternates over about 4 mV around its threshold
+    inputs = [-27.946, -22.939, -19.843, -18.677, -18.308, -17.631, -16.913, -16.200, -15.478, -14.765,
+              -14.042, -11.588, -8.349, -5.430]
+    decisions = [0, 0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 1, 1]
+    print(f"a slicer alternating near its threshold: {list(zip(inputs, decisions))}")
+    found = tcl(tmp_path, f"puts [offset::trip {{{' '.join(map(str, inputs))}}} {{{' '.join(map(str, decisions))}}}]")
+    assert float(found) == pytest.approx((-16.913 - 16.200) / 2)
+    decisions[inputs.index(-22.939)] = 1
+    print("a fifth wrong decision, far from the threshold, must fail")
+    with pytest.raises(RuntimeError, match="wrong side"):
+        tcl(tmp_path, f"offset::trip {{{' '.join(map(str, inputs))}}} {{{' '.join(map(str, decisions))}}}")
+
+
 def test_trip_tolerates_a_dither_of_a_quarter(tmp_path):
     inputs = [round(-10.0 + index, 3) for index in range(20)]
     decisions = decisions_above(inputs, 0.5)
@@ -302,8 +316,8 @@ def test_trip_tolerates_a_dither_of_a_quarter(tmp_path):
     print(f"four of 20 decisions dither around the threshold: {decisions}")
     found = tcl(tmp_path, f"puts [offset::trip {{{' '.join(map(str, inputs))}}} {{{' '.join(map(str, decisions))}}}]")
     assert float(found) == pytest.approx(0.5)
-    decisions[inputs.index(-2.0)] = 1
-    decisions[inputs.index(3.0)] = 0
-    print("six of 20 on the wrong side must fail")
+    for value in (-9.0, -8.0, 8.0, 9.0):
+        decisions[inputs.index(value)] = 1 - decisions[inputs.index(value)]
+    print("eight of 20 on the wrong side must fail")
     with pytest.raises(RuntimeError, match="wrong side"):
         tcl(tmp_path, f"offset::trip {{{' '.join(map(str, inputs))}}} {{{' '.join(map(str, decisions))}}}")

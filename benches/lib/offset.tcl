@@ -99,8 +99,9 @@ proc offset::at_end {code} {
 # Threshold crossing of one slicer from decisions and the input at each decision
 # Returns the input where the decisions change from 0 below to 1 above: the midpoint between the
 # highest input of the 0s and the lowest input of the 1s once the decisions are in input order.
-# A run that never changes fails, and so does one with more than a quarter of its decisions (at
-# least two) on the wrong side, which a slicer's dither near its threshold does not reach.
+# A run that never changes fails, and so does one with more than a third of its decisions (at least
+# two) on the wrong side. A slicer can alternate its decisions within about 2 mV of its threshold,
+# because each decision leaves it leaning the other way, and the count still centres on that band.
 proc offset::trip {inputs decisions} {
     if {[llength $inputs] != [llength $decisions]} {
         error "[llength $inputs] inputs for [llength $decisions] decisions"
@@ -135,7 +136,7 @@ proc offset::trip {inputs decisions} {
         }
         incr index
     }
-    if {$wrong > max(2, [llength $pairs] / 4)} {
+    if {$wrong > max(2, [llength $pairs] / 3)} {
         error "$wrong decisions lie on the wrong side of the threshold"
     }
     return [expr {([lindex $pairs [expr {$zeros - 1}] 0] + [lindex $pairs $zeros 0]) / 2.0}]
