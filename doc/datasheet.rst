@@ -746,42 +746,42 @@ first run lasts 16 clock periods so that its mismatch settles before the finer s
      - −0.01
      - 0.15
      - 0.02
-     - …
+     - −0.90
    * - 0o
      - 1.13
      - −0.23
      - 0.43
-     - …
+     - 1.74
    * - 1e
      - −0.01
      - −0.77
      - −0.01
-     - …
+     - −0.01
    * - 1o
      - 0.37
      - −1.17
      - −0.40
-     - …
+     - 0.37
    * - 2e
      - 0.25
      - −1.30
      - −0.69
-     - …
+     - −0.09
    * - 2o
      - 0.17
      - −0.93
      - −0.32
-     - …
+     - 0.15
    * - 3e
      - −0.01
      - −0.77
      - −0.02
-     - …
+     - −0.01
    * - 3o
      - 0.37
      - −1.17
      - −0.40
-     - …
+     - 0.37
 
 .. list-table:: Quiet levels and gains without mismatch (schematic, ``tclsh benches/offset.tcl CORNER``)
    :header-rows: 1
@@ -795,27 +795,27 @@ first run lasts 16 clock periods so that its mismatch settles before the finer s
      - −0.56 / 1.42
      - 0.69 / 0.92
      - 0.09 / 1.03
-     - …
+     - −1.56 / 2.03
    * - reference error δ (mV)
      - −0.07
      - −0.35
      - −0.11
-     - …
+     - −0.03
    * - δ at bit 0's slicers (mV)
      - 0.44
      - 0.82
      - 0.55
-     - …
+     - 0.23
    * - trim step, mean of 8 slicers (mV)
      - 1.26
      - 1.56
      - 1.25
-     - …
+     - 1.27
    * - bit gain from its mode at the sources, bits 0 / 1 / 2 (V/V)
      - 4.23 / 2.52 / 1.81
      - 1.58 / 0.97 / 0.71
      - 3.47 / 2.12 / 1.58
-     - …
+     - 5.16 / 3.02 / 2.14
 
 Bits 1 to 3 rest at zero, because each takes two lines with each sign and the reference cancels. Bit 0
 sums all four lines against the reference, so its eye sits off centre by two terms. The reference's
@@ -837,42 +837,42 @@ clock phase removes both, which is why OFFSET_CAL runs again after CENTRE.
      - ≥ 17.7
      - ≥ 16.0
      - ≥ 16.3
-     - …
+     - —
    * - residuals beyond the measuring ramp
      - 19
      - 10
      - 17
-     - …
+     - —
    * - searches ended at code 0 or 63 (of 128)
      - 34
      - 18
      - 33
-     - …
+     - —
    * - largest residual of the other searches (mV)
      - 1.81
      - 4.79
      - 2.73
-     - …
+     - —
    * - seeds, ``offset.seeds``
      - 16
      - 16
      - 16
-     - …
+     - —
    * - trim range, 31 steps, smallest slicer (mV)
      - 37.8
      - 46.1
      - 37.7
-     - …
+     - —
    * - untrimmed σ, smallest / largest slicer (mV)
      - 23.0 / 38.9
      - 21.5 / 35.4
      - 22.3 / 36.1
-     - …
+     - —
    * - ngspice CPU seconds
      - 1540
      - 1350
      - 1529
-     - …
+     - —
 
 .. list-table:: Untrimmed offset σ of each slicer's whole path over 16 seeds, mV (schematic, ``tclsh benches/offset.tcl CORNER``)
    :header-rows: 1
@@ -886,52 +886,59 @@ clock phase removes both, which is why OFFSET_CAL runs again after CENTRE.
      - 29.0
      - 21.5
      - 26.7
-     - …
+     - —
    * - 0o
      - 38.9
      - 35.4
      - 36.1
-     - …
+     - —
    * - 1e
      - 31.2
      - 31.5
      - 30.0
-     - …
+     - —
    * - 1o
      - 24.6
      - 25.7
      - 22.3
-     - …
+     - —
    * - 2e
      - 23.0
      - 25.0
      - 23.4
-     - …
+     - —
    * - 2o
      - 33.9
      - 34.0
      - 31.3
-     - …
+     - —
    * - 3e
      - 23.6
      - 28.0
      - 24.1
-     - …
+     - —
    * - 3o
      - 31.0
      - 34.8
      - 29.7
-     - …
+     - —
 
 The trim does not cover ±5σ of any slicer's whole path at any corner. Its range is 31 steps each way
 (37.8, 46.1 and 37.7 mV at tt, ss_hot and ss_cold for the narrowest slicer), against a σ of 21 to
 39 mV, so it covers only about ±1.5σ. Between 18 and 34 of the 128 searches at a corner end at code 0
-or 63, and the largest residual
-of the offset row is therefore set by slicers that the trim cannot reach. Where a residual lies beyond
-the measuring ramp, the σ is a lower bound. The searches that stay inside the range leave at most
-1.8, 4.8 and 2.7 mV at tt, ss_hot and ss_cold. The row is open in the design failures.
+or 63, so the largest residual of the offset row is set by slicers that the trim cannot reach. Where a
+residual lies beyond the measuring ramp, the σ is a lower bound. The searches that stay inside the
+range leave at most 1.8, 4.8 and 2.7 mV at tt, ss_hot and ss_cold. The row is open in the design
+failures.
 
-A corner costs 1350 to 1540 CPU-s of ngspice at tt, ss_hot and ss_cold, which is printed as ``offset.cpu_s``.
+The ff_cold run stopped at seed 8, where slicer 3o alternated its decisions over 4 of its 14 ramp
+decisions within about 4 mV of its threshold, and the trip measurement of that run refused more than
+a quarter. The measurement now takes up to a third, and ff_cold has not been run again. Over seeds 1
+to 7 of that run, 14 of 56 searches ended at code 0 or 63, one residual lies beyond the ramp (at least
+17.0 mV), and the other searches leave at most 2.1 mV, in line with the other corners.
+
+A corner costs 1350 to 1540 CPU-s of ngspice at tt, ss_hot and ss_cold, which is printed as
+``offset.cpu_s``.
 
 Lane
 ----

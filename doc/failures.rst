@@ -199,6 +199,13 @@ Reference kicked by the clock tone's start
    cycle. The reference rose by 0.5 mV and took 3 ns to return, which moved bit 0's decoder output by
    0.9 mV. The offset bench starts the tone at its crest behind a 2 ps step from the mean. Fixed.
 
+Slicer alternating near its threshold
+   At ff_cold, seed 8, slicer 3o alternated its decisions (1, 0, 1, 0) over about 4 mV around its
+   threshold, because each decision leaves the slicer leaning the other way. The trip measurement
+   refused a run with more than a quarter of its decisions on the wrong side, so the ff_cold run
+   stopped after seven seeds. The measurement now accepts up to a third and still centres on the
+   band, and a test holds that run's decisions. The ff_cold offset run has not been repeated. Open.
+
 Trim range against the whole path
    Over 16 seeds the untrimmed offset σ of each slicer's whole path (reference, four line buffers,
    decoder, slicer) is 21 to 39 mV at the slicer input, against a trim range of 31 steps each way
