@@ -48,7 +48,6 @@ set ramps {
     fine {-12 3 -3 8 3 3 12}
     low {-26 26 0}
 }
-set probe_code 40
 set max_step 2p
 set options "method=trap reltol=1e-3 klu rshunt=1e9"
 
@@ -77,12 +76,28 @@ proc bundle_instance {} {
     set nets {}
     foreach port [string map {"\n+" " "} $ports] {
         switch -regexp -- $port {
-            {^r[1-4c]$} - {^q[0-3][eo]$} - {^vdd$} - {^vss$} - {^tr[0-7]_[0-5]$} { lappend nets $port }
+            {^r[1-4c]$} - {^q[0-3][eo]$} - {^vdd$} - {^vss$} - {^tr[0-7]_\d+$} { lappend nets $port }
             {^dk[1-4]_[0-4]$} - {^cc[0-4]$} { lappend nets vss }
             default { error "rx_bundle port '$port' has no tie in the offset bench" }
         }
     }
     return "Xrx $nets rx_bundle\n"
+}
+
+# Trim code width, from the ports of rx_bundle's first trim bank
+proc trim_bits {} {
+    global root
+    set handle [open [file join $root cells levels rx_bundle.sp]]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    if {![regexp -line {^\.subckt rx_bundle (.*)$} $text -> ports]} {
+        error "cells/levels/rx_bundle.sp has no .subckt rx_bundle line"
+    }
+    set bits [llength [lsearch -all -regexp $ports {^tr0_\d+$}]]
+    if {$bits < 4} {
+        error "rx_bundle has $bits trim code ports on its first slicer"
+    }
+    return $bits
 }
 
 # Cell text as the bench library includes it
@@ -375,6 +390,11 @@ proc gains {} {
     return [dict create gains $gains quiet $quiet reference_error [expr {$ref - $clock}]]
 }
 
+# Trim width of the receiver, and the code that probes the trim step
+set offset::bits [trim_bits]
+set offset::middle [expr {1 << ($offset::bits - 1)}]
+set probe_code [expr {$offset::middle + 8}]
+
 # Cells with mismatch on every device, drawn by each seed's header
 set handle [open [file join $folder mismatch_cells.sp] w]
 puts $handle [offset::mismatch [cell_text] $sigma]
@@ -389,7 +409,7 @@ if {[catch {
 
     # Offsets without mismatch at the middle code, and the trim step from a second code
     set quiet [file join $folder nominal.ic]
-    set nominal [offsets nominal "receive path at code 32, no mismatch" 0 [lrepeat 8 $offset::middle] $quiet 1 [dict get $ramps fine] $gains]
+    set nominal [offsets nominal "receive path at code $offset::middle, no mismatch" 0 [lrepeat 8 $offset::middle] $quiet 1 [dict get $ramps fine] $gains]
     set probe [offsets probe "receive path at code $probe_code, no mismatch" 0 [lrepeat 8 $probe_code] $quiet 1 [dict get $ramps low] $gains]
     # A reference error acts as every line moving the other way, and a t0 source step reaches the
     # lines through 151.8 Ohm against the 70 Ohm source.
@@ -412,7 +432,7 @@ if {[catch {
         dict set steps $name $step
         puts [format "%-8s %10.3f %12.3f %12.3f %10.3f" $name [expr {[dict get $nominal $name quiet] * 1e3}] \
             [expr {[dict get $nominal $name trip] * 1e3}] [expr {[dict get $nominal $name offset] * 1e3}] $step]
-        spice::figure nominal_${name}_mv [expr {[dict get $nominal $name offset] * 1e3}] "no mismatch, code 32"
+        spice::figure nominal_${name}_mv [expr {[dict get $nominal $name offset] * 1e3}] "no mismatch, code $offset::middle"
     }
 
     # Seeds: search every slicer's code from its decisions, then measure what is left
@@ -476,7 +496,7 @@ puts [format "%-8s %12s %12s %12s %8s" slicer "sigma mV" "range mV" "5 sigma mV"
 foreach slicer $slicers {
     set name [dict get $slicer name]
     set deviation [offset::deviation [dict get $untrimmed $name]]
-    set range [expr {31 * [dict get $steps $name]}]
+    set range [expr {($offset::middle - 1) * [dict get $steps $name]}]
     set covered [expr {$range >= 5 * $deviation ? "yes" : "no"}]
     puts [format "%-8s %12.2f %12.2f %12.2f %8s" $name $deviation $range [expr {5 * $deviation}] $covered]
     spice::figure sigma_${name}_mv $deviation "untrimmed offset sigma over the seeds, from each code, residual and the trim step[expr {$bounds ? {, low where a residual is a bound} : {}}]"

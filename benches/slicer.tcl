@@ -2,6 +2,7 @@
 # rx_slicer, rx_trim and rx_c2c bench
 
 source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib receive.tcl]
 
 set corner [spice::arguments $argv]
 set folder [spice::folder slicer $corner]
@@ -25,10 +26,10 @@ set clock_amplitude 0.062
 
 # Ramps (peak differential, V) and trim codes of the even and odd slicer on each pair
 set pairs {
-    a {ramp 0.012 even 32 odd 32}
-    b {ramp 0.075 even 0 odd 63}
-    c {ramp 0.040 even 16 odd 48}
-    d {edges 0.002 even 32 odd 32}
+    a {ramp 0.012 even 64 odd 64}
+    b {ramp 0.150 even 0 odd 127}
+    c {ramp 0.080 even 32 odd 96}
+    d {edges 0.002 even 64 odd 64}
 }
 
 # Sliding edges on pair d: one per cycle, each 1.5 ps later against the clock than the last
@@ -92,7 +93,7 @@ proc edge_points {amplitude} {
 
 proc bits {code} {
     set text ""
-    for {set bit 0} {$bit < 6} {incr bit} {
+    for {set bit 0} {$bit < 7} {incr bit} {
         append text " [expr {($code >> $bit) & 1 ? "high" : "0"}]"
     }
     return $text
@@ -331,22 +332,22 @@ proc trip {pair side} {
 
 set offset [trip a even]
 set offset_odd [trip a odd]
-set trips [dict create 0 [trip b even] 16 [trip c even] 32 $offset 48 [trip c odd] 63 [trip b odd]]
+set trips [dict create 0 [trip b even] 32 [trip c even] 64 $offset 96 [trip c odd] 127 [trip b odd]]
 puts "slicer: trip points (mV) by code: $trips"
 set steps {}
-foreach {low high} {0 16 16 32 32 48 48 63} {
+foreach {low high} {0 32 32 64 64 96 96 127} {
     lappend steps [expr {([dict get $trips $low] - [dict get $trips $high]) / ($high - $low)}]
 }
-set step_mean [expr {([dict get $trips 0] - [dict get $trips 63]) / 63.0}]
+set step_mean [expr {([dict get $trips 0] - [dict get $trips 127]) / 127.0}]
 set step_max [tcl::mathfunc::max {*}$steps]
 set step_min [tcl::mathfunc::min {*}$steps]
-set range [expr {min([dict get $trips 0] - $offset, $offset - [dict get $trips 63])}]
+set range [expr {min([dict get $trips 0] - $offset, $offset - [dict get $trips 127])}]
 
-spice::figure offset_mv $offset "trip point of the even slicer at code 32"
-spice::figure offset_odd_mv $offset_odd "trip point of the odd slicer at code 32"
-spice::figure trim_step_mv $step_mean "mean step, codes 0 to 63"
-spice::figure trim_step_max_mv $step_max "largest of the steps between codes 0, 16, 32, 48, 63"
-spice::figure trim_range_mv $range "smaller side of the trim range around code 32"
+spice::figure offset_mv $offset "trip point of the even slicer at code 64"
+spice::figure offset_odd_mv $offset_odd "trip point of the odd slicer at code 64"
+spice::figure trim_step_mv $step_mean "mean step, codes 0 to 127"
+spice::figure trim_step_max_mv $step_max "largest of the steps between codes 0, 32, 64, 96, 127"
+spice::figure trim_range_mv $range "smaller side of the trim range around code 64"
 spice::figure clock_to_q_ps $clock_to_q "largest, 2 mV input, ck rising to q at vdd/2"
 spice::figure sample_ps $sample_ps "sampling instant after ck rising at the slicer pin"
 spice::figure c2c_delay_ps $c2c_delay "input zero crossing to ck rising"
@@ -360,29 +361,12 @@ spice::figure trim_power_mw [dict get $values trim_power_mw] "eight DACs"
 # Every device of four rx_linebuf and four rx_decoder takes a Vth shift of 15 mV/sqrt(fins) from a
 # seeded Gaussian; rx_ref stays nominal (bits 1 to 3 cancel its error), and the slicer pair's own
 # part is its Pelgrom estimate.
-proc gaussian {} {
-    set u [expr {max(rand(), 1e-12)}]
-    return [expr {sqrt(-2 * log($u)) * cos(2 * acos(-1) * rand())}]
-}
-
 # One cell's subcircuit under a new name, every device with its own Vth shift
 proc mismatched {cell name} {
     set handle [open [file join $spice::root cells $cell.sp]]
     set text [read $handle]
     close $handle
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\.(subckt|ends) } $line]} {
-            set line [string map [list " $cell" " $name"] $line]
-        } elseif {[regexp {^N\S+ .*nfin=(\d+) nf=(\d+)} $line -> nfin nf]} {
-            set sigma [expr {0.015 / sqrt($nfin * $nf)}]
-            set shift [format %.6f [expr {$sigma * [gaussian]}]]
-            regsub {\$.*$} $line "" line
-            set line "[string trimright $line] delvtrand=$shift"
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]
+    return [receive::mismatched $text $cell $name]
 }
 
 # Settings of each bit's decoder, as the receiver bundle gives them
@@ -444,8 +428,7 @@ set pair_sigma [expr {15.0 * sqrt(2.0 / 12)}]
 set worst_sigma 0
 foreach bit {0 1 2 3} {
     set column [lmap row $offsets {lindex $row $bit}]
-    set average [mean $column]
-    set spread [expr {sqrt([tcl::mathop::+ {*}[lmap value $column {expr {($value - $average) ** 2}}]] / ([llength $column] - 1))}]
+    set spread [receive::sigma $column]
     set total [expr {sqrt($spread ** 2 + $pair_sigma ** 2)}]
     set worst_sigma [expr {max($worst_sigma, $total)}]
     spice::figure path_offset_sigma_mv_b$bit $spread "four rx_linebuf and rx_decoder $bit, [llength $seeds] seeds"
@@ -457,14 +440,13 @@ if {$range < 5 * $worst_sigma} {
     puts "note: the trim covers [format %.2f [expr {$range / $worst_sigma}]] sigma of the path offset, short of 5"
 }
 
-# Step 3: headroom of the slicer's input pair with the clock high and the inputs at their level
+# Step 3: gate drive of the slicer's input pair as evaluation starts, its clocked tail being a switch
 set body "[spice::header $corner][spice::cells]vdd vdd 0 {vdd}\nvck ck 0 {vdd}\nvinp inp 0 $common\nvinn inn 0 $common
-Xtrim 0 0 0 0 0 vdd trimp trimn vdd 0 rx_trim\nXslicer inp inn ck trimp trimn q qb vdd 0 rx_slicer
-.control\nset noaskquit\nop\nlet tail_vsd = v(vdd)-v(xslicer.tail)\nlet pair_vsg = v(xslicer.tail)-v(inp)
-echo \"tail_vsd = \$&tail_vsd\"\necho \"pair_vsg = \$&pair_vsg\"\necho bench done\n.endc"
-set headroom [spice::values [spice::run $folder headroom "rx_slicer with its clock high" $body] {tail_vsd pair_vsg}]
-spice::figure slicer_tail_vsd_v [dict get $headroom tail_vsd] "clock high, inputs at [format %.2f $common] V"
-spice::figure slicer_pair_vsg_v [dict get $headroom pair_vsg]
+Xtrim 0 0 0 0 0 0 vdd trimp trimn vdd 0 rx_trim\nXslicer inp inn ck trimp trimn q qb vdd 0 rx_slicer
+.control\nset noaskquit\nop\nlet pair_vsg = v(xslicer.tail)-v(inp)
+echo \"pair_vsg = \$&pair_vsg\"\necho bench done\n.endc"
+set headroom [spice::values [spice::run $folder headroom "rx_slicer with its clock high" $body] {pair_vsg}]
+spice::figure slicer_pair_vsg_v [dict get $headroom pair_vsg] "clock high, inputs at [format %.2f $common] V"
 
 # Checks against the block targets
 if {$step_min <= 0} { fail "trim is not monotonic: steps $steps mV" }
