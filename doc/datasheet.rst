@@ -991,7 +991,9 @@ first run lasts 16 clock periods so that its mismatch settles before the finer s
 
 The figures below were made with the 6-bit ``rx_trim`` (31 steps of 1.2 to 1.6 mV each way) and the
 line buffers and decoders of that trim's receiver. The 7-bit trim that replaced it (about ±110 mV) has
-not been through the offset bench yet.
+not been through the whole offset bench yet. A run at tt on it, stopped after seed 1 (schematic,
+``tclsh benches/offset.tcl tt``), measured a trim step of 1.49 to 1.56 mV, so 63 steps each way cover
+about ±94 mV, and trimmed all eight slicers of seed 1 to within 1.45 mV.
 
 .. list-table:: Offset at each slicer without mismatch, trim code 32, mV (schematic, ``tclsh benches/offset.tcl CORNER``)
    :header-rows: 1
