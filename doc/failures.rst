@@ -238,7 +238,9 @@ Trim range against the whole path
    so 18 to 34 of the 128 searches at each corner end at code 0 or 63 and the largest residual is at
    least 16 to 18 mV against 10 mV. The searches that stay inside the range leave 1.8 to 4.8 mV. The
    path's σ must come down about 3.5 times (line-buffer and decoder pairs sized for offset), or a
-   coarse offset DAC per decoder must take the rest, before this row can be met. Open.
+   coarse offset DAC per decoder must take the rest, before this row can be met. The 7-bit trim that
+   followed spans about ±94 mV at tt (63 steps of 1.5 mV), which would cover a 39 mV σ to about
+   ±2.4σ. The offset bench has been run on it at tt for seed 1 only. Open.
 
 Seed settling in the offset bench
    With mismatch the reference and its filter settle for about 3 ns after a start from the quiet
