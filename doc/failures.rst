@@ -180,6 +180,81 @@ Reference ripple and error
    The output device ran at 0.11 V against the mirror diode's 0.3 V and gave a 2 mV error. It now has
    24 fins.
 
+Reference at ss_hot
+   The first ``rx_ref`` (a 16-fin pair at l = 105 nm into an NMOS mirror, an NMOS output device at the
+   0.11 V output) missed all three budgets at ss_hot: 1.54 mV of error, 0.75 mV of ripple and 5.5 ns of
+   settling (``tclsh benches/ref.tcl ss_hot``). Its systematic error moved from −0.6 to +1.8 mV over
+   the corners, because the output device's Vds (0.11 V) and the mirror diode's (0.3 V) differ and
+   the long-channel bias diode left only 0.1 V on vbias at ss_hot. The reference is rebuilt as a
+   resistor-loaded pair, a mirror stage, a Miller-compensated gain stage and a source follower.
+   Fixed.
+
+Reference pair into a mirror diode
+   A 64-fin pair loaded by an NMOS mirror kept only 0.03 to 0.07 V of Vsd, because the pair's source
+   sits one weak-inversion Vsg (0.25 V) above the 0.11 V input while the diode needs 0.25 to 0.3 V.
+   The error reached −9.2 mV at ss_hot. Resistor loads put the pair's drains at 0.18 V. Fixed.
+
+Reference slewing at ss_hot
+   With 1 pF of Miller capacitance and a 30 µA mirror stage the loop slewed at about 25 mV/ns, and the
+   44 mV start of the bench took over 7 ns at ss_hot. The mirror stage now carries 60 µA into 0.45 pF,
+   and 1 kΩ source resistors hold the input stage's gain near 2, so the loop still crosses over well
+   below the follower's pole. Settling at ss_hot is 3.3 ns with the first line buffers. Fixed.
+
+Reference ripple from the rebuilt line buffers
+   The rebuilt ``rx_linebuf`` takes ref on a 208-fin pair device at l = 42 nm whose source follows the
+   line through its 250 fF degeneration capacitor. Five of them kick the reference by 2.5, 1.7, 1.9
+   and 3.6 mV peak to peak at tt, ss_hot, ss_cold and ff_cold into its 1 pF (``tclsh
+   benches/ref.tcl CORNER``), against 0.25 mV, and the settling figure then reads the ripple. With
+   the four data lines held at their mean (a copy of the bench run outside the project) the ripple at
+   tt is 0.39 mV and the settling 2.4 ns, so the data lines' kickback is most of it. A 15 pF capacitor behind 30 Ω outside the
+   loop made the follower ring (8.9 mV of ripple at tt, 12 mV of error at ss_hot) and was taken out.
+   About 10 pF inside the loop would be needed, which would push the follower's pole below the
+   crossover. The kickback has to be cut where it starts, in the line buffer's ref input. Open.
+
+Receive-chain offset bench cost
+   The first offset bench solved a fresh operating point for every step of the trim search. Newton
+   from the quiet point's nodesets failed once the trim codes moved, and gmin and source stepping took
+   50 to 60 CPU-s a step. Every run now starts from held node voltages: the quiet operating point for
+   a seed's first run, else the end of the run before, with the eight trim DACs' levels for the new
+   codes taken from a small operating point of the DACs alone (they drive only the slicers' trim
+   gates). A search step then costs about 6 CPU-s at tt. Fixed.
+
+Reference kicked by the clock tone's start
+   A clock tone that starts at its mean gives the reference's filter a net charge in its first half
+   cycle. The reference rose by 0.5 mV and took 3 ns to return, which moved bit 0's decoder output by
+   0.9 mV. The offset bench starts the tone at its crest behind a 2 ps step from the mean. Fixed.
+
+Slicer alternating near its threshold
+   At ff_cold, seed 8, slicer 3o alternated its decisions (1, 0, 1, 0) over about 4 mV around its
+   threshold, because each decision leaves the slicer leaning the other way. The trip measurement
+   refused a run with more than a quarter of its decisions on the wrong side, so the ff_cold run
+   stopped after seven seeds. The measurement now accepts up to a third and still centres on the
+   band, and a test holds that run's decisions. The ff_cold offset run has not been repeated. Open.
+
+Trim range against the whole path
+   Over 16 seeds the untrimmed offset σ of each slicer's whole path (reference, four line buffers,
+   decoder, slicer) is 21 to 39 mV at the slicer input, against a trim range of 31 steps each way
+   (38 to 50 mV) (``tclsh benches/offset.tcl CORNER``). The trim covers about ±1.5σ instead of ±5σ,
+   so 18 to 34 of the 128 searches at each corner end at code 0 or 63 and the largest residual is at
+   least 16 to 18 mV against 10 mV. The searches that stay inside the range leave 1.8 to 4.8 mV. The
+   path's σ must come down about 3.5 times (line-buffer and decoder pairs sized for offset), or a
+   coarse offset DAC per decoder must take the rest, before this row can be met. The 7-bit trim that
+   followed spans about ±94 mV at tt (63 steps of 1.5 mV), which would cover a 39 mV σ to about
+   ±2.4σ. The offset bench has been run on it at tt for seed 1 only. Open.
+
+Seed settling in the offset bench
+   With mismatch the reference and its filter settle for about 3 ns after a start from the quiet
+   point without mismatch, and bit 0's quiet output moved by 15 mV over the search of seed 1 at tt.
+   The first run of every seed now lasts 16 clock periods, so the later, finer steps of the search see
+   a settled input. Fixed.
+
+Decoder gain
+   Gain 2 from four pairs at a 0.25 V output common mode needs a gm/Id of 32. NMOS bleed sinks take
+   most of the current, and a common-mode loop drives them, because with no loop the common mode fell to
+   0.15 V at ss_cold. The target comes from a supply divider, because the reference diode moved ±15 %.
+   Four drain loads on one output still cap gain times bandwidth near 21 GHz per input, so the gain per
+   input is 0.33 to 0.80 by mode and the main cursor about 44 mV at tt. Open.
+
 Decoder gain and main cursor
    Four pairs on one output cap the gain per input, because the output carries all four pairs'
    current and their drains. Attempts (bit 2's DC gain from a line to its decoder output, in dB, at
