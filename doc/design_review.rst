@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and who worked concrete
-cases through it (R1 to R12). A second reading of the plan against the specification added C1 to C4.
+cases through it (R1 to R12). A second reading of the plan against the specification added C1 to C4,
+and the revision after the first lane was reviewed once more (R13 to R17).
 Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose
 cover is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -31,20 +32,21 @@ Review of the plan
      - blocks the PRBS rows
      - Deskew trains around mid-range, centring uses the deskew stages and units, and the eye scan rules
        for edges out of range.
-     - Not built yet: the logic and its bench cases. The lane script keeps the designed centring code
-       unless its own eye measurement puts the centre a unit or more away.
+     - Not built yet: the logic and its bench cases. Until then the lane takes its deskew and centring
+       codes from block runs at the same corner, with no eye scan.
    * - R3
      - Fixed plus switched loads on ``rx_linebuf`` cap its bandwidth near 10 GHz.
      - blocks the eye or deskew rows
      - No fixed units. 31 switched units over several stages.
-     - ``benches/deskew.tcl`` gives the delay at every code, and gain and bandwidth at codes 0, 15 and
-       31, loaded by four decoders (tt run in the datasheet). The bandwidth misses its budget, see C3.
+     - ``benches/deskew.tcl`` gives the delay at every code, and gain and bandwidth at codes 0, 4, 15
+       and 31, loaded by four decoders, at all four corners. The bandwidth misses its budget, see C3.
    * - R4
      - Clock-to-data drift adds to 7.4 to 7.9 ps on the plan's own numbers.
      - blocks the drift goal
      - Every path budgeted as a span over the corners, a ``tx_sel`` in the clock path, replicas loaded
        like the data path.
-     - The ``tx_sel`` and the replica loads are built. The drift bench is not built yet.
+     - The ``tx_sel`` and the replica loads are built, and the clock replica decoder takes the clock on
+       all four inputs. ``benches/drift.tcl`` prints every term per corner, see R16.
    * - R5
      - Bit 0 sums four line-minus-ref differences, so a reference error reaches its slicer eight
        times over.
@@ -52,7 +54,8 @@ Review of the plan
      - ``rx_ref`` is a two-pole filter near 0.5 GHz with a buffer. The clock line's mean equals the data
        lines' mean. The lane starts the reference from its settled value.
      - ``benches/ref.tcl`` prints the error, ripple and settling. The lane sets ``.ic`` on the reference
-       nodes. The receive-chain offset run is not built yet.
+       nodes. ``benches/offset.tcl`` first runs the receive chain without mismatch and prints the
+       offset at every slicer, the reference error and its share at bit 0's slicers.
    * - R6
      - The budget assumed 20 mV of ISI and 5 mV from aggressors, well below what the channel gives.
      - blocks the eye and model rows
@@ -63,13 +66,14 @@ Review of the plan
      - Decoder noise gives about 2 mV rms and a 0.21 UI model eye.
      - blocks the model eye row
      - Noise budgeted per stage at ss_hot.
-     - ``benches/decoder.tcl`` runs ``.noise`` on the decoder. The receive-path noise run is not built
-       yet.
+     - ``benches/decoder.tcl`` runs ``.noise`` on four line buffers and the decoders with the slicer
+       load (bit 2 output noise 2.4 mV rms at ss_hot against 1.2 mV, still open).
    * - R8
      - The trim covers the StrongARM alone, while calibration must null the whole path.
      - blocks the offset row
      - Size the path for offset and cover ±5σ of it.
-     - Not built yet: the offset bench over 16 seeds.
+     - ``benches/offset.tcl`` over 16 fixed seeds with mismatch on every device of the receive path,
+       each slicer trimmed by the calibration's binary search. Still open, see the pending list.
    * - R9
      - The training bit taken from bit 0's mux loads it far more than the others.
      - costs margin
@@ -107,9 +111,11 @@ Second reading
      - Mismatch in the four clock-buffer stages skews even and odd sampling by up to 10 ps at 3σ,
        and nothing trims or measures it.
      - blocks the eye rows on real parts
-     - A signed offset trim in ``rx_clkbuf``, set by equalising the even and odd eye centres, and the
+     - A signed duty trim in the clock path, set by equalising the even and odd eye centres, and the
        clock path in the mismatch seeds.
-     - Still open: no trim is built and no mismatch bench exists yet.
+     - The trim sits in ``rx_c2c``, behind the AC coupling that blocks every offset ahead of it, and
+       ``benches/c2c.tcl`` prints its range and step at all four corners. The clock path is in the
+       offset bench's circuit, with every device's mismatch drawn there.
    * - C2
      - With the training mux on CK_I, a line with no skew shows no transition inside the centring range.
      - blocks training
@@ -121,13 +127,72 @@ Second reading
        10 GHz.
      - costs eye margin
      - The stage count is set from the total delay at code 31.
-     - ``rx_linebuf`` has eight stages. ``benches/deskew.tcl`` at tt gives a 33 ps range at 1.12 ps steps
-       with 6.5 GHz bandwidth at code 15 and 4.9 GHz at code 31, short of the budget. Still open.
+     - ``benches/deskew.tcl`` gives the range and step at all four corners (met) and the bandwidth at
+       codes 0, 4, 15 and 31. The bandwidth still misses its budget (about 9 GHz at code 0 and 5 GHz
+       at code 15), see the design failures.
    * - C4
      - A 35 Ω clock line at the data lines' floor sits 32 mV below their mean, so bit 0 is lost.
      - blocks the PRBS rows
      - The clock line's floor is set apart so its RX mean equals the data lines' mean.
      - ``tx_bias`` gives the clock line 1.10 mA (the realised Z(t0) is 151.8 Ω). The row
        ``clock_mean_match`` of ``signoff/amamode.toml`` holds the difference of the means from
-       ``benches/tx.tcl`` within 1 mV at every corner. It is met at tt, ss_hot and ss_cold, and the
-       bench finds no operating point at ff_cold yet.
+       ``benches/tx.tcl`` within 1 mV at every corner (−0.17, −0.62, −0.42 and +0.01 mV at tt,
+       ss_hot, ss_cold and ff_cold).
+
+Revision after the first lane
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R13
+     - A decoder moved to half the supply leaves no headroom for the tail of ``rx_c2c``'s PMOS input
+       or for a PMOS slicer pair, so the slicers get no clock and decide too slowly.
+     - blocks the PRBS rows at every corner
+     - Each stage's output level is set for the input that it drives, ``rx_c2c`` is AC-coupled, and
+       stages near half the supply have no tail.
+     - The decoder's output sits at 0.19 V for the slicer's PMOS pair, ``rx_c2c`` is AC-coupled into
+       tail-less inverter stages, and ``benches/deskew.tcl`` and ``benches/c2c.tcl`` print every tail's
+       Vsd and every inverter's bias at all four corners. The slicers are clocked rail to rail at all
+       four corners (``benches/c2c.tcl``), and the lane takes decisions at every corner.
+   * - R14
+     - The first line-buffer stage and the ``rx_ref`` pair at the lines' level leave their tails
+       about 0.1 V or less at ss_cold.
+     - blocks the eye and PRBS rows at ss_cold
+     - Both pairs sized for weak inversion, with the tail's Vsd at least 0.1 V at ss_cold at the
+       line's positive peak. IU stays 0.5 mA.
+     - ``benches/deskew.tcl`` prints the first stage's tail Vsd with the line at its positive peak
+       (0.191 V at ss_cold, 0.201 V at ss_hot) and ``benches/ref.tcl`` the reference pair's Vsg and
+       tails at all four corners. The reference's error is within 1 mV at every corner.
+   * - R15
+     - IU raised to 0.75 mA takes the lane over the energy row, and the first energy figure was read
+       while the TX current still rose.
+     - blocks the energy row
+     - IU stays 0.5 mA, and the receiver with its clock path may take up to 28 mW at tt.
+     - ``benches/tx.tcl`` gives the settled TX power (15.66 mW for cells, floors and bias and 1.59 mW
+       for muxes and selects at tt). ``benches/lane.tcl tt`` prints the TX and RX power separately and
+       the energy per decoded bit.
+   * - R16
+     - About 42 ps of untracked CMOS delay in the clock path spans 18 to 25 ps over the corners
+       against the 6 ps drift row.
+     - blocks the drift goal
+     - The untracked CMOS delay's span comes down to 2 ps or less.
+     - ``benches/drift.tcl`` prints every term with its span at all four corners. The row is still
+       missed: ``rx_c2c`` alone spans about 35 ps and the slicer's sampling instant about 8 ps, and the
+       clock-to-data delay spans 39 ps against 6 ps (see the datasheet's clock path section).
+   * - R17
+     - A 300 UI lane at today's cost per point takes about 30 CPU-minutes, and the TX bias was still
+       settling inside the counted window.
+     - costs the CI aim, and energy and eyes read unsettled
+     - No scan run, operating points by Newton from nodesets with a short held fallback, and a TX bias
+       with a start-up path and a diode-held vbp.
+     - ``benches/lane.tcl`` prints its CPU seconds per UI (2.2 to 2.6 CPU-s per UI, 600 to 710 CPU-s
+       a corner on the first receive chain) and the TX current's change over the counted window
+       (0.013 % at tt). ``benches/tx.tcl`` at all four corners finds every operating point by Newton
+       and shows the cells, floors and bias within 1 % from the first clock period of traffic.
