@@ -58,9 +58,9 @@ def test_wrap_keeps_half_a_ui_either_side():
 
 
 def centring(clock_offset, clock_step):
-    """Centre code and shift for lines arriving together, data 30 + 1.1 ps a code."""
+    """Centre code and shift for four pulse centres at 234.4 ps, data 30 + 1.1 ps a code."""
     script = (f"set data [lrepeat 4 {linear(30, 1.1)}]\n"
-              f"puts [lane::centring {{200e-12 200e-12 200e-12 200e-12}} 200e-12 {{4 4 4 4}} $data "
+              f"puts [lane::centring {{234.4e-12 234.4e-12 234.4e-12 234.4e-12}} 200e-12 {{4 4 4 4}} $data "
               f"{linear(clock_offset, clock_step)} 10e-12]\n")
     centre, shift, error = tcl(script)[0].split()
     return int(centre), int(shift), float(error)
@@ -81,6 +81,21 @@ def test_centring_moves_the_data_earlier_only_where_the_clock_runs_out():
     centre, shift, error = centring(5, 0.5)
     assert (centre, shift) == (30, -4)
     assert abs(error) < 0.05e-12
+
+
+@pytest.mark.parametrize("shift", [0, -2])
+def test_offsets_follow_each_bit_and_the_data_shift(shift):
+    print(f"checking each bit's eye centre against the sampling instant, data shift {shift}")
+    # sampling at 200 + (40 + 20) + 10 = 270 ps; centres 5 ps apart, and a shift of -2 codes moves
+    # every bit 2.2 ps earlier
+    script = (f"set data [lrepeat 4 {linear(30, 1.1)}]\n"
+              f"puts [lane::offsets {{265e-12 270e-12 275e-12 300e-12}} 200e-12 {{4 6 4 8}} {shift} $data "
+              f"{linear(40, 1.0)} 20 10e-12]\n")
+    values = [float(value) for value in tcl(script)[0].split()]
+    moved = 1.1e-12 * shift
+    expected = [-5e-12 + moved, moved, 5e-12 + moved, 30e-12 + moved]
+    expected = [value - 62.5e-12 * round(value / 62.5e-12) for value in expected]
+    assert values == pytest.approx(expected, abs=1e-15)
 
 
 def test_channel_stand_in_matches_the_model():

@@ -440,6 +440,84 @@ proc lane::path_delays {corner folder name title circuit outputs} {
     return $result
 }
 
+# Each bit's pulse peak through the channel, the line buffers at their deskew codes and the decoders,
+# less the middle of the launched bit
+# A one-bit pulse of each mode leaves the transmitter side as line currents with 10 ps edges, and
+# its peak at the decoder output is where a slicer should sample that bit. A step's midpoint is not:
+# at the decoder outputs it came 4 to 15 ps early against the lane's own eye centres, most on t2,
+# whose channel loss and decoder zero are the largest.
+proc lane::pulse_centres {corner folder deskew} {
+    variable root
+    variable ui
+    set hadamard {{1 1 1 1} {1 1 -1 -1} {1 -1 1 -1} {1 -1 -1 1}}
+    set settle 1.0e-9
+    set spacing 1.0e-9
+    set stop [expr {$settle + 4 * $spacing}]
+    set body "[spice::header $corner][spice::cells]\n.include \"[file join $root channel channel.sp]\"\n"
+    append body "vtx vddtx 0 {vdd}\nvbuffers vddbuf 0 {vdd}\nvdecoders vdddec 0 {vdd}\nvslicers vddslice 0 {vdd}\n"
+    foreach node {t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 rc ra1 ra2 ra3 ra4} {
+        append body "Xterm_$node $node vddtx 0 term70\nXpad_$node $node vddtx 0 pad_esd\n"
+    }
+    foreach node {r1 r2 r3 r4} {
+        append body "Xpad_$node $node vddtx 0 pad_esd\n"
+    }
+    append body "Xtermnet r1 r2 r3 r4 vddtx 0 rx_termnet\n"
+    append body "Xchannel t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 r1 r2 r3 r4 rc ra1 ra2 ra3 ra4 0 channel\n"
+    append body "Iclock 0 tc {3.1m*vdd/0.7/rscale}\nvref vddref 0 {vdd}\nXref rc ref vddref 0 rx_ref\n"
+
+    # line currents: I0 plus IU*(1 + T*d) for each bit, every bit low but the one pulsed
+    foreach line {1 2 3 4} {
+        set points ""
+        foreach pulse {-1 0 1 2 3} {
+            set sum 0.5
+            foreach bit {0 1 2 3} row $hadamard {
+                set level [expr {$bit == $pulse ? 1 : -1}]
+                set sum [expr {$sum + 1 + [lindex $row [expr {$line - 1}]] * $level}]
+            }
+            set value "{[format %.4g $sum]*0.5m*vdd/0.7/rscale}"
+            if {$pulse < 0} {
+                set low $value
+                append points "0 $low"
+                continue
+            }
+            set start [expr {$settle + $pulse * $spacing}]
+            append points [format " %.6g %s %.6g %s %.6g %s %.6g %s" $start $low \
+                [expr {$start + 10e-12}] $value [expr {$start + $ui}] $value [expr {$start + $ui + 10e-12}] $low]
+        }
+        append body "Itx$line 0 t$line pwl($points)\n"
+    }
+
+    # line buffers at their codes, decoders with the bundle's wiring and settings, slicer pairs
+    foreach line {1 2 3 4} code $deskew {
+        set pins [lmap bit {0 1 2 3 4} {expr {($code >> $bit) & 1 ? "vddbuf" : "0"}}]
+        append body "Xline$line r$line ref $pins o${line}p o${line}n vddbuf 0 rx_linebuf\n"
+    }
+    foreach bit {0 1 2 3} row $hadamard settings [decoder_settings] {
+        set pins {}
+        foreach line {1 2 3 4} sign $row {
+            lappend pins {*}[expr {$sign > 0 ? "o${line}p o${line}n" : "o${line}n o${line}p"}]
+        }
+        append body "Xdec$bit $pins d${bit}p d${bit}n vdddec 0 rx_decoder $settings\n"
+        append body [deskew::slicers load$bit d${bit}p d${bit}n vddslice]
+    }
+
+    # peak of each bit's own pulse
+    append body ".options klu rshunt=1e9\n.control\nset noaskquit\ntran 1p [format %.4g $stop]\n"
+    set names {}
+    foreach bit {0 1 2 3} {
+        set start [expr {$settle + $bit * $spacing}]
+        append body "let d$bit = v(d${bit}p)-v(d${bit}n)\n"
+        append body "meas tran peak_$bit max_at d$bit from=[format %.4g $start] to=[format %.4g [expr {$start + 0.6e-9}]]\n"
+        append body "let centre_$bit = (peak_$bit - [format %.6g [expr {$start + 5e-12 + $ui / 2}]])*1e12\n"
+        append body "echo \"centre_$bit = \$&centre_$bit\"\n"
+        lappend names centre_$bit
+    }
+    append body "echo bench done\n.endc"
+    set log [spice::run $folder pulses "one-bit pulse of each mode through the channel and the receive chain" $body -held refuse]
+    set values [spice::values $log $names]
+    return [lmap name $names {expr {[dict get $values $name] * 1e-12}}]
+}
+
 # Settings of each bit's decoder, as the receiver bundle gives them
 proc lane::decoder_settings {} {
     variable root
@@ -504,15 +582,15 @@ vdd vdd 0 {vdd}
 vclkbuf vddclk 0 {vdd}
 Xclk in ref code0 code1 code2 code3 code4 ckp ckn vddclk 0 rx_clkbuf
 Xc2c ckp ckn 0 0 0 vddclk ck ckb vddclk 0 rx_c2c
-vinput inputp 0 [expr {0.25 + 0.005}]
-vinputb inputn 0 [expr {0.25 - 0.005}]
+vinput inputp 0 {0.27*vdd + 0.005}
+vinputb inputn 0 {0.27*vdd - 0.005}
 "
     foreach index {0 1 2 3} {
         foreach side {e o} clock {ck ckb} {
             set name $index$side
             append body "Rp$name inputp p$name {1k*rscale}\nRn$name inputn n$name {1k*rscale}\n"
             append body "Xslice$name p$name n$name $clock tp$name tn$name q$name qb$name vdd 0 rx_slicer\n"
-            append body "Xtrim$name vdd 0 0 0 0 0 0 tp$name tn$name vdd 0 rx_trim\n"
+            append body "Xtrim$name 0 0 0 0 0 0 vdd tp$name tn$name vdd 0 rx_trim\n"
         }
     }
     append body ".options rshunt=1e9\n.control\nset noaskquit\noptran 1 1 1 0 1n 0\n"
@@ -618,17 +696,17 @@ proc lane::wrap {value} {
 }
 
 # Eye centre of each bit at its slicer, less the sampling instant, wrapped into half a UI
-# The clock line's edges leave the transmitter at the data eye centres, so the sampling instant is
-# mid-eye when the clock path (flight, rx_clkbuf, rx_c2c, slicer) equals the bit's data path
-# (each line's flight and rx_linebuf at its deskew code, then the bit's rx_decoder) modulo one UI.
-proc lane::offsets {arrivals clock_arrival deskew data clock centre sample} {
+# The clock line's edges leave the transmitter at the middle of the data bits, so the sampling instant
+# is mid-eye when the clock path (flight, rx_clkbuf, rx_c2c, slicer) equals the bit's pulse centre
+# modulo one UI. A common deskew shift moves each bit by its decoder output's delay change.
+proc lane::offsets {centres clock_arrival deskew shift data clock centre sample} {
     set instant [expr {$clock_arrival + [lindex $clock $centre] + $sample}]
-    return [lmap delays $data {
-        set total 0.0
-        foreach arrival $arrivals code $deskew {
-            set total [expr {$total + $arrival + [lindex $delays $code]}]
+    return [lmap middle $centres delays $data {
+        set moved 0.0
+        foreach code $deskew {
+            set moved [expr {$moved + [lindex $delays [expr {$code + $shift}]] - [lindex $delays $code]}]
         }
-        wrap [expr {$total / [llength $arrivals] - $instant}]
+        wrap [expr {$middle + $moved / [llength $deskew] - $instant}]
     }]
 }
 
@@ -637,14 +715,13 @@ proc lane::offsets {arrivals clock_arrival deskew data clock centre sample} {
 # The clock path moves first. Only where its range runs out are all deskew codes moved earlier
 # together, by as little as centres the eyes within half a unit of the best reachable, because
 # every unit switched into a data line costs bandwidth.
-proc lane::centring {arrivals clock_arrival deskew data clock sample} {
+proc lane::centring {centres clock_arrival deskew data clock sample} {
     set unit [expr {([lindex $clock 31] - [lindex $clock 0]) / 31.0}]
     set lowest [tcl::mathfunc::min {*}$deskew]
     set candidates {}
     for {set shift [expr {-$lowest}]} {$shift <= 0} {incr shift} {
         for {set code 0} {$code < 32} {incr code} {
-            set moved [lmap value $deskew {expr {$value + $shift}}]
-            set offsets [offsets $arrivals $clock_arrival $moved $data $clock $code $sample]
+            set offsets [offsets $centres $clock_arrival $deskew $shift $data $clock $code $sample]
             lappend candidates [list $code $shift [expr {-[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]]
         }
     }
@@ -708,9 +785,11 @@ proc lane::main {corner folder} {
     } else {
         set clock_path [dict get $clock_paths path]
         puts "lane: clock path to ck [apply $ps [lindex $clock_path 0]] to [apply $ps [lindex $clock_path 31]] ps over codes 0 to 31, sampling [apply $ps $sample] ps after ck (slicer bench)"
-        lassign [centring $arrivals $clock_arrival $deskew $data $clock_path $sample] centre shift
+        set centres [pulse_centres $corner $folder $deskew]
+        puts "lane: pulse centres at the decoder outputs (ps): [lmap value $centres {apply $ps $value}] for bits 0 to 3"
+        lassign [centring $centres $clock_arrival $deskew $data $clock_path $sample] centre shift
+        set offsets [offsets $centres $clock_arrival $deskew $shift $data $clock_path $centre $sample]
         set deskew [lmap code $deskew {expr {$code + $shift}}]
-        set offsets [offsets $arrivals $clock_arrival $deskew $data $clock_path $centre $sample]
         if {$shift == 0} {
             puts "lane: centring code $centre, where the clock path's delay puts the sampling instant on the four bits' mean eye centre"
         } else {

@@ -23,9 +23,9 @@ temperature of 0 to 105 °C.
         |                                         |
   rx_linebuf x4 (line - ref, 5-bit deskew)  rx_clkbuf (same stages, 5-bit centring, decoder replica)
         |                                         |
-  rx_decoder x4 (Hadamard sum, CTLE zero)   rx_c2c (CML to CMOS)
+  rx_decoder x4 (Hadamard sum, CTLE zero)   rx_c2c (AC-coupled, duty trim)
         |                                         |
-  rx_slicer + rx_trim x8 (even on CK, odd on CKB) <-+
+  rx_slicer + 7-bit rx_trim x8 (even on CK, odd on CKB) <-+
         |
   q even/odd for bits 0..3
 ```
@@ -34,34 +34,45 @@ temperature of 0 to 105 °C.
 
 Every figure names the run that made it. *Schematic* figures come from ngspice runs of the transistor
 netlists with estimated wire loads, *model* figures from the Python model. Nothing is drawn on this kit,
-so no figure comes from an extracted layout.
+so no figure comes from an extracted layout. The corners are tt (0.70 V, 25 °C), ss_hot (0.665 V,
+105 °C, rscale 0.8, cscale 1.2), ss_cold (0.665 V, 0 °C) and ff_cold (0.735 V, 0 °C, rscale 1.2,
+cscale 0.8).
 
-| figure | value | row | run | source |
-|---|---|---|---|---|
-| decoded-bit errors at tt | 0 in 556 bits (139 a decoded bit) | `prbs_tt`: 0, met | `benches/lane.tcl tt` | schematic |
-| worst decoded eye at the slicer input, tt | 15.1 mV at the sampling instant (bit 2), 0.62 UI wide (bit 0) | eye rows are set at ss | `benches/lane.tcl tt` | schematic |
-| eye opening factor, worst bit, tt | 0.61 (bit 2) | stretch | `benches/lane.tcl tt` | schematic |
-| energy per decoded bit, tt | 0.457 pJ/bit (TX 15.5 mW, RX 13.7 mW) | `energy`: ≤ 0.8, met | `benches/lane.tcl tt` | schematic |
-| decoded-bit errors at ss_hot, ss_cold, ff_cold | no decision at ss_hot and ss_cold (no slicer clock); at ff_cold the run does not finish within 60 minutes | `prbs`: pending | `signoff run` | schematic |
-| deskew step and range | 1.12 / 33.0 ps at tt, 1.08 / 29.2 ps at ss_hot, 1.08 / 29.1 ps at ss_cold, no operating point at ff_cold | `deskew_step` ≤ 2.0, `deskew_range` ≥ 24: pending for ff_cold | `benches/deskew.tcl` | schematic |
-| clock line mean less data line mean | −0.18 mV at tt, −0.49 at ss_hot, −0.33 at ss_cold, no operating point at ff_cold | `clock_mean_match`: ±1 mV, pending for ff_cold | `benches/tx.tcl` | schematic |
-| modal impedances | 151.8 Ω (t0), 49.9 Ω (t1, t3), 29.7 Ω (t2) | | `python -m model.channel` | model |
-| mean modal loss at 8 GHz, modal delay spread | 4.00 dB (85 % conductor), 1.1 ps | | `python -m model.channel` | model |
-| worst echo share, modal termination | 4.9 % (t0, rscale 0.8) | | `python -m model.channel` | model |
+### The lane on transistors
 
-The lane's TX current still rises from 19 to 23 mA through the counted window at tt, because the start
-from the written operating point disturbs the slow TX bias loop, so the energy and the bit-0 eye are
-those of a lane that has not fully settled (see the design failures).
+`tclsh benches/lane.tcl CORNER` (schematic) simulates 210 bit times per line and compares every
+decision after 4 ns, 556 decoded bits in all. Its codes come from block runs at the same corner, not
+yet from the controller trained on the model.
+
+LANE_TABLE
 
 A transistor run proves no low error rate: the lane compares a few hundred bits per decoded bit, and
-ngspice's devices are silent in transient. Rates at 1e-12 come from the model and are estimates with the
-noise and jitter they assume.
+ngspice's devices are silent in transient. Rates at 1e-12 come from the model and are estimates with
+the noise and jitter they assume.
+
+### Blocks on transistors
+
+| figure | tt | ss_hot | ss_cold | ff_cold | row | run |
+|---|---|---|---|---|---|---|
+| deskew step (ps) | 1.43 | 1.75 | 1.69 | 1.20 | `deskew_step` ≤ 2.0, met | `benches/deskew.tcl` |
+| deskew range (ps) | 34.1 | 39.5 | 40.1 | 28.9 | `deskew_range` ≥ 24, met | `benches/deskew.tcl` |
+| clock line mean less data mean (mV) | −0.17 | −0.62 | −0.42 | +0.01 | `clock_mean_match` ±1, met | `benches/tx.tcl` |
+| clock-to-decoded-data delay, codes trained at tt (ps) | 1.2 | 24.6 | 18.6 | −14.4 | drift ≤ 6 over the corners: 39.0, pending | `benches/drift.tcl` |
+| worst residual slicer offset after trim, 16 seeds (mV) | OFFSET_TT | OFFSET_SH | OFFSET_SC | OFFSET_FF | `offset_residual` ≤ 10, pending | `benches/offset.tcl` |
+
+### Model
+
+| figure | value | run | source |
+|---|---|---|---|
+| modal impedances | 151.8 Ω (t0), 49.9 Ω (t1, t3), 29.7 Ω (t2) | `python -m model.channel` | model |
+| mean modal loss at 8 GHz, modal delay spread | 4.00 dB (85 % conductor), 1.1 ps | `python -m model.channel` | model |
+| worst echo share, modal termination | 4.9 % (t0, rscale 0.8) | `python -m model.channel` | model |
 
 ## Tools
 
 | tool | why |
 |---|---|
-| `signoff` | the project's sign-off: it runs every bench at every corner and holds each figure to the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. |
+| `signoff` | the project's sign-off, installed on the machine (`signoff help`): it runs every bench at every corner and holds each figure to the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. |
 | ngspice 45 | every bench and the lane, in batch, one thread a run |
 | tclsh 8.6 | the bench scripts |
 | Python 3 with numpy, scipy, scikit-rf, matplotlib, pytest | the model, the measurements and the tests (installed into `build/venv` by `make venv`) |
@@ -71,22 +82,29 @@ noise and jitter they assume.
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the whole transistor lane at tt (about 45 CPU-minutes) and prints its figures; `make lane CORNER=ss_hot` picks another corner |
+| `make lane` | runs the whole transistor lane at tt (about 25 CPU-minutes: block runs, operating point and a 210 UI transient) and prints its figures; `make lane CORNER=ss_hot` picks another corner and `OVERRIDES="vdd=0.735 temp=0"` crosses one |
 | `make test` | runs the tests and then `signoff run` on every configuration in `signoff/`, and prints the pending list |
-| `make blocks` | runs the block benches (`tx`, `deskew`, `ref`, `decoder`, `slicer`) at `CORNER` |
+| `make blocks` | runs the block benches at `CORNER`: `tx`, `deskew`, `ref`, `decoder`, `slicer`, `topology`, `c2c`, `drift` and `offset` (the last two take several CPU-minutes) |
 | `make channel` | writes the channel ladder `channel/channel.sp` again from the model |
 | `make plots` | writes the channel-loss and model-eye plots in `doc/plots` |
 
-`.ci/run` installs what the tests use, creates the Python environment and calls `make test`.
+Every bench takes a corner and optional KEY=VALUE overrides (`vdd`, `temp`, `process`, `rscale`,
+`cscale`, `wirex`), and refuses a bad corner or override with one line and exit code 2 before it
+simulates. Each run writes into its own folder under `build/runs/BENCH/`, named by corner and overrides.
+
+`.ci/run` installs what the tests use, creates the Python environment, calls `make test` and prints its
+wall time. CI runs every bench at all four corners in parallel under `signoff`: six lane runs (four
+corners and the two doubled-load rows), four offset and drift runs, and the short benches. CI_TIME
 
 ## Sign-off
 
-`signoff run signoff/amamode.toml` ends `SIGNOFF OPEN` today. `signoff/pending` lists every row of the
-locked limits that is not met yet and every part of the specification that is not built yet, with its
-reason. CI prints it after every run.
+`signoff run signoff/amamode.toml` ends `SIGNOFF OPEN` today: every row that fails is on the pending
+list. `signoff/pending` lists every row of the locked limits that is not met yet and every part of the
+specification that is not built yet, with its reason. CI prints it after every run.
 
-The lane's deskew, centring and trim codes come from the lane script's own sweeps, not yet from the
-controller trained on the model.
+The lane's deskew, centring and trim codes come from block runs at the same corner (deskew from each
+line's flight and the line buffer's delay per code, centring from the clock path's delay per code
+against each bit's pulse peak), not yet from the controller trained on the model.
 
 ## Layout
 
