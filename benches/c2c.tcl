@@ -32,6 +32,12 @@ optran 1 1 1 0 1n 0
 foreach node {ap an a1p a1n} {
     append body "let bias_$node = v(xc2c.$node)\necho \"bias_$node = \$&bias_$node\"\n"
 }
+foreach node {t1p t2p} {
+    append body "let vsd_$node = v(vddc2c)-v(xc2c.$node)\necho \"vsd_$node = \$&vsd_$node\"\n"
+}
+foreach node {t1n t2n} {
+    append body "let vsd_$node = v(xc2c.$node)\necho \"vsd_$node = \$&vsd_$node\"\n"
+}
 foreach {tag codes} $runs {
     lassign $codes centre duty
     append body [clock::set_code $corner code 5 $centre][clock::set_code $corner duty 4 $duty]
@@ -41,7 +47,7 @@ append body "echo bench done\n.endc"
 
 if {[catch {
     set log [spice::run $folder c2c "rx_clkbuf, rx_c2c and sixteen slicer clock inputs" $body]
-    set names [concat $clock::tail_names {bias_ap bias_an bias_a1p bias_a1n}]
+    set names [concat $clock::tail_names {bias_ap bias_an bias_a1p bias_a1n vsd_t1p vsd_t1n vsd_t2p vsd_t2n}]
     foreach {tag codes} $runs {
         lappend names {*}[clock::names $tag]
     }
@@ -113,6 +119,9 @@ foreach name [lsort $clock::tail_names] {
 }
 foreach node {ap an a1p a1n} {
     spice::figure bias_$node [dict get $values bias_$node] "rx_c2c inverter bias"
+}
+foreach node {t1p t1n t2p t2n} {
+    spice::figure vsd_$node [dict get $values vsd_$node] "rx_c2c gain stage current limit Vsd"
 }
 spice::figure clkbuf_power_mw [dict get $middle clkbuf_mw]
 spice::figure c2c_power_mw [dict get $middle c2c_mw] "with the sixteen slicer clock inputs"

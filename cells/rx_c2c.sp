@@ -1,6 +1,23 @@
 * rx_c2c clock converter and driver
 .subckt rx_c2c inp inn duty0 duty1 duty2 duty3 ck ckb vdd vss
 
+* constant-gm bias, as in rx_linebuf
+Nbias1 nbias nbias vss vss nmos_lvt nfin=4 nf=4 $ 16 fins: reference diode, the density of rx_linebuf's bias
+Nbias2 pbias nbias rbias vss nmos_lvt nfin=4 nf=16 $ 64 fins: four times Nbias1, the ln(4) of the constant-gm loop
+Rbias rbias vss {2.2k*rscale} $ 2.2 kOhm: about 22 uA at tt
+Nbias3 pbias pbias vdd vdd pmos_lvt nfin=5 nf=4 l=42n $ 20 fins: PMOS diode of the loop
+Nbias4 nbias pbias vdd vdd pmos_lvt nfin=5 nf=4 l=42n $ 20 fins: matches Nbias3
+Rstart vdd nbias {2meg*rscale} $ 2 MOhm: start-up leak, under 2 % of the bias current, removes the zero-current state
+
+* current limits of the gain stages
+* Each limit is shared by the two phases of its stage. The constant-gm current rises as the devices
+* slow, so the limits hold the fast corners near the slow ones' speed and barely touch the slow ones.
+* At ss they sit in triode with 20 to 40 mV across them, which is intended.
+Nt1p t1p pbias vdd vdd pmos_lvt nfin=5 nf=28 l=42n $ 140 fins: seven times Nbias3
+Nt1n t1n nbias vss vss nmos_lvt nfin=4 nf=28 $ 112 fins: seven times Nbias1
+Nt2p t2p pbias vdd vdd pmos_lvt nfin=5 nf=37 l=42n $ 185 fins: scaled with the second stage
+Nt2n t2n nbias vss vss nmos_lvt nfin=4 nf=37 $ 148 fins: scaled with the second stage
+
 * AC coupling, so the clock buffer's output level cannot bound this stage
 Ccp inp ap {20f*cscale} $ 20 fF: several times the first stage's input with its Miller share
 Ccn inn an {20f*cscale} $ matches Ccp
@@ -8,10 +25,10 @@ Ccn inn an {20f*cscale} $ matches Ccp
 * first gain stage, self-biased at its trip point
 Rf1p a1p ap {50k*rscale} $ 50 kOhm: holds the input at the trip point
 Rf1n a1n an {50k*rscale} $ matches Rf1p
-N1pp a1p ap vdd vdd pmos_lvt nfin=24 $ 24 fins: a smaller stage was slower at every corner
-N1pn a1p ap vss vss nmos_lvt nfin=24 $ 24 fins: equal to N1pp, trip point near vdd/2
-N1np a1n an vdd vdd pmos_lvt nfin=24 $ matches N1pp
-N1nn a1n an vss vss nmos_lvt nfin=24 $ matches N1pn
+N1pp a1p ap t1p vdd pmos_lvt nfin=24 $ 24 fins: a smaller stage was slower at every corner
+N1pn a1p ap t1n vss nmos_lvt nfin=24 $ 24 fins: equal to N1pp, trip point near vdd/2
+N1np a1n an t1p vdd pmos_lvt nfin=24 $ matches N1pp
+N1nn a1n an t1n vss nmos_lvt nfin=24 $ matches N1pn
 
 * common-mode loads on the first stage
 * Each input side is a single-ended inverter, so any common-mode part of the tone would move ck
@@ -31,10 +48,10 @@ Cc2p a1p bp {20f*cscale} $ 20 fF: as Ccp
 Cc2n a1n bn {20f*cscale} $ matches Cc2p
 Rf2p a2p bp {50k*rscale} $ as Rf1p
 Rf2n a2n bn {50k*rscale} $ matches Rf2p
-N2pp a2p bp vdd vdd pmos_lvt nfin=32 $ 32 fins: drives the squaring stage at fanout 1.5
-N2pn a2p bp vss vss nmos_lvt nfin=32 $ 32 fins: equal to N2pp
-N2np a2n bn vdd vdd pmos_lvt nfin=32 $ matches N2pp
-N2nn a2n bn vss vss nmos_lvt nfin=32 $ matches N2pn
+N2pp a2p bp t2p vdd pmos_lvt nfin=32 $ 32 fins: drives the squaring stage at fanout 1.5
+N2pn a2p bp t2n vss nmos_lvt nfin=32 $ 32 fins: equal to N2pp
+N2np a2n bn t2p vdd pmos_lvt nfin=32 $ matches N2pp
+N2nn a2n bn t2n vss nmos_lvt nfin=32 $ matches N2pn
 
 * squaring stage
 N3pp a3p a2p vdd vdd pmos_lvt nfin=48 $ 48 fins: fanout 4 into the drivers
@@ -109,6 +126,13 @@ Nxckbp ckb ck vdd vdd pmos_lvt nfin=12 $ matches Nxckp
 Nxckbn ckb ck vss vss nmos_lvt nfin=12 $ matches Nxckp
 
 * junction stand-ins at 0.05 fF per fin on each drain
+Cjnbias nbias vss {1.8f*cscale} $ 36 fins
+Cjpbias pbias vss {4.2f*cscale} $ 84 fins
+Cjrbias rbias vss {3.2f*cscale} $ 64 fins
+Cjt1p t1p vss {7.0f*cscale} $ 140 fins
+Cjt1n t1n vss {5.6f*cscale} $ 112 fins
+Cjt2p t2p vss {9.25f*cscale} $ 185 fins
+Cjt2n t2n vss {7.4f*cscale} $ 148 fins
 Cja1p a1p vss {3.6f*cscale} $ 72 fins
 Cja1n a1n vss {3.6f*cscale} $ 72 fins
 Cja2p a2p vss {3.2f*cscale} $ 64 fins
@@ -119,6 +143,13 @@ Cjck ck vss {10.8f*cscale} $ 216 fins
 Cjckb ckb vss {10.8f*cscale} $ 216 fins
 
 * wire loads
+Cwnbias nbias vss {0.15f*wirex*cscale} $ local wire estimate
+Cwpbias pbias vss {0.15f*wirex*cscale} $ local wire estimate
+Cwrbias rbias vss {0.15f*wirex*cscale} $ local wire estimate
+Cwt1p t1p vss {0.15f*wirex*cscale} $ local wire estimate
+Cwt1n t1n vss {0.15f*wirex*cscale} $ local wire estimate
+Cwt2p t2p vss {0.15f*wirex*cscale} $ local wire estimate
+Cwt2n t2n vss {0.15f*wirex*cscale} $ local wire estimate
 Cwap ap vss {0.15f*wirex*cscale} $ local wire estimate
 Cwan an vss {0.15f*wirex*cscale} $ local wire estimate
 Cwa1p a1p vss {0.15f*wirex*cscale} $ local wire estimate
