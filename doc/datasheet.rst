@@ -881,8 +881,14 @@ four decoders) and the replica's output swings as far as a decoded bit's. ``rx_c
 output through 20 fF capacitors into two self-biased inverter stages, so the decoder's 0.19 V level
 and any offset of ``rx_clkbuf`` cannot bound it or move the clock's duty. A squaring stage with the
 duty trim and 96-fin drivers then clock sixteen slicer inputs (eight on ``ck``, eight on ``ckb``) with
-8 fF of route on each phase. ``rx_c2c`` has no tail, so its headroom is the inverters' bias, which sits
-at the trip point (0.32 to 0.35 V).
+8 fF of route on each phase.
+
+Each gain stage draws its current through a PMOS and an NMOS limit that its two phases share. The
+limits are mirrored from a constant-gm bias inside ``rx_c2c``, whose current rises as the devices slow.
+They therefore hold the fast corners near the speed of the slow ones and barely act at ss, where they
+sit in triode with 22 to 44 mV across them. This is intended, because a limit that held the current at
+every corner made ``rx_c2c`` slower at ss as well. The inverters' bias sits at the trip point (0.32 to
+0.35 V).
 
 .. list-table:: ``rx_c2c`` ports
    :header-rows: 1
@@ -915,50 +921,55 @@ until the bundle has duty code ports.
      - ss_cold
      - ff_cold
    * - tone at the ``rx_c2c`` pins, peak differential (mV)
-     - 217
-     - 72
-     - 159
-     - 289
+     - 220
+     - 73
+     - 160
+     - 294
    * - ``ck`` low / high (V)
-     - −0.01 / 0.72
-     - −0.01 / 0.67
+     - −0.01 / 0.71
+     - −0.00 / 0.67
      - −0.01 / 0.68
-     - −0.02 / 0.76
+     - −0.01 / 0.74
    * - ``rx_clkbuf`` at centring code 0 (ps)
-     - 44.4
+     - 44.3
      - 43.0
      - 44.9
-     - 43.3
+     - 43.0
    * - ``rx_c2c`` at centring code 0 / 31 (ps)
-     - 33.5 / 39.7
-     - 53.7 / 62.0
-     - 45.2 / 56.0
-     - 24.7 / 27.3
+     - 49.6 / 54.1
+     - 62.6 / 65.8
+     - 57.8 / 64.5
+     - 49.1 / 49.2
    * - centring range, code 31 less code 0 (ps)
-     - 28.0
-     - 28.2
-     - 32.1
-     - 23.8
+     - 26.3
+     - 23.2
+     - 28.1
+     - 21.4
    * - centring step, mean / code 15 to 16 (ps)
-     - 0.90 / 0.88
-     - 0.91 / 0.90
-     - 1.04 / 1.02
-     - 0.77 / 0.76
+     - 0.85 / 0.83
+     - 0.75 / 0.73
+     - 0.91 / 0.93
+     - 0.69 / 0.68
    * - ``ckb`` less half a period after ``ck`` at duty code 8 (ps)
-     - −1.95
-     - −0.24
-     - −1.33
-     - −2.36
+     - −0.87
+     - +2.33
+     - +0.03
+     - −1.04
    * - duty trim, code 0 / code 15 (ps)
-     - +1.84 / −5.15
-     - +7.08 / −6.48
-     - +3.92 / −5.77
-     - +0.33 / −4.62
+     - +4.71 / −5.68
+     - +13.34 / −7.16
+     - +7.00 / −5.95
+     - +4.80 / −6.26
    * - duty trim step, mean (ps)
-     - 0.47
-     - 0.90
-     - 0.65
-     - 0.33
+     - 0.69
+     - 1.37
+     - 0.86
+     - 0.74
+   * - ``ck`` high time less half a period at duty code 8 (ps)
+     - −2.07
+     - +1.28
+     - −1.06
+     - −6.18
    * - ``rx_linebuf`` stage 1 tail Vsd (V)
      - 0.296
      - 0.234
@@ -971,17 +982,26 @@ until the bundle has duty code ports.
      - 0.128
    * - ``rx_c2c`` inverter bias (V)
      - 0.337
-     - 0.326
-     - 0.324
+     - 0.325
+     - 0.323
      - 0.351
+   * - ``rx_c2c`` gain stage limits, PMOS / NMOS Vsd (V)
+     - 0.055 / 0.043
+     - 0.043 / 0.030
+     - 0.029 / 0.022
+     - 0.081 / 0.068
    * - ``rx_clkbuf`` / ``rx_c2c`` power (mW)
-     - 1.45 / 0.97
-     - 2.16 / 0.87
-     - 1.58 / 0.78
-     - 1.18 / 1.23
+     - 1.45 / 0.93
+     - 2.16 / 0.86
+     - 1.58 / 0.77
+     - 1.18 / 1.17
 
-The ``rx_c2c`` power includes the sixteen slicer clock inputs and their route. The untrimmed skew is
-−0.2 to −2.4 ps, so zero skew lies between codes 0 and 8, and at ff_cold it takes code 1. The replica
+The ``rx_c2c`` power includes the sixteen slicer clock inputs and their route. The limit figures are
+the first stage's, and the second stage's are within 1 mV of them. The untrimmed skew is −1.0 to
++2.3 ps, so zero skew lies inside the trim's range at every corner. The limits slow the gain stages'
+edges, so the trim's step is larger than before (0.7 to 1.4 ps). At ff_cold ``ck``'s high time is 6.2 ps
+short of half a period. A slicer decides on its clock's rising edge, and the falling edge only starts
+its reset, so the decision still has 56 ps. The replica
 decoder drives ``rx_c2c``'s input, 2.4 fF a pin at 8 GHz and tt, where a data decoder drives a slicer
 pair of 1.0 fF a pin (a deck run outside the benches).
 
@@ -993,8 +1013,8 @@ them at the corner, and gives the sampling instant less the decoded data's cross
 ``clock_data`` figure, with the whole UIs of tt taken off). The codes are trained as the lane trains
 them: the latest line (line 3) at code 4, and the centring code that puts the sampling instant on the
 eye centre, the latest line moving below code 4 only where the clock path's range runs out. The tt
-runs at codes 0 and 31 give centring code 25 and deskew code 4, and the tt run at code 25 then puts
-the sampling instant 1.21 ps after the eye centre. The data path is line 3's step
+runs at codes 0 and 31 give centring code 8 and deskew code 4, and the tt run at code 8 then puts
+the sampling instant 1.80 ps after the eye centre. The data path is line 3's step
 through ``rx_linebuf`` (loaded by four decoders) and one ``rx_decoder`` with a slicer pair. The clock
 path is the clock line's tone through ``rx_clkbuf``, ``rx_c2c`` and the sixteen slicer clock inputs.
 The sampling instant comes from edges that slide past eight even slicers half a picosecond apart, as
@@ -1017,29 +1037,29 @@ arrival runs. The transmitter launches clock and data through equal paths and is
      - −15.50
      - 0.21
    * - ``rx_clkbuf`` at centring code 0
-     - 44.39
-     - 43.00
-     - 44.94
-     - 43.31
-     - 1.94
-   * - centring units, code 25 less code 0
-     - 18.86
-     - 17.30
-     - 18.62
-     - 18.03
-     - 1.56
+     - 44.29
+     - 42.98
+     - 44.90
+     - 43.04
+     - 1.92
+   * - centring units, code 8 less code 0
+     - 7.24
+     - 6.75
+     - 7.45
+     - 6.59
+     - 0.86
    * - ``rx_c2c``
-     - 38.27
-     - 61.61
-     - 54.10
-     - 26.69
-     - 34.92
+     - 50.59
+     - 65.23
+     - 60.01
+     - 49.22
+     - 16.01
    * - slicer clock to sampling instant
-     - 11.68
-     - 16.21
+     - 11.65
+     - 15.72
      - 14.91
-     - 7.92
-     - 8.29
+     - 8.32
+     - 7.40
    * - ``rx_linebuf`` at code 0 and ``rx_decoder``
      - 29.20
      - 30.29
@@ -1051,26 +1071,29 @@ arrival runs. The transmitter launches clock and data through equal paths and is
      - 5.05
      - 5.21
      - 3.96
-     - 1.25
+     - 1.24
    * - untracked CMOS (``rx_c2c`` and slicer)
-     - 49.95
-     - 77.83
-     - 69.01
-     - 34.61
-     - 43.22
+     - 62.24
+     - 80.95
+     - 74.92
+     - 57.54
+     - 23.41
    * - clock to data
-     - 1.21
-     - 24.61
-     - 18.62
-     - −14.35
-     - 38.96
+     - 1.80
+     - 17.16
+     - 13.33
+     - −3.13
+     - 20.29
 
-The clock-to-data delay spans 39.0 ps against the specification's 6 ps, and the untracked CMOS delay
-43.2 ps against the 2 ps budget. Every CML term moves by at most 2.3 ps, while ``rx_c2c`` alone spans
-34.9 ps. Its tone arrives with 72 mV at ss_hot and 289 mV at ff_cold, because it follows the data
-path's gain, and the phase lag of its inverter gain stages grows both with a slower device and with
-a smaller tone. The design failures give the attempts so far. A drift run took 5 to 7 minutes of
-wall time per corner with two corners at once, because it repeats the tt runs at the trained codes.
+The clock-to-data delay spans 20.3 ps against the specification's 6 ps, and the untracked CMOS delay
+23.4 ps against the 2 ps budget. Every CML term moves by at most 2.2 ps, while ``rx_c2c`` alone spans
+16.0 ps and the slicer's clock to sampling instant 7.4 ps. With plain inverter gain stages (no current
+limits) the same bench gave spans of 39.0, 43.2 and 34.9 ps at centring code 25. The limits slow
+``rx_c2c`` at tt from 38.3 to 50.6 ps, so the trained centring code moved from 25 to 8. Its tone still
+arrives with 73 mV at ss_hot and 294 mV at ff_cold, because it follows the data path's gain, and the
+phase lag of its inverter gain stages grows both with a slower device and with a smaller tone. The
+design failures give the attempts so far. A drift run took 5 to 7 minutes of wall time per corner with
+two corners at once, because it repeats the tt runs at the trained codes.
 
 Clock path at crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

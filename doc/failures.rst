@@ -275,16 +275,19 @@ Duty trim in the clock buffer
 Even and odd clock skew
    Each phase of ``rx_c2c`` is a single-ended inverter chain, so the tone's common-mode part moves ckb
    against ck. Diode-connected and cross-coupled inverters on the first stage reject it and brought the
-   untrimmed skew at ss_hot from −3.6 to −1.3 ps (c2c bench, before the trim's unit was doubled). The
-   skew at code 8 is −0.2 to −2.4 ps over the corners and the trim takes it out, at ff_cold near
-   code 1.
+   untrimmed skew at ss_hot from −3.6 to −1.3 ps (c2c bench, before the trim's unit was doubled). With
+   the gain stage limits the skew at code 8 is −1.0 to +2.3 ps over the corners, and the trim's
+   range (+4.7 to +13.3 ps at code 0, −5.7 to −7.2 ps at code 15) takes it out at every corner.
 
 Untracked clock delay
-   The drift budget (review case R16) allows 2 ps of span for the clock path's CMOS delay. The slicer
-   samples 7.9 to 16.2 ps after ck and ``rx_c2c`` takes 26.7 to 61.6 ps at centring code 25, so the
-   untracked delay spans 43.2 ps and the clock-to-data delay 39.0 ps against the specification's 6 ps
-   (``tclsh benches/drift.tcl CORNER``). The attempts, each on decks run outside the benches unless
-   named:
+   The drift budget (review case R16) allows 2 ps of span for the clock path's CMOS delay. With plain
+   self-biased inverter gain stages, ``rx_c2c`` took 26.7 to 61.6 ps at centring code 25, the slicer
+   sampled 7.9 to 16.2 ps after ck, so the untracked delay spanned 43.2 ps and the clock-to-data delay
+   39.0 ps against the specification's 6 ps (``tclsh benches/drift.tcl CORNER``). The gain stages now
+   draw their current through limits mirrored from a constant-gm bias in ``rx_c2c``, which slows the
+   fast corners toward the slow ones. ``rx_c2c`` then takes 49.2 to 65.2 ps at centring code 8, the
+   untracked delay spans 23.4 ps and the clock-to-data delay 20.3 ps (drift bench). The
+   attempts, each on decks run outside the benches unless named:
 
    - Larger inverter stages (first stage 8 to 24 fins, drivers 72 to 96 fins) took a fixed 100 mV
      tone from a 1 kΩ source through ``rx_c2c`` in 29.6 ps at tt and 37.8 ps at ss_hot, against
@@ -297,12 +300,34 @@ Untracked clock delay
      ahead of the inverter stage took 54.7 ps at ss_hot and 29.4 ps at ff_cold at centring code 0
      (``rx_c2c`` span 25.3 ps against 29.2 ps), and gave no clock at ss_hot at code 31 or at duty
      code 0.
+   - Two NMOS CML limiting stages ahead of the coupling, with 1.2 kΩ loads, resistor tails and 16-fin
+     pairs, their input coupled through 40 fF and biased at 6/7 of vdd, limited at 0.63 to 0.67 V
+     peak to peak at ff_cold. At ss_hot each stage had a gain of only 0.8 to 0.9 at 8 GHz, so the tone
+     into the inverters fell from 103 to 77 mV peak to peak, and ``rx_c2c`` took 64 to 68 ps at
+     centring code 25 against 61 to 63 ps. With 400 Ω loads the gain was 0.5 per stage.
+   - Input coupling of 40 fF instead of 20 fF loaded the replica decoder and took 63 to 67 ps at
+     ss_hot at centring code 25.
+   - Gain stage limits twice the present size (55 and 73 fingers) hardly starved any corner and left
+     ``rx_c2c`` at 38.5 ps at ff_cold and 64 ps at ss_hot. Limits of 21 and 28 fingers gave 56.7 and
+     72.6 ps (a span of 15.9 ps against 18.2 ps for the present 28 and 37 fingers), but add 4 ps at tt,
+     which would push the trained centring code from 8 to about 3. Limits of 14 and 18 fingers gave
+     no steady clock within the run at ff_cold. These runs took 1.6 ns to settle.
 
-   The cause is twofold. The tone reaches ``rx_c2c`` with the data path's gain, 72 mV at ss_hot and
-   289 mV at ff_cold, and the lag of its inverter stages grows both with slower devices and with a
-   smaller tone. The slicer's own 8.3 ps span alone is over the 2 ps budget. Not yet tried: gain
-   stages whose delay follows R·C at every corner and that limit the tone already at ss_hot, and slicer
-   clock drivers starved from an I·R-constant reference. Open.
+   The cause is twofold. The tone reaches ``rx_c2c`` with the data path's gain, 73 mV at ss_hot and
+   294 mV at ff_cold, and the lag of its inverter stages grows both with slower devices and with a
+   smaller tone. The limits remove much of the device part at the fast corners but not the tone's
+   part, and the squaring stage and the drivers still switch at the devices' own speed. The slicer's
+   own 7.4 ps span alone is over the 2 ps budget. Not yet tried: a limiting stage with enough
+   gain at ss_hot (it needs more current than the CML attempts above), drivers and a squaring stage
+   starved from the same bias, and slicer clock buffers starved from an I·R-constant reference. Open.
+
+Settling of the clock path benches
+   The clock path and drift benches measure three cycles after 0.4 ns, while ``rx_c2c``'s coupling
+   settles with 50 kΩ and 20 fF (1 ns). With plain inverter gain stages at ss_hot and
+   centring code 25, ``rx_c2c`` took 61.6 ps in the drift bench and 63.2 ps on a deck run outside the
+   benches that measured after 1.6 ns. With the gain stage limits that deck gave 70.6 ps at the same
+   code, while the clock path bench gave 66.7 ps at code 15 and the drift bench 65.2 ps at code 8.
+   The benches' figures at ss_hot are therefore likely a few picoseconds short. Open.
 
 Sampling instant from slicers at a trim extreme
    The drift bench's first sampling run took one shared ``rx_trim`` at code 1, as the lane's clock
