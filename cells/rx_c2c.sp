@@ -4,7 +4,7 @@
 * constant-gm bias, as in rx_linebuf
 Nbias1 nbias nbias vss vss nmos_lvt nfin=4 nf=4 $ 16 fins: reference diode, the density of rx_linebuf's bias
 Nbias2 pbias nbias rbias vss nmos_lvt nfin=4 nf=16 $ 64 fins: four times Nbias1, the ln(4) of the constant-gm loop
-Rbias rbias vss {2.2k*rscale} $ 2.2 kOhm: about 22 uA at tt
+Rbias rbias vss {2.2k*rscale} $ 2.2 kOhm: 24 uA at tt, 17 uA at ff_cold and 41 uA at ss_hot
 Nbias3 pbias pbias vdd vdd pmos_lvt nfin=5 nf=4 l=42n $ 20 fins: PMOS diode of the loop
 Nbias4 nbias pbias vdd vdd pmos_lvt nfin=5 nf=4 l=42n $ 20 fins: matches Nbias3
 Rstart vdd nbias {2meg*rscale} $ 2 MOhm: start-up leak, under 2 % of the bias current, removes the zero-current state
@@ -12,7 +12,7 @@ Rstart vdd nbias {2meg*rscale} $ 2 MOhm: start-up leak, under 2 % of the bias cu
 * current limits of the gain stages
 * Each limit is shared by the two phases of its stage. The constant-gm current rises as the devices
 * slow, so the limits hold the fast corners near the slow ones' speed and barely touch the slow ones.
-* At ss they sit in triode with 20 to 40 mV across them, which is intended.
+* At ss they sit in triode with 22 to 44 mV across them, which is intended.
 Nt1p t1p pbias vdd vdd pmos_lvt nfin=5 nf=28 l=42n $ 140 fins: seven times Nbias3
 Nt1n t1n nbias vss vss nmos_lvt nfin=4 nf=28 $ 112 fins: seven times Nbias1
 Nt2p t2p pbias vdd vdd pmos_lvt nfin=5 nf=37 l=42n $ 185 fins: scaled with the second stage

@@ -884,7 +884,8 @@ duty trim and 96-fin drivers then clock sixteen slicer inputs (eight on ``ck``, 
 8 fF of route on each phase.
 
 Each gain stage draws its current through a PMOS and an NMOS limit that its two phases share. The
-limits are mirrored from a constant-gm bias inside ``rx_c2c``, whose current rises as the devices slow.
+limits are mirrored from a constant-gm bias inside ``rx_c2c``, whose current rises as the devices slow
+(17 µA at ff_cold, 24 µA at tt and 41 µA at ss_hot, from an operating point of ``rx_c2c`` alone).
 They therefore hold the fast corners near the speed of the slow ones and barely act at ss, where they
 sit in triode with 22 to 44 mV across them. This is intended, because a limit that held the current at
 every corner made ``rx_c2c`` slower at ss as well. The inverters' bias sits at the trip point (0.32 to
