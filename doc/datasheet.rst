@@ -1111,48 +1111,53 @@ Each crossed corner was run once, outside CI, through the clock path bench
      - tt, rscale 0.8, cscale 1.2
      - tt, rscale 1.2, cscale 0.8
    * - tone at the ``rx_c2c`` pins (mV)
-     - 193
-     - 213
-     - 203
-     - 237
+     - 194
+     - 214
+     - 204
+     - 240
    * - ``rx_clkbuf`` at centring code 0 (ps)
      - 43.4
-     - 42.3
      - 42.2
-     - 44.8
+     - 42.1
+     - 44.7
    * - ``rx_c2c`` at centring code 0 / 31 (ps)
-     - 38.8 / 47.2
-     - 30.9 / 35.7
-     - 35.6 / 42.7
-     - 31.2 / 36.1
+     - 51.0 / 58.2
+     - 47.1 / 50.9
+     - 48.5 / 54.5
+     - 50.2 / 52.9
    * - centring range / mean step (ps)
-     - 29.9 / 0.96
-     - 24.6 / 0.79
-     - 28.7 / 0.93
-     - 26.1 / 0.84
+     - 28.6 / 0.92
+     - 23.7 / 0.76
+     - 27.7 / 0.89
+     - 24.0 / 0.78
    * - ``ckb`` less half a period after ``ck`` at duty code 8 (ps)
-     - −1.63
-     - −1.73
-     - −1.76
-     - −2.01
+     - −0.80
+     - −0.91
+     - −0.93
+     - −0.79
    * - duty trim, code 0 / code 15 (ps)
-     - +3.06 / −5.58
-     - +1.62 / −4.56
-     - +2.41 / −5.28
-     - +1.39 / −4.88
+     - +5.17 / −5.90
+     - +4.70 / −5.76
+     - +4.55 / −5.63
+     - +4.93 / −5.76
    * - ``rx_linebuf`` stage 1 tail Vsd / least replica tail Vsd (V)
      - 0.293 / 0.153
      - 0.308 / 0.166
      - 0.280 / 0.149
      - 0.307 / 0.138
+   * - ``rx_c2c`` first stage limits, PMOS / NMOS Vsd (V)
+     - 0.045 / 0.034
+     - 0.075 / 0.060
+     - 0.048 / 0.037
+     - 0.061 / 0.050
    * - ``rx_clkbuf`` / ``rx_c2c`` power (mW)
-     - 1.92 / 1.04
-     - 1.43 / 0.98
-     - 1.86 / 1.03
-     - 1.18 / 0.91
+     - 1.92 / 1.02
+     - 1.44 / 0.94
+     - 1.86 / 1.00
+     - 1.18 / 0.87
 
 Every crossed corner clocks the slicers rail to rail and keeps the trim's zero in range. Against tt,
-``rx_c2c`` moves by −2.3 to +2.1 ps at code 0 with the passives alone, and by +5.3 and −2.6 ps at the
+``rx_c2c`` moves by −1.2 to +0.6 ps at code 0 with the passives alone, and by +1.4 and −2.5 ps at the
 two crossed process corners.
 
 Lane
