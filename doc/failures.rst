@@ -308,10 +308,11 @@ Untracked clock delay
    - Input coupling of 40 fF instead of 20 fF loaded the replica decoder and took 63 to 67 ps at
      ss_hot at centring code 25.
    - Gain stage limits twice the present size (55 and 73 fingers) hardly starved any corner and left
-     ``rx_c2c`` at 38.5 ps at ff_cold and 64 ps at ss_hot. Limits of 21 and 28 fingers gave 56.7 and
-     72.6 ps (a span of 15.9 ps against 18.2 ps for the present 28 and 37 fingers), but add 4 ps at tt,
-     which would push the trained centring code from 8 to about 3. Limits of 14 and 18 fingers gave
-     no steady clock within the run at ff_cold. These runs took 1.6 ns to settle.
+     ``rx_c2c`` at 38.5 ps at ff_cold and 64 ps at ss_hot. Limits of 21 and 28 fingers gave 56.7 ps at
+     ff_cold and 72.6 ps at ss_hot (15.9 ps apart, against 18.2 ps for the present 28 and 37 fingers
+     on the same decks), but 60.4 ps at tt against 55.4 ps, which is about six centring codes and would
+     push the trained centring code from 8 to about 2. Limits of 14 and 18 fingers gave no steady clock
+     within the run at ff_cold. These decks measured after 1.6 ns of settling at centring code 25.
 
    The cause is twofold. The tone reaches ``rx_c2c`` with the data path's gain, 73 mV at ss_hot and
    294 mV at ff_cold, and the lag of its inverter stages grows both with slower devices and with a
