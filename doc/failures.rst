@@ -307,8 +307,8 @@ Untracked clock delay
      centring code 25 against 61 to 63 ps. With 400 Ω loads the gain was 0.5 per stage.
    - Input coupling of 40 fF instead of 20 fF loaded the replica decoder and took 63 to 67 ps at
      ss_hot at centring code 25.
-   - Gain stage limits twice the present size (55 and 73 fingers) hardly starved any corner and left
-     ``rx_c2c`` at 38.5 ps at ff_cold and 64 ps at ss_hot. Limits of 21 and 28 fingers gave 56.7 ps at
+   - Gain stage limits twice the present size (55 and 73 fingers) gave 38.5 ps at ff_cold and 64 ps
+     at ss_hot, measured after 0.4 ns of settling as in the benches. Limits of 21 and 28 fingers gave 56.7 ps at
      ff_cold and 72.6 ps at ss_hot (15.9 ps apart, against 18.2 ps for the present 28 and 37 fingers
      on the same decks), but 60.4 ps at tt against 55.4 ps, which is about six centring codes and would
      push the trained centring code from 8 to about 2. Limits of 14 and 18 fingers gave no steady clock
