@@ -1,11 +1,11 @@
 * rx_decoder summing decoder with CTLE zero
 
-.subckt rx_decoder a1p a1n a2p a2n a3p a3n a4p a4n outp outn vdd vss rshunt=40k rdeg=3k cdeg=100f
+.subckt rx_decoder a1p a1n a2p a2n a3p a3n a4p a4n outp outn vdd vss rshunt=40k rdeg=4.5k cdeg=150f
 
 * settings per decoded bit, the defaults being t2
 *   t0        rshunt=2k     rdeg=700    cdeg=40f
 *   t1, t3    rshunt=4k     rdeg=1.5k   cdeg=80f
-*   t2        rshunt=40k    rdeg=3k     cdeg=100f
+*   t2        rshunt=40k    rdeg=4.5k   cdeg=150f
 
 * constant-gm bias, rx_linebuf's loop at a larger resistor
 * The tails then follow rx_linebuf's output current over the corners, so the pairs' Vsg and with it the
