@@ -545,11 +545,14 @@ resistor rather than the process corner. The 31 deskew units sit on the first th
 (11, 10 and 10 units a side, binary in ``code[4:0]``). Each ``rx_dlyunit`` is 2.5 fF switched at its
 ground end by a 4-fin NMOS.
 
-``rx_decoder`` sums four PMOS pairs (48 fins, split tails of 160 fins) into 1.5 kΩ loads to ground.
-NMOS bleed sinks under a common-mode loop take all but about 0.13 mA, and hold the output at 0.19 V for
-the slicer's PMOS pair. The decoder has its own copy of the constant-gm reference, so its tails follow
-the line buffer's output current. The Hadamard signs are set by wiring. Per mode, ``rdeg`` and
-``cdeg`` set the zero and ``rshunt`` trims the gain.
+``rx_decoder`` sums four PMOS pairs (48 fins, split tails of 160 fins) into loads to ground made of
+NMOS devices in triode (6 fins at l = 42 nm, gates at vdd). A load measures 1.4 kΩ at tt, 2.1 kΩ at
+ss_hot, 1.8 kΩ at ss_cold and 1.1 kΩ at ff_cold, so it rises at the corners where the pairs' gm/Id and
+the line buffer's gain fall. NMOS bleed sinks under a common-mode loop take all but about 0.12 mA, and
+hold the output near 0.19 V for the slicer's PMOS pair. The decoder has its own constant-gm reference,
+the line buffer's loop at 2.9 kΩ (18 µA at tt), so its tails follow the line buffer's output current.
+The Hadamard signs are set by wiring. Per mode, ``rdeg`` and ``cdeg`` set the zero and ``rshunt``
+trims the gain.
 
 .. list-table:: Decoder settings per mode (``cells/levels/rx_bundle.sp``)
    :header-rows: 1
@@ -568,8 +571,8 @@ the line buffer's output current. The Hadamard signs are set by wiring. Per mode
      - 80 fF
    * - t2
      - 40 kΩ
-     - 3 kΩ
-     - 100 fF
+     - 4.5 kΩ
+     - 150 fF
 
 ``rx_slicer`` is a double-tail comparator with a PMOS input pair of 12 fins and a 4-fin trim pair.
 ``rx_trim`` is a 7-bit R-2R DAC (100 kΩ rungs) whose common mode is 0.27 vdd, the decoder's output
@@ -639,20 +642,20 @@ The line's positive peak is its mean plus 60 mV (0.171 V).
      - 0.141
      - 0.141
    * - decoder tail Vsd, balanced / line at its peak
-     - 0.142 / 0.060
-     - 0.168 / 0.118
-     - 0.133 / 0.058
-     - 0.128 / 0.033
+     - 0.159 / 0.067
+     - 0.194 / 0.138
+     - 0.151 / 0.066
+     - 0.141 / 0.033
    * - slicer pair Vsg as evaluation starts (``benches/slicer.tcl``)
      - 0.510
      - 0.475
      - 0.475
      - 0.545
 
-A line held 60 mV above ``ref`` moves the line buffer's output by about 90 mV, so one decoder tail
-keeps only 0.06 V at tt and ss_cold and 0.03 V at ff_cold, where the line buffer's gain also rises by
-23 % at 60 mV. A line that stays there is the code's worst case (one line at
-I0 alone), and it is where the pulses below gain their crosstalk.
+A line held 60 mV above ``ref`` moves the line buffer's output by about 90 mV. Each half of a split
+decoder tail follows its own input, so one decoder tail keeps only 0.07 V at tt and ss_cold and 0.03 V
+at ff_cold, where the line buffer's gain also rises by 23 % at 60 mV. A line that stays there is the
+code's worst case (one line at I0 alone), and it is where the pulses below gain their crosstalk.
 
 Line buffer and deskew
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -670,14 +673,14 @@ trains and code 15 about where the earliest one does.
      - ss_cold
      - ff_cold
    * - largest step between codes (ps)
-     - 1.43
-     - 1.75
-     - 1.69
-     - 1.20
+     - 1.45
+     - 1.77
+     - 1.72
+     - 1.19
    * - range, code 31 less code 0 (ps)
-     - 34.1
-     - 39.5
+     - 34.4
      - 40.1
+     - 40.7
      - 28.9
    * - DC gain
      - 3.01
@@ -690,10 +693,10 @@ trains and code 15 about where the earliest one does.
      - +1.6 %
      - +23 %
    * - bandwidth at codes 0 / 4 / 15 / 31 (GHz)
-     - 9.0 / 7.4 / 5.2 / 3.6
-     - 8.6 / 6.6 / 4.4 / 3.0
-     - 8.5 / 6.7 / 4.5 / 3.0
-     - 9.8 / 8.3 / 6.1 / 4.4
+     - 8.9 / 7.2 / 5.0 / 3.5
+     - 8.3 / 6.4 / 4.2 / 2.9
+     - 8.2 / 6.4 / 4.3 / 2.9
+     - 9.9 / 8.4 / 6.1 / 4.3
    * - power of one line buffer (mW)
      - 0.87
      - 1.21
@@ -721,49 +724,58 @@ bits low, and its cursor is half its peak at the decoder output.
      - ss_cold
      - ff_cold
    * - t2 gain per input, decoder alone
-     - 0.50
-     - 0.40
-     - 0.49
-     - 0.53
+     - 0.47
+     - 0.57
+     - 0.66
+     - 0.31
    * - t2 gain from a line to the decoder output
-     - 1.52
-     - 0.60
-     - 1.32
-     - 1.80
+     - 1.42
+     - 0.85
+     - 1.79
+     - 1.05
    * - t2 response at 8 GHz over DC
-     - +0.3 dB
-     - −2.5 dB
-     - −1.7 dB
-     - +2.2 dB
+     - +0.1 dB
+     - −4.4 dB
+     - −3.9 dB
+     - +4.2 dB
    * - main cursor, bits 0 / 1 / 2 / 3 (mV)
-     - 90 / 63 / 54 / 63
-     - 29 / 19 / 16 / 19
-     - 63 / 44 / 39 / 44
-     - 105 / 75 / 65 / 75
+     - 85 / 62 / 60 / 61
+     - 33 / 23 / 23 / 23
+     - 69 / 53 / 57 / 52
+     - 81 / 56 / 50 / 55
    * - post-cursor on bit 2 (mV)
-     - 12.5
-     - 4.1
-     - 10.3
-     - 11.2
+     - 20.9
+     - 9.0
+     - 23.5
+     - 11.6
    * - largest crosstalk, bits 0 / 1 / 2 / 3 (%)
-     - 6 / 25 / 30 / 25
-     - 3 / 30 / 24 / 30
-     - 5 / 28 / 29 / 29
-     - 14 / 52 / 69 / 52
+     - 7 / 28 / 28 / 28
+     - 3 / 29 / 23 / 30
+     - 5 / 29 / 28 / 29
+     - 14 / 58 / 66 / 58
    * - bit 2 output noise, 10 MHz to 20 GHz (mV rms)
-     - 4.05
-     - 2.41
-     - 3.12
-     - 4.72
+     - 4.35
+     - 3.30
+     - 4.25
+     - 3.72
+   * - output level (V)
+     - 0.177
+     - 0.232
+     - 0.192
+     - 0.150
    * - four line buffers and four decoders (mW)
-     - 5.80
-     - 8.62
-     - 6.32
-     - 4.73
+     - 5.21
+     - 7.64
+     - 5.60
+     - 4.29
 
-The cursor misses its 70 mV budget at the slow corners and the noise misses 1.2 mV at ss_hot. About
-half of the crosstalk is large-signal and the rest comes from line 3's extra length (see the design
-failures).
+The triode loads raise the decoded swing where they measure more. Against the resistor loads, bit 2's
+cursor rose from 16 to 23 mV at ss_hot, from 39 to 57 mV at ss_cold and from 54 to 60 mV at tt, and
+fell from 65 to 50 mV at ff_cold. The cursor still misses its 70 mV budget at the slow corners, and
+at ss_hot the decoder's output pole (2.1 kΩ against its drains) leaves bit 2 4.4 dB down at 8 GHz.
+The noise misses 1.2 mV at ss_hot. About half of the crosstalk is large-signal and the rest comes
+from line 3's extra length (see the design failures). At ss_hot the common-mode loop runs out of
+range and the output sits at 0.23 V, which leaves the slicer pair less gate drive.
 
 Slicer and trim
 ~~~~~~~~~~~~~~~

@@ -161,6 +161,50 @@ Line buffer gain at ss_hot
    A bias of the I·R kind (14 kΩ) gave 1.85 at ss_hot but spread the unit delay over the corners by
    1.9 times, which left ff_cold 22.6 ps of range. Open at 1.49, 0.01 under the 1.5 budget.
 
+   The loss at ss_hot was then traced stage by stage, from operating points at ±5 mV of one line
+   buffer loaded by four decoders (schematic scratch runs, tt / ss_hot / ss_cold). The constant-gm
+   reference carries 24.6, 41.8 and 29.6 µA, so every device runs at a higher density at 105 °C.
+
+   - Stage 1 gives 1.14 / 0.85 / 1.12 at the first diodes. The pair keeps 0.145 V of Vsd at ss_hot
+     against a saturation voltage of 0.20 V, so its output conductance is 0.79 mS against 3.24 mS of
+     gm (0.26 mS at tt), and its gm/Id falls from 17.8 to 9.9.
+   - The PMOS mirror passes 0.80 of the current at ss_hot and 0.94 at tt. Its output device keeps
+     less Vsd than its diode, and the drain conductance on the diode node takes the rest.
+   - The output mirror keeps 0.167 V of Vds at ss_hot against 0.149 V of saturation voltage, so it
+     copies 1.67 times instead of 2 and adds 0.38 mS to the output node.
+   - In the decoder, four pairs' drains and the bleed load each output with 0.83 mS at ss_hot
+     (0.37 mS at tt), against 0.83 mS of load resistor.
+
+   Raising the supply at ss_hot to 0.735 V lifts the line buffer's gain by only 12 %, so the
+   temperature's effect on gm/Id and output conductance, more than the supply, sets the loss. The
+   attempts of this round on the gain follow (t2 gain from a line to the decoder output at 4 GHz,
+   tt / ss_hot / ss_cold, and the line buffer's bandwidth at code 0 at tt, schematic scratch runs of
+   one line buffer loaded by four decoders; the cells before this round give 3.47 / 1.10 / 2.74 and
+   9.0 GHz).
+
+   - Output mirror and its diode at twice the fins: 3.51 / 1.23 / 2.86 and 8.3 GHz.
+   - NMOS diodes, bleeds and the reference at half the density: 3.54 / 1.48 / 2.92, but 7.0 GHz.
+     With the decoder bias below, the pulse cursor of bit 2 rose from 15.7 to 21.6 mV at ss_hot and
+     fell from 54 to 48 mV at tt, where the crosstalk rose from 30 to 38 %.
+   - Cross-coupled PMOS devices on the output diodes (a sixth of the fins), a negative conductance
+     that raises the gain by the fins' ratio: 4.62 / 1.87 / 3.84, but 6.4 GHz, and the gain at 60 mV
+     rose by 43 % over the small-signal gain. The crosstalk reached 37 % at ss_cold and a decoder tail
+     kept 0.035 V at tt with a line at its peak. Heavier stage 1 degeneration (200 Ω) with it left
+     the ratio of ss_hot to ss_cold gain at 0.68.
+   - The bias current trades bandwidth against slow-corner gain: 2.9 kΩ in the line buffer's
+     reference gave about 31 % more at ss_hot and 18 % less bandwidth, 1.7 kΩ the reverse.
+   - A constant-gm reference on a PMOS device at the decoder pairs' density left ss_hot unchanged
+     (2.84 against 2.80) and took 4.2 mW at ss_hot, because the decoder's gain there is limited by the
+     output conductance rather than by gm. Bleeds at l = 42 nm or with twice the fins moved it by at
+     most 4 %.
+   - Decoder pairs of 96 fins gave 3.98 / 1.34 / 3.34, but their gates cost the line buffer 1.7 GHz.
+   - Decoder loads of NMOS devices in triode, whose resistance rises at the slow and hot corners,
+     with the decoder's reference at 2.9 kΩ: 3.59 / 1.50 / 3.62 at 9.0 GHz, kept. Through the channel
+     this raises the cursor of bit 2 from 15.7 to 22.2 mV at ss_hot and from 39 to 53.5 mV at ss_cold
+     (``tclsh benches/decoder.tcl CORNER``).
+
+   Open: the line buffer alone still gives 1.49 at ss_hot (``tclsh benches/deskew.tcl ss_hot``).
+
 Line buffer bandwidth at code 0 and at the trained codes
    The resistor-loaded buffer reached 13.3 GHz at code 0 but 7.0 GHz at code 15 at ss_hot. The
    current-mode buffer reaches 8.5 GHz at code 0 and 4.3 GHz at code 15 at ss_hot. Its five poles (the
@@ -194,9 +238,17 @@ Decoder gain and main cursor
    - The I·R bias above raised the ss_hot cursor by 15 % and was not kept, for the deskew range.
    - Retuning the zeros for these pairs raised the t0 cursor at ss_hot from 17.8 to 28.9 mV and left
      bits 1 to 3 within 1 mV.
+   - NMOS loads in triode with the decoder's reference at 2.9 kΩ, the last attempt on the line
+     buffer's gain above, gave 5.2 / 0.3 / 7.0 / 2.7 and raised the cursor of bit 2 to 56.4 /
+     22.2 / 53.5 / 47 mV. The load's resistance rises at the slow and hot corners, but at ss_hot the
+     output pole of 2.1 kΩ against the decoder's drains takes part of the gain back, and bit 2's
+     response at 8 GHz fell to 5.8 dB under DC.
+   - Bit 2's zero at 4.5 kΩ and 150 fF instead of 3 kΩ and 100 fF lowered its DC gain by 17 % at
+     ss_hot and raised its cursor from 22.2 to 23.1 mV, and lowered its path offset sigma at ss_cold
+     from 23.5 to 19.0 mV. Kept.
 
-   The main cursor through the channel is 28.9, 18.9, 15.7 and 18.8 mV on bits 0 to 3 at ss_hot
-   against the 70 mV budget (``tclsh benches/decoder.tcl ss_hot``). Open.
+   The main cursor through the channel is 33, 23, 23 and 23 mV on bits 0 to 3 at ss_hot and 69, 53,
+   57 and 52 mV at ss_cold, against the 70 mV budget (``tclsh benches/decoder.tcl CORNER``). Open.
 
 Decoded crosstalk
    A one-bit pulse on t0 puts 30 % of bit 1's and bit 3's cursor on them at ss_hot, and t1 and t3 put
@@ -206,12 +258,28 @@ Decoded crosstalk
    ``ref``, and a decoder tail keeps only 0.06 V when a line sits at its peak. The rest is linear and
    comes from line 3, whose 12 ps of extra length its lower deskew code offsets in delay but not in
    bandwidth. With every line at code 4 the crosstalk is 23 to 29 %, and with every line at code 14
-   22 to 28 %, so the deskew codes move it between the bits rather than causing it. Open.
+   22 to 28 %, so the deskew codes move it between the bits rather than causing it.
+
+   With a large ``rdeg`` each half of a split decoder tail follows its own input, so a tail loses the
+   whole single-ended swing of the line buffer's output when a line sits at its peak, about 90 mV at
+   a gain of 3. Keeping 0.1 V there needs about 0.19 V balanced, and so an output level 30 to 60 mV
+   lower than the line buffer's, which its output mirror cannot give up at ss_hot (0.167 V of Vds
+   against 0.149 V of saturation voltage). Attempts (decoder tail Vsd with a line at its peak at tt,
+   schematic scratch runs and ``tclsh benches/deskew.tcl CORNER``):
+
+   - The decoder's reference at 2.9 kΩ lowers the pairs' Vsg: 0.060 to 0.067 V at tt, 0.118 to
+     0.138 V at ss_hot, 0.058 to 0.066 V at ss_cold, 0.033 V unchanged at ff_cold. Kept.
+   - Tails of twice the current widen the pairs' linear range but raise their Vsg: 0.031 V.
+   - Pairs of 96 fins: 0.082 V, at 1.7 GHz of the line buffer's bandwidth.
+
+   The largest crosstalk of the four bits is 28 % at tt, 30 % at ss_hot, 29 % at ss_cold and 66 % at
+   ff_cold (``tclsh benches/decoder.tcl CORNER``). Open.
 
 Receive noise
-   Bit 2's output carries 2.4 mV rms at ss_hot (10 MHz to 20 GHz, ``tclsh benches/decoder.tcl
-   ss_hot``), against the 1.2 mV budget. Four line buffers at gains of 1.5 to 3 feed each decoder, and
-   the mirror chain's diodes are its main sources. Open.
+   Bit 2's output carries 3.30 mV rms at ss_hot (10 MHz to 20 GHz, ``tclsh benches/decoder.tcl
+   ss_hot``), against the 1.2 mV budget, and carried 2.4 mV with resistor loads. Four line buffers at
+   gains of 1.5 to 3 feed each decoder, and the mirror chain's diodes are its main sources. The noise
+   follows the gain, and the cursor over the noise rose from 6.5 to 7.0. Open.
 
 Slicer offset coverage
    Over 16 fixed seeds, four line buffers and a decoder put 15.7 to 17.6 mV of offset sigma on the
