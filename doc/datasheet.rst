@@ -804,15 +804,15 @@ there, because bits 1 to 3 cancel its error.
      - ±116.1
      - ±105.7
    * - path offset sigma, worst bit, with the slicer pair (mV)
-     - 18.6
-     - 10.7
-     - 16.0
-     - 21.2
+     - 18.7
+     - 14.6
+     - 20.0
+     - 17.8
    * - trim half-range over that sigma
      - 5.89
-     - 10.2
-     - 7.23
-     - 4.99
+     - 7.50
+     - 5.80
+     - 5.92
    * - sampling instant after ck rising (ps)
      - 11.9
      - 14.7
@@ -824,9 +824,9 @@ there, because bits 1 to 3 cancel its error.
      - 53.9
      - 26.9
 
-The trim covers ±5 sigma at tt, ss_hot and ss_cold, and 4.99 sigma at ff_cold, where the path's gain
-and with it its offset are highest. Its largest step at ss_cold (1.95 mV) leaves no room for more
-gain within the 2 mV step. The sliding edge moves 1.5 ps a cycle, so the sampling instant is known to
+The trim covers ±5 sigma at every corner. The decoder's triode loads put the path's largest gain, and
+with it its largest offset, at ss_cold, where bit 2's zero at 4.5 kΩ keeps its DC gain down. The
+largest step at ss_cold (1.95 mV) leaves no room for more gain within the 2 mV step. The sliding edge moves 1.5 ps a cycle, so the sampling instant is known to
 about ±0.75 ps. It spans 4.9 ps over the corners, all of it untracked CMOS delay.
 
 Receiver crossed corners
@@ -846,38 +846,38 @@ rscale=1.2 cscale=0.8``).
      - tt, rscale 0.8, cscale 1.2
      - tt, rscale 1.2, cscale 0.8
    * - largest step (ps)
-     - 1.58
-     - 1.14
-     - 1.47
-     - 1.31
+     - 1.61
+     - 1.15
+     - 1.49
+     - 1.32
    * - range (ps)
-     - 37.3
-     - 27.1
-     - 35.0
-     - 31.2
+     - 37.9
+     - 27.2
+     - 35.5
+     - 31.4
    * - DC gain
      - 2.92
      - 2.61
      - 2.84
      - 3.10
    * - bandwidth at codes 0 / 15 (GHz)
-     - 8.9 / 4.7
-     - 9.6 / 6.0
-     - 9.4 / 5.1
-     - 9.0 / 5.5
+     - 8.7 / 4.5
+     - 9.6 / 5.9
+     - 9.2 / 4.9
+     - 8.9 / 5.4
    * - stage 1 tail Vsd, line at its peak (V)
      - 0.256
      - 0.272
      - 0.244
      - 0.271
    * - decoder tail Vsd, line at its peak (V)
-     - 0.075
-     - 0.090
-     - 0.071
-     - 0.051
+     - 0.086
+     - 0.101
+     - 0.081
+     - 0.056
 
 The deskew rows hold at all four. The bandwidth budgets fail at all four, as at the named corners,
-and the decoder tail keeps under 0.1 V when a line stays at its peak.
+and the decoder tail keeps under 0.1 V when a line stays at its peak, except at the hot fast corner.
 
 The reference ``rx_ref`` follows the clock line's mean with −0.13 mV error, 0.11 mV of ripple and 3.0 ns
 of settling at tt (schematic, ``tclsh benches/ref.tcl tt``). At ss_hot it misses all three budgets

@@ -282,9 +282,9 @@ Receive noise
    follows the gain, and the cursor over the noise rose from 6.5 to 7.0. Open.
 
 Slicer offset coverage
-   Over 16 fixed seeds, four line buffers and a decoder put 15.7 to 17.6 mV of offset sigma on the
-   slicer input at tt, 7.8 to 8.8 mV at ss_hot and 17.9 to 20.3 mV at ff_cold, and the slicer pair
-   adds about 6.1 mV (``tclsh benches/slicer.tcl CORNER``). Attempts:
+   Over 16 fixed seeds, four line buffers and a decoder put 14.8 to 17.6 mV of offset sigma on the
+   slicer input at tt, 10.7 to 13.3 mV at ss_hot, 16.9 to 19.0 mV at ss_cold and 10.3 to 16.8 mV at
+   ff_cold, and the slicer pair adds about 6.1 mV (``tclsh benches/slicer.tcl CORNER``). Attempts:
 
    - The six-bit trim of ±39 mV covered 2.1 sigma at tt.
    - A seventh bit and a trim pair of twice the fins gave ±78 mV at 1.24 mV a step, 4.18 sigma at tt
@@ -294,8 +294,15 @@ Slicer offset coverage
    - A differential gain of 0.46 gave 1.85 mV a step at tt but 2.14 mV at ss_cold, over the 2 mV step.
    - A gain of 0.44 gives 1.70 to 1.85 mV a step (1.95 mV largest, at ss_cold) and covers 5.89, 10.2,
      7.23 and 4.99 sigma at tt, ss_hot, ss_cold and ff_cold.
+   - The decoder's triode loads move the path's gain, and its offset with it, from ff_cold to the
+     slow corners. With bit 2's former zero (3 kΩ, 100 fF) the trim covered 4.58 sigma at ss_cold
+     with the decoder's reference at 2.2 kΩ and 4.78 sigma at 2.9 kΩ, bit 2 being the worst
+     (24.6 and 23.5 mV).
+   - Bit 2's zero at 4.5 kΩ and 150 fF lowers its DC gain, and the trim covers 5.89, 7.50,
+     5.80 and 5.92 sigma at tt, ss_hot, ss_cold and ff_cold (``tclsh benches/slicer.tcl
+     CORNER``).
 
-   Open at ff_cold, 0.01 sigma short, with no room left in the step.
+   Met at every corner.
 
 Slicer sampling instant over the corners
    The slicer samples 11.9, 14.7, 15.3 and 10.4 ps after ck rising at tt, ss_hot, ss_cold and
