@@ -94,9 +94,9 @@ Cw_s4n s4n vss {0.15f*wirex*cscale}
 
 * load and bleed
 * The loads are NMOS devices in triode with their gates at vdd. Their resistance rises at the slow
-* and hot corners (1.4 kOhm at tt, 2.1 kOhm at ss_hot, 1.1 kOhm at ff_cold), where the pairs' gm/Id
-* and the line buffer's gain fall, so the decoded swing holds over the corners.
-Nlp outp vdd vss vss nmos_lvt nfin=3 nf=2 l=42n $ 6 fins at l=42n: 1.4 kOhm at 0.19 V at tt, as the resistor it replaces
+* and hot corners (1.4 kOhm at tt, 2.1 kOhm at ss_hot, 1.1 kOhm at ff_cold), which makes up part of the
+* gain that the pairs and the line buffer lose there.
+Nlp outp vdd vss vss nmos_lvt nfin=3 nf=2 l=42n $ 6 fins at l=42n: 1.4 kOhm at 0.19 V at tt
 Nln outn vdd vss vss nmos_lvt nfin=3 nf=2 l=42n $ matches Nlp
 Rsh outp outn {rshunt*rscale} $ per-mode gain trim, carries no common-mode current
 Nbp outp bn vss vss nmos_lvt nfin=4 nf=20 $ 80 fins: bleeds all but the 0.12 mA that the load carries at tt
