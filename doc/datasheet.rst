@@ -769,7 +769,7 @@ bits low, and its cursor is half its peak at the decoder output.
      - 5.60
      - 4.29
 
-The triode loads raise the decoded swing where they measure more. Against the resistor loads, bit 2's
+The triode loads raise the decoded swing where they measure more. Against 1.5 kΩ resistor loads, bit 2's
 cursor rose from 16 to 23 mV at ss_hot, from 39 to 57 mV at ss_cold and from 54 to 60 mV at tt, and
 fell from 65 to 50 mV at ff_cold. The cursor still misses its 70 mV budget at the slow corners, and
 at ss_hot the decoder's output pole (2.1 kΩ against its drains) leaves bit 2 4.4 dB down at 8 GHz.
