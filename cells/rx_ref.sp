@@ -69,3 +69,12 @@ Cw_zero zero vss {0.15f*wirex*cscale}
 Cw_ref ref vss {0.15f*wirex*cscale}
 
 .ends rx_ref
+
+* rx_refport RC isolation of one consumer's ref input
+* The consumer's gate draws no DC current, so the port adds no error. Its capacitor takes the
+* consumer's own kickback, and the resistor keeps that kickback off ref and off the other ports.
+.subckt rx_refport ref local vss
+Rport ref local {2k*rscale} $ 2 kOhm: near Cport's impedance at the loop's crossover, so five ports barely load the follower (500 Ohm into 1 pF rang)
+Cport local vss {0.25p*cscale} $ 0.25 pF: 0.5 ns with Rport, which keeps the port within the loop's settling
+Cw_local local vss {0.15f*wirex*cscale}
+.ends rx_refport

@@ -18,17 +18,22 @@ Xpadc rc vdd vss pad_esd
 Xtermnet r1 r2 r3 r4 vdd vss rx_termnet
 Xtermc rc vdd vss term70
 
-* reference from the clock line's mean
+* reference from the clock line's mean, one isolated port for each consumer
 Xref rc ref vdd vss rx_ref
+Xref1 ref ref1 vss rx_refport
+Xref2 ref ref2 vss rx_refport
+Xref3 ref ref3 vss rx_refport
+Xref4 ref ref4 vss rx_refport
+Xrefc ref refc vss rx_refport
 
 * line buffers with deskew
-Xline1 r1 ref dk1_0 dk1_1 dk1_2 dk1_3 dk1_4 o1p o1n vdd vss rx_linebuf
-Xline2 r2 ref dk2_0 dk2_1 dk2_2 dk2_3 dk2_4 o2p o2n vdd vss rx_linebuf
-Xline3 r3 ref dk3_0 dk3_1 dk3_2 dk3_3 dk3_4 o3p o3n vdd vss rx_linebuf
-Xline4 r4 ref dk4_0 dk4_1 dk4_2 dk4_3 dk4_4 o4p o4n vdd vss rx_linebuf
+Xline1 r1 ref1 dk1_0 dk1_1 dk1_2 dk1_3 dk1_4 o1p o1n vdd vss rx_linebuf
+Xline2 r2 ref2 dk2_0 dk2_1 dk2_2 dk2_3 dk2_4 o2p o2n vdd vss rx_linebuf
+Xline3 r3 ref3 dk3_0 dk3_1 dk3_2 dk3_3 dk3_4 o3p o3n vdd vss rx_linebuf
+Xline4 r4 ref4 dk4_0 dk4_1 dk4_2 dk4_3 dk4_4 o4p o4n vdd vss rx_linebuf
 
 * clock path with centring, then the slicer clock driver
-Xclock rc ref cc0 cc1 cc2 cc3 cc4 ckp ckn vdd vss rx_clkbuf
+Xclock rc refc cc0 cc1 cc2 cc3 cc4 ckp ckn vdd vss rx_clkbuf
 Xc2c ckp ckn dt0 dt1 dt2 dt3 ck ckb vdd vss rx_c2c
 
 * decoders, Hadamard signs by wiring: a line whose sign is negative enters swapped
