@@ -209,7 +209,23 @@ Reference ripple from the rebuilt line buffers
    tt is 0.39 mV and the settling 2.4 ns, so the data lines' kickback is most of it. A 15 pF capacitor behind 30 Ω outside the
    loop made the follower ring (8.9 mV of ripple at tt, 12 mV of error at ss_hot) and was taken out.
    About 10 pF inside the loop would be needed, which would push the follower's pole below the
-   crossover. The kickback has to be cut where it starts, in the line buffer's ref input. Open.
+   crossover. Each consumer now takes ref through its own RC port (``rx_refport``), whose capacitor
+   takes that consumer's kickback. A port of 500 Ω into 1 pF loaded the follower at the crossover, and
+   the loop overshot by 5 mV and rang until 9 ns (error −0.64 mV and settling 5.7 ns at tt). A port of
+   1 kΩ into 0.5 pF still settled in 4.9 ns at tt (both from a copy of the bench with the port's values
+   as parameters). With 2 kΩ into 0.25 pF the ripple at a quiet line's port is 0.057, 0.106 and
+   0.035 mV at tt, ss_cold and ff_cold (``tclsh benches/ref.tcl CORNER``). Fixed at those corners, and
+   at ss_hot the row is held by the settling below.
+
+Reference settling at the slow corners
+   From the bench's start (the clock line's mean 44 mV away) the reference settles to 1 mV in 3.1 ns
+   at tt and ff_cold, but in 5.9 and 4.8 ns at ss_hot and ss_cold against 4 ns (``tclsh
+   benches/ref.tcl CORNER``). At ss_hot the loop overshoots by about 2.5 mV near 4.5 ns and returns
+   slowly, so the ripple row there (1.43 mV over 6 to 8 ns) reads the settling. Read over 12 to 16 ns,
+   the ripple at ss_hot is 0.018 mV. Ports of 4 kΩ into 0.25 pF settled in 5.0 ns at ss_hot (a copy of
+   the bench run to 16 ns). The loop itself took 5.1 ns at ss_hot with the rebuilt line buffers' gates
+   directly on ref, against 3.3 ns with the first line buffers, so its compensation must be revisited
+   against the larger load. Open.
 
 Receive-chain offset bench cost
    The first offset bench solved a fresh operating point for every step of the trim search. Newton
