@@ -235,6 +235,13 @@ Receive-chain offset bench cost
    codes taken from a small operating point of the DACs alone (they drive only the slicers' trim
    gates). A search step then costs about 6 CPU-s at tt. Fixed.
 
+Offset bench time step
+   A largest time step of 4 ps instead of 2 ps took a third off the runs without mismatch at tt, but
+   it moved slicer 1o's trip point from −0.40 to +0.34 mV and slicer 0e's trim step from 1.51 to
+   1.39 mV (a copy of the bench over seeds 1 and 2), because the slicers' regeneration then sets the
+   step. The bench keeps 2 ps, and the first run of every seed keeps its 16 periods for the seed
+   settling below. A corner still costs about 30 CPU-minutes. Open.
+
 Reference kicked by the clock tone's start
    A clock tone that starts at its mean gives the reference's filter a net charge in its first half
    cycle. The reference rose by 0.5 mV and took 3 ns to return, which moved bit 0's decoder output by
