@@ -1,18 +1,18 @@
 * rx_decoder summing decoder with CTLE zero
 
-.subckt rx_decoder a1p a1n a2p a2n a3p a3n a4p a4n outp outn vdd vss rshunt=40k rdeg=4.5k cdeg=150f
+.subckt rx_decoder a1p a1n a2p a2n a3p a3n a4p a4n outp outn vdd vss rshunt=40k rdeg=3k cdeg=100f
 
 * settings per decoded bit, the defaults being t2
 *   t0        rshunt=2k     rdeg=700    cdeg=40f
 *   t1, t3    rshunt=4k     rdeg=1.5k   cdeg=80f
-*   t2        rshunt=40k    rdeg=4.5k   cdeg=150f
+*   t2        rshunt=40k    rdeg=3k     cdeg=100f
 
-* constant-gm bias, rx_linebuf's loop at a larger resistor
+* constant-gm bias, a copy of rx_linebuf's
 * The tails then follow rx_linebuf's output current over the corners, so the pairs' Vsg and with it the
 * tail headroom that rx_linebuf's level shift leaves stay put.
 Nbias1 nbias nbias vss vss nmos_lvt nfin=4 nf=4 $ 16 fins: reference diode, as in rx_linebuf
 Nbias2 pbias nbias rbias vss nmos_lvt nfin=4 nf=16 $ 64 fins: four times Nbias1
-Rbias rbias vss {2.9k*rscale} $ 2.9 kOhm: about 18 uA at tt, low enough that the bleed holds the output level at ss_hot
+Rbias rbias vss {2.2k*rscale} $ 2.2 kOhm: as in rx_linebuf, about 22 uA at tt
 Nbias3 pbias pbias vdd vdd pmos_lvt nfin=5 nf=8 l=42n $ 40 fins: PMOS diode of the loop, each tail copies it 4 times
 Nbias4 nbias pbias vdd vdd pmos_lvt nfin=5 nf=8 l=42n $ 40 fins: matches Nbias3
 Rstart vdd nbias {2meg*rscale} $ 2 MOhm: start-up leak, removes the zero-current state
@@ -93,16 +93,13 @@ Cw_s4p s4p vss {0.15f*wirex*cscale}
 Cw_s4n s4n vss {0.15f*wirex*cscale}
 
 * load and bleed
-* The loads are NMOS devices in triode with their gates at vdd. Their resistance rises at the slow
-* and hot corners (1.4 kOhm at tt, 2.1 kOhm at ss_hot, 1.1 kOhm at ff_cold), which makes up part of the
-* gain that the pairs and the line buffer lose there.
-Nlp outp vdd vss vss nmos_lvt nfin=3 nf=2 l=42n $ 6 fins at l=42n: 1.4 kOhm at 0.19 V at tt
-Nln outn vdd vss vss nmos_lvt nfin=3 nf=2 l=42n $ matches Nlp
+Rlp outp vss {1.5k*rscale} $ 1.5 kOhm: sets the gain against the output pole
+Rln outn vss {1.5k*rscale} $ matches Rlp
 Rsh outp outn {rshunt*rscale} $ per-mode gain trim, carries no common-mode current
-Nbp outp bn vss vss nmos_lvt nfin=4 nf=20 $ 80 fins: bleeds all but the 0.12 mA that the load carries at tt
+Nbp outp bn vss vss nmos_lvt nfin=4 nf=20 $ 80 fins: bleeds all but the 0.13 mA that the load carries
 Nbn outn bn vss vss nmos_lvt nfin=4 nf=20 $ 80 fins: matches Nbp
-Cjunction_outp outp vss {13.9f*cscale} $ junction stand-in, 278 fins
-Cjunction_outn outn vss {13.9f*cscale} $ junction stand-in, 278 fins
+Cjunction_outp outp vss {13.6f*cscale} $ junction stand-in, 272 fins
+Cjunction_outn outn vss {13.6f*cscale} $ junction stand-in, 272 fins
 Cw_outp outp vss {0.15f*wirex*cscale}
 Cw_outn outn vss {0.15f*wirex*cscale}
 

@@ -545,14 +545,11 @@ resistor rather than the process corner. The 31 deskew units sit on the first th
 (11, 10 and 10 units a side, binary in ``code[4:0]``). Each ``rx_dlyunit`` is 2.5 fF switched at its
 ground end by a 4-fin NMOS.
 
-``rx_decoder`` sums four PMOS pairs (48 fins, split tails of 160 fins) into loads to ground made of
-NMOS devices in triode (6 fins at l = 42 nm, gates at vdd). A load measures 1.4 kΩ at tt, 2.1 kΩ at
-ss_hot, 1.8 kΩ at ss_cold and 1.1 kΩ at ff_cold, so it rises at the corners where the pairs' gm/Id and
-the line buffer's gain fall. NMOS bleed sinks under a common-mode loop take all but about 0.12 mA, and
-hold the output near 0.19 V for the slicer's PMOS pair. The decoder has its own constant-gm reference,
-the line buffer's loop at 2.9 kΩ (18 µA at tt), so its tails follow the line buffer's output current.
-The Hadamard signs are set by wiring. Per mode, ``rdeg`` and ``cdeg`` set the zero and ``rshunt``
-trims the gain.
+``rx_decoder`` sums four PMOS pairs (48 fins, split tails of 160 fins) into 1.5 kΩ loads to ground.
+NMOS bleed sinks under a common-mode loop take all but about 0.13 mA, and hold the output at 0.19 V for
+the slicer's PMOS pair. The decoder has its own copy of the constant-gm reference, so its tails follow
+the line buffer's output current. The Hadamard signs are set by wiring. Per mode, ``rdeg`` and
+``cdeg`` set the zero and ``rshunt`` trims the gain.
 
 .. list-table:: Decoder settings per mode (``cells/levels/rx_bundle.sp``)
    :header-rows: 1
@@ -571,8 +568,8 @@ trims the gain.
      - 80 fF
    * - t2
      - 40 kΩ
-     - 4.5 kΩ
-     - 150 fF
+     - 3 kΩ
+     - 100 fF
 
 ``rx_slicer`` is a double-tail comparator with a PMOS input pair of 12 fins and a 4-fin trim pair.
 ``rx_trim`` is a 7-bit R-2R DAC (100 kΩ rungs) whose common mode is 0.27 vdd, the decoder's output
@@ -642,20 +639,20 @@ The line's positive peak is its mean plus 60 mV (0.171 V).
      - 0.141
      - 0.141
    * - decoder tail Vsd, balanced / line at its peak
-     - 0.159 / 0.067
-     - 0.194 / 0.138
-     - 0.151 / 0.066
-     - 0.141 / 0.033
+     - 0.142 / 0.060
+     - 0.168 / 0.118
+     - 0.133 / 0.058
+     - 0.128 / 0.033
    * - slicer pair Vsg as evaluation starts (``benches/slicer.tcl``)
      - 0.510
      - 0.475
      - 0.475
      - 0.545
 
-A line held 60 mV above ``ref`` moves the line buffer's output by about 90 mV. Each half of a split
-decoder tail follows its own input, so one decoder tail keeps only 0.07 V at tt and ss_cold and 0.03 V
-at ff_cold, where the line buffer's gain also rises by 23 % at 60 mV. A line that stays there is the
-code's worst case (one line at I0 alone), and it is where the pulses below gain their crosstalk.
+A line held 60 mV above ``ref`` moves the line buffer's output by about 90 mV, so one decoder tail
+keeps only 0.06 V at tt and ss_cold and 0.03 V at ff_cold, where the line buffer's gain also rises by
+23 % at 60 mV. A line that stays there is the code's worst case (one line at
+I0 alone), and it is where the pulses below gain their crosstalk.
 
 Line buffer and deskew
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -673,14 +670,14 @@ trains and code 15 about where the earliest one does.
      - ss_cold
      - ff_cold
    * - largest step between codes (ps)
-     - 1.45
-     - 1.77
-     - 1.72
-     - 1.19
+     - 1.43
+     - 1.75
+     - 1.69
+     - 1.20
    * - range, code 31 less code 0 (ps)
-     - 34.4
+     - 34.1
+     - 39.5
      - 40.1
-     - 40.7
      - 28.9
    * - DC gain
      - 3.01
@@ -693,10 +690,10 @@ trains and code 15 about where the earliest one does.
      - +1.6 %
      - +23 %
    * - bandwidth at codes 0 / 4 / 15 / 31 (GHz)
-     - 8.9 / 7.2 / 5.0 / 3.5
-     - 8.3 / 6.4 / 4.2 / 2.9
-     - 8.2 / 6.4 / 4.3 / 2.9
-     - 9.9 / 8.4 / 6.1 / 4.3
+     - 9.0 / 7.4 / 5.2 / 3.6
+     - 8.6 / 6.6 / 4.4 / 3.0
+     - 8.5 / 6.7 / 4.5 / 3.0
+     - 9.8 / 8.3 / 6.1 / 4.4
    * - power of one line buffer (mW)
      - 0.87
      - 1.21
@@ -724,58 +721,49 @@ bits low, and its cursor is half its peak at the decoder output.
      - ss_cold
      - ff_cold
    * - t2 gain per input, decoder alone
-     - 0.47
-     - 0.57
-     - 0.66
-     - 0.31
+     - 0.50
+     - 0.40
+     - 0.49
+     - 0.53
    * - t2 gain from a line to the decoder output
-     - 1.42
-     - 0.85
-     - 1.79
-     - 1.05
+     - 1.52
+     - 0.60
+     - 1.32
+     - 1.80
    * - t2 response at 8 GHz over DC
-     - +0.1 dB
-     - −4.4 dB
-     - −3.9 dB
-     - +4.2 dB
+     - +0.3 dB
+     - −2.5 dB
+     - −1.7 dB
+     - +2.2 dB
    * - main cursor, bits 0 / 1 / 2 / 3 (mV)
-     - 85 / 62 / 60 / 61
-     - 33 / 23 / 23 / 23
-     - 69 / 53 / 57 / 52
-     - 81 / 56 / 50 / 55
+     - 90 / 63 / 54 / 63
+     - 29 / 19 / 16 / 19
+     - 63 / 44 / 39 / 44
+     - 105 / 75 / 65 / 75
    * - post-cursor on bit 2 (mV)
-     - 20.9
-     - 9.0
-     - 23.5
-     - 11.6
+     - 12.5
+     - 4.1
+     - 10.3
+     - 11.2
    * - largest crosstalk, bits 0 / 1 / 2 / 3 (%)
-     - 7 / 28 / 28 / 28
-     - 3 / 29 / 23 / 30
-     - 5 / 29 / 28 / 29
-     - 14 / 58 / 66 / 58
+     - 6 / 25 / 30 / 25
+     - 3 / 30 / 24 / 30
+     - 5 / 28 / 29 / 29
+     - 14 / 52 / 69 / 52
    * - bit 2 output noise, 10 MHz to 20 GHz (mV rms)
-     - 4.35
-     - 3.30
-     - 4.25
-     - 3.72
-   * - output level (V)
-     - 0.177
-     - 0.232
-     - 0.192
-     - 0.150
+     - 4.05
+     - 2.41
+     - 3.12
+     - 4.72
    * - four line buffers and four decoders (mW)
-     - 5.21
-     - 7.64
-     - 5.60
-     - 4.29
+     - 5.80
+     - 8.62
+     - 6.32
+     - 4.73
 
-The triode loads raise the decoded swing where they measure more. Against 1.5 kΩ resistor loads, bit 2's
-cursor rose from 16 to 23 mV at ss_hot, from 39 to 57 mV at ss_cold and from 54 to 60 mV at tt, and
-fell from 65 to 50 mV at ff_cold. The cursor still misses its 70 mV budget at the slow corners, and
-at ss_hot the decoder's output pole (2.1 kΩ against its drains) leaves bit 2 4.4 dB down at 8 GHz.
-The noise misses 1.2 mV at ss_hot. About half of the crosstalk is large-signal and the rest comes
-from line 3's extra length (see the design failures). At ss_hot the common-mode loop runs out of
-range and the output sits at 0.23 V, which leaves the slicer pair less gate drive.
+The cursor misses its 70 mV budget at the slow corners and the noise misses 1.2 mV at ss_hot. About
+half of the crosstalk is large-signal and the rest comes from line 3's extra length (see the design
+failures).
 
 Slicer and trim
 ~~~~~~~~~~~~~~~
@@ -804,15 +792,15 @@ there, because bits 1 to 3 cancel its error.
      - ±116.1
      - ±105.7
    * - path offset sigma, worst bit, with the slicer pair (mV)
-     - 18.7
-     - 14.6
-     - 20.0
-     - 17.8
+     - 18.6
+     - 10.7
+     - 16.0
+     - 21.2
    * - trim half-range over that sigma
      - 5.89
-     - 7.50
-     - 5.80
-     - 5.92
+     - 10.2
+     - 7.23
+     - 4.99
    * - sampling instant after ck rising (ps)
      - 11.9
      - 14.7
@@ -824,9 +812,9 @@ there, because bits 1 to 3 cancel its error.
      - 53.9
      - 26.9
 
-The trim covers ±5 sigma at every corner. The decoder's triode loads put the path's largest gain, and
-with it its largest offset, at ss_cold, where bit 2's zero at 4.5 kΩ keeps its DC gain down. The
-largest step at ss_cold (1.95 mV) leaves no room for more gain within the 2 mV step. The sliding edge moves 1.5 ps a cycle, so the sampling instant is known to
+The trim covers ±5 sigma at tt, ss_hot and ss_cold, and 4.99 sigma at ff_cold, where the path's gain
+and with it its offset are highest. Its largest step at ss_cold (1.95 mV) leaves no room for more
+gain within the 2 mV step. The sliding edge moves 1.5 ps a cycle, so the sampling instant is known to
 about ±0.75 ps. It spans 4.9 ps over the corners, all of it untracked CMOS delay.
 
 Receiver crossed corners
@@ -846,38 +834,38 @@ rscale=1.2 cscale=0.8``).
      - tt, rscale 0.8, cscale 1.2
      - tt, rscale 1.2, cscale 0.8
    * - largest step (ps)
-     - 1.61
-     - 1.15
-     - 1.49
-     - 1.32
+     - 1.58
+     - 1.14
+     - 1.47
+     - 1.31
    * - range (ps)
-     - 37.9
-     - 27.2
-     - 35.5
-     - 31.4
+     - 37.3
+     - 27.1
+     - 35.0
+     - 31.2
    * - DC gain
      - 2.92
      - 2.61
      - 2.84
      - 3.10
    * - bandwidth at codes 0 / 15 (GHz)
-     - 8.7 / 4.5
-     - 9.6 / 5.9
-     - 9.2 / 4.9
-     - 8.9 / 5.4
+     - 8.9 / 4.7
+     - 9.6 / 6.0
+     - 9.4 / 5.1
+     - 9.0 / 5.5
    * - stage 1 tail Vsd, line at its peak (V)
      - 0.256
      - 0.272
      - 0.244
      - 0.271
    * - decoder tail Vsd, line at its peak (V)
-     - 0.086
-     - 0.101
-     - 0.081
-     - 0.056
+     - 0.075
+     - 0.090
+     - 0.071
+     - 0.051
 
 The deskew rows hold at all four. The bandwidth budgets fail at all four, as at the named corners,
-and the decoder tail keeps under 0.1 V when a line stays at its peak, except at the hot fast corner.
+and the decoder tail keeps under 0.1 V when a line stays at its peak.
 
 The reference ``rx_ref`` follows the clock line's mean with −0.13 mV error, 0.11 mV of ripple and 3.0 ns
 of settling at tt (schematic, ``tclsh benches/ref.tcl tt``). At ss_hot it misses all three budgets

@@ -35,7 +35,7 @@ Xc2c ckp ckn ck ckb vdd vss rx_c2c
 * Gain trim and CTLE per mode, from each mode's loss at 8 GHz (t0 least, t2 most)
 Xdec0 o1p o1n o2p o2n o3p o3n o4p o4n dec0p dec0n vdd vss rx_decoder rshunt=2k rdeg=700 cdeg=40f
 Xdec1 o1p o1n o2p o2n o3n o3p o4n o4p dec1p dec1n vdd vss rx_decoder rshunt=4k rdeg=1.5k cdeg=80f
-Xdec2 o1p o1n o2n o2p o3p o3n o4n o4p dec2p dec2n vdd vss rx_decoder rshunt=40k rdeg=4.5k cdeg=150f
+Xdec2 o1p o1n o2n o2p o3p o3n o4n o4p dec2p dec2n vdd vss rx_decoder rshunt=40k rdeg=3k cdeg=100f
 Xdec3 o1p o1n o2n o2p o3n o3p o4p o4n dec3p dec3n vdd vss rx_decoder rshunt=4k rdeg=1.5k cdeg=80f
 
 * slicers: even on ck, odd on ckb, each with its own trim
