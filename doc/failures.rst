@@ -199,11 +199,12 @@ Line buffer gain at ss_hot
      most 4 %.
    - Decoder pairs of 96 fins gave 3.98 / 1.34 / 3.34, but their gates cost the line buffer 1.7 GHz.
    - Decoder loads of NMOS devices in triode, whose resistance rises at the slow and hot corners,
-     with the decoder's reference at 2.9 kΩ: 3.59 / 1.50 / 3.62 at 9.0 GHz, kept. Through the channel
-     this raises the cursor of bit 2 from 15.7 to 22.2 mV at ss_hot and from 39 to 53.5 mV at ss_cold
-     (``tclsh benches/decoder.tcl CORNER``).
+     with the decoder's reference at 2.9 kΩ: 3.59 / 1.50 / 3.62 at 9.0 GHz. Through the channel this
+     raised the cursor of bit 2 from 15.7 to 22.2 mV at ss_hot and from 39 to 53.5 mV at ss_cold
+     (``tclsh benches/decoder.tcl CORNER``), but the lane lost eye with it (see below), and it was not
+     kept.
 
-   Open: the line buffer alone still gives 1.49 at ss_hot (``tclsh benches/deskew.tcl ss_hot``).
+   Open at 1.49 (``tclsh benches/deskew.tcl ss_hot``).
 
 Line buffer bandwidth at code 0 and at the trained codes
    The resistor-loaded buffer reached 13.3 GHz at code 0 but 7.0 GHz at code 15 at ss_hot. The
@@ -243,12 +244,18 @@ Decoder gain and main cursor
      22.2 / 53.5 / 47 mV. The load's resistance rises at the slow and hot corners, but at ss_hot the
      output pole of 2.1 kΩ against the decoder's drains takes part of the gain back, and bit 2's
      response at 8 GHz fell to 5.8 dB under DC.
-   - Bit 2's zero at 4.5 kΩ and 150 fF instead of 3 kΩ and 100 fF lowered its DC gain by 17 % at
-     ss_hot and raised its cursor from 22.2 to 23.1 mV, and lowered its path offset sigma at ss_cold
-     from 23.5 to 19.0 mV. Kept.
+   - Bit 2's zero at 4.5 kΩ and 150 fF instead of 3 kΩ and 100 fF, with the triode loads, lowered its
+     DC gain by 17 % at ss_hot and raised its cursor from 22.2 to 23.1 mV, and lowered its path offset
+     sigma at ss_cold from 23.5 to 19.0 mV (5.80 sigma of trim).
+   - The lane with both (``tclsh benches/lane.tcl CORNER``, 556 bits, this receiver with its own
+     clock path) made 13 errors at tt against 2 with the resistor loads, bit 2's eye falling from 0.5
+     to −49.5 mV and bits 0, 1 and 3 losing 5 to 11 mV, and 24 errors at ss_hot against 10 (eyes −17.4
+     / 3.0 / −15.3 / −0.5 mV against −10.5 / 6.2 / 0.7 / 4.5 mV). The one-bit pulse shows only the
+     cursor and one bit either side, while the lower zero (236 MHz) and the loads' swing-dependent
+     resistance act over many bits of a PRBS. Neither change was kept.
 
-   The main cursor through the channel is 33, 23, 23 and 23 mV on bits 0 to 3 at ss_hot and 69, 53,
-   57 and 52 mV at ss_cold, against the 70 mV budget (``tclsh benches/decoder.tcl CORNER``). Open.
+   The main cursor through the channel is 28.9, 18.9, 15.7 and 18.8 mV on bits 0 to 3 at ss_hot
+   against the 70 mV budget (``tclsh benches/decoder.tcl ss_hot``). Open.
 
 Decoded crosstalk
    A one-bit pulse on t0 puts 30 % of bit 1's and bit 3's cursor on them at ss_hot, and t1 and t3 put
@@ -267,24 +274,25 @@ Decoded crosstalk
    against 0.149 V of saturation voltage). Attempts (decoder tail Vsd with a line at its peak at tt,
    schematic scratch runs and ``tclsh benches/deskew.tcl CORNER``):
 
-   - The decoder's reference at 2.9 kΩ lowers the pairs' Vsg: 0.060 to 0.067 V at tt, 0.118 to
-     0.138 V at ss_hot, 0.058 to 0.066 V at ss_cold, 0.033 V unchanged at ff_cold. Kept.
+   - The decoder's reference at 2.9 kΩ with the triode loads lowers the pairs' Vsg: 0.060 to
+     0.067 V at tt, 0.118 to 0.138 V at ss_hot, 0.058 to 0.066 V at ss_cold, 0.033 V unchanged at
+     ff_cold. Not kept, with the loads.
    - Tails of twice the current widen the pairs' linear range but raise their Vsg: 0.031 V.
    - Pairs of 96 fins: 0.082 V, at 1.7 GHz of the line buffer's bandwidth.
 
-   The largest crosstalk of the four bits is 28 % at tt, 30 % at ss_hot, 29 % at ss_cold and 66 % at
+   The largest crosstalk of the four bits is 30 % at tt, 30 % at ss_hot, 29 % at ss_cold and 69 % at
    ff_cold (``tclsh benches/decoder.tcl CORNER``). Open.
 
 Receive noise
-   Bit 2's output carries 3.30 mV rms at ss_hot (10 MHz to 20 GHz, ``tclsh benches/decoder.tcl
-   ss_hot``), against the 1.2 mV budget, and carried 2.4 mV with resistor loads. Four line buffers at
-   gains of 1.5 to 3 feed each decoder, and the mirror chain's diodes are its main sources. The noise
-   follows the gain, and the cursor over the noise rose from 6.5 to 7.0. Open.
+   Bit 2's output carries 2.4 mV rms at ss_hot (10 MHz to 20 GHz, ``tclsh benches/decoder.tcl
+   ss_hot``), against the 1.2 mV budget. Four line buffers at gains of 1.5 to 3 feed each decoder, and
+   the mirror chain's diodes are its main sources. The triode decoder loads raised it to 3.30 mV with
+   the cursor, the cursor over the noise going from 6.5 to 7.0. Open.
 
 Slicer offset coverage
-   Over 16 fixed seeds, four line buffers and a decoder put 14.8 to 17.6 mV of offset sigma on the
-   slicer input at tt, 10.7 to 13.3 mV at ss_hot, 16.9 to 19.0 mV at ss_cold and 10.3 to 16.8 mV at
-   ff_cold, and the slicer pair adds about 6.1 mV (``tclsh benches/slicer.tcl CORNER``). Attempts:
+   Over 16 fixed seeds, four line buffers and a decoder put 15.7 to 17.6 mV of offset sigma on the
+   slicer input at tt, 7.8 to 8.8 mV at ss_hot and 17.9 to 20.3 mV at ff_cold, and the slicer pair
+   adds about 6.1 mV (``tclsh benches/slicer.tcl CORNER``). Attempts:
 
    - The six-bit trim of ±39 mV covered 2.1 sigma at tt.
    - A seventh bit and a trim pair of twice the fins gave ±78 mV at 1.24 mV a step, 4.18 sigma at tt
@@ -298,11 +306,11 @@ Slicer offset coverage
      slow corners. With bit 2's former zero (3 kΩ, 100 fF) the trim covered 4.58 sigma at ss_cold
      with the decoder's reference at 2.2 kΩ and 4.78 sigma at 2.9 kΩ, bit 2 being the worst
      (24.6 and 23.5 mV).
-   - Bit 2's zero at 4.5 kΩ and 150 fF lowers its DC gain, and the trim covers 5.89, 7.50,
-     5.80 and 5.92 sigma at tt, ss_hot, ss_cold and ff_cold (``tclsh benches/slicer.tcl
-     CORNER``).
+   - Bit 2's zero at 4.5 kΩ and 150 fF lowered its DC gain, and the trim covered 5.89, 7.50, 5.80
+     and 5.92 sigma at tt, ss_hot, ss_cold and ff_cold. Neither the loads nor the zero were kept,
+     because the lane lost eye with them (see the decoder gain above).
 
-   Met at every corner.
+   Open at ff_cold, 0.01 sigma short, with no room left in the step.
 
 Slicer sampling instant over the corners
    The slicer samples 11.9, 14.7, 15.3 and 10.4 ps after ck rising at tt, ss_hot, ss_cold and
