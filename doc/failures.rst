@@ -250,9 +250,10 @@ Decoder gain and main cursor
    - The lane with both (``tclsh benches/lane.tcl CORNER``, 556 bits, this receiver with its own
      clock path) made 13 errors at tt against 2 with the resistor loads, bit 2's eye falling from 0.5
      to −49.5 mV and bits 0, 1 and 3 losing 5 to 11 mV, and 24 errors at ss_hot against 10 (eyes −17.4
-     / 3.0 / −15.3 / −0.5 mV against −10.5 / 6.2 / 0.7 / 4.5 mV). The one-bit pulse shows only the
-     cursor and one bit either side, while the lower zero (236 MHz) and the loads' swing-dependent
-     resistance act over many bits of a PRBS. Neither change was kept.
+     / 3.0 / −15.3 / −0.5 mV against −10.5 / 6.2 / 0.7 / 4.5 mV). The one-bit pulse measures only the
+     cursor and one bit either side, so it misses what a PRBS loses over longer runs. Which of the
+     two changes (a zero at 236 MHz, a load whose resistance moves with its swing) cost the eye was
+     not isolated. Neither change was kept.
 
    The main cursor through the channel is 28.9, 18.9, 15.7 and 18.8 mV on bits 0 to 3 at ss_hot
    against the 70 mV budget (``tclsh benches/decoder.tcl ss_hot``). Open.
