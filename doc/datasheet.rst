@@ -1507,11 +1507,18 @@ corner, with no eye scan:
   code. The latest line (line 3, with its 12 ps of extra length) sits at code 4, so that the data can
   still move earlier, and every other line is later by its lead on it.
 - centring: the clock path's delay per code, from the clock line's 8 GHz tone at its RX level through
-  ``rx_clkbuf``, ``rx_c2c`` and eight slicers to the slicer's sampling instant, against each bit's data
-  path, from each line's step through ``rx_linebuf`` at its deskew code and the bit's ``rx_decoder``.
-  The code puts the sampling instant on the four bits' mean eye centre. Only where the clock path's
-  range runs out do the deskew codes move earlier together.
+  ``rx_clkbuf``, ``rx_c2c`` and eight slicers (inputs at the decoder's output level) to the slicer's
+  sampling instant, against each bit's pulse centre. A one-bit pulse of each mode leaves the transmitter
+  side as line currents, runs through the channel, the pads, the modal termination, the four line
+  buffers at their deskew codes and the decoders with their slicer pairs, and its peak at the decoder
+  output, less the middle of the launched bit, is that bit's centre. The code puts the sampling instant
+  on the four bits' mean centre. Only where the clock path's range runs out do the deskew codes move
+  earlier together, and each bit then moves by its decoder output's delay change.
+- duty: ``rx_c2c``'s duty trim stays at its middle code (8).
 - trims: the slicer bench's mean offset.
+
+A step's midpoint at the decoder output, which the centring first took, put the lane's eye centres
+4 to 15 ps after the sampling instant at tt (see the design failures).
 
 The operating point comes by Newton from nodesets. The transmitter and receiver bundles find their own
 operating points first, and the lane takes their solutions as nodesets. The transient starts from the

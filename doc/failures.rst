@@ -470,7 +470,16 @@ Centring from block runs
    sets ``rx_c2c``'s delay. With the path timed in one piece, the eye centres of the lane at tt still
    sit 2.8, 3.3, 9.2 and 2.9 ps after the sampling instant, where the block runs put them within
    2.2 ps of it. A step's half-level crossing does not show how intersymbol interference moves the
-   eye centre, least of all on the lossy t2 mode. Open.
+   eye centre, least of all on the lossy t2 mode. On the current-mode receive chain the same method
+   put the eye centres 8.4 to 13.7 ps after the sampling instant at tt (``tclsh benches/lane.tcl
+   tt``). From the lane's own waveforms, the clock path came within 1.8 ps of its block run, while
+   each bit's mean data crossing came 4 to 5 ps later than the steps predicted on bits 0, 1 and 3 and
+   14.5 ps later on bit 2. Driving each mode's step into the channel moved the arrivals by about 3 ps
+   only, so most of the error is the decoder's: its zero makes a step cross early while the decoded
+   data's eye centre sits later. The centring now takes each bit's one-bit pulse peak through the
+   channel and the receive chain instead. At tt that moved the centring from code 26 to 31, the end of
+   the clock path's range, and the eye centres to 4.5 to 9.0 ps after the sampling instant. Open until
+   the clock path has range beyond the data path's at every corner.
 
 Lane at ff_cold
    The clock path (``rx_clkbuf``, ``rx_c2c`` and the slicer clock) is 11 ps shorter at ff_cold than at
