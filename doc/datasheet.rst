@@ -1013,60 +1013,40 @@ trim step without mismatch. Every run starts from held node voltages (the quiet 
 seed's first run, else the end of the run before) with the trim DACs at their new code, and a seed's
 first run lasts 16 clock periods so that its mismatch settles before the finer steps.
 
-The figures below were made with the 6-bit ``rx_trim`` (31 steps of 1.2 to 1.6 mV each way) and the
-line buffers and decoders of that trim's receiver. The 7-bit trim that replaced it (about ±110 mV) has
-not been through the whole offset bench yet. A run at tt on it, stopped after seed 1 (schematic,
-``tclsh benches/offset.tcl tt``), measured a trim step of 1.49 to 1.56 mV, so 63 steps each way cover
-about ±94 mV, and trimmed all eight slicers of seed 1 to within 1.45 mV.
+The figures below are from the 7-bit ``rx_trim`` (63 steps each way) with each consumer of ref behind
+its own ``rx_refport``. The runs at ss_cold and ff_cold had not finished when these figures were
+taken, so their columns are empty.
 
-.. list-table:: Offset at each slicer without mismatch, trim code 32, mV (schematic, ``tclsh benches/offset.tcl CORNER``)
+.. list-table:: Offset at each slicer without mismatch, trim code 64, mV (schematic, ``tclsh benches/offset.tcl CORNER``)
    :header-rows: 1
 
    * - slicer
      - tt
      - ss_hot
-     - ss_cold
-     - ff_cold
    * - 0e
-     - −0.01
-     - 0.15
-     - 0.02
-     - −0.90
+     - 0.93
+     - 0.20
    * - 0o
-     - 1.13
-     - −0.23
-     - 0.43
-     - 1.74
+     - 0.55
+     - 0.59
    * - 1e
-     - −0.01
-     - −0.77
-     - −0.01
-     - −0.01
+     - 0.06
+     - −0.73
    * - 1o
-     - 0.37
-     - −1.17
-     - −0.40
-     - 0.37
+     - 0.45
+     - −1.12
    * - 2e
-     - 0.25
-     - −1.30
-     - −0.69
-     - −0.09
+     - 0.07
+     - −0.49
    * - 2o
-     - 0.17
-     - −0.93
-     - −0.32
-     - 0.15
+     - 0.04
+     - −0.85
    * - 3e
-     - −0.01
-     - −0.77
-     - −0.02
-     - −0.01
+     - 0.06
+     - −0.73
    * - 3o
-     - 0.37
-     - −1.17
-     - −0.40
-     - 0.37
+     - 0.45
+     - −1.12
 
 .. list-table:: Quiet levels and gains without mismatch (schematic, ``tclsh benches/offset.tcl CORNER``)
    :header-rows: 1
@@ -1074,90 +1054,61 @@ about ±94 mV, and trimmed all eight slicers of seed 1 to within 1.45 mV.
    * - figure
      - tt
      - ss_hot
-     - ss_cold
-     - ff_cold
    * - quiet level at bit 0's even / odd slicer (mV)
-     - −0.56 / 1.42
-     - 0.69 / 0.92
-     - 0.09 / 1.03
-     - −1.56 / 2.03
+     - 0.52 / 0.51
+     - 0.99 / 0.99
    * - reference error δ (mV)
      - −0.07
-     - −0.35
-     - −0.11
-     - −0.03
+     - −0.36
    * - δ at bit 0's slicers (mV)
-     - 0.44
-     - 0.82
-     - 0.55
-     - 0.23
+     - 0.46
+     - 0.98
    * - trim step, mean of 8 slicers (mV)
-     - 1.26
-     - 1.56
-     - 1.25
-     - 1.27
+     - 1.51
+     - 2.25
    * - bit gain from its mode at the sources, bits 0 / 1 / 2 (V/V)
-     - 4.23 / 2.52 / 1.81
-     - 1.58 / 0.97 / 0.71
-     - 3.47 / 2.12 / 1.58
-     - 5.16 / 3.02 / 2.14
+     - 4.23 / 2.70 / 2.16
+     - 1.88 / 1.31 / 1.22
 
 Bits 1 to 3 rest at zero, because each takes two lines with each sign and the reference cancels. Bit 0
-sums all four lines against the reference, so its eye sits off centre by two terms. The reference's
-own error δ reaches both of bit 0's slicers as about −6.2δ at tt (0.44 mV), which is the mean of the
-two quiet levels. An 8 GHz ripple common to the four lines against the reference (the reference's own
-ripple and the kickback of the clock line's buffer) is sampled by the even and odd slicers at opposite
-phases of the clock, so their two quiet levels differ (by 2.0 mV at tt). A trim taken at the final
-clock phase removes both, which is why OFFSET_CAL runs again after CENTRE.
+sums all four lines against the reference, so its eye sits off centre by the reference's own error δ,
+which reaches both of bit 0's slicers as about −6.2δ at tt (0.46 mV). An 8 GHz ripple common to the
+four lines against the reference would be sampled by the even and odd slicers at opposite phases of
+the clock. With a port for each consumer the clock line's buffer no longer kicks the lines' ref, and
+the two quiet levels agree within 0.01 mV. A trim taken at the final clock phase removes what is
+left, which is why OFFSET_CAL runs again after CENTRE.
 
 .. list-table:: Trimmed offset over 16 seeds (schematic, ``tclsh benches/offset.tcl CORNER``)
    :header-rows: 1
 
    * - figure
+     - budget
      - tt
      - ss_hot
-     - ss_cold
-     - ff_cold
    * - largest residual, ``offset.residual_mv`` (mV)
-     - ≥ 17.7
-     - ≥ 16.0
-     - ≥ 16.3
-     - —
-   * - residuals beyond the measuring ramp
-     - 19
      - 10
-     - 17
-     - —
-   * - searches ended at code 0 or 63 (of 128)
-     - 34
-     - 18
-     - 33
-     - —
-   * - largest residual of the other searches (mV)
-     - 1.81
-     - 4.79
-     - 2.73
-     - —
+     - 7.54
+     - 9.32
+   * - searches ended at code 0 or 127 (of 128)
+     - 0
+     - 2
+     - 0
    * - seeds, ``offset.seeds``
      - 16
      - 16
      - 16
-     - —
-   * - trim range, 31 steps, smallest slicer (mV)
-     - 37.8
-     - 46.1
-     - 37.7
-     - —
+   * - trim range, 63 steps, smallest slicer (mV)
+     -
+     - 93.7
+     - 131.3
    * - untrimmed σ, smallest / largest slicer (mV)
-     - 23.0 / 38.9
-     - 21.5 / 35.4
-     - 22.3 / 36.1
-     - —
-   * - ngspice CPU seconds
-     - 1540
-     - 1350
-     - 1529
-     - —
+     -
+     - 27.6 / 41.5
+     - 29.0 / 44.4
+   * - ngspice CPU seconds, ``offset.cpu_s``
+     -
+     - 2034
+     - 1896
 
 .. list-table:: Untrimmed offset σ of each slicer's whole path over 16 seeds, mV (schematic, ``tclsh benches/offset.tcl CORNER``)
    :header-rows: 1
@@ -1165,65 +1116,39 @@ clock phase removes both, which is why OFFSET_CAL runs again after CENTRE.
    * - slicer
      - tt
      - ss_hot
-     - ss_cold
-     - ff_cold
    * - 0e
-     - 29.0
-     - 21.5
-     - 26.7
-     - —
+     - 36.4
+     - 37.4
    * - 0o
-     - 38.9
-     - 35.4
-     - 36.1
-     - —
+     - 36.5
+     - 29.0
    * - 1e
-     - 31.2
-     - 31.5
-     - 30.0
-     - —
+     - 38.9
+     - 42.4
    * - 1o
-     - 24.6
-     - 25.7
-     - 22.3
-     - —
+     - 27.6
+     - 32.5
    * - 2e
-     - 23.0
-     - 25.0
-     - 23.4
-     - —
+     - 41.5
+     - 44.4
    * - 2o
-     - 33.9
-     - 34.0
-     - 31.3
-     - —
-   * - 3e
-     - 23.6
-     - 28.0
-     - 24.1
-     - —
-   * - 3o
-     - 31.0
+     - 31.5
      - 34.8
-     - 29.7
-     - —
+   * - 3e
+     - 30.7
+     - 34.8
+   * - 3o
+     - 30.4
+     - 31.9
 
-The 6-bit trim does not cover ±5σ of any slicer's whole path at any corner. Its range is 31 steps each way
-(37.8, 46.1 and 37.7 mV at tt, ss_hot and ss_cold for the narrowest slicer), against a σ of 21 to
-39 mV, so it covers only about ±1.5σ. Between 18 and 34 of the 128 searches at a corner end at code 0
-or 63, so the largest residual of the offset row is set by slicers that the trim cannot reach. Where a
-residual lies beyond the measuring ramp, the σ is a lower bound. The searches that stay inside the
-range leave at most 1.8, 4.8 and 2.7 mV at tt, ss_hot and ss_cold. The row is open in the design
-failures.
+The 7-bit trim spans 2.3 to 3.4σ of the widest slicer's path, not ±5σ. At tt two of the 128 searches
+end at a range end (seed 6, slicer 0o at code 127, and seed 13, slicer 2e at code 0), and the bench
+fails there. The largest residuals (7.5 mV at tt and 9.3 mV at ss_hot) are not at a range end. They
+are slicers whose search ended at code 63, next to its first trial at code 64, several steps from
+their offset. That points to the first decision of the search, taken at code 64 after 16 clock
+periods, going the wrong way. Both rows are open in the design failures.
 
-The ff_cold run stopped at seed 8, where slicer 3o alternated its decisions over 4 of its 14 ramp
-decisions within about 4 mV of its threshold, and the trip measurement of that run refused more than
-a quarter. The measurement now takes up to a third, and ff_cold has not been run again. Over seeds 1
-to 7 of that run, 14 of 56 searches ended at code 0 or 63, one residual lies beyond the ramp (at least
-17.0 mV), and the other searches leave at most 2.1 mV, in line with the other corners.
-
-A corner costs 1350 to 1540 CPU-s of ngspice at tt, ss_hot and ss_cold, which is printed as
-``offset.cpu_s``.
+A corner costs 1896 to 2034 CPU-s of ngspice at ss_hot and tt, which is printed as ``offset.cpu_s``.
 
 Clock path
 ----------

@@ -240,7 +240,7 @@ Offset bench time step
    it moved slicer 1o's trip point from −0.40 to +0.34 mV and slicer 0e's trim step from 1.51 to
    1.39 mV (a copy of the bench over seeds 1 and 2), because the slicers' regeneration then sets the
    step. The bench keeps 2 ps, and the first run of every seed keeps its 16 periods for the seed
-   settling below. A corner still costs about 30 CPU-minutes. Open.
+   settling below. A corner still costs 1896 and 2034 CPU-s at ss_hot and tt. Open.
 
 Reference kicked by the clock tone's start
    A clock tone that starts at its mean gives the reference's filter a net charge in its first half
@@ -262,8 +262,12 @@ Trim range against the whole path
    least 16 to 18 mV against 10 mV. The searches that stay inside the range leave 1.8 to 4.8 mV. The
    path's σ must come down about 3.5 times (line-buffer and decoder pairs sized for offset), or a
    coarse offset DAC per decoder must take the rest, before this row can be met. The 7-bit trim that
-   followed spans about ±94 mV at tt (63 steps of 1.5 mV), which would cover a 39 mV σ to about
-   ±2.4σ. The offset bench has been run on it at tt for seed 1 only. Open.
+   followed spans 94 mV at tt and 131 mV at ss_hot each way (63 steps of 1.5 and 2.1 to 2.3 mV), against
+   an untrimmed σ of 28 to 42 and 29 to 44 mV. Over 16 seeds it leaves at most 7.5 mV at tt and 9.3 mV
+   at ss_hot, but two searches at tt end at code 0 or 127, so the tt run fails. Its largest residuals
+   come from searches that ended at code 63, next to the first trial at code 64, several steps from
+   their offset, which points to the first decision after 16 clock periods. The ss_cold and ff_cold
+   runs on the 7-bit trim had not finished (``tclsh benches/offset.tcl CORNER``). Open.
 
 Seed settling in the offset bench
    With mismatch the reference and its filter settle for about 3 ns after a start from the quiet
