@@ -1014,8 +1014,10 @@ seed's first run, else the end of the run before) with the trim DACs at their ne
 first run lasts 16 clock periods so that its mismatch settles before the finer steps.
 
 The figures below are from the 7-bit ``rx_trim`` (63 steps each way) with each consumer of ref behind
-its own ``rx_refport``. The runs at ss_cold and ff_cold had not finished when these figures were
-taken, so their columns are empty.
+its own ``rx_refport``. The run at ss_cold stopped in its first run without mismatch, where slicer 0o
+took only one decision in the quiet window (0.125 to 0.375 ns). The run at ff_cold had finished its
+runs without mismatch and two seeds when these figures were taken. Over those two seeds its largest
+residual is 6.5 mV (seed 1, slicer 0o) and no search ends at a range end.
 
 .. list-table:: Offset at each slicer without mismatch, trim code 64, mV (schematic, ``tclsh benches/offset.tcl CORNER``)
    :header-rows: 1
@@ -1023,30 +1025,39 @@ taken, so their columns are empty.
    * - slicer
      - tt
      - ss_hot
+     - ff_cold
    * - 0e
      - 0.93
      - 0.20
+     - 0.21
    * - 0o
      - 0.55
      - 0.59
+     - 0.58
    * - 1e
      - 0.06
      - −0.73
+     - 0.10
    * - 1o
      - 0.45
      - −1.12
+     - 0.47
    * - 2e
      - 0.07
      - −0.49
+     - −0.05
    * - 2o
      - 0.04
      - −0.85
+     - 0.18
    * - 3e
      - 0.06
      - −0.73
+     - 0.10
    * - 3o
      - 0.45
      - −1.12
+     - 0.47
 
 .. list-table:: Quiet levels and gains without mismatch (schematic, ``tclsh benches/offset.tcl CORNER``)
    :header-rows: 1
@@ -1054,21 +1065,27 @@ taken, so their columns are empty.
    * - figure
      - tt
      - ss_hot
+     - ff_cold
    * - quiet level at bit 0's even / odd slicer (mV)
      - 0.52 / 0.51
      - 0.99 / 0.99
+     - 0.31 / 0.30
    * - reference error δ (mV)
      - −0.07
      - −0.36
+     - −0.04
    * - δ at bit 0's slicers (mV)
      - 0.46
      - 0.98
+     - 0.23
    * - trim step, mean of 8 slicers (mV)
      - 1.51
      - 2.25
+     - 1.22
    * - bit gain from its mode at the sources, bits 0 / 1 / 2 (V/V)
      - 4.23 / 2.70 / 2.16
      - 1.88 / 1.31 / 1.22
+     - 4.12 / 2.39 / 1.62
 
 Bits 1 to 3 rest at zero, because each takes two lines with each sign and the reference cancels. Bit 0
 sums all four lines against the reference, so its eye sits off centre by the reference's own error δ,

@@ -266,8 +266,14 @@ Trim range against the whole path
    an untrimmed σ of 28 to 42 and 29 to 44 mV. Over 16 seeds it leaves at most 7.5 mV at tt and 9.3 mV
    at ss_hot, but two searches at tt end at code 0 or 127, so the tt run fails. Its largest residuals
    come from searches that ended at code 63, next to the first trial at code 64, several steps from
-   their offset, which points to the first decision after 16 clock periods. The ss_cold and ff_cold
-   runs on the 7-bit trim had not finished (``tclsh benches/offset.tcl CORNER``). Open.
+   their offset, which points to the first decision after 16 clock periods. The ff_cold run was
+   stopped after two seeds (largest residual 6.5 mV). Open.
+
+Offset bench at ss_cold with the merged clock path
+   At ss_cold the offset bench stops in its first run without mismatch, because slicer 0o takes only
+   one decision in the quiet window from 0.125 to 0.375 ns (``tclsh benches/offset.tcl ss_cold``).
+   The bench ran at ss_cold before ``rx_c2c`` was rebuilt with its duty trim, so the slicer clock's
+   start at that corner is the first suspect. Open.
 
 Seed settling in the offset bench
    With mismatch the reference and its filter settle for about 3 ns after a start from the quiet
