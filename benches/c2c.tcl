@@ -10,12 +10,6 @@ source [file join $here lib clock.tcl]
 set corner [spice::arguments $argv]
 set folder [spice::folder c2c $corner]
 set vdd [dict get $corner vdd]
-set failures {}
-
-proc fail {text} {
-    lappend ::failures $text
-    puts "FAIL: $text"
-}
 
 # Runs: centring codes at the middle duty code, then the duty code's ends at centring code 15
 set runs {c0 {0 8} c15 {15 8} c16 {16 8} c31 {31 8} d0 {15 0} d15 {15 15}}
@@ -73,7 +67,7 @@ foreach {tag codes} $runs {
     set result [dict get $results $tag]
     if {[dict get $result low] > 0.1 * $vdd || [dict get $result high_level] < 0.9 * $vdd} {
         puts "c2c: [format %.1f [expr {[dict get $result input] * 1e3}]] mV peak differential into rx_c2c at codes $codes"
-        fail "ck does not swing rail to rail at codes $codes ([format %.3f [dict get $result low]] to [format %.3f [dict get $result high_level]] V)"
+        spice::fail "ck does not swing rail to rail at codes $codes ([format %.3f [dict get $result low]] to [format %.3f [dict get $result high_level]] V)"
     }
 }
 
@@ -94,7 +88,7 @@ spice::figure centring_range_ps $range "code 31 less code 0, line to ck"
 spice::figure centring_step_ps [expr {$range / 31}] "mean step"
 spice::figure centring_step_mid_ps $step "code 16 less code 15"
 if {$range <= 0 || $step <= 0} {
-    fail "the delay does not rise with the centring code"
+    spice::fail "the delay does not rise with the centring code"
 }
 
 # Duty trim at centring code 15: ck rising to ckb rising, which spaces the even and odd samples
@@ -110,7 +104,7 @@ spice::figure duty_range_ps [expr {$low - $high}] "duty code 0 less code 15"
 spice::figure duty_step_ps [expr {($low - $high) / 15}] "mean step"
 set middle_skew [expr {[dict get $middle skew] * 1e12}]
 if {!($low > $middle_skew && $middle_skew > $high)} {
-    fail "the duty trim does not bring ckb earlier against ck as its code rises"
+    spice::fail "the duty trim does not bring ckb earlier against ck as its code rises"
 }
 
 # Headroom and power
@@ -127,7 +121,4 @@ spice::figure clkbuf_power_mw [dict get $middle clkbuf_mw]
 spice::figure c2c_power_mw [dict get $middle c2c_mw] "with the sixteen slicer clock inputs"
 spice::figure cpu_s [spice::cpu_seconds]
 
-if {[llength $failures]} {
-    exit 1
-}
-puts "c2c: done at [dict get $corner name]"
+spice::finish c2c $corner

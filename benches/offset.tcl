@@ -10,7 +10,6 @@ set folder [spice::folder offset $corner]
 set root [file dirname $here]
 set vdd [dict get $corner vdd]
 set half [expr {$vdd / 2.0}]
-set failures {}
 
 # Mismatch: Vth sigma of a one-fin device, and the fixed seeds
 set sigma 0.015
@@ -57,11 +56,6 @@ foreach bit {0 1 2 3} {
     foreach side {e o} clock {ck ckb} {
         lappend slicers [dict create name $bit$side bit $bit clock $clock output q$bit$side]
     }
-}
-
-proc fail {text} {
-    lappend ::failures $text
-    puts "FAIL: $text"
 }
 
 # Ports of rx_bundle, tied for a quiet receiver with its trim codes on sources
@@ -464,12 +458,12 @@ if {[catch {
             if {[dict get $result $name bound]} {
                 append line [format " %s%.1f" [expr {$residual > 0 ? ">+" : "<"}] $residual]
                 incr bounds
-                fail "seed $seed slicer $name: residual at least [format %.1f [expr {abs($residual)}]] mV, beyond the measuring ramp"
+                spice::fail "seed $seed slicer $name: residual at least [format %.1f [expr {abs($residual)}]] mV, beyond the measuring ramp"
             } else {
                 append line [format " %+.2f" $residual]
             }
             if {[offset::at_end $code]} {
-                fail "seed $seed slicer $name: the search ended at code $code, so the trim cannot reach its offset"
+                spice::fail "seed $seed slicer $name: the search ended at code $code, so the trim cannot reach its offset"
             }
         }
         puts $line
@@ -504,8 +498,4 @@ foreach slicer $slicers {
 }
 spice::figure cpu_s [spice::cpu_seconds] "ngspice CPU seconds of the whole bench"
 
-if {[llength $failures]} {
-    puts "offset: [llength $failures] failures at [dict get $corner name]"
-    exit 1
-}
-puts "offset: passed at [dict get $corner name]"
+spice::finish offset $corner

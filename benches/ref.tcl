@@ -5,17 +5,11 @@ source [file join [file dirname [info script]] lib spice.tcl]
 
 set corner [spice::arguments $argv]
 set folder [spice::folder ref $corner]
-set failures {}
 
 # Clock line at the RX end: 8 GHz, 44 mV around the 111 mV mean, 35 Ohm source
 set mean 0.111
 set swing 0.044
 set stop 8n
-
-proc fail {text} {
-    lappend ::failures $text
-    puts "FAIL: $text"
-}
 
 # Pulse behind 70 Ohm into a term70, so the line end has the clock line's 35 Ohm
 proc line {name node low high delay width period} {
@@ -99,16 +93,12 @@ spice::figure tail2_vsd [dict get $values tail2_vsd] "mirror stage tail"
 spice::figure pair_vsg [dict get $values pair_vsg] "input pair"
 spice::figure pair_vsd [dict get $values pair_vsd] "input pair, feedback side"
 
-if {abs([dict get $values error_mv]) > 1} { fail "error [dict get $values error_mv] mV is above 1 mV" }
-if {[dict get $values ripple_mv] > 0.25} { fail "ripple [dict get $values ripple_mv] mV is above 0.25 mV" }
-if {[dict get $values settle_ns] > 4} { fail "settling [dict get $values settle_ns] ns is above 4 ns" }
+if {abs([dict get $values error_mv]) > 1} { spice::fail "error [dict get $values error_mv] mV is above 1 mV" }
+if {[dict get $values ripple_mv] > 0.25} { spice::fail "ripple [dict get $values ripple_mv] mV is above 0.25 mV" }
+if {[dict get $values settle_ns] > 4} { spice::fail "settling [dict get $values settle_ns] ns is above 4 ns" }
 foreach name {tail1_vsd tail2_vsd pair_vsd} {
-    if {[dict get $values $name] < 0.1} { fail "$name [dict get $values $name] V is below 0.1 V" }
+    if {[dict get $values $name] < 0.1} { spice::fail "$name [dict get $values $name] V is below 0.1 V" }
 }
-if {[dict get $values pair_vsg] > 0.4} { fail "input pair Vsg [dict get $values pair_vsg] V is above 0.4 V" }
+if {[dict get $values pair_vsg] > 0.4} { spice::fail "input pair Vsg [dict get $values pair_vsg] V is above 0.4 V" }
 
-if {[llength $failures]} {
-    puts "ref: [llength $failures] failures at [dict get $corner name]"
-    exit 1
-}
-puts "ref: passed at [dict get $corner name]"
+spice::finish ref $corner

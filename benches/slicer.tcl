@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] lib receive.tcl]
 
 set corner [spice::arguments $argv]
 set folder [spice::folder slicer $corner]
-set failures {}
 set vdd [dict get $corner vdd]
 set half [expr {$vdd / 2.0}]
 
@@ -36,11 +35,6 @@ set pairs {
 set edge_start 15e-12
 set edge_step 1.5e-12
 set edge_time 10e-12
-
-proc fail {text} {
-    lappend ::failures $text
-    puts "FAIL: $text"
-}
 
 proc measure_start {cycle} {
     return [expr {($::settle + $cycle) * $::period}]
@@ -449,11 +443,8 @@ set headroom [spice::values [spice::run $folder headroom "rx_slicer with its clo
 spice::figure slicer_pair_vsg_v [dict get $headroom pair_vsg] "clock high, inputs at [format %.2f $common] V"
 
 # Checks against the block targets
-if {$step_min <= 0} { fail "trim is not monotonic: steps $steps mV" }
-if {$step_max > 2.0} { fail "trim step $step_max mV is above 2 mV" }
-if {$clock_to_q > $period / 2 * 1e12} { fail "clock to q $clock_to_q ps is longer than half a period" }
-if {$duty_error > 2.0} { fail "rx_c2c duty error $duty_error ps is above 2 ps" }
-if {[llength $failures]} {
-    exit 1
-}
-puts "slicer: pass"
+if {$step_min <= 0} { spice::fail "trim is not monotonic: steps $steps mV" }
+if {$step_max > 2.0} { spice::fail "trim step $step_max mV is above 2 mV" }
+if {$clock_to_q > $period / 2 * 1e12} { spice::fail "clock to q $clock_to_q ps is longer than half a period" }
+if {$duty_error > 2.0} { spice::fail "rx_c2c duty error $duty_error ps is above 2 ps" }
+spice::finish slicer $corner

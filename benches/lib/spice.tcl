@@ -5,6 +5,8 @@ namespace eval spice {
     variable override_keys {process vdd temp rscale cscale wirex}
     # CPU seconds of every ngspice run of this bench, by deck name
     variable cpu {}
+    # failures of a block bench's own checks
+    variable failures {}
 }
 
 # Corner of this run, from signoff's environment or the locked table
@@ -411,4 +413,22 @@ proc spice::figure {name value {note ""}} {
         append line "   ($note)"
     }
     puts $line
+}
+
+# Print a failed check of a block bench and keep it for the summary
+proc spice::fail {text} {
+    variable failures
+    lappend failures $text
+    puts "FAIL: $text"
+}
+
+# Summary line of a block bench, and a non-zero exit when a check failed
+proc spice::finish {bench corner} {
+    variable failures
+    set name [dict get $corner name]
+    if {[llength $failures]} {
+        puts "$bench: [llength $failures] failures at $name"
+        exit 1
+    }
+    puts "$bench: passed at $name"
 }
