@@ -55,7 +55,9 @@ Review of the plan
        lines' mean. The lane starts the reference from its settled value.
      - ``benches/ref.tcl`` prints the error, ripple and settling. The lane sets ``.ic`` on the reference
        nodes. ``benches/offset.tcl`` first runs the receive chain without mismatch and prints the
-       offset at every slicer, the reference error and its share at bit 0's slicers.
+       offset at every slicer, the reference error and its share at bit 0's slicers. Each consumer
+       of the reference has its own RC port (``rx_refport``), so no line buffer's kickback reaches
+       the others.
    * - R6
      - The budget assumed 20 mV of ISI and 5 mV from aggressors, well below what the channel gives.
      - blocks the eye and model rows
@@ -183,9 +185,10 @@ Revision after the first lane
        against the 6 ps drift row.
      - blocks the drift goal
      - The untracked CMOS delay's span comes down to 2 ps or less.
-     - ``benches/drift.tcl`` prints every term with its span at all four corners. The row is still
-       missed: ``rx_c2c`` alone spans about 35 ps and the slicer's sampling instant about 8 ps, and the
-       clock-to-data delay spans 39 ps against 6 ps (see the datasheet's clock path section).
+     - ``benches/drift.tcl`` prints every term with its span at all four corners. ``rx_c2c``'s gain
+       stages are current-limited from a constant-gm bias, which halved the untracked span from 43.2
+       to 23.4 ps (``rx_c2c`` 16.0 ps, the slicer's sampling instant 7.4 ps). The row is still missed:
+       the clock-to-data delay spans 20.3 ps against 6 ps (see the datasheet's clock path section).
    * - R17
      - A 300 UI lane at today's cost per point takes about 30 CPU-minutes, and the TX bias was still
        settling inside the counted window.
