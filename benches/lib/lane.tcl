@@ -17,6 +17,10 @@ namespace eval lane {
     variable floor_code 4
     # line buffer codes whose delay is simulated; the others are interpolated
     variable measured_codes {0 4 8 12 16 20 24 28 31}
+    # centring codes whose clock path is simulated
+    # rx_c2c's input coupling (50 kOhm, 20 fF) settles for about 1 ns after the tone starts, and its
+    # delay at ss_hot read 20 ps short at 0.2 ns, so each code runs 1.9 ns and is timed over three cycles after 1.2 ns.
+    variable clock_codes {0 8 16 24 31}
     # time step control of the lane transient
     # The trapezoidal rule at a 2 ps largest step follows a 0.5 ps Gear run as closely as Gear at
     # 1 ps does (0.6 mV on the decoded bits, 0.2 ps on the slicer clock), at about half the points.
@@ -559,10 +563,9 @@ Cidle idle 0 {50f*cscale}
 # The clock line's own 8 GHz tone at its RX level and swing drives rx_clkbuf, which is loaded by
 # rx_c2c and its eight slicers as in the lane, because both the load and the tone's swing move
 # rx_c2c's and rx_clkbuf's delays by several ps against a step into a slicer pair. The tone's
-# mean is the operating point's input, so rx_c2c's AC coupling starts settled and a few cycles
-# at each code serve.
+# mean is the operating point's input.
 proc lane::clock_path {corner folder clock} {
-    variable measured_codes
+    variable clock_codes
     variable period
     set mean [dict get $clock mean]
     set amplitude [dict get $clock amplitude]
@@ -595,12 +598,12 @@ vinputb inputn 0 {0.27*vdd - 0.005}
     }
     append body ".options rshunt=1e9\n.control\nset noaskquit\noptran 1 1 1 0 1n 0\n"
     set names {}
-    foreach code $measured_codes {
-        append body "[deskew::set_code $corner $code]tran 1p 0.7n\nlet din = v(in)-v(ref)\nlet dout = v(ckp)-v(ckn)\n"
-        append body "meas tran ck_low_c$code min v(ck) from=0.2n to=0.7n\nmeas tran ck_high_c$code max v(ck) from=0.2n to=0.7n\n"
+    foreach code $clock_codes {
+        append body "[deskew::set_code $corner $code]tran 1p 1.9n\nlet din = v(in)-v(ref)\nlet dout = v(ckp)-v(ckn)\n"
+        append body "meas tran ck_low_c$code min v(ck) from=1.2n to=1.9n\nmeas tran ck_high_c$code max v(ck) from=1.2n to=1.9n\n"
         foreach cycle {1 2 3} {
             set tag c${code}_$cycle
-            append body "meas tran tin_$tag when din=0 rise=$cycle td=0.2n\nmeas tran tout_$tag when dout=0 rise=1 td=tin_$tag\n"
+            append body "meas tran tin_$tag when din=0 rise=$cycle td=1.2n\nmeas tran tout_$tag when dout=0 rise=1 td=tin_$tag\n"
             append body "let buf_$tag = (tout_$tag - tin_$tag)*1e12\necho \"buf_$tag = \$&buf_$tag\"\n"
             append body "if ck_low_c$code < [expr {0.2 * $half}] & ck_high_c$code > [expr {1.8 * $half}]\n"
             append body "meas tran tck_$tag when v(ck)=$half rise=1 td=tout_$tag\n"
@@ -614,7 +617,7 @@ vinputb inputn 0 {0.27*vdd - 0.005}
 
     # rx_c2c must swing rail to rail at every code, else the path has no slicer clock
     set clocked 1
-    foreach code $measured_codes {
+    foreach code $clock_codes {
         foreach cycle {1 2 3} {
             if {![dict exists $values path_c${code}_$cycle]} {
                 set clocked 0
@@ -623,7 +626,7 @@ vinputb inputn 0 {0.27*vdd - 0.005}
     }
     set buf {}
     set path {}
-    foreach code $measured_codes {
+    foreach code $clock_codes {
         foreach tag [expr {$clocked ? {buf path} : {buf}}] {
             set sum 0.0
             foreach cycle {1 2 3} {
@@ -632,9 +635,9 @@ vinputb inputn 0 {0.27*vdd - 0.005}
             dict set $tag $code [expr {$sum / 3.0e12}]
         }
     }
-    set result [dict create clkbuf [interpolate $measured_codes $buf]]
+    set result [dict create clkbuf [interpolate $clock_codes $buf]]
     if {$clocked} {
-        dict set result path [interpolate $measured_codes $path]
+        dict set result path [interpolate $clock_codes $path]
     }
     return $result
 }
