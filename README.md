@@ -44,7 +44,7 @@ cscale 0.8).
 decision after 4 ns, 556 decoded bits in all. Its codes come from block runs at the same corner, not
 yet from the controller trained on the model.
 
-LANE_TABLE
+The lane's errors, bits compared, eyes, energy and CPU seconds per UI at each corner are in the datasheet's lane section, with the run that made them.
 
 A transistor run proves no low error rate: the lane compares a few hundred bits per decoded bit, and
 ngspice's devices are silent in transient. Rates at 1e-12 come from the model and are estimates with
@@ -58,7 +58,7 @@ the noise and jitter they assume.
 | deskew range (ps) | 34.1 | 39.5 | 40.1 | 28.9 | `deskew_range` ≥ 24, met | `benches/deskew.tcl` |
 | clock line mean less data mean (mV) | −0.17 | −0.62 | −0.42 | +0.01 | `clock_mean_match` ±1, met | `benches/tx.tcl` |
 | clock-to-decoded-data delay, codes trained at tt (ps) | 1.2 | 24.6 | 18.6 | −14.4 | drift ≤ 6 over the corners: 39.0, pending | `benches/drift.tcl` |
-| worst residual slicer offset after trim, 16 seeds (mV) | OFFSET_TT | OFFSET_SH | OFFSET_SC | OFFSET_FF | `offset_residual` ≤ 10, pending | `benches/offset.tcl` |
+| worst residual slicer offset after trim, 16 seeds (mV) | 7.54 (2 searches at a range end) | 9.32 | stops in its first run | not run past 2 seeds | `offset_residual` ≤ 10, pending | `benches/offset.tcl` |
 
 ### Model
 
@@ -94,7 +94,7 @@ simulates. Each run writes into its own folder under `build/runs/BENCH/`, named 
 
 `.ci/run` installs what the tests use, creates the Python environment, calls `make test` and prints its
 wall time. CI runs every bench at all four corners in parallel under `signoff`: six lane runs (four
-corners and the two doubled-load rows), four offset and drift runs, and the short benches. CI_TIME
+corners and the two doubled-load rows), four offset and drift runs, and the short benches.
 
 ## Sign-off
 
