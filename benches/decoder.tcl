@@ -28,21 +28,6 @@ proc note {text} {
     puts "note: $text"
 }
 
-# Settings of each bit's decoder, as the receiver bundle gives them
-proc decoder_settings {} {
-    set handle [open [file join $spice::root cells levels rx_bundle.sp]]
-    set text [read $handle]
-    close $handle
-    set settings {}
-    foreach bit {0 1 2 3} {
-        if {![regexp -line "^Xdec$bit .* rx_decoder(.*)\$" $text -> values]} {
-            error "rx_bundle has no decoder for bit $bit"
-        }
-        lappend settings [string trim $values]
-    }
-    return $settings
-}
-
 # Code sources at one deskew code per line
 proc code_sources {} {
     global codes corner
@@ -64,7 +49,7 @@ proc receiver {} {
         set pins [lmap bit {0 1 2 3 4} {string cat code${line}_ $bit}]
         append text "Xline$line in$line ref $pins o${line}p o${line}n vddbuf 0 rx_linebuf\n"
     }
-    foreach bit {0 1 2 3} mode $modes settings [decoder_settings] {
+    foreach bit {0 1 2 3} mode $modes settings [spice::decoder_settings] {
         set pins {}
         foreach line {1 2 3 4} sign [dict get $hadamard $mode] {
             lappend pins {*}[expr {$sign > 0 ? "o${line}p o${line}n" : "o${line}n o${line}p"}]

@@ -363,21 +363,6 @@ proc mismatched {cell name} {
     return [receive::mismatched $text $cell $name]
 }
 
-# Settings of each bit's decoder, as the receiver bundle gives them
-proc decoder_settings {} {
-    set handle [open [file join $spice::root cells levels rx_bundle.sp]]
-    set text [read $handle]
-    close $handle
-    set settings {}
-    foreach bit {0 1 2 3} {
-        if {![regexp -line "^Xdec$bit .* rx_decoder(.*)\$" $text -> values]} {
-            error "rx_bundle has no decoder for bit $bit"
-        }
-        lappend settings [string trim $values]
-    }
-    return $settings
-}
-
 proc path_offsets {seeds} {
     global corner folder common
     set hadamard {t0 {1 1 1 1} t1 {1 1 -1 -1} t2 {1 -1 1 -1} t3 {1 -1 -1 1}}
@@ -396,7 +381,7 @@ proc path_offsets {seeds} {
             append body "vline$line drive$line 0 0.222\nrline$line drive$line in$line {70*rscale}\nXterm$line in$line vdd 0 term70\n"
             append body "Xline$line in$line ref 0 0 0 0 0 o${line}p o${line}n vdd 0 rx_linebuf_$line\n"
         }
-        foreach bit {0 1 2 3} mode {t0 t1 t2 t3} settings [decoder_settings] {
+        foreach bit {0 1 2 3} mode {t0 t1 t2 t3} settings [spice::decoder_settings] {
             set pins {}
             foreach line {1 2 3 4} sign [dict get $hadamard $mode] {
                 lappend pins {*}[expr {$sign > 0 ? "o${line}p o${line}n" : "o${line}n o${line}p"}]

@@ -126,3 +126,13 @@ def test_garbled_solution_fails(tmp_path, text):
     script = "".join(f"source {{{LIBRARY / 'spice.tcl'}}}\n") + f"spice::read_solution {{{path}}}\n"
     result = subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
+
+
+def test_decoder_settings_follow_the_bundle():
+    print("reading each bit's decoder settings from the receiver bundle")
+    settings = tcl("foreach item [spice::decoder_settings] {puts $item}\n")[:4]
+    assert len(settings) == 4
+    for item in settings:
+        assert {word.split("=")[0] for word in item.split()} == {"rshunt", "rdeg", "cdeg"}
+    assert settings[1] == settings[3]
+    assert settings[2] != settings[0]

@@ -331,24 +331,30 @@ proc lane::operating_point {corner folder streams codes} {
     return $total
 }
 
+# Channel with every line's terminations and pads, the modal network at the bundle's RX end
+proc lane::channel_ends {supply} {
+    variable root
+    set text ".include \"[file join $root channel channel.sp]\"\n"
+    foreach node {t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 rc ra1 ra2 ra3 ra4} {
+        append text "Xterm_$node $node $supply 0 term70\nXpad_$node $node $supply 0 pad_esd\n"
+    }
+    foreach node {r1 r2 r3 r4} {
+        append text "Xpad_$node $node $supply 0 pad_esd\n"
+    }
+    append text "Xtermnet r1 r2 r3 r4 $supply 0 rx_termnet\n"
+    append text "Xchannel t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 r1 r2 r3 r4 rc ra1 ra2 ra3 ra4 0 channel\n"
+    return $text
+}
+
 # Arrival of each data line's edges and of the clock line's 8 GHz tone at the RX pads
 # A data line takes a current step behind its termination, one line at a time, and arrives when it
 # reaches half its final level. The clock line carries the clock cells' current (1.1 to 5.1 mA at
 # rscale 1) at 8 GHz and arrives where it crosses its own mean. Its phase delay at 8 GHz is about
 # 5 ps shorter than a step's, which is why the clock line is not timed by a step.
 proc lane::arrivals {corner folder} {
-    variable root
     variable period
     set body [spice::header $corner][spice::cells]
-    append body ".include \"[file join $root channel channel.sp]\"\n.options klu\nVdd vdd 0 {vdd}\n"
-    foreach node {t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 rc ra1 ra2 ra3 ra4} {
-        append body "Xterm_$node $node vdd 0 term70\nXpad_$node $node vdd 0 pad_esd\n"
-    }
-    foreach node {r1 r2 r3 r4} {
-        append body "Xpad_$node $node vdd 0 pad_esd\n"
-    }
-    append body "Xtermnet r1 r2 r3 r4 vdd 0 rx_termnet\n"
-    append body "Xchannel t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 r1 r2 r3 r4 rc ra1 ra2 ra3 ra4 0 channel\n"
+    append body ".options klu\nVdd vdd 0 {vdd}\n[channel_ends vdd]"
 
     # drive one data line with a 10 ps current step behind its termination
     set arrivals {}
@@ -451,22 +457,14 @@ proc lane::path_delays {corner folder name title circuit outputs} {
 # at the decoder outputs it came 4 to 15 ps early against the lane's own eye centres, most on t2,
 # whose channel loss and decoder zero are the largest.
 proc lane::pulse_centres {corner folder deskew} {
-    variable root
     variable ui
     set hadamard {{1 1 1 1} {1 1 -1 -1} {1 -1 1 -1} {1 -1 -1 1}}
     set settle 1.0e-9
     set spacing 1.0e-9
     set stop [expr {$settle + 4 * $spacing}]
-    set body "[spice::header $corner][spice::cells]\n.include \"[file join $root channel channel.sp]\"\n"
+    set body "[spice::header $corner][spice::cells]"
     append body "vtx vddtx 0 {vdd}\nvbuffers vddbuf 0 {vdd}\nvdecoders vdddec 0 {vdd}\nvslicers vddslice 0 {vdd}\n"
-    foreach node {t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 rc ra1 ra2 ra3 ra4} {
-        append body "Xterm_$node $node vddtx 0 term70\nXpad_$node $node vddtx 0 pad_esd\n"
-    }
-    foreach node {r1 r2 r3 r4} {
-        append body "Xpad_$node $node vddtx 0 pad_esd\n"
-    }
-    append body "Xtermnet r1 r2 r3 r4 vddtx 0 rx_termnet\n"
-    append body "Xchannel t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 r1 r2 r3 r4 rc ra1 ra2 ra3 ra4 0 channel\n"
+    append body [channel_ends vddtx]
     append body "Iclock 0 tc {3.1m*vdd/0.7/rscale}\nvref vddref 0 {vdd}\nXref rc ref vddref 0 rx_ref\n"
 
     # line currents: I0 plus IU*(1 + T*d) for each bit, every bit low but the one pulsed
@@ -496,7 +494,7 @@ proc lane::pulse_centres {corner folder deskew} {
         set pins [lmap bit {0 1 2 3 4} {expr {($code >> $bit) & 1 ? "vddbuf" : "0"}}]
         append body "Xline$line r$line ref $pins o${line}p o${line}n vddbuf 0 rx_linebuf\n"
     }
-    foreach bit {0 1 2 3} row $hadamard settings [decoder_settings] {
+    foreach bit {0 1 2 3} row $hadamard settings [spice::decoder_settings] {
         set pins {}
         foreach line {1 2 3 4} sign $row {
             lappend pins {*}[expr {$sign > 0 ? "o${line}p o${line}n" : "o${line}n o${line}p"}]
@@ -522,22 +520,6 @@ proc lane::pulse_centres {corner folder deskew} {
     return [lmap name $names {expr {[dict get $values $name] * 1e-12}}]
 }
 
-# Settings of each bit's decoder, as the receiver bundle gives them
-proc lane::decoder_settings {} {
-    variable root
-    set handle [open [file join $root cells levels rx_bundle.sp]]
-    set text [read $handle]
-    close $handle
-    set settings {}
-    foreach bit {0 1 2 3} {
-        if {![regexp -line "^Xdec$bit .* rx_decoder(.*)\$" $text -> values]} {
-            error "rx_bundle has no decoder for bit $bit"
-        }
-        lappend settings [string trim $values]
-    }
-    return $settings
-}
-
 # Data path delay per code: rx_linebuf loaded by the four decoders, each with its own bit's settings
 # and a slicer pair, to the line buffer's output and to each decoder's
 proc lane::data_path {corner folder} {
@@ -549,7 +531,7 @@ Ridlen outn idle {100k*rscale}
 Cidle idle 0 {50f*cscale}
 "
     set outputs {buf outp outn}
-    foreach bit {0 1 2 3} settings [decoder_settings] {
+    foreach bit {0 1 2 3} settings [spice::decoder_settings] {
         set inputs [lrepeat 8 idle]
         set inputs [lreplace $inputs [expr {2 * $bit}] [expr {2 * $bit + 1}] outp outn]
         append circuit "Xdec$bit $inputs d${bit}p d${bit}n vdddec 0 rx_decoder $settings\n"

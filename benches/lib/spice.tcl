@@ -432,3 +432,19 @@ proc spice::finish {bench corner} {
     }
     puts "$bench: passed at $name"
 }
+
+# Settings of each bit's decoder, as the receiver bundle gives them
+proc spice::decoder_settings {} {
+    variable root
+    set handle [open [file join $root cells levels rx_bundle.sp]]
+    set text [read $handle]
+    close $handle
+    set settings {}
+    foreach bit {0 1 2 3} {
+        if {![regexp -line "^Xdec$bit .* rx_decoder(.*)\$" $text -> values]} {
+            error "rx_bundle has no decoder for bit $bit"
+        }
+        lappend settings [string trim $values]
+    }
+    return $settings
+}
