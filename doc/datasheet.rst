@@ -977,6 +977,42 @@ The toggling line's own kickback (1.7 to 2.8 mV at its port for a 120 mV swing) 
 line. It acts on that line as a gain loss of about 2 % with a 0.5 ns tail, and it reaches the other
 lines only as the ripple row at a quiet line's port shows.
 
+Each crossed corner was run once, outside CI, through the reference bench
+(``tclsh benches/ref.tcl CORNER KEY=VALUE ...``, schematic).
+
+.. list-table:: Reference at crossed corners (schematic, ``tclsh benches/ref.tcl``)
+   :header-rows: 1
+
+   * - figure
+     - ss, 0 °C, 0.735 V
+     - ff, 105 °C, 0.665 V
+     - tt, rscale 0.8, cscale 1.2
+     - tt, rscale 1.2, cscale 0.8
+   * - error (mV)
+     - −0.12
+     - −0.02
+     - −0.15
+     - −0.09
+   * - ripple at a quiet line's port (mV)
+     - 0.082
+     - 0.67
+     - 0.078
+     - 0.066
+   * - settling (ns)
+     - 4.14
+     - 4.03
+     - 4.24
+     - 2.98
+   * - input pair Vsd, feedback side (V)
+     - 0.183
+     - 0.069
+     - 0.162
+     - 0.137
+
+The error stays within 0.15 mV at every crossing. Settling misses 4 ns by up to 0.24 ns at three of
+them, like the slow corners, and at ff with 105 °C and 0.665 V the ripple misses 0.25 mV and the input
+pair's Vsd falls to 0.07 V, below the 0.1 V the bench asks of it.
+
 Receive-chain offset and trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

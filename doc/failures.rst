@@ -598,6 +598,15 @@ Centring from block runs
    the clock path's range, and the eye centres to 4.5 to 9.0 ps after the sampling instant. Open until
    the clock path has range beyond the data path's at every corner.
 
+Lane clock path timed before its coupling settled
+   With ``rx_c2c``'s current-limited gain stages, the lane at ss_hot sampled about 20 ps after the
+   eye centres, and all four bits erred (85 errors in 552 bits, ``tclsh benches/lane.tcl ss_hot``).
+   Its clock path block run timed each centring code from 0.2 ns after the tone started, while
+   ``rx_c2c``'s input coupling (50 kΩ, 20 fF) settles over about 1 ns, and the limited stages read
+   several ps short at ss_hot before it has. Each centring code now runs 1.9 ns and is timed after
+   1.2 ns, at five codes instead of nine to hold the cost. The clock path and drift benches keep the
+   short settling and are listed open under the clock path.
+
 Lane at ff_cold
    The clock path (``rx_clkbuf``, ``rx_c2c`` and the slicer clock) is 11 ps shorter at ff_cold than at
    tt, while the data path barely moves, so even at centring code 31 with the data four codes earlier
