@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
+source [file join $here lib nodeset.tcl]
 source [file join $here lib offset.tcl]
 
 set corner [spice::arguments $argv]
@@ -95,22 +96,6 @@ proc trim_bits {} {
     return $bits
 }
 
-# Cell text as the bench library includes it
-proc cell_text {} {
-    global root
-    if {[info exists ::env(SIGNOFF_NETLIST)]} {
-        set paths [list $::env(SIGNOFF_NETLIST)]
-    } else {
-        set paths [lsort [glob -directory [file join $root cells] *.sp]]
-    }
-    set text ""
-    foreach path $paths {
-        set handle [open $path]
-        append text [read $handle] \n
-        close $handle
-    }
-    return $text
-}
 
 # Models, cells and receiver, for one seed (0 is without mismatch)
 proc circuit {seed} {
@@ -392,7 +377,7 @@ set probe_code [expr {$offset::middle + 8}]
 
 # Cells with mismatch on every device, drawn by each seed's header
 set handle [open [file join $folder mismatch_cells.sp] w]
-puts $handle [offset::mismatch [cell_text] $sigma]
+puts $handle [offset::mismatch [offset::cell_text $root] $sigma]
 close $handle
 
 puts "offset: receive path of one bundle at [dict get $corner name], TX quiet, lines at [format %.0f [expr {$mean * 1e3}]] mV, clock line [format %.0f [expr {$clock_amplitude * 1e3}]] mV at 8 GHz"

@@ -321,3 +321,28 @@ def test_trip_tolerates_a_dither_of_a_quarter(tmp_path):
     print("eight of 20 on the wrong side must fail")
     with pytest.raises(RuntimeError, match="wrong side"):
         tcl(tmp_path, f"offset::trip {{{' '.join(map(str, inputs))}}} {{{' '.join(map(str, decisions))}}}")
+
+
+def test_cell_text_follows_the_include_lines_of_signoff_netlist(tmp_path):
+    print("reading the cells through a netlist of .include lines, as signoff gives it")
+    cell = tmp_path / "cell.sp"
+    cell.write_text(".subckt inv a y vdd vss\nNp y a vdd vdd pmos_lvt nfin=4\nNn y a vss vss nmos_lvt nfin=2 nf=2\n.ends inv\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* The cells of bench offset\n.include \"{cell}\"\n")
+    nodeset = LIBRARY.parent / "nodeset.tcl"
+    body = (f"source {nodeset}\nset ::env(SIGNOFF_NETLIST) {netlist}\n"
+            "puts [offset::mismatch [offset::cell_text /nonexistent] 0.015]\n")
+    lines = tcl(tmp_path, body).split("\n")
+    devices = [line for line in lines if line.startswith("N")]
+    assert len(devices) == 2
+    assert "0.015/sqrt((4))" in devices[0]
+    assert "0.015/sqrt((2)*(2))" in devices[1]
+
+
+def test_cell_text_fails_on_a_missing_include(tmp_path):
+    print("refusing a netlist whose .include names no file")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".include \"/nonexistent/cell.sp\"\n")
+    nodeset = LIBRARY.parent / "nodeset.tcl"
+    with pytest.raises(RuntimeError):
+        tcl(tmp_path, f"source {nodeset}\nset ::env(SIGNOFF_NETLIST) {netlist}\nputs [offset::cell_text /x]\n")

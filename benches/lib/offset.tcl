@@ -45,6 +45,21 @@ proc offset::mismatch {text sigma} {
     return [join $result \n]
 }
 
+# Cell text as the bench library includes it, with every .include line replaced by its file
+# Under signoff the netlist is a list of .include lines, one a cell.
+proc offset::cell_text {root} {
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        set paths [list $::env(SIGNOFF_NETLIST)]
+    } else {
+        set paths [lsort [glob -directory [file join $root cells] *.sp]]
+    }
+    set text ""
+    foreach path $paths {
+        append text [nodeset::expand $path] \n
+    }
+    return $text
+}
+
 # Majority of an odd number of slicer decisions, each 0 or 1
 proc offset::majority {decisions} {
     set count [llength $decisions]
