@@ -318,7 +318,15 @@ Offset bench at ss_cold with the merged clock path
    At ss_cold the offset bench stops in its first run without mismatch, because slicer 0o takes only
    one decision in the quiet window from 0.125 to 0.375 ns (``tclsh benches/offset.tcl ss_cold``).
    The bench ran at ss_cold before ``rx_c2c`` was rebuilt with its duty trim, so the slicer clock's
-   start at that corner is the first suspect. Open.
+   start at that corner is the first suspect. With ``rx_c2c``'s current-limited gain stages it stops
+   the same way at tt, under signoff's netlist as from the cells (``SIGNOFF_CORNER=tt``, run once
+   outside CI). Those stages and their input coupling settle over about 1 ns, later than the quiet
+   window. Open.
+
+Offset bench under signoff's netlist
+   Under signoff the bench read no transistor to give its mismatch, because signoff's netlist is a
+   list of ``.include`` lines, one a cell, and the bench read that file alone. It now replaces every
+   ``.include`` line by its file before it draws the mismatch.
 
 Seed settling in the offset bench
    With mismatch the reference and its filter settle for about 3 ns after a start from the quiet
