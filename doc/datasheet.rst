@@ -1526,96 +1526,91 @@ The operating point comes by Newton from nodesets. The transmitter and receiver 
 operating points first, and the lane takes their solutions as nodesets. The transient starts from the
 lane's solution, with the trapezoidal rule and a 2 ps largest step.
 
-.. list-table:: Lane at tt (schematic, ``tclsh benches/lane.tcl tt``)
-   :header-rows: 1
+Every lane corner below comes from one CI run of ``signoff run signoff/amamode.toml`` (bench lane),
+which runs the four corners and the two doubled-load rows beside the other benches, eight ngspice runs
+at a time. Each compares 139 decisions on each decoded bit (138 where the latency is one UI longer).
+A run of 556 bits shows whether the lane works, not its error rate.
 
-   * - bit
-     - errors
-     - bits compared
-     - eye at the sampling instant
-     - eye width
-     - eye centre after the sampling instant
-     - EOF
-   * - 0 (t0)
-     - 0
-     - 139
-     - 51.4 mV
-     - 0.82 UI
-     - 2.8 ps
-     - 0.88
-   * - 1 (t1)
-     - 0
-     - 139
-     - 49.1 mV
-     - 0.90 UI
-     - 3.3 ps
-     - 0.87
-   * - 2 (t2)
-     - 0
-     - 139
-     - 22.9 mV
-     - 0.77 UI
-     - 9.2 ps
-     - 0.67
-   * - 3 (t3)
-     - 0
-     - 139
-     - 49.7 mV
-     - 0.90 UI
-     - 2.9 ps
-     - 0.86
-
-The codes at tt are deskew 18, 18, 4 and 18 for lines 1 to 4, centring 25 and trim 32. The block runs
-put the four eye centres within 2.2 ps of the sampling instant, and the lane shows them 2.8 to 9.2 ps
-later (see the design failures). The lane draws 17.2 mW in the transmitter and 13.7 mW in the receiver,
-0.483 pJ per decoded bit. The TX current is 24.58 mA at both ends of the compared window (0.013 %
-change). A run of 556 bits shows that the lane works, not its error rate.
-
-.. image:: plots/lane_eyes_tt.png
-
-.. list-table:: Cost of the lane bench (schematic, ngspice's own CPU time, ``tclsh benches/lane.tcl CORNER``)
+.. list-table:: The lane per corner (schematic, ``signoff run signoff/amamode.toml``, bench lane)
    :header-rows: 1
 
    * - corner
-     - block runs
-     - operating point
-     - transient
-     - per UI
-     - whole bench
+     - errors / bits compared
+     - worst eye at the sampling instant
+     - worst eye width
+     - eyes at the sampling instant, bits 0 to 3 (mV)
+     - codes (deskew lines 1 to 4, centring)
+     - energy (pJ/bit)
+     - CPU-s per UI / whole bench
    * - tt
-     - 144 CPU-s
-     - 5.9 CPU-s
-     - 520 CPU-s
-     - 2.48 CPU-s
-     - 672 CPU-s
-   * - ff_cold
-     - 150 CPU-s
-     - 7.6 CPU-s
-     - 551 CPU-s
-     - 2.62 CPU-s
-     - 710 CPU-s
+     - 0 / 556
+     - 11.4 mV
+     - 0.35 UI
+     - 80.3 / 59.1 / 11.4 / 55.4
+     - 16, 16, 4, 16; 15
+     - 0.412
+     - 4.76 / 1618
    * - ss_hot
-     - 129 CPU-s
-     - 3.9 CPU-s
-     - 466 CPU-s
-     - 2.22 CPU-s
-     - 601 CPU-s
+     - 10 / 556
+     - -3.0 mV
+     - 0.00 UI
+     - -1.0 / 9.9 / -3.0 / 8.2
+     - 15, 15, 4, 15; 0
+     - 0.498
+     - 4.56 / 1556
+   * - ss_cold
+     - 0 / 552
+     - 7.0 mV
+     - 0.27 UI
+     - 30.7 / 42.7 / 7.0 / 40.1
+     - 14, 14, 4, 14; 3
+     - 0.450
+     - 4.70 / 1610
+   * - ff_cold
+     - 3 / 556
+     - -10.8 mV
+     - 0.00 UI
+     - 121.3 / 77.8 / -10.8 / 42.3
+     - 18, 17, 4, 17; 18
+     - 0.377
+     - 4.88 / 1636
+   * - ss_hot, wirex 2
+     - 113 / 552
+     - -49.9 mV
+     - 0.00 UI
+     - -49.9 / -27.0 / -21.8 / -32.4
+     - 15, 15, 4, 15; 30
+     - 0.500
+     - 4.52 / 1549
+   * - ss_cold, wirex 2
+     - 7 / 556
+     - -10.1 mV
+     - 0.00 UI
+     - 6.8 / 27.9 / -10.1 / 21.6
+     - 14, 14, 4, 14; 2
+     - 0.452
+     - 4.56 / 1598
 
-Every corner stays within the budget of 25 CPU-minutes (1,500 CPU-s). The first lane took about 8 CPU-s
-per UI, a 112 UI eye scan and a held-transient operating point of 12 to 23 minutes. CPU time grows
-with the machine's load: under ``signoff sim signoff/amamode.toml lane --corner tt``, which runs the
-doubled-load lane beside it on a shared machine, the tt lane took 3.68 CPU-s per UI and 1,061 CPU-s
-in all, and the doubled-load lane (wirex=2) 3.50 CPU-s per UI and 1,037 CPU-s. The doubled-load lane
-is error-free over 556 bits, with a worst eye of 20.9 mV at the sampling instant and 0.74 UI. The operating point alone takes 7.4 CPU-s at
-ss_cold, and 10.4 to 15.2 CPU-s at the four crossed corners (ss_cold with vdd=0.735, ff_cold with
-vdd=0.665 temp=105, ss_hot with rscale=1.2 cscale=0.8, ff_cold with rscale=0.8 cscale=1.2), always by
-Newton on the lane.
+At tt the lane is error-free over 556 bits (row prbs_tt) at 0.412 pJ per decoded bit (TX 17.33 mW,
+RX 9.00 mW with the clock path). The pulse-peak centring put bits 0, 1 and 3 within 2.9 ps of the
+sampling instant, and bit 2 6.4 ps before its eye centre. Bit 2's eye is the narrowest (11.4 mV,
+0.35 UI): its decoded crosstalk and intersymbol interference are the largest of the four.
 
-At ff_cold the clock path is 11 ps shorter than at tt. With the centring at code 31 and the data moved
-four codes earlier, the block runs still put the eye centres 7 to 11 ps after the sampling instant, and
-the decoder outputs swing ±0.4 V differentially against ±0.05 V at tt. Bit 0 is error-free with its
-eye centre 13.7 ps after the sampling instant, and bits 1 to 3 have closed eyes and 47 errors in 560
-bits (``tclsh benches/lane.tcl ff_cold``). At ss_hot and ss_cold the line and clock buffers' gain
-collapses and the slicers get no clock, so the lane takes no decision there. The bench then centres
-at code 15, runs its operating point and transient, prints their cost and fails for want of
-decisions.
+.. image:: plots/lane_eyes_tt.png
+
+At ss_hot the centring is right (bits 1 and 3 centred within 0.7 ps of the sampling instant), and the
+eyes are closed by amplitude: the receive chain's gain at 105 °C leaves bit 2's main cursor near
+16 mV (decoder bench), and bit 0 carries its path offset untrimmed, because the lane sets every trim
+from the slicer bench's offset alone. At ss_cold the lane is error-free over 552 bits, but bit 2's eye is 7.0 mV high and 0.27 UI wide
+and bit 0's 30.7 mV, against the 40 mV and 0.5 UI of the eye rows. At ff_cold bit 2 closes (3 errors) while bit 0 opens to 121 mV: the decoded crosstalk reaches 69 %
+there (decoder bench).
+
+With every wire load doubled (wirex 2) at ss_hot the block runs chose centring code 30 against 0 at
+wirex 1, and every bit erred. At ss_cold with wirex 2, bit 2 closes with 7 errors. Both rows with doubled loads are stretch rows
+and gate nothing.
+
+The bench's cost under CI's load (CPU-s per UI of the transient, and the whole bench with its block
+runs) is in the table. Every corner took 1,549 to 1,636 CPU-s, over the 25 CPU-minute (1,500 CPU-s) budget by up to 9 %,
+at 4.5 to 4.9 CPU-s per UI. The first receive chain's lane took 2.2 to 2.6 CPU-s per UI and 600 to
+710 CPU-s a corner on a lightly loaded machine. The current chain adds the pulse run (about 85 CPU-s)
+and the settled clock-path run to the block runs.

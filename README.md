@@ -44,7 +44,18 @@ cscale 0.8).
 decision after 4 ns, 556 decoded bits in all. Its codes come from block runs at the same corner, not
 yet from the controller trained on the model.
 
-The lane's errors, bits compared, eyes, energy and CPU seconds per UI at each corner are in the datasheet's lane section, with the run that made them.
+The figures below come from CI's `signoff run` (schematic), which runs the six lanes beside the other benches, eight at a time.
+
+| corner | errors / bits compared | worst eye at the sampling instant | worst eye width | eyes at the sampling instant, bits 0 to 3 (mV) | energy | CPU-s per UI | CPU-s, whole bench |
+|---|---|---|---|---|---|---|---|
+| tt | 0 / 556 | 11.4 mV | 0.35 UI | 80.3 / 59.1 / 11.4 / 55.4 | 0.412 pJ/bit | 4.76 | 1618 |
+| ss_hot | 10 / 556 | -3.0 mV | 0.00 UI | -1.0 / 9.9 / -3.0 / 8.2 | 0.498 pJ/bit | 4.56 | 1556 |
+| ss_cold | 0 / 552 | 7.0 mV | 0.27 UI | 30.7 / 42.7 / 7.0 / 40.1 | 0.450 pJ/bit | 4.70 | 1610 |
+| ff_cold | 3 / 556 | -10.8 mV | 0.00 UI | 121.3 / 77.8 / -10.8 / 42.3 | 0.377 pJ/bit | 4.88 | 1636 |
+| ss_hot, wirex 2 | 113 / 552 | -49.9 mV | 0.00 UI | -49.9 / -27.0 / -21.8 / -32.4 | 0.500 pJ/bit | 4.52 | 1549 |
+| ss_cold, wirex 2 | 7 / 556 | -10.1 mV | 0.00 UI | 6.8 / 27.9 / -10.1 / 21.6 | 0.452 pJ/bit | 4.56 | 1598 |
+
+The datasheet's lane section gives the codes and the causes.
 
 A transistor run proves no low error rate: the lane compares a few hundred bits per decoded bit, and
 ngspice's devices are silent in transient. Rates at 1e-12 come from the model and are estimates with
