@@ -661,7 +661,7 @@ The deskew bench drives the line through its 35 Ω end, takes ``ref`` from ``rx_
 line, and loads the line buffer with four decoders and a slicer pair. Code 4 is where the latest line
 trains and code 15 about where the earliest one does.
 
-.. list-table:: Line buffer and deskew (schematic, ``tclsh benches/deskew.tcl CORNER``)
+.. list-table:: Line buffer and deskew (schematic, ``tclsh benches/deskew.tcl CORNER`` before the clock path's and reference's last changes, and CI's run where marked)
    :header-rows: 1
 
    * - figure
@@ -674,11 +674,21 @@ trains and code 15 about where the earliest one does.
      - 1.75
      - 1.69
      - 1.20
+   * - largest step, under CI's ``signoff run`` on the final cells (ps)
+     - 1.43
+     - 1.63
+     - 1.66
+     - 1.22
    * - range, code 31 less code 0 (ps)
      - 34.1
      - 39.5
      - 40.1
      - 28.9
+   * - range, under CI's ``signoff run`` on the final cells (ps)
+     - 34.1
+     - 36.8
+     - 39.2
+     - 29.4
    * - DC gain
      - 3.01
      - 1.49
