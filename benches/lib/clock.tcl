@@ -27,12 +27,7 @@ proc clock::code_sources {prefix width} {
 
 # Control lines that set one bus to a code
 proc clock::set_code {corner prefix width code} {
-    set text ""
-    for {set bit 0} {$bit < $width} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? [dict get $corner vdd] : 0}]
-        append text "alter v$prefix$bit dc=$level\n"
-    }
-    return $text
+    return [deskew::set_code $corner $code $prefix $width]
 }
 
 # Clock line tone through its 70 Ohm line and termination, ref from rx_ref on the quiet mean

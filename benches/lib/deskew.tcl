@@ -20,12 +20,12 @@ proc deskew::code_sources {} {
     return $text
 }
 
-# Control lines that set the code sources to one code
-proc deskew::set_code {corner code} {
+# Control lines that set a bus of code sources (vcode0 to vcode4 unless named) to one code
+proc deskew::set_code {corner code {prefix code} {width 5}} {
     set text ""
-    for {set bit 0} {$bit < 5} {incr bit} {
+    for {set bit 0} {$bit < $width} {incr bit} {
         set level [expr {($code >> $bit) & 1 ? [dict get $corner vdd] : 0}]
-        append text "alter vcode$bit dc=$level\n"
+        append text "alter v$prefix$bit dc=$level\n"
     }
     return $text
 }
