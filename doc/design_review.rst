@@ -195,7 +195,8 @@ Revision after the first lane
      - costs the CI aim, and energy and eyes read unsettled
      - No scan run, operating points by Newton from nodesets with a short held fallback, and a TX bias
        with a start-up path and a diode-held vbp.
-     - ``benches/lane.tcl`` prints its CPU seconds per UI (2.2 to 2.6 CPU-s per UI, 600 to 710 CPU-s
-       a corner on the first receive chain) and the TX current's change over the counted window
-       (0.013 % at tt). ``benches/tx.tcl`` at all four corners finds every operating point by Newton
+     - ``benches/lane.tcl`` prints its CPU seconds per UI and the TX current's change over the counted
+       window (0.013 % at tt). On the first receive chain a corner took 600 to 710 CPU-s; on the
+       current one, with the pulse and settled clock-path block runs, 1,549 to 1,636 CPU-s under CI's
+       load, over the 1,500 CPU-s budget (listed as ``lane_cost``). ``benches/tx.tcl`` at all four corners finds every operating point by Newton
        and shows the cells, floors and bias within 1 % from the first clock period of traffic.

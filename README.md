@@ -105,7 +105,10 @@ simulates. Each run writes into its own folder under `build/runs/BENCH/`, named 
 
 `.ci/run` installs what the tests use, creates the Python environment, calls `make test` and prints its
 wall time. CI runs every bench at all four corners in parallel under `signoff`: six lane runs (four
-corners and the two doubled-load rows), four offset and drift runs, and the short benches.
+corners and the two doubled-load rows), four offset and drift runs, and the short benches. The last
+whole CI run took 2,262 s of wall time, over the 30-minute aim, with the offset bench stopping early
+at every corner. Where the offset bench runs its 16 seeds (about 33 CPU-minutes a corner, one job
+each), CI takes longer.
 
 ## Sign-off
 
