@@ -321,7 +321,8 @@ Offset bench at ss_cold with the merged clock path
    start at that corner is the first suspect. With ``rx_c2c``'s current-limited gain stages it stops
    the same way at tt, under signoff's netlist as from the cells (``SIGNOFF_CORNER=tt``, run once
    outside CI). Those stages and their input coupling settle over about 1 ns, later than the quiet
-   window. Open.
+   window. Under signoff on the final cells the bench stops the same way at tt, its gain run finds no
+   operating point at ss_hot (timestep too small), and it runs its seeds at ss_cold and ff_cold. Open.
 
 Offset bench under signoff's netlist
    Under signoff the bench read no transistor to give its mismatch, because signoff's netlist is a
