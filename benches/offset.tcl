@@ -39,9 +39,13 @@ set gain_step 0.002
 # the clock line's tone goes on at the phase where it stopped.
 set first_periods 16
 set step_periods 4
+# Windows of a measuring run, from its start
+# A run from the quiet operating point waits ten periods first, because rx_c2c's input coupling and
+# its current-limited gain stages take about 1 ns to bring the slicer clocks to full swing.
 set quiet_start 0.125e-9
 set quiet_stop 0.375e-9
 set ramp_start 0.5e-9
+set fresh_lead [expr {10 * $period}]
 # Each ramp is a list of slicer-input levels (mV against the quiet level) and the clock periods
 # between them. The search's residual sits within one trim step of zero, so the ramp is slow there.
 set ramps {
@@ -145,7 +149,7 @@ proc clock_source {fresh} {
 }
 
 # Data line sources: quiet, or quiet then a ramp of every mode scaled to each bit's gain
-proc line_sources {{ramp {}} {gains {}}} {
+proc line_sources {{ramp {}} {gains {}} {lead 0}} {
     global data_source modes quiet_stop ramp_start period
     set text ""
     for {set line 0} {$line < 4} {incr line} {
@@ -157,8 +161,8 @@ proc line_sources {{ramp {}} {gains {}}} {
             foreach mode $modes gain $gains {
                 set weight [expr {$weight + [lindex $mode $line] / $gain}]
             }
-            set points [list 0 $data_source $quiet_stop $data_source]
-            set time $ramp_start
+            set points [list 0 $data_source [expr {$lead + $quiet_stop}] $data_source]
+            set time [expr {$lead + $ramp_start}]
             lappend points $time [expr {$data_source + $weight * [lindex $ramp 0]}]
             foreach {cycles level} [lrange $ramp 1 end] {
                 set time [expr {$time + $cycles * $period}]
@@ -172,13 +176,13 @@ proc line_sources {{ramp {}} {gains {}}} {
 }
 
 # End of a ramp in seconds
-proc ramp_stop {ramp} {
+proc ramp_stop {ramp lead} {
     global ramp_start period
     set cycles 0
     foreach {count level} [lrange $ramp 1 end] {
         incr cycles $count
     }
-    return [expr {$ramp_start + ($cycles + 1) * $period}]
+    return [expr {$lead + $ramp_start + ($cycles + 1) * $period}]
 }
 
 # Waveforms that the decisions are read from
@@ -241,11 +245,11 @@ proc start_state {path trims} {
 
 # One transient of the receiver from a held start, returning its waveforms
 # The run's end state is written to NAME.end.ic for the next run.
-proc transient {name title seed codes stop start fresh {ramp {}} {gains {}}} {
+proc transient {name title seed codes stop start fresh {ramp {}} {gains {}} {lead 0}} {
     global folder options max_step
     set waves [file join $folder $name.txt]
     lassign [wave_lines $waves] lines names
-    set body "[circuit $seed][code_sources $codes][clock_source $fresh][line_sources $ramp $gains]"
+    set body "[circuit $seed][code_sources $codes][clock_source $fresh][line_sources $ramp $gains $lead]"
     append body [spice::initial_conditions [start_state $start [trim_levels ${name}_trim $codes]]] \n
     append body ".options $options\n.control\nset noaskquit\ntran $max_step [format %.4g $stop] 0 $max_step\n$lines"
     append body "wrnodev [file join $folder $name.end.ic]\necho bench done\n.endc\n"
@@ -274,11 +278,14 @@ proc slicer_decisions {waves start stop} {
 
 # Offset of every slicer at its codes: quiet input less the input where its decisions change
 proc offsets {name title seed codes start fresh ramp gains} {
-    global quiet_start quiet_stop ramp_start
-    set stop [ramp_stop $ramp]
-    set waves [transient $name $title $seed $codes $stop $start $fresh $ramp $gains]
-    set quiet [slicer_decisions $waves $quiet_start $quiet_stop]
-    set swept [slicer_decisions $waves $ramp_start $stop]
+    global quiet_start quiet_stop ramp_start fresh_lead
+    set lead [expr {$fresh ? $fresh_lead : 0}]
+    set stop [ramp_stop $ramp $lead]
+    set waves [transient $name $title $seed $codes $stop $start $fresh $ramp $gains $lead]
+    set quiet_from [expr {$lead + $quiet_start}]
+    set quiet_to [expr {$lead + $quiet_stop}]
+    set quiet [slicer_decisions $waves $quiet_from $quiet_to]
+    set swept [slicer_decisions $waves [expr {$lead + $ramp_start}] $stop]
     set result {}
     dict for {slicer rows} $quiet {
         if {[llength $rows] < 2} {
@@ -302,7 +309,7 @@ proc offsets {name title seed codes start fresh ramp gains} {
     set times [dict get $waves time]
     set reference {}
     foreach signal {ref rc} {
-        lappend reference [offset::average $times [dict get $waves $signal] $quiet_start $quiet_stop]
+        lappend reference [offset::average $times [dict get $waves $signal] $quiet_from $quiet_to]
     }
     dict set result reference_error [expr {[lindex $reference 0] - [lindex $reference 1]}]
     return $result
@@ -327,9 +334,17 @@ proc search_step {name title seed codes start fresh periods} {
 # Decoder gains of the four bits to their own mode, from operating points
 proc gains {} {
     global folder modes gain_step data_source
-    set body "[circuit 0][code_sources [lrepeat 8 $offset::middle]]"
-    append body "vclock rc_src 0 $::clock_source\nrclock rc_src rc {70*rscale}\n[line_sources]"
-    append body ".options $::options\n.control\nset noaskquit\nop\nwrnodev [file join $folder nominal.ic]\n"
+    set circuit "[circuit 0][code_sources [lrepeat 8 $offset::middle]]"
+    append circuit "vclock rc_src 0 $::clock_source\nrclock rc_src rc {70*rscale}\n[line_sources]"
+    append circuit ".options $::options\n"
+
+    # quiet point first, with gmin and source stepping and a bounded held transient behind Newton
+    set point [spice::operating_point $folder quiet "receiver quiet operating point" $circuit \
+        -stepping 1 -shunt 1e9 -fallback {5p 30n}]
+    puts "offset: quiet operating point by [dict get $point method] in [format %.1f [dict get $point cpu]] CPU-s"
+
+    set body "$circuit[spice::read_nodesets [dict get $point path]]\n"
+    append body ".control\nset noaskquit\nop\nwrnodev [file join $folder nominal.ic]\n"
     set outputs {}
     foreach bit {0 1 2 3} {
         lappend outputs "v(xrx.dec${bit}p)-v(xrx.dec${bit}n)"

@@ -83,6 +83,19 @@ def test_centring_moves_the_data_earlier_only_where_the_clock_runs_out():
     assert abs(error) < 0.05e-12
 
 
+def test_centring_judges_the_worst_bit_not_the_mean():
+    print("checking that centring never samples between the eyes")
+    # eye centres 265.4, 260.4, 267.4 and 260.4 ps lie beyond the sampling range of 232 to 247.5 ps
+    # and the data's 4.4 ps of shift; at code 0 they wrap to -29.1, 28.4, -27.1 and 28.4 ps, whose
+    # mean is near zero, while code 31 with the data four codes earlier leaves bit 2 15.5 ps off
+    script = (f"set data [lrepeat 4 {linear(30, 1.1)}]\n"
+              f"puts [lane::centring {{265.4e-12 260.4e-12 267.4e-12 260.4e-12}} 200e-12 {{4 4 4 4}} $data "
+              f"{linear(22, 0.5)} 10e-12]\n")
+    centre, shift, error = tcl(script)[0].split()
+    assert (int(centre), int(shift)) == (31, -4)
+    assert float(error) == pytest.approx(15.5e-12, abs=0.05e-12)
+
+
 @pytest.mark.parametrize("shift", [0, -2])
 def test_offsets_follow_each_bit_and_the_data_shift(shift):
     print(f"checking each bit's eye centre against the sampling instant, data shift {shift}")

@@ -695,11 +695,13 @@ proc lane::offsets {centres clock_arrival deskew shift data clock centre sample}
     }]
 }
 
-# Centring code and a common deskew shift that put the sampling instant mid-eye, on the mean of
-# the four bits
-# The clock path moves first. Only where its range runs out are all deskew codes moved earlier
-# together, by as little as centres the eyes within half a unit of the best reachable, because
-# every unit switched into a data line costs bandwidth.
+# Centring code and a common deskew shift that put the sampling instant mid-eye, nearest the bit
+# whose eye centre lies furthest from it
+# The worst bit is judged, not the mean, because a sampling instant half a UI from every eye
+# averages to zero once some bits wrap one way and the others the other way. The clock path moves
+# first. Only where its range runs out are all deskew codes moved earlier together, by as little
+# as centres the eyes within half a unit of the best reachable, because every unit switched into a
+# data line costs bandwidth.
 proc lane::centring {centres clock_arrival deskew data clock sample} {
     set unit [expr {([lindex $clock 31] - [lindex $clock 0]) / 31.0}]
     set lowest [tcl::mathfunc::min {*}$deskew]
@@ -707,7 +709,8 @@ proc lane::centring {centres clock_arrival deskew data clock sample} {
     for {set shift [expr {-$lowest}]} {$shift <= 0} {incr shift} {
         for {set code 0} {$code < 32} {incr code} {
             set offsets [offsets $centres $clock_arrival $deskew $shift $data $clock $code $sample]
-            lappend candidates [list $code $shift [expr {-[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]]
+            set worst [tcl::mathfunc::max {*}[lmap offset $offsets {expr {abs($offset)}}]]
+            lappend candidates [list $code $shift $worst]
         }
     }
     set best [tcl::mathfunc::min {*}[lmap item $candidates {expr {abs([lindex $item 2])}}]]
