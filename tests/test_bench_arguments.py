@@ -96,6 +96,23 @@ def test_override_applies_and_names_the_folder():
     assert folder == "ss_hot_vdd0.735_temp0"
 
 
+def test_signoff_corner_reaches_other_benches():
+    print("checking that a corner from signoff's environment is passed on whole")
+    script = (f"source {{{ROOT / 'benches' / 'lib' / 'spice.tcl'}}}\n"
+              "puts [spice::words [spice::arguments {}]]\n")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_CORNER="ss_hot", SIGNOFF_PROCESS="ss", SIGNOFF_VDD="0.665",
+                       SIGNOFF_TEMP="105", SIGNOFF_RSCALE="0.8", SIGNOFF_CSCALE="1.2", SIGNOFF_WIREX="2")
+    result = subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True,
+                            env=environment, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["ss_hot", "wirex=2"]
+    environment["SIGNOFF_WIREX"] = "1"
+    result = subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True,
+                            env=environment, timeout=60)
+    assert result.stdout.split() == ["ss_hot"]
+
+
 def test_named_corner_keeps_its_folder():
     print("checking the named corner's folder")
     corner, passed, folder = corner_of(["ss_hot"])

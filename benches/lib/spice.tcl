@@ -117,10 +117,16 @@ proc spice::arguments {words} {
 }
 
 # Command-line words that give another bench the same corner and overrides
+# Every setting that differs from the named corner's row is passed, so a corner that signoff
+# gives through its environment (wirex 2, say) reaches the other bench as well.
 proc spice::words {corner} {
-    set words [list [dict get $corner name]]
-    if {[dict exists $corner overrides]} {
-        dict for {key value} [dict get $corner overrides] {
+    variable override_keys
+    set name [dict get $corner name]
+    set named [corner $name]
+    set words [list $name]
+    foreach key $override_keys {
+        set value [dict get $corner $key]
+        if {$key eq "process" ? $value ne [dict get $named $key] : $value != [dict get $named $key]} {
             lappend words $key=$value
         }
     }
