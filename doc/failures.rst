@@ -322,7 +322,12 @@ Offset bench at ss_cold with the merged clock path
    the same way at tt, under signoff's netlist as from the cells (``SIGNOFF_CORNER=tt``, run once
    outside CI). Those stages and their input coupling settle over about 1 ns, later than the quiet
    window. Under signoff on the final cells the bench stops the same way at tt, its gain run finds no
-   operating point at ss_hot (timestep too small), and it runs its seeds at ss_cold and ff_cold. Open.
+   operating point at ss_hot (timestep too small), and it runs its seeds at ss_cold and ff_cold. The
+   runs from the quiet operating point (without mismatch at the middle code and at the probe code) now
+   wait ten clock periods before their quiet window, and the gain run takes its quiet point from
+   ``spice::operating_point`` with gmin and source stepping (7.3 CPU-s at ss_hot, by source stepping),
+   then solves the four mode steps from it. The bench then runs to its end at tt and ss_hot
+   (``tclsh benches/offset.tcl CORNER``). Fixed.
 
 Offset bench under signoff's netlist
    Under signoff the bench read no transistor to give its mismatch, because signoff's netlist is a
@@ -622,6 +627,25 @@ Lane at ff_cold
    the block runs put the eye centres 7 to 11 ps after the sampling instant, and the lane shows
    13.7 ps on bit 0. The decoder outputs also swing ±0.4 V differentially there (±0.05 V at tt), and
    bits 1 to 3 close with 47 errors in 560 bits. Open.
+
+Centring on the mean of wrapped eye centres
+   The lane's centring took the code whose four eye centres, each wrapped into half a UI of the
+   sampling instant, averaged nearest zero. At ss_hot with doubled wire loads no code within the clock
+   path's range reached the eyes, and code 30 put bits 0 and 2 29.9 and 27.9 ps late and bits 1 and 3
+   28.6 ps early, half a UI from every eye, with a mean near zero (113 errors in 552 bits, CI's
+   signoff run). The centring now minimises the largest distance of any bit's eye centre from the
+   sampling instant, so a range that cannot reach the eyes ends at the reachable code nearest them.
+   Fixed in the procedure, with a test of that case. The lane at that corner has not been rerun with
+   it, because of the slicer fault below.
+
+Slicer bench at the lane's own corner
+   The lane runs the slicer bench for its sampling instant and passed on only overrides given on its
+   own command line. Under signoff the corner comes from the environment, so at ss_hot with doubled
+   wire loads the slicer bench ran at wirex 1 (its deck carried ``.param wirex=1`` after signoff's
+   header) and gave the lane a sampling instant of 14.0 ps from the wrong corner. Every setting that
+   differs from the named corner's row is now passed on, with a test. At ss_hot with wirex 2 the slicer
+   bench itself fails (see Slicer speed), so the lane there gets no sampling instant. Fixed in the
+   bench library; the slicer fault is open.
 
 Errors that never failed a bench
    The bench library matched ngspice's error lines with ``\b``, which in Tcl is a backspace, so an
