@@ -402,14 +402,14 @@ Decoded crosstalk
    ff_cold (``tclsh benches/decoder.tcl CORNER``). Open.
 
 Current-summing decoder
-   The decoder pairs convert the line buffer's output voltage back to current, and at 105 °C and with
-   a line at its peak they lose gm/Id, output resistance and tail headroom. A decoder that sums
+   The decoder pairs convert the line buffer's output voltage back to current, and at 105 °C and
+   with a line at its peak they lose gm/Id, output resistance and tail headroom. A decoder that sums
    currents instead was tried: the line buffer's output stage became a PMOS diode, each decoder
-   copied it with PMOS mirror devices whose drains carry the Hadamard signs by wiring, and each bit's
-   copies were summed into resistors to ground at 0.19 V for the slicer, with NMOS bleed sinks under
-   the common-mode loop taking the DC that the load does not carry. A capacitor across each copy's
-   source resistor gave the per-mode zero. Attempts (bit 2's main cursor through the channel at tt /
-   ss_hot, schematic, ``tclsh benches/decoder.tcl CORNER`` with the trial cells):
+   copied it with PMOS mirror devices whose drains carry the Hadamard signs by wiring, and each
+   bit's copies were summed into resistors to ground at 0.19 V for the slicer, with NMOS bleed sinks
+   under the common-mode loop taking the DC that the load does not carry. A capacitor across each
+   copy's source resistor gave the per-mode zero. Attempts (bit 2's main cursor through the channel
+   at tt / ss_hot, schematic, ``tclsh benches/decoder.tcl CORNER`` with the trial cells):
 
    - Copies at half of the 24-fin output diode, 1 kΩ loads, no zero: 27.7 / 7.3 mV. At ss_hot the
      output diode sat at 0.19 V and left the output mirror 0.19 V of Vds.
@@ -418,35 +418,39 @@ Current-summing decoder
    - Each bleed gate on its own 20 kΩ from the loop, so that a resistor from the output could cut
      the gain at low frequency, let the bleed's gate-drain capacitance pull its gate with the output
      and cut the bandwidth to 2.1 GHz at tt.
-   - Unity copies, 1.5 kΩ loads and 160-fin bleeds at l = 42 nm: 51.3 / 11.4 mV. The output resistance was
-     620 Ω at tt and 290 Ω at ss_hot against 1.5 and 1.2 kΩ of load, because the bleeds carry about
-     1 mA at 0.19 V of Vds and take 0.94 and 2.6 mS.
+   - Unity copies, 1.5 kΩ loads and 160-fin bleeds at l = 42 nm: 51.3 / 11.4 mV. The output
+     resistance was 620 Ω at tt and 290 Ω at ss_hot against 1.5 and 1.2 kΩ of load, because the
+     bleeds carry about 1 mA at 0.19 V of Vds and take 0.94 and 2.6 mS.
    - The same with 400 Ω under the diode and each copy, for a larger zero: 11.2 mV at ss_hot, since
      the higher impedance of the diode node takes back what the zero gives.
    - Bleeds at l = 84 nm, with the junction stand-ins of the final sizes: t2 path gain 2.50 / 0.80 /
      1.68 / 3.99 at tt / ss_hot / ss_cold / ff_cold against 1.52 / 0.60 / 1.32 / 1.80 with the
      decoder pairs, but main cursor bits 0 to 3 of 87 / 58 / 46 / 58 mV at tt, 27 / 17 / 13 / 17 mV
      at ss_hot, 52 / 35 / 28 / 35 mV at ss_cold and 134 / 92 / 73 / 92 mV at ff_cold. The largest
-     crosstalk was 28, 27, 28 and 43 % (69 % at ff_cold with the pairs). With a line at its peak
-     the copies kept 0.45 V and the output mirror 0.20 V at the slow corners, but the bleed kept
-     0.158 V at ss_hot, 0.098 V at ss_cold and 0.064 V at ff_cold (``tclsh benches/deskew.tcl
-     CORNER``). The deskew rows held (1.64 ps and 36.8 ps at ss_hot, 1.21 ps and 29.4 ps at
-     ff_cold).
+     crosstalk was 28, 27, 28 and 43 % (69 % at ff_cold with the pairs). With a line at its peak the
+     copies kept 0.45 V and the output mirror 0.20 V at the slow corners, but the bleed kept 0.158 V
+     at ss_hot, 0.098 V at ss_cold and 0.064 V at ff_cold (``tclsh benches/deskew.tcl CORNER``). The
+     deskew rows held (1.64 ps and 36.8 ps at ss_hot, 1.21 ps and 29.4 ps at ff_cold).
+   - Copies at half of the 48-fin diode summed into 1.25 kΩ at about 0.45 V, where no bleed is
+     needed, and NMOS source followers down to the slicer: t2 path gain 1.58 / 0.30 / 0.81 and bit
+     2's cursor 32.4 / 5.0 / 14.8 mV at tt / ss_hot / ss_cold. The followers' gate-source voltage
+     left their outputs at 0.137, 0.085 and 0.047 V, with their sinks in triode at the slow corners,
+     and a higher summing node leaves the copies under 0.1 V of Vsd at ss_cold.
 
-   The lane with the last of these (``tclsh benches/lane.tcl CORNER``, 556 bits) made 28 errors at
-   ss_hot against 10 with the decoder pairs (eyes -8.1 / -4.9 / -11.2 / -1.1 mV), and 5 at ff_cold
-   against 3 (bit 2 at -27.1 mV, bits 0, 1 and 3 open at 106, 59 and 58 mV). At ss_hot the
-   receiver's operating point needed the held transient (106 CPU-s), where the cells with the pairs
-   find it by Newton. The structure was not kept.
+   The lane with the unity copies and the long bleeds (``tclsh benches/lane.tcl CORNER``, 556 bits)
+   made 28 errors at ss_hot against 10 with the decoder pairs (eyes -8.1 / -4.9 / -11.2 / -1.1 mV),
+   and 5 at ff_cold against 3 (bit 2 at -27.1 mV, bits 0, 1 and 3 open at 106, 59 and 58 mV). At
+   ss_hot the receiver's operating point needed the held transient (106 CPU-s), where the cells with
+   the pairs find it by Newton. The structure was not kept.
 
    Summing the currents removes the decoder pairs' loss, but not the loss that matters at ss_hot.
    From operating points at ±10 mV on one line (schematic scratch runs), the line buffer's chain
    delivers 0.59 of its tt signal current at ss_hot: stage 1 passes 0.87 of its tt share, the NMOS
-   mirror 0.93, the PMOS mirror 0.83 and the output mirror 0.89. A summing node at 0.19 V then needs a bleed sink that
-   carries about the copies' whole DC current, because the signal at a line's peak is close to that
-   current, and at that Vds the sink's drain conductance takes the place of the pairs' drains. The
-   cursor follows the gain near 4 to 8 GHz, and there the summing node, loaded by four copies and a
-   bleed, gives no more than the pairs with their zero. Open.
+   mirror 0.93, the PMOS mirror 0.83 and the output mirror 0.89. A summing node at 0.19 V then needs
+   a bleed sink that carries about the copies' whole DC current, because the signal at a line's peak
+   is close to that current, and at that Vds the sink's drain conductance takes the place of the
+   pairs' drains. The cursor follows the gain near 4 to 8 GHz, and there the summing node, loaded by
+   four copies and a bleed, gives no more than the pairs with their zero. Open.
 
 Receive noise
    Bit 2's output carries 2.4 mV rms at ss_hot (10 MHz to 20 GHz, ``tclsh benches/decoder.tcl
