@@ -775,6 +775,37 @@ The cursor misses its 70 mV budget at the slow corners and the noise misses 1.2 
 half of the crosstalk is large-signal and the rest comes from line 3's extra length (see the design
 failures).
 
+A decoder that sums currents instead of voltages was compared with these cells. There the line
+buffer ends in a PMOS diode, each decoder copies it with unity PMOS mirrors whose drains carry the
+Hadamard signs, and each bit's copies meet in 1.5 kΩ loads at 0.19 V, with long NMOS bleed sinks
+under the common-mode loop. It removes the decoder pairs' headroom limit and lowers the crosstalk at
+ff_cold, but it gives less cursor at the slow corners and more errors in the lane, so the decoder
+pairs stay.
+
+.. list-table:: Decoder pairs against current summing (schematic; decoder, deskew and lane benches, the lane on 556 bits; current summing on trial cells)
+   :header-rows: 1
+
+   * - figure
+     - decoder pairs (used)
+     - current summing
+   * - bit 2's main cursor, tt / ss_hot / ss_cold / ff_cold (mV)
+     - 54 / 16 / 39 / 65
+     - 46 / 13 / 28 / 73
+   * - largest crosstalk, tt / ss_hot / ss_cold / ff_cold (%)
+     - 30 / 30 / 29 / 69
+     - 28 / 27 / 28 / 43
+   * - least headroom with a line at its peak, ss_hot / ss_cold (V)
+     - 0.118 / 0.058 (decoder tail)
+     - 0.158 / 0.098 (bleed sink)
+   * - lane errors, ss_hot / ff_cold
+     - 10 / 3 (CI's run)
+     - 28 / 5 (``tclsh benches/lane.tcl CORNER``)
+
+At ss_hot the summing node needs a bleed sink that carries about the copies' whole DC current at
+0.19 V, and its drain conductance then takes as much gain as the pairs' drains did. The loss that
+sets the slow-corner cursor is in the line buffer's mirror chain, which delivers 0.59 of its tt
+signal current at ss_hot (see the design failures).
+
 Slicer and trim
 ~~~~~~~~~~~~~~~
 
