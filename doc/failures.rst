@@ -371,6 +371,10 @@ Decoder gain and main cursor
      cursor and one bit either side, so it misses what a PRBS loses over longer runs. Which of the
      two changes (a zero at 236 MHz, a load whose resistance moves with its swing) cost the eye was
      not isolated. Neither change was kept.
+   - Bleeds and their master at l = 84 nm, which lowered the summing decoder's output conductance
+     (see below), took the common-mode loop out of its range here: the output sat at 0.263 V at
+     ss_hot and bit 2's cursor fell from 15.7 to 14.3 mV (``tclsh benches/decoder.tcl ss_hot`` with
+     the trial cell). Not kept.
 
    The main cursor through the channel is 28.9, 18.9, 15.7 and 18.8 mV on bits 0 to 3 at ss_hot
    against the 70 mV budget (``tclsh benches/decoder.tcl ss_hot``). Open.
