@@ -440,6 +440,15 @@ Current-summing decoder
      2's cursor 32.4 / 5.0 / 14.8 mV at tt / ss_hot / ss_cold. The followers' gate-source voltage
      left their outputs at 0.137, 0.085 and 0.047 V, with their sinks in triode at the slow corners,
      and a higher summing node leaves the copies under 0.1 V of Vsd at ss_cold.
+   - Low-frequency feedback into the bleeds at l = 84 nm, for a zero like the pairs' (each bleed
+     gate on 5 kΩ from the loop, on 15 to 100 kΩ by mode from its own output and on 140 fF to
+     ground): bit 2's cursor 51.9 / 15.3 mV at tt / ss_hot, and bits 0, 1 and 3 at 29.8, 20.1 and
+     20.0 mV at ss_hot, against 28.9, 18.9 and 18.8 mV with the pairs. The divider pulls the bleed
+     gates towards the output, so the loop no longer held 0.19 V: the output sat at 0.30 V at tt and
+     0.33 V at ss_hot. With twice the loop current it sat at 0.30, 0.26 and 0.24 V at ss_hot,
+     ss_cold and ff_cold, with bit 2's cursor at 15.7, 35.7 and 69.4 mV and 49 % crosstalk at
+     ff_cold. That is about the pairs' cursor with the slicer's input 0.05 to 0.11 V above its
+     level, and the attempt went no further than the decoder bench.
 
    The lane with the unity copies and the long bleeds (``tclsh benches/lane.tcl CORNER``, 556 bits)
    made 28 errors at ss_hot against 10 with the decoder pairs (eyes -8.1 / -4.9 / -11.2 / -1.1 mV),
