@@ -376,6 +376,10 @@ Decoder gain and main cursor
      cursor and one bit either side, so it misses what a PRBS loses over longer runs. Which of the
      two changes (a zero at 236 MHz, a load whose resistance moves with its swing) cost the eye was
      not isolated. Neither change was kept.
+   - Bleeds and their master at l = 84 nm, which lowered the summing decoder's output conductance
+     (see below), took the common-mode loop out of its range here: the output sat at 0.263 V at
+     ss_hot and bit 2's cursor fell from 15.7 to 14.3 mV (``tclsh benches/decoder.tcl ss_hot`` with
+     the trial cell). Not kept.
 
    The main cursor through the channel is 28.9, 18.9, 15.7 and 18.8 mV on bits 0 to 3 at ss_hot
    against the 70 mV budget (``tclsh benches/decoder.tcl ss_hot``). Open.
@@ -405,6 +409,66 @@ Decoded crosstalk
 
    The largest crosstalk of the four bits is 30 % at tt, 30 % at ss_hot, 29 % at ss_cold and 69 % at
    ff_cold (``tclsh benches/decoder.tcl CORNER``). Open.
+
+Current-summing decoder
+   The decoder pairs convert the line buffer's output voltage back to current, and at 105 °C and
+   with a line at its peak they lose gm/Id, output resistance and tail headroom. A decoder that sums
+   currents instead was tried: the line buffer's output stage became a PMOS diode, each decoder
+   copied it with PMOS mirror devices whose drains carry the Hadamard signs by wiring, and each
+   bit's copies were summed into resistors to ground at 0.19 V for the slicer, with NMOS bleed sinks
+   under the common-mode loop taking the DC that the load does not carry. A capacitor across each
+   copy's source resistor gave the per-mode zero. Attempts (bit 2's main cursor through the channel
+   at tt / ss_hot, schematic, ``tclsh benches/decoder.tcl CORNER`` with the trial cells):
+
+   - Copies at half of the 24-fin output diode, 1 kΩ loads, no zero: 27.7 / 7.3 mV. At ss_hot the
+     output diode sat at 0.19 V and left the output mirror 0.19 V of Vds.
+   - A 48-fin output diode, copies at half of it, 200 Ω under the diode and 400 Ω under each copy
+     with 20 to 200 fF of zero by mode: 36.0 / 10.8 mV.
+   - Each bleed gate on its own 20 kΩ from the loop, so that a resistor from the output could cut
+     the gain at low frequency, let the bleed's gate-drain capacitance pull its gate with the output
+     and cut the bandwidth to 2.1 GHz at tt.
+   - Unity copies, 1.5 kΩ loads and 160-fin bleeds at l = 42 nm: 51.3 / 11.4 mV. The output
+     resistance was 620 Ω at tt and 290 Ω at ss_hot against 1.5 and 1.2 kΩ of load, because the
+     bleeds carry about 1 mA at 0.19 V of Vds and take 0.94 and 2.6 mS.
+   - The same with 400 Ω under the diode and each copy, for a larger zero: 11.2 mV at ss_hot, since
+     the higher impedance of the diode node takes back what the zero gives.
+   - Bleeds at l = 84 nm, with the junction stand-ins of the final sizes: t2 path gain 2.50 / 0.80 /
+     1.68 / 3.99 at tt / ss_hot / ss_cold / ff_cold against 1.52 / 0.60 / 1.32 / 1.80 with the
+     decoder pairs, but main cursor bits 0 to 3 of 87 / 58 / 46 / 58 mV at tt, 27 / 17 / 13 / 17 mV
+     at ss_hot, 52 / 35 / 28 / 35 mV at ss_cold and 134 / 92 / 73 / 92 mV at ff_cold. The largest
+     crosstalk was 28, 27, 28 and 43 % (69 % at ff_cold with the pairs). With a line at its peak the
+     copies kept 0.45 V and the output mirror 0.20 V at the slow corners, but the bleed kept 0.158 V
+     at ss_hot, 0.098 V at ss_cold and 0.064 V at ff_cold (``tclsh benches/deskew.tcl CORNER``). The
+     deskew rows held (1.64 ps and 36.8 ps at ss_hot, 1.21 ps and 29.4 ps at ff_cold).
+   - Copies at half of the 48-fin diode summed into 1.25 kΩ at about 0.45 V, where no bleed is
+     needed, and NMOS source followers down to the slicer: t2 path gain 1.58 / 0.30 / 0.81 and bit
+     2's cursor 32.4 / 5.0 / 14.8 mV at tt / ss_hot / ss_cold. The followers' gate-source voltage
+     left their outputs at 0.137, 0.085 and 0.047 V, with their sinks in triode at the slow corners,
+     and a higher summing node leaves the copies under 0.1 V of Vsd at ss_cold.
+   - Low-frequency feedback into the bleeds at l = 84 nm, for a zero like the pairs' (each bleed
+     gate on 5 kΩ from the loop, on 15 to 100 kΩ by mode from its own output and on 140 fF to
+     ground): bit 2's cursor 51.9 / 15.3 mV at tt / ss_hot, and bits 0, 1 and 3 at 29.8, 20.1 and
+     20.0 mV at ss_hot, against 28.9, 18.9 and 18.8 mV with the pairs. The divider pulls the bleed
+     gates towards the output, so the loop no longer held 0.19 V: the output sat at 0.30 V at tt and
+     0.33 V at ss_hot. With twice the loop current it sat at 0.30, 0.26 and 0.24 V at ss_hot,
+     ss_cold and ff_cold, with bit 2's cursor at 15.7, 35.7 and 69.4 mV and 49 % crosstalk at
+     ff_cold. That is about the pairs' cursor with the slicer's input 0.05 to 0.11 V above its
+     level, and the attempt went no further than the decoder bench.
+
+   The lane with the unity copies and the long bleeds (``tclsh benches/lane.tcl CORNER``, 556 bits)
+   made 28 errors at ss_hot against 10 with the decoder pairs (eyes -8.1 / -4.9 / -11.2 / -1.1 mV),
+   and 5 at ff_cold against 3 (bit 2 at -27.1 mV, bits 0, 1 and 3 open at 106, 59 and 58 mV). At
+   ss_hot the receiver's operating point needed the held transient (106 CPU-s), where the cells with
+   the pairs find it by Newton. The structure was not kept.
+
+   Summing the currents removes the decoder pairs' loss, but not the loss that matters at ss_hot.
+   From operating points at ±10 mV on one line (schematic scratch runs), the line buffer's chain
+   delivers 0.59 of its tt signal current at ss_hot: stage 1 passes 0.87 of its tt share, the NMOS
+   mirror 0.93, the PMOS mirror 0.83 and the output mirror 0.89. A summing node at 0.19 V then needs
+   a bleed sink that carries about the copies' whole DC current, because the signal at a line's peak
+   is close to that current, and at that Vds the sink's drain conductance takes the place of the
+   pairs' drains. The cursor follows the gain near 4 to 8 GHz, and there the summing node, loaded by
+   four copies and a bleed, gives no more than the pairs with their zero. Open.
 
 Receive noise
    Bit 2's output carries 2.4 mV rms at ss_hot (10 MHz to 20 GHz, ``tclsh benches/decoder.tcl
