@@ -297,7 +297,18 @@ Slicer alternating near its threshold
    threshold, because each decision leaves the slicer leaning the other way. The trip measurement
    refused a run with more than a quarter of its decisions on the wrong side, so the ff_cold run
    stopped after seven seeds. The measurement now accepts up to a third and still centres on the
-   band, and a test holds that run's decisions. The ff_cold offset run has not been repeated. Open.
+   band, and a test holds that run's decisions. The ff_cold run over all 16 seeds (``tclsh
+   benches/offset.tcl ff_cold``, with the reference of before its loop was sped up) ended with four
+   searches several codes from their offset: seed 5 slicer 3e at code 96, seed 11 slicer 0o at 64,
+   seed 13 slicer 0o at 63 and seed 14 slicer 0e at 31, each residual beyond the measuring ramp (at
+   least 8.6 to 14.5 mV). Each search took one wrong decision at its first or second bit, with 6 mV or
+   more of overdrive. Three of the four are bit 0's slicers, which the reference reaches six times over,
+   and the first decisions of a seed come 1.6 to 2.5 ns after the start from the quiet point without
+   mismatch, while that reference took about 3 ns to settle. With the faster reference loop (see the
+   reference's entries) the same four seeds at ff_cold (a copy of the bench with only those seeds)
+   gave residuals within 2.1 mV on seeds 11, 13 and 14. Seed 5 still ended with 8.8 mV on slicer 1e
+   (code 67), 6.7 mV on 2e (code 96) and 5.5 mV on 3e (code 80), under the 10 mV row but again beside
+   binary boundaries, so wrong decisions with several mV of overdrive remain on that seed. Open.
 
 Trim range against the whole path
    Over 16 seeds the untrimmed offset σ of each slicer's whole path (reference, four line buffers,
