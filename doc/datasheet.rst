@@ -908,6 +908,48 @@ rscale=1.2 cscale=0.8``).
 The deskew rows hold at all four. The bandwidth budgets fail at all four, as at the named corners,
 and the decoder tail keeps under 0.1 V when a line stays at its peak.
 
+The decoder bench ran once at the same four crossings, outside CI (``tclsh benches/decoder.tcl
+ss_cold vdd=0.735`` and so on), with the line buffers at their trained deskew codes and each mode's
+one-bit pulse through the channel.
+
+.. list-table:: Decoder at crossed corners (schematic, decoder bench)
+   :header-rows: 1
+
+   * - figure
+     - ss, 0 °C, 0.735 V
+     - ff, 105 °C, 0.665 V
+     - tt, rscale 0.8, cscale 1.2
+     - tt, rscale 1.2, cscale 0.8
+   * - main cursor, bits 0 / 1 / 2 / 3 (mV)
+     - 82.5 / 59.2 / 52.3 / 58.9
+     - 82.6 / 52.9 / 42.4 / 52.7
+     - 78.8 / 56.7 / 49.4 / 56.5
+     - 98.5 / 66.1 / 55.7 / 65.9
+   * - largest crosstalk (%)
+     - 28.6
+     - 24.5
+     - 26.6
+     - 32.5
+   * - bit 2 output noise (mV rms)
+     - 3.44
+     - 4.64
+     - 3.53
+     - 4.54
+   * - decoder tail Vsd, balanced (V)
+     - 0.153
+     - 0.165
+     - 0.149
+     - 0.138
+   * - power of four line buffers and four decoders (mW)
+     - 7.68
+     - 5.75
+     - 7.46
+     - 4.75
+
+Every crossing gives every bit a cursor and no stage leaves saturation when balanced. The cursor,
+crosstalk and noise budgets fail at every crossing as they do at the named corners, and no crossing
+is worse than ss_hot (bit 2's cursor 16 mV there).
+
 Reference
 ~~~~~~~~~
 
