@@ -3,10 +3,12 @@
 .subckt rx_ref clk ref vdd vss
 
 * two-pole filter near 0.55 GHz
-Rfilter1 clk mean1 {32k*rscale} $ 32 kOhm: light load on the 35 Ohm clock line, and with 9 fF a first pole at 0.55 GHz
-Cfilter1 mean1 vss {9f*cscale} $ 9 fF: first pole with Rfilter1
-Rfilter2 mean1 mean2 {64k*rscale} $ 64 kOhm: second pole, high against Rfilter1 so the two poles barely interact
-Cfilter2 mean2 vss {3f*cscale} $ 3 fF: with the pair's gate, the second pole near 0.55 GHz
+* The filter's impedance is kept low because the pair's gate couples its source to mean2. At 64 kOhm
+* into 3 fF that coupling lifted mean2 by 1.2 mV while the loop slewed, and ref followed it.
+Rfilter1 clk mean1 {8k*rscale} $ 8 kOhm: still a light load on the 35 Ohm clock line, and with 36 fF a first pole at 0.55 GHz
+Cfilter1 mean1 vss {36f*cscale} $ 36 fF: first pole with Rfilter1
+Rfilter2 mean1 mean2 {16k*rscale} $ 16 kOhm: second pole, twice Rfilter1 so the two poles interact little
+Cfilter2 mean2 vss {16.5f*cscale} $ 16.5 fF: with the pair's gate, the second pole near 0.55 GHz, and the gate's coupling under a tenth
 Cw_mean1 mean1 vss {0.15f*wirex*cscale}
 Cw_mean2 mean2 vss {0.15f*wirex*cscale}
 
@@ -18,32 +20,32 @@ Cw_vbias vbias vss {0.15f*wirex*cscale}
 * resistor-loaded input pair
 * The pair is large because the reference's offset reaches bit 0 through all four lines. Its loads
 * are resistors, because a mirror diode near 0.25 V would leave the pair no Vsd above a 0.11 V input.
-* Source resistors hold the stage gain near 2, so that the mirror stage slews Ccomp at 70 mV/ns or
-* more while the loop crosses over near 0.3 GHz.
+* Source resistors hold the stage gain between 1.3 and 2 over the corners, which keeps the loop's
+* crossover spread small.
 Ntail1 tail1 vbias vdd vdd pmos_lvt nfin=4 nf=4 $ 16 fins: twice the reference current
 Rdega tail1 sa {1k*rscale} $ 1 kOhm: stage gain near 2, 30 mV of drop
 Rdegb tail1 sb {1k*rscale} $ matches Rdega
 Ninp x1a mean2 sa vdd pmos_lvt nfin=8 nf=16 $ 128 fins: weak inversion at the 0.11 V input, 1.3 mV Vth sigma
 Ninn x1b ref sb vdd pmos_lvt nfin=8 nf=16 $ matches Ninp
-Rload1a x1a vss {6k*rscale} $ 6 kOhm: 0.18 V output level, which leaves both pairs about 0.13 V of Vsd at ss_hot
-Rload1b x1b vss {6k*rscale} $ matches Rload1a
+Rload1a x1a vss {4k*rscale} $ 4 kOhm: 0.09 to 0.14 V output level, which leaves this pair 0.12 V of Vsd at ff with 105 C and 0.665 V, and the mirror stage's pair 0.12 V at ss
+Rload1b x1b vss {4k*rscale} $ matches Rload1a
 
 * mirror stage
 Ntail2 tail2 vbias vdd vdd pmos_lvt nfin=4 nf=4 $ 16 fins: twice the reference current, sets the slew rate
-Nin2a diode2 x1a tail2 vdd pmos_lvt nfin=8 nf=8 $ 64 fins: weak inversion, its offset counts half at the input
-Nin2b stage2 x1b tail2 vdd pmos_lvt nfin=8 nf=8 $ matches Nin2a
-Nmirrordiode diode2 diode2 vss vss nmos_lvt nfin=4 nf=16 $ 64 fins: weak inversion, so the pair above keeps its Vsd
-Nmirror stage2 diode2 vss vss nmos_lvt nfin=4 nf=16 $ matches Nmirrordiode
+Nin2a diode2 x1a tail2 vdd pmos_lvt nfin=8 nf=8 l=42n $ 64 fins at l = 42 nm: weak inversion, a higher Vsg for its own Vsd over the low x1 level, and a lower gds for the loop's DC gain
+Nin2b stage2 x1b tail2 vdd pmos_lvt nfin=8 nf=8 l=42n $ matches Nin2a
+Nmirrordiode diode2 diode2 vss vss nmos_lvt nfin=4 nf=32 l=42n $ 128 fins at l = 42 nm: deep weak inversion, so diode2 sits low and the pair above keeps its Vsd
+Nmirror stage2 diode2 vss vss nmos_lvt nfin=4 nf=32 l=42n $ matches Nmirrordiode
 
 * gain stage, Miller compensated
-Ngain stage3 stage2 vss vss nmos_lvt nfin=4 nf=32 $ twice the mirror diode at twice its current, so stage2 rests at the diode's level
+Ngain stage3 stage2 vss vss nmos_lvt nfin=4 nf=58 l=42n $ 232 fins at twice the mirror diode's current: 10 % under twice its size, because its Vds is 0.2 V higher, so stage2 rests at the diode's level and the error stays under 0.2 mV
 Nload stage3 vbias vdd vdd pmos_lvt nfin=4 nf=4 $ 16 fins: twice the reference current
-Ccomp stage3 zero {0.45p*cscale} $ 0.45 pF: loop crossover near 0.25 GHz at ss_hot
+Ccomp stage3 zero {0.13p*cscale} $ 0.13 pF: loop crossover 0.34 GHz at ss_hot and 1.2 GHz at ff_cold, with 65 degrees of phase margin or more
 Rzero zero stage2 {1k*rscale} $ 1 kOhm: moves the zero of Ccomp out of the right half-plane
 
 * source follower to ref
-Nfollow vdd stage3 ref vss nmos_lvt nfin=8 nf=8 $ 64 fins: its pole against Cout sits above 0.8 GHz
-Rsink ref vss {550*rscale} $ 550 Ohm: about 0.2 mA through the follower at the 0.11 V output
+Nfollow vdd stage3 ref vss nmos_lvt nfin=8 nf=20 $ 160 fins: weak inversion at 0.5 mA, for a pole at ref well above the crossover at ff_cold
+Rsink ref vss {220*rscale} $ 220 Ohm: 0.5 mA through the follower at the 0.11 V output
 Cout ref vss {1p*cscale} $ 1 pF: absorbs the kickback of the five line-buffer inputs
 
 Cjunction_tail1 tail1 vss {0.8f*cscale} $ junction stand-in, 16 fins
@@ -51,11 +53,11 @@ Cjunction_sa sa vss {6.4f*cscale} $ junction stand-in, 128 fins
 Cjunction_sb sb vss {6.4f*cscale} $ junction stand-in, 128 fins
 Cjunction_x1a x1a vss {6.4f*cscale} $ junction stand-in, 128 fins
 Cjunction_x1b x1b vss {6.4f*cscale} $ junction stand-in, 128 fins
-Cjunction_tail2 tail2 vss {4f*cscale} $ junction stand-in, 80 fins
-Cjunction_diode2 diode2 vss {4.8f*cscale} $ junction stand-in, 96 fins
-Cjunction_stage2 stage2 vss {4.8f*cscale} $ junction stand-in, 96 fins
-Cjunction_stage3 stage3 vss {4f*cscale} $ junction stand-in, 80 fins
-Cjunction_ref ref vss {3.2f*cscale} $ junction stand-in, 64 fins
+Cjunction_tail2 tail2 vss {7.2f*cscale} $ junction stand-in, 144 fins
+Cjunction_diode2 diode2 vss {9.6f*cscale} $ junction stand-in, 192 fins
+Cjunction_stage2 stage2 vss {9.6f*cscale} $ junction stand-in, 192 fins
+Cjunction_stage3 stage3 vss {12.4f*cscale} $ junction stand-in, 248 fins
+Cjunction_ref ref vss {8f*cscale} $ junction stand-in, 160 fins
 Cw_tail1 tail1 vss {0.15f*wirex*cscale}
 Cw_sa sa vss {0.15f*wirex*cscale}
 Cw_sb sb vss {0.15f*wirex*cscale}
