@@ -20,10 +20,10 @@ Cw_vbias vbias vss {0.15f*wirex*cscale}
 * resistor-loaded input pair
 * The pair is large because the reference's offset reaches bit 0 through all four lines. Its loads
 * are resistors, because a mirror diode near 0.25 V would leave the pair no Vsd above a 0.11 V input.
-* Source resistors hold the stage gain between 1.3 and 2 over the corners, which keeps the loop's
-* crossover spread small.
+* Source resistors hold the stage gain between 1.4 and 2 over the corners, which narrows the spread
+* of the loop's crossover.
 Ntail1 tail1 vbias vdd vdd pmos_lvt nfin=4 nf=4 $ 16 fins: twice the reference current
-Rdega tail1 sa {1k*rscale} $ 1 kOhm: stage gain near 2, 30 mV of drop
+Rdega tail1 sa {1k*rscale} $ 1 kOhm: stage gain 1.4 to 2, 30 mV of drop
 Rdegb tail1 sb {1k*rscale} $ matches Rdega
 Ninp x1a mean2 sa vdd pmos_lvt nfin=8 nf=16 $ 128 fins: weak inversion at the 0.11 V input, 1.3 mV Vth sigma
 Ninn x1b ref sb vdd pmos_lvt nfin=8 nf=16 $ matches Ninp
@@ -32,31 +32,31 @@ Rload1b x1b vss {4k*rscale} $ matches Rload1a
 
 * mirror stage
 Ntail2 tail2 vbias vdd vdd pmos_lvt nfin=4 nf=4 $ 16 fins: twice the reference current, sets the slew rate
-Nin2a diode2 x1a tail2 vdd pmos_lvt nfin=8 nf=8 l=42n $ 64 fins at l = 42 nm: weak inversion, a higher Vsg for its own Vsd over the low x1 level, and a lower gds for the loop's DC gain
-Nin2b stage2 x1b tail2 vdd pmos_lvt nfin=8 nf=8 l=42n $ matches Nin2a
-Nmirrordiode diode2 diode2 vss vss nmos_lvt nfin=4 nf=32 l=42n $ 128 fins at l = 42 nm: deep weak inversion, so diode2 sits low and the pair above keeps its Vsd
-Nmirror stage2 diode2 vss vss nmos_lvt nfin=4 nf=32 l=42n $ matches Nmirrordiode
+Nin2a diode2 x1a tail2 vdd pmos_lvt nfin=8 nf=16 l=42n $ 128 fins at l = 42 nm: weak inversion, a higher Vsg for its own Vsd over the low x1 level, and its offset at the input under the pair's
+Nin2b stage2 x1b tail2 vdd pmos_lvt nfin=8 nf=16 l=42n $ matches Nin2a
+Nmirrordiode diode2 diode2 vss vss nmos_lvt nfin=4 nf=64 l=42n $ 256 fins at l = 42 nm: deep weak inversion, so diode2 sits low and the pair above keeps its Vsd
+Nmirror stage2 diode2 vss vss nmos_lvt nfin=4 nf=64 l=42n $ matches Nmirrordiode
 
 * gain stage, Miller compensated
-Ngain stage3 stage2 vss vss nmos_lvt nfin=4 nf=58 l=42n $ 232 fins at twice the mirror diode's current: 10 % under twice its size, because its Vds is 0.2 V higher, so stage2 rests at the diode's level and the error stays under 0.2 mV
+Ngain stage3 stage2 vss vss nmos_lvt nfin=4 nf=116 l=42n $ 464 fins at twice the mirror diode's current: 10 % under twice its size, because its Vds is 0.2 V higher, so stage2 rests near the diode's level and the error stays within 0.25 mV
 Nload stage3 vbias vdd vdd pmos_lvt nfin=4 nf=4 $ 16 fins: twice the reference current
-Ccomp stage3 zero {0.13p*cscale} $ 0.13 pF: loop crossover 0.34 GHz at ss_hot and 1.2 GHz at ff_cold, with 65 degrees of phase margin or more
-Rzero zero stage2 {1k*rscale} $ 1 kOhm: moves the zero of Ccomp out of the right half-plane
+Ccomp stage3 zero {0.18p*cscale} $ 0.18 pF: loop crossover 0.3 GHz at ss_hot and 1.0 GHz at ff_cold, with 60 degrees of phase margin or more
+Rzero zero stage2 {0.8k*rscale} $ 800 Ohm: puts the zero of Ccomp in the left half-plane, near 2 GHz at ff_cold, and no lower, because the gain above that zero sets the gain margin there
 
 * source follower to ref
-Nfollow vdd stage3 ref vss nmos_lvt nfin=8 nf=20 $ 160 fins: weak inversion at 0.5 mA, for a pole at ref well above the crossover at ff_cold
+Nfollow vdd stage3 ref vss nmos_lvt nfin=8 nf=20 $ 160 fins at about 3 uA a fin, for a pole at ref well above the crossover at ff_cold
 Rsink ref vss {220*rscale} $ 220 Ohm: 0.5 mA through the follower at the 0.11 V output
-Cout ref vss {1p*cscale} $ 1 pF: absorbs the kickback of the five line-buffer inputs
+Cout ref vss {0.6p*cscale} $ 0.6 pF: holds what the five ports pass on to ref near 0.25 mV, with its pole against the follower near 3 GHz at ff_cold
 
 Cjunction_tail1 tail1 vss {0.8f*cscale} $ junction stand-in, 16 fins
 Cjunction_sa sa vss {6.4f*cscale} $ junction stand-in, 128 fins
 Cjunction_sb sb vss {6.4f*cscale} $ junction stand-in, 128 fins
 Cjunction_x1a x1a vss {6.4f*cscale} $ junction stand-in, 128 fins
 Cjunction_x1b x1b vss {6.4f*cscale} $ junction stand-in, 128 fins
-Cjunction_tail2 tail2 vss {7.2f*cscale} $ junction stand-in, 144 fins
-Cjunction_diode2 diode2 vss {9.6f*cscale} $ junction stand-in, 192 fins
-Cjunction_stage2 stage2 vss {9.6f*cscale} $ junction stand-in, 192 fins
-Cjunction_stage3 stage3 vss {12.4f*cscale} $ junction stand-in, 248 fins
+Cjunction_tail2 tail2 vss {13.6f*cscale} $ junction stand-in, 272 fins
+Cjunction_diode2 diode2 vss {19.2f*cscale} $ junction stand-in, 384 fins
+Cjunction_stage2 stage2 vss {19.2f*cscale} $ junction stand-in, 384 fins
+Cjunction_stage3 stage3 vss {24f*cscale} $ junction stand-in, 480 fins
 Cjunction_ref ref vss {8f*cscale} $ junction stand-in, 160 fins
 Cw_tail1 tail1 vss {0.15f*wirex*cscale}
 Cw_sa sa vss {0.15f*wirex*cscale}
