@@ -46,7 +46,7 @@ Rzero zero stage2 {0.8k*rscale} $ 800 Ohm: puts the zero of Ccomp in the left ha
 * source follower to ref
 Nfollow vdd stage3 ref vss nmos_lvt nfin=8 nf=20 $ 160 fins at about 3 uA a fin, for a pole at ref well above the crossover at ff_cold
 Rsink ref vss {220*rscale} $ 220 Ohm: 0.5 mA through the follower at the 0.11 V output
-Cout ref vss {0.6p*cscale} $ 0.6 pF: holds what the five ports pass on to ref near 0.25 mV, with its pole against the follower near 3 GHz at ff_cold
+Cout ref vss {0.6p*cscale} $ 0.6 pF: holds what the five ports pass on to ref near 0.25 mV, with its pole against the follower near 4 GHz at ff_cold
 
 Cjunction_tail1 tail1 vss {0.8f*cscale} $ junction stand-in, 16 fins
 Cjunction_sa sa vss {6.4f*cscale} $ junction stand-in, 128 fins

@@ -882,21 +882,31 @@ Reference
 
 ``rx_ref`` gives the level against which every line is taken, so it must sit on the mean of the data
 lines. The clock line's mean equals that mean, and ``rx_ref`` follows it through a two-pole RC filter
-near 0.55 GHz (32 kΩ and 9 fF, then 64 kΩ and 3 fF with the pair's gate) into a unity-gain loop:
+near 0.55 GHz (8 kΩ and 36 fF, then 16 kΩ and 16.5 fF with the pair's gate) into a unity-gain loop:
 
-- a 128-fin PMOS pair at about 0.25 V of Vsg, loaded by 6 kΩ resistors, with 1 kΩ in each source,
-- a mirror stage (a 64-fin PMOS pair into an NMOS mirror),
-- an NMOS gain stage with 0.45 pF and 1 kΩ of Miller compensation,
-- an NMOS source follower with 550 Ω to ground and 1 pF on ref.
+- a 128-fin PMOS pair in weak inversion, loaded by 4 kΩ resistors, with 1 kΩ in each source,
+- a mirror stage (a 128-fin PMOS pair at l = 42 nm into a 256-fin NMOS mirror at l = 42 nm),
+- an NMOS gain stage with 0.18 pF and 800 Ω of Miller compensation,
+- an NMOS source follower at 0.5 mA, with 220 Ω to ground and 0.6 pF on ref.
 
-The resistor loads put the pair's drains at 0.18 V, so the pair keeps its Vsd above a 0.11 V input,
-which a mirror diode at 0.25 V would not allow. The source resistors hold the first stage's gain near
-2, so the mirror stage slews the Miller capacitor at 70 mV/ns or more while the loop crosses over
-below the follower's pole. The gain stage is twice the mirror diode at twice its current, so the mirror
-stage rests balanced and the systematic error stays under 0.4 mV at every corner. The pair and mirror
-stage are large because the reference's offset reaches bit 0 through all four lines. A reference error
-δ acts as every line moving by −δ, so it moves bit 0's slicer input by about −6.2δ at tt and −2.3δ at
-ss_hot (from the offset bench's gains), while bits 1 to 3 cancel it.
+The filter is built at a low impedance because the pair's gate couples its source to the filter's
+output. At 64 kΩ into 3 fF that coupling lifted the filter's output by 1.2 mV while the loop slewed,
+and ref followed it. The resistor loads put the pair's drains at 0.09 to 0.14 V, which leaves the pair
+at least 0.12 V of Vsd above a 0.11 V input and the mirror stage's pair 0.12 V at ss. A mirror diode
+at 0.25 V would not allow either. The source resistors hold the first stage's gain between 1.4 (ss_hot)
+and 2 (ff_cold). The gain stage carries twice the mirror diode's current but is 10 % under twice its
+size, because its drain sits about 0.2 V higher and DIBL raises its current, so the mirror stage rests
+balanced and the systematic error stays within 0.25 mV at every corner. The follower's current and the
+0.6 pF on ref put the pole at ref near 4 GHz at ff_cold, above the pair's output pole near 2.5 GHz, so
+the loop keeps 60° of phase margin at ff_cold while it still crosses over at 0.3 GHz at ss_hot.
+
+The pair and mirror stage are large because the reference's offset reaches bit 0 through all four
+lines. With the offset bench's mismatch (15 mV Vth σ for one fin, scaled by 1/√fins), the offset at
+ref is 2.4, 2.6, 2.5 and 2.3 mV σ at tt, ss_hot, ss_cold and ff_cold, and the input pair gives
+1.3 mV of it (schematic, each device shifted in turn at the bench's operating point, a copy of the
+bench's deck run outside the project). A reference error δ acts as every line moving by −δ, so it moves
+bit 0's slicer input by about −6.2δ at tt and −2.3δ at ss_hot (from the offset bench's gains), while
+bits 1 to 3 cancel it.
 
 Every consumer takes ref through its own ``rx_refport``, 2 kΩ into 0.25 pF, which ``rx_bundle``
 places at each of the four line buffers and the clock buffer. The ref input of a rebuilt line buffer
@@ -924,68 +934,114 @@ point with the clock line at its low level and reads the last 2 ns of 8 ns.
      - ff_cold
    * - error at a quiet line's port against the clock line's mean (mV)
      - ±1
-     - −0.12
-     - 0.13
-     - −0.21
-     - −0.05
+     - −0.01
+     - −0.22
+     - −0.04
+     - 0.01
    * - ripple at a quiet line's port, peak to peak (mV)
      - 0.25
-     - 0.057
-     - 1.43
-     - 0.106
-     - 0.035
+     - 0.025
+     - 0.014
+     - 0.017
+     - 0.032
    * - ripple on ref itself, peak to peak (mV)
      -
-     - 0.23
-     - 0.97
-     - 0.30
-     - 0.21
+     - 0.17
+     - 0.12
+     - 0.13
+     - 0.25
    * - ripple at the port of a line toggling every UI, its own kickback included (mV)
      -
-     - 2.08
-     - 2.74
-     - 1.66
+     - 2.04
+     - 1.41
+     - 1.57
      - 2.78
    * - last time 1 mV off the final mean, at a quiet line's port (ns)
      - 4
-     - 3.06
-     - 5.88
-     - 4.83
-     - 3.09
+     - 3.36
+     - 3.29
+     - 3.21
+     - 3.23
    * - input pair tail Vsd (V)
      - ≥ 0.1
-     - 0.343
-     - 0.352
-     - 0.293
-     - 0.364
+     - 0.345
+     - 0.354
+     - 0.294
+     - 0.367
    * - mirror stage tail Vsd (V)
      - ≥ 0.1
-     - 0.284
-     - 0.301
-     - 0.262
-     - 0.287
+     - 0.344
+     - 0.356
+     - 0.311
+     - 0.354
    * - input pair Vsg (V)
      - ≤ 0.40
-     - 0.246
-     - 0.202
-     - 0.261
+     - 0.244
+     - 0.200
      - 0.260
+     - 0.257
+   * - input pair Vsd, feedback side (V)
+     - ≥ 0.1
+     - 0.206
+     - 0.179
+     - 0.253
+     - 0.196
    * - power (mW)
      -
-     - 0.284
-     - 0.314
-     - 0.302
-     - 0.268
+     - 0.50
+     - 0.57
+     - 0.55
+     - 0.46
 
-At ss_hot and ss_cold the loop has not settled to 1 mV when the bench starts reading at 6 ns. At
-ss_hot it overshoots by about 2.5 mV near 4.5 ns and returns slowly, so the ripple row there reads
-the end of that settling. Run to 16 ns and read over 12 to 16 ns (schematic, a copy of the bench with
-a longer run), the same circuit at ss_hot gives 0.018 mV of ripple at line 1's port and 0.11 mV on
-ref, with an error of −0.35 mV. The settling row at ss_hot and ss_cold is open in the design failures.
+Settling is now set by the passive time constants more than by the loop. The filter's two poles and
+the port's 0.5 ns scale with rscale × cscale, which is 1.0 at tt and 0.96 at the other corners, so tt
+is the slowest. A clock line that starts at its high level instead settles in 3.31 and 3.25 ns at
+ss_hot and ff_cold (schematic, a copy of the bench with the clock's two levels swapped, run outside
+the project).
 
-The toggling line's own kickback (1.7 to 2.8 mV at its port for a 120 mV swing) moves with its own
+The toggling line's own kickback (1.4 to 2.8 mV at its port for a 120 mV swing) moves with its own
 line. It acts on that line as a gain loss of about 2 % with a 0.5 ns tail, and it reaches the other
 lines only as the ripple row at a quiet line's port shows.
+
+The loop was also taken open at the pair's feedback gate, with the five ports and line buffers on ref
+(schematic, an AC run of a copy of the bench's deck outside the project).
+
+.. list-table:: Reference loop gain, open at the feedback gate (schematic, AC, outside the project)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff, 105 °C, 0.665 V
+   * - DC loop gain (dB)
+     - 56.0
+     - 42.9
+     - 52.1
+     - 60.7
+     - 51.9
+   * - crossover (GHz)
+     - 0.62
+     - 0.29
+     - 0.46
+     - 1.00
+     - 0.53
+   * - phase margin (°)
+     - 64
+     - 67
+     - 65
+     - 61
+     - 61
+   * - gain margin (dB)
+     - 15.8
+     - 18.8
+     - 17.8
+     - 12.1
+     - 15.7
+
+With every wire load doubled (``wirex=2``) the ff_cold margins stay at 61° and 12.1 dB, and the bench
+there gives 3.25 ns and 0.032 mV (``tclsh benches/ref.tcl ff_cold wirex=2``, schematic).
 
 Each crossed corner was run once, outside CI, through the reference bench
 (``tclsh benches/ref.tcl CORNER KEY=VALUE ...``, schematic).
@@ -994,34 +1050,43 @@ Each crossed corner was run once, outside CI, through the reference bench
    :header-rows: 1
 
    * - figure
-     - ss, 0 °C, 0.735 V
-     - ff, 105 °C, 0.665 V
-     - tt, rscale 0.8, cscale 1.2
-     - tt, rscale 1.2, cscale 0.8
+     - ss, 0 °C, 0.735 V (``ss_cold vdd=0.735``)
+     - ff, 105 °C, 0.665 V (``ff_cold temp=105 vdd=0.665``)
+     - tt, rscale 0.8, cscale 1.2 (``tt rscale=0.8 cscale=1.2``)
+     - tt, rscale 1.2, cscale 0.8 (``tt rscale=1.2 cscale=0.8``)
    * - error (mV)
-     - −0.12
-     - −0.02
-     - −0.15
-     - −0.09
+     - −0.01
+     - −0.04
+     - −0.01
+     - 0.00
    * - ripple at a quiet line's port (mV)
-     - 0.082
-     - 0.67
-     - 0.078
-     - 0.066
+     - 0.019
+     - 0.027
+     - 0.020
+     - 0.026
    * - settling (ns)
-     - 4.14
-     - 4.03
-     - 4.24
-     - 2.98
+     - 3.20
+     - 3.29
+     - 3.21
+     - 3.24
    * - input pair Vsd, feedback side (V)
+     - 0.239
+     - 0.128
+     - 0.217
+     - 0.197
+   * - input pair Vsg (V)
+     - 0.272
      - 0.183
-     - 0.069
-     - 0.162
-     - 0.137
+     - 0.248
+     - 0.240
+   * - loop phase margin / gain margin (°, dB, AC outside the project)
+     - 67 / 17.5
+     - 61 / 15.7
+     - 65 / 17.2
+     - 61 / 14.4
 
-The error stays within 0.15 mV at every crossing. Settling misses 4 ns by up to 0.24 ns at three of
-them, like the slow corners, and at ff with 105 °C and 0.665 V the ripple misses 0.25 mV and the input
-pair's Vsd falls to 0.07 V, below the 0.1 V the bench asks of it.
+Every crossing meets the error, ripple and settling budgets. The lowest pair Vsd is 0.128 V at ff with
+105 °C and 0.665 V, where the pair's own Vsg falls to 0.15 V while its drains stay near 0.13 V.
 
 Receive-chain offset and trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

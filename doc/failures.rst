@@ -270,7 +270,44 @@ Reference settling at the slow corners
    the ripple at ss_hot is 0.018 mV. Ports of 4 kΩ into 0.25 pF settled in 5.0 ns at ss_hot (a copy of
    the bench run to 16 ns). The loop itself took 5.1 ns at ss_hot with the rebuilt line buffers' gates
    directly on ref, against 3.3 ns with the first line buffers, so its compensation must be revisited
-   against the larger load. Open.
+   against the larger load. Two causes were found. The pair's gate coupled its source into the
+   filter's 64 kΩ and 3 fF output node, which rose 1.2 mV above its final level while the loop slewed,
+   and the loop crossed over at only 0.15 GHz at ss_hot against 0.42 GHz at ff_cold (AC runs with the
+   loop open at the feedback gate, a copy of the bench's deck outside the project). The filter at a
+   quarter of its impedance (8 kΩ and 36 fF, then 16 kΩ and 16.5 fF) alone gave 4.05 ns and 0.87 mV of
+   ripple at ss_hot. A 0.2 pF Miller capacitor with the follower at 0.5 mA then settled in 3.35, 3.27,
+   3.19 and 3.23 ns at tt, ss_hot, ss_cold and ff_cold (copies of the bench outside the project). The
+   present reference settles in 3.21 to 3.36 ns at the four corners and the four crossed corners
+   (``tclsh benches/ref.tcl CORNER [KEY=VALUE ...]``). Fixed.
+
+Reference pair headroom at ff, 105 °C and 0.665 V
+   At ff with 105 °C and 0.665 V the pair's own Vsg falls to 0.15 V while its 6 kΩ loads held its
+   drains at 0.20 V, so the bench read 0.069 V of pair Vsd there (``tclsh benches/ref.tcl ff_cold
+   temp=105 vdd=0.665``). Its 0.67 mV of ripple in the same run was the end of the settling above.
+   Loads of 4.5 kΩ gave 0.112 V (the operating point of a copy outside the project), and 4 kΩ gives
+   0.128 V with the drains at 0.13 V. The lower drains left the mirror stage's 64-fin pair 0.10 V of
+   Vsd at ss_hot. That pair now runs at l = 42 nm, which
+   raises its Vsg, and the NMOS mirror below it is wider, which lowers its drains, so it keeps 0.12 V
+   at ss. Fixed.
+
+Reference error from the gain stage's DIBL
+   With the 4 kΩ loads the first stage's gain fell from 1.9 to 1.4 at ss_hot, and the error reached
+   −0.80 mV there (a copy of the bench outside the project). The gain stage, twice the mirror diode at
+   twice its current, sits at about 0.43 V of Vds against the diode's 0.19 V, and its DIBL pulled
+   stage2 8.4 mV under the diode's level at ss_hot. At l = 42 nm for the mirror and the gain stage that
+   was 6.2 mV, and with the mirror stage's pair at l = 42 nm 5.6 mV (error −0.51 mV). A gain stage
+   10 % under twice the diode's size leaves 1.8 to 2.9 mV at ss_hot, and the error stays within
+   0.25 mV at every corner. Fixed.
+
+Reference offset with the lower first-stage gain
+   The 4 kΩ loads raised the reference's offset from 2.47 to 2.83 mV σ at tt and from 2.89 to 3.35 mV
+   at ss_hot (the offset bench's 15 mV one-fin σ applied to each device in turn at the bench's
+   operating point, outside the project), because the mirror stage's offset then counts more at the
+   input. Source resistors of 500 Ω brought back 2.48 mV but left 55° of phase margin and 10.6 dB of
+   gain margin at ff_cold. The mirror stage was doubled instead (a 128-fin pair and a 256-fin mirror,
+   with a 464-fin gain stage), which gives 2.36 and 2.63 mV. Its junction capacitance took the gain
+   margin at ff_cold to 10.4 dB. An 800 Ω zero resistor (for 1 kΩ) and 0.6 pF on ref (for 1 pF) bring
+   it to 12.1 dB at 61° of phase margin. Fixed.
 
 Receive-chain offset bench cost
    The first offset bench solved a fresh operating point for every step of the trim search. Newton
