@@ -894,16 +894,18 @@ output. At 64 kΩ into 3 fF that coupling lifted the filter's output by 1.2 mV w
 and ref followed it. The resistor loads put the pair's drains at 0.09 to 0.14 V, which leaves the pair
 at least 0.12 V of Vsd above a 0.11 V input and the mirror stage's pair 0.12 V at ss. A mirror diode
 at 0.25 V would not allow either. The source resistors hold the first stage's gain between 1.4 (ss_hot)
-and 2 (ff_cold). The gain stage carries twice the mirror diode's current but is 10 % under twice its
-size, because its drain sits about 0.2 V higher and DIBL raises its current, so the mirror stage rests
-balanced and the systematic error stays within 0.25 mV at every corner. The follower's current and the
-0.6 pF on ref put the pole at ref near 4 GHz at ff_cold, above the pair's output pole near 2.5 GHz, so
-the loop keeps 60° of phase margin at ff_cold while it still crosses over at 0.3 GHz at ss_hot.
+and 2 (ff_cold). These levels and gains are from operating points and AC runs of copies of the
+benches' decks outside the project. The gain stage carries twice the mirror diode's current but is
+10 % under twice its size, because its drain sits about 0.2 V higher and DIBL raises its current, so
+the mirror stage rests balanced and the systematic error stays within 0.25 mV at every corner
+(reference bench below). The follower's current and the 0.6 pF on ref keep the pole at ref above the
+pair's own output pole, so the loop keeps 61° of phase margin at ff_cold while it still crosses over
+at 0.29 GHz at ss_hot (loop bench below).
 
 The pair and mirror stage are large because the reference's offset reaches bit 0 through all four
 lines. With the offset bench's mismatch (15 mV Vth σ for one fin, scaled by 1/√fins), the offset at
-ref is 2.4, 2.6, 2.5 and 2.3 mV σ at tt, ss_hot, ss_cold and ff_cold, and the input pair gives
-1.3 mV of it (schematic, each device shifted in turn at the bench's operating point, a copy of the
+ref is 2.4, 2.6, 2.5 and 2.3 mV σ at tt, ss_hot, ss_cold and ff_cold, of which each device of the
+input pair gives 1.3 mV (schematic, each device shifted in turn at the bench's operating point, a copy of the
 bench's deck run outside the project). A reference error δ acts as every line moving by −δ, so it moves
 bit 0's slicer input by about −6.2δ at tt and −2.3δ at ss_hot (from the offset bench's gains), while
 bits 1 to 3 cancel it.
@@ -1003,10 +1005,11 @@ The toggling line's own kickback (1.4 to 2.8 mV at its port for a 120 mV swing) 
 line. It acts on that line as a gain loss of about 2 % with a 0.5 ns tail, and it reaches the other
 lines only as the ripple row at a quiet line's port shows.
 
-The loop was also taken open at the pair's feedback gate, with the five ports and line buffers on ref
-(schematic, an AC run of a copy of the bench's deck outside the project).
+The loop bench (``tclsh benches/refloop.tcl CORNER``) opens the loop at the pair's feedback gate in
+a renamed copy of ``rx_ref``, with the five ports and line buffers on ref and the lines at their
+mean, and fails below 50° of phase margin or 10 dB of gain margin.
 
-.. list-table:: Reference loop gain, open at the feedback gate (schematic, AC, outside the project)
+.. list-table:: Reference loop gain (schematic, ``tclsh benches/refloop.tcl CORNER``)
    :header-rows: 1
 
    * - figure
@@ -1015,12 +1018,12 @@ The loop was also taken open at the pair's feedback gate, with the five ports an
      - ss_cold
      - ff_cold
      - ff, 105 °C, 0.665 V
-   * - DC loop gain (dB)
-     - 56.0
-     - 42.9
-     - 52.1
+   * - loop gain at 1 kHz (dB)
      - 60.7
-     - 51.9
+     - 43.7
+     - 55.3
+     - 66.1
+     - 53.8
    * - crossover (GHz)
      - 0.62
      - 0.29
@@ -1040,11 +1043,14 @@ The loop was also taken open at the pair's feedback gate, with the five ports an
      - 12.1
      - 15.7
 
-With every wire load doubled (``wirex=2``) the ff_cold margins stay at 61° and 12.1 dB, and the bench
-there gives 3.25 ns and 0.032 mV (``tclsh benches/ref.tcl ff_cold wirex=2``, schematic).
+The last column is ``tclsh benches/refloop.tcl ff_cold temp=105 vdd=0.665``. With every wire load
+doubled the ff_cold margins stay at 61° and 12.1 dB (``tclsh benches/refloop.tcl ff_cold wirex=2``),
+and the reference bench there gives 3.25 ns of settling and 0.032 mV of ripple (``tclsh
+benches/ref.tcl ff_cold wirex=2``, schematic).
 
-Each crossed corner was run once, outside CI, through the reference bench
-(``tclsh benches/ref.tcl CORNER KEY=VALUE ...``, schematic).
+Each crossed corner was run once, outside CI, through the reference and loop benches
+(``tclsh benches/ref.tcl CORNER KEY=VALUE ...`` and ``tclsh benches/refloop.tcl CORNER KEY=VALUE ...``,
+schematic).
 
 .. list-table:: Reference at crossed corners (schematic, ``tclsh benches/ref.tcl``)
    :header-rows: 1
@@ -1079,7 +1085,7 @@ Each crossed corner was run once, outside CI, through the reference bench
      - 0.183
      - 0.248
      - 0.240
-   * - loop phase margin / gain margin (°, dB, AC outside the project)
+   * - loop phase margin / gain margin (°, dB, ``refloop.tcl``)
      - 67 / 17.5
      - 61 / 15.7
      - 65 / 17.2
