@@ -995,7 +995,7 @@ point with the clock line at its low level and reads the last 2 ns of 8 ns.
      - 0.55
      - 0.46
 
-Settling is now set by the passive time constants more than by the loop. The filter's two poles and
+Settling is set by the passive time constants more than by the loop. The filter's two poles and
 the port's 0.5 ns scale with rscale × cscale, which is 1.0 at tt and 0.96 at the other corners, so tt
 is the slowest. A clock line that starts at its high level instead settles in 3.31 and 3.25 ns at
 ss_hot and ff_cold (schematic, a copy of the bench with the clock's two levels swapped, run outside
