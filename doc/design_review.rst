@@ -57,7 +57,8 @@ Review of the plan
        nodes. ``benches/offset.tcl`` first runs the receive chain without mismatch and prints the
        offset at every slicer, the reference error and its share at bit 0's slicers. Each consumer
        of the reference has its own RC port (``rx_refport``), so no line buffer's kickback reaches
-       the others.
+       the others. ``benches/refloop.tcl`` prints the loop's crossover and margins, and the reference
+       settles within 3.4 ns at every corner and crossed corner (``benches/ref.tcl``).
    * - R6
      - The budget assumed 20 mV of ISI and 5 mV from aggressors, well below what the channel gives.
      - blocks the eye and model rows
@@ -171,7 +172,9 @@ Revision after the first lane
        line's positive peak. IU stays 0.5 mA.
      - ``benches/deskew.tcl`` prints the first stage's tail Vsd with the line at its positive peak
        (0.191 V at ss_cold, 0.201 V at ss_hot) and ``benches/ref.tcl`` the reference pair's Vsg and
-       tails at all four corners. The reference's error is within 1 mV at every corner.
+       tails at all four corners. The reference's error is within 1 mV at every corner, its pair
+       keeps at least 0.128 V of Vsd (at ff, 105 °C and 0.665 V) and both tails at least 0.29 V at
+       ss_cold.
    * - R15
      - IU raised to 0.75 mA takes the lane over the energy row, and the first energy figure was read
        while the TX current still rose.

@@ -95,7 +95,7 @@ the noise and jitter they assume.
 |---|---|
 | `make lane` | runs the whole transistor lane at tt (about 25 CPU-minutes: block runs, operating point and a 210 UI transient) and prints its figures; `make lane CORNER=ss_hot` picks another corner and `OVERRIDES="vdd=0.735 temp=0"` crosses one |
 | `make test` | runs the tests and then `signoff run` on every configuration in `signoff/`, and prints the pending list |
-| `make blocks` | runs the block benches at `CORNER`: `tx`, `deskew`, `ref`, `decoder`, `slicer`, `topology`, `c2c`, `drift` and `offset` (the last two take several CPU-minutes) |
+| `make blocks` | runs the block benches at `CORNER`: `tx`, `deskew`, `ref`, `refloop` (the reference's loop gain and margins), `decoder`, `slicer`, `topology`, `c2c`, `drift` and `offset` (the last two take several CPU-minutes) |
 | `make channel` | writes the channel ladder `channel/channel.sp` again from the model |
 | `make plots` | writes the channel-loss and model-eye plots in `doc/plots` |
 
