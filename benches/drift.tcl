@@ -118,7 +118,10 @@ proc sampling {corner folder code clock} {
     global edge_step edge_cycles edge_lead
     set period $clock::period
     set half [expr {[dict get $corner vdd] / 2.0}]
-    set first [expr {[dict get $clock tck0] + $period}]
+
+    # Start the edges eight periods ahead of the clock run's first measured ck edge. Each edge is
+    # timed against its own cycle's ck, so the sampling run needs no settled rx_c2c delay.
+    set first [expr {[dict get $clock tck0] - 8 * $period}]
     set inputs {}
     set sources ""
     set edges {}
@@ -180,10 +183,22 @@ optran 1 1 1 0 1n 0
 }
 
 # Runs of one corner at a centring code and a deskew code
-proc runs {corner folder code deskew} {
+# Clock path runs already made at the same corner can be passed in, so code 0 runs once at tt.
+proc runs {corner folder code deskew {known {}}} {
     file mkdir $folder
     puts "drift: runs at [dict get $corner name], centring code $code, deskew code $deskew"
-    set clock [clock_codes $corner $folder clock [lsort -unique [list 0 $code]]]
+    set clock {}
+    set codes {}
+    foreach wanted [lsort -unique [list 0 $code]] {
+        if {[dict exists $known $wanted]} {
+            dict set clock $wanted [dict get $known $wanted]
+        } else {
+            lappend codes $wanted
+        }
+    }
+    if {[llength $codes]} {
+        set clock [dict merge $clock [clock_codes $corner $folder clock $codes]]
+    }
     return [dict create code $code deskew $deskew flight [flights $corner $folder] \
         data [data_path $corner $folder $deskew] clock $clock \
         sample [sampling $corner $folder $code [dict get $clock $code]]]
@@ -252,7 +267,7 @@ if {[catch {
     if {$centre == 31 && $deskew == $lane::floor_code} {
         set typical_terms [terms $training]
     } else {
-        set typical_terms [terms [runs $typical [file join $folder typical_codes] $centre $deskew]]
+        set typical_terms [terms [runs $typical [file join $folder typical_codes] $centre $deskew $clock]]
     }
     if {[dict get $corner name] eq "tt" && ![dict exists $corner overrides]} {
         set here_terms $typical_terms

@@ -9,8 +9,10 @@ namespace eval clock {
     # route from the driver to eight slicer clock inputs on each phase (F, before wirex and cscale)
     variable route 8f
     variable slicers 8
-    # settling before the measured cycles, and the cycles measured
-    variable settle 0.4e-9
+    # Every transient runs 12 periods before its three measured cycles. rx_c2c's input coupling
+    # settles with the self-biased stages' own gain, slowest at ff_cold, where the delay is still
+    # 1.5 ps long after 0.5 ns and within 0.05 ps of its final value after 1.5 ns.
+    variable settle_periods 12
     variable cycles 3
     # decoder output level at the slicer inputs (V)
     variable common 0.19
@@ -86,9 +88,10 @@ Xtrim 0 0 0 0 0 0 vdd trimp trimn vdd 0 rx_trim
 
 # Measure lines for one transient: each cycle's input, buffer and ck crossings, swing and power
 proc clock::measure_lines {corner tag} {
-    variable settle
+    variable settle_periods
     variable cycles
     variable period
+    set settle [expr {$settle_periods * $period}]
     set half [expr {[dict get $corner vdd] / 2.0}]
     set stop [expr {$settle + ($cycles + 2.5) * $period}]
     set text "tran 1p [format %.4g $stop]\nlet din = v(in)-v(ref)\nlet dbuf = v(ckp)-v(ckn)\n"
