@@ -119,9 +119,9 @@ proc sampling {corner folder code clock} {
     set period $clock::period
     set half [expr {[dict get $corner vdd] / 2.0}]
 
-    # Start the edges eight periods ahead of the clock run's first measured ck edge. Each edge is
+    # Start the edges ten periods ahead of the clock run's first measured ck edge. Each edge is
     # timed against its own cycle's ck, so the sampling run needs no settled rx_c2c delay.
-    set first [expr {[dict get $clock tck0] - 8 * $period}]
+    set first [expr {[dict get $clock tck0] - 10 * $period}]
     set inputs {}
     set sources ""
     set edges {}

@@ -9,10 +9,10 @@ namespace eval clock {
     # route from the driver to eight slicer clock inputs on each phase (F, before wirex and cscale)
     variable route 8f
     variable slicers 8
-    # Every transient runs 12 periods before its three measured cycles. rx_c2c's input coupling
-    # settles with the self-biased stages' own gain, slowest at ff_cold, where the delay is still
-    # 1.5 ps long after 0.5 ns and within 0.05 ps of its final value after 1.5 ns.
-    variable settle_periods 12
+    # Every transient runs 14 periods before its three measured cycles, because rx_c2c's input
+    # coupling takes about 2 ns to settle at ss_cold and code 31, where the delay is 3 ps short
+    # after 0.5 ns and 0.2 ps short after 1.5 ns.
+    variable settle_periods 14
     variable cycles 3
     # decoder output level at the slicer inputs (V)
     variable common 0.19
