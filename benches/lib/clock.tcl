@@ -10,8 +10,8 @@ namespace eval clock {
     variable route 8f
     variable slicers 8
     # Every transient runs 14 periods before its three measured cycles, because rx_c2c's input
-    # coupling takes about 2 ns to settle at ss_cold and code 31, where the delay is 3 ps short
-    # after 0.5 ns and 0.2 ps short after 1.5 ns.
+    # coupling takes about 2 ns to settle at ss_cold and code 31, where the delay is 3.5 ps short
+    # after 0.5 ns and still 0.2 ps off after 1.5 ns.
     variable settle_periods 14
     variable cycles 3
     # decoder output level at the slicer inputs (V)
