@@ -25,10 +25,10 @@ Ccn inn an {20f*cscale} $ matches Ccp
 * first gain stage, self-biased at its trip point
 Rf1p a1p ap {50k*rscale} $ 50 kOhm: holds the input at the trip point
 Rf1n a1n an {50k*rscale} $ matches Rf1p
-N1pp a1p ap t1p vdd pmos_lvt nfin=24 $ 24 fins: a smaller stage was slower at every corner
-N1pn a1p ap t1n vss nmos_lvt nfin=24 $ 24 fins: equal to N1pp, trip point near vdd/2
-N1np a1n an t1p vdd pmos_lvt nfin=24 $ matches N1pp
-N1nn a1n an t1n vss nmos_lvt nfin=24 $ matches N1pn
+N1pp a1p ap t1p vdd pmos_lvt nfin=48 $ 48 fins: loads the limits more, so tt and ff slow toward ss_hot while ss_hot keeps its speed
+N1pn a1p ap t1n vss nmos_lvt nfin=48 $ 48 fins: equal to N1pp, trip point near vdd/2
+N1np a1n an t1p vdd pmos_lvt nfin=48 $ matches N1pp
+N1nn a1n an t1n vss nmos_lvt nfin=48 $ matches N1pn
 
 * common-mode loads on the first stage
 * Each input side is a single-ended inverter, so any common-mode part of the tone would move ck
@@ -48,10 +48,10 @@ Cc2p a1p bp {20f*cscale} $ 20 fF: as Ccp
 Cc2n a1n bn {20f*cscale} $ matches Cc2p
 Rf2p a2p bp {50k*rscale} $ as Rf1p
 Rf2n a2n bn {50k*rscale} $ matches Rf2p
-N2pp a2p bp t2p vdd pmos_lvt nfin=32 $ 32 fins: drives the squaring stage at fanout 1.5
-N2pn a2p bp t2n vss nmos_lvt nfin=32 $ 32 fins: equal to N2pp
-N2np a2n bn t2p vdd pmos_lvt nfin=32 $ matches N2pp
-N2nn a2n bn t2n vss nmos_lvt nfin=32 $ matches N2pn
+N2pp a2p bp t2p vdd pmos_lvt nfin=48 $ 48 fins: as N1pp, fanout 1 into the squaring stage
+N2pn a2p bp t2n vss nmos_lvt nfin=48 $ 48 fins: equal to N2pp
+N2np a2n bn t2p vdd pmos_lvt nfin=48 $ matches N2pp
+N2nn a2n bn t2n vss nmos_lvt nfin=48 $ matches N2pn
 
 * squaring stage
 N3pp a3p a2p vdd vdd pmos_lvt nfin=48 $ 48 fins: fanout 4 into the drivers
@@ -133,10 +133,10 @@ Cjt1p t1p vss {7.0f*cscale} $ 140 fins
 Cjt1n t1n vss {5.6f*cscale} $ 112 fins
 Cjt2p t2p vss {9.25f*cscale} $ 185 fins
 Cjt2n t2n vss {7.4f*cscale} $ 148 fins
-Cja1p a1p vss {3.6f*cscale} $ 72 fins
-Cja1n a1n vss {3.6f*cscale} $ 72 fins
-Cja2p a2p vss {3.2f*cscale} $ 64 fins
-Cja2n a2n vss {3.2f*cscale} $ 64 fins
+Cja1p a1p vss {6.0f*cscale} $ 120 fins
+Cja1n a1n vss {6.0f*cscale} $ 120 fins
+Cja2p a2p vss {4.8f*cscale} $ 96 fins
+Cja2n a2n vss {4.8f*cscale} $ 96 fins
 Cja3p a3p vss {11.6f*cscale} $ 232 fins
 Cja3n a3n vss {11.6f*cscale} $ 232 fins
 Cjck ck vss {10.8f*cscale} $ 216 fins

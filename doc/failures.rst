@@ -524,12 +524,14 @@ Untracked clock delay
    starved from the same bias, and slicer clock buffers starved from an I·R-constant reference. Open.
 
 Settling of the clock path benches
-   The clock path and drift benches measure three cycles after 0.4 ns, while ``rx_c2c``'s coupling
-   settles with 50 kΩ and 20 fF (1 ns). With plain inverter gain stages at ss_hot and
-   centring code 25, ``rx_c2c`` took 61.6 ps in the drift bench and 63.2 ps on a deck run outside the
-   benches that measured after 1.6 ns. With the gain stage limits that deck gave 70.6 ps at the same
-   code, while the clock path bench gave 66.7 ps at code 15 and the drift bench 65.2 ps at code 8.
-   The benches' figures at ss_hot are therefore likely a few picoseconds short. Open.
+   The clock path and drift benches measured three cycles after 0.4 ns, while ``rx_c2c``'s coupling
+   settles with 50 kΩ and 20 fF. A run of 30 tone cycles at centring code 8, each cycle timed (a deck
+   run outside the benches), showed that over the benches' old window ``rx_c2c`` read 0.15 ps long at
+   ss_hot and 1.4 ps long at ff_cold. At ss_cold and centring code 31 it read 3.5 ps short, and it
+   took about 2 ns to come within 0.1 ps of its final value there. Every clock path transient of both
+   benches now runs 14 clock periods (1.75 ns) before its three measured cycles. The drift bench's
+   sliding edges still start about 0.5 ns into the tone, because each edge is timed against its own
+   cycle's ``ck``. Fixed.
 
 Sampling instant from slicers at a trim extreme
    The drift bench's first sampling run took one shared ``rx_trim`` at code 1, as the lane's clock
@@ -613,8 +615,8 @@ Lane clock path timed before its coupling settled
    Its clock path block run timed each centring code from 0.2 ns after the tone started, while
    ``rx_c2c``'s input coupling (50 kΩ, 20 fF) settles over about 1 ns, and the limited stages read
    several ps short at ss_hot before it has. Each centring code now runs 1.9 ns and is timed after
-   1.2 ns, at five codes instead of nine to hold the cost. The clock path and drift benches keep the
-   short settling and are listed open under the clock path.
+   1.2 ns, at five codes instead of nine to hold the cost. The clock path and drift benches now settle
+   for 14 periods (see the clock path above).
 
 Lane at ff_cold
    The clock path (``rx_clkbuf``, ``rx_c2c`` and the slicer clock) is 11 ps shorter at ff_cold than at
