@@ -22,6 +22,7 @@ set edge_cycles 12
 set edge_amplitude 0.010
 set edge_time 10e-12
 set edge_lead 20e-12
+set cpu_total 0.0
 
 proc ps {value} {
     return [format %.2f [expr {$value * 1e12}]]
@@ -199,9 +200,14 @@ proc runs {corner folder code deskew {known {}}} {
     if {[llength $codes]} {
         set clock [dict merge $clock [clock_codes $corner $folder clock $codes]]
     }
-    return [dict create code $code deskew $deskew flight [flights $corner $folder] \
+    set result [dict create code $code deskew $deskew flight [flights $corner $folder] \
         data [data_path $corner $folder $deskew] clock $clock \
         sample [sampling $corner $folder $code [dict get $clock $code]]]
+
+    # bank this set's CPU time, because the next set reuses the deck names
+    set ::cpu_total [expr {$::cpu_total + [spice::cpu_seconds]}]
+    set spice::cpu {}
+    return $result
 }
 
 # Every term of a set of runs
@@ -312,5 +318,5 @@ spice::figure units_ps [expr {([dict get $here_terms clock_units] - [dict get $h
 spice::figure centring_code $centre "trained at tt"
 spice::figure deskew_code $deskew "line $line, the latest"
 spice::figure clock_data_ps [expr {$clock_data * 1e12}] "sampling instant less decoded data crossing, whole UIs from tt taken off"
-spice::figure cpu_s [spice::cpu_seconds]
+spice::figure cpu_s [expr {$cpu_total + [spice::cpu_seconds]}] "every ngspice run of the bench"
 puts "drift: done at [dict get $corner name]"

@@ -515,13 +515,43 @@ Untracked clock delay
      push the trained centring code from 8 to about 2. Limits of 14 and 18 fingers gave no steady clock
      within the run at ff_cold. These decks measured after 1.6 ns of settling at centring code 25.
 
-   The cause is twofold. The tone reaches ``rx_c2c`` with the data path's gain, 73 mV at ss_hot and
-   294 mV at ff_cold, and the lag of its inverter stages grows both with slower devices and with a
-   smaller tone. The limits remove much of the device part at the fast corners but not the tone's
-   part, and the squaring stage and the drivers still switch at the devices' own speed. The slicer's
-   own 7.4 ps span alone is over the 2 ps budget. Not yet tried: a limiting stage with enough
-   gain at ss_hot (it needs more current than the CML attempts above), drivers and a squaring stage
-   starved from the same bias, and slicer clock buffers starved from an I·R-constant reference. Open.
+   With the benches settled for 14 clock periods (see below), the gain stages are now 48 fins each,
+   against 24 and 32 before, on the same limits. The larger stages load the limits, which slows tt
+   and ff_cold, while ss_hot, where each stage is held by its own devices, keeps its speed. Timed
+   after 1 ns at centring code 8 on decks run outside the benches, ``rx_c2c`` took 50.1, 66.2, 59.9
+   and 47.9 ps at tt, ss_hot, ss_cold and ff_cold before (18.4 ps apart) and 53.7, 66.1, 62.3 and
+   51.6 ps after (14.5 ps apart). The drift bench now trains centring code 4 and gives a clock-to-data
+   delay of 1.60, 15.16, 11.71 and −3.62 ps, a span of 18.8 ps, with an untracked delay spanning
+   21.1 ps. The attempts of this round, on the same decks unless named:
+
+   - A 48-fin first stage alone took 66.3 ps at ss_hot and 49.9 ps at ff_cold.
+   - Stages of 64 fins took 57.1, 67.3, 65.4 and 54.3 ps (12.9 ps apart), but 7.0 ps more at tt
+     would put the trained centring code below 0.
+   - Stages and a squaring stage of 96 fins took 70.4 ps at ss_hot, 58.3 ps at ff_cold and 62.4 ps at
+     tt (the drift bench at centring code 5), out of the centring range at tt. 128-fin stages took 72.5 and 61.4 ps.
+   - A first series of these decks had kept the junction stand-ins of the 24-fin stages. It showed
+     spans of 2.8 to 6.8 ps for 96- and 128-fin stages, which were gone once each drain's junction was
+     counted, because a stage's own drain load grows with its size.
+   - Drivers starved from the same bias, through limits of 500 PMOS and 400 NMOS fins with 100 fF on
+     each bias node, on a 48-fin first stage with the old stand-ins, were 2.4 ps slower at ss_hot,
+     0.5 ps at ff_cold and 3.1 ps at tt. Limits of twice that size were 1.1, 1.9 and 2.1 ps slower.
+     The limits take too much of the 0.665 V at ss_hot.
+   - The squaring stage left out, with the trim on the second stage and the drivers fed from it,
+     took 38.3, 46.8, 43.6 and 36.1 ps with 96-fin stages on the old stand-ins, 10.7 ps apart
+     against 6.8 ps with the squaring stage on the same decks.
+   - On the old stand-ins, limits of 36 and 48 fingers made every corner faster and the span 1.2 ps
+     wider, and limits of 21 and 28 fingers made every corner slower. 40 fF input coupling on 96-fin
+     stages left the span as it was and added 1 ps.
+
+   The cause is twofold. The tone reaches ``rx_c2c`` with the data path's gain, 70 mV at ss_hot and
+   284 mV at ff_cold, and the lag of its inverter stages grows both with slower devices and with a
+   smaller tone. At ss_hot every stage is held by its own devices, which a larger stage cannot
+   help, because it loads itself as much as it gains. The limits act at tt and ff_cold only, so each
+   picosecond that they take off the span costs about a picosecond at tt, and the trained centring
+   code leaves about 3.4 ps before code 0. The slicer's own span (7.8 ps) alone is over the 2 ps
+   budget. Not yet tried: a limiting stage with more current than the devices give at ss_hot, slicer
+   clock buffers starved from an I·R-constant reference, and an equal CMOS delay in the data path.
+   Open.
 
 Settling of the clock path benches
    The clock path and drift benches measured three cycles after 0.4 ns, while ``rx_c2c``'s coupling
