@@ -1356,8 +1356,8 @@ them at the corner, and gives the sampling instant less the decoded data's cross
 ``clock_data`` figure, with the whole UIs of tt taken off). The codes are trained as the lane trains
 them: the latest line (line 3) at code 4, and the centring code that puts the sampling instant on the
 eye centre, the latest line moving below code 4 only where the clock path's range runs out. The tt
-runs at codes 0 and 31 give centring code 8 and deskew code 4, and the tt run at code 8 then puts
-the sampling instant 1.80 ps after the eye centre. The data path is line 3's step
+runs at codes 0 and 31 give centring code 4 and deskew code 4, and the tt run at code 4 then puts
+the sampling instant 1.60 ps after the eye centre. The data path is line 3's step
 through ``rx_linebuf`` (loaded by four decoders) and one ``rx_decoder`` with a slicer pair. The clock
 path is the clock line's tone through ``rx_clkbuf``, ``rx_c2c`` and the sixteen slicer clock inputs.
 The sampling instant comes from edges that slide past eight even slicers half a picosecond apart, as
@@ -1380,63 +1380,63 @@ arrival runs. The transmitter launches clock and data through equal paths and is
      - −15.50
      - 0.21
    * - ``rx_clkbuf`` at centring code 0
-     - 44.29
-     - 42.98
-     - 44.90
-     - 43.04
-     - 1.92
-   * - centring units, code 8 less code 0
-     - 7.24
-     - 6.75
-     - 7.45
-     - 6.59
-     - 0.86
+     - 44.76
+     - 43.44
+     - 45.32
+     - 43.47
+     - 1.88
+   * - centring units, code 4 less code 0
+     - 4.03
+     - 3.58
+     - 4.10
+     - 3.66
+     - 0.52
    * - ``rx_c2c``
-     - 50.59
-     - 65.23
-     - 60.01
-     - 49.22
-     - 16.01
+     - 53.14
+     - 64.73
+     - 61.35
+     - 51.43
+     - 13.30
    * - slicer clock to sampling instant
-     - 11.65
-     - 15.72
-     - 14.91
-     - 8.32
-     - 7.40
+     - 11.68
+     - 16.13
+     - 14.61
+     - 8.33
+     - 7.80
    * - ``rx_linebuf`` at code 0 and ``rx_decoder``
-     - 29.20
-     - 30.29
-     - 30.56
-     - 28.34
-     - 2.22
+     - 29.21
+     - 29.90
+     - 30.42
+     - 28.47
+     - 1.95
    * - deskew units, code 4 less code 0
-     - 4.57
-     - 5.05
-     - 5.21
-     - 3.96
-     - 1.24
+     - 4.58
+     - 4.64
+     - 5.07
+     - 4.03
+     - 1.04
    * - untracked CMOS (``rx_c2c`` and slicer)
-     - 62.24
-     - 80.95
-     - 74.92
-     - 57.54
-     - 23.41
+     - 64.82
+     - 80.86
+     - 75.96
+     - 59.76
+     - 21.10
    * - clock to data
-     - 1.80
-     - 17.16
-     - 13.33
-     - −3.13
-     - 20.29
+     - 1.60
+     - 15.16
+     - 11.71
+     - −3.62
+     - 18.78
 
-The clock-to-data delay spans 20.3 ps against the specification's 6 ps, and the untracked CMOS delay
-23.4 ps against the 2 ps budget. Every CML term moves by at most 2.2 ps, while ``rx_c2c`` alone spans
-16.0 ps and the slicer's clock to sampling instant 7.4 ps. With plain inverter gain stages (no current
-limits) the same bench gave spans of 39.0, 43.2 and 34.9 ps at centring code 25. The limits slow
-``rx_c2c`` at tt from 38.3 to 50.6 ps, so the trained centring code moved from 25 to 8. Its tone still
-arrives with 73 mV at ss_hot and 294 mV at ff_cold, because it follows the data path's gain, and the
-phase lag of its inverter gain stages grows both with a slower device and with a smaller tone. The
-design failures give the attempts so far. A drift run took 5 to 7 minutes of wall time per corner with
-two corners at once, because it repeats the tt runs at the trained codes.
+The clock-to-data delay spans 18.8 ps against the specification's 6 ps, and the untracked CMOS delay
+21.1 ps against the 2 ps budget. Every CML term moves by at most 2.0 ps, while ``rx_c2c`` alone spans
+13.3 ps and the slicer's clock to sampling instant 7.8 ps. The gain stage limits and the 48-fin gain
+stages slow ``rx_c2c`` at tt, so the trained centring code is 4. The tone still arrives with 70 mV at
+ss_hot and 284 mV at ff_cold, because it follows the data path's gain, and at ss_hot every stage of
+``rx_c2c`` is held by its own devices. The design failures give the attempts so far. Every clock path
+transient runs 14 clock periods before it is timed, so that ``rx_c2c``'s input coupling has settled.
+A drift run took about 12 minutes of wall time per corner with two corners at once on a loaded
+machine, because it repeats the tt runs at the trained codes.
 
 Clock path at crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
