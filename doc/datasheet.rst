@@ -1228,10 +1228,11 @@ duty trim and 96-fin drivers then clock sixteen slicer inputs (eight on ``ck``, 
 Each gain stage draws its current through a PMOS and an NMOS limit that its two phases share. The
 limits are mirrored from a constant-gm bias inside ``rx_c2c``, whose current rises as the devices slow
 (17 µA at ff_cold, 24 µA at tt and 41 µA at ss_hot, from an operating point of ``rx_c2c`` alone).
-They therefore hold the fast corners near the speed of the slow ones and barely act at ss, where they
-sit in triode with 22 to 44 mV across them. This is intended, because a limit that held the current at
-every corner made ``rx_c2c`` slower at ss as well. The inverters' bias sits at the trip point (0.32 to
-0.35 V).
+They therefore hold the fast corners near the speed of the slow ones and act less at ss, where they
+have only 29 to 69 mV across them. This is intended, because a limit that held the current
+at every corner made ``rx_c2c`` slower at ss as well. Both gain stages are 48 fins a device, so that
+they load the limits at tt and ff_cold, while at ss each stage is held by its own devices and a larger
+stage gains nothing there. The inverters' bias sits at the trip point (0.32 to 0.35 V).
 
 .. list-table:: ``rx_c2c`` ports
    :header-rows: 1
@@ -1264,89 +1265,91 @@ until the bundle has duty code ports.
      - ss_cold
      - ff_cold
    * - tone at the ``rx_c2c`` pins, peak differential (mV)
-     - 220
-     - 73
-     - 160
-     - 294
+     - 211
+     - 70
+     - 154
+     - 284
    * - ``ck`` low / high (V)
      - −0.01 / 0.71
      - −0.00 / 0.67
      - −0.01 / 0.68
      - −0.01 / 0.74
    * - ``rx_clkbuf`` at centring code 0 (ps)
-     - 44.3
-     - 43.0
-     - 44.9
-     - 43.0
+     - 44.8
+     - 43.4
+     - 45.3
+     - 43.5
    * - ``rx_c2c`` at centring code 0 / 31 (ps)
-     - 49.6 / 54.1
-     - 62.6 / 65.8
-     - 57.8 / 64.5
-     - 49.1 / 49.2
+     - 52.6 / 57.5
+     - 62.9 / 75.1
+     - 60.2 / 69.4
+     - 51.3 / 52.5
    * - centring range, code 31 less code 0 (ps)
-     - 26.3
-     - 23.2
-     - 28.1
-     - 21.4
+     - 26.6
+     - 29.9
+     - 29.8
+     - 22.6
    * - centring step, mean / code 15 to 16 (ps)
-     - 0.85 / 0.83
-     - 0.75 / 0.73
-     - 0.91 / 0.93
-     - 0.69 / 0.68
+     - 0.86 / 0.84
+     - 0.97 / 0.93
+     - 0.96 / 0.95
+     - 0.73 / 0.71
    * - ``ckb`` less half a period after ``ck`` at duty code 8 (ps)
-     - −0.87
-     - +2.33
-     - +0.03
-     - −1.04
+     - +0.21
+     - −0.13
+     - −0.04
+     - +0.50
    * - duty trim, code 0 / code 15 (ps)
-     - +4.71 / −5.68
-     - +13.34 / −7.16
-     - +7.00 / −5.95
-     - +4.80 / −6.26
+     - +6.67 / −5.31
+     - +9.90 / −8.63
+     - +7.28 / −6.25
+     - +7.63 / −5.60
    * - duty trim step, mean (ps)
-     - 0.69
-     - 1.37
-     - 0.86
-     - 0.74
+     - 0.80
+     - 1.24
+     - 0.90
+     - 0.88
    * - ``ck`` high time less half a period at duty code 8 (ps)
-     - −2.07
-     - +1.28
-     - −1.06
-     - −6.18
+     - −0.95
+     - −0.56
+     - −0.58
+     - −3.55
    * - ``rx_linebuf`` stage 1 tail Vsd (V)
      - 0.296
      - 0.234
-     - 0.227
+     - 0.228
      - 0.345
    * - replica decoder tail Vsd, least (V)
      - 0.143
-     - 0.167
+     - 0.168
      - 0.133
-     - 0.128
+     - 0.129
    * - ``rx_c2c`` inverter bias (V)
      - 0.337
-     - 0.325
+     - 0.324
      - 0.323
      - 0.351
    * - ``rx_c2c`` gain stage limits, PMOS / NMOS Vsd (V)
-     - 0.055 / 0.043
-     - 0.043 / 0.030
-     - 0.029 / 0.022
-     - 0.081 / 0.068
+     - 0.081 / 0.066
+     - 0.069 / 0.049
+     - 0.046 / 0.035
+     - 0.108 / 0.091
    * - ``rx_clkbuf`` / ``rx_c2c`` power (mW)
-     - 1.45 / 0.93
-     - 2.16 / 0.86
-     - 1.58 / 0.77
-     - 1.18 / 1.17
+     - 1.45 / 0.96
+     - 2.16 / 0.91
+     - 1.58 / 0.80
+     - 1.18 / 1.18
 
 The ``rx_c2c`` power includes the sixteen slicer clock inputs and their route. The limit figures are
-the first stage's, and the second stage's are within 1 mV of them. The untrimmed skew is −1.0 to
-+2.3 ps, so zero skew lies inside the trim's range at every corner. The limits slow the gain stages'
-edges, so the trim's step is larger than before (0.7 to 1.4 ps). At ff_cold ``ck``'s high time is 6.2 ps
-short of half a period. A slicer decides on its clock's rising edge, and the falling edge only starts
-its reset, so the decision still has 56 ps. The replica
-decoder drives ``rx_c2c``'s input, 2.4 fF a pin at 8 GHz and tt, where a data decoder drives a slicer
-pair of 1.0 fF a pin (a deck run outside the benches).
+the first stage's, and the second stage's are 6 to 11 mV lower. Every figure is timed after 14 clock
+periods of the tone. The untrimmed skew is −0.1 to +0.5 ps, so zero skew lies inside the trim's range
+at every corner, with steps of 0.8 to 1.2 ps. At ff_cold ``ck``'s high time is 3.6 ps short of half a
+period. A slicer decides on its clock's rising edge, and the falling edge only starts its reset, so
+the decision still has 59 ps. At the slow corners ``rx_c2c``'s delay grows with the centring code
+(by 12.2 ps from code 0 to code 31 at ss_hot), because the tone into it falls from 130 to 38 mV
+peak over the same codes, so the centring range is wider there. The replica decoder drives ``rx_c2c``'s input,
+2.4 fF a pin at 8 GHz and tt, where a data decoder drives a slicer pair of 1.0 fF a pin (a deck run
+outside the benches, before the gain stages grew to 48 fins).
 
 Clock-to-data drift
 ~~~~~~~~~~~~~~~~~~~
