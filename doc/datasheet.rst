@@ -1456,53 +1456,53 @@ Each crossed corner was run once, outside CI, through the clock path bench
      - tt, rscale 0.8, cscale 1.2
      - tt, rscale 1.2, cscale 0.8
    * - tone at the ``rx_c2c`` pins (mV)
-     - 194
-     - 214
-     - 204
-     - 240
+     - 187
+     - 206
+     - 197
+     - 230
    * - ``rx_clkbuf`` at centring code 0 (ps)
-     - 43.4
-     - 42.2
-     - 42.1
-     - 44.7
+     - 43.8
+     - 42.7
+     - 42.6
+     - 45.2
    * - ``rx_c2c`` at centring code 0 / 31 (ps)
-     - 51.0 / 58.2
-     - 47.1 / 50.9
-     - 48.5 / 54.5
-     - 50.2 / 52.9
+     - 53.8 / 61.5
+     - 48.8 / 52.8
+     - 51.1 / 57.5
+     - 52.9 / 56.2
    * - centring range / mean step (ps)
-     - 28.6 / 0.92
-     - 23.7 / 0.76
+     - 28.5 / 0.92
+     - 23.8 / 0.77
      - 27.7 / 0.89
-     - 24.0 / 0.78
+     - 24.6 / 0.79
    * - ``ckb`` less half a period after ``ck`` at duty code 8 (ps)
-     - −0.80
-     - −0.91
-     - −0.93
-     - −0.79
+     - +0.04
+     - +0.16
+     - +0.05
+     - +0.31
    * - duty trim, code 0 / code 15 (ps)
-     - +5.17 / −5.90
-     - +4.70 / −5.76
-     - +4.55 / −5.63
-     - +4.93 / −5.76
+     - +6.69 / −5.58
+     - +6.72 / −5.43
+     - +6.22 / −5.19
+     - +7.05 / −5.46
    * - ``rx_linebuf`` stage 1 tail Vsd / least replica tail Vsd (V)
-     - 0.293 / 0.153
+     - 0.293 / 0.154
      - 0.308 / 0.166
-     - 0.280 / 0.149
+     - 0.281 / 0.149
      - 0.307 / 0.138
    * - ``rx_c2c`` first stage limits, PMOS / NMOS Vsd (V)
-     - 0.045 / 0.034
-     - 0.075 / 0.060
-     - 0.048 / 0.037
-     - 0.061 / 0.050
+     - 0.069 / 0.054
+     - 0.109 / 0.087
+     - 0.073 / 0.058
+     - 0.089 / 0.072
    * - ``rx_clkbuf`` / ``rx_c2c`` power (mW)
-     - 1.92 / 1.02
-     - 1.44 / 0.94
-     - 1.86 / 1.00
-     - 1.18 / 0.87
+     - 1.92 / 1.06
+     - 1.44 / 0.97
+     - 1.86 / 1.05
+     - 1.18 / 0.88
 
 Every crossed corner clocks the slicers rail to rail and keeps the trim's zero in range. Against tt,
-``rx_c2c`` moves by −1.2 to +0.6 ps at code 0 with the passives alone, and by +1.4 and −2.5 ps at the
+``rx_c2c`` moves by −1.5 to +0.3 ps at code 0 with the passives alone, and by +1.2 and −3.8 ps at the
 two crossed process corners.
 
 Lane
