@@ -560,7 +560,7 @@ Settling of the clock path benches
    ss_hot and 1.4 ps long at ff_cold. At ss_cold and centring code 31 it read 3.5 ps short, and it
    took about 2 ns to come within 0.1 ps of its final value there. Every clock path transient of both
    benches now runs 14 clock periods (1.75 ns) before its three measured cycles. The drift bench's
-   sliding edges still start about 0.5 ns into the tone, because each edge is timed against its own
+   sliding edges still start about 0.7 ns into the tone, because each edge is timed against its own
    cycle's ``ck``. Fixed.
 
 Sampling instant from slicers at a trim extreme
