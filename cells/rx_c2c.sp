@@ -11,11 +11,11 @@ Rstart vdd nbias {2meg*rscale} $ 2 MOhm: start-up leak, under 2 % of the bias cu
 
 * current limits of the gain stages
 * Each limit is shared by the two phases of its stage. The constant-gm current rises as the devices
-* slow, so the limits hold the fast corners near the slow ones' speed and barely touch the slow ones.
-* At ss they sit in triode with 22 to 44 mV across them, which is intended.
+* slow, so the limits hold the fast corners near the slow ones' speed and act less on the slow ones.
+* At ss they have only 29 to 69 mV across them, which is intended.
 Nt1p t1p pbias vdd vdd pmos_lvt nfin=5 nf=28 l=42n $ 140 fins: seven times Nbias3
 Nt1n t1n nbias vss vss nmos_lvt nfin=4 nf=28 $ 112 fins: seven times Nbias1
-Nt2p t2p pbias vdd vdd pmos_lvt nfin=5 nf=37 l=42n $ 185 fins: scaled with the second stage
+Nt2p t2p pbias vdd vdd pmos_lvt nfin=5 nf=37 l=42n $ 185 fins: kept from the 32-fin second stage, which now loads it more
 Nt2n t2n nbias vss vss nmos_lvt nfin=4 nf=37 $ 148 fins: scaled with the second stage
 
 * AC coupling, so the clock buffer's output level cannot bound this stage
