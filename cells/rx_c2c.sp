@@ -15,7 +15,7 @@ Rstart vdd nbias {2meg*rscale} $ 2 MOhm: start-up leak, under 2 % of the bias cu
 * At ss they have only 29 to 69 mV across them, which is intended.
 Nt1p t1p pbias vdd vdd pmos_lvt nfin=5 nf=28 l=42n $ 140 fins: seven times Nbias3
 Nt1n t1n nbias vss vss nmos_lvt nfin=4 nf=28 $ 112 fins: seven times Nbias1
-Nt2p t2p pbias vdd vdd pmos_lvt nfin=5 nf=37 l=42n $ 185 fins: kept from the 32-fin second stage, which now loads it more
+Nt2p t2p pbias vdd vdd pmos_lvt nfin=5 nf=37 l=42n $ 185 fins: the 48-fin stage loads it at tt and ff_cold
 Nt2n t2n nbias vss vss nmos_lvt nfin=4 nf=37 $ 148 fins: scaled with the second stage
 
 * AC coupling, so the clock buffer's output level cannot bound this stage
