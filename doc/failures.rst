@@ -520,8 +520,10 @@ Untracked clock delay
    and ff_cold, while ss_hot, where each stage is held by its own devices, keeps its speed. Timed
    after 1 ns at centring code 8 on decks run outside the benches, ``rx_c2c`` took 50.1, 66.2, 59.9
    and 47.9 ps at tt, ss_hot, ss_cold and ff_cold before (18.4 ps apart) and 53.7, 66.1, 62.3 and
-   51.6 ps after (14.5 ps apart). The drift bench now trains centring code 4 and gives a clock-to-data
-   delay of 1.60, 15.16, 11.71 and −3.62 ps, a span of 18.8 ps, with an untracked delay spanning
+   51.6 ps after (14.5 ps apart). The drift bench, settled, gave the earlier stages a clock-to-data
+   delay of about 1.2, 19.19 and −4.97 ps at tt, ss_hot and ff_cold (ss_cold was not run), at least
+   24.2 ps apart, with an untracked delay at least 26.5 ps apart. It now trains centring code 4 and
+   gives 1.60, 15.16, 11.71 and −3.62 ps, a span of 18.8 ps, with an untracked delay spanning
    21.1 ps. The attempts of this round, on the same decks unless named:
 
    - A 48-fin first stage alone took 66.3 ps at ss_hot and 49.9 ps at ff_cold.
