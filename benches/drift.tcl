@@ -22,6 +22,7 @@ set edge_cycles 12
 set edge_amplitude 0.010
 set edge_time 10e-12
 set edge_lead 20e-12
+set cpu_total 0.0
 
 proc ps {value} {
     return [format %.2f [expr {$value * 1e12}]]
@@ -118,7 +119,10 @@ proc sampling {corner folder code clock} {
     global edge_step edge_cycles edge_lead
     set period $clock::period
     set half [expr {[dict get $corner vdd] / 2.0}]
-    set first [expr {[dict get $clock tck0] + $period}]
+
+    # Start the edges ten periods ahead of the clock run's first measured ck edge. Each edge is
+    # timed against its own cycle's ck, so the sampling run needs no settled rx_c2c delay.
+    set first [expr {[dict get $clock tck0] - 10 * $period}]
     set inputs {}
     set sources ""
     set edges {}
@@ -180,13 +184,30 @@ optran 1 1 1 0 1n 0
 }
 
 # Runs of one corner at a centring code and a deskew code
-proc runs {corner folder code deskew} {
+# Clock path runs already made at the same corner can be passed in, so code 0 runs once at tt.
+proc runs {corner folder code deskew {known {}}} {
     file mkdir $folder
     puts "drift: runs at [dict get $corner name], centring code $code, deskew code $deskew"
-    set clock [clock_codes $corner $folder clock [lsort -unique [list 0 $code]]]
-    return [dict create code $code deskew $deskew flight [flights $corner $folder] \
+    set clock {}
+    set codes {}
+    foreach wanted [lsort -unique [list 0 $code]] {
+        if {[dict exists $known $wanted]} {
+            dict set clock $wanted [dict get $known $wanted]
+        } else {
+            lappend codes $wanted
+        }
+    }
+    if {[llength $codes]} {
+        set clock [dict merge $clock [clock_codes $corner $folder clock $codes]]
+    }
+    set result [dict create code $code deskew $deskew flight [flights $corner $folder] \
         data [data_path $corner $folder $deskew] clock $clock \
         sample [sampling $corner $folder $code [dict get $clock $code]]]
+
+    # bank this set's CPU time, because the next set reuses the deck names
+    set ::cpu_total [expr {$::cpu_total + [spice::cpu_seconds]}]
+    set spice::cpu {}
+    return $result
 }
 
 # Every term of a set of runs
@@ -252,7 +273,7 @@ if {[catch {
     if {$centre == 31 && $deskew == $lane::floor_code} {
         set typical_terms [terms $training]
     } else {
-        set typical_terms [terms [runs $typical [file join $folder typical_codes] $centre $deskew]]
+        set typical_terms [terms [runs $typical [file join $folder typical_codes] $centre $deskew $clock]]
     }
     if {[dict get $corner name] eq "tt" && ![dict exists $corner overrides]} {
         set here_terms $typical_terms
@@ -297,5 +318,5 @@ spice::figure units_ps [expr {([dict get $here_terms clock_units] - [dict get $h
 spice::figure centring_code $centre "trained at tt"
 spice::figure deskew_code $deskew "line $line, the latest"
 spice::figure clock_data_ps [expr {$clock_data * 1e12}] "sampling instant less decoded data crossing, whole UIs from tt taken off"
-spice::figure cpu_s [spice::cpu_seconds]
+spice::figure cpu_s [expr {$cpu_total + [spice::cpu_seconds]}] "every ngspice run of the bench"
 puts "drift: done at [dict get $corner name]"

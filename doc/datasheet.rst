@@ -1372,10 +1372,11 @@ duty trim and 96-fin drivers then clock sixteen slicer inputs (eight on ``ck``, 
 Each gain stage draws its current through a PMOS and an NMOS limit that its two phases share. The
 limits are mirrored from a constant-gm bias inside ``rx_c2c``, whose current rises as the devices slow
 (17 µA at ff_cold, 24 µA at tt and 41 µA at ss_hot, from an operating point of ``rx_c2c`` alone).
-They therefore hold the fast corners near the speed of the slow ones and barely act at ss, where they
-sit in triode with 22 to 44 mV across them. This is intended, because a limit that held the current at
-every corner made ``rx_c2c`` slower at ss as well. The inverters' bias sits at the trip point (0.32 to
-0.35 V).
+They therefore hold the fast corners near the speed of the slow ones and act less at ss, where they
+have only 29 to 69 mV across them. This is intended, because a limit that held the current
+at every corner made ``rx_c2c`` slower at ss as well. Both gain stages are 48 fins a device, so that
+they load the limits at tt and ff_cold, while at ss each stage is held by its own devices and a larger
+stage gains nothing there. The inverters' bias sits at the trip point (0.32 to 0.35 V).
 
 .. list-table:: ``rx_c2c`` ports
    :header-rows: 1
@@ -1408,89 +1409,91 @@ until the bundle has duty code ports.
      - ss_cold
      - ff_cold
    * - tone at the ``rx_c2c`` pins, peak differential (mV)
-     - 220
-     - 73
-     - 160
-     - 294
+     - 211
+     - 70
+     - 154
+     - 284
    * - ``ck`` low / high (V)
      - −0.01 / 0.71
      - −0.00 / 0.67
      - −0.01 / 0.68
      - −0.01 / 0.74
    * - ``rx_clkbuf`` at centring code 0 (ps)
-     - 44.3
-     - 43.0
-     - 44.9
-     - 43.0
+     - 44.8
+     - 43.4
+     - 45.3
+     - 43.5
    * - ``rx_c2c`` at centring code 0 / 31 (ps)
-     - 49.6 / 54.1
-     - 62.6 / 65.8
-     - 57.8 / 64.5
-     - 49.1 / 49.2
+     - 52.6 / 57.5
+     - 62.9 / 75.1
+     - 60.2 / 69.4
+     - 51.3 / 52.5
    * - centring range, code 31 less code 0 (ps)
-     - 26.3
-     - 23.2
-     - 28.1
-     - 21.4
+     - 26.6
+     - 29.9
+     - 29.8
+     - 22.6
    * - centring step, mean / code 15 to 16 (ps)
-     - 0.85 / 0.83
-     - 0.75 / 0.73
-     - 0.91 / 0.93
-     - 0.69 / 0.68
+     - 0.86 / 0.84
+     - 0.97 / 0.93
+     - 0.96 / 0.95
+     - 0.73 / 0.71
    * - ``ckb`` less half a period after ``ck`` at duty code 8 (ps)
-     - −0.87
-     - +2.33
-     - +0.03
-     - −1.04
+     - +0.21
+     - −0.13
+     - −0.04
+     - +0.50
    * - duty trim, code 0 / code 15 (ps)
-     - +4.71 / −5.68
-     - +13.34 / −7.16
-     - +7.00 / −5.95
-     - +4.80 / −6.26
+     - +6.67 / −5.31
+     - +9.90 / −8.63
+     - +7.28 / −6.25
+     - +7.63 / −5.60
    * - duty trim step, mean (ps)
-     - 0.69
-     - 1.37
-     - 0.86
-     - 0.74
+     - 0.80
+     - 1.24
+     - 0.90
+     - 0.88
    * - ``ck`` high time less half a period at duty code 8 (ps)
-     - −2.07
-     - +1.28
-     - −1.06
-     - −6.18
+     - −0.95
+     - −0.56
+     - −0.58
+     - −3.55
    * - ``rx_linebuf`` stage 1 tail Vsd (V)
      - 0.296
      - 0.234
-     - 0.227
+     - 0.228
      - 0.345
    * - replica decoder tail Vsd, least (V)
      - 0.143
-     - 0.167
+     - 0.168
      - 0.133
-     - 0.128
+     - 0.129
    * - ``rx_c2c`` inverter bias (V)
      - 0.337
-     - 0.325
+     - 0.324
      - 0.323
      - 0.351
    * - ``rx_c2c`` gain stage limits, PMOS / NMOS Vsd (V)
-     - 0.055 / 0.043
-     - 0.043 / 0.030
-     - 0.029 / 0.022
-     - 0.081 / 0.068
+     - 0.081 / 0.066
+     - 0.069 / 0.049
+     - 0.046 / 0.035
+     - 0.108 / 0.091
    * - ``rx_clkbuf`` / ``rx_c2c`` power (mW)
-     - 1.45 / 0.93
-     - 2.16 / 0.86
-     - 1.58 / 0.77
-     - 1.18 / 1.17
+     - 1.45 / 0.96
+     - 2.16 / 0.91
+     - 1.58 / 0.80
+     - 1.18 / 1.18
 
 The ``rx_c2c`` power includes the sixteen slicer clock inputs and their route. The limit figures are
-the first stage's, and the second stage's are within 1 mV of them. The untrimmed skew is −1.0 to
-+2.3 ps, so zero skew lies inside the trim's range at every corner. The limits slow the gain stages'
-edges, so the trim's step is larger than before (0.7 to 1.4 ps). At ff_cold ``ck``'s high time is 6.2 ps
-short of half a period. A slicer decides on its clock's rising edge, and the falling edge only starts
-its reset, so the decision still has 56 ps. The replica
-decoder drives ``rx_c2c``'s input, 2.4 fF a pin at 8 GHz and tt, where a data decoder drives a slicer
-pair of 1.0 fF a pin (a deck run outside the benches).
+the first stage's, and the second stage's are 6 to 11 mV lower. Every figure is timed after 14 clock
+periods of the tone. The untrimmed skew is −0.1 to +0.5 ps, so zero skew lies inside the trim's range
+at every corner, with steps of 0.8 to 1.2 ps. At ff_cold ``ck``'s high time is 3.6 ps short of half a
+period. A slicer decides on its clock's rising edge, and the falling edge only starts its reset, so
+the decision still has 59 ps. At the slow corners ``rx_c2c``'s delay grows with the centring code
+(by 12.2 ps from code 0 to code 31 at ss_hot), because the tone into it falls from 130 to 38 mV
+peak over the same codes, so the centring range is wider there. The replica decoder drives ``rx_c2c``'s input,
+2.4 fF a pin at 8 GHz and tt, where a data decoder drives a slicer pair of 1.0 fF a pin (a deck run
+outside the benches, before the gain stages grew to 48 fins).
 
 Clock-to-data drift
 ~~~~~~~~~~~~~~~~~~~
@@ -1500,8 +1503,8 @@ them at the corner, and gives the sampling instant less the decoded data's cross
 ``clock_data`` figure, with the whole UIs of tt taken off). The codes are trained as the lane trains
 them: the latest line (line 3) at code 4, and the centring code that puts the sampling instant on the
 eye centre, the latest line moving below code 4 only where the clock path's range runs out. The tt
-runs at codes 0 and 31 give centring code 8 and deskew code 4, and the tt run at code 8 then puts
-the sampling instant 1.80 ps after the eye centre. The data path is line 3's step
+runs at codes 0 and 31 give centring code 4 and deskew code 4, and the tt run at code 4 then puts
+the sampling instant 1.60 ps after the eye centre. The data path is line 3's step
 through ``rx_linebuf`` (loaded by four decoders) and one ``rx_decoder`` with a slicer pair. The clock
 path is the clock line's tone through ``rx_clkbuf``, ``rx_c2c`` and the sixteen slicer clock inputs.
 The sampling instant comes from edges that slide past eight even slicers half a picosecond apart, as
@@ -1524,63 +1527,63 @@ arrival runs. The transmitter launches clock and data through equal paths and is
      - −15.50
      - 0.21
    * - ``rx_clkbuf`` at centring code 0
-     - 44.29
-     - 42.98
-     - 44.90
-     - 43.04
-     - 1.92
-   * - centring units, code 8 less code 0
-     - 7.24
-     - 6.75
-     - 7.45
-     - 6.59
-     - 0.86
+     - 44.76
+     - 43.44
+     - 45.32
+     - 43.47
+     - 1.88
+   * - centring units, code 4 less code 0
+     - 4.03
+     - 3.58
+     - 4.10
+     - 3.66
+     - 0.52
    * - ``rx_c2c``
-     - 50.59
-     - 65.23
-     - 60.01
-     - 49.22
-     - 16.01
+     - 53.14
+     - 64.73
+     - 61.35
+     - 51.43
+     - 13.30
    * - slicer clock to sampling instant
-     - 11.65
-     - 15.72
-     - 14.91
-     - 8.32
-     - 7.40
+     - 11.68
+     - 16.13
+     - 14.61
+     - 8.33
+     - 7.80
    * - ``rx_linebuf`` at code 0 and ``rx_decoder``
-     - 29.20
-     - 30.29
-     - 30.56
-     - 28.34
-     - 2.22
+     - 29.21
+     - 29.90
+     - 30.42
+     - 28.47
+     - 1.95
    * - deskew units, code 4 less code 0
-     - 4.57
-     - 5.05
-     - 5.21
-     - 3.96
-     - 1.24
+     - 4.58
+     - 4.64
+     - 5.07
+     - 4.03
+     - 1.04
    * - untracked CMOS (``rx_c2c`` and slicer)
-     - 62.24
-     - 80.95
-     - 74.92
-     - 57.54
-     - 23.41
+     - 64.82
+     - 80.86
+     - 75.96
+     - 59.76
+     - 21.10
    * - clock to data
-     - 1.80
-     - 17.16
-     - 13.33
-     - −3.13
-     - 20.29
+     - 1.60
+     - 15.16
+     - 11.71
+     - −3.62
+     - 18.78
 
-The clock-to-data delay spans 20.3 ps against the specification's 6 ps, and the untracked CMOS delay
-23.4 ps against the 2 ps budget. Every CML term moves by at most 2.2 ps, while ``rx_c2c`` alone spans
-16.0 ps and the slicer's clock to sampling instant 7.4 ps. With plain inverter gain stages (no current
-limits) the same bench gave spans of 39.0, 43.2 and 34.9 ps at centring code 25. The limits slow
-``rx_c2c`` at tt from 38.3 to 50.6 ps, so the trained centring code moved from 25 to 8. Its tone still
-arrives with 73 mV at ss_hot and 294 mV at ff_cold, because it follows the data path's gain, and the
-phase lag of its inverter gain stages grows both with a slower device and with a smaller tone. The
-design failures give the attempts so far. A drift run took 5 to 7 minutes of wall time per corner with
-two corners at once, because it repeats the tt runs at the trained codes.
+The clock-to-data delay spans 18.8 ps against the specification's 6 ps, and the untracked CMOS delay
+21.1 ps against the 2 ps budget. Every CML term moves by at most 2.0 ps, while ``rx_c2c`` alone spans
+13.3 ps and the slicer's clock to sampling instant 7.8 ps. The gain stage limits and the 48-fin gain
+stages slow ``rx_c2c`` at tt, so the trained centring code is 4. The tone still arrives with 70 mV at
+ss_hot and 284 mV at ff_cold, because it follows the data path's gain, and at ss_hot every stage of
+``rx_c2c`` is held by its own devices. The design failures give the attempts so far. Every clock path
+transient runs 14 clock periods before it is timed, so that ``rx_c2c``'s input coupling has settled.
+A drift run took about 12 minutes of wall time per corner with two corners at once on a loaded
+machine, because it repeats the tt runs at the trained codes.
 
 Clock path at crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1597,53 +1600,53 @@ Each crossed corner was run once, outside CI, through the clock path bench
      - tt, rscale 0.8, cscale 1.2
      - tt, rscale 1.2, cscale 0.8
    * - tone at the ``rx_c2c`` pins (mV)
-     - 194
-     - 214
-     - 204
-     - 240
+     - 187
+     - 206
+     - 197
+     - 230
    * - ``rx_clkbuf`` at centring code 0 (ps)
-     - 43.4
-     - 42.2
-     - 42.1
-     - 44.7
+     - 43.8
+     - 42.7
+     - 42.6
+     - 45.2
    * - ``rx_c2c`` at centring code 0 / 31 (ps)
-     - 51.0 / 58.2
-     - 47.1 / 50.9
-     - 48.5 / 54.5
-     - 50.2 / 52.9
+     - 53.8 / 61.5
+     - 48.8 / 52.8
+     - 51.1 / 57.5
+     - 52.9 / 56.2
    * - centring range / mean step (ps)
-     - 28.6 / 0.92
-     - 23.7 / 0.76
+     - 28.5 / 0.92
+     - 23.8 / 0.77
      - 27.7 / 0.89
-     - 24.0 / 0.78
+     - 24.6 / 0.79
    * - ``ckb`` less half a period after ``ck`` at duty code 8 (ps)
-     - −0.80
-     - −0.91
-     - −0.93
-     - −0.79
+     - +0.04
+     - +0.16
+     - +0.05
+     - +0.31
    * - duty trim, code 0 / code 15 (ps)
-     - +5.17 / −5.90
-     - +4.70 / −5.76
-     - +4.55 / −5.63
-     - +4.93 / −5.76
+     - +6.69 / −5.58
+     - +6.72 / −5.43
+     - +6.22 / −5.19
+     - +7.05 / −5.46
    * - ``rx_linebuf`` stage 1 tail Vsd / least replica tail Vsd (V)
-     - 0.293 / 0.153
+     - 0.293 / 0.154
      - 0.308 / 0.166
-     - 0.280 / 0.149
+     - 0.281 / 0.149
      - 0.307 / 0.138
    * - ``rx_c2c`` first stage limits, PMOS / NMOS Vsd (V)
-     - 0.045 / 0.034
-     - 0.075 / 0.060
-     - 0.048 / 0.037
-     - 0.061 / 0.050
+     - 0.069 / 0.054
+     - 0.109 / 0.087
+     - 0.073 / 0.058
+     - 0.089 / 0.072
    * - ``rx_clkbuf`` / ``rx_c2c`` power (mW)
-     - 1.92 / 1.02
-     - 1.44 / 0.94
-     - 1.86 / 1.00
-     - 1.18 / 0.87
+     - 1.92 / 1.06
+     - 1.44 / 0.97
+     - 1.86 / 1.05
+     - 1.18 / 0.88
 
 Every crossed corner clocks the slicers rail to rail and keeps the trim's zero in range. Against tt,
-``rx_c2c`` moves by −1.2 to +0.6 ps at code 0 with the passives alone, and by +1.4 and −2.5 ps at the
+``rx_c2c`` moves by −1.5 to +0.3 ps at code 0 with the passives alone, and by +1.2 and −3.8 ps at the
 two crossed process corners.
 
 Lane
