@@ -189,9 +189,11 @@ Revision after the first lane
      - blocks the drift goal
      - The untracked CMOS delay's span comes down to 2 ps or less.
      - ``benches/drift.tcl`` prints every term with its span at all four corners. ``rx_c2c``'s gain
-       stages are current-limited from a constant-gm bias, which halved the untracked span from 43.2
-       to 23.4 ps (``rx_c2c`` 16.0 ps, the slicer's sampling instant 7.4 ps). The row is still missed:
-       the clock-to-data delay spans 20.3 ps against 6 ps (see the datasheet's clock path section).
+       stages are current-limited from a constant-gm bias and sized at 48 fins to load those limits.
+       With every clock path transient settled for 14 periods the untracked span is 21.1 ps
+       (``rx_c2c`` 13.3 ps, the slicer's sampling instant 7.8 ps), down from 43.2 ps with plain
+       inverter stages. The row is still missed: the clock-to-data delay spans 18.8 ps against 6 ps
+       (see the datasheet's clock path section).
    * - R17
      - A 300 UI lane at today's cost per point takes about 30 CPU-minutes, and the TX bias was still
        settling inside the counted window.

@@ -68,7 +68,7 @@ the noise and jitter they assume.
 | deskew step (ps) | 1.43 | 1.63 | 1.66 | 1.22 | `deskew_step` ≤ 2.0, met | `benches/deskew.tcl` under CI's `signoff run` |
 | deskew range (ps) | 34.1 | 36.8 | 39.2 | 29.4 | `deskew_range` ≥ 24, met | `benches/deskew.tcl` under CI's `signoff run` |
 | clock line mean less data mean (mV) | −0.17 | −0.62 | −0.42 | +0.01 | `clock_mean_match` ±1, met | `benches/tx.tcl` |
-| clock-to-decoded-data delay, codes trained at tt (ps) | 1.8 | 19.0 | 13.9 | −3.6 | drift ≤ 6 over the corners: 22.6, pending | `benches/drift.tcl` under CI's `signoff run` |
+| clock-to-decoded-data delay, codes trained at tt (ps) | 1.6 | 15.2 | 11.7 | −3.6 | drift ≤ 6 over the corners: 18.8, pending | `benches/drift.tcl` with the clock path settled for 14 periods, run outside CI |
 | worst residual slicer offset after trim, 16 seeds (mV) | 7.54 (2 searches at a range end) | 9.32 | stopped in its first run | not run past 2 seeds | `offset_residual` ≤ 10, pending | `benches/offset.tcl`, on the clock path before rx_c2c's current limits; with them, under signoff, it stops at tt and ss_hot and runs its seeds at ss_cold and ff_cold |
 
 ### Model
