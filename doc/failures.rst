@@ -360,7 +360,18 @@ Trim range against the whole path
    at ss_hot, but two searches at tt end at code 0 or 127, so the tt run fails. Its largest residuals
    come from searches that ended at code 63, next to the first trial at code 64, several steps from
    their offset, which points to the first decision after 16 clock periods. The ff_cold run was
-   stopped after two seeds (largest residual 6.5 mV). Open.
+   stopped after two seeds (largest residual 6.5 mV).
+
+   With ``rx_c2c``'s current-limited stages and the settled start, the bench ran its 16 seeds to the
+   end at every corner (``tclsh benches/offset.tcl CORNER``, with the reference of before its loop was
+   sped up): largest residual 6.39, 2.96 and 2.58 mV at tt, ss_hot and ss_cold, and no search at a
+   range end, while ff_cold failed as the entry on the slicer alternating describes. The untrimmed σ
+   is 15.8 to 51.2 mV at tt and 17.1 to 42.4 mV at ss_hot by slicer, against 102 to 133 mV of trim
+   each way, so the trim still covers only 2.0 to 3.2σ of the widest paths. The even and odd slicers of
+   one bit share their whole path and differ by up to 20 codes on one seed, so most of that σ is the
+   slicers' own, well above the 6.1 mV that the slicer bench estimates for the input pair alone. The
+   double-tail latch's mismatch reaches the input divided by the input stage's small gain. The row is
+   met on these seeds, but ±5σ of coverage needs the slicer's own offset down. Open for coverage.
 
 Offset bench at ss_cold with the merged clock path
    At ss_cold the offset bench stops in its first run without mismatch, because slicer 0o takes only
