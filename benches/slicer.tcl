@@ -93,6 +93,14 @@ proc bits {code} {
     return $text
 }
 
+# Reset state of one slicer, since its clock starts low: latch nodes high, input stage empty, q low
+proc slicer_nodesets {instance q qb} {
+    set node [string tolower $instance]
+    set high $::vdd
+    set lines ".nodeset v($node.ckb)=$high v($node.ckd)=0 v($node.lp)=$high v($node.ln)=$high"
+    return "$lines v($node.dp)=0 v($node.dn)=0 v($q)=0 v($qb)=$high\n"
+}
+
 # Deck: rx_c2c on eight slicers, each with its own rx_trim
 proc slicer_deck {} {
     global corner common clock_amplitude source_r source_c pairs cycles settle period half stop vdd
@@ -121,6 +129,7 @@ crouten ckb 0 {4f*wirex*cscale}
         }
         foreach side {even odd} clock {ck ckb} {
             set name $pair$side
+            append body [slicer_nodesets Xslicer$name q$name qb$name]
             append body "Xtrim$name[bits [dict get $setting $side]] trimp$name trimn$name vddtrim 0 rx_trim
 Xslicer$name in${pair}p in${pair}n $clock trimp$name trimn$name q$name qb$name vddslice 0 rx_slicer
 Nloadp$name ql$name q$name vddload vddload pmos_lvt nfin=2
@@ -130,6 +139,9 @@ Nloadbn$name qbl$name qb$name 0 0 nmos_lvt nfin=2
 "
         }
     }
+    # Newton ends in NaN at ss_cold from rx_c2c's balanced start unless every node has a path
+    # to ground; 10 GOhm carries under 0.1 nA, far below any node's own current.
+    append body ".options rshunt=1e10\n"
     return "$body[cycle_control]"
 }
 

@@ -13,30 +13,30 @@ Ninp dp inp tail vdd pmos_lvt nfin=12 $ 12 fins: 5 mV pair sigma, under 1 fF per
 Ninn dn inn tail vdd pmos_lvt nfin=12 $ 12 fins: matches Ninp
 Ntrimp dp trimp tail vdd pmos_lvt nfin=4 $ 4 fins: gain 0.3 of the input pair, so 4.8 mV per code from rx_trim is about 1.7 mV here
 Ntrimn dn trimn tail vdd pmos_lvt nfin=4 $ 4 fins: matches Ntrimp
-Nresdp dp ckb vss vss nmos_lvt nfin=4 $ 4 fins: empties dp and the trim pair drain within the low phase at ss_hot
-Nresdn dn ckb vss vss nmos_lvt nfin=4 $ 4 fins: matches Nresdp
+Nresdp dp ckb vss vss nmos_lvt nfin=5 $ 5 fins: empties dp again after the latch's reset kicks it through Nswp, before ck rises at ss_hot
+Nresdn dn ckb vss vss nmos_lvt nfin=5 $ 5 fins: matches Nresdp
 
 * latch stage
-Nswp lp dp vdd vdd pmos_lvt nfin=6 $ 6 fins: holds lp high against the latch until dp rises
-Nswn ln dn vdd vdd pmos_lvt nfin=6 $ 6 fins: matches Nswp
+Nswp lp dp vdd vdd pmos_lvt nfin=8 $ 8 fins: holds lp high against the latch until dp rises, and hands the latch the input stage's difference
+Nswn ln dn vdd vdd pmos_lvt nfin=8 $ 8 fins: matches Nswp
 Nlpp lp ln vdd vdd pmos_lvt nfin=3 $ 3 fins: restores the winning side
 Nlnp ln lp vdd vdd pmos_lvt nfin=3 $ 3 fins: matches Nlpp
-Nlpn lp ln ltail vss nmos_lvt nfin=10 $ 10 fins: regeneration time constant near 3 ps
-Nlnn ln lp ltail vss nmos_lvt nfin=10 $ 10 fins: matches Nlpn
-Nlrp lp ckd vdd vdd pmos_lvt nfin=4 $ 4 fins: resets lp directly, since lp waiting for dp to fall is late at ss_hot
-Nlrn ln ckd vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Nlrp
-Nltail ltail ckd vss vss nmos_lvt nfin=20 $ 20 fins: keeps ltail near ground while both sides pull
+Nlpn lp ln ltail vss nmos_lvt nfin=14 $ 14 fins: pulls the latch nodes down as soon as the switches release
+Nlnn ln lp ltail vss nmos_lvt nfin=14 $ 14 fins: matches Nlpn
+Nlrp lp ckd vdd vdd pmos_lvt nfin=9 $ 9 fins: finishes the reset before ck rises at ss_hot with doubled wire loads
+Nlrn ln ckd vdd vdd pmos_lvt nfin=9 $ 9 fins: matches Nlrp
+Nltail ltail ckd vss vss nmos_lvt nfin=45 $ 45 fins: keeps ltail near ground while both sides pull
 
 * isolate the latch from the output state
-Nlpbp lpb lp vdd vdd pmos_lvt nfin=3 $ 3 fins: equal light load on both latch nodes
-Nlpbn lpb lp vss vss nmos_lvt nfin=3 $ 3 fins: matches Nlpbp
-Nlnbp lnb ln vdd vdd pmos_lvt nfin=3 $ 3 fins: matches Nlpbp
-Nlnbn lnb ln vss vss nmos_lvt nfin=3 $ 3 fins: matches Nlpbp
+Nlpbp lpb lp vdd vdd pmos_lvt nfin=5 $ 5 fins: trip point above vdd/2, so lpb rises as soon as lp falls
+Nlpbn lpb lp vss vss nmos_lvt nfin=3 $ 3 fins: with Nlpbp, a light load on the latch node
+Nlnbp lnb ln vdd vdd pmos_lvt nfin=5 $ 5 fins: matches Nlpbp
+Nlnbn lnb ln vss vss nmos_lvt nfin=3 $ 3 fins: matches Nlpbn
 
 * hold the decision for a full period
-Nqup q ln vdd vdd pmos_lvt nfin=5 $ 5 fins: overrides the keeper within 5 ps
+Nqup q ln vdd vdd pmos_lvt nfin=7 $ 7 fins: overrides the keeper within 5 ps
 Nqdn q lpb vss vss nmos_lvt nfin=5 $ 5 fins: matches Nqup
-Nqbup qb lp vdd vdd pmos_lvt nfin=5 $ 5 fins: matches Nqup
+Nqbup qb lp vdd vdd pmos_lvt nfin=7 $ 7 fins: matches Nqup
 Nqbdn qb lnb vss vss nmos_lvt nfin=5 $ 5 fins: matches Nqup
 Nkqp q qb vdd vdd pmos_lvt nfin=1 $ 1 fin: keeper, weak so the drivers win
 Nkqn q qb vss vss nmos_lvt nfin=1 $ 1 fin: keeper
@@ -47,15 +47,15 @@ Nkqbn qb q vss vss nmos_lvt nfin=1 $ 1 fin: keeper
 Cjckb ckb vss {0.7f*cscale} $ 14 fins
 Cjckd ckd vss {0.8f*cscale} $ 16 fins
 Cjtail tail vss {2.2f*cscale} $ 44 fins
-Cjdp dp vss {1.0f*cscale} $ 20 fins
-Cjdn dn vss {1.0f*cscale} $ 20 fins
-Cjlp lp vss {1.15f*cscale} $ 23 fins
-Cjln ln vss {1.15f*cscale} $ 23 fins
-Cjltail ltail vss {2.0f*cscale} $ 40 fins
-Cjlpb lpb vss {0.3f*cscale} $ 6 fins
-Cjlnb lnb vss {0.3f*cscale} $ 6 fins
-Cjq q vss {0.6f*cscale} $ 12 fins
-Cjqb qb vss {0.6f*cscale} $ 12 fins
+Cjdp dp vss {1.05f*cscale} $ 21 fins
+Cjdn dn vss {1.05f*cscale} $ 21 fins
+Cjlp lp vss {1.7f*cscale} $ 34 fins
+Cjln ln vss {1.7f*cscale} $ 34 fins
+Cjltail ltail vss {3.65f*cscale} $ 73 fins
+Cjlpb lpb vss {0.4f*cscale} $ 8 fins
+Cjlnb lnb vss {0.4f*cscale} $ 8 fins
+Cjq q vss {0.7f*cscale} $ 14 fins
+Cjqb qb vss {0.7f*cscale} $ 14 fins
 
 * wire loads
 Cwckb ckb vss {0.15f*wirex*cscale} $ local wire estimate

@@ -2,34 +2,34 @@
 .subckt rx_trim code0 code1 code2 code3 code4 code5 code6 trimp trimn vdd vss
 
 * buffer the code bits
-Ncb0p cb0 code0 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
-Ncb0n cb0 code0 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb0p
-Ncd0p cd0 cb0 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb0p
-Ncd0n cd0 cb0 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb0p
-Ncb1p cb1 code1 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
-Ncb1n cb1 code1 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb1p
-Ncd1p cd1 cb1 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb1p
-Ncd1n cd1 cb1 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb1p
-Ncb2p cb2 code2 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
-Ncb2n cb2 code2 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb2p
-Ncd2p cd2 cb2 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb2p
-Ncd2n cd2 cb2 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb2p
-Ncb3p cb3 code3 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
-Ncb3n cb3 code3 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb3p
-Ncd3p cd3 cb3 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb3p
-Ncd3n cd3 cb3 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb3p
-Ncb4p cb4 code4 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
-Ncb4n cb4 code4 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb4p
-Ncd4p cd4 cb4 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb4p
-Ncd4n cd4 cb4 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb4p
-Ncb5p cb5 code5 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
-Ncb5n cb5 code5 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb5p
-Ncd5p cd5 cb5 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb5p
-Ncd5n cd5 cb5 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb5p
-Ncb6p cb6 code6 vdd vdd pmos_lvt nfin=4 $ 4 fins: about 1 kOhm, 0.5 % of a ladder leg
-Ncb6n cb6 code6 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb6p
-Ncd6p cd6 cb6 vdd vdd pmos_lvt nfin=4 $ 4 fins: matches Ncb6p
-Ncd6n cd6 cb6 vss vss nmos_lvt nfin=4 $ 4 fins: matches Ncb6p
+Ncb0p cb0 code0 vdd vdd pmos_lvt nfin=16 $ 16 fins: about 250 Ohm, so code 64 sits within 0.5 mV of zero at the trim pair
+Ncb0n cb0 code0 vss vss nmos_lvt nfin=8 $ 8 fins: about the resistance of Ncb0p
+Ncd0p cd0 cb0 vdd vdd pmos_lvt nfin=16 $ 16 fins: matches Ncb0p
+Ncd0n cd0 cb0 vss vss nmos_lvt nfin=8 $ 8 fins: matches Ncb0n
+Ncb1p cb1 code1 vdd vdd pmos_lvt nfin=16 $ 16 fins: about 250 Ohm, so code 64 sits within 0.5 mV of zero at the trim pair
+Ncb1n cb1 code1 vss vss nmos_lvt nfin=8 $ 8 fins: about the resistance of Ncb1p
+Ncd1p cd1 cb1 vdd vdd pmos_lvt nfin=16 $ 16 fins: matches Ncb1p
+Ncd1n cd1 cb1 vss vss nmos_lvt nfin=8 $ 8 fins: matches Ncb1n
+Ncb2p cb2 code2 vdd vdd pmos_lvt nfin=16 $ 16 fins: about 250 Ohm, so code 64 sits within 0.5 mV of zero at the trim pair
+Ncb2n cb2 code2 vss vss nmos_lvt nfin=8 $ 8 fins: about the resistance of Ncb2p
+Ncd2p cd2 cb2 vdd vdd pmos_lvt nfin=16 $ 16 fins: matches Ncb2p
+Ncd2n cd2 cb2 vss vss nmos_lvt nfin=8 $ 8 fins: matches Ncb2n
+Ncb3p cb3 code3 vdd vdd pmos_lvt nfin=16 $ 16 fins: about 250 Ohm, so code 64 sits within 0.5 mV of zero at the trim pair
+Ncb3n cb3 code3 vss vss nmos_lvt nfin=8 $ 8 fins: about the resistance of Ncb3p
+Ncd3p cd3 cb3 vdd vdd pmos_lvt nfin=16 $ 16 fins: matches Ncb3p
+Ncd3n cd3 cb3 vss vss nmos_lvt nfin=8 $ 8 fins: matches Ncb3n
+Ncb4p cb4 code4 vdd vdd pmos_lvt nfin=16 $ 16 fins: about 250 Ohm, so code 64 sits within 0.5 mV of zero at the trim pair
+Ncb4n cb4 code4 vss vss nmos_lvt nfin=8 $ 8 fins: about the resistance of Ncb4p
+Ncd4p cd4 cb4 vdd vdd pmos_lvt nfin=16 $ 16 fins: matches Ncb4p
+Ncd4n cd4 cb4 vss vss nmos_lvt nfin=8 $ 8 fins: matches Ncb4n
+Ncb5p cb5 code5 vdd vdd pmos_lvt nfin=16 $ 16 fins: about 250 Ohm, so code 64 sits within 0.5 mV of zero at the trim pair
+Ncb5n cb5 code5 vss vss nmos_lvt nfin=8 $ 8 fins: about the resistance of Ncb5p
+Ncd5p cd5 cb5 vdd vdd pmos_lvt nfin=16 $ 16 fins: matches Ncb5p
+Ncd5n cd5 cb5 vss vss nmos_lvt nfin=8 $ 8 fins: matches Ncb5n
+Ncb6p cb6 code6 vdd vdd pmos_lvt nfin=16 $ 16 fins: about 250 Ohm, so code 64 sits within 0.5 mV of zero at the trim pair
+Ncb6n cb6 code6 vss vss nmos_lvt nfin=8 $ 8 fins: about the resistance of Ncb6p
+Ncd6p cd6 cb6 vdd vdd pmos_lvt nfin=16 $ 16 fins: matches Ncb6p
+Ncd6n cd6 cb6 vss vss nmos_lvt nfin=8 $ 8 fins: matches Ncb6n
 
 * trimp ladder follows the code
 Rpterm p0 vss {200k*rscale} $ 2R termination
@@ -73,20 +73,20 @@ Cpf trimp vss {50f*cscale} $ 50 fF: absorbs trim-pair kickback, settles a full-s
 Cnf trimn vss {50f*cscale} $ matches Cpf
 
 * junction stand-ins at 0.05 fF per fin
-Cjcb0 cb0 vss {0.4f*cscale} $ 8 fins
-Cjcd0 cd0 vss {0.4f*cscale} $ 8 fins
-Cjcb1 cb1 vss {0.4f*cscale} $ 8 fins
-Cjcd1 cd1 vss {0.4f*cscale} $ 8 fins
-Cjcb2 cb2 vss {0.4f*cscale} $ 8 fins
-Cjcd2 cd2 vss {0.4f*cscale} $ 8 fins
-Cjcb3 cb3 vss {0.4f*cscale} $ 8 fins
-Cjcd3 cd3 vss {0.4f*cscale} $ 8 fins
-Cjcb4 cb4 vss {0.4f*cscale} $ 8 fins
-Cjcd4 cd4 vss {0.4f*cscale} $ 8 fins
-Cjcb5 cb5 vss {0.4f*cscale} $ 8 fins
-Cjcd5 cd5 vss {0.4f*cscale} $ 8 fins
-Cjcb6 cb6 vss {0.4f*cscale} $ 8 fins
-Cjcd6 cd6 vss {0.4f*cscale} $ 8 fins
+Cjcb0 cb0 vss {1.2f*cscale} $ 24 fins
+Cjcd0 cd0 vss {1.2f*cscale} $ 24 fins
+Cjcb1 cb1 vss {1.2f*cscale} $ 24 fins
+Cjcd1 cd1 vss {1.2f*cscale} $ 24 fins
+Cjcb2 cb2 vss {1.2f*cscale} $ 24 fins
+Cjcd2 cd2 vss {1.2f*cscale} $ 24 fins
+Cjcb3 cb3 vss {1.2f*cscale} $ 24 fins
+Cjcd3 cd3 vss {1.2f*cscale} $ 24 fins
+Cjcb4 cb4 vss {1.2f*cscale} $ 24 fins
+Cjcd4 cd4 vss {1.2f*cscale} $ 24 fins
+Cjcb5 cb5 vss {1.2f*cscale} $ 24 fins
+Cjcd5 cd5 vss {1.2f*cscale} $ 24 fins
+Cjcb6 cb6 vss {1.2f*cscale} $ 24 fins
+Cjcd6 cd6 vss {1.2f*cscale} $ 24 fins
 
 * wire loads
 Cwcb0 cb0 vss {0.15f*wirex*cscale} $ local wire estimate
