@@ -68,7 +68,7 @@ Rnleg6 cb6 trimn {200k*rscale} $ 2R leg
 * input common mode, so keep the two together if the decoder output level changes.
 Rpcm trimp vss {117k*rscale} $ common mode 0.27 vdd, the 0.19 V decoder output level
 Rncm trimn vss {117k*rscale} $ matches Rpcm
-Rdiff trimp trimn {460k*rscale} $ differential gain 0.44, 4.8 mV per code at the trim pair, the largest step at ss_cold just under 2 mV
+Rdiff trimp trimn {620k*rscale} $ differential gain 0.46, 5.0 mV per code at the trim pair, the largest step at ss_cold just under 2 mV
 Cpf trimp vss {50f*cscale} $ 50 fF: absorbs trim-pair kickback, settles a full-scale code change to half a step in 10 ns
 Cnf trimn vss {50f*cscale} $ matches Cpf
 
