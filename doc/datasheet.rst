@@ -572,9 +572,11 @@ the line buffer's output current. The Hadamard signs are set by wiring. Per mode
      - 100 fF
 
 ``rx_slicer`` is a double-tail comparator with a PMOS input pair of 12 fins and a 4-fin trim pair.
-``rx_trim`` is a 7-bit R-2R DAC (100 kΩ rungs) whose common mode is 0.27 vdd, the decoder's output
-level, with a differential gain of 0.46 into the trim pair. Code 64 is the middle of its range, and a
-higher code lowers the threshold.
+Its latch has 14-fin NMOS and 3-fin PMOS cross-coupled devices on a 45-fin tail, behind 8-fin PMOS
+switches driven by the input stage. ``rx_trim`` is a 7-bit R-2R DAC (100 kΩ rungs) whose common mode
+is 0.27 vdd, the decoder's output level, with a differential gain of 0.46 into the trim pair. Code 64
+is the middle of its range and sits within 0.5 mV of zero at the trim pair, and a higher code lowers
+the threshold.
 
 Topology of the first stages
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -783,7 +785,7 @@ the range. Its offset step holds four line buffers and four decoders over 16 fix
 shifted by 15 mV/√fins, and adds the slicer pair's own Pelgrom estimate. ``rx_ref`` stays nominal
 there, because bits 1 to 3 cancel its error.
 
-.. list-table:: Slicer and trim (schematic, ``tclsh benches/slicer.tcl CORNER``)
+.. list-table:: Slicer and trim (schematic, ``tclsh benches/slicer.tcl CORNER``, and ``CORNER wirex=2`` for the wirex 2 rows)
    :header-rows: 1
 
    * - figure
@@ -792,40 +794,62 @@ there, because bits 1 to 3 cancel its error.
      - ss_cold
      - ff_cold
    * - trim step, mean / largest (mV)
-     - 1.75 / 1.84
+     - 1.75 / 1.78
+     - 1.80 / 1.94
+     - 1.85 / 1.96
      - 1.75 / 1.85
-     - 1.85 / 1.95
-     - 1.70 / 1.87
    * - trim range around code 64 (mV)
-     - ±109.8
-     - ±109.6
-     - ±116.1
-     - ±105.7
+     - ±108.7
+     - ±113.7
+     - ±114.4
+     - ±109.0
    * - path offset sigma, worst bit, with the slicer pair (mV)
      - 18.6
      - 10.7
      - 16.0
-     - 21.2
+     - 21.3
    * - trim half-range over that sigma
-     - 5.89
-     - 10.2
-     - 7.23
-     - 4.99
+     - 5.83
+     - 10.6
+     - 7.15
+     - 5.12
    * - sampling instant after ck rising (ps)
-     - 11.9
-     - 14.7
-     - 15.3
      - 10.4
+     - 15.5
+     - 13.8
+     - 7.8
+   * - sampling instant after ck rising, wirex 2 (ps)
+     - 11.7
+     - 16.1
+     - 14.5
+     - 10.0
    * - clock to q, 2 mV input (ps)
-     - 38.2
-     - 58.1
-     - 53.9
-     - 26.9
+     - 37.1
+     - 54.8
+     - 52.7
+     - 26.4
+   * - clock to q, 2 mV input, wirex 2 (ps)
+     - 39.5
+     - 59.3
+     - 56.7
+     - 27.7
+   * - eight slicers with their clock inverters (mW)
+     - 0.83
+     - 0.82
+     - 0.73
+     - 0.93
 
-The trim covers ±5 sigma at tt, ss_hot and ss_cold, and 4.99 sigma at ff_cold, where the path's gain
-and with it its offset are highest. Its largest step at ss_cold (1.95 mV) leaves no room for more
-gain within the 2 mV step. The sliding edge moves 1.5 ps a cycle, so the sampling instant is known to
-about ±0.75 ps. It spans 4.9 ps over the corners, all of it untracked CMOS delay.
+The trim covers ±5 sigma at every corner, and its largest step (1.96 mV, at ss_cold) leaves 0.04 mV
+within the 2 mV step. The sliding edge moves 1.5 ps a cycle, so the sampling instant is known to about
+±0.75 ps. It spans 7.7 ps over the corners, all of it untracked CMOS delay.
+
+Clock to q stays under half a period (62.5 ps) at every corner with both wire loads, but only by
+3.2 ps at ss_hot with doubled wires. Even a 100 mV input takes about 46 ps there (a single-slicer
+scratch run, schematic), so the clock edge
+into the input stage's tail and the input stage's charging set most of the delay, and the 2 mV
+regeneration adds about 12 ps. The latch's reset ends close to the next rising edge at ss_hot, and
+the 5-fin resets on dp and dn clear the reset's kick through the switches before evaluation starts,
+so a decision leaves no memory for the next one.
 
 Receiver crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~

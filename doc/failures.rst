@@ -428,18 +428,85 @@ Slicer offset coverage
      and 5.92 sigma at tt, ss_hot, ss_cold and ff_cold. Neither the loads nor the zero were kept,
      because the lane lost eye with them (see the decoder gain above).
 
-   Open at ff_cold, 0.01 sigma short, with no room left in the step.
+   The resized slicer lowered the step by about 5 % at every corner, and the trim covered 4.83 sigma
+   at ff_cold. A differential gain of 0.46 (620 kΩ between the outputs) gives 1.75 to 1.85 mV a step
+   (1.96 mV largest, at ss_cold) and covers 5.83, 10.6, 7.15 and 5.12 sigma at tt, ss_hot, ss_cold
+   and ff_cold (``tclsh benches/slicer.tcl CORNER``, schematic). Met at every corner, with 0.04 mV
+   left in the largest step.
 
 Slicer sampling instant over the corners
    The slicer samples 11.9, 14.7, 15.3 and 10.4 ps after ck rising at tt, ss_hot, ss_cold and
    ff_cold (±0.75 ps, the sliding edge's resolution), a 4.9 ps span of untracked CMOS delay. The
-   slicer's clock path was not changed in this round. Open.
+   slicer's clock path was not changed in this round.
+
+   With the resized slicer and the present rx_c2c it samples 10.4, 15.5, 13.8 and 7.8 ps after ck
+   rising (a 7.7 ps span), and 11.7, 16.1, 14.5 and 10.0 ps with doubled wire loads (a 6.1 ps span)
+   (``tclsh benches/slicer.tcl CORNER`` and ``CORNER wirex=2``, schematic). Resets of more than 5 fins
+   on dp and dn load ckb and move the instant at ss_hot about 4 ps later (scratch runs), past the end
+   of the bench's sliding edge. Open.
 
 Slicer speed
    A PMOS StrongARM resolved 2 mV in about 60 ps at tt, with three devices stacked at 0.7 V. The slicer
    is a double-tail comparator (37.5 ps). Its first version held its previous decision, because the
    latch tail ran on ck itself, and it made wrong decisions at ss_hot, because the latch nodes were not
    reset in time. The latch tail now switches one gate later and the latch nodes have their own reset.
+
+   At ss_hot with doubled wire loads the slicer bench then failed (pair d's sampling dithered over 6
+   cycles, ``tclsh benches/slicer.tcl ss_hot wirex=2``) and took 62 to 65 ps from ck to q with 2 mV.
+   Two causes were found. The latch's reset ends within about 10 ps of the next rising edge there, and
+   the latch node's rise kicks dp through Nswp's gate-drain capacitance, so the 4-fin reset devices
+   left 1 to 3 mV on dp − dn when evaluation started, always in favour of the previous decision. The
+   latch then balanced near 0.22 V, where its regeneration time constant is 8.0 ps (the latch alone at
+   ss_hot, wirex 2, schematic scratch run), and resolved only after ck fell.
+
+   Attempts (clock to q with 2 mV at ss_hot, wirex 2, a single slicer on a 12 ps clock edge with its
+   own rx_trim, schematic scratch runs; about 300 of them):
+
+   - Reset devices of 8 fins on dp and dn removed the memory (the sliding edge switched within 2 ps)
+     but loaded ckb and moved the sampling instant about 4 ps later, out of the bench's sliding range
+     at ss_hot. 5 fins with a 9-fin latch reset were kept.
+   - A 31-fin NMOS and 10-fin PMOS latch with 12-fin switches gave 46.6 ps while the junction stand-ins
+     were left at the old fin counts. With the stand-ins scaled to the fins the latch did not resolve
+     at all.
+   - A PMOS-to-NMOS ratio near 1 raised the balance point from 0.22 to 0.46 V and cut the latch's own
+     time constant from 8.0 to 5.8 ps, but the stronger PMOS held the previous decision through the
+     reset (15 to 55 mV left at ck rising) and slowed the latch nodes' fall (65 to 70 ps). A PMOS
+     equalizer across lp and ln removed the memory but not the delay.
+   - A second stage with NMOS inputs on dp and dn under the cross-coupled NMOS (a StrongARM driven by
+     the first stage) took 68 ps once its internal nodes were reset, and held its decision without.
+   - Feedback from the latch to dp and dn, diode clamps on dp and dn, and cross-coupled NMOS on dp and
+     dn each changed the delay by under 1 ps. A latch tail on ck, or none, held the previous decision.
+   - Output stages driven only through lpb and lnb, with cross-coupled PMOS pull-ups, took 72 to 80 ps.
+   - Faster clock-phase inverters (Nckbn 14 to 20 fins, Nckdp 12 to 16 fins) gained 1 to 3 ps and
+     were not kept, because they belong to the clock path.
+   - Random searches over the latch, reset and output sizes ended at 55 to 57 ps, where the sliding
+     edge dithered over 6 to 8 ps. The dither there came from rx_trim, whose code buffers (about
+     1 kΩ) left code 64 at −1.5 mV at the trim pair (0.5 mV at the slicer input), which moves the
+     sampling instants of rising and falling 2 mV edges apart. Code buffers of 16 and 8 fins leave
+     −0.45 mV.
+
+   Even a 100 mV input takes 45.8 ps at ss_hot with doubled wires: ckb falls 6.3 ps after ck, the
+   input stage's tail reaches 0.5 V at 14.5 ps, dp reaches 0.35 V at 23.5 ps, the winning latch node
+   0.15 V at 34.5 ps and q crosses at 40 to 46 ps. A 2 mV input adds about 12 ps of regeneration. The
+   large-signal path, not the latch's gain, sets most of the delay, so a faster clock edge into the
+   input stage's tail is the next step.
+
+   The slicer now has a 14-fin NMOS and 3-fin PMOS latch on a 45-fin tail, 8-fin switches, 9-fin
+   latch resets, 5-fin dp resets, skewed isolating inverters (5 and 3 fins) and 7-fin q drivers, and
+   rx_trim has code buffers of 16 and 8 fins with a differential gain of 0.46. Clock to q with 2 mV is
+   37.1, 54.8, 52.7 and 26.4 ps at tt, ss_hot, ss_cold and ff_cold, and 39.5, 59.3, 56.7 and 27.7 ps
+   with doubled wire loads (``tclsh benches/slicer.tcl CORNER`` and ``CORNER wirex=2``, schematic).
+   Every one of these runs passes, but at ss_hot with doubled wires the decision still lands within
+   3.2 ps of half a period. Open.
+
+Slicer operating point at ss_cold
+   With the resized slicer or rx_trim's new code buffers, either alone, Newton ended in NaN at
+   ss_cold with doubled wires from the slicer bench's start, where the
+   clock tone begins at its mean and rx_c2c's outputs sit balanced at 0.28 V. Gmin and source
+   stepping failed too, and so did nodesets on the slicers' reset state alone. The bench now gives
+   every slicer its reset state as nodesets and every node 10 GΩ to ground (under 0.1 nA), and Newton
+   then converges by source stepping. Fixed in the slicer bench. The other benches that hold slicers
+   were not rerun at ss_cold.
 
 Clock path
 ----------
