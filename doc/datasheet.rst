@@ -845,11 +845,10 @@ within the 2 mV step. The sliding edge moves 1.5 ps a cycle, so the sampling ins
 
 Clock to q stays under half a period (62.5 ps) at every corner with both wire loads, but only by
 3.2 ps at ss_hot with doubled wires. Even a 100 mV input takes about 46 ps there (a single-slicer
-scratch run, schematic), so the clock edge
-into the input stage's tail and the input stage's charging set most of the delay, and the 2 mV
-regeneration adds about 12 ps. The latch's reset ends close to the next rising edge at ss_hot, and
-the 5-fin resets on dp and dn clear the reset's kick through the switches before evaluation starts,
-so a decision leaves no memory for the next one.
+scratch run, schematic), so the clock edge into the input stage's tail and the input stage's
+charging set most of the delay, and the 2 mV regeneration adds about 12 ps. The latch's reset ends
+close to the next rising edge at ss_hot, and the 5-fin resets on dp and dn clear the reset's kick
+through the switches before evaluation starts, so a decision leaves no memory for the next one.
 
 Receiver crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
