@@ -505,8 +505,8 @@ Slicer operating point at ss_cold
    clock tone begins at its mean and rx_c2c's outputs sit balanced at 0.28 V. Gmin and source
    stepping failed too, and so did nodesets on the slicers' reset state alone. The bench now gives
    every slicer its reset state as nodesets and every node 10 GΩ to ground (under 0.1 nA), and Newton
-   then converges by source stepping. Fixed in the slicer bench. The other benches that hold slicers
-   were not rerun at ss_cold.
+   then converges by source stepping. Fixed in the slicer bench. The clock path bench passes with the
+   resized slicer at tt and ss_cold (``tclsh benches/c2c.tcl CORNER``, schematic).
 
 Clock path
 ----------
