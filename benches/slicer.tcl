@@ -140,7 +140,7 @@ Nloadbn$name qbl$name qb$name 0 0 nmos_lvt nfin=2
         }
     }
     # Newton ends in NaN at ss_cold from rx_c2c's balanced start unless every node has a path
-    # to ground; 10 GOhm carries under 0.1 nA, far below any node's own current.
+    # to ground. 10 GOhm carries under 0.1 nA, far below any node's own current.
     append body ".options rshunt=1e10\n"
     return "$body[cycle_control]"
 }

@@ -11,7 +11,7 @@ Nckdn ckd ckb vss vss nmos_lvt nfin=8 $ 8 fins: drives 24 fins of latch tail and
 Ntail tail ckb vdd vdd pmos_lvt nfin=12 $ 12 fins: fastest decision for the power, larger was slower
 Ninp dp inp tail vdd pmos_lvt nfin=12 $ 12 fins: 5 mV pair sigma, under 1 fF per input
 Ninn dn inn tail vdd pmos_lvt nfin=12 $ 12 fins: matches Ninp
-Ntrimp dp trimp tail vdd pmos_lvt nfin=4 $ 4 fins: gain 0.3 of the input pair, so 4.8 mV per code from rx_trim is about 1.7 mV here
+Ntrimp dp trimp tail vdd pmos_lvt nfin=4 $ 4 fins: gain 0.3 of the input pair, so 5.0 mV per code from rx_trim is about 1.8 mV here
 Ntrimn dn trimn tail vdd pmos_lvt nfin=4 $ 4 fins: matches Ntrimp
 Nresdp dp ckb vss vss nmos_lvt nfin=5 $ 5 fins: empties dp again after the latch's reset kicks it through Nswp, before ck rises at ss_hot
 Nresdn dn ckb vss vss nmos_lvt nfin=5 $ 5 fins: matches Nresdp
@@ -35,9 +35,9 @@ Nlnbn lnb ln vss vss nmos_lvt nfin=3 $ 3 fins: matches Nlpbn
 
 * hold the decision for a full period
 Nqup q ln vdd vdd pmos_lvt nfin=7 $ 7 fins: overrides the keeper within 5 ps
-Nqdn q lpb vss vss nmos_lvt nfin=5 $ 5 fins: matches Nqup
+Nqdn q lpb vss vss nmos_lvt nfin=5 $ 5 fins: enough behind the skewed inverter, and a light load on lpb
 Nqbup qb lp vdd vdd pmos_lvt nfin=7 $ 7 fins: matches Nqup
-Nqbdn qb lnb vss vss nmos_lvt nfin=5 $ 5 fins: matches Nqup
+Nqbdn qb lnb vss vss nmos_lvt nfin=5 $ 5 fins: matches Nqdn
 Nkqp q qb vdd vdd pmos_lvt nfin=1 $ 1 fin: keeper, weak so the drivers win
 Nkqn q qb vss vss nmos_lvt nfin=1 $ 1 fin: keeper
 Nkqbp qb q vdd vdd pmos_lvt nfin=1 $ 1 fin: keeper
