@@ -5,7 +5,7 @@
 Nckbp ckb ck vdd vdd pmos_lvt nfin=4 $ 4 fins: the rising edge only starts reset
 Nckbn ckb ck vss vss nmos_lvt nfin=10 $ 10 fins: the falling edge opens the tail, keep it under 5 ps
 Nckdp ckd ckb vdd vdd pmos_lvt nfin=8 $ 8 fins: latch tail follows the input tail by one gate
-Nckdn ckd ckb vss vss nmos_lvt nfin=8 $ 8 fins: drives 24 fins of latch tail and reset
+Nckdn ckd ckb vss vss nmos_lvt nfin=8 $ 8 fins: drives 63 fins of latch tail and reset
 
 * input stage
 Ntail tail ckb vdd vdd pmos_lvt nfin=12 $ 12 fins: fastest decision for the power, larger was slower
