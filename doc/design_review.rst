@@ -163,7 +163,9 @@ Revision after the first lane
      - The decoder's output sits at 0.19 V for the slicer's PMOS pair, ``rx_c2c`` is AC-coupled into
        tail-less inverter stages, and ``benches/deskew.tcl`` and ``benches/c2c.tcl`` print every tail's
        Vsd and every inverter's bias at all four corners. The slicers are clocked rail to rail at all
-       four corners (``benches/c2c.tcl``), and the lane takes decisions at every corner.
+       four corners (``benches/c2c.tcl``), and the lane takes decisions at every corner. The slicer
+       decides a 2 mV input in 54.8 ps at ss_hot and 59.3 ps with doubled wire loads, inside the
+       62.5 ps half period (``benches/slicer.tcl``).
    * - R14
      - The first line-buffer stage and the ``rx_ref`` pair at the lines' level leave their tails
        about 0.1 V or less at ss_cold.
