@@ -852,6 +852,21 @@ Lane at ff_cold
    13.7 ps on bit 0. The decoder outputs also swing ±0.4 V differentially there (±0.05 V at tt), and
    bits 1 to 3 close with 47 errors in 560 bits. Open.
 
+Clock converter stopped by mismatch at ff_cold
+   In the offset bench at ff_cold, seed 5, every slicer's search ended beside a binary boundary
+   (codes 64, 96 and 31, residuals beyond the measuring ramp), because the slicers got no clock:
+   after about 0.5 ns ``ck`` and ``ckb`` both sat near 0.69 V (``tclsh benches/offset.tcl ff_cold`` on
+   the cells with the 48-fin gain stages, and the seed's first run repeated with ``rx_c2c``'s nodes
+   probed). The second gain stage is self-biased through its 50 kΩ at its own trip point, which its
+   current limits set, while the squaring stage behind it is DC-coupled and unlimited. On this seed
+   the NMOS limit of the second stage held its source node at 0.2 to 0.29 V while the PMOS limit kept
+   only 45 mV, so the stage's bias point rose and its limited swing (0.36 to 0.63 V) stayed above the
+   squaring stage's trip point. Both squaring outputs stayed low and both drivers high. The same seed
+   gave wrong codes on three slicers with the 24- and 32-fin stages as well. The squaring stage must
+   see its input around its own trip point (coupled and self-biased like the gain stages, or limited
+   like them so that the two trip points track), and the clock path bench must run with mismatch.
+   Open.
+
 Centring on the mean of wrapped eye centres
    The lane's centring took the code whose four eye centres, each wrapped into half a UI of the
    sampling instant, averaged nearest zero. At ss_hot with doubled wire loads no code within the clock
