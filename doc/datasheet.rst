@@ -1724,73 +1724,74 @@ A run of 556 bits shows whether the lane works, not its error rate.
      - CPU-s per UI / whole bench
    * - tt
      - 0 / 556
-     - 11.4 mV
+     - 12.8 mV
      - 0.35 UI
-     - 80.3 / 59.1 / 11.4 / 55.4
-     - 16, 16, 4, 16; 15
-     - 0.412
-     - 4.76 / 1618
+     - 86.6 / 58.9 / 12.8 / 54.7
+     - 16, 16, 4, 16; 10
+     - 0.418
+     - 3.53 / 1127
    * - ss_hot
-     - 10 / 556
-     - -3.0 mV
+     - 6 / 556
+     - -0.7 mV
      - 0.00 UI
-     - -1.0 / 9.9 / -3.0 / 8.2
+     - 3.4 / 8.5 / -0.7 / 6.8
      - 15, 15, 4, 15; 0
-     - 0.498
-     - 4.56 / 1556
+     - 0.505
+     - 3.54 / 1185
    * - ss_cold
-     - 0 / 552
-     - 7.0 mV
+     - 0 / 556
+     - 7.1 mV
      - 0.27 UI
-     - 30.7 / 42.7 / 7.0 / 40.1
-     - 14, 14, 4, 14; 3
-     - 0.450
-     - 4.70 / 1610
+     - 35.4 / 42.5 / 7.1 / 40.0
+     - 14, 14, 4, 14; 1
+     - 0.457
+     - 3.50 / 1106
    * - ff_cold
-     - 3 / 556
-     - -10.8 mV
+     - 2 / 556
+     - -9.9 mV
      - 0.00 UI
-     - 121.3 / 77.8 / -10.8 / 42.3
-     - 18, 17, 4, 17; 18
-     - 0.377
-     - 4.88 / 1636
+     - 127.2 / 80.7 / -9.9 / 45.6
+     - 18, 17, 4, 17; 14
+     - 0.383
+     - 3.77 / 1191
    * - ss_hot, wirex 2
-     - 113 / 552
-     - -49.9 mV
+     - 61 / 556
+     - -23.3 mV
      - 0.00 UI
-     - -49.9 / -27.0 / -21.8 / -32.4
-     - 15, 15, 4, 15; 30
-     - 0.500
-     - 4.52 / 1549
+     - -23.3 / -12.0 / -16.7 / -12.7
+     - 15, 15, 4, 15; 0
+     - 0.506
+     - 3.53 / 1198
    * - ss_cold, wirex 2
-     - 7 / 556
-     - -10.1 mV
-     - 0.00 UI
-     - 6.8 / 27.9 / -10.1 / 21.6
-     - 14, 14, 4, 14; 2
-     - 0.452
-     - 4.56 / 1598
+     - no decisions read
+     -
+     -
+     -
+     - 14, 14, 4, 14; 15
+     -
+     - 3.29 / 987
 
-At tt the lane is error-free over 556 bits (row prbs_tt) at 0.412 pJ per decoded bit (TX 17.33 mW,
-RX 9.00 mW with the clock path). The pulse-peak centring put bits 0, 1 and 3 within 2.9 ps of the
-sampling instant, and bit 2 6.4 ps before its eye centre. Bit 2's eye is the narrowest (11.4 mV,
-0.35 UI): its decoded crosstalk and intersymbol interference are the largest of the four.
+At tt the lane is error-free over 556 bits (row prbs_tt) at 0.418 pJ per decoded bit (TX 17.33 mW,
+RX 9.40 mW with the clock path). Bit 2's eye is the narrowest (12.8 mV, 0.35 UI): its decoded
+crosstalk and intersymbol interference are the largest of the four.
 
 .. image:: plots/lane_eyes_tt.png
 
-At ss_hot the centring is right (bits 1 and 3 centred within 0.7 ps of the sampling instant), and the
-eyes are closed by amplitude: the receive chain's gain at 105 °C leaves bit 2's main cursor near
-16 mV (decoder bench), and bit 0 carries its path offset untrimmed, because the lane sets every trim
-from the slicer bench's offset alone. At ss_cold the lane is error-free over 552 bits, but bit 2's eye is 7.0 mV high and 0.27 UI wide
-and bit 0's 30.7 mV, against the 40 mV and 0.5 UI of the eye rows. At ff_cold bit 2 closes (3 errors) while bit 0 opens to 121 mV: the decoded crosstalk reaches 69 %
-there (decoder bench).
+At ss_hot the eyes are closed by amplitude: the receive chain's gain at 105 °C leaves bit 2's main
+cursor near 16 mV (decoder bench). The faster reference loop took bit 0 from 7 errors to 3. The clock
+path sits at centring code 0, the end of its range, and still samples 1.1 to 6.1 ps after the eye
+centres by the block runs, because the centring moves the data lines only earlier. At ss_cold the
+lane is error-free over 556 bits, but bit 2's eye is 7.1 mV high and 0.27 UI wide and bit 0's
+35.4 mV, against the 40 mV and 0.5 UI of the eye rows. At ff_cold bit 2 closes (2 errors) while
+bit 0 opens to 127 mV: the decoded crosstalk reaches 69 % there (decoder bench).
 
-With every wire load doubled (wirex 2) at ss_hot the block runs chose centring code 30 against 0 at
-wirex 1, and every bit erred. At ss_cold with wirex 2, bit 2 closes with 7 errors. Both rows with doubled loads are stretch rows
-and gate nothing.
+With every wire load doubled (wirex 2) the centring at ss_hot now stays at code 0, nearest the eyes,
+instead of the code 30 half a UI from them that the mean of the wrapped centres chose, and the errors
+fell from 113 to 61. At ss_cold with wirex 2 the slicer bench's sliding edge ended 15.4 ps after ck,
+short of that corner's sampling instant, so the bench gave none and the lane read no decisions. Both
+rows with doubled loads are stretch rows and gate nothing.
 
 The bench's cost under CI's load (CPU-s per UI of the transient, and the whole bench with its block
-runs) is in the table. Every corner took 1,549 to 1,636 CPU-s, over the 25 CPU-minute (1,500 CPU-s) budget by up to 9 %,
-at 4.5 to 4.9 CPU-s per UI. The first receive chain's lane took 2.2 to 2.6 CPU-s per UI and 600 to
-710 CPU-s a corner on a lightly loaded machine. The current chain adds the pulse run (about 85 CPU-s)
-and the settled clock-path run to the block runs.
+runs) is in the table. Every corner took 987 to 1,198 CPU-s, within the 25 CPU-minute (1,500 CPU-s)
+budget, at 3.3 to 3.8 CPU-s per UI. An earlier CI run on the same bench took 1,549 to 1,636 CPU-s
+under a heavier load, so the figure moves with the machine's load by about a third.

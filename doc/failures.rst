@@ -886,6 +886,15 @@ Slicer bench at the lane's own corner
    bench itself fails (see Slicer speed), so the lane there gets no sampling instant. Fixed in the
    bench library; the slicer fault is open.
 
+Slicer bench with the resized slicer and the 48-fin converter
+   The resized slicer and the 48-fin gain stages of ``rx_c2c`` each passed the slicer bench on its own
+   cells at every corner and wire load, but together, in CI's signoff run (through the lane), the
+   bench failed twice. At ff_cold it measured an ``rx_c2c`` duty error of 2.06 ps against its 2 ps
+   check. At ss_cold with doubled wire loads pair d's sliding edge ended 15.4 ps after ck and the slicer
+   still took the new level on every cycle, so the sampling instant lies beyond the edge's range and
+   the bench gave none. The lane at that corner then read no decisions. The edge's range must reach
+   further after ck. Open.
+
 Errors that never failed a bench
    The bench library matched ngspice's error lines with ``\b``, which in Tcl is a backspace, so an
    ``Error:`` line never failed a run. It uses ``\y``.

@@ -48,12 +48,12 @@ The figures below come from CI's `signoff run` (schematic), which runs the six l
 
 | corner | errors / bits compared | worst eye at the sampling instant | worst eye width | eyes at the sampling instant, bits 0 to 3 (mV) | energy | CPU-s per UI | CPU-s, whole bench |
 |---|---|---|---|---|---|---|---|
-| tt | 0 / 556 | 11.4 mV | 0.35 UI | 80.3 / 59.1 / 11.4 / 55.4 | 0.412 pJ/bit | 4.76 | 1618 |
-| ss_hot | 10 / 556 | -3.0 mV | 0.00 UI | -1.0 / 9.9 / -3.0 / 8.2 | 0.498 pJ/bit | 4.56 | 1556 |
-| ss_cold | 0 / 552 | 7.0 mV | 0.27 UI | 30.7 / 42.7 / 7.0 / 40.1 | 0.450 pJ/bit | 4.70 | 1610 |
-| ff_cold | 3 / 556 | -10.8 mV | 0.00 UI | 121.3 / 77.8 / -10.8 / 42.3 | 0.377 pJ/bit | 4.88 | 1636 |
-| ss_hot, wirex 2 | 113 / 552 | -49.9 mV | 0.00 UI | -49.9 / -27.0 / -21.8 / -32.4 | 0.500 pJ/bit | 4.52 | 1549 |
-| ss_cold, wirex 2 | 7 / 556 | -10.1 mV | 0.00 UI | 6.8 / 27.9 / -10.1 / 21.6 | 0.452 pJ/bit | 4.56 | 1598 |
+| tt | 0 / 556 | 12.8 mV | 0.35 UI | 86.6 / 58.9 / 12.8 / 54.7 | 0.418 pJ/bit | 3.53 | 1127 |
+| ss_hot | 6 / 556 | -0.7 mV | 0.00 UI | 3.4 / 8.5 / -0.7 / 6.8 | 0.505 pJ/bit | 3.54 | 1185 |
+| ss_cold | 0 / 556 | 7.1 mV | 0.27 UI | 35.4 / 42.5 / 7.1 / 40.0 | 0.457 pJ/bit | 3.50 | 1106 |
+| ff_cold | 2 / 556 | -9.9 mV | 0.00 UI | 127.2 / 80.7 / -9.9 / 45.6 | 0.383 pJ/bit | 3.77 | 1191 |
+| ss_hot, wirex 2 | 61 / 556 | -23.3 mV | 0.00 UI | -23.3 / -12.0 / -16.7 / -12.7 | 0.506 pJ/bit | 3.53 | 1198 |
+| ss_cold, wirex 2 | no decisions read: the slicer bench gave no sampling instant | | | | | 3.29 | 987 |
 
 The datasheet's lane section gives the codes and the causes.
 
