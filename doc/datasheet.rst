@@ -1226,159 +1226,215 @@ trim step without mismatch. Every run starts from held node voltages (the quiet 
 seed's first run, else the end of the run before) with the trim DACs at their new code, and a seed's
 first run lasts 16 clock periods so that its mismatch settles before the finer steps.
 
-The figures below are from the 7-bit ``rx_trim`` (63 steps each way) with each consumer of ref behind
-its own ``rx_refport``. The run at ss_cold stopped in its first run without mismatch, where slicer 0o
-took only one decision in the quiet window (0.125 to 0.375 ns). The run at ff_cold had finished its
-runs without mismatch and two seeds when these figures were taken. Over those two seeds its largest
-residual is 6.5 mV (seed 1, slicer 0o) and no search ends at a range end.
+The figures below are from CI's signoff run of the offset bench on the present cells: the 7-bit
+``rx_trim`` (63 steps each way), the reference with its faster loop, ``rx_c2c`` with its 48-fin gain
+stages and the resized slicer. Measuring runs from the quiet point wait ten clock periods for the
+clock path before their quiet window.
 
-.. list-table:: Offset at each slicer without mismatch, trim code 64, mV (schematic, ``tclsh benches/offset.tcl CORNER``)
+.. list-table:: Offset at each slicer without mismatch, trim code 64, mV (schematic, CI's ``signoff run``, bench offset)
    :header-rows: 1
 
    * - slicer
      - tt
      - ss_hot
+     - ss_cold
      - ff_cold
    * - 0e
-     - 0.93
-     - 0.20
-     - 0.21
+     - 0.37
+     - −0.54
+     - 0.32
+     - 0.38
    * - 0o
-     - 0.55
-     - 0.59
-     - 0.58
+     - 0.01
+     - −0.15
+     - −0.06
+     - 0.03
    * - 1e
-     - 0.06
-     - −0.73
-     - 0.10
+     - −0.11
+     - −0.81
+     - −0.08
+     - −0.07
    * - 1o
-     - 0.45
-     - −1.12
-     - 0.47
+     - 0.27
+     - −0.43
+     - −1.23
+     - −0.43
    * - 2e
-     - 0.07
-     - −0.49
-     - −0.05
-   * - 2o
-     - 0.04
-     - −0.85
-     - 0.18
-   * - 3e
-     - 0.06
+     - −0.11
+     - −0.58
      - −0.73
-     - 0.10
+     - −0.11
+   * - 2o
+     - 0.03
+     - −0.23
+     - −0.37
+     - −0.43
+   * - 3e
+     - −0.11
+     - −0.81
+     - −0.08
+     - −0.07
    * - 3o
-     - 0.45
-     - −1.12
-     - 0.47
+     - 0.27
+     - −0.43
+     - −1.23
+     - −0.43
 
-.. list-table:: Quiet levels and gains without mismatch (schematic, ``tclsh benches/offset.tcl CORNER``)
+.. list-table:: Quiet levels and gains without mismatch (schematic, CI's ``signoff run``, bench offset)
    :header-rows: 1
 
    * - figure
      - tt
      - ss_hot
+     - ss_cold
      - ff_cold
    * - quiet level at bit 0's even / odd slicer (mV)
-     - 0.52 / 0.51
-     - 0.99 / 0.99
-     - 0.31 / 0.30
+     - 0.23 / 0.24
+     - 0.58 / 0.58
+     - 0.37 / 0.37
+     - 0.16 / 0.17
    * - reference error δ (mV)
+     - −0.03
+     - −0.25
      - −0.07
-     - −0.36
-     - −0.04
+     - −0.01
    * - δ at bit 0's slicers (mV)
-     - 0.46
-     - 0.98
-     - 0.23
+     - 0.16
+     - 0.58
+     - 0.33
+     - 0.07
    * - trim step, mean of 8 slicers (mV)
-     - 1.51
-     - 2.25
-     - 1.22
+     - 1.75
+     - 2.14
+     - 1.74
+     - 1.72
    * - bit gain from its mode at the sources, bits 0 / 1 / 2 (V/V)
-     - 4.23 / 2.70 / 2.16
-     - 1.88 / 1.31 / 1.22
-     - 4.12 / 2.39 / 1.62
+     - 4.22 / 2.52 / 1.81
+     - 1.57 / 0.97 / 0.71
+     - 3.46 / 2.12 / 1.58
+     - 5.15 / 3.02 / 2.14
 
 Bits 1 to 3 rest at zero, because each takes two lines with each sign and the reference cancels. Bit 0
 sums all four lines against the reference, so its eye sits off centre by the reference's own error δ,
-which reaches both of bit 0's slicers as about −6.2δ at tt (0.46 mV). An 8 GHz ripple common to the
+which reaches both of bit 0's slicers as about −6.2δ at tt (0.16 mV). An 8 GHz ripple common to the
 four lines against the reference would be sampled by the even and odd slicers at opposite phases of
 the clock. With a port for each consumer the clock line's buffer no longer kicks the lines' ref, and
 the two quiet levels agree within 0.01 mV. A trim taken at the final clock phase removes what is
 left, which is why OFFSET_CAL runs again after CENTRE.
 
-.. list-table:: Trimmed offset over 16 seeds (schematic, ``tclsh benches/offset.tcl CORNER``)
+.. list-table:: Trimmed offset over 16 seeds (schematic, CI's ``signoff run``, bench offset)
    :header-rows: 1
 
    * - figure
      - budget
      - tt
      - ss_hot
+     - ss_cold
+     - ff_cold
    * - largest residual, ``offset.residual_mv`` (mV)
      - 10
-     - 7.54
-     - 9.32
-   * - searches ended at code 0 or 127 (of 128)
+     - 1.97
+     - 3.14
+     - 2.66
+     - at least 19.60
+   * - residuals beyond the measuring ramp (of 128)
      - 0
-     - 2
      - 0
+     - 0
+     - 0
+     - 8
    * - seeds, ``offset.seeds``
      - 16
      - 16
      - 16
+     - 16
+     - 16
    * - trim range, 63 steps, smallest slicer (mV)
-     -
-     - 93.7
-     - 131.3
+     - 
+     - 108.7
+     - 127.4
+     - 107.5
+     - 102.5
    * - untrimmed σ, smallest / largest slicer (mV)
-     -
-     - 27.6 / 41.5
-     - 29.0 / 44.4
+     - 
+     - 16.2 / 49.4
+     - 14.9 / 38.4
+     - 14.8 / 42.5
+     - 21.2 / 51.5
    * - ngspice CPU seconds, ``offset.cpu_s``
-     -
-     - 2034
-     - 1896
+     - 
+     - 1722
+     - 1582
+     - 1977
+     - 2054
 
-.. list-table:: Untrimmed offset σ of each slicer's whole path over 16 seeds, mV (schematic, ``tclsh benches/offset.tcl CORNER``)
+.. list-table:: Untrimmed offset σ of each slicer's whole path over 16 seeds, mV (schematic, CI's ``signoff run``, bench offset)
    :header-rows: 1
 
    * - slicer
      - tt
      - ss_hot
+     - ss_cold
+     - ff_cold
    * - 0e
-     - 36.4
-     - 37.4
+     - 35.1
+     - 35.6
+     - 32.9
+     - 37.0
    * - 0o
-     - 36.5
-     - 29.0
+     - 49.4
+     - 38.4
+     - 42.5
+     - 51.5
    * - 1e
-     - 38.9
-     - 42.4
+     - 34.0
+     - 37.9
+     - 32.9
+     - 36.3
    * - 1o
-     - 27.6
-     - 32.5
+     - 16.2
+     - 14.9
+     - 14.8
+     - 21.2
    * - 2e
-     - 41.5
-     - 44.4
+     - 34.1
+     - 35.4
+     - 35.6
+     - 32.6
    * - 2o
-     - 31.5
-     - 34.8
+     - 29.2
+     - 28.9
+     - 27.5
+     - 30.1
    * - 3e
-     - 30.7
-     - 34.8
+     - 28.4
+     - 27.8
+     - 26.5
+     - 32.2
    * - 3o
-     - 30.4
-     - 31.9
+     - 23.7
+     - 21.9
+     - 23.2
+     - 28.7
 
-The 7-bit trim spans 2.3 to 3.4σ of the widest slicer's path, not ±5σ. At tt two of the 128 searches
-end at a range end (seed 6, slicer 0o at code 127, and seed 13, slicer 2e at code 0), and the bench
-fails there. The largest residuals (7.5 mV at tt and 9.3 mV at ss_hot) are not at a range end. They
-are slicers whose search ended at code 63, next to its first trial at code 64, several steps from
-their offset. That points to the first decision of the search, taken at code 64 after 16 clock
-periods, going the wrong way. Both rows are open in the design failures.
 
-A corner costs 1896 to 2034 CPU-s of ngspice at ss_hot and tt, which is printed as ``offset.cpu_s``.
+
+The trim leaves at most 1.97, 3.14 and 2.66 mV at tt, ss_hot and ss_cold, and no search there ends at
+a range end. At ff_cold, seed 5 stops ``rx_c2c``: after about 0.5 ns ``ck`` and ``ckb`` both sit near
+0.69 V, so every slicer's search on that seed ends beside a binary boundary and all eight residuals lie
+beyond the measuring ramp (at least 9.6 to 19.6 mV). The other 15 seeds at ff_cold stay within 4.9 mV.
+The converter's second gain stage is self-biased at a trip point that its current limits set, while
+the squaring stage behind it is DC-coupled and unlimited, so this seed's mismatch moved the two trip
+points apart by more than the limited swing (see the design failures). The ff_cold σ column takes
+seed 5's bounds as its residuals, so it is only approximate.
+
+The trim covers only 2.0 to 3.5σ of the widest path at each corner, not ±5σ. The even and odd slicers
+of one bit share their whole path, yet their untrimmed σ differ by up to 18 mV (1e against 1o at tt),
+so much of the σ is the slicers' own. That part is well above the 6.1 mV that the slicer bench
+estimates for the input pair alone. The likely cause, not yet isolated by a run, is the double-tail
+latch's mismatch, which reaches the input divided by the small gain of the input stage.
+
+A corner costs 1,580 to 2,050 CPU-s of ngspice, which is printed as ``offset.cpu_s``.
 
 Clock path
 ----------

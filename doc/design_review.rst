@@ -76,7 +76,10 @@ Review of the plan
      - blocks the offset row
      - Size the path for offset and cover ±5σ of it.
      - ``benches/offset.tcl`` over 16 fixed seeds with mismatch on every device of the receive path,
-       each slicer trimmed by the calibration's binary search. Still open, see the pending list.
+       each slicer trimmed by the calibration's binary search. At tt, ss_hot and ss_cold the largest
+       residual is 1.97 to 3.14 mV. At ff_cold one seed stops ``rx_c2c`` and every search on it goes
+       wrong, and the trim covers only 2.0 to 3.5σ of the widest path. Still open, see the pending
+       list.
    * - R9
      - The training bit taken from bit 0's mux loads it far more than the others.
      - costs margin
@@ -192,10 +195,10 @@ Revision after the first lane
      - The untracked CMOS delay's span comes down to 2 ps or less.
      - ``benches/drift.tcl`` prints every term with its span at all four corners. ``rx_c2c``'s gain
        stages are current-limited from a constant-gm bias and sized at 48 fins to load those limits.
-       With every clock path transient settled for 14 periods the untracked span is 21.1 ps
-       (``rx_c2c`` 13.3 ps, the slicer's sampling instant 7.8 ps), down from 43.2 ps with plain
-       inverter stages. The row is still missed: the clock-to-data delay spans 18.8 ps against 6 ps
-       (see the datasheet's clock path section).
+       With every clock path transient settled for 14 periods the untracked span is 20.9 ps
+       (``rx_c2c`` 12.7 ps, the slicer's sampling instant 8.2 ps, CI's signoff run), down from
+       43.2 ps with plain inverter stages. The row is still missed: the clock-to-data delay spans
+       18.6 ps against 6 ps (see the datasheet's clock path section).
    * - R17
      - A 300 UI lane at today's cost per point takes about 30 CPU-minutes, and the TX bias was still
        settling inside the counted window.

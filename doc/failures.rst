@@ -370,8 +370,10 @@ Trim range against the whole path
    each way, so the trim still covers only 2.0 to 3.2σ of the widest paths. The even and odd slicers of
    one bit share their whole path and differ by up to 20 codes on one seed, so most of that σ is the
    slicers' own, well above the 6.1 mV that the slicer bench estimates for the input pair alone. The
-   double-tail latch's mismatch reaches the input divided by the input stage's small gain. The row is
-   met on these seeds, but ±5σ of coverage needs the slicer's own offset down. Open for coverage.
+   likely cause, not yet isolated by a run, is the double-tail latch's mismatch, which reaches the
+   input divided by the input stage's small gain. On the present cells (CI's signoff run) the residual
+   is 1.97, 3.14 and 2.66 mV at tt, ss_hot and ss_cold, and the trim covers 2.0 to 3.5σ of the widest
+   path at each corner. ±5σ of coverage needs the slicer's own offset down. Open for coverage.
 
 Offset bench at ss_cold with the merged clock path
    At ss_cold the offset bench stops in its first run without mismatch, because slicer 0o takes only

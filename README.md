@@ -65,11 +65,11 @@ the noise and jitter they assume.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | row | run |
 |---|---|---|---|---|---|---|
-| deskew step (ps) | 1.43 | 1.63 | 1.66 | 1.22 | `deskew_step` ≤ 2.0, met | `benches/deskew.tcl` under CI's `signoff run` |
-| deskew range (ps) | 34.1 | 36.8 | 39.2 | 29.4 | `deskew_range` ≥ 24, met | `benches/deskew.tcl` under CI's `signoff run` |
+| deskew step (ps) | 1.44 | 1.64 | 1.66 | 1.22 | `deskew_step` ≤ 2.0, met | `benches/deskew.tcl` under CI's `signoff run` |
+| deskew range (ps) | 34.2 | 37.0 | 39.3 | 29.5 | `deskew_range` ≥ 24, met | `benches/deskew.tcl` under CI's `signoff run` |
 | clock line mean less data mean (mV) | −0.17 | −0.62 | −0.42 | +0.01 | `clock_mean_match` ±1, met | `benches/tx.tcl` |
-| clock-to-decoded-data delay, codes trained at tt (ps) | 1.6 | 15.2 | 11.7 | −3.6 | drift ≤ 6 over the corners: 18.8, pending | `benches/drift.tcl` with the clock path settled for 14 periods, run outside CI |
-| worst residual slicer offset after trim, 16 seeds (mV) | 7.54 (2 searches at a range end) | 9.32 | stopped in its first run | not run past 2 seeds | `offset_residual` ≤ 10, pending | `benches/offset.tcl`, on the clock path before rx_c2c's current limits; with them, under signoff, it stops at tt and ss_hot and runs its seeds at ss_cold and ff_cold |
+| clock-to-decoded-data delay, codes trained at tt (ps) | 0.7 | 14.4 | 11.6 | −4.2 | drift ≤ 6 over the corners: 18.6, pending | `benches/drift.tcl` under CI's `signoff run` |
+| worst residual slicer offset after trim, 16 seeds (mV) | 1.97 | 3.14 | 2.66 | at least 19.6 (seed 5: rx_c2c stops; the other 15 seeds within 4.9) | `offset_residual` ≤ 10, pending | `benches/offset.tcl` under CI's `signoff run` |
 
 ### Model
 
@@ -106,9 +106,9 @@ simulates. Each run writes into its own folder under `build/runs/BENCH/`, named 
 `.ci/run` installs what the tests use, creates the Python environment, calls `make test` and prints its
 wall time. CI runs every bench at all four corners in parallel under `signoff`: six lane runs (four
 corners and the two doubled-load rows), four offset and drift runs, and the short benches. The last
-whole CI run took 2,262 s of wall time, over the 30-minute aim, with the offset bench stopping early
-at every corner. Where the offset bench runs its 16 seeds (about 33 CPU-minutes a corner, one job
-each), CI takes longer.
+whole CI run took 3,306 s of wall time, over the 30-minute aim and within the 120-minute limit. The
+offset bench sets that time: it runs its 16 seeds at every corner (1,580 to 2,050 CPU-s a corner, one
+job each), and its ss_cold and ff_cold runs started only once the lanes had finished.
 
 ## Sign-off
 
