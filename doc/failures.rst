@@ -852,7 +852,11 @@ Lane at ff_cold
    tt, while the data path barely moves, so even at centring code 31 with the data four codes earlier
    the block runs put the eye centres 7 to 11 ps after the sampling instant, and the lane shows
    13.7 ps on bit 0. The decoder outputs also swing ±0.4 V differentially there (±0.05 V at tt), and
-   bits 1 to 3 close with 47 errors in 560 bits. Open.
+   bits 1 to 3 close with 47 errors in 560 bits. With the current-mode receive chain and the
+   pulse-peak centring the lane at ff_cold made 3 errors in 556 bits (CI's signoff run, centring code
+   18), and with the 48-fin ``rx_c2c`` 2 errors (CI's next run, centring code 14, bits 0, 1 and 3
+   centred within 4.1 ps). Bit 2 alone closes (−9.9 mV), where the decoded crosstalk reaches 69 %
+   (decoder bench). Open.
 
 Clock converter stopped by mismatch at ff_cold
    In the offset bench at ff_cold, seed 5, every slicer's search ended beside a binary boundary
@@ -876,17 +880,19 @@ Centring on the mean of wrapped eye centres
    28.6 ps early, half a UI from every eye, with a mean near zero (113 errors in 552 bits, CI's
    signoff run). The centring now minimises the largest distance of any bit's eye centre from the
    sampling instant, so a range that cannot reach the eyes ends at the reachable code nearest them.
-   Fixed in the procedure, with a test of that case. The lane at that corner has not been rerun with
-   it, because of the slicer fault below.
+   Fixed in the procedure, with a test of that case. In CI's next signoff run the lane at that corner
+   centred at code 0, 0.7 to 6.7 ps from the eye centres by the block runs, and made 61 errors in 556
+   bits instead of 113. The clock path's range still ends there, and the centring moves the data lines
+   only earlier, never later. Open for that range.
 
 Slicer bench at the lane's own corner
    The lane runs the slicer bench for its sampling instant and passed on only overrides given on its
    own command line. Under signoff the corner comes from the environment, so at ss_hot with doubled
    wire loads the slicer bench ran at wirex 1 (its deck carried ``.param wirex=1`` after signoff's
    header) and gave the lane a sampling instant of 14.0 ps from the wrong corner. Every setting that
-   differs from the named corner's row is now passed on, with a test. At ss_hot with wirex 2 the slicer
-   bench itself fails (see Slicer speed), so the lane there gets no sampling instant. Fixed in the
-   bench library; the slicer fault is open.
+   differs from the named corner's row is now passed on, with a test. The resized slicer passes at
+   ss_hot with wirex 2 (see Slicer speed), and the lane there got its sampling instant in CI's next
+   run. Fixed.
 
 Slicer bench with the resized slicer and the 48-fin converter
    The resized slicer and the 48-fin gain stages of ``rx_c2c`` each passed the slicer bench on its own
