@@ -207,6 +207,7 @@ Revision after the first lane
        with a start-up path and a diode-held vbp.
      - ``benches/lane.tcl`` prints its CPU seconds per UI and the TX current's change over the counted
        window (0.013 % at tt). On the first receive chain a corner took 600 to 710 CPU-s; on the
-       current one, with the pulse and settled clock-path block runs, 1,549 to 1,636 CPU-s under CI's
-       load, over the 1,500 CPU-s budget (listed as ``lane_cost``). ``benches/tx.tcl`` at all four corners finds every operating point by Newton
+       current one, with the pulse and settled clock-path block runs, 987 to 1,198 CPU-s in CI's last
+       signoff run, within the 1,500 CPU-s budget (1,549 to 1,636 CPU-s in an earlier run under a
+       heavier load). ``benches/tx.tcl`` at all four corners finds every operating point by Newton
        and shows the cells, floors and bias within 1 % from the first clock period of traffic.
