@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
 source [file join $here lib nodeset.tcl]
 source [file join $here lib offset.tcl]
+source [file join $here lib bundle.tcl]
 
 set corner [spice::arguments $argv]
 set folder [spice::folder offset $corner]
@@ -331,16 +332,44 @@ proc search_step {name title seed codes start fresh periods} {
     return $result
 }
 
+# Quiet levels of the pads and of every receiver node, as nodesets
+# The pads see only the terminations and gates at DC, so their levels come from the sources and
+# the passive network alone, and the receiver's blocks then find their own points from them.
+proc quiet_nodesets {sources codes} {
+    global folder root corner vdd
+    set body "[spice::header $corner][spice::cells]vsupply vdd 0 {vdd}\n$sources"
+    foreach line {r1 r2 r3 r4 rc} {
+        append body "Xpad_$line $line vdd 0 pad_esd\n"
+    }
+    append body "Xtermnet r1 r2 r3 r4 vdd 0 rx_termnet\nXtermc rc vdd 0 term70\n"
+    append body ".control\nop\nwrnodev [file join $folder pads.ic]\necho bench done\n.endc\n"
+    spice::run $folder pads "quiet pad levels" $body -held refuse
+    set solution [spice::read_solution [file join $folder pads.ic]]
+    set known [dict create vdd $vdd vss 0.0]
+    foreach line {r1 r2 r3 r4 rc} {
+        dict set known $line [dict get $solution $line]
+    }
+    set instance [string map {"\n+" " "} [bundle_instance]]
+    set nets [lrange $instance 1 end-1]
+    foreach code $codes slicer {0 1 2 3 4 5 6 7} {
+        for {set bit 0} {$bit < $offset::bits} {incr bit} {
+            dict set known tr${slicer}_$bit [expr {($code >> $bit) & 1 ? $vdd : 0.0}]
+        }
+    }
+    return [bundle::nodesets $corner $folder quiet_blocks [file join $root cells levels rx_bundle.sp] \
+        rx_bundle xrx $nets $known]
+}
+
 # Decoder gains of the four bits to their own mode, from operating points
 proc gains {} {
     global folder modes gain_step data_source
-    set circuit "[circuit 0][code_sources [lrepeat 8 $offset::middle]]"
-    append circuit "vclock rc_src 0 $::clock_source\nrclock rc_src rc {70*rscale}\n[line_sources]"
-    append circuit ".options $::options\n"
+    set codes [lrepeat 8 $offset::middle]
+    set sources "vclock rc_src 0 $::clock_source\nrclock rc_src rc {70*rscale}\n[line_sources]"
+    set circuit "[circuit 0][code_sources $codes]$sources.options $::options\n"
 
-    # quiet point first, with gmin and source stepping and a bounded held transient behind Newton
-    set point [spice::operating_point $folder quiet "receiver quiet operating point" $circuit \
-        -stepping 1 -shunt 1e9 -fallback {5p 30n}]
+    # quiet point first, by Newton from the blocks' own points
+    set nodesets [spice::nodesets [quiet_nodesets $sources $codes]]
+    set point [spice::operating_point $folder quiet "receiver quiet operating point" "$circuit$nodesets\n" -shunt 1e9]
     puts "offset: quiet operating point by [dict get $point method] in [format %.1f [dict get $point cpu]] CPU-s"
 
     set body "$circuit[spice::read_nodesets [dict get $point path]]\n"

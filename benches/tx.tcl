@@ -1,5 +1,4 @@
 # Transmitter bench
-set bench_script [file normalize [info script]]
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib nodeset.tcl]
 
@@ -52,7 +51,7 @@ set skip_units 64
 set window_units 128
 set edge_units 40
 
-# The held transient of the fallback start, before any stimulus moves
+# The held transient of the op=held start, before any stimulus moves
 set hold 8000.0
 if {$method eq "held"} {
     set first_edge [expr {$first_edge + $hold}]
@@ -77,7 +76,6 @@ set typical [expr {[dict get $corner process] eq "tt" && $vdd == 0.70 && [dict g
 set limit_settle_units 60
 set limit_window_change 0.01
 set limit_startup 10000.0
-set limit_held_seconds 120
 
 # Level at which a PMOS passing a 0 (or an NMOS passing a 1) settles against the leakage of
 # the device beside it, about 25 mV from the rail at 0 C and 130 mV at 105 C
@@ -305,28 +303,21 @@ proc start_cards {values} {
 }
 set newton_only "optran 1 0 0 0 1n 0\n"
 
-# Run a deck whose operating point must come from Newton, or from the held transient
-# When Newton fails, the whole bench runs again with every deck started by the held transient.
+# Run a deck whose operating point must come from Newton, or from the held transient with op=held
 proc run_deck {name title text} {
     global folder method
     set failed [catch {spice::run $folder $name $title $text} log]
-    if {$method eq "newton" && ($failed || [regexp -nocase {gmin stepping|source stepping|transient op} $log])} {
-        fallback "$name: [expr {$failed ? $log : "the operating point did not come from Newton alone"}]"
+    if {$method eq "newton" && !$failed && [regexp -nocase {gmin stepping|source stepping|transient op} $log]} {
+        set failed 1
+        set log "the operating point did not come from Newton alone"
     }
     if {$failed} {
-        error $log
+        error "$name: $log"
     }
     if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
         puts [format "tx: %s took %.1f CPU seconds" $name $seconds]
     }
     return $log
-}
-proc fallback {reason} {
-    global bench_script argv
-    puts "tx: $reason"
-    puts "tx: Newton found no operating point, so the bench runs again from the held transient"
-    set status [catch {exec tclsh $bench_script {*}$argv op=held >@ stdout 2>@ stderr}]
-    exit $status
 }
 set cpu_time "rusage time\n"
 
@@ -691,7 +682,6 @@ set log [run_deck quiet "tx_bundle quiet" $text]
 set quiet [spice::values $log $quiet_names]
 if {$method eq "held" && [regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
     spice::figure held_start_cpu_s $seconds "schematic, held transient of [expr {$hold / 1000}] ns from the start values"
-    check held_start_cpu_s $seconds 0 $limit_held_seconds
 }
 foreach j {1 2 3 4} {
     set mean [dict get $quiet quiet_line$j]

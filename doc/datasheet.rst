@@ -280,8 +280,8 @@ that the other clock phase would have loaded, a level passed by a PMOS (a 0) or 
 leakage drop from the rail, and a stack node between two off devices is left free. gmin stepping,
 source stepping and ngspice's transient operating point are off, and every deck has 1 TΩ from each
 node to ground so that the nodes that float at 0 °C leave no singular matrix. If Newton fails, the
-bench runs again with every deck started from the same values as ``.ic`` and held for 8 ns (you can
-force this with ``op=held``). That held start costs 18.8 CPU seconds at ss_cold (``tclsh
+bench fails. For a study you can start every deck from the same values as ``.ic``, held for 8 ns,
+with ``op=held``. That held start costs 18.8 CPU seconds at ss_cold (``tclsh
 benches/tx.tcl ss_cold short op=held``) and lands within 0.03 % of Newton's quiet supply. The short form
 (``tclsh benches/tx.tcl CORNER short``) stops after the bias, the power-up and the quiet, traffic and
 training operating points, and runs in under a minute.
@@ -1759,7 +1759,8 @@ A step's midpoint at the decoder output, which the centring first took, put the 
 4 to 15 ps after the sampling instant at tt (see the design failures).
 
 The operating point comes by Newton from nodesets. The transmitter and receiver bundles find their own
-operating points first, and the lane takes their solutions as nodesets. The transient starts from the
+operating points first, and the lane takes their solutions as nodesets. The receiver's own nodesets
+come from its blocks' operating points, solved in rounds from the pads and codes to the slicers. The transient starts from the
 lane's solution, with the trapezoidal rule and a 2 ps largest step.
 
 Every lane corner below comes from one CI run of ``signoff run signoff/amamode.toml`` (bench lane),

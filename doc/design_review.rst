@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who worked concrete
 cases through it (R1 to R12). A second reading of the plan against the specification added C1 to C4,
-and the revision after the first lane was reviewed once more (R13 to R17).
+and the revision after the first lane was reviewed once more (R13 to R17). R28 was found in a
+fresh-clone CI run at the review of the corners.
 Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose
 cover is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -203,11 +204,23 @@ Revision after the first lane
      - A 300 UI lane at today's cost per point takes about 30 CPU-minutes, and the TX bias was still
        settling inside the counted window.
      - costs the CI aim, and energy and eyes read unsettled
-     - No scan run, operating points by Newton from nodesets with a short held fallback, and a TX bias
-       with a start-up path and a diode-held vbp.
+     - No scan run, operating points by Newton from nodesets, and a TX bias with a start-up path and a
+       diode-held vbp.
      - ``benches/lane.tcl`` prints its CPU seconds per UI and the TX current's change over the counted
        window (0.013 % at tt). On the first receive chain a corner took 600 to 710 CPU-s; on the
        current one, with the pulse and settled clock-path block runs, 987 to 1,198 CPU-s in CI's last
        signoff run, within the 1,500 CPU-s budget (1,549 to 1,636 CPU-s in an earlier run under a
        heavier load). ``benches/tx.tcl`` at all four corners finds every operating point by Newton
        and shows the cells, floors and bias within 1 % from the first clock period of traffic.
+   * - R28
+     - The receiver bundle's operating point fails Newton at ss_hot (NaN in the trim DACs' nodes), and
+       its held-transient fallback was capped at 120 CPU-s. Under CI's load the cap was reached, so
+       both ss_hot lanes gave no figure.
+     - blocks every ss_hot lane row on a loaded machine
+     - The receiver takes nodesets from its blocks' own operating points, solved in rounds from the
+       pads and codes onward, and Newton then finds its point at every corner. No held fallback and
+       no CPU cap remain in the bench library.
+     - ``tests/test_bundle.py`` checks the rounds. Run standalone on the lane's operating point at
+       tt, ss_hot, ss_cold, ff_cold and both doubled-load corners, the receiver came by Newton in
+       0.2 to 0.3 CPU-s and the whole lane by Newton in 1.6 to 2.0 CPU-s at each. The offset bench's
+       quiet point came by Newton at all four corners the same way.

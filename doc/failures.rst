@@ -790,6 +790,19 @@ Operating point of the whole lane
    with every node given as ``.ic`` and no ``uic``, so the inductors carry their DC currents from the
    first step. The whole operating point takes 5.9 CPU-s at tt, 7.6 at ff_cold and 3.9 at ss_hot.
 
+Receiver operating point at ss_hot
+   Newton, gmin stepping and source stepping from zero all fail on the receiver bundle at ss_hot
+   (NaN in the trim DACs' nodes, singular matrices inside the slicers and ``rx_c2c``), and the held
+   transient behind them was capped at 120 CPU-s. Under eight jobs on eight cores in CI the cap was
+   reached, so both ss_hot lanes gave no figure where an earlier CI run had given them. A cap by
+   seconds decided a row. The receiver now takes nodesets from its blocks' own operating points
+   (``bundle::nodesets``): the reference and trim DACs from the pads and codes, then the reference
+   ports, the line and clock buffers, ``rx_c2c`` and the decoders, then the slicers, each with its
+   inputs on sources at the levels its drivers reached. Newton alone then settles the receiver in
+   0.2 to 0.3 CPU-s at every corner and at both doubled-load corners, and the held transient and
+   every CPU cap are gone from the bench library. The offset bench's quiet point is found the same
+   way.
+
 Latches at their balance point
    The reference follows the clock line's own static level at DC, so the clock path is balanced in
    the operating point, and ``rx_c2c`` and every slicer latch rest at their balance points
@@ -911,9 +924,9 @@ Operating points from ngspice's own held transient
    When Newton, gmin stepping and source stepping fail, ngspice runs a transient with held sources of
    its own and returns its end state as the operating point, with no more than a note in the log.
    The deskew bench's line-buffer run took 36 of its 40 operating points this way at tt. The bench
-   library now prints a note for each such run, fails it where Newton is required, and offers
-   ``spice::operating_point``, which tries Newton from nodesets and falls back to a held transient
-   of at most 2 CPU-minutes. The block benches do not use it yet. Open.
+   library now prints a note for each such run and fails it where Newton is required.
+   ``spice::operating_point`` takes Newton from nodesets, with gmin and source stepping where a deck
+   asks for them, and nothing behind it.
 
 Bad bench arguments
    ``tclsh benches/lane.tcl tt wirex`` ignored the malformed override and ran the whole lane, and

@@ -1,5 +1,8 @@
 # Lane deck, codes and operating point
 
+source [file join [file dirname [info script]] nodeset.tcl]
+source [file join [file dirname [info script]] bundle.tcl]
+
 namespace eval lane {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable ui 62.5e-12
@@ -277,20 +280,28 @@ proc lane::tx_point {corner folder streams} {
     append text "Xtermnet r1 r2 r3 r4 vdd_rx vss rx_termnet\nXtermc rc vdd_rx vss term70\n"
     append text ".options $lane::options\n"
     return [spice::operating_point $folder tx_point "amamode transmitter operating point, [dict get $corner name]" \
-        $text -stepping 1 -shunt $lane::shunt -fallback {5p 30n}]
+        $text -stepping 1 -shunt $lane::shunt]
 }
 
 # Operating point of the receiver bundle, its pads held at the transmitter's levels
+# Newton from zero fails on the whole receiver at ss_hot, so it starts from nodesets that each
+# block's own operating point gives.
 proc lane::rx_point {corner folder codes pads} {
+    variable root
     set text [includes $corner]
     append text "Vrx vdd_rx 0 {vdd}\nVss vss 0 0\n"
     dict for {line volts} $pads {
         append text "Vpad_$line $line 0 $volts\n"
     }
-    append text [receiver $codes]
-    append text ".options $lane::options\n"
+    set instance [receiver $codes]
+    append text $instance
+    set known [dict merge $pads [dict create vdd_rx [dict get $corner vdd] vss 0.0]]
+    set nets [lrange [string map {"\n+" " "} $instance] 1 end-1]
+    set nodesets [bundle::nodesets $corner $folder rx_blocks [file join $root cells levels rx_bundle.sp] \
+        rx_bundle xrx $nets $known]
+    append text "[spice::nodesets $nodesets]\n.options $lane::options\n"
     return [spice::operating_point $folder rx_point "amamode receiver operating point, [dict get $corner name]" \
-        $text -stepping 1 -shunt $lane::shunt -fallback {5p 30n}]
+        $text -shunt $lane::shunt]
 }
 
 # Operating point of the whole lane by Newton from the two bundles' own operating points
@@ -317,7 +328,7 @@ proc lane::operating_point {corner folder streams codes} {
     set text [netlist $corner $streams $codes]
     append text "[spice::nodesets $nodesets]\n.options $lane::options\n"
     set lane [spice::operating_point $folder operating "amamode lane operating point, [dict get $corner name]" \
-        $text -shunt $lane::shunt -fallback {5p 1n}]
+        $text -shunt $lane::shunt]
     puts "lane: lane operating point by [dict get $lane method] from [dict size $nodesets] nodesets in [format %.1f [dict get $lane cpu]] CPU-s"
 
     # the transient starts from the whole solution

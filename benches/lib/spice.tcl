@@ -215,15 +215,13 @@ proc spice::environment {folder} {
 }
 
 # Write a deck, run ngspice in batch and return its log; any error is fatal
-# With -cpu N the operating system ends the run after N CPU seconds. ngspice tries a transient
-# with held sources of its own, silently, when Newton, gmin and source stepping fail. -held says
-# what such an operating point gets: a printed note (note, the default), an error (refuse), or
-# nothing, where the deck asks for it (allow).
+# ngspice tries a transient with held sources of its own, silently, when Newton, gmin and source
+# stepping fail. -held says what such an operating point gets: a printed note (note, the
+# default), an error (refuse), or nothing, where the deck asks for it (allow).
 proc spice::run {folder name title body args} {
     variable cpu
-    array set option {-cpu 0 -held note}
+    array set option {-held note}
     array set option $args
-    set cpu_limit $option(-cpu)
     environment $folder
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
@@ -236,15 +234,10 @@ proc spice::run {folder name title body args} {
     set handle [open $deck w]
     puts $handle "* $title\n$body\n.end"
     close $handle
-    if {$cpu_limit > 0} {
-        set status [catch {exec sh -c "ulimit -t $cpu_limit; exec ngspice -b \"\$0\"" $deck >& $log} message]
-    } else {
-        set status [catch {exec ngspice -b $deck >& $log} message]
-    }
+    set status [catch {exec ngspice -b $deck >& $log} message]
     set text [read [set handle [open $log]]]
     close $handle
-    # a run ended by its CPU limit prints no time of its own
-    set seconds [expr {$status && $cpu_limit > 0 ? $cpu_limit : 0}]
+    set seconds 0
     foreach {-> value} [regexp -all -inline -line {^Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
         set seconds $value
     }
@@ -275,9 +268,6 @@ proc spice::run {folder name title body args} {
     }
     # the kit's models can abort with exit code 0, so every deck must end with 'echo bench done'
     if {![regexp -line {^bench done$} $text]} {
-        if {$cpu_limit > 0 && $status} {
-            error "ngspice did not finish $deck within $cpu_limit CPU-s; see $log"
-        }
         error "ngspice did not finish $deck; see $log"
     }
     return $text
@@ -341,16 +331,15 @@ proc spice::initial_conditions {values} {
     return [join $lines \n]
 }
 
-# Operating point by Newton from nodesets, else a held transient of bounded CPU time
+# Operating point by Newton from the deck's nodesets
 # The deck's body holds the circuit and its nodesets, and no analysis. With -stepping 1, ngspice
-# may also step gmin and the sources after Newton. -shunt R puts R from every node to ground for
-# this solve alone, which lets Newton settle nodes held only by leakage. The transient operating point that ngspice tries
-# last of all by default is always switched off, because it returns whatever state its fixed time
-# reaches. The fallback is a transient with the sources held, from the nodesets as initial
-# conditions, stopped by the operating system after fallback_cpu CPU seconds; Newton then confirms
-# its end state. The solution is written to NAME.ic and returned with the way it was found.
+# may also step gmin and the sources after Newton, each a bounded count of steps. -shunt R puts R
+# from every node to ground for this solve alone, which lets Newton settle nodes held only by
+# leakage. The transient operating point that ngspice tries last of all by default is always
+# switched off, because it returns whatever state its fixed time reaches, and no held transient
+# stands behind Newton. The solution is written to NAME.ic and returned with the way it was found.
 proc spice::operating_point {folder name title body args} {
-    array set option {-stepping 0 -fallback {0.5p 2n} -fallback_cpu 120 -shunt 0}
+    array set option {-stepping 0 -shunt 0}
     array set option $args
     if {$option(-shunt) > 0} {
         append body "\n.options rshunt=$option(-shunt)\n"
@@ -359,36 +348,16 @@ proc spice::operating_point {folder name title body args} {
     set steps [expr {$option(-stepping) ? "1 1" : "0 0"}]
     set control ".control\noptran 1 $steps 0 1n 0\nop\nwrnodev $solution\n"
     append control "echo bench done\n.endc\n"
-    if {![catch {run $folder $name $title "$body\n$control" -held refuse} log]} {
-        set method Newton
-        if {[regexp -nocase {gmin stepping completed} $log]} {
-            set method "gmin stepping"
-        } elseif {[regexp {Source stepping completed} $log]} {
-            set method "source stepping"
-        }
-        return [dict create method $method cpu [dict get $spice::cpu $name] path $solution log $log]
+    if {[catch {run $folder $name $title "$body\n$control" -held refuse} log]} {
+        error "no operating point for $name by Newton: $log"
     }
-    puts "spice: $name found no operating point by Newton: $log"
-
-    # held transient from the nodesets, then Newton from its end state
-    set held ${name}_held
-    set start [string map {.nodeset .ic} $body]
-    lassign $option(-fallback) step stop
-    set control ".control\noptran 0 0 0 $step $stop 0\nop\nwrnodev [file join $folder $held.ic]\necho bench done\n.endc\n"
-    set failed [catch {run $folder $held "$title, held transient" "$start\n$control" -cpu $option(-fallback_cpu) -held allow} log]
-    set seconds [dict get $spice::cpu $held]
-    if {$failed} {
-        error "no operating point for $name: Newton failed and the held transient failed ($log)"
+    set method Newton
+    if {[regexp -nocase {gmin stepping completed} $log]} {
+        set method "gmin stepping"
+    } elseif {[regexp {Source stepping completed} $log]} {
+        set method "source stepping"
     }
-    set seeds [read_nodesets [file join $folder $held.ic]]
-    set control ".control\noptran 1 0 0 0 1n 0\nop\nwrnodev $solution\n"
-    append control "echo bench done\n.endc\n"
-    set plain [regsub -all -line {^\.nodeset .*$} $body ""]
-    if {[catch {run $folder ${name}_confirm "$title, Newton after the held transient" "$plain\n$seeds\n$control" -held refuse} log]} {
-        error "no operating point for $name: Newton failed from the held transient's end state ($log)"
-    }
-    set seconds [expr {$seconds + [dict get $spice::cpu ${name}_confirm]}]
-    return [dict create method "held transient ($step step, $stop), then Newton" cpu $seconds path $solution log $log]
+    return [dict create method $method cpu [dict get $spice::cpu $name] path $solution log $log]
 }
 
 # Values printed as 'name = number', perhaps with a note after it; a missing or failed one is fatal
