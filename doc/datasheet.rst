@@ -881,6 +881,62 @@ charging set most of the delay, and the 2 mV regeneration adds about 12 ps. The 
 close to the next rising edge at ss_hot, and the 5-fin resets on dp and dn clear the reset's kick
 through the switches before evaluation starts, so a decision leaves no memory for the next one.
 
+The slicer bench ran once at the four crossings as well, outside CI (``tclsh benches/slicer.tcl
+ss_cold vdd=0.735`` and so on). Every check passed at each.
+
+.. list-table:: Slicer and trim at crossed corners (schematic, ``tclsh benches/slicer.tcl``)
+   :header-rows: 1
+
+   * - figure
+     - ss, 0 °C, 0.735 V
+     - ff, 105 °C, 0.665 V
+     - tt, rscale 0.8, cscale 1.2
+     - tt, rscale 1.2, cscale 0.8
+   * - trim step, mean / largest (mV)
+     - 1.75 / 1.86
+     - 1.75 / 1.78
+     - 1.75 / 1.78
+     - 1.75 / 1.78
+   * - trim range around code 64 (mV)
+     - ±108.4
+     - ±108.7
+     - ±108.6
+     - ±108.6
+   * - path offset sigma, worst bit, with the slicer pair (mV)
+     - 17.6
+     - 17.6
+     - 17.3
+     - 19.6
+   * - trim half-range over that sigma
+     - 6.17
+     - 6.19
+     - 6.28
+     - 5.55
+   * - sampling instant after ck rising (ps)
+     - 12.4
+     - 11.4
+     - 11.4
+     - 10.4
+   * - clock to q, 2 mV input (ps)
+     - 44.4
+     - 34.7
+     - 40.3
+     - 33.9
+   * - ``rx_c2c`` duty error (ps)
+     - 0.77
+     - 1.27
+     - 0.74
+     - 0.95
+   * - slicer pair gate drive with the clock high (V)
+     - 0.545
+     - 0.475
+     - 0.510
+     - 0.510
+
+Against the named corners, the fast process at 105 °C and 0.665 V samples 3.6 ps later than
+ff_cold, and the slow process at 0.735 V 1.4 ps earlier than ss_cold. The passives alone move clock
+to q by about ±3 ps around tt.
+
 Receiver crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -929,7 +985,9 @@ rscale=1.2 cscale=0.8``).
      - 0.051
 
 The deskew rows hold at all four. The bandwidth budgets fail at all four, as at the named corners,
-and the decoder tail keeps under 0.1 V when a line stays at its peak.
+and the decoder tail keeps under 0.1 V when a line stays at its peak. A second run of the same four
+crossings on the present cells moved the range by at most 0.36 ps and the step by 0.02 ps, and left
+every other figure within its rounding.
 
 The decoder bench ran once at the same four crossings, outside CI (``tclsh benches/decoder.tcl
 ss_cold vdd=0.735`` and so on), with the line buffers at their trained deskew codes and each mode's
