@@ -30,6 +30,7 @@ TAN_DELTA = 0.015
 F_REFERENCE = 8e9
 SKEW_LINE = 2
 SKEW = 12e-12
+STUB_ENDS = ("rx", "tx")
 
 # Causal fits shared with the ladder
 DEBYE_POLES = (0.5e9, 5e9, 50e9)
@@ -314,13 +315,22 @@ def realised_impedances(values):
     return 1 / np.diag(basis.T @ network_admittance(values) @ basis)
 
 
-def bare_admittance(freqs, gap=BUNDLE_GAP):
+def stub_end(stub):
+    """Check the end of line 3's extra length: "rx" or "tx"."""
+    if stub not in STUB_ENDS:
+        raise ValueError(f"unknown stub end {stub!r}, expected one of {STUB_ENDS}")
+    return stub
+
+
+def bare_admittance(freqs, gap=BUNDLE_GAP, stub="rx"):
     """Nodal admittance [f, 19, 19] of the bare channel: TX pads 0-8, RX pads 9-17, line 3 skew node 18.
 
-    Line 3's extra length sits at the RX end, in its breakout to the receiver's bumps, so the
-    receiver's per-line deskew can remove it. At the TX end it would couple into every mode.
+    stub places line 3's extra length at the RX end (in its breakout to the receiver's bumps, where
+    the RX deskew takes it out) or at the TX end (between its pad and the bundle, where a launch
+    delay on the other lines takes it out). Node 18 joins the extra length to the bundle.
     """
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    stub_end(stub)
 
     # evaluate DC at 1 kHz, where the line equations are still regular
     freqs = np.where(freqs < 1e3, 1e3, freqs)
@@ -328,27 +338,37 @@ def bare_admittance(freqs, gap=BUNDLE_GAP):
     extra = skew_length()
     nodes = 19
     result = np.zeros((len(freqs), nodes, nodes), dtype=complex)
-    tx = list(range(9))
-    inner = list(range(9, 18))
-    inner[SKEW_LINE] = 18
+    near_end = list(range(9))
+    far_end = list(range(9, 18))
+    pad = SKEW_LINE if stub == "tx" else 9 + SKEW_LINE
+
+    # Tie node 18 to ground when there is no extra length, so the matrix stays regular.
+    if extra == 0:
+        result[:, 18, 18] = 1.0
+    elif stub == "tx":
+        near_end[SKEW_LINE] = 18
+    else:
+        far_end[SKEW_LINE] = 18
+
     for n in range(len(freqs)):
         near, far = line_admittance(series[n], shunt[n], LENGTH)
-        result[n][np.ix_(tx, tx)] += near
-        result[n][np.ix_(tx, inner)] += far
-        result[n][np.ix_(inner, tx)] += far
-        result[n][np.ix_(inner, inner)] += near
-        z = series[n, SKEW_LINE, SKEW_LINE]
-        y = shunt[n, SKEW_LINE, SKEW_LINE]
-        near1, far1 = line_admittance(np.array([[z]]), np.array([[y]]), extra)
-        ports = [18, 9 + SKEW_LINE]
-        result[n][np.ix_(ports, ports)] += np.array([[near1[0, 0], far1[0, 0]], [far1[0, 0], near1[0, 0]]])
+        result[n][np.ix_(near_end, near_end)] += near
+        result[n][np.ix_(near_end, far_end)] += far
+        result[n][np.ix_(far_end, near_end)] += far
+        result[n][np.ix_(far_end, far_end)] += near
+        if extra != 0:
+            z = series[n, SKEW_LINE, SKEW_LINE]
+            y = shunt[n, SKEW_LINE, SKEW_LINE]
+            near1, far1 = line_admittance(np.array([[z]]), np.array([[y]]), extra)
+            ports = [18, pad]
+            result[n][np.ix_(ports, ports)] += np.array([[near1[0, 0], far1[0, 0]], [far1[0, 0], near1[0, 0]]])
     return result
 
 
-def loaded_admittance(freqs, rscale=1.0, cscale=1.0, rx="modal", gap=BUNDLE_GAP):
+def loaded_admittance(freqs, rscale=1.0, cscale=1.0, rx="modal", gap=BUNDLE_GAP, stub="rx"):
     """Channel with pads at both ends, 70 ohm TX terminations and the chosen RX termination."""
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
-    result = bare_admittance(freqs, gap)
+    result = bare_admittance(freqs, gap, stub)
     omega = 2 * np.pi * freqs
     for node in range(18):
         result[:, node, node] += 1j * omega * PAD * cscale
@@ -366,21 +386,21 @@ def loaded_admittance(freqs, rscale=1.0, cscale=1.0, rx="modal", gap=BUNDLE_GAP)
     return result
 
 
-def impedance_matrix(freqs, rscale=1.0, cscale=1.0, rx="modal", gap=BUNDLE_GAP):
-    return np.linalg.inv(loaded_admittance(freqs, rscale, cscale, rx, gap))
+def impedance_matrix(freqs, rscale=1.0, cscale=1.0, rx="modal", gap=BUNDLE_GAP, stub="rx"):
+    return np.linalg.inv(loaded_admittance(freqs, rscale, cscale, rx, gap, stub))
 
 
-def transfer(freqs, rscale=1.0, rx="modal", cscale=1.0, gap=BUNDLE_GAP):
+def transfer(freqs, rscale=1.0, rx="modal", cscale=1.0, gap=BUNDLE_GAP, stub="rx"):
     """H[f, j, i]: volts at RX pad j per ampere injected at TX pad i."""
-    return impedance_matrix(freqs, rscale, cscale, rx, gap)[:, 9:18, 0:9]
+    return impedance_matrix(freqs, rscale, cscale, rx, gap, stub)[:, 9:18, 0:9]
 
 
-def network(freqs, z0=50.0, gap=BUNDLE_GAP):
+def network(freqs, z0=50.0, gap=BUNDLE_GAP, stub="rx"):
     """Bare channel as an 18-port scikit-rf Network (TX ports 0-8, RX ports 9-17)."""
     import skrf
 
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
-    admittance = bare_admittance(freqs, gap)
+    admittance = bare_admittance(freqs, gap, stub)
     inner, outer = admittance[:, :18, :18], admittance[:, :18, 18:]
     middle = admittance[:, 18:, 18:]
     reduced = inner - outer @ np.linalg.inv(middle) @ np.swapaxes(outer, 1, 2)
@@ -388,9 +408,9 @@ def network(freqs, z0=50.0, gap=BUNDLE_GAP):
     return skrf.Network(frequency=frequency, y=reduced, z0=z0, name="channel")
 
 
-def mode_transfer(freqs, rscale=1.0, rx="modal", cscale=1.0):
+def mode_transfer(freqs, rscale=1.0, rx="modal", cscale=1.0, stub="rx"):
     """S.H.T of the bundle (S = T'/4): decoded bit k per ampere of mode l's line currents."""
-    h = transfer(freqs, rscale, rx, cscale)[:, BUNDLE, BUNDLE]
+    h = transfer(freqs, rscale, rx, cscale, stub=stub)[:, BUNDLE, BUNDLE]
     return np.einsum("jk,fji,il->fkl", T, h, T) / 4
 
 
