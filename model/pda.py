@@ -1,6 +1,8 @@
 # Peak-distortion model of the decoded bits
 
 import argparse
+import dataclasses
+import functools
 import math
 from dataclasses import dataclass
 
@@ -33,9 +35,10 @@ class Responses:
 
     bits[k, m] is decoded bit k for a single +1 symbol of bit m, aggressors[k, a]
     decoded bit k for a +1 symbol of aggressor line a at its full swing
-    (four cells), and clock[k] decoded bit k under the running clock pattern.
-    Symbols are +-1 around each line's mean current, so the mean drops out of
-    every bit and bit 0 is seen against its reference.
+    (the sum of the cell currents), and clock[k] decoded bit k under the
+    running clock pattern. Symbols are +-1 around each line's mean current, so
+    the mean drops out of every bit and bit 0 is seen against its reference.
+    currents holds each bit's cell current IU_k and iu their mean.
     """
 
     time: np.ndarray
@@ -44,6 +47,7 @@ class Responses:
     clock: np.ndarray
     ui: float
     iu: float
+    currents: np.ndarray
     rscale: float
     cscale: float
     rx: str
@@ -67,13 +71,70 @@ class BitEye:
 CORNER_CSCALE = {0.8: 1.2, 1.0: 1.0, 1.2: 0.8}
 
 
-def channel_deskew():
-    """RX delays (s) that line up the bundle's lines against the channel's long line."""
+def catch_up(end, stub):
+    """Delays (s) at one end that hold every line back to the channel's long line, if its extra length is there."""
     from model import channel
 
     delays = np.full(len(BUNDLE), channel.SKEW)
     delays[channel.SKEW_LINE] = 0.0
-    return delays
+    return delays if channel.stub_end(stub) == end else np.zeros(len(BUNDLE))
+
+
+def channel_deskew(stub="rx"):
+    """RX delays (s) that line up the bundle's lines against the channel's long line."""
+    return catch_up("rx", stub)
+
+
+def channel_launch(stub="tx"):
+    """TX launch delays (s) that bring the bundle's lines into the coupled section together."""
+    return catch_up("tx", stub)
+
+
+def per_line(values, name):
+    """One value per bundle line or bit, as a float array; anything else fails."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(BUNDLE),) or not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} needs {len(BUNDLE)} finite values, got {values.tolist()}")
+    return values
+
+
+def cell_currents(rscale=1.0, iu=None, weights=None):
+    """Cell current of each bit (A): the weights IU_k at rscale 1, or iu for every bit, or IU.
+
+    The cells hold I*R constant, so the weights and the default scale as 1/rscale. An explicit
+    iu is taken as it is.
+    """
+    if weights is not None and iu is not None:
+        raise ValueError("give either iu or weights, not both")
+    if weights is not None:
+        return per_line(weights, "weights") / rscale
+    return np.full(len(BUNDLE), IU / rscale if iu is None else iu, dtype=float)
+
+
+def record(ui=UI, window=WINDOW):
+    """Sample count, time step and frequencies of a periodic record of an even number of UI."""
+    uis = 2 * math.ceil(window / ui / 2)
+    count = uis * SAMPLES_PER_UI
+    step = ui / SAMPLES_PER_UI
+    return count, step, np.fft.rfftfreq(count, step)
+
+
+def band_pulse(freqs, ui=UI, edge=EDGE, fmax=FMAX):
+    """Pulse spectrum with the top quarter of the band tapered, which keeps its edges from ringing."""
+    taper = np.clip((fmax - freqs) / (0.25 * fmax), 0.0, 1.0)
+    taper = 0.5 - 0.5 * np.cos(np.pi * taper)
+    return pulse_spectrum(freqs, ui, edge) * taper
+
+
+def delayed(matrix, freqs, delays, axis):
+    """Matrix [f, j, i] with its bundle rows (axis 1) or columns (axis 2) delayed by delays (s)."""
+    phase = np.exp(-2j * np.pi * np.asarray(freqs)[:, None] * per_line(delays, "delays")[None, :])
+    matrix = matrix.copy()
+    if axis == 1:
+        matrix[:, list(BUNDLE), :] *= phase[:, :, None]
+    else:
+        matrix[:, :, list(BUNDLE)] *= phase[:, None, :]
+    return matrix
 
 
 def pulse_spectrum(freqs, ui=UI, edge=EDGE):
@@ -83,29 +144,30 @@ def pulse_spectrum(freqs, ui=UI, edge=EDGE):
 
 
 def pulse_responses(transfer=None, rscale=1.0, rx="modal", cscale=None, iu=None, ui=UI, edge=EDGE,
-                    window=WINDOW, fmax=FMAX, clock_offset=None, deskew=None):
+                    window=WINDOW, fmax=FMAX, clock_offset=None, deskew=None, weights=None, launch=None,
+                    stub="rx"):
     """Decoded pulse responses of the bundle, the clock line and the aggressors.
 
     transfer(freqs, rscale=, rx=) returns H[f, j, i], the voltage at RX pad j
-    per ampere injected at TX pad i (model.channel.transfer by default, which
-    also sets the default deskew). The cell current iu defaults to IU / rscale
-    because the TX cells hold I*R constant. deskew gives an extra RX delay per
-    bundle line in seconds. The clock line runs 1010 from clock_offset
-    (default half a UI, the quarter period by which the clock trails data).
+    per ampere injected at TX pad i. By default it is model.channel.transfer
+    with line 3's extra length at the stub end, which also sets the default
+    RX deskew and TX launch delays. Each bit's cell current comes from iu or
+    the weights IU_k (see cell_currents). deskew and launch give an extra RX
+    and TX delay per bundle line in seconds. Every aggressor line and the
+    clock line swing by the sum of the cell currents. The clock line runs 1010
+    from clock_offset (default half a UI, the quarter period by which the
+    clock trails data).
     """
     if transfer is None:
         from model import channel
 
-        transfer = channel.transfer
-        deskew = channel_deskew() if deskew is None else deskew
-    iu = IU / rscale if iu is None else iu
+        transfer = functools.partial(channel.transfer, stub=channel.stub_end(stub))
+        deskew = channel_deskew(stub) if deskew is None else deskew
+        launch = channel_launch(stub) if launch is None else launch
+    currents = cell_currents(rscale, iu, weights)
     clock_offset = ui / 2 if clock_offset is None else clock_offset
-    step = ui / SAMPLES_PER_UI
-
-    # Size the record to an even number of UI
-    uis = 2 * math.ceil(window / ui / 2)
-    count = uis * SAMPLES_PER_UI
-    freqs = np.fft.rfftfreq(count, step)
+    count, step, freqs = record(ui, window)
+    uis = count // SAMPLES_PER_UI
     used = freqs <= fmax
 
     # Evaluate the channel just above 0 Hz, where its line model is singular
@@ -120,42 +182,48 @@ def pulse_responses(transfer=None, rscale=1.0, rx="modal", cscale=None, iu=None,
         raise ValueError("transfer returned NaN or infinite values")
     matrix = matrix[:, :lines, :lines]
 
-    # Deskew the bundle lines at the RX
+    # Launch the bundle lines late at the TX, deskew them at the RX
+    if launch is not None:
+        matrix = delayed(matrix, freqs[used], launch, axis=2)
     if deskew is not None:
-        delay = np.exp(-2j * np.pi * freqs[used, None] * np.asarray(deskew, dtype=float)[None, :])
-        matrix = matrix.copy()
-        matrix[:, list(BUNDLE), :] *= delay[:, :, None]
+        matrix = delayed(matrix, freqs[used], deskew, axis=1)
 
     # Decode with the ideal codec
     decoded = np.einsum("jk,fji->fki", CODE, matrix[:, list(BUNDLE), :])
-
-    # Taper the top quarter of the band to keep the pulse edges from ringing
-    taper = np.clip((fmax - freqs[used]) / (0.25 * fmax), 0.0, 1.0)
-    taper = 0.5 - 0.5 * np.cos(np.pi * taper)
-    pulse = (pulse_spectrum(freqs[used], ui, edge) * taper)[:, None, None]
+    pulse = band_pulse(freqs[used], ui, edge, fmax)[:, None, None]
     spectra = np.zeros((freqs.size, len(BUNDLE), lines), dtype=complex)
     spectra[used] = decoded * pulse
 
     def to_time(spectrum):
         return np.fft.irfft(spectrum, n=count, axis=0) / step
 
-    bits = to_time(np.einsum("fki,im->fkm", spectra[:, :, list(BUNDLE)], CODE)) * iu
-    aggressors = to_time(spectra[:, :, list(AGGRESSORS)]) * CELLS * iu
+    bits = to_time(np.einsum("fki,im->fkm", spectra[:, :, list(BUNDLE)], CODE)) * currents
+    aggressors = to_time(spectra[:, :, list(AGGRESSORS)]) * currents.sum()
 
     # Run the clock line as a 1010 pattern offset by clock_offset
     train = np.zeros(count)
     starts = (np.arange(uis) * SAMPLES_PER_UI + round(clock_offset / step)) % count
     train[starts] = (-1.0) ** np.arange(uis)
     clock_pulse = spectra[:, :, CLOCK] * np.fft.rfft(train)[:, None]
-    clock = to_time(clock_pulse) * CELLS * iu
+    clock = to_time(clock_pulse) * currents.sum()
 
     return Responses(
         time=np.arange(count) * step,
         bits=np.moveaxis(bits, 0, -1),
         aggressors=np.moveaxis(aggressors, 0, -1),
         clock=np.moveaxis(clock, 0, -1),
-        ui=ui, iu=iu, rscale=rscale, cscale=cscale, rx=rx,
+        ui=ui, iu=float(currents.mean()), currents=currents, rscale=rscale, cscale=cscale, rx=rx,
     )
+
+
+def reweighted(responses, weights):
+    """The same responses with new cell currents, weights IU_k at rscale 1 as in cell_currents."""
+    currents = cell_currents(responses.rscale, weights=weights)
+    ratio = currents / responses.currents
+    total = currents.sum() / responses.currents.sum()
+    return dataclasses.replace(responses, bits=responses.bits * ratio[None, :, None],
+                               aggressors=responses.aggressors * total, clock=responses.clock * total,
+                               iu=float(currents.mean()), currents=currents)
 
 
 def _folded(wave):

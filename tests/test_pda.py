@@ -221,3 +221,82 @@ def test_bad_replay_bits_fail():
         pda.replay(responses, np.zeros((3, 10), dtype=int))
     with pytest.raises(ValueError):
         pda.replay(responses, np.zeros((4, 10_000), dtype=int))
+
+
+# Cell currents per bit and launch delays
+
+def test_weights_set_each_bits_swing():
+    print("checking a cell current per bit")
+    weights = np.array([0.25e-3, 0.5e-3, 0.75e-3, 1.0e-3])
+
+    def transfer(freqs, rscale=1.0, rx="modal"):
+        return uncoupled(freqs, couplings=[((0, 5), 0.1)])
+
+    for rscale in (1.0, 0.8):
+        responses = pda.pulse_responses(transfer, rscale=rscale, weights=weights)
+        for bit in range(4):
+            eye = pda.peak_distortion(responses, bit)
+            assert eye.cursor == pytest.approx(4 * R * weights[bit] / rscale, rel=0.01)
+            assert eye.aggressor == pytest.approx(0.1 * R * weights.sum() / rscale, rel=0.02)
+
+
+def test_reweighted_matches_a_direct_run():
+    print("checking reweighted responses against a direct run")
+    weights = (0.29e-3, 0.52e-3, 0.75e-3, 0.52e-3)
+
+    def transfer(freqs, rscale=1.0, rx="modal"):
+        return uncoupled(freqs, pole=10e9, couplings=[((0, 1), 0.08), ((2, 6), 0.05), ((3, 4), 0.05)])
+
+    direct = pda.pulse_responses(transfer, rscale=1.2, weights=weights)
+    scaled = pda.reweighted(pda.pulse_responses(transfer, rscale=1.2), weights)
+    assert np.allclose(scaled.currents, np.array(weights) / 1.2)
+    for name in ("bits", "aggressors", "clock"):
+        assert np.allclose(getattr(scaled, name), getattr(direct, name), atol=1e-12)
+
+
+def test_launch_delay_moves_the_eye_later():
+    print("checking that a launch delay on every line delays the eye")
+    late = 20e-12
+    early = pda.peak_distortion(pda.pulse_responses(uncoupled), 1)
+    delayed = pda.peak_distortion(pda.pulse_responses(uncoupled, launch=np.full(4, late)), 1)
+    assert delayed.best_time - early.best_time == pytest.approx(late, abs=1e-12)
+    assert delayed.height == pytest.approx(early.height, rel=1e-3)
+
+
+@pytest.mark.parametrize("where", ["launch", "deskew"])
+def test_one_late_line_narrows_the_eye(where):
+    print(f"checking one line delayed by its {where}")
+    late = 25e-12
+    delays = np.array([0.0, 0.0, late, 0.0])
+    eye = pda.peak_distortion(pda.pulse_responses(uncoupled, **{where: delays}), 0)
+
+    # The eye opens once the late line is halfway up and closes when the others are a third of the way down
+    assert eye.width == pytest.approx(1 - late / pda.UI - pda.EDGE / 6 / pda.UI, abs=0.01)
+    assert eye.height == pytest.approx(2 * 4 * R * pda.IU, rel=0.01)
+
+
+def test_launch_and_deskew_add_up():
+    print("checking a late launch on line 3 against RX delays on the others")
+    late = 25e-12
+    others = np.array([late, late, 0.0, late])
+    responses = pda.pulse_responses(uncoupled, launch=late - others, deskew=others)
+    eye = pda.peak_distortion(responses, 2)
+    aligned = pda.peak_distortion(pda.pulse_responses(uncoupled), 2)
+    assert eye.width == pytest.approx(1.0, abs=0.01)
+    assert eye.best_time - aligned.best_time == pytest.approx(late, abs=1e-12)
+
+
+def test_garbled_weights_and_delays_fail():
+    print("checking that garbled weights, delays and stub ends fail")
+    with pytest.raises(ValueError):
+        pda.pulse_responses(uncoupled, weights=[0.5e-3] * 3)
+    with pytest.raises(ValueError):
+        pda.pulse_responses(uncoupled, weights=[0.5e-3] * 4, iu=0.5e-3)
+    with pytest.raises(ValueError):
+        pda.pulse_responses(uncoupled, launch=[0.0] * 5)
+    with pytest.raises(ValueError):
+        pda.pulse_responses(uncoupled, deskew=[0.0] * 3)
+    with pytest.raises(ValueError):
+        pda.pulse_responses(stub="middle")
+    with pytest.raises(ValueError):
+        pda.channel_launch("both")
