@@ -15,6 +15,11 @@ ENDS = ("tx", "rx")
 TX_PADS = list(range(4))
 RX_PADS = list(range(9, 13))
 
+# Largest peak decoded crosstalk share that a chosen set may leave at any rscale
+# A search for the worst eye alone starves bit 0 until its crosstalk share passes 10 %, which the
+# receiver cannot remove, so the search stays near the 5 % of the stretch row.
+CROSSTALK_CAP = 0.07
+
 # Shares IU0 / (IU0 + IU2) and IU1 / (IU1 + IU3), searched coarse then fine
 COARSE = np.linspace(0.05, 0.95, 19)
 FINE_SPAN = 0.05
@@ -153,15 +158,18 @@ def largest_total(cases, first, second, limits):
 
 
 def score(cases, first, second, limits):
+    """Worst pad eye (V), peak crosstalk share and weights of one pair of shares."""
     weights = split_weights(first, second, largest_total(cases, first, second, limits))
-    return worst_eye(evaluate(case, weights) for case in cases), weights
+    outcomes = [evaluate(case, weights) for case in cases]
+    return worst_eye(outcomes), peak_share(outcomes), weights
 
 
-def choose_weights(cases, limits, coarse=COARSE, fine_steps=FINE_STEPS, report=print):
+def choose_weights(cases, limits, coarse=COARSE, fine_steps=FINE_STEPS, cap=CROSSTALK_CAP, report=print):
     """Weights IU_k with IU0 + IU2 = IU1 + IU3 giving the largest worst pad eye over the cases.
 
     Each candidate is scaled up until the RX peak line voltage meets its case's limit, because
-    every eye grows with the scale. A coarse grid of shares is followed by a fine one around its best.
+    every eye grows with the scale, and a candidate whose crosstalk share passes the cap is
+    passed over. A coarse grid of shares is followed by a fine one around its best.
     """
     if len(limits) != len(cases):
         raise ValueError(f"{len(cases)} cases need as many limits, got {len(limits)}")
@@ -171,9 +179,11 @@ def choose_weights(cases, limits, coarse=COARSE, fine_steps=FINE_STEPS, report=p
         report(f"model.transmit: weight search pass {search + 1}, {len(firsts) * len(seconds)} candidates")
         for first in firsts:
             for second in seconds:
-                height, weights = score(cases, first, second, limits)
-                if height > best_height:
+                height, share, weights = score(cases, first, second, limits)
+                if share <= cap and height > best_height:
                     best_height, best_weights, best_shares = height, weights, (first, second)
+        if best_weights is None:
+            raise ValueError(f"no weights leave the crosstalk share within {cap * 100:g} %")
 
         # Refine around the best shares so far
         firsts, seconds = (np.clip(share + np.linspace(-FINE_SPAN, FINE_SPAN, fine_steps), 0.01, 0.99)

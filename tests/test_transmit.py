@@ -152,6 +152,21 @@ def test_chooser_keeps_the_sum_rule_and_the_peak_limit():
     assert transmit.worst_eye([chosen]) >= transmit.worst_eye([equal])
 
 
+def test_chooser_keeps_the_crosstalk_cap():
+    print("choosing weights under a crosstalk cap at rscale 1.0")
+    case = transmit.build_case("tx", 1.0)
+    limit = transmit.peak_voltage([transmit.evaluate(case, transmit.EQUAL)])
+    free = transmit.choose_weights([case], [limit], coarse=[0.2, 0.35, 0.5], fine_steps=3, cap=1.0)
+    free_share = transmit.peak_share([transmit.evaluate(case, free)])
+    capped = transmit.choose_weights([case], [limit], coarse=[0.2, 0.35, 0.5], fine_steps=3,
+                                     cap=free_share * 0.9)
+    capped_share = transmit.peak_share([transmit.evaluate(case, capped)])
+    print(f"  share {free_share * 100:.1f} % free, {capped_share * 100:.1f} % capped")
+    assert capped_share <= free_share * 0.9
+    with pytest.raises(ValueError, match="crosstalk share"):
+        transmit.choose_weights([case], [limit], coarse=[0.2, 0.5], fine_steps=2, cap=0.0)
+
+
 # Bad input
 
 def test_garbled_stub_and_weights_fail():
