@@ -180,6 +180,54 @@ Residual decoded crosstalk
    The model's peak crosstalk share with the modal termination is 10 to 17 % of a bit's swing (15 % at
    rscale 1), above the 5 % stretch row. Most of it is mode conversion at line 3's uncoupled breakout.
 
+Line 3's extra length at either end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The module can place line 3's 12 ps of uncoupled extra length at either end of the bundle. At the RX
+end the receiver's deskew removes the delay, but the stub (57.3 Ω) reflects into a network that
+presents 151.8 Ω to t0 and 29.7 Ω to t2, so line 3's pad voltage is no clean delay of the others. At
+the TX end the stub sits behind line 3's 70 Ω source termination, which absorbs its reflections, and
+lines 1, 2 and 4 are launched 12 ps later so that the four lines reach the bundle aligned. The model
+places the stub at either end (``python -m model.ladder --stub tx --output PATH`` writes the ladder
+with the TX-end stub).
+
+Every bit with the same cell current (IU = 0.5 mA) starves t2, because mode k launches into
+Zk ∥ 70 Ω (20.9 Ω for t2 against 47.9 Ω for t0). The cell currents are therefore set per bit, with
+IU0 + IU2 = IU1 + IU3, so that a held line with the cells of bits 0 and 2 on and those of bits 1
+and 3 off carries exactly the traffic mean. ``python -m model.transmit`` chooses them: it maximises
+the worst decoded pad eye over rscale 0.8 to 1.2 with the stub at the TX end, with the RX peak line
+voltage held to that of equal currents (167.7, 169.4 and 170.3 mV at rscale 0.8, 1.0 and 1.2) and
+the peak decoded crosstalk share within 7 %. Without that cap the search starves bit 0 and leaves
+8 to 10 % of crosstalk. It gives 0.294, 0.524, 0.755 and 0.524 mA on t0 to t3 at rscale 1.
+
+.. list-table:: Worst decoded pad eye and peak crosstalk share, rscale 0.8 / 1.0 / 1.2 (model, ``python -m model.transmit``, at the RX pads, ideal codec, no receiver)
+   :header-rows: 1
+
+   * - stub end
+     - cell currents (mA)
+     - worst pad eye (mV)
+     - peak crosstalk share (%)
+   * - RX, deskewed at the RX
+     - 0.5 on every bit
+     - 28.6 / 25.5 / 21.3 (bit 2)
+     - 13.6 / 15.0 / 16.7
+   * - RX, deskewed at the RX
+     - 0.294 / 0.524 / 0.755 / 0.524
+     - 44.6 / 44.6 / 37.9
+     - 20.1 / 19.9 / 20.4
+   * - TX, launched 12 ps apart
+     - 0.5 on every bit
+     - 33.9 / 30.3 / 25.5 (bit 2)
+     - 4.3 / 4.2 / 4.8
+   * - TX, launched 12 ps apart
+     - 0.294 / 0.524 / 0.755 / 0.524
+     - 52.7 / 47.3 / 40.3 (bit 2)
+     - 6.9 / 5.4 / 5.3
+
+With both changes the worst pad eye is at least 40 mV over the passive spread, against 21 to 29 mV
+today. The unequal currents raise the crosstalk share because bit 2 then carries more of the swing.
+A module whose extra length is at the RX end is served by the RX deskew at the crosstalk cost shown.
+
 Transmitter
 -----------
 
