@@ -127,3 +127,12 @@ def test_missing_include_fails(tmp_path):
     script.write_text(f"source {LIBRARY}\nnodeset::read {tmp_path / 'outer.sp'}\n")
     result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_subcircuit_parameters_are_not_ports(tmp_path):
+    print("parameter defaults on .subckt and values on instances leave the ports alone")
+    cells = CELLS.replace(".subckt inv a y vdd vss", ".subckt inv a y vdd vss size=2")
+    cells = cells.replace("Xfwd x q vdd vss inv", "Xfwd x q vdd vss inv size=4")
+    levels = solve(tmp_path, "en 1 enb 0 d 1 a 1 b 1 vdd 1 0 0", cells=cells)
+    assert levels["q"] == 0
+    assert levels["y"] == 0

@@ -49,8 +49,16 @@ proc nodeset::read {paths} {
             set words [string tolower $line]
             set first [lindex $words 0]
             if {$first eq ".subckt"} {
+                # ports end at the first parameter default
                 set name [lindex $words 1]
-                dict set cells $name [dict create ports [lrange $words 2 end] devices {} instances {}]
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] >= 0 || $word eq "params:"} {
+                        break
+                    }
+                    lappend ports $word
+                }
+                dict set cells $name [dict create ports $ports devices {} instances {}]
             } elseif {$first eq ".ends"} {
                 set name ""
             } elseif {$name eq ""} {
