@@ -30,22 +30,22 @@ Nstart_sense start_gate vbp vdd vdd pmos_lvt nfin=2     $ 2 fins: a 1/80 cell so
 Rstart start_gate vss {400k*rscale}                     $ 400 kOhm: under 2 uA, a fraction of what the sense device carries once the cells run
 Nstart drive start_gate vdd vdd pmos_lvt nfin=2         $ 2 fins: slews the compensation cap in about 2 ns
 
-* replica of one cell at one twentieth
-Nref_source ref_common vbp vdd vdd pmos_lvt nfin=8      $ 8 fins: one finger of the 160-fin cell source
-Nref_switch ref vss ref_common vdd pmos_lvt nfin=6      $ 6 fins: the cell switch density (128 fins for 20 fingers of source)
-Rref ref vss {4.05k*rscale}                             $ 4.05 kOhm: 2 IU / 20 = 50 uA, trimmed for the replica switch density
+* replica of one cell finger
+Nref_source ref_common vbp vdd vdd pmos_lvt nfin=8      $ 8 fins: one source finger of a cell
+Nref_switch ref vss ref_common vdd pmos_lvt nfin=12     $ 12 fins: one switch finger of a cell, so the replica source sits where a cell source does
+Rref ref vss {4.02k*rscale}                             $ 4.02 kOhm: 50 uA a finger (2 IU / 20 of a clock cell), trimmed for the replica switch
 
 * floor sources with cascodes
 Nfloor1_source floor1_common vbp vdd vdd pmos_lvt nfin=8 nf=5   $ 40 fins: I0 = 2 IU / 4
-Nfloor1_cascode floor1 vss floor1_common vdd pmos_lvt nfin=8 nf=4   $ 32 fins: same density as a cell switch
+Nfloor1_cascode floor1 vss floor1_common vdd pmos_lvt nfin=12 nf=5   $ 60 fins: a cell switch finger for every source finger
 Nfloor2_source floor2_common vbp vdd vdd pmos_lvt nfin=8 nf=5   $ 40 fins: I0
-Nfloor2_cascode floor2 vss floor2_common vdd pmos_lvt nfin=8 nf=4   $ 32 fins: cascode
+Nfloor2_cascode floor2 vss floor2_common vdd pmos_lvt nfin=12 nf=5   $ 60 fins: cascode
 Nfloor3_source floor3_common vbp vdd vdd pmos_lvt nfin=8 nf=5   $ 40 fins: I0
-Nfloor3_cascode floor3 vss floor3_common vdd pmos_lvt nfin=8 nf=4   $ 32 fins: cascode
+Nfloor3_cascode floor3 vss floor3_common vdd pmos_lvt nfin=12 nf=5   $ 60 fins: cascode
 Nfloor4_source floor4_common vbp vdd vdd pmos_lvt nfin=8 nf=5   $ 40 fins: I0
-Nfloor4_cascode floor4 vss floor4_common vdd pmos_lvt nfin=8 nf=4   $ 32 fins: cascode
-Nfloor5_source floor5_common vbp vdd vdd pmos_lvt nfin=8 nf=22  $ 176 fins: 1.1 mA puts the clock mean within 1 mV of the data mean
-Nfloor5_cascode floor5 vss floor5_common vdd pmos_lvt nfin=8 nf=18  $ 144 fins: cascode
+Nfloor4_cascode floor4 vss floor4_common vdd pmos_lvt nfin=12 nf=5   $ 60 fins: cascode
+Nfloor5_source floor5_common vbp vdd vdd pmos_lvt nfin=8 nf=25  $ 200 fins: 1.25 mA puts the clock mean within 1 mV of the data mean
+Nfloor5_cascode floor5 vss floor5_common vdd pmos_lvt nfin=12 nf=25 $ 300 fins: cascode
 
 * junction stand-ins
 Cj_tail_gate tail_gate vss {0.2f*cscale}                $ 0.2 fF: 4 fins
@@ -54,13 +54,13 @@ Cj_ota_diode ota_diode vss {1.6f*cscale}                $ 1.6 fF: 32 fins
 Cj_drive drive vss {1.7f*cscale}                        $ 1.7 fF: 34 fins
 Cj_vbp vbp vss {20.8f*cscale}                           $ 20.8 fF: 416 fins
 Cj_start_gate start_gate vss {0.1f*cscale}              $ 0.1 fF: 2 fins
-Cj_ref_common ref_common vss {0.7f*cscale}              $ 0.7 fF: 14 fins
-Cj_ref ref vss {0.3f*cscale}                            $ 0.3 fF: 6 fins
-Cj_floor1 floor1_common vss {3.6f*cscale}               $ 3.6 fF: 72 fins
-Cj_floor2 floor2_common vss {3.6f*cscale}               $ 3.6 fF: 72 fins
-Cj_floor3 floor3_common vss {3.6f*cscale}               $ 3.6 fF: 72 fins
-Cj_floor4 floor4_common vss {3.6f*cscale}               $ 3.6 fF: 72 fins
-Cj_floor5 floor5_common vss {16f*cscale}                $ 16 fF: 320 fins
+Cj_ref_common ref_common vss {1.0f*cscale}              $ 1.0 fF: 20 fins
+Cj_ref ref vss {0.6f*cscale}                            $ 0.6 fF: 12 fins
+Cj_floor1 floor1_common vss {5f*cscale}                 $ 5 fF: 100 fins
+Cj_floor2 floor2_common vss {5f*cscale}                 $ 5 fF: 100 fins
+Cj_floor3 floor3_common vss {5f*cscale}                 $ 5 fF: 100 fins
+Cj_floor4 floor4_common vss {5f*cscale}                 $ 5 fF: 100 fins
+Cj_floor5 floor5_common vss {25f*cscale}                $ 25 fF: 500 fins
 
 * wire loads
 Cw_set set vss {0.15f*wirex*cscale}

@@ -24,48 +24,51 @@ Xtrain_buffer4 train trainb vss vdd vss vss train4 train4b vdd vss tx_sel
 * select and steer the data lines
 * A cell whose Hadamard sign is negative takes its bit with d and db swapped. The training bit
 * is never swapped, so the four cells of a line in training move together.
+* Each bit's cells have 25 uA of IU a source finger, so IU is 0.30, 0.525, 0.75 and 0.525 mA on
+* t0 to t3 at tt, the more where the mode's load is lower. Bits 0 and 2 have as many fingers as
+* bits 1 and 3, so a line that holds bits 0 and 2 on carries exactly the traffic mean.
 Xsel10 bit0 bit0b train1 train1b s1_10 s0_10 y10 y10b vdd vss tx_sel
-Xcell10 y10 y10b l1 vss vbp vdd vss tx_cell
+Xcell10 y10 y10b l1 vss vbp vdd vss tx_cell fingers=12 drive=11
 Xsel11 bit1 bit1b train1 train1b s1_11 s0_11 y11 y11b vdd vss tx_sel
-Xcell11 y11 y11b l1 vss vbp vdd vss tx_cell
+Xcell11 y11 y11b l1 vss vbp vdd vss tx_cell fingers=21 drive=20
 Xsel12 bit2 bit2b train1 train1b s1_12 s0_12 y12 y12b vdd vss tx_sel
-Xcell12 y12 y12b l1 vss vbp vdd vss tx_cell
+Xcell12 y12 y12b l1 vss vbp vdd vss tx_cell fingers=30 drive=28
 Xsel13 bit3 bit3b train1 train1b s1_13 s0_13 y13 y13b vdd vss tx_sel
-Xcell13 y13 y13b l1 vss vbp vdd vss tx_cell
+Xcell13 y13 y13b l1 vss vbp vdd vss tx_cell fingers=21 drive=20
 Xsel20 bit0 bit0b train2 train2b s1_20 s0_20 y20 y20b vdd vss tx_sel
-Xcell20 y20 y20b l2 vss vbp vdd vss tx_cell
+Xcell20 y20 y20b l2 vss vbp vdd vss tx_cell fingers=12 drive=11
 Xsel21 bit1 bit1b train2 train2b s1_21 s0_21 y21 y21b vdd vss tx_sel
-Xcell21 y21 y21b l2 vss vbp vdd vss tx_cell
+Xcell21 y21 y21b l2 vss vbp vdd vss tx_cell fingers=21 drive=20
 Xsel22 bit2b bit2 train2 train2b s1_22 s0_22 y22 y22b vdd vss tx_sel
-Xcell22 y22 y22b l2 vss vbp vdd vss tx_cell
+Xcell22 y22 y22b l2 vss vbp vdd vss tx_cell fingers=30 drive=28
 Xsel23 bit3b bit3 train2 train2b s1_23 s0_23 y23 y23b vdd vss tx_sel
-Xcell23 y23 y23b l2 vss vbp vdd vss tx_cell
+Xcell23 y23 y23b l2 vss vbp vdd vss tx_cell fingers=21 drive=20
 Xsel30 bit0 bit0b train3 train3b s1_30 s0_30 y30 y30b vdd vss tx_sel
-Xcell30 y30 y30b l3 vss vbp vdd vss tx_cell
+Xcell30 y30 y30b l3 vss vbp vdd vss tx_cell fingers=12 drive=11
 Xsel31 bit1b bit1 train3 train3b s1_31 s0_31 y31 y31b vdd vss tx_sel
-Xcell31 y31 y31b l3 vss vbp vdd vss tx_cell
+Xcell31 y31 y31b l3 vss vbp vdd vss tx_cell fingers=21 drive=20
 Xsel32 bit2 bit2b train3 train3b s1_32 s0_32 y32 y32b vdd vss tx_sel
-Xcell32 y32 y32b l3 vss vbp vdd vss tx_cell
+Xcell32 y32 y32b l3 vss vbp vdd vss tx_cell fingers=30 drive=28
 Xsel33 bit3b bit3 train3 train3b s1_33 s0_33 y33 y33b vdd vss tx_sel
-Xcell33 y33 y33b l3 vss vbp vdd vss tx_cell
+Xcell33 y33 y33b l3 vss vbp vdd vss tx_cell fingers=21 drive=20
 Xsel40 bit0 bit0b train4 train4b s1_40 s0_40 y40 y40b vdd vss tx_sel
-Xcell40 y40 y40b l4 vss vbp vdd vss tx_cell
+Xcell40 y40 y40b l4 vss vbp vdd vss tx_cell fingers=12 drive=11
 Xsel41 bit1b bit1 train4 train4b s1_41 s0_41 y41 y41b vdd vss tx_sel
-Xcell41 y41 y41b l4 vss vbp vdd vss tx_cell
+Xcell41 y41 y41b l4 vss vbp vdd vss tx_cell fingers=21 drive=20
 Xsel42 bit2b bit2 train4 train4b s1_42 s0_42 y42 y42b vdd vss tx_sel
-Xcell42 y42 y42b l4 vss vbp vdd vss tx_cell
+Xcell42 y42 y42b l4 vss vbp vdd vss tx_cell fingers=30 drive=28
 Xsel43 bit3 bit3b train4 train4b s1_43 s0_43 y43 y43b vdd vss tx_sel
-Xcell43 y43 y43b l4 vss vbp vdd vss tx_cell
+Xcell43 y43 y43b l4 vss vbp vdd vss tx_cell fingers=21 drive=20
 
 * select and steer the clock line
 Xsel_clock0 clock clockb vss vdd vss vss yc0 yc0b vdd vss tx_sel
-Xcell_clock0 yc0 yc0b lc vss vbp vdd vss tx_cell
+Xcell_clock0 yc0 yc0b lc vss vbp vdd vss tx_cell fingers=20 drive=19
 Xsel_clock1 clock clockb vss vdd vss vss yc1 yc1b vdd vss tx_sel
-Xcell_clock1 yc1 yc1b lc vss vbp vdd vss tx_cell
+Xcell_clock1 yc1 yc1b lc vss vbp vdd vss tx_cell fingers=20 drive=19
 Xsel_clock2 clock clockb vss vdd vss vss yc2 yc2b vdd vss tx_sel
-Xcell_clock2 yc2 yc2b lc vss vbp vdd vss tx_cell
+Xcell_clock2 yc2 yc2b lc vss vbp vdd vss tx_cell fingers=20 drive=19
 Xsel_clock3 clock clockb vss vdd vss vss yc3 yc3b vdd vss tx_sel
-Xcell_clock3 yc3 yc3b lc vss vbp vdd vss tx_cell
+Xcell_clock3 yc3 yc3b lc vss vbp vdd vss tx_cell fingers=20 drive=19
 
 * bias and floors
 Xbias vbp l1 l2 l3 l4 lc vdd vss tx_bias
