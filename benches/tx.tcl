@@ -69,7 +69,7 @@ if {$vdd != 0.70} {
     set limit_mean_error 0.12
 }
 set limit_mean_match 0.001
-set limit_cell_power 15.75e-3
+set limit_held_match 0.2e-3
 set limit_logic_power 2.5e-3
 # Edges and power are budgeted at tt; the other corners print them against nothing.
 set typical [expr {[dict get $corner process] eq "tt" && $vdd == 0.70 && [dict get $corner temp] == 25}]
@@ -84,6 +84,51 @@ set threshold_drop [expr {0.025 + 0.105 * [dict get $corner temp] / 105.0}]
 # Modal impedances of the RX network, t0 to t3
 set modal_impedance {151.8 49.7 29.7 49.7}
 set source_termination 70.0
+
+# Source fingers of every cell, from the bundle's instance lines
+# Every cell of a bit must have the same count, and each finger carries IU = 25 uA at tt.
+set iu_finger 25e-6
+proc cell_fingers {} {
+    global root
+    set handle [open [file join $root cells levels tx_bundle.sp]]
+    set text [read $handle]
+    close $handle
+    set fingers {}
+    foreach j {1 2 3 4 c} {
+        foreach k {0 1 2 3} {
+            set name [expr {$j eq "c" ? "xcell_clock$k" : "xcell$j$k"}]
+            if {![regexp -nocase -line "^$name \[^\$\n\]*\\yfingers=(\\d+)" $text -> count]} {
+                error "tx: tx_bundle gives $name no fingers"
+            }
+            dict set fingers $name $count
+        }
+    }
+    return $fingers
+}
+set fingers [cell_fingers]
+foreach k {0 1 2 3} {
+    set bit_fingers($k) [dict get $fingers xcell1$k]
+    foreach j {2 3 4} {
+        if {[dict get $fingers xcell$j$k] != $bit_fingers($k)} {
+            error "tx: bit $k has [dict get $fingers xcell$j$k] fingers on line $j and $bit_fingers($k) on line 1"
+        }
+    }
+}
+set bit_fingers(c) [dict get $fingers xcell_clock0]
+if {$bit_fingers(0) + $bit_fingers(2) != $bit_fingers(1) + $bit_fingers(3)} {
+    error "tx: bits 0 and 2 have [expr {$bit_fingers(0) + $bit_fingers(2)}] fingers against [expr {$bit_fingers(1) + $bit_fingers(3)}] on bits 1 and 3, so a held line misses the traffic mean"
+}
+set iu_total [expr {$iu_finger * ($bit_fingers(0) + $bit_fingers(1) + $bit_fingers(2) + $bit_fingers(3))}]
+
+# Line mean and cell power that the design currents give at tt
+# The data lines carry I0 + the sum of IU_k into 70 Ohm in parallel with the t0 termination. The
+# cell power counts 16 data cells of 2 IU_k, four floors, four clock cells, the clock floor and
+# 0.4 mA for the bias.
+set nominal_i0 0.25e-3
+set nominal_floor5 1.25e-3
+set t0_load [expr {$source_termination * [lindex $modal_impedance 0] / ($source_termination + [lindex $modal_impedance 0])}]
+set nominal_mean [expr {($nominal_i0 + $iu_total) * $t0_load}]
+set limit_cell_power [expr {0.70 * (8 * $iu_total + 4 * $nominal_i0 + 8 * $iu_finger * $bit_fingers(c) + $nominal_floor5 + 0.4e-3)}]
 
 # PRBS7 stream of a given length from a nonzero seed
 proc prbs7 {seed count} {
@@ -239,12 +284,12 @@ proc start_values {nodes fixed} {
     }
 
     # line currents from the cells that face their lines
-    set iu [dict get $bias_nodes iu]
     set i0 [dict get $bias_nodes i0]
     foreach j {1 2 3 4 c} {
         set current($j) [expr {$j eq "c" ? [dict get $bias_nodes floor5] : $i0}]
         foreach k {0 1 2 3} {
             set cell [expr {$j eq "c" ? "xtx.xcell_clock$k" : "xtx.xcell$j$k"}]
+            set iu [dict get $bias_nodes [expr {$j eq "c" ? "iu" : "iu$k"}]]
             set facing($cell) [expr {[dict get $levels $cell.gate_line] == 0}]
             if {$facing($cell)} {
                 set current($j) [expr {$current($j) + 2 * $iu}]
@@ -469,6 +514,11 @@ set bias_probes {
     set xbias.set ref xbias.ref ref_common xbias.ref_common floor_common xbias.floor1_common
     common xcell.common start_gate xbias.start_gate
 }
+set currents {iu0 iu1 iu2 iu3 iu i0 floor5}
+set nominal [dict create i0 $nominal_i0 floor5 $nominal_floor5 iu [expr {$iu_finger * $bit_fingers(c)}]]
+foreach k {0 1 2 3} {
+    dict set nominal iu$k [expr {$iu_finger * $bit_fingers($k)}]
+}
 
 # Run the bias deck over the resistor spread
 # Newton starts from design values scaled to the supply; each rscale starts again from them.
@@ -476,9 +526,12 @@ puts "tx: bias over rscale 0.8, 1.0 and 1.2"
 set text [spice::header $corner]
 append text [spice::cells]
 append text "Vdd vdd 0 {vdd}\nXbias vbp floor1 floor2 floor3 floor4 floor5 vdd 0 tx_bias\n"
-append text "Xcell vdd 0 line dump vbp vdd 0 tx_cell\nVline line 0 0.111\nVdump dump 0 0\n"
+append text "Xcell vdd 0 line dump vbp vdd 0 tx_cell fingers=$bit_fingers(c)\nVline line 0 $nominal_mean\nVdump dump 0 0\n"
+foreach k {0 1 2 3} {
+    append text "Xcell$k vdd 0 line$k dump vbp vdd 0 tx_cell fingers=$bit_fingers($k)\nVline$k line$k 0 $nominal_mean\n"
+}
 foreach n {1 2 3 4 5} {
-    append text "Vfloor$n floor$n 0 0.111\n"
+    append text "Vfloor$n floor$n 0 $nominal_mean\n"
 }
 set guesses [dict create vbp [expr {$vdd - 0.39}] xbias.drive 0.32 xbias.ota_diode 0.29 \
     xbias.tail [expr {$vdd * 2 / 7 + 0.3}] xbias.tail_gate [expr {$vdd - 0.48}] xbias.set [expr {$vdd * 2 / 7}] \
@@ -488,14 +541,22 @@ set guesses [dict create vbp [expr {$vdd - 0.39}] xbias.drive 0.32 xbias.ota_dio
 foreach n {1 2 3 4 5} {
     dict set guesses xbias.floor${n}_common 0.41
 }
+foreach k {0 1 2 3} {
+    foreach node {common gate_line gate_line_mid gate_dump gate_dump_mid} {
+        dict set guesses xcell$k.$node [dict get $guesses xcell.$node]
+    }
+}
 append text [start_cards $guesses]
 append text ".control\n$newton_only"
 foreach scale [list 0.8 1.0 1.2 $rscale] tag {r08 r10 r12 own} {
     append text "alterparam rscale=$scale\nreset\n[analysis]"
     append text [probe ${tag}_iu i(vline)/2]
+    foreach k {0 1 2 3} {
+        append text [probe ${tag}_iu$k i(vline$k)/2]
+    }
     append text [probe ${tag}_i0 i(vfloor1)]
     append text [probe ${tag}_floor5 i(vfloor5)]
-    append text [probe ${tag}_overhead "-i(vdd) - i(vline) - i(vfloor1) - i(vfloor2) - i(vfloor3) - i(vfloor4) - i(vfloor5)"]
+    append text [probe ${tag}_overhead "-i(vdd) - i(vline) - i(vline0) - i(vline1) - i(vline2) - i(vline3) - i(vfloor1) - i(vfloor2) - i(vfloor3) - i(vfloor4) - i(vfloor5)"]
 }
 foreach {name node} $bias_probes {
     append text [probe own_$name v($node)]
@@ -504,20 +565,23 @@ append text "echo bench done\n.endc\n"
 set log [run_deck bias "tx_bias over rscale" $text]
 set names {}
 foreach tag {r08 r10 r12 own} {
-    lappend names ${tag}_iu ${tag}_i0 ${tag}_floor5 ${tag}_overhead
+    foreach name $currents {
+        lappend names ${tag}_$name
+    }
+    lappend names ${tag}_overhead
 }
 foreach {name node} $bias_probes {
     lappend names own_$name
 }
 set bias [spice::values $log $names]
 foreach tag {r08 r10 r12} scale {0.8 1.0 1.2} {
-    foreach name {iu i0 floor5} {
+    foreach name $currents {
         set value [dict get $bias ${tag}_$name]
         spice::figure ${name}_ma_$tag [expr {$value * 1e3}] "schematic, tx_bias run, rscale $scale"
         set product($name,$tag) [expr {$value * $scale}]
     }
 }
-foreach name {iu i0 floor5} {
+foreach name $currents {
     foreach tag {r08 r12} {
         set change [expr {$product($name,$tag) / $product($name,r10) - 1}]
         spice::figure ${name}_ir_change_$tag $change "I x rscale against rscale 1"
@@ -526,13 +590,17 @@ foreach name {iu i0 floor5} {
 }
 
 # Check the corner's own currents as I x rscale, which the reference holds constant
-foreach name {iu i0 floor5} nominal {0.5 0.25 1.1} {
+# iu is the clock cells' IU and iu0 to iu3 each bit's.
+foreach name $currents {
     set value [expr {[dict get $bias own_$name] * 1e3 * $rscale}]
+    set target [expr {[dict get $nominal $name] * 1e3}]
     spice::figure ${name}_ir_ma $value "schematic, I x rscale at this corner"
-    check ${name}_ir_ma $value [expr {$nominal * (1 - $limit_current_error)}] [expr {$nominal * (1 + $limit_current_error)}]
+    check ${name}_ir_ma $value [expr {$target * (1 - $limit_current_error)}] [expr {$target * (1 + $limit_current_error)}]
 }
-set bias_nodes [dict create iu [dict get $bias own_iu] i0 [dict get $bias own_i0] \
-    floor5 [dict get $bias own_floor5] line 0.111]
+set bias_nodes [dict create line $nominal_mean]
+foreach name $currents {
+    dict set bias_nodes $name [dict get $bias own_$name]
+}
 foreach {name node} $bias_probes {
     dict set bias_nodes $name [dict get $bias own_$name]
 }
@@ -560,12 +628,12 @@ set text [spice::header $corner]
 append text [spice::cells]
 append text "$open_cell\n"
 append text "Vdd vdd 0 {vdd}\nXbias vbp floor1 floor2 floor3 floor4 floor5 vdd 0 tx_bias_open\n"
-for {set n 0} {$n < 20} {incr n} {
-    append text "Xcell$n vdd 0 line dump vbp vdd 0 tx_cell\n"
+dict for {name count} $fingers {
+    append text "X$name vdd 0 line dump vbp vdd 0 tx_cell fingers=$count\n"
 }
-append text "Vline line 0 0.111\nVdump dump 0 0\n"
+append text "Vline line 0 $nominal_mean\nVdump dump 0 0\n"
 foreach n {1 2 3 4 5} {
-    append text "Vfloor$n floor$n 0 0.111\n"
+    append text "Vfloor$n floor$n 0 $nominal_mean\n"
 }
 set start [dict create vbp [dict get $bias_nodes vbp] xbias.drive_open [dict get $bias_nodes drive]]
 foreach {name node} $bias_probes {
@@ -576,10 +644,10 @@ foreach {name node} $bias_probes {
 foreach n {1 2 3 4 5} {
     dict set start xbias.floor${n}_common [dict get $bias_nodes floor_common]
 }
-for {set n 0} {$n < 20} {incr n} {
-    dict set start xcell$n.common [dict get $bias_nodes common]
+foreach name [dict keys $fingers] {
+    dict set start x$name.common [dict get $bias_nodes common]
     foreach {node value} [list gate_line 0 gate_line_mid $vdd gate_dump $vdd gate_dump_mid $vdd] {
-        dict set start xcell$n.$node $value
+        dict set start x$name.$node $value
     }
 }
 append text [start_cards $start]
@@ -591,7 +659,7 @@ append text "let loop_margin = 180 + loop_phase_at\necho \"loop_margin = \$&loop
 append text "echo bench done\n.endc\n"
 set log [run_deck loop "tx_bias loop gain" $text]
 set loop [spice::values $log {loop_crossover loop_phase_at loop_low_db loop_margin}]
-spice::figure loop_crossover_mhz [expr {[dict get $loop loop_crossover] / 1e6}] "schematic, tx_bias loop opened at the sink gate, 20 cells"
+spice::figure loop_crossover_mhz [expr {[dict get $loop loop_crossover] / 1e6}] "schematic, tx_bias loop opened at the sink gate, the bundle's 20 cells"
 spice::figure loop_phase_margin_deg [dict get $loop loop_margin] "schematic, the same loop"
 spice::figure loop_gain_db [dict get $loop loop_low_db] "schematic, the same loop at 100 kHz"
 check loop_phase_margin_deg [dict get $loop loop_margin] 45 180
@@ -599,7 +667,8 @@ check loop_phase_margin_deg [dict get $loop loop_margin] 45 180
 # Run the power-up from every node at 0 V, quiet mode, clocks stopped
 # vdd ramps in 1 ns; the inputs that sit high follow it through their 100 Ohm.
 puts "tx: power-up from every node at 0 V"
-set quiet_row {10 10 11 11}
+# A held line keeps bits 0 and 2 on (10) and bits 1 and 3 off (11), so it carries the traffic mean.
+set quiet_row {10 11 10 11}
 set quiet_modes [lrepeat 4 [select_nodes $quiet_row]]
 set quiet_levels [dict create cki 1 ckib 0 ckq 1 ckqb 0]
 foreach node {b0d0 b0d1 b1d0 b1d1 b2d0 b2d1 b3d0 b3d1 td0 td1} {
@@ -686,7 +755,7 @@ if {$method eq "held" && [regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+
 foreach j {1 2 3 4} {
     set mean [dict get $quiet quiet_line$j]
     spice::figure mean_line${j}_mv [expr {$mean * 1e3}] "schematic, quiet mode"
-    check mean_line${j}_mv [expr {$mean * 1e3}] [expr {111 * (1 - $limit_mean_error)}] [expr {111 * (1 + $limit_mean_error)}]
+    check mean_line${j}_mv [expr {$mean * 1e3}] [expr {$nominal_mean * 1e3 * (1 - $limit_mean_error)}] [expr {$nominal_mean * 1e3 * (1 + $limit_mean_error)}]
 }
 set startup_time [expr {[dict get $startup startup_settle_ui] * $unit + $period}]
 spice::figure startup_ns [expr {$startup_time / 1000}] "schematic, vdd ramped 0 to [dict get $corner vdd] V in 1 ns from every node at 0 V, supply per clock period within 1 % of its end value"
@@ -705,6 +774,11 @@ foreach name $quiet_names {
 set floors {}
 foreach n {1 2 3 4 5} {
     lappend floors [dict get $quiet quiet_floor${n}_vsd]
+}
+foreach name $quiet_names {
+    if {[regexp {^quiet_source(.+)_vsd$} $name -> cell]} {
+        spice::figure quiet_source${cell}_vsd_mv [expr {[dict get $quiet $name] * 1e3}] "schematic, quiet"
+    }
 }
 spice::figure quiet_cell_source_vsd_min_mv [expr {[tcl::mathfunc::min {*}$sources] * 1e3}] "schematic, quiet, lowest of the 20 cell sources"
 spice::figure quiet_cell_source_vsd_max_mv [expr {[tcl::mathfunc::max {*}$sources] * 1e3}] "schematic, quiet, highest of the 20 cell sources"
@@ -781,13 +855,47 @@ proc training_circuit {} {
     return $text
 }
 
+# Headroom of every cell and floor source and of the amplifier tail, echoed by an operating point
+proc headroom_probes {tag} {
+    set text ""
+    set names {}
+    foreach j {1 2 3 4 _clock} {
+        foreach k {0 1 2 3} {
+            append text "let ${tag}_source$j${k}_vsd = v(vdd) - v(xtx.xcell$j$k.common)\necho \"${tag}_source$j${k}_vsd = \$&${tag}_source$j${k}_vsd\"\n"
+            lappend names ${tag}_source$j${k}_vsd
+        }
+    }
+    foreach n {1 2 3 4 5} {
+        append text "let ${tag}_floor${n}_vsd = v(vdd) - v(xtx.xbias.floor${n}_common)\necho \"${tag}_floor${n}_vsd = \$&${tag}_floor${n}_vsd\"\n"
+        lappend names ${tag}_floor${n}_vsd
+    }
+    append text "let ${tag}_tail_vsd = v(vdd) - v(xtx.xbias.tail)\necho \"${tag}_tail_vsd = \$&${tag}_tail_vsd\"\n"
+    lappend names ${tag}_tail_vsd
+    return [list $text $names]
+}
+
+# Print the headroom of one operating point and its lowest source
+proc report_headroom {tag values names note} {
+    set lowest {}
+    foreach name $names {
+        set value [dict get $values $name]
+        spice::figure ${name}_mv [expr {$value * 1e3}] $note
+        if {![string match *tail* $name]} {
+            lappend lowest $value
+        }
+    }
+    spice::figure ${tag}_source_vsd_min_mv [expr {[tcl::mathfunc::min {*}$lowest] * 1e3}] "$note, lowest of the cell and floor sources"
+}
+
 # The short form checks the traffic and training operating points and stops
 if {$short} {
     if {$method eq "newton"} {
         foreach name {traffic training} {
             puts "tx: $name operating point by newton"
-            run_deck ${name}_op "tx_bundle $name operating point" \
-                "[${name}_circuit].options klu\n.control\n${newton_only}op\n${cpu_time}echo bench done\n.endc\n"
+            lassign [headroom_probes ${name}_op] probes names
+            set log [run_deck ${name}_op "tx_bundle $name operating point" \
+                "[${name}_circuit].options klu\n.control\n${newton_only}op\n${cpu_time}${probes}echo bench done\n.endc\n"]
+            report_headroom ${name}_op [spice::values $log $names] $names "schematic, $name operating point"
         }
     }
     foreach failure $failures {
@@ -845,6 +953,7 @@ append text "let biasing = -([join $bias_currents " + "]) + @r.xtx.xbias.rset_to
 append text "let cells_floors_bias = sources + biasing\n"
 append text "set wr_singlescale\nset wr_vecnames\n"
 append text "wrdata [file join $folder settle_currents.txt] supply cells_floors_bias\n"
+append text "wrdata [file join $folder traffic_lines.txt] v(pad1) v(pad2) v(pad3) v(pad4)\n"
 append text [modal_vectors]
 
 # measures after the skipped units
@@ -983,6 +1092,58 @@ set match [expr {($clock_mean - [dict get $quiet quiet_line1]) * 1e3}]
 spice::figure clock_mean_match_mv $match "schematic, clock line mean less the data lines' quiet mean"
 check clock_mean_match_mv $match [expr {-1e3 * $limit_mean_match}] [expr {1e3 * $limit_mean_match}]
 
+# Fit each line's level on the four bits over one PRBS7 period, from the bits' own delay
+proc line_levels {record streams first delay skip count} {
+    global python root
+    set arguments {}
+    foreach j {1 2 3 4} {
+        lappend arguments --line line$j=v(pad$j)
+    }
+    dict for {name bits} $streams {
+        lappend arguments --stream $name=[join $bits ""]
+    }
+    set status [catch {exec $python [file join $root benches lib tx_levels.py] $record {*}$arguments \
+        --first-edge [expr {$first * 1e-12}] --unit [expr {$::unit * 1e-12}] --delay $delay \
+        --skip $skip --count $count 2>@1} report]
+    puts $report
+    if {$status} {
+        error "tx: the line level measurement failed"
+    }
+    return $report
+}
+set traffic_streams {}
+foreach k {0 1 2 3} {
+    dict set traffic_streams bit$k $stream($k)
+}
+set names {}
+foreach j {1 2 3 4} {
+    lappend names line${j}_mean
+    foreach k {0 1 2 3} {
+        lappend names line${j}_step_bit$k
+    }
+}
+set report [line_levels [file join $folder traffic_lines.txt] $traffic_streams $first_edge [lindex [stats $bit_delays] 0] $skip_units 127]
+set levels [spice::values $report $names]
+
+# Report each bit's step on every line
+foreach k {0 1 2 3} {
+    foreach j {1 2 3 4} {
+        spice::figure bit${k}_step_line${j}_mv [expr {[dict get $levels line${j}_step_bit$k] * 1e3}] "schematic, line $j voltage from bit $k at 0 to 1, fitted on 127 bit middles"
+    }
+}
+
+# Check the quiet lines against the traffic mean
+# A held line must carry the traffic mean, and OFFSET_CAL trims against the quiet level.
+foreach j {1 2 3 4} {
+    set traffic_mean($j) [dict get $levels line${j}_mean]
+    spice::figure traffic_mean_line${j}_mv [expr {$traffic_mean($j) * 1e3}] "schematic, time average over one PRBS7 period less each bit's share of its imbalance"
+    set difference [expr {([dict get $quiet quiet_line$j] - $traffic_mean($j)) * 1e3}]
+    spice::figure quiet_less_traffic_line${j}_mv $difference "schematic, quiet mode"
+    if {abs($difference) > $limit_held_match * 1e3} {
+        spice::fail [format "quiet line %d sits %.3f mV from the traffic mean, beyond %.1f mV" $j $difference [expr {$limit_held_match * 1e3}]]
+    }
+}
+
 # Run the training mode on line 1 with the other lines quiet
 puts "tx: training on line 1, $train_periods clock periods"
 set units [expr {2 * $train_periods}]
@@ -990,6 +1151,8 @@ set text [training_circuit]
 set stop [expr {$first_edge + $train_periods * $period}]
 append text ".options klu\n.control\n$newton_only"
 append text "tran 0.5p ${stop}p 0 1p [expr {$method eq "held" ? "uic" : ""}]\n$cpu_time"
+append text "set wr_singlescale\nset wr_vecnames\n"
+append text "wrdata [file join $folder train_lines.txt] v(pad1) v(pad2) v(pad3) v(pad4)\n"
 set start_time [expr {$first_edge + 2 * $train_skip * $unit}]
 set window_stop [expr {$start_time + int(($stop - $start_time) / $period) * $period - $period}]
 lassign [transition_measures train $stream(t) ckq $quadrature i(vsense1) v(pad1) [expr {2 * $train_skip}] [expr {$units - 1}]] measures names
@@ -1008,6 +1171,7 @@ append text "echo bench done\n.endc\n"
 set log [run_deck train "tx_bundle training on line 1" $text]
 set train [spice::values $log $names]
 lassign [stats [series $train train_delay_*]] mean low high
+set train_delay $mean
 lassign [stats [series $train train_edge_*]] edge_mean edge_low edge_high
 spice::figure train_delay_ps [expr {$mean * 1e12}] "schematic, ckq edge to line 1 current crossing, [llength [series $train train_delay_*]] transitions"
 spice::figure train_pad_edge_max_ps [expr {$edge_high * 1e12}] "schematic, line 1 pad 20-80 %, edges into runs of two or more"
@@ -1025,8 +1189,27 @@ if {$typical} {
     check train_pad_edge_max_ps [expr {$edge_high * 1e12}] 0 $limit_pad_edge
 }
 
+# Check the held lines against the traffic mean, with line 1's own imbalance taken out
+# The window ends before the last bit's middle leaves the record at the slowest corner.
+set report [line_levels [file join $folder train_lines.txt] [dict create train $stream(t)] \
+    [expr {$first_edge + $quadrature}] $train_delay [expr {2 * $train_skip}] 28]
+set names {}
+foreach j {2 3 4} {
+    lappend names line${j}_mean
+}
+set levels [spice::values $report $names]
+foreach j {2 3 4} {
+    set difference [expr {([dict get $levels line${j}_mean] - $traffic_mean($j)) * 1e3}]
+    spice::figure held${j}_less_traffic_mv $difference "schematic, line $j held while line 1 trains"
+    if {abs($difference) > $limit_held_match * 1e3} {
+        spice::fail [format "held line %d sits %.3f mV from the traffic mean, beyond %.1f mV" $j $difference [expr {$limit_held_match * 1e3}]]
+    }
+}
+
 # Report budget misses as notes, so that every figure still reaches sign-off
+# A held or quiet line off the traffic mean is a design fault, not a budget, and fails the bench.
 foreach failure $failures {
     puts "note: budget missed: $failure"
 }
 puts "tx: done at [dict get $corner name], [llength $failures] budgets missed"
+spice::finish tx $corner
