@@ -20,7 +20,7 @@ Rcomp comp vss {2k*rscale}                              $ 2 kOhm: zero that keep
 
 * drive vbp through a diode
 Nsink vbp drive vss vss nmos_lvt nfin=8 nf=48 l=105n    $ 384 fins: the mirror diode's density, so drive sits at its voltage
-Ndiode vbp vbp vdd vdd pmos_lvt nfin=8 nf=4             $ 32 fins: a fifth of a cell source, holds vbp at 1/gm
+Ndiode vbp vbp vdd vdd pmos_lvt nfin=8 nf=4             $ 32 fins: a fifth of a clock cell's source, holds vbp at 1/gm
 Cvbp vbp vdd {0.5p*cscale}                              $ 0.5 pF: about three times the gate load, cuts the cells' kick
 
 * start-up path
@@ -33,7 +33,7 @@ Nstart drive start_gate vdd vdd pmos_lvt nfin=2         $ 2 fins: slews the comp
 * replica of one cell finger
 Nref_source ref_common vbp vdd vdd pmos_lvt nfin=8      $ 8 fins: one source finger of a cell
 Nref_switch ref vss ref_common vdd pmos_lvt nfin=12     $ 12 fins: one switch finger of a cell, so the replica source sits where a cell source does
-Rref ref vss {4.02k*rscale}                             $ 4.02 kOhm: 50 uA a finger (2 IU / 20 of a clock cell), trimmed for the replica switch
+Rref ref vss {4.02k*rscale}                             $ 4.02 kOhm: 50 uA, trimmed so a 20-finger cell gives IU = 0.5 mA
 
 * floor sources with cascodes
 Nfloor1_source floor1_common vbp vdd vdd pmos_lvt nfin=8 nf=5   $ 40 fins: I0 = 2 IU / 4

@@ -61,6 +61,8 @@ Xsel43 bit3 bit3b train4 train4b s1_43 s0_43 y43 y43b vdd vss tx_sel
 Xcell43 y43 y43b l4 vss vbp vdd vss tx_cell fingers=21 drive=20
 
 * select and steer the clock line
+* The clock cells are built from the data cells' finger, so their current follows the data cells' over
+* the corners and the clock mean stays on the data mean.
 Xsel_clock0 clock clockb vss vdd vss vss yc0 yc0b vdd vss tx_sel
 Xcell_clock0 yc0 yc0b lc vss vbp vdd vss tx_cell fingers=20 drive=19
 Xsel_clock1 clock clockb vss vdd vss vss yc1 yc1b vdd vss tx_sel
