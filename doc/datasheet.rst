@@ -183,23 +183,92 @@ Residual decoded crosstalk
 Transmitter
 -----------
 
-Each line's current is I0 + Σk IU·(1 + T_jk·d_k): four ``tx_cell`` per line steer 2·IU = 1.0 mA from a
-PMOS source into the line or into ground, and ``tx_bias`` adds the floor I0 = 0.25 mA. The clock line has
-four cells of one sign and a floor of 1.10 mA, so that its mean at the receiver (35 Ω) equals the data
-lines' mean (70 Ω in parallel with the 151.8 Ω t0 termination). The half-rate ``tx_mux2`` puts d0 out
-while CK_I is high and d1 while it is low. The select codes of ``tx_sel`` are 00 own bit, 01 training
-bit, 10 hold on and 11 hold off.
+Each line's current is I0 + Σk IU_k·(1 + T_jk·d_k). Four ``tx_cell`` per line, one for each bit, steer
+2·IU_k from a PMOS source into the line or into ground, and ``tx_bias`` adds the floor I0 = 0.25 mA.
+Each bit has its own weight, so that the mode with the lowest load gets the most current: IU_k is
+0.30, 0.525, 0.75 and 0.525 mA on t0 to t3 at tt. The clock line has four cells of one sign with
+IU = 0.5 mA and a floor of 1.25 mA, so that its mean at the receiver (35 Ω) equals the data lines'
+mean (70 Ω in parallel with the 151.8 Ω t0 termination, 112.6 mV at tt). The half-rate ``tx_mux2``
+puts d0 out while CK_I is high and d1 while it is low.
+
+Every cell is a whole number of fingers of one unit, an 8-fin source finger with a 12-fin finger of
+each switch, which is also the replica in ``tx_bias``. Each cell's common node therefore sits where
+the replica's does, and its current is its finger count times the replica's at every corner. The
+switches are 1.5 times the source's fins, so that every source keeps a Vsd above its overdrive
+(about 0.21 V at ss_hot) with the line at its peak. Each switch driver has about 10 pull-down fins
+for every 128 switch fins, and pull-ups of twice that, so that every switch gate moves alike. The
+clock cells have the same unit, because a clock cell with another switch ratio would move apart from
+the data cells over the corners, and the clock mean with it.
+
+.. list-table:: Cell sizes
+   :header-rows: 1
+
+   * - figure
+     - bit 0
+     - bit 1
+     - bit 2
+     - bit 3
+     - clock line
+   * - IU at tt (mA)
+     - 0.30
+     - 0.525
+     - 0.75
+     - 0.525
+     - 0.50
+   * - source fingers of 8 fins
+     - 12
+     - 21
+     - 30
+     - 21
+     - 20
+   * - fingers of 12 fins on each switch
+     - 12
+     - 21
+     - 30
+     - 21
+     - 20
+   * - switch driver pull-down fins (pull-ups twice that)
+     - 11
+     - 20
+     - 28
+     - 20
+     - 19
+
+Modes
+~~~~~
+
+Each cell has its own ``tx_sel``, whose codes are 00 own bit, 01 training bit, 10 hold on and 11 hold
+off. A held line keeps the cells of bits 0 and 2 on and those of bits 1 and 3 off. Because bits 0 and
+2 have as many fingers as bits 1 and 3 (12 + 30 = 21 + 21), a held line carries I0 + IU0 + IU1 + IU2 +
+IU3, the traffic mean, by a ratio of like devices.
+
+.. list-table:: Select codes of the four cells of a line, bits 0 to 3
+   :header-rows: 1
+
+   * - mode
+     - codes
+     - line current
+   * - traffic
+     - 00 00 00 00
+     - I0 + Σk IU_k·(1 + T_jk·d_k)
+   * - training, the line under training
+     - 01 01 01 01
+     - I0 + 2·Σk IU_k when the training bit is 1, I0 when it is 0
+   * - held: every line in quiet mode, every other line in training
+     - 10 11 10 11
+     - I0 + 2·(IU0 + IU2) = I0 + Σk IU_k
 
 Bias
 ~~~~
 
-``tx_bias`` holds I·R constant. A replica of one twentieth of a cell (one 8-fin finger of source and a
-6-fin switch) drives 4.05 kΩ, and a PMOS-input amplifier compares its drop with 2/7 of the supply from a
-divider of the same resistor kind. The amplifier drives a 384-fin NMOS sink into a diode-connected PMOS
-of a fifth of a cell source, which sets vbp with about 0.2 mA. With 0.5 pF from vbp to vdd, the diode
+``tx_bias`` holds I·R constant. A replica of one cell finger (an 8-fin source and a 12-fin switch)
+drives 4.02 kΩ, and a PMOS-input amplifier compares its drop with 2/7 of the supply from a divider of
+the same resistor kind. The amplifier drives a 384-fin NMOS sink into a diode-connected PMOS of a fifth
+of a clock cell's source, which sets vbp with about 0.2 mA. With 0.5 pF from vbp to vdd, the diode
 holds vbp at its own 1/gm, so the kick of the twenty sources dies within a few hundred picoseconds, and
 the loop only trims the diode's current. The compensation is 150 fF in series with 2 kΩ at the
-amplifier's output.
+amplifier's output. Each floor is a 5-finger source with a 5-finger cascode of the cells' switch unit,
+and the clock floor has 25 of each.
 
 A start-up path keeps the bias out of the state in which no cell conducts. A 2-fin sense device on vbp
 holds start_gate high while the cells run. With no cell current, a 400 kΩ resistor pulls start_gate low
@@ -214,61 +283,66 @@ node at 0 V, vdd ramped in 1 ns, in quiet mode with the clocks stopped.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - IU × rscale (mA)
+   * - IU × rscale, bits 0 / 1 / 2 / 3 (mA)
+     - 0.300 / 0.524 / 0.749 / 0.524
+     - 0.283 / 0.495 / 0.707 / 0.495
+     - 0.284 / 0.496 / 0.709 / 0.496
+     - 0.315 / 0.551 / 0.788 / 0.551
+   * - IU × rscale of the clock cells (mA)
      - 0.499
-     - 0.479
-     - 0.479
-     - 0.523
+     - 0.471
+     - 0.473
+     - 0.525
    * - I0 × rscale, clock floor × rscale (mA)
-     - 0.250, 1.101
-     - 0.239, 1.059
-     - 0.239, 1.058
-     - 0.262, 1.153
+     - 0.250, 1.248
+     - 0.236, 1.179
+     - 0.236, 1.182
+     - 0.263, 1.313
    * - change of IU × rscale at rscale 0.8 / 1.2
-     - +0.34 / −0.14 %
-     - +0.19 / −0.25 %
-     - +0.72 / −0.33 %
-     - +0.12 / −0.05 %
+     - −0.06 / +0.05 %
+     - −0.43 / +0.24 %
+     - −0.07 / +0.05 %
+     - −0.03 / +0.03 %
    * - loop crossover, phase margin, gain at 100 kHz
-     - 383 MHz, 74°, 39 dB
-     - 74 MHz, 91°, 20 dB
-     - 165 MHz, 84°, 33 dB
-     - 800 MHz, 58°, 45 dB
+     - 413 MHz, 72°, 40 dB
+     - 127 MHz, 83°, 26 dB
+     - 233 MHz, 79°, 37 dB
+     - 814 MHz, 57°, 45 dB
    * - power-up, supply within 1 % of its end value
      - 2.9 ns
-     - 4.1 ns
-     - 5.0 ns
+     - 5.6 ns
+     - 4.5 ns
      - 2.4 ns
    * - vbp, which is also the sink's Vds (mV)
-     - 309
-     - 203
-     - 206
-     - 375
+     - 313
+     - 232
+     - 221
+     - 377
    * - amplifier tail Vsd (mV)
      - 200
      - 207
      - 163
      - 219
    * - replica source Vsd (mV)
-     - 271
-     - 185
-     - 186
-     - 339
+     - 335
+     - 277
+     - 262
+     - 389
    * - lowest cell source Vsd, quiet / under traffic (mV)
-     - 280 / 224
-     - 195 / 168
-     - 194 / 159
-     - 347 / 276
+     - 337 / 275
+     - 280 / 191
+     - 264 / 209
+     - 391 / 325
    * - lowest floor source Vsd under traffic (mV)
-     - 280
-     - 195
-     - 194
-     - 345
+     - 334
+     - 278
+     - 262
+     - 388
 
-The I·R set point is 2/7 of the supply, so IU × rscale follows vdd (0.475 mA at 0.665 V, 0.525 mA at
-0.735 V). At ss_hot and ss_cold with rscale 0.8 the cell sources, their replica and the floors keep
-less than 0.2 V of Vsd and run close to triode. The loop's gain is lowest there, because the replica
-source's output conductance is 60 % of its gm.
+The I·R set point is 2/7 of the supply, so IU × rscale follows vdd (0.95 times its tt value at
+0.665 V and 1.05 times at 0.735 V). The bench checks each bit's IU × rscale against its weight within
+5 % at tt and 12 % elsewhere. The lowest cell source Vsd under traffic is a transient minimum, taken
+while a switch pair changes over. Between changes every source keeps at least the quiet figure.
 
 Operating point and settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -281,10 +355,9 @@ leakage drop from the rail, and a stack node between two off devices is left fre
 source stepping and ngspice's transient operating point are off, and every deck has 1 TΩ from each
 node to ground so that the nodes that float at 0 °C leave no singular matrix. If Newton fails, the
 bench fails. For a study you can start every deck from the same values as ``.ic``, held for 8 ns,
-with ``op=held``. That held start costs 18.8 CPU seconds at ss_cold (``tclsh
-benches/tx.tcl ss_cold short op=held``) and lands within 0.03 % of Newton's quiet supply. The short form
-(``tclsh benches/tx.tcl CORNER short``) stops after the bias, the power-up and the quiet, traffic and
-training operating points, and runs in under a minute.
+with ``op=held``. The short form (``tclsh benches/tx.tcl CORNER short``) stops after the bias, the
+power-up and the quiet, traffic and training operating points, prints the Vsd of every cell source,
+floor source and the amplifier tail at each of them, and runs in about a minute.
 
 To measure settling, the bench starts from the quiet operating point with the clocks stopped. Half a
 clock period before the first clock edge, the selects leave quiet mode for the own bits, and the four
@@ -302,58 +375,143 @@ bits run PRBS7 from their 100 Ω sources with 10 ps edges for 194 UI. The supply
      - ff_cold
    * - cells, floors and bias within 1 % of final (UI, budget 60)
      - 0
-     - 0
+     - 152
      - 0
      - 0
    * - whole supply, fitted change over the counted window (budget ±1 %)
-     - +0.02 %
-     - +0.06 %
-     - +0.06 %
-     - −0.21 %
-   * - cells, floors and bias, fitted change over the counted window
-     - +0.01 %
-     - −0.01 %
-     - +0.01 %
+     - +0.37 %
+     - +0.30 %
+     - +0.34 %
      - +0.03 %
+   * - cells, floors and bias, fitted change over the counted window
+     - +0.00 %
+     - −0.06 %
+     - −0.02 %
+     - −0.01 %
    * - whole supply, largest less smallest period average
-     - 8.1 %
-     - 6.0 %
-     - 6.3 %
-     - 10.2 %
+     - 13.4 %
+     - 9.6 %
+     - 10.7 %
+     - 15.4 %
    * - vbp ripple, peak to peak (mV)
-     - 4.0
-     - 1.8
-     - 2.2
-     - 6.3
+     - 4.4
+     - 2.5
+     - 2.6
+     - 6.0
+   * - whole supply once settled (mA)
+     - 27.09
+     - 30.79
+     - 31.00
+     - 24.44
    * - power once settled: total (mW)
-     - 17.25
-     - 19.28
-     - 19.25
-     - 16.11
+     - 18.96
+     - 20.47
+     - 20.61
+     - 17.96
    * - cells, floors and bias (mW)
-     - 15.66
-     - 17.87
-     - 17.85
-     - 14.37
+     - 16.32
+     - 18.21
+     - 18.32
+     - 15.03
    * - muxes, selects and switch drivers (mW)
-     - 1.59
-     - 1.41
-     - 1.40
-     - 1.74
+     - 2.64
+     - 2.27
+     - 2.29
+     - 2.93
    * - clock line mean less the data lines' quiet mean (row ±1 mV)
-     - −0.17 mV
-     - −0.62 mV
-     - −0.42 mV
-     - +0.01 mV
+     - +0.35 mV
+     - −0.06 mV
+     - +0.34 mV
+     - +0.28 mV
 
 The cells', floors' and bias's current is within 1 % of its final value from the first clock period at
 every corner, so the bias is settled long before the 60 UI budget. The whole supply's period averages
-spread by 6 to 10 % with the data pattern alone, because the muxes, selects and switch drivers switch
-with the data, so no bias could hold it within 1 % from one period to the next. The settling time is
-therefore read from the part of the supply that vbp sets, and the whole supply is held to the 1 % budget
-by its fitted change. The cells, floors and bias are the part of the transmitter that the energy row
-charges as "TX cells, floors and bias": 15.66 mW at tt once settled, with 1.59 mW for the muxes and
-selects.
+spread with the data pattern alone, because the muxes, selects and switch drivers switch with the
+data, so no bias could hold it within 1 % from one period to the next. The settling time is therefore
+read from the part of the supply that vbp sets, and the whole supply is held to the 1 % budget by its
+fitted change. The cells, floors and bias are the part of the transmitter that the energy row charges
+as "TX cells, floors and bias". The bench's limits at tt are 16.4 mW for them (23.45 mA of design
+current: 16.8 mA in the data cells, 1.0 mA in the floors, 4.0 mA in the clock cells, 1.25 mA in the
+clock floor and 0.4 mA for the bias) and 2.5 mW for the muxes, selects and switch drivers, which
+take 2.64 mW at tt because the larger cells' drivers load their selects more. At ss_hot the cells',
+floors' and bias's period averages spread by 2.3 % with the data pattern, so they leave 1 % for the
+last time at 152 UI, while their fitted change over the counted window is −0.06 %.
+
+Line levels
+~~~~~~~~~~~
+
+The bench fits each data line's level at the middle of every bit over one PRBS7 period (127 UI after
+the first 64) as a mean plus one step for each bit, read a bit's own delay after its clock edge. The
+step is the voltage that the bit's cells move that line by, and its sign is the bit's Hadamard sign on
+the line. The traffic mean of a line is its time average over the same period, less each bit's step
+times its excess of ones over that period, so that it is the mean of balanced traffic. The quiet levels
+come from the quiet operating point, and the held levels from the training run, fitted the same way on
+the training bit. A quiet or held level more than 0.2 mV from its line's traffic mean fails the bench.
+
+.. list-table:: Each bit's step on every line, 0 to 1 (schematic, ``tclsh benches/tx.tcl CORNER``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - bit 0, lines 1 / 2 / 3 / 4 (mV)
+     - +28.5 / +28.5 / +28.5 / +28.5
+     - +26.2 / +25.9 / +26.2 / +25.8
+     - +27.1 / +27.1 / +27.1 / +27.1
+     - +29.7 / +29.7 / +29.7 / +29.7
+   * - bit 1, lines 1 / 2 / 3 / 4 (mV)
+     - +31.3 / +31.2 / −31.3 / −31.3
+     - +29.0 / +29.0 / −28.9 / −28.9
+     - +29.4 / +29.4 / −29.5 / −29.5
+     - +32.6 / +32.5 / −32.6 / −32.5
+   * - bit 2, lines 1 / 2 / 3 / 4 (mV)
+     - +34.8 / −30.5 / +34.8 / −30.5
+     - +31.5 / −27.5 / +31.4 / −27.4
+     - +32.6 / −28.6 / +32.5 / −28.5
+     - +35.4 / −32.3 / +35.4 / −32.2
+   * - bit 3, lines 1 / 2 / 3 / 4 (mV)
+     - +31.3 / −31.3 / −31.3 / +31.3
+     - +28.5 / −29.4 / −29.5 / +28.4
+     - +29.4 / −29.5 / −29.5 / +29.4
+     - +32.5 / −32.6 / −32.7 / +32.4
+
+.. list-table:: Held and quiet levels against the traffic mean (schematic, ``tclsh benches/tx.tcl CORNER``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - quiet level of line 1 (mV)
+     - 112.45
+     - 106.23
+     - 106.48
+     - 118.23
+   * - traffic mean, lines 1 / 2 / 3 / 4 (mV)
+     - 112.06 / 112.05 / 112.02 / 112.06
+     - 105.61 / 104.89 / 105.07 / 104.88
+     - 106.03 / 105.82 / 105.83 / 105.82
+     - 117.90 / 117.93 / 117.89 / 117.94
+   * - quiet less traffic mean, lines 1 / 2 / 3 / 4 (mV, limit ±0.2)
+     - +0.39 / +0.40 / +0.43 / +0.39
+     - +0.62 / +1.34 / +1.17 / +1.35
+     - +0.45 / +0.66 / +0.65 / +0.66
+     - +0.33 / +0.30 / +0.34 / +0.29
+   * - held in training less traffic mean, lines 2 / 3 / 4 (mV, limit ±0.2)
+     - +0.42 / +0.51 / +0.41
+     - +3.19 / +1.95 / +3.20
+     - +2.58 / +1.41 / +2.58
+     - +0.29 / +0.40 / +0.28
+
+The quiet level is within 0.13 mV of the design mean (112.58 mV) at tt. Bit 2's step is about 4 mV
+larger on lines 1 and 3 than on lines 2 and 4, so about 2 mV of common mode moves with bit 2. Every
+traffic mean lies below its quiet level, because a cell that switches loses current while its pair
+changes over (see the design failures), so the held and quiet checks fail at every corner. The held
+lines in training, where the four cells of the trained line switch together, sit 1.4 to 3.2 mV above
+the traffic mean at ss_hot and ss_cold.
 
 Timing and edges
 ~~~~~~~~~~~~~~~~
@@ -368,162 +526,33 @@ Timing and edges
      - bit 3
      - clock line
    * - delay from the clock edge to the line current (ps)
-     - 68.3
-     - 69.4
-     - 69.2
-     - 69.4
-     - 69.2
+     - not measured
+     - 75.0
+     - 78.9
+     - 75.0
+     - 74.4
    * - pad edge 20-80 % into runs, mean / worst (ps)
-     - 13.4 / 21.7
-     - 8.2 / 8.3
-     - 7.1 / 7.2
-     - 8.3 / 8.4
+     - not measured
+     - 8.7 / 8.9
+     - 7.7 / 7.8
+     - 8.8 / 9.0
      - 8.4
-   * - swing on every line, peak to peak (mV)
-     - 51.6
-     - 29.0
-     - 20.9
-     - 29.1
-     - 153.2
 
 The bench measures delays and edges over 40 UI after the first 64 UI of traffic. Each level is sampled
 a unit after the middle of the longest run of that level, and a pad edge is timed only into a run of
-two or more bits, with both crossings searched around the edge's own 50 % crossing. The quiet data
-lines sit at 107.7 mV at tt. The four bit delays spread by 1.10 ps at tt against the 1 ps budget,
-because bit 0 leads by about 1 ps, and by 0.61, 0.58 and 1.10 ps at ss_hot, ss_cold and ff_cold. The
-training line's pad edge is 10.7 ps at tt against 10 ps, because one line alone carries part of t0.
-The muxes' edges at the select inputs are 7.8 to 8.0 ps at tt.
-
-Bit 0's pad edge
-~~~~~~~~~~~~~~~~
-
-Bit 0's mode sees 47.9 Ω (70 Ω in parallel with the 151.8 Ω t0 termination) against about 170 fF a
-line, 120 fF of it pad, so its pad edge is 13.4 ps mean and 21.7 ps worst at tt against the 10 ps
-budget. With 170 fF the mode is an 8.1 ps pole, whose step alone has an 11.3 ps 20-80 % edge. A
-faster cell edge cannot mend that, and the terminations and the pad are fixed, so the budget stays
-missed and its cost is stated here from the model.
-
-``benches/lib/tx_edge_cost.py`` finds the current ramp that gives a pad edge through the model's t0
-pad pole, gives bit 0's symbol that ramp and every other symbol the ramp of a 10 ps pad edge, and
-reruns the peak-distortion eye. The width estimate assumes 0.6 ps rms clock jitter and 1.0 mV rms
-noise at 1e-12.
-
-.. list-table:: Eye at the RX pads with bit 0's pad edge (model, ``build/venv/bin/python benches/lib/tx_edge_cost.py --measured EDGE``)
-   :header-rows: 1
-
-   * - rscale / cscale
-     - bit 0's pad edge
-     - bit 0 height
-     - bit 0 width
-     - bit 0 width estimate
-     - bit 2 height
-     - bit 2 width estimate
-   * - 1.0 / 1.0
-     - 10 ps (budget)
-     - 110.8 mV
-     - 0.739 UI
-     - 0.549 UI
-     - 25.4 mV
-     - 0.197 UI
-   * - 1.0 / 1.0
-     - 13.4 ps (mean)
-     - 106.4 mV
-     - 0.733 UI
-     - 0.540 UI
-     - 24.8 mV
-     - 0.197 UI
-   * - 1.0 / 1.0
-     - 21.7 ps (worst)
-     - 92.3 mV
-     - 0.705 UI
-     - 0.506 UI
-     - 24.1 mV
-     - 0.195 UI
-   * - 0.8 / 1.2
-     - 10 ps (budget)
-     - 95.4 mV
-     - 0.718 UI
-     - 0.523 UI
-     - 28.5 mV
-     - 0.262 UI
-   * - 0.8 / 1.2
-     - 13.4 ps (mean)
-     - 91.8 mV
-     - 0.711 UI
-     - 0.514 UI
-     - 27.9 mV
-     - 0.263 UI
-   * - 0.8 / 1.2
-     - 21.7 ps (worst)
-     - 79.5 mV
-     - 0.683 UI
-     - 0.480 UI
-     - 27.1 mV
-     - 0.263 UI
-
-At the mean edge bit 0 loses 4.5 mV of its 110.8 mV peak-distortion eye at tt and 0.009 UI of its width
-estimate, and at the worst edge 18.6 mV and 0.043 UI. Through the code, bit 2, the worst bit, loses
-0.6 mV (mean) to 1.3 mV (worst) at rscale 1.0 and keeps its width. Bit 0 keeps about four times bit 2's
-eye, so its slow edge does not set the bundle's eye.
+two or more bits, with both crossings searched around the edge's own 50 % crossing. Bit 2's cells are
+the largest, and their drivers load its selects most, so bit 2 is about 4 ps later than bits 1 and 3
+at tt. Bit 0's delay and edge are not given, because each change of bits 1 to 3 moves all four lines
+together by up to 10 mV for about two UI, and bit 0's 28.5 mV step at tt is too small for its crossing
+and its 20-80 % levels to stay clear of that. The muxes' edges at the select inputs are 7.8 to 8.0 ps
+at tt. The training line's worst pad edge is 15.0 ps at tt against 10 ps.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-The bench takes KEY=VALUE settings after the corner, so you can run it where process, supply,
-temperature and passives disagree. Each crossed corner below was run once, outside CI, with the full
-bench (``tclsh benches/tx.tcl ss_cold vdd=0.735 name=cross_ss_0v735_0c`` and so on).
-
-.. list-table:: Crossed corners (schematic, full transmitter bench)
-   :header-rows: 1
-
-   * - figure
-     - ss, 0.735 V, 0 °C, rscale 0.8
-     - ff, 0.665 V, 105 °C, rscale 1.2
-     - ss, 0.665 V, 105 °C, rscale 1.2
-     - ff, 0.735 V, 0 °C, rscale 0.8
-   * - IU × rscale (mA)
-     - 0.528
-     - 0.476
-     - 0.476
-     - 0.524
-   * - loop crossover, phase margin
-     - 256 MHz, 79°
-     - 364 MHz, 71°
-     - 194 MHz, 78°
-     - 571 MHz, 70°
-   * - power-up within 1 % (ns)
-     - 3.9
-     - 2.9
-     - 4.4
-     - 2.1
-   * - amplifier tail Vsd, lowest cell source Vsd under traffic (mV)
-     - 199, 198
-     - 227, 253
-     - 217, 211
-     - 208, 242
-   * - cells, floors and bias within 1 % of final (UI)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - whole supply, fitted change over the counted window
-     - +0.05 %
-     - −0.06 %
-     - +0.08 %
-     - −0.06 %
-   * - clock line mean less the data lines' quiet mean (mV)
-     - −0.58
-     - −0.26
-     - −0.27
-     - −0.16
-   * - spread of the four bit delays (ps, budget 1.0)
-     - 0.84
-     - 1.004
-     - 0.88
-     - 1.036
-
-Every operating point came from Newton and the bias started and settled at all four. Only the delay
-spread missed, by bit 0 (see the design failures).
+The bench takes KEY=VALUE settings after the corner (process, vdd, temp, rscale, cscale, wirex), so
+you can run it where process, supply, temperature and passives disagree, for example ``tclsh
+benches/tx.tcl ss_cold vdd=0.735 rscale=0.8``. Each crossed corner runs in its own folder.
 
 Receiver
 --------

@@ -54,17 +54,30 @@ Gate kick into the line
 Common-mode dip on bit 0
    Switch drivers with a fast fall and slow rise moved the common node, so the line current dipped by
    about 0.3 mA whenever other bits switched. Make-before-break NOR drivers brought bit 0's delay range
-   from 8.9 ps to under 7 ps. Bit 0's delay still sits about 1 ps ahead of the other bits', so the
-   spread of the four delays is 1.10 ps at tt and ff_cold against the 1 ps budget (``tclsh
-   benches/tx.tcl CORNER``). Open.
+   from 8.9 ps to under 7 ps with equal weights. With each bit's own weight, bit 0's step is 28.5 mV at
+   tt, and each change of bits 1 to 3 moves all four lines together by up to 10 mV for about two UI,
+   so bit 0's crossing and 20-80 % levels fall on those disturbances (delay range 73 ps, worst pad edge
+   86 ps at tt, ``tclsh benches/tx.tcl tt``) and the bench's four-bit delay spread is not meaningful.
+   Open.
 
 Bit 0's pad edge
    Bit 0's mode sees 47.9 Ω (70 Ω in parallel with the 151.8 Ω t0 termination) against about 170 fF a
-   line, 120 fF of it pad, so its pad edge is 13.4 ps mean and 21.7 ps worst at tt (``tclsh
-   benches/tx.tcl tt``) against the 10 ps budget. With 170 fF the mode is an 8.1 ps pole, whose step
-   alone has an 11.3 ps 20-80 % edge, so no cell edge brings it to 10 ps. The model
-   (``benches/lib/tx_edge_cost.py``) puts the cost at 4.5 mV of bit 0's 110.8 mV peak-distortion eye at
-   tt for the mean edge and 18.6 mV for the worst, and 0.6 to 1.3 mV on bit 2, the worst bit. Open.
+   line, 120 fF of it pad, so with equal weights its pad edge was 13.4 ps mean and 21.7 ps worst at tt
+   against the 10 ps budget. With 170 fF the mode is an 8.1 ps pole, whose step alone has an 11.3 ps
+   20-80 % edge, so no cell edge brings it to 10 ps. With each bit's own weight the edge is not
+   measured (see the entry above). Open.
+
+Held line above the traffic mean
+   Each bit's cells are sized for its own weight, and a held line keeps bits 0 and 2 on, so the static
+   currents match by finger count (the quiet level is within 0.13 mV of the design mean at tt). Under
+   PRBS traffic the time average of every data line still lies below the quiet level, by 0.39 to
+   0.43 mV at tt, 0.62 to 1.35 mV at ss_hot, 0.45 to 0.66 mV at ss_cold and 0.29 to 0.34 mV at
+   ff_cold, and the lines held in training sit up to 3.2 mV above it at ss_hot (``tclsh
+   benches/tx.tcl CORNER``), against 0.2 mV. A cell that switches loses current while its pair
+   changes over. Its common node follows the turning-on switch's gate, about 60 mV above and below its
+   settled level for some 40 ps at tt, and the source delivers less while the node is high. Switch
+   fingers of 6 fins (the earlier switch ratio) gave 0.46 to 0.50 mV at tt, and twice the gate drive
+   gave 0.28 to 0.32 mV at 3.9 mW for the muxes, selects and drivers against 2.5 mW. Open.
 
 Bias loop with no start-up path
    The first ``tx_bias`` set vbp with its amplifier alone, slewing 1 pF at 20 µA, and nothing pulled
