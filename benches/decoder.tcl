@@ -4,12 +4,16 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
 source [file join $here lib receive.tcl]
+source [file join $here lib transmit.tcl]
 
 set corner [spice::arguments $argv]
 set folder [spice::folder decoder $corner]
 
 set hadamard {t0 {1 1 1 1} t1 {1 1 -1 -1} t2 {1 -1 1 -1} t3 {1 -1 -1 1}}
 set modes {t0 t1 t2 t3}
+
+# Cell currents of the transmitter
+set currents [transmit::currents]
 
 # Line level and the deskew codes of a trained bundle: line 3 latest, the others about 12 ps later
 set mean 0.111
@@ -137,7 +141,7 @@ proc output_noise {} {
 }
 
 # Transmitter currents of every line for a list of (time, bit, level) changes, with 10 ps edges
-# A line carries I0 + sum over bits of IU*(1 + T*d), IU following vdd and 1/rscale as the
+# A line carries I0 + sum over bits of IU_k*(1 + T*d), following vdd and 1/rscale as the
 # transmitter's I*R-constant bias makes it.
 proc tx_currents {events stop} {
     global hadamard modes
@@ -156,14 +160,10 @@ proc tx_currents {events stop} {
     return $text
 }
 
-# One line's current: I0 = IU/2 plus IU*(1 + T*d) for each bit
+# One line's current: I0 plus each bit's own IU*(1 + T*d), from the transmitter's netlists
 proc line_current {line levels} {
-    global hadamard modes
-    set sum 0
-    foreach mode $modes level $levels {
-        set sum [expr {$sum + 1 + [lindex [dict get $hadamard $mode] [expr {$line - 1}]] * $level}]
-    }
-    return "{($sum+0.5)*0.5m*vdd/0.7/rscale}"
+    global currents
+    return [transmit::value [transmit::line_current $currents $line $levels]]
 }
 
 # Step 4: one-bit pulses of each mode through the channel, read at every decoder
@@ -185,7 +185,8 @@ proc pulses {} {
     }
     append body "Xtermnet r1 r2 r3 r4 vddtx 0 rx_termnet\n"
     append body "Xchannel t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 r1 r2 r3 r4 rc ra1 ra2 ra3 ra4 0 channel\n"
-    append body "Iclock 0 tc {3.1m*vdd/0.7/rscale}\n[tx_currents $events $stop]"
+    set clock_mean [expr {([dict get $currents clock_low] + [dict get $currents clock_high]) / 2}]
+    append body "Iclock 0 tc [transmit::value $clock_mean]\n[tx_currents $events $stop]"
     append body "vref vddref 0 {vdd}\nXref rc ref vddref 0 rx_ref\n"
     foreach line {1 2 3 4} {
         append body "Rin$line r$line in$line 1m\n"

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] nodeset.tcl]
 source [file join [file dirname [info script]] bundle.tcl]
+source [file join [file dirname [info script]] transmit.tcl]
 
 namespace eval lane {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -379,7 +380,10 @@ proc lane::arrivals {corner folder} {
     }
 
     # drive the clock line at 8 GHz and time it over three cycles once the line has settled
-    set deck "${body}Iclock 0 tc PULSE({1.1m/rscale} {5.1m/rscale} 100p 10p 10p 52.5p $period)\n"
+    set currents [transmit::currents]
+    set low [transmit::value [dict get $currents clock_low]]
+    set high [transmit::value [dict get $currents clock_high]]
+    set deck "${body}Iclock 0 tc PULSE($low $high 100p 10p 10p 52.5p $period)\n"
     append deck ".control\ntran 0.5p 2.2n\nmeas tran clock_mean avg v(rc) from=1.7n to=2.2n\n"
     append deck "meas tran clock_low min v(rc) from=1.7n to=2.2n\nmeas tran clock_high max v(rc) from=1.7n to=2.2n\n"
     foreach cycle {1 2 3} {
@@ -476,18 +480,16 @@ proc lane::pulse_centres {corner folder deskew} {
     set body "[spice::header $corner][spice::cells]"
     append body "vtx vddtx 0 {vdd}\nvbuffers vddbuf 0 {vdd}\nvdecoders vdddec 0 {vdd}\nvslicers vddslice 0 {vdd}\n"
     append body [channel_ends vddtx]
-    append body "Iclock 0 tc {3.1m*vdd/0.7/rscale}\nvref vddref 0 {vdd}\nXref rc ref vddref 0 rx_ref\n"
+    set currents [transmit::currents]
+    set clock_mean [expr {([dict get $currents clock_low] + [dict get $currents clock_high]) / 2}]
+    append body "Iclock 0 tc [transmit::value $clock_mean]\nvref vddref 0 {vdd}\nXref rc ref vddref 0 rx_ref\n"
 
-    # line currents: I0 plus IU*(1 + T*d) for each bit, every bit low but the one pulsed
+    # line currents: I0 plus IU_k*(1 + T*d) for each bit, every bit low but the one pulsed
     foreach line {1 2 3 4} {
         set points ""
         foreach pulse {-1 0 1 2 3} {
-            set sum 0.5
-            foreach bit {0 1 2 3} row $hadamard {
-                set level [expr {$bit == $pulse ? 1 : -1}]
-                set sum [expr {$sum + 1 + [lindex $row [expr {$line - 1}]] * $level}]
-            }
-            set value "{[format %.4g $sum]*0.5m*vdd/0.7/rscale}"
+            set levels [lmap bit {0 1 2 3} {expr {$bit == $pulse ? 1 : -1}}]
+            set value [transmit::value [transmit::line_current $currents $line $levels]]
             if {$pulse < 0} {
                 set low $value
                 append points "0 $low"
