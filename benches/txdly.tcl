@@ -33,7 +33,7 @@ proc loads {} {
         append text "Xterm$line pad$line vdd 0 term70\nXpad$line pad$line vdd 0 pad_esd\n"
     }
     append text "Xchannel pad1 pad2 pad3 pad4 vdd 0 rx_termnet\nXfar padc vdd 0 term70\n"
-    append text "Xchannel_reference padr1 padr2 padr3 padr4 vdd 0 rx_termnet\n"
+    append text "Xchannel_reference padr1 padr2 padr3 padr4 vdd 0 rx_termnet\nVsense_reference lr1 padr1 0\n"
     return $text
 }
 
@@ -43,7 +43,7 @@ set instances {
     xdly {y yb code0 code1 code2 code3 code4 vbp delayed delayedb vdddly 0} tx_dly
     xcell {delayed delayedb l1 0 vbp vdd 0} tx_cell
     xsel_reference {d db 0 vdd 0 0 yr ybr vdd 0} tx_sel
-    xcell_reference {yr ybr padr1 0 vbp vdd 0} tx_cell
+    xcell_reference {yr ybr lr1 0 vbp vdd 0} tx_cell
 }
 
 # Circuit of one corner, with every code input at 0
@@ -88,7 +88,7 @@ proc start_values {corner} {
     for {set bit 0} {$bit < 5} {incr bit} {
         dict set fixed code$bit 0
     }
-    set analog {l1 padr1 xcell.common xcell_reference.common}
+    set analog {l1 lr1 xcell.common xcell_reference.common}
     set levels [nodeset::solve $devices $fixed $analog]
     set drop [expr {0.025 + 0.105 * [dict get $corner temp] / 105.0}]
     set values [nodeset::volts $devices $fixed $levels $vdd $drop]
@@ -115,6 +115,7 @@ proc start_values {corner} {
         dict set values pad$line 0.012
     }
     dict set values l1 0.012
+    dict set values lr1 0.0
     dict set values padc 0.0385
     return $values
 }
@@ -143,7 +144,7 @@ proc code_measures {corner code} {
     set last [txdly::edge_time [expr {[llength $txdly::bits] - 2}]]
     set stop [txdly::edge_time [expr {[llength $txdly::bits] - 1}]]
     append text "tran 0.5p ${stop}p 0 0.5p\n"
-    append text "let din = v(y)-v(yb)\nlet line = i(vsense)\nlet starve_vsd = v(vdddly)-v(xdly.starve)\n"
+    append text "let din = v(y)-v(yb)\nlet line = i(vsense)\nlet reference = i(vsense_reference)\nlet starve_vsd = v(vdddly)-v(xdly.starve)\n"
     append text "let starveb_vsd = v(vdddly)-v(xdly.starveb)\n"
     set names {}
 
@@ -158,13 +159,20 @@ proc code_measures {corner code} {
     }
 
     # delay from the input crossing to the line current's midpoint, every transition
-    foreach {index direction} [txdly::transitions] {
-        set from [format %.2fp [expr {[txdly::edge_time $index] - 20}]]
-        append text "meas tran ${tag}_in$index when din=0 $direction=1 td=$from\n"
-        append text "meas tran ${tag}_out$index when line=\$&${tag}_imid $direction=1 td=\$&${tag}_in$index\n"
+    # Each output crossing is taken by its count, because at the slow corners the delay
+    # reaches two unit intervals. The reference cell's delay shows what the cell alone adds.
+    append text "meas tran ${tag}_rlow find reference at=$before\nmeas tran ${tag}_rhigh find reference at=$settled\n"
+    append text "let ${tag}_rmid = (${tag}_rlow+${tag}_rhigh)/2\n"
+    foreach {index count} [txdly::ordinals] {direction} [lmap {index direction} [txdly::transitions] {set direction}] {
+        append text "meas tran ${tag}_in$index when din=0 $direction=$count\n"
+        append text "meas tran ${tag}_out$index when line=\$&${tag}_imid $direction=$count\n"
+        append text "meas tran ${tag}_ref$index when reference=\$&${tag}_rmid $direction=$count\n"
         append text "let ${tag}_delay$index = (${tag}_out$index-${tag}_in$index)*1e12\n"
-        append text "echo \"${tag}_delay$index = \$&${tag}_delay$index\"\n"
-        lappend names ${tag}_delay$index
+        append text "let ${tag}_reference_delay$index = (${tag}_ref$index-${tag}_in$index)*1e12\n"
+        foreach name [list delay$index reference_delay$index] {
+            append text "echo \"${tag}_$name = \$&${tag}_$name\"\n"
+            lappend names ${tag}_$name
+        }
     }
 
     # 10-90 % edges at the cell's driver inputs on the first rise and the first fall
@@ -189,7 +197,8 @@ proc code_measures {corner code} {
     }
 
     # 20-80 % pad edges into runs of two or more, for the cell under test and the reference
-    foreach {pad kind} {pad1 pad padr1 reference_pad} {
+    # Each search starts 20 ps before the line current's midpoint of its own transition.
+    foreach {pad kind crossing} {pad1 pad out padr1 reference_pad ref} {
         append text "meas tran ${tag}_${kind}_low find v($pad) at=$before\n"
         append text "meas tran ${tag}_${kind}_high find v($pad) at=$settled\n"
         append text "let ${tag}_${kind}_v20 = ${tag}_${kind}_low+0.2*(${tag}_${kind}_high-${tag}_${kind}_low)\n"
@@ -198,7 +207,8 @@ proc code_measures {corner code} {
             set base ${tag}_${kind}$index
             set start [expr {$direction eq "rise" ? "v20" : "v80"}]
             set end [expr {$direction eq "rise" ? "v80" : "v20"}]
-            append text "meas tran ${base}_first when v($pad)=\$&${tag}_${kind}_$start $direction=1 td=\$&${tag}_in$index\n"
+            append text "let ${base}_from = ${tag}_$crossing$index-20e-12\n"
+            append text "meas tran ${base}_first when v($pad)=\$&${tag}_${kind}_$start $direction=1 td=\$&${base}_from\n"
             append text "meas tran ${base}_second when v($pad)=\$&${tag}_${kind}_$end $direction=1 td=\$&${base}_first\n"
             append text "let ${tag}_${kind}_edge$index = (${base}_second-${base}_first)*1e12\n"
             append text "echo \"${tag}_${kind}_edge$index = \$&${tag}_${kind}_edge$index\"\n"
@@ -240,7 +250,7 @@ proc sweep {corner name} {
         append text "echo \"$value = \$&$value\"\n"
     }
     set names {static_mw vbp_vsg cell_source_vsd}
-    append text "save v(y) v(yb) i(vsense) v(delayed) v(delayedb) v(pad1) v(padr1) i(vdly) v(vdddly)"
+    append text "save v(y) v(yb) i(vsense) i(vsense_reference) v(delayed) v(delayedb) v(pad1) v(padr1) i(vdly) v(vdddly)"
     append text " v(xdly.ramp) v(xdly.rampb) v(xdly.starve) v(xdly.starveb)\n"
     for {set code 0} {$code < 32} {incr code} {
         lassign [code_measures $corner $code] measures code_names

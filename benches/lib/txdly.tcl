@@ -25,6 +25,17 @@ proc txdly::transitions {} {
     return $result
 }
 
+# Count of each transition among those of its own direction, from 1
+proc txdly::ordinals {} {
+    set counts [dict create rise 0 fall 0]
+    set result {}
+    foreach {index direction} [transitions] {
+        dict incr counts $direction
+        lappend result $index [dict get $counts $direction]
+    }
+    return $result
+}
+
 # Transitions that lead into a run of two or more equal bits
 proc txdly::into_runs {} {
     variable bits
