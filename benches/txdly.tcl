@@ -234,8 +234,8 @@ proc code_measures {corner code} {
     return [list $text $names]
 }
 
-# Run every code at one corner and return the measures
-proc sweep {corner name} {
+# Run a list of codes at one corner and return the measures
+proc sweep {corner name codes} {
     global folder
     set vdd [dict get $corner vdd]
     set text [circuit $corner]
@@ -252,13 +252,13 @@ proc sweep {corner name} {
     set names {static_mw vbp_vsg cell_source_vsd}
     append text "save v(y) v(yb) i(vsense) i(vsense_reference) v(delayed) v(delayedb) v(pad1) v(padr1) i(vdly) v(vdddly)"
     append text " v(xdly.ramp) v(xdly.rampb) v(xdly.starve) v(xdly.starveb)\n"
-    for {set code 0} {$code < 32} {incr code} {
+    foreach code $codes {
         lassign [code_measures $corner $code] measures code_names
         append text $measures
         lappend names {*}$code_names
     }
     append text "echo bench done\n.endc\n"
-    puts "txdly: $name, 32 codes"
+    puts "txdly: $name at [dict get $corner name], codes [lindex $codes 0] to [lindex $codes end]"
     set log [spice::run $folder $name "tx_dly codes at [dict get $corner name]" $text -held refuse]
     if {[regexp -nocase {gmin stepping|source stepping|transient op} $log]} {
         error "txdly: the operating point of $name did not come from Newton alone"
@@ -266,21 +266,27 @@ proc sweep {corner name} {
     return [spice::values $log $names]
 }
 
-# Mean delay of each code in ps
-proc delays {values} {
+# Mean delay in ps of each code, as a dict
+proc delays {values codes} {
     set result {}
-    for {set code 0} {$code < 32} {incr code} {
+    foreach code $codes {
         set each {}
         foreach {index direction} [txdly::transitions] {
             lappend each [dict get $values c${code}_delay$index]
         }
-        lappend result [lindex [txdly::stats $each] 0]
+        dict set result $code [lindex [txdly::stats $each] 0]
     }
     return $result
 }
 
+set all_codes {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend all_codes $code
+}
+set reference_codes {0 8 9 10 11 12 13 14 15 16 17 18}
+
 if {[catch {
-    set values [sweep $corner sweep]
+    set values [sweep $corner sweep $all_codes]
 
     # The drift is taken against the named tt corner at this corner's wire load.
     set reference [dict merge [spice::corner tt] [dict create wirex [dict get $corner wirex] own 1]]
@@ -292,8 +298,9 @@ if {[catch {
     }
     if {$typical} {
         set reference_values $values
+        set reference_codes $all_codes
     } else {
-        set reference_values [sweep $reference reference]
+        set reference_values [sweep $reference reference $reference_codes]
     }
 } message]} {
     puts stderr "txdly: $message"
@@ -301,7 +308,7 @@ if {[catch {
 }
 
 # Delay of every code, step and range
-set delay [delays $values]
+set delay [dict values [delays $values $all_codes]]
 for {set code 0} {$code < 32} {incr code} {
     spice::figure delay_ps_c$code [lindex $delay $code] "schematic, input crossing to line current midpoint, mean of 3 rises and 3 falls"
 }
@@ -338,9 +345,12 @@ spice::figure rise_fall_ps $worst_skew "schematic, mean rise delay less mean fal
 spice::figure pattern_spread_ps $worst_spread "schematic, largest spread of one direction's delays over the pattern"
 
 # Drift of the code nearest 12 ps at tt
-set reference_delay [delays $reference_values]
+set reference_delay [delays $reference_values $reference_codes]
 set code12 [txdly::nearest_code $reference_delay $drift_target]
-set above_tt [expr {[lindex $reference_delay $code12] - [lindex $reference_delay 0]}]
+if {$code12 == [lindex $reference_codes 1] || $code12 == [lindex $reference_codes end]} {
+    spice::fail "code $code12 lies at the edge of the tt codes run ([lrange $reference_codes 1 end]), so a nearer one may lie outside"
+}
+set above_tt [expr {[dict get $reference_delay $code12] - [dict get $reference_delay 0]}]
 set above [expr {[lindex $delay $code12] - [lindex $delay 0]}]
 set drift [expr {$above - $above_tt}]
 spice::figure code_12ps $code12 "the code nearest $drift_target ps above code 0 at tt"

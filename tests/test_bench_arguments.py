@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("lane", "deskew", "tx", "ref", "refloop", "decoder", "slicer", "topology", "c2c", "drift", "offset")
+BENCHES = ("lane", "deskew", "tx", "txdly", "ref", "refloop", "decoder", "slicer", "topology", "c2c", "drift", "offset")
 REFUSED = (
     ["bogus"],
     ["tt", "wirex"],

@@ -104,14 +104,25 @@ proc txdly::summary {delays} {
     return [dict create step $step step_code $step_code range $range falls $falls]
 }
 
-# Code whose delay above code 0 is nearest a target; the lower code wins a tie
+# Code whose delay above code 0 is nearest a target, from a dict of code and delay that holds
+# code 0; the lower code wins a tie
 proc txdly::nearest_code {delays target} {
-    check_delays $delays
-    set base [lindex $delays 0]
+    if {![dict exists $delays 0]} {
+        error "txdly: no delay for code 0"
+    }
+    dict for {code delay} $delays {
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "txdly: '$code' is not a code"
+        }
+        if {![string is double -strict $delay]} {
+            error "txdly: delay '$delay' of code $code is not a number"
+        }
+    }
+    set base [dict get $delays 0]
     set best 0
     set distance [expr {abs($target)}]
-    for {set code 1} {$code < 32} {incr code} {
-        set here [expr {abs([lindex $delays $code] - $base - $target)}]
+    foreach code [lsort -integer [dict keys $delays]] {
+        set here [expr {abs([dict get $delays $code] - $base - $target)}]
         if {$here < $distance} {
             set best $code
             set distance $here
