@@ -238,8 +238,16 @@ proc code_measures {corner code} {
 proc sweep {corner name codes} {
     global folder
     set vdd [dict get $corner vdd]
-    set text [circuit $corner]
-    append text [start_cards [start_values $corner]]
+
+    # Solve code 0 from the start values, then start every code's Newton from that solution.
+    # The design values of the bias are too far from its 0 C point for Newton alone, so this
+    # first solve may step gmin and the sources a bounded count of times.
+    set circuit [circuit $corner]
+    set point [spice::operating_point $folder ${name}_op "tx_dly operating point at [dict get $corner name]" \
+        "$circuit[start_cards [start_values $corner]]" -stepping 1]
+    puts "txdly: $name operating point by [dict get $point method]"
+    set text $circuit
+    append text "[spice::read_nodesets [dict get $point path]]\n.options rshunt=1e12\n"
     append text ".control\noptran 1 0 0 0 1n 0\n"
 
     # operating point at code 0: static current, bias and cell source headroom
