@@ -239,15 +239,29 @@ proc sweep {corner name codes} {
     global folder
     set vdd [dict get $corner vdd]
 
-    # Solve code 0 from the start values, then start every code's Newton from that solution.
-    # The design values of the bias are too far from its 0 C point for Newton alone, so this
-    # first solve may step gmin and the sources a bounded count of times.
-    set circuit [circuit $corner]
-    set point [spice::operating_point $folder ${name}_op "tx_dly operating point at [dict get $corner name]" \
-        "$circuit[start_cards [start_values $corner]]" -stepping 1]
-    puts "txdly: $name operating point by [dict get $point method]"
-    set text $circuit
-    append text "[spice::read_nodesets [dict get $point path]]\n.options rshunt=1e12\n"
+    # Solve the bias, the cells and the lines alone first, with the cells' inputs tied, because
+    # the design values of the bias are too far from its 0 C point for Newton. That deck holds
+    # no latch, so it may step gmin and the sources. The whole circuit then takes Newton alone.
+    set bias_deck "[spice::header $corner][spice::cells]Vdd vdd 0 {vdd}\n"
+    append bias_deck "Xcell 0 vdd l1 0 vbp vdd 0 tx_cell\nXcell_reference 0 vdd lr1 0 vbp vdd 0 tx_cell\n"
+    append bias_deck "Xbias vbp pad1 pad2 pad3 pad4 padc vdd 0 tx_bias\n[loads]"
+    set values [start_values $corner]
+    set bias_values {}
+    dict for {node value} $values {
+        if {[regexp {^(xbias\.|xcell|vbp$|l1$|lr1$|pad)} $node]} {
+            dict set bias_values $node $value
+        }
+    }
+    set bias [spice::operating_point $folder ${name}_bias "tx_bias and cells at [dict get $corner name]" \
+        "$bias_deck[start_cards $bias_values]" -stepping 1]
+    puts "txdly: $name bias by [dict get $bias method]"
+    dict for {node value} [spice::read_solution [dict get $bias path]] {
+        if {[string match xbias.* $node] || [string match *.common $node] || $node in {vbp l1 lr1 pad1 pad2 pad3 pad4 padc}} {
+            dict set values $node $value
+        }
+    }
+    set text [circuit $corner]
+    append text [start_cards $values]
     append text ".control\noptran 1 0 0 0 1n 0\n"
 
     # operating point at code 0: static current, bias and cell source headroom

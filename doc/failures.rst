@@ -137,6 +137,45 @@ Select with fewer devices
    charge between x and xb and gave 8 to 11 ps of pattern-dependent delay. The select now takes s0
    directly with a shared head and tail, 30 devices instead of 52, at 2 ps more delay.
 
+Launch delay: lone bits lost at high codes
+   The first ``tx_dly`` delayed only the rising edges of y and yb, with one starved ramp and an
+   inverter per side, and relied on the cell's NOR drivers to hold while both inputs were low. At
+   tt, codes 24 and up lost a lone bit (the delay jumped by 61 ps), because the ramp crossed late in
+   the unit interval and the inverter's edge, following a 7 mV/ps ramp, took 25 ps. A keeper that
+   regenerates the crossing fixed tt, but at ss_hot the lone pulse was still too short for the
+   cell's drivers. Fixed by the latch below.
+
+Launch delay: starved source in triode at the slow corners
+   A 4-fin ramp switch dropped 0.2 V at ss, which left the starved source 0.13 V at the crossing,
+   so the delay of code 16 moved by +11 % at ss and −8 % at ff_cold. With an 8-fin switch the
+   source keeps 0.16 V or more and code 16 moved by less than 1 %. Fixed.
+
+Launch delay: reset from a late copy of the input
+   Resetting each ramp from a copy of its input delayed by two inverters gave a lone bit a few ps
+   more to cross, but at low codes the falling output then came after the rising one, both cell
+   switches conducted and the low codes compressed (0.75 ps a unit instead of 0.88 ps). Dropped.
+
+Launch delay: both edges through a latch
+   Each ramp now sets or resets a NAND latch, so both output edges carry the same delay. A small
+   latch per side keeps its ramp armed until the edge is taken, so a lone bit keeps charging after
+   its input returns. Each crossing also forces the other latch node low, because the NAND's
+   second node otherwise followed by 18 ps at ss_hot and a lone bit's outputs overlapped too little
+   for the cell. The keeper acts only while the ramp is armed, and the reset starts at the crossing
+   once the input has returned. tt, ff_cold and ss_cold pass (``tclsh benches/txdly.tcl CORNER``).
+
+Launch delay: lone bits at high codes at ss_hot
+   At ss_hot a lone bit at code 31 arrives 10 to 18 ps early, against 3 to 5 ps for a cell driven
+   by its select alone, because the 8-fin reset stack does not clear code 31's load before the
+   same ramp's next edge. At code 13 the block adds about 1 ps and at code 20 about 3 ps. A 14-fin
+   stack ended the squarer's pulse before the latch flipped and lost an edge at code 30, and a
+   charge path cut by the latch serialized the edges, because an edge took 95 ps to reach the latch
+   there. The mean over the pattern still gives 24.2 ps of range at ss_hot. Open.
+
+Launch delay: pad edges at the slow corners
+   The pad edge is 13.3 ps at ss_hot and 13.2 ps at ss_cold (20-80 %, into a run) against the 10 ps
+   budget. The cell driven by its select alone gives the same edge within 0.1 ps, so it comes from
+   the cell and the pad, not from the launch delay. Open.
+
 Receiver
 --------
 
