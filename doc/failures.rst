@@ -161,18 +161,20 @@ Launch delay: both edges through a latch
    its input returns. Each crossing also forces the other latch node low, because the NAND's
    second node otherwise followed by 18 ps at ss_hot and a lone bit's outputs overlapped too little
    for the cell. The keeper acts only while the ramp is armed, and the reset starts at the crossing
-   once the input has returned. tt, ff_cold and ss_cold pass (``tclsh benches/txdly.tcl CORNER``).
+   once the input has returned. Step, range and drift then pass at all four corners (``tclsh
+   benches/txdly.tcl CORNER``).
 
 Launch delay: lone bits at high codes at ss_hot
    At ss_hot a lone bit at code 31 arrives 10 to 18 ps early, against 3 to 5 ps for a cell driven
    by its select alone, because the 8-fin reset stack does not clear code 31's load before the
-   same ramp's next edge. At code 13 the block adds about 1 ps and at code 20 about 3 ps. A 14-fin
-   stack ended the squarer's pulse before the latch flipped and lost an edge at code 30, and a
-   charge path cut by the latch serialized the edges, because an edge took 95 ps to reach the latch
-   there. The mean over the pattern still gives 24.2 ps of range at ss_hot. Open.
+   same ramp's next edge. At code 13 the block adds about 1 ps and at code 20 about 3 ps. At
+   ss_cold it adds at most 6 ps at code 31 and 1 ps at code 13. A 14-fin stack ended the
+   squarer's pulse before the latch flipped and lost an edge at code 30, and a charge path cut by
+   the latch serialized the edges, because an edge took 95 ps to reach the latch there. The mean
+   over the pattern still gives 24.2 ps of range at ss_hot. Open.
 
 Launch delay: pad edges at the slow corners
-   The pad edge is 13.3 ps at ss_hot and 13.2 ps at ss_cold (20-80 %, into a run) against the 10 ps
+   The pad edge is 13.3 ps at ss_hot and 10.7 ps at ss_cold (20-80 %, into a run) against the 10 ps
    budget. The cell driven by its select alone gives the same edge within 0.1 ps, so it comes from
    the cell and the pad, not from the launch delay. Open.
 
