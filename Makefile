@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 CORNER ?= tt
 # KEY=VALUE overrides of the corner, for example OVERRIDES="vdd=0.735 temp=0"
 OVERRIDES ?=
-BENCHES := tx deskew ref refloop decoder slicer topology c2c drift offset
+BENCHES := tx txdly deskew ref refloop decoder slicer topology c2c drift offset
 
 .PHONY: all venv lane blocks $(BENCHES) channel plots test pytest signoff clean
 
