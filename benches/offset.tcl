@@ -6,6 +6,7 @@ source [file join $here lib spice.tcl]
 source [file join $here lib nodeset.tcl]
 source [file join $here lib offset.tcl]
 source [file join $here lib bundle.tcl]
+source [file join $here lib transmit.tcl]
 
 set corner [spice::arguments $argv]
 set folder [spice::folder offset $corner]
@@ -17,13 +18,17 @@ set half [expr {$vdd / 2.0}]
 set sigma 0.015
 set seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
 
-# Quiet lines at the RX: 111 mV on every line, the clock line 44 mV around the same mean
-# The data lines see 151.8 Ohm to ground per line in rx_termnet and the clock line 70 Ohm, each
-# behind a 70 Ohm source, so the sources sit at the Thevenin levels of the transmitter.
-set mean 0.111
+# Quiet lines at the transmitter's held level, the clock line 44 mV around its own mean
+# A held line carries I0 and the cells of bits 0 and 2, and the clock line its floor and half its
+# cells on average, each from the I.R-constant bias into its 70 Ohm source termination, so each
+# source sits at that current's Thevenin level, I * 70 Ohm, whatever rscale is.
+set currents [transmit::currents]
+set held_current [expr {[dict get $currents i0] + 2 * ([lindex [dict get $currents iu] 0] + [lindex [dict get $currents iu] 2])}]
+set clock_current [expr {([dict get $currents clock_low] + [dict get $currents clock_high]) / 2}]
+set data_source [expr {$held_current * 70 * $vdd / 0.7}]
+set clock_source [expr {$clock_current * 70 * $vdd / 0.7}]
+set mean [expr {$data_source * 151.8 / (151.8 + 70)}]
 set clock_amplitude 0.044
-set data_source [expr {$mean * (151.8 + 70) / 151.8}]
-set clock_source [expr {2 * $mean}]
 set period 125e-12
 
 # Hadamard modes by line (t0 to t3)
