@@ -168,7 +168,7 @@ proc line_current {line levels} {
 
 # Step 4: one-bit pulses of each mode through the channel, read at every decoder
 proc pulses {} {
-    global corner folder ui spacing settle modes
+    global corner folder ui spacing settle modes currents
     set events {}
     set stop [expr {$settle + 4 * $spacing}]
     foreach bit {0 1 2 3} {

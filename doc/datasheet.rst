@@ -561,6 +561,117 @@ changes over (see the design failures), so the held and quiet checks fail at eve
 lines in training, where the four cells of the trained line switch together, sit 1.4 to 3.2 mV above
 the traffic mean at ss_hot and ss_cold.
 
+Launch delay
+~~~~~~~~~~~~
+
+``tx_dly`` delays one cell's differential drive by a 5-bit code. It is built to sit between each
+``tx_sel`` and its ``tx_cell`` (16 data and 4 clock cells), with the four cells of a line at the same
+code, once line 3's 12 ps of extra length moves to its TX breakout: lines 1, 2 and 4 then launch
+later, and the clock line runs at the mean of the data codes, so that the block's own delay is common
+to clock and data. The transmitter bundle and the lane do not carry it yet (see the design failures,
+"Launch delay in the lane").
+
+Each edge of y or yb starts a ramp. A starved PMOS source, one 8-fin finger of the cell source
+biased from vbp, charges the ramp node, which carries five binary-weighted capacitors, each behind
+its own NMOS switch. A squarer with a keeper detects the crossing near half the supply. The ramp
+started by yb sets a NAND latch and the ramp started by y resets it, so both output edges carry the
+same delay, and each crossing also forces the other latch node so that delayed and delayedb switch
+together. The step is C·V/I, where C scales with cscale, I with 1/rscale and the threshold with vdd
+as the I·R set point does, so the code-dependent delay follows R·C over the corners. A small latch
+per side keeps a ramp armed until the output latch holds its edge, so a lone bit keeps charging after
+its input returns. A 1 fF capacitor on each starved node gives every code the same head start.
+
+.. list-table:: tx_dly ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - y, yb
+     - in
+     - CMOS drive from ``tx_sel``
+   * - code0 … code4
+     - in
+     - delay code, CMOS levels, code4 is the most significant bit
+   * - vbp
+     - in
+     - cell source bias from ``tx_bias`` (16 fins of gate per instance)
+   * - delayed, delayedb
+     - out
+     - CMOS drive to the cell's y and yb
+   * - vdd, vss
+     - supply
+     -
+
+The testbench (``tclsh benches/txdly.tcl CORNER``) drives a ``tx_sel`` through 100 Ω with 10 ps edges
+and loads the block with a ``tx_cell`` on line 1 of a bundle stand-in (``term70`` and ``pad_esd`` on
+every pad, ``rx_termnet``, floors and vbp from a ``tx_bias``). A second cell, driven by its own select
+without a delay, serves as the reference. Every code runs a pattern of 14 bits that contains a lone
+one and a lone zero. The delay of a code is the mean of three rises and three falls, from the block's
+input crossing to the line current's midpoint. The drift is the change of the code nearest 12 ps at
+tt (code 13), against a tt run in the same bench.
+
+.. list-table:: Launch delay at each corner (schematic, ``tclsh benches/txdly.tcl CORNER``)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - largest step (ps)
+     - 1.00
+     - 1.02
+     - 1.02
+     - 0.95
+   * - range, code 31 less code 0 (ps)
+     - 28.0
+     - 24.2
+     - 26.3
+     - 27.0
+   * - delay at code 0, input to line current (ps)
+     - 72.4
+     - 97.8
+     - 90.9
+     - 58.1
+   * - code 13 above code 0 (ps)
+     - 11.83
+     - 11.40
+     - 11.76
+     - 11.44
+   * - drift of code 13 against tt (ps)
+     - 0
+     - −0.44
+     - −0.07
+     - −0.39
+   * - 10-90 % rise / fall at the cell's driver inputs (ps)
+     - 11.1 / 13.4
+     - 16.6 / 18.8
+     - 13.5 / 16.1
+     - 8.8 / 10.9
+   * - pad edge, 20-80 %, with the reference cell's (ps)
+     - 9.7 (9.7)
+     - 13.3 (13.2)
+     - 10.7 (10.7)
+     - 8.7 (8.7)
+   * - power, 8 Gb/s alternating / 8 GHz tone (mW)
+     - 0.071 / 0.142
+     - 0.068 / 0.136
+     - 0.066 / 0.132
+     - 0.076 / 0.152
+   * - lowest starved source Vsd at the crossing (mV)
+     - 231
+     - 156
+     - 160
+     - 300
+
+The crossings (``tclsh benches/txdly.tcl ss_cold vdd=0.735`` and so on, run once outside CI) keep the
+step within 0.98 ps, the range at 25.9 ps or more and the drift within 0.78 ps. Against a cell driven
+by its select alone, the block adds 47 ps at code 0 at tt (39 to 62 ps over the corners), common to
+clock and data. The pad edge at the slow corners comes from the cell and the pad, not from the block.
+At ss_hot a lone bit at the highest codes arrives early (10 to 18 ps at code 31, about 1 ps of the
+block's own at code 13), so trained codes are kept low.
+
 Timing and edges
 ~~~~~~~~~~~~~~~~
 

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who worked concrete
 cases through it (R1 to R12). A second reading of the plan against the specification added C1 to C4,
-and the revision after the first lane was reviewed once more (R13 to R17). R28 was found in a
-fresh-clone CI run at the review of the corners.
+and the revision after the first lane was reviewed once more (R13 to R17). R18 to R27 come from the
+review of the corners and its revision, and R28 was found in a fresh-clone CI run at that review.
 Each row gives the failing case, its severity, the fix and the test or run that covers it. A row whose
 cover is not built yet says so, and its part stands in ``signoff/pending``.
 
@@ -212,6 +212,76 @@ Revision after the first lane
        signoff run, within the 1,500 CPU-s budget (1,549 to 1,636 CPU-s in an earlier run under a
        heavier load). ``benches/tx.tcl`` at all four corners finds every operating point by Newton
        and shows the cells, floors and bias within 1 % from the first clock period of traffic.
+   * - R18
+     - With one cell current for every bit, mode k launches into Zk ∥ 70 Ω, so t2 gets 10.4 mV a line
+       against t0's 24 mV, and bit 2's decoded pad eye is 25.5 mV (21.3 mV at rscale 1.2, model).
+     - blocks the eye rows and the PRBS rows at ss_hot and ff_cold
+     - Each bit's cells carry their own IU_k (0.30, 0.525, 0.75 and 0.525 mA at tt, as whole fingers of
+       one replica unit), with IU0 + IU2 = IU1 + IU3.
+     - ``python -m model.transmit`` chooses the weights and prints each bit's pad eye and the line
+       levels. ``benches/tx.tcl`` prints each bit's step on every line at four corners. The lane with
+       these cells (standalone runs, 556 bits a corner) is error-free at tt, ss_cold and ff_cold, with
+       the worst eye at tt 35.5 mV against 12.8 mV before.
+   * - R19
+     - Line 3's 12 ps stub at the RX end is the model's only source of decoded crosstalk (10 to 17 %),
+       and it holds lines 1, 2 and 4 at deskew codes 14 to 16.
+     - blocks the eye rows and misses the crosstalk stretch row
+     - The stub moves to the TX end behind the 70 Ω source, and a per-line launch delay (``tx_dly``)
+       launches lines 1, 2 and 4 later.
+     - ``python -m model.transmit`` gives both ends. ``benches/txdly.tcl`` gives the launch delay's
+       step, range and drift at four corners. Open: the lane still has the stub at the RX end (see the
+       design failures, "Launch delay in the lane").
+   * - R20
+     - The untracked CMOS clock delay spans 20.9 ps over the corners, and the drift is 18.6 ps
+       against 6 ps.
+     - blocks the drift goal
+     - A delay-locked clock path on the forwarded clock's own period.
+     - Not built yet.
+   * - R21
+     - Under seed 5's mismatch at ff_cold ``rx_c2c`` stops clocking.
+     - blocks the offset rows at ff_cold
+     - The squaring stage coupled and self-biased like the gain stages, or limited like them.
+     - Not built yet (offset bench at ff_cold).
+   * - R22
+     - The gain from a line to bit 2's decoder output spreads 3.0 times over the corners, and the
+       decoder outputs compress at ff_cold.
+     - costs the eye rows at ss_hot and ff_cold
+     - Spread at most 1.6 times, at most 5 % compression, judged after R18 to R21.
+     - Not judged yet (deskew and decoder benches).
+   * - R23
+     - With unequal IU_k a held line with two cells on and two off carries 1.88 mA against the
+       traffic mean of 2.35 mA, 22.5 mV below ref, which bit 0 sums to beyond the trim.
+     - blocks the PRBS rows through OFFSET_CAL
+     - Held lines keep bits 0 and 2 on and bits 1 and 3 off, and the offset bench takes its quiet lines
+       from the transmitter's held current.
+     - ``benches/tx.tcl`` compares the quiet and held levels with the traffic mean at four corners:
+       within 0.13 mV statically, but 0.29 to 3.2 mV under traffic against 0.2 mV, because a switching
+       cell loses current while its pair changes over (listed as open). ``benches/offset.tcl`` drives
+       its lines at the held level from the cells' own fingers.
+   * - R24
+     - The phase slicer samples its own clock tone, so its offset and phase are one observable.
+     - breaks the lock budget
+     - AC-coupled phase slicer inputs with a switch that ties them during OFFSET_CAL.
+     - Not built yet.
+   * - R25
+     - A reset to the greatest delay can stick, and a starved gain stage can stop the clock.
+     - blocks lock at ss_hot
+     - Reset to the least delay, starved stages after the squaring stage, coarse then fine acquisition.
+     - Not built yet.
+   * - R26
+     - The CML residual, the lock error and a clock launch delay at a fixed middle code overrun the
+       4 ps drift budget.
+     - costs the drift row
+     - The clock line's launch delay at the mean of the trained data codes, and the drift bench with
+       the transmitter.
+     - Not built yet: the launch delay is not in the bundle.
+   * - R27
+     - A locking clock-path run before every lane corner, 20 launch delay instances and 16 seeds locked
+       from reset take the lane and CI past their aims.
+     - costs the CI aim
+     - Lock once per corner, seeds and lane start from that lock, launch delay units merged per code.
+     - Not built yet. The launch delay's units are merged per code bit, but the block has 64 devices,
+       so 20 instances add about 1,280 devices to the lane, not 13 %.
    * - R28
      - The receiver bundle's operating point fails Newton at ss_hot (NaN in the trim DACs' nodes), and
        its held-transient fallback was capped at 120 CPU-s. Under CI's load the cap was reached, so
