@@ -909,8 +909,9 @@ Decoder and main cursor
 
 The decoder bench drives four line buffers and the four decoders with the lane's wiring, at deskew
 codes 14, 14, 4 and 14. The pulses run through the channel model's SPICE ladder with the transmitter's
-currents behind 70 Ω, the modal termination and the pads. A pulse is one bit of one mode against all
-bits low, and its cursor is half its peak at the decoder output.
+currents behind 70 Ω (each bit's own IU_k, read from the cells' fingers), the modal termination and the
+pads. A pulse is one bit of one mode against all bits low, and its cursor is half its peak at the
+decoder output. The decoders' gain trims and zeros are still those set for equal cell currents.
 
 .. list-table:: Decoder and cursor (schematic, ``tclsh benches/decoder.tcl CORNER``)
    :header-rows: 1
@@ -936,20 +937,20 @@ bits low, and its cursor is half its peak at the decoder output.
      - −1.7 dB
      - +2.2 dB
    * - main cursor, bits 0 / 1 / 2 / 3 (mV)
-     - 90 / 63 / 54 / 63
-     - 29 / 19 / 16 / 19
-     - 63 / 44 / 39 / 44
-     - 105 / 75 / 65 / 75
+     - 55 / 71 / 87 / 71
+     - 18 / 22 / 26 / 22
+     - 39 / 51 / 64 / 51
+     - 65 / 83 / 102 / 83
    * - post-cursor on bit 2 (mV)
-     - 12.5
-     - 4.1
-     - 10.3
-     - 11.2
+     - 19.8
+     - 6.6
+     - 16.0
+     - 16.3
    * - largest crosstalk, bits 0 / 1 / 2 / 3 (%)
-     - 6 / 25 / 30 / 25
-     - 3 / 30 / 24 / 30
-     - 5 / 28 / 29 / 29
-     - 14 / 52 / 69 / 52
+     - 17 / 17 / 17 / 17
+     - 10 / 16 / 17 / 16
+     - 14 / 16 / 17 / 17
+     - 29 / 33 / 33 / 33
    * - bit 2 output noise, 10 MHz to 20 GHz (mV rms)
      - 4.05
      - 2.41
@@ -961,9 +962,11 @@ bits low, and its cursor is half its peak at the decoder output.
      - 6.32
      - 4.73
 
-The cursor misses its 70 mV budget at the slow corners and the noise misses 1.2 mV at ss_hot. About
-half of the crosstalk is large-signal and the rest comes from line 3's extra length (see the design
-failures).
+With each bit's own cell current, bit 2's cursor rose from 54, 16, 39 and 65 mV to 87, 26, 64 and
+102 mV at tt, ss_hot, ss_cold and ff_cold, and the largest crosstalk fell from 30 % to 17 % at tt and
+from 69 % to 33 % at ff_cold. The cursor still misses its 70 mV budget at the slow corners, most of
+all at ss_hot, and the noise misses 1.2 mV. Part of the crosstalk is large-signal and the rest comes
+from line 3's extra length at the RX end (see the design failures).
 
 A decoder that sums currents instead of voltages was compared with these cells. There the line
 buffer ends in a PMOS diode, each decoder copies it with unity PMOS mirrors whose drains carry the
