@@ -975,7 +975,7 @@ under the common-mode loop. It removes the decoder pairs' headroom limit and low
 ff_cold, but it gives less cursor at the slow corners and more errors in the lane, so the decoder
 pairs stay.
 
-.. list-table:: Decoder pairs against current summing (schematic; decoder, deskew and lane benches, the lane on 556 bits; current summing on trial cells)
+.. list-table:: Decoder pairs against current summing, both with equal cell currents (schematic; decoder, deskew and lane benches, the lane on 556 bits; current summing on trial cells)
    :header-rows: 1
 
    * - figure
