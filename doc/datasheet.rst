@@ -2012,12 +2012,12 @@ operating points first, and the lane takes their solutions as nodesets. The rece
 come from its blocks' operating points, solved in rounds from the pads and codes to the slicers. The transient starts from the
 lane's solution, with the trapezoidal rule and a 2 ps largest step.
 
-Every lane corner below comes from one CI run of ``signoff run signoff/amamode.toml`` (bench lane),
-which runs the four corners and the two doubled-load rows beside the other benches, eight ngspice runs
-at a time. Each compares 139 decisions on each decoded bit (138 where the latency is one UI longer).
-A run of 556 bits shows whether the lane works, not its error rate.
+Every lane corner below comes from a standalone run of ``tclsh benches/lane.tcl CORNER`` on this
+tree, with up to eight ngspice runs on the machine at a time. Each bit's cells carry their own
+current, and line 3's extra length sits at the RX end. Each run compares 139 decisions on each
+decoded bit. A run of 556 bits shows whether the lane works, not its error rate.
 
-.. list-table:: The lane per corner (schematic, ``signoff run signoff/amamode.toml``, bench lane)
+.. list-table:: The lane per corner (schematic, ``tclsh benches/lane.tcl CORNER``)
    :header-rows: 1
 
    * - corner
@@ -2030,74 +2030,51 @@ A run of 556 bits shows whether the lane works, not its error rate.
      - CPU-s per UI / whole bench
    * - tt
      - 0 / 556
-     - 12.8 mV
-     - 0.35 UI
-     - 86.6 / 58.9 / 12.8 / 54.7
+     - 35.5 mV
+     - 0.50 UI
+     - 35.5 / 74.1 / 39.8 / 64.4
      - 16, 16, 4, 16; 10
-     - 0.418
-     - 3.53 / 1127
+     - 0.445
+     - 5.63 / 1946
    * - ss_hot
-     - 6 / 556
-     - -0.7 mV
+     - 18 / 556
+     - -12.1 mV
      - 0.00 UI
-     - 3.4 / 8.5 / -0.7 / 6.8
+     - -0.5 / 8.7 / -12.1 / 6.6
      - 15, 15, 4, 15; 0
-     - 0.505
-     - 3.54 / 1185
+     - 0.524
+     - 5.34 / 1857
    * - ss_cold
      - 0 / 556
-     - 7.1 mV
-     - 0.27 UI
-     - 35.4 / 42.5 / 7.1 / 40.0
+     - 7.3 mV
+     - 0.25 UI
+     - 12.0 / 49.8 / 7.3 / 47.4
      - 14, 14, 4, 14; 1
-     - 0.457
-     - 3.50 / 1106
+     - 0.478
+     - 5.38 / 1856
    * - ff_cold
-     - 2 / 556
-     - -9.9 mV
-     - 0.00 UI
-     - 127.2 / 80.7 / -9.9 / 45.6
+     - 0 / 556
+     - 50.0 mV
+     - 0.57 UI
+     - 50.0 / 100.3 / 56.4 / 73.0
      - 18, 17, 4, 17; 14
-     - 0.383
-     - 3.77 / 1191
-   * - ss_hot, wirex 2
-     - 61 / 556
-     - -23.3 mV
-     - 0.00 UI
-     - -23.3 / -12.0 / -16.7 / -12.7
-     - 15, 15, 4, 15; 0
-     - 0.506
-     - 3.53 / 1198
-   * - ss_cold, wirex 2
-     - no decisions read
-     -
-     -
-     -
-     - 14, 14, 4, 14; 15
-     -
-     - 3.29 / 987
+     - 0.412
+     - 5.72 / 1995
+WIREX_DATASHEET
 
-At tt the lane is error-free over 556 bits (row prbs_tt) at 0.418 pJ per decoded bit (TX 17.33 mW,
-RX 9.40 mW with the clock path). Bit 2's eye is the narrowest (12.8 mV, 0.35 UI): its decoded
-crosstalk and intersymbol interference are the largest of the four.
+At tt the lane is error-free over 556 bits (row prbs_tt) at 0.445 pJ per decoded bit (TX 19.05 mW,
+RX 9.41 mW with the clock path). With each bit's own cell current the worst eye at tt rose from
+12.8 mV to 35.5 mV, and ff_cold, which erred on bit 2 with equal currents, is error-free with a
+50 mV eye. At ss_hot the eyes are closed by amplitude: the receive chain's gain at 105 °C leaves the
+cursors near 20 mV (decoder bench), and the clock path sits at centring code 0, the end of its range,
+and still samples 4 to 6 ps after the eye centres of bits 1 and 3. At ss_cold the lane is error-free
+over 556 bits, but bits 0 and 2 open only 12.0 and 7.3 mV, against the 40 mV and 0.5 UI of the eye
+rows. Bit 2's eye centre sits about 9 ps after the sampling instant at tt, ss_cold and ff_cold, because
+the centring takes the four bits' mean centre and bit 2's pulse peaks later than the others.
 
-.. image:: plots/lane_eyes_tt.png
-
-At ss_hot the eyes are closed by amplitude: the receive chain's gain at 105 °C leaves bit 2's main
-cursor near 16 mV (decoder bench). The faster reference loop took bit 0 from 7 errors to 3. The clock
-path sits at centring code 0, the end of its range, and still samples 1.1 to 6.1 ps after the eye
-centres by the block runs, because the centring moves the data lines only earlier. At ss_cold the
-lane is error-free over 556 bits, but bit 2's eye is 7.1 mV high and 0.27 UI wide and bit 0's
-35.4 mV, against the 40 mV and 0.5 UI of the eye rows. At ff_cold bit 2 closes (2 errors) while
-bit 0 opens to 127 mV: the decoded crosstalk reaches 69 % there (decoder bench).
-
-With every wire load doubled (wirex 2) the centring at ss_hot now stays at code 0, nearest the eyes,
-instead of the code 30 half a UI from them that the mean of the wrapped centres chose, and the errors
-fell from 113 to 61. At ss_cold with wirex 2 the slicer bench's sliding edge ended 15.4 ps after ck,
-short of that corner's sampling instant, so the bench gave none and the lane read no decisions. Both
-rows with doubled loads are stretch rows and gate nothing.
-
-The bench's cost under CI's load (CPU-s per UI of the transient, and the whole bench with its block
-runs) is in the table. Every corner took 987 to 1,198 CPU-s, within the 25 CPU-minute (1,500 CPU-s)
-budget, at 3.3 to 3.8 CPU-s per UI. An earlier CI run on the same bench took 1,549 to 1,636 CPU-s
-under a heavier load, so the figure moves with the machine's load by about a third.
+The bench's cost (CPU-s per UI of the transient, and the whole bench with its block runs) is in the
+table. Every corner took 1,856 to 1,995 CPU-s at 5.3 to 5.7 CPU-s per UI with seven to nine ngspice
+runs on the machine, over the 25 CPU-minute (1,500 CPU-s) budget. The last CI run, with equal cell
+currents, took 987 to 1,198 CPU-s at 3.3 to 3.8 CPU-s per UI, and a run at ss_hot on those cells
+under the same load as these took 1,700 CPU-s at 4.7 CPU-s per UI, so the figure moves with the
+machine's load by a third or more.

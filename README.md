@@ -42,18 +42,24 @@ cscale 0.8).
 
 `tclsh benches/lane.tcl CORNER` (schematic) simulates 210 bit times per line and compares every
 decision after 4 ns, 556 decoded bits in all. Its codes come from block runs at the same corner, not
-yet from the controller trained on the model.
+yet from the controller trained on the model. Each bit's cells carry their own current (0.30, 0.525,
+0.75 and 0.525 mA on t0 to t3), and line 3's extra length sits at the RX end of the channel.
 
-The figures below come from CI's `signoff run` (schematic), which runs the six lanes beside the other benches, eight at a time.
+The figures below come from standalone runs of `tclsh benches/lane.tcl CORNER` on this tree
+(schematic), with up to eight ngspice runs on the machine at a time.
 
 | corner | errors / bits compared | worst eye at the sampling instant | worst eye width | eyes at the sampling instant, bits 0 to 3 (mV) | energy | CPU-s per UI | CPU-s, whole bench |
 |---|---|---|---|---|---|---|---|
-| tt | 0 / 556 | 12.8 mV | 0.35 UI | 86.6 / 58.9 / 12.8 / 54.7 | 0.418 pJ/bit | 3.53 | 1127 |
-| ss_hot | 6 / 556 | -0.7 mV | 0.00 UI | 3.4 / 8.5 / -0.7 / 6.8 | 0.505 pJ/bit | 3.54 | 1185 |
-| ss_cold | 0 / 556 | 7.1 mV | 0.27 UI | 35.4 / 42.5 / 7.1 / 40.0 | 0.457 pJ/bit | 3.50 | 1106 |
-| ff_cold | 2 / 556 | -9.9 mV | 0.00 UI | 127.2 / 80.7 / -9.9 / 45.6 | 0.383 pJ/bit | 3.77 | 1191 |
-| ss_hot, wirex 2 | 61 / 556 | -23.3 mV | 0.00 UI | -23.3 / -12.0 / -16.7 / -12.7 | 0.506 pJ/bit | 3.53 | 1198 |
-| ss_cold, wirex 2 | no decisions read: the slicer bench gave no sampling instant | | | | | 3.29 | 987 |
+| tt | 0 / 556 | 35.5 mV | 0.50 UI | 35.5 / 74.1 / 39.8 / 64.4 | 0.445 pJ/bit | 5.63 | 1946 |
+| ss_hot | 18 / 556 | -12.1 mV | 0.00 UI | -0.5 / 8.7 / -12.1 / 6.6 | 0.524 pJ/bit | 5.34 | 1857 |
+| ss_cold | 0 / 556 | 7.3 mV | 0.25 UI | 12.0 / 49.8 / 7.3 / 47.4 | 0.478 pJ/bit | 5.38 | 1856 |
+| ff_cold | 0 / 556 | 50.0 mV | 0.57 UI | 50.0 / 100.3 / 56.4 / 73.0 | 0.412 pJ/bit | 5.72 | 1995 |
+WIREX_ROWS
+
+With equal cell currents the worst eye was 12.8 mV at tt, and the lane erred at ff_cold (2 of 556)
+and at ss_hot (6 of 556). A trial with the launch delay in the transmitter and line 3's extra length
+at the TX end gave 64.2 mV at tt and 3 errors at ss_hot, but at too high a cost per run to enter CI
+yet (design failures, "Launch delay in the lane").
 
 The datasheet's lane section gives the codes and the causes.
 
@@ -67,7 +73,9 @@ the noise and jitter they assume.
 |---|---|---|---|---|---|---|
 | deskew step (ps) | 1.44 | 1.64 | 1.66 | 1.22 | `deskew_step` ≤ 2.0, met | `benches/deskew.tcl` under CI's `signoff run` |
 | deskew range (ps) | 34.2 | 37.0 | 39.3 | 29.5 | `deskew_range` ≥ 24, met | `benches/deskew.tcl` under CI's `signoff run` |
-| clock line mean less data mean (mV) | −0.17 | −0.62 | −0.42 | +0.01 | `clock_mean_match` ±1, met | `benches/tx.tcl` |
+| clock line mean less data mean (mV) | +0.35 | −0.06 | +0.34 | +0.28 | `clock_mean_match` ±1, met | `benches/tx.tcl` |
+| quiet line less traffic mean, worst line (mV) | +0.43 | +1.35 | +0.66 | +0.34 | budget 0.2, pending | `benches/tx.tcl` |
+| launch delay step / range (ps) | 1.00 / 28.0 | 1.02 / 24.2 | 1.02 / 26.3 | 0.95 / 27.0 | budget 2.0 / 24, met (not in the lane yet) | `benches/txdly.tcl` |
 | clock-to-decoded-data delay, codes trained at tt (ps) | 0.7 | 14.4 | 11.6 | −4.2 | drift ≤ 6 over the corners: 18.6, pending | `benches/drift.tcl` under CI's `signoff run` |
 | worst residual slicer offset after trim, 16 seeds (mV) | 1.97 | 3.14 | 2.66 | at least 19.6 (seed 5: rx_c2c stops; the other 15 seeds within 4.9) | `offset_residual` ≤ 10, pending | `benches/offset.tcl` under CI's `signoff run` |
 
@@ -78,6 +86,9 @@ the noise and jitter they assume.
 | modal impedances | 151.8 Ω (t0), 49.9 Ω (t1, t3), 29.7 Ω (t2) | `python -m model.channel` | model |
 | mean modal loss at 8 GHz, modal delay spread | 4.00 dB (85 % conductor), 1.1 ps | `python -m model.channel` | model |
 | worst echo share, modal termination | 4.9 % (t0, rscale 0.8) | `python -m model.channel` | model |
+| cell currents per bit chosen for the worst pad eye, crosstalk share within 7 % | 0.294 / 0.524 / 0.755 / 0.524 mA | `python -m model.transmit` | model |
+| worst decoded pad eye, rscale 0.8 / 1.0 / 1.2, extra length at the RX end, equal currents | 28.6 / 25.5 / 21.3 mV | `python -m model.transmit` | model |
+| the same, extra length at the TX end with launch delays, chosen currents | 52.7 / 47.3 / 40.3 mV, crosstalk 5.3 to 6.9 % | `python -m model.transmit` | model |
 
 ## Tools
 
@@ -95,7 +106,7 @@ the noise and jitter they assume.
 |---|---|
 | `make lane` | runs the whole transistor lane at tt (about 25 CPU-minutes: block runs, operating point and a 210 UI transient) and prints its figures; `make lane CORNER=ss_hot` picks another corner and `OVERRIDES="vdd=0.735 temp=0"` crosses one |
 | `make test` | runs the tests and then `signoff run` on every configuration in `signoff/`, and prints the pending list |
-| `make blocks` | runs the block benches at `CORNER`: `tx`, `deskew`, `ref`, `refloop` (the reference's loop gain and margins), `decoder`, `slicer`, `topology`, `c2c`, `drift` and `offset` (the last two take several CPU-minutes) |
+| `make blocks` | runs the block benches at `CORNER`: `tx`, `txdly` (the launch delay), `deskew`, `ref`, `refloop` (the reference's loop gain and margins), `decoder`, `slicer`, `topology`, `c2c`, `drift` and `offset` (the last two take several CPU-minutes) |
 | `make channel` | writes the channel ladder `channel/channel.sp` again from the model |
 | `make plots` | writes the channel-loss and model-eye plots in `doc/plots` |
 
