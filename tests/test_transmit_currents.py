@@ -50,27 +50,19 @@ def test_line_current_known_answers(tmp_path):
     assert one == pytest.approx([0.5e-3 + 2 * 4e-3, 0.5e-3 + 2 * 6e-3 + 2 * 3e-3])
 
 
-def test_unequal_fingers_on_a_bit_fail(tmp_path):
-    print("checking that a bit with unequal fingers on its lines fails")
+@pytest.mark.parametrize("old, new, message", [
+    ("Xcell32 y32 y32b l3 vss vbp vdd vss tx_cell fingers=30",
+     "Xcell32 y32 y32b l3 vss vbp vdd vss tx_cell fingers=31", "bit 2's cells different fingers"),
+    ("Xcell10 y10 y10b l1 vss vbp vdd vss tx_cell fingers=12 drive=11",
+     "Xcell10 y10 y10b l1 vss vbp vdd vss tx_cell", "line 1, bit 0"),
+])
+def test_garbled_fingers_fail(tmp_path, old, new, message):
+    print(f"checking that a garbled bundle fails with: {message}")
     (tmp_path / "cells" / "levels").mkdir(parents=True)
     bundle = (ROOT / "cells" / "levels" / "tx_bundle.sp").read_text()
-    (tmp_path / "cells" / "levels" / "tx_bundle.sp").write_text(
-        bundle.replace("Xcell32 y32 y32b l3 vss vbp vdd vss tx_cell fingers=30",
-                       "Xcell32 y32 y32b l3 vss vbp vdd vss tx_cell fingers=31"))
+    assert old in bundle
+    (tmp_path / "cells" / "levels" / "tx_bundle.sp").write_text(bundle.replace(old, new))
     shutil.copy(ROOT / "cells" / "tx_bias.sp", tmp_path / "cells" / "tx_bias.sp")
     result = tcl(tmp_path, "transmit::currents", tmp_path)
     assert result.returncode != 0
-    assert "bit 2's cells different fingers" in result.stderr
-
-
-def test_missing_fingers_fail(tmp_path):
-    print("checking that a cell without its fingers fails")
-    (tmp_path / "cells" / "levels").mkdir(parents=True)
-    bundle = (ROOT / "cells" / "levels" / "tx_bundle.sp").read_text()
-    (tmp_path / "cells" / "levels" / "tx_bundle.sp").write_text(
-        bundle.replace("Xcell10 y10 y10b l1 vss vbp vdd vss tx_cell fingers=12 drive=11",
-                       "Xcell10 y10 y10b l1 vss vbp vdd vss tx_cell"))
-    shutil.copy(ROOT / "cells" / "tx_bias.sp", tmp_path / "cells" / "tx_bias.sp")
-    result = tcl(tmp_path, "transmit::currents", tmp_path)
-    assert result.returncode != 0
-    assert "line 1, bit 0" in result.stderr
+    assert message in result.stderr

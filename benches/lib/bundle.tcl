@@ -11,27 +11,10 @@ namespace eval bundle {
     variable supplies {vdd vss}
 }
 
-# Words of a SPICE file's lines, comments dropped and continuations joined
-proc bundle::lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim [lindex [split $line \$] 0]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # Ports of every subcircuit in a text
 proc bundle::ports {text} {
     set ports {}
-    foreach line [lines $text] {
+    foreach line [nodeset::lines $text] {
         set words [string tolower $line]
         if {[lindex $words 0] eq ".subckt"} {
             set names {}
@@ -63,7 +46,7 @@ proc bundle::cell_text {} {
 proc bundle::read {text cell} {
     set inside 0
     set instances {}
-    foreach line [lines $text] {
+    foreach line [nodeset::lines $text] {
         set words [string tolower $line]
         if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
             set inside 1

@@ -24,28 +24,29 @@ proc nodeset::expand {path {depth 0}} {
     return $result
 }
 
+# Lines of a SPICE text, comments dropped and continuations joined
+proc nodeset::lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line \$] 0]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # Subcircuits of some SPICE files: ports, transistors and instances of each
 proc nodeset::read {paths} {
     set cells [dict create]
     foreach path $paths {
-        set text [expand $path]
-
-        # join continuation lines and drop comments
-        set lines {}
-        foreach line [split $text \n] {
-            set line [string trim [lindex [split $line \$] 0]]
-            if {$line eq "" || [string index $line 0] eq "*"} {
-                continue
-            }
-            if {[string index $line 0] eq "+" && [llength $lines]} {
-                lset lines end "[lindex $lines end] [string range $line 1 end]"
-            } else {
-                lappend lines $line
-            }
-        }
-
         set name ""
-        foreach line $lines {
+        foreach line [lines [expand $path]] {
             set words [string tolower $line]
             set first [lindex $words 0]
             if {$first eq ".subckt"} {
