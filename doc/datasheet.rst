@@ -2060,7 +2060,22 @@ decoded bit. A run of 556 bits shows whether the lane works, not its error rate.
      - 18, 17, 4, 17; 14
      - 0.412
      - 5.72 / 1995
-WIREX_DATASHEET
+   * - ss_hot, wirex 2
+     - 69 / 556
+     - -83.6 mV
+     - 0.00 UI
+     - -18.4 / -38.4 / -83.6 / -37.2
+     - 15, 15, 4, 15; 0
+     - 0.523
+     - 4.81 / 1729
+   * - ss_cold, wirex 2
+     - no decisions read
+     -
+     -
+     -
+     - 14, 14, 4, 14; 15
+     -
+     - 5.00 / 1617
 
 At tt the lane is error-free over 556 bits (row prbs_tt) at 0.445 pJ per decoded bit (TX 19.05 mW,
 RX 9.41 mW with the clock path). With each bit's own cell current the worst eye at tt rose from
@@ -2071,6 +2086,11 @@ and still samples 4 to 6 ps after the eye centres of bits 1 and 3. At ss_cold th
 over 556 bits, but bits 0 and 2 open only 12.0 and 7.3 mV, against the 40 mV and 0.5 UI of the eye
 rows. Bit 2's eye centre sits about 9 ps after the sampling instant at tt, ss_cold and ff_cold, because
 the centring takes the four bits' mean centre and bit 2's pulse peaks later than the others.
+
+With every wire load doubled (wirex 2) the eyes at ss_hot close on every bit (69 errors in 556 bits,
+61 with equal currents). At ss_cold with wirex 2 the slicer bench's sliding edge still ends short of
+that corner's sampling instant, so the bench gives none and the lane reads no decisions. Both rows
+with doubled loads are stretch rows and gate nothing.
 
 The bench's cost (CPU-s per UI of the transient, and the whole bench with its block runs) is in the
 table. Every corner took 1,856 to 1,995 CPU-s at 5.3 to 5.7 CPU-s per UI with seven to nine ngspice

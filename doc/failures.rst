@@ -930,12 +930,13 @@ Launch delay in the lane
    its TX breakout (``python -m model.ladder --stub tx``) and the lane taking its launch codes from
    the launch delay bench at its own corner (the latest line at code 2, the clock line at the data
    lines' mean code), the lane made 0 errors in 556 bits at tt with a worst eye of 64.2 mV and 0.55 UI
-   (35.5 mV with the extra length at the RX end), and 3 errors in 556 bits at ss_hot against 18, with
-   bits 1 and 3 at 14 to 15 mV (``tclsh benches/lane.tcl CORNER`` on that tree, schematic). The
+   (35.5 mV with the extra length at the RX end), 0 errors at ss_cold with a worst eye of 25.5 mV and
+   0.41 UI (7.3 mV), and 3 errors in 556 bits at ss_hot against 18, with bits 1 and 3 at 14 to 15 mV
+   (``tclsh benches/lane.tcl CORNER`` on that tree, schematic; ff_cold was not run to its end). The
    transmitter's operating point then needed logic levels for every launch delay's latches, from a
    switch-level pass with vbp taken low, and ``tx_bias`` solved alone for the bias nodes. Two things
-   kept it out. Its cost: 20 instances of 64 devices add about 1,280 devices, the lane took 9.0 to
-   9.3 CPU-s per UI and 2,740 to 2,810 CPU-s a corner against 5.3 to 5.7 and about 1,900, and the
+   kept it out. Its cost: 20 instances of 64 devices add about 1,280 devices, the lane took 8.2 to
+   9.3 CPU-s per UI and 2,650 to 2,810 CPU-s a corner against 5.3 to 5.7 and about 1,900, and the
    transmitter bench 2,113 CPU-s at ff_cold, past sign-off's 30 minutes a run. And its timing: the
    clock line at the data lines' mean code launches about 9 ps after the aligned data, so at ss_hot
    the sampling instant landed 9.8 to 10.9 ps after the eye centres with the centring at code 0.

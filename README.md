@@ -54,12 +54,13 @@ The figures below come from standalone runs of `tclsh benches/lane.tcl CORNER` o
 | ss_hot | 18 / 556 | -12.1 mV | 0.00 UI | -0.5 / 8.7 / -12.1 / 6.6 | 0.524 pJ/bit | 5.34 | 1857 |
 | ss_cold | 0 / 556 | 7.3 mV | 0.25 UI | 12.0 / 49.8 / 7.3 / 47.4 | 0.478 pJ/bit | 5.38 | 1856 |
 | ff_cold | 0 / 556 | 50.0 mV | 0.57 UI | 50.0 / 100.3 / 56.4 / 73.0 | 0.412 pJ/bit | 5.72 | 1995 |
-WIREX_ROWS
+| ss_hot, wirex 2 | 69 / 556 | -83.6 mV | 0.00 UI | -18.4 / -38.4 / -83.6 / -37.2 | 0.523 pJ/bit | 4.81 | 1729 |
+| ss_cold, wirex 2 | no decisions read: the slicer bench gave no sampling instant | | | | | 5.00 | 1617 |
 
 With equal cell currents the worst eye was 12.8 mV at tt, and the lane erred at ff_cold (2 of 556)
 and at ss_hot (6 of 556). A trial with the launch delay in the transmitter and line 3's extra length
-at the TX end gave 64.2 mV at tt and 3 errors at ss_hot, but at too high a cost per run to enter CI
-yet (design failures, "Launch delay in the lane").
+at the TX end gave 64.2 mV at tt, 25.5 mV at ss_cold and 3 errors at ss_hot, but at too high a cost
+per run to enter CI yet (design failures, "Launch delay in the lane").
 
 The datasheet's lane section gives the codes and the causes.
 
