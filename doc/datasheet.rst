@@ -1582,10 +1582,10 @@ left, which is why OFFSET_CAL runs again after CENTRE.
      - ff_cold
    * - largest residual, ``offset.residual_mv`` (mV)
      - 10
-     - 1.97
-     - 3.14
-     - 2.66
-     - at least 19.60
+     - 2.00
+     - 2.49
+     - 2.53
+     - at least 19.57
    * - residuals beyond the measuring ramp (of 128)
      - 0
      - 0
@@ -1668,10 +1668,10 @@ left, which is why OFFSET_CAL runs again after CENTRE.
 
 
 
-The trim leaves at most 1.97, 3.14 and 2.66 mV at tt, ss_hot and ss_cold, and no search there ends at
-a range end. At ff_cold, seed 5 stops ``rx_c2c``: after about 0.5 ns ``ck`` and ``ckb`` both sit near
+With the quiet lines at the transmitter's held level and each bit's own cell current, the trim leaves
+at most 2.00, 2.49 and 2.53 mV at tt, ss_hot and ss_cold, and no search there ends at a range end. At ff_cold, seed 5 stops ``rx_c2c``: after about 0.5 ns ``ck`` and ``ckb`` both sit near
 0.69 V, so every slicer's search on that seed ends beside a binary boundary and all eight residuals lie
-beyond the measuring ramp (at least 9.6 to 19.6 mV). The other 15 seeds at ff_cold stay within 4.9 mV.
+beyond the measuring ramp (at least 10.7 to 19.6 mV).
 The converter's second gain stage is self-biased at a trip point that its current limits set, while
 the squaring stage behind it is DC-coupled and unlimited, so this seed's mismatch moved the two trip
 points apart by more than the limited swing (see the design failures). The ff_cold σ column takes
@@ -2012,12 +2012,13 @@ operating points first, and the lane takes their solutions as nodesets. The rece
 come from its blocks' operating points, solved in rounds from the pads and codes to the slicers. The transient starts from the
 lane's solution, with the trapezoidal rule and a 2 ps largest step.
 
-Every lane corner below comes from a standalone run of ``tclsh benches/lane.tcl CORNER`` on this
-tree, with up to eight ngspice runs on the machine at a time. Each bit's cells carry their own
-current, and line 3's extra length sits at the RX end. Each run compares 139 decisions on each
+Every lane corner below comes from one CI run of ``signoff run signoff/amamode.toml`` (bench lane),
+which runs the four corners and the two doubled-load rows beside the other benches, eight ngspice runs
+at a time. Standalone runs on the same tree gave the same errors and eyes. Each bit's cells carry
+their own current, and line 3's extra length sits at the RX end. Each run compares 139 decisions on each
 decoded bit. A run of 556 bits shows whether the lane works, not its error rate.
 
-.. list-table:: The lane per corner (schematic, ``tclsh benches/lane.tcl CORNER``)
+.. list-table:: The lane per corner (schematic, ``signoff run signoff/amamode.toml``, bench lane)
    :header-rows: 1
 
    * - corner
@@ -2035,7 +2036,7 @@ decoded bit. A run of 556 bits shows whether the lane works, not its error rate.
      - 35.5 / 74.1 / 39.8 / 64.4
      - 16, 16, 4, 16; 10
      - 0.445
-     - 5.63 / 1946
+     - 5.49 / 1973
    * - ss_hot
      - 18 / 556
      - -12.1 mV
@@ -2043,7 +2044,7 @@ decoded bit. A run of 556 bits shows whether the lane works, not its error rate.
      - -0.5 / 8.7 / -12.1 / 6.6
      - 15, 15, 4, 15; 0
      - 0.524
-     - 5.34 / 1857
+     - 5.12 / 1862
    * - ss_cold
      - 0 / 556
      - 7.3 mV
@@ -2051,7 +2052,7 @@ decoded bit. A run of 556 bits shows whether the lane works, not its error rate.
      - 12.0 / 49.8 / 7.3 / 47.4
      - 14, 14, 4, 14; 1
      - 0.478
-     - 5.38 / 1856
+     - 5.28 / 1913
    * - ff_cold
      - 0 / 556
      - 50.0 mV
@@ -2059,15 +2060,15 @@ decoded bit. A run of 556 bits shows whether the lane works, not its error rate.
      - 50.0 / 100.3 / 56.4 / 73.0
      - 18, 17, 4, 17; 14
      - 0.412
-     - 5.72 / 1995
+     - 5.72 / 2081
    * - ss_hot, wirex 2
-     - 69 / 556
+     - 69 / 552
      - -83.6 mV
      - 0.00 UI
      - -18.4 / -38.4 / -83.6 / -37.2
      - 15, 15, 4, 15; 0
      - 0.523
-     - 4.81 / 1729
+     - 5.03 / 1861
    * - ss_cold, wirex 2
      - no decisions read
      -
@@ -2075,7 +2076,7 @@ decoded bit. A run of 556 bits shows whether the lane works, not its error rate.
      -
      - 14, 14, 4, 14; 15
      -
-     - 5.00 / 1617
+     - 5.31 / 1749
 
 At tt the lane is error-free over 556 bits (row prbs_tt) at 0.445 pJ per decoded bit (TX 19.05 mW,
 RX 9.41 mW with the clock path). With each bit's own cell current the worst eye at tt rose from
@@ -2088,13 +2089,13 @@ rows. Bit 2's eye centre sits about 9 ps after the sampling instant at tt, ss_co
 the centring takes the four bits' mean centre and bit 2's pulse peaks later than the others.
 
 With every wire load doubled (wirex 2) the eyes at ss_hot close on every bit (69 errors in 556 bits,
-61 with equal currents). At ss_cold with wirex 2 the slicer bench's sliding edge still ends short of
+61 with equal currents, 552 bits compared). At ss_cold with wirex 2 the slicer bench's sliding edge still ends short of
 that corner's sampling instant, so the bench gives none and the lane reads no decisions. Both rows
 with doubled loads are stretch rows and gate nothing.
 
 The bench's cost (CPU-s per UI of the transient, and the whole bench with its block runs) is in the
-table. Every corner took 1,856 to 1,995 CPU-s at 5.3 to 5.7 CPU-s per UI with seven to nine ngspice
-runs on the machine, over the 25 CPU-minute (1,500 CPU-s) budget. The last CI run, with equal cell
+table. Every corner took 1,749 to 2,081 CPU-s at 5.0 to 5.7 CPU-s per UI under CI's load, over the
+25 CPU-minute (1,500 CPU-s) budget. The last CI run, with equal cell
 currents, took 987 to 1,198 CPU-s at 3.3 to 3.8 CPU-s per UI, and a run at ss_hot on those cells
 under the same load as these took 1,700 CPU-s at 4.7 CPU-s per UI, so the figure moves with the
 machine's load by a third or more.

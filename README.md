@@ -45,17 +45,18 @@ decision after 4 ns, 556 decoded bits in all. Its codes come from block runs at 
 yet from the controller trained on the model. Each bit's cells carry their own current (0.30, 0.525,
 0.75 and 0.525 mA on t0 to t3), and line 3's extra length sits at the RX end of the channel.
 
-The figures below come from standalone runs of `tclsh benches/lane.tcl CORNER` on this tree
-(schematic), with up to eight ngspice runs on the machine at a time.
+The figures below come from CI's `signoff run` (schematic), which runs the six lanes beside the other
+benches, eight at a time. Standalone runs of `tclsh benches/lane.tcl CORNER` on the same tree gave
+the same errors and eyes.
 
 | corner | errors / bits compared | worst eye at the sampling instant | worst eye width | eyes at the sampling instant, bits 0 to 3 (mV) | energy | CPU-s per UI | CPU-s, whole bench |
 |---|---|---|---|---|---|---|---|
-| tt | 0 / 556 | 35.5 mV | 0.50 UI | 35.5 / 74.1 / 39.8 / 64.4 | 0.445 pJ/bit | 5.63 | 1946 |
-| ss_hot | 18 / 556 | -12.1 mV | 0.00 UI | -0.5 / 8.7 / -12.1 / 6.6 | 0.524 pJ/bit | 5.34 | 1857 |
-| ss_cold | 0 / 556 | 7.3 mV | 0.25 UI | 12.0 / 49.8 / 7.3 / 47.4 | 0.478 pJ/bit | 5.38 | 1856 |
-| ff_cold | 0 / 556 | 50.0 mV | 0.57 UI | 50.0 / 100.3 / 56.4 / 73.0 | 0.412 pJ/bit | 5.72 | 1995 |
-| ss_hot, wirex 2 | 69 / 556 | -83.6 mV | 0.00 UI | -18.4 / -38.4 / -83.6 / -37.2 | 0.523 pJ/bit | 4.81 | 1729 |
-| ss_cold, wirex 2 | no decisions read: the slicer bench gave no sampling instant | | | | | 5.00 | 1617 |
+| tt | 0 / 556 | 35.5 mV | 0.50 UI | 35.5 / 74.1 / 39.8 / 64.4 | 0.445 pJ/bit | 5.49 | 1973 |
+| ss_hot | 18 / 556 | -12.1 mV | 0.00 UI | -0.5 / 8.7 / -12.1 / 6.6 | 0.524 pJ/bit | 5.12 | 1862 |
+| ss_cold | 0 / 556 | 7.3 mV | 0.25 UI | 12.0 / 49.8 / 7.3 / 47.4 | 0.478 pJ/bit | 5.28 | 1913 |
+| ff_cold | 0 / 556 | 50.0 mV | 0.57 UI | 50.0 / 100.3 / 56.4 / 73.0 | 0.412 pJ/bit | 5.72 | 2081 |
+| ss_hot, wirex 2 | 69 / 552 | -83.6 mV | 0.00 UI | -18.4 / -38.4 / -83.6 / -37.2 | 0.523 pJ/bit | 5.03 | 1861 |
+| ss_cold, wirex 2 | no decisions read: the slicer bench gave no sampling instant | | | | | 5.31 | 1749 |
 
 With equal cell currents the worst eye was 12.8 mV at tt, and the lane erred at ff_cold (2 of 556)
 and at ss_hot (6 of 556). A trial with the launch delay in the transmitter and line 3's extra length
@@ -74,11 +75,11 @@ the noise and jitter they assume.
 |---|---|---|---|---|---|---|
 | deskew step (ps) | 1.44 | 1.64 | 1.66 | 1.22 | `deskew_step` ≤ 2.0, met | `benches/deskew.tcl` under CI's `signoff run` |
 | deskew range (ps) | 34.2 | 37.0 | 39.3 | 29.5 | `deskew_range` ≥ 24, met | `benches/deskew.tcl` under CI's `signoff run` |
-| clock line mean less data mean (mV) | +0.35 | −0.06 | +0.34 | +0.28 | `clock_mean_match` ±1, met | `benches/tx.tcl` |
+| clock line mean less data mean (mV) | +0.35 | −0.06 | +0.34 | +0.28 | `clock_mean_match` ±1, met | `benches/tx.tcl` under CI's `signoff run` |
 | quiet line less traffic mean, worst line (mV) | +0.43 | +1.35 | +0.66 | +0.34 | budget 0.2, pending | `benches/tx.tcl` |
 | launch delay step / range (ps) | 1.00 / 28.0 | 1.02 / 24.2 | 1.02 / 26.3 | 0.95 / 27.0 | budget 2.0 / 24, met (not in the lane yet) | `benches/txdly.tcl` |
 | clock-to-decoded-data delay, codes trained at tt (ps) | 0.7 | 14.4 | 11.6 | −4.2 | drift ≤ 6 over the corners: 18.6, pending | `benches/drift.tcl` under CI's `signoff run` |
-| worst residual slicer offset after trim, 16 seeds (mV) | 1.97 | 3.14 | 2.66 | at least 19.6 (seed 5: rx_c2c stops; the other 15 seeds within 4.9) | `offset_residual` ≤ 10, pending | `benches/offset.tcl` under CI's `signoff run` |
+| worst residual slicer offset after trim, 16 seeds (mV) | 2.00 | 2.49 | 2.53 | at least 19.6 (seed 5: rx_c2c stops) | `offset_residual` ≤ 10, pending | `benches/offset.tcl` under CI's `signoff run` |
 
 ### Model
 
@@ -118,9 +119,10 @@ simulates. Each run writes into its own folder under `build/runs/BENCH/`, named 
 `.ci/run` installs what the tests use, creates the Python environment, calls `make test` and prints its
 wall time. CI runs every bench at all four corners in parallel under `signoff`: six lane runs (four
 corners and the two doubled-load rows), four offset and drift runs, and the short benches. The last
-whole CI run took 3,306 s of wall time, over the 30-minute aim and within the 120-minute limit. The
-offset bench sets that time: it runs its 16 seeds at every corner (1,580 to 2,050 CPU-s a corner, one
-job each), and its ss_cold and ff_cold runs started only once the lanes had finished.
+whole CI run took 5,243 s of wall time, over the 30-minute aim and within the 120-minute limit. The
+offset bench sets that time: it runs its 16 seeds at every corner (2,670 to 2,890 CPU-s a corner, one
+job each), and its ss_cold and ff_cold runs started only once the lanes (1,749 to 2,081 CPU-s each)
+had finished.
 
 ## Sign-off
 
