@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from tx_settling import period_averages  # noqa: E402
+from tx_settling import named_vector, period_averages  # noqa: E402
 from model import measure  # noqa: E402
 
 
@@ -92,15 +92,11 @@ def main(argv=None):
 
     # fit and average each line
     for entry in arguments.line:
-        name, _, vector = entry.partition("=")
-        if not name or not vector:
-            raise SystemExit(f"tx_levels: '{entry}' is not NAME=VECTOR")
-        if vector not in waves:
-            raise SystemExit(f"tx_levels: no vector {vector} in {arguments.waves}")
+        name, values = named_vector(entry, waves, arguments.waves, "tx_levels")
         try:
-            level, steps, residual = fit_steps(time, waves[vector], streams, arguments.first_edge,
+            level, steps, residual = fit_steps(time, values, streams, arguments.first_edge,
                                                arguments.unit, arguments.delay, arguments.skip, arguments.count)
-            mean = balanced_mean(time, waves[vector], streams, steps, arguments.first_edge,
+            mean = balanced_mean(time, values, streams, steps, arguments.first_edge,
                                  arguments.unit, arguments.delay, arguments.skip, arguments.count)
         except ValueError as error:
             raise SystemExit(f"tx_levels: {name}: {error}")

@@ -76,6 +76,16 @@ def settling(averages, period, skip, window, tolerance):
     return {"final": final, "settle": settle, "change": change, "spread": spread}
 
 
+def named_vector(entry, waves, path, prog):
+    """Name and values of a NAME=VECTOR argument; a garbled entry or a missing vector ends the script."""
+    name, _, vector = entry.partition("=")
+    if not name or not vector:
+        raise SystemExit(f"{prog}: '{entry}' is not NAME=VECTOR")
+    if vector not in waves:
+        raise SystemExit(f"{prog}: no vector {vector} in {path}")
+    return name, waves[vector]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waves", help="wrdata file with a header: time, then each current")
@@ -96,12 +106,8 @@ def main(argv=None):
     print(f"tx_settling: {time.size} points, {skip} periods skipped, {window} counted", flush=True)
 
     for entry in arguments.current:
-        name, _, vector = entry.partition("=")
-        if not name or not vector:
-            raise SystemExit(f"tx_settling: '{entry}' is not NAME=VECTOR")
-        if vector not in waves:
-            raise SystemExit(f"tx_settling: no vector {vector} in {arguments.waves}")
-        averages = period_averages(time, waves[vector], arguments.start, PERIOD, skip + window)
+        name, values = named_vector(entry, waves, arguments.waves, "tx_settling")
+        averages = period_averages(time, values, arguments.start, PERIOD, skip + window)
         figures = settling(averages, PERIOD, skip, window, arguments.tolerance)
         print(f"{name}_ma = {figures['final'] * 1e3:.6g}")
         print(f"{name}_mw = {figures['final'] * arguments.vdd * 1e3:.6g}")
