@@ -149,3 +149,53 @@ def test_decoder_settings_follow_the_bundle():
         assert {word.split("=")[0] for word in item.split()} == {"rshunt", "rdeg", "cdeg"}
     assert settings[1] == settings[3]
     assert settings[2] != settings[0]
+
+
+def schedule(codes, vdd=0.7, first=1.2e-9, dwell=0.8e-9, wait=0.25e-9):
+    """Each code source's PWL points, parsed from lane::code_schedule."""
+    lines = tcl(f"puts -nonewline [lane::code_schedule {{{codes}}} {vdd} {first} {dwell} {wait}]\n")
+    sources = {}
+    for line in filter(None, lines):
+        name, node, ground, shape = line.split(" ", 3)
+        assert shape.startswith("PWL(") and shape.endswith(")")
+        values = [float(value) for value in shape[4:-1].split()]
+        sources[name] = list(zip(values[0::2], values[1::2]))
+    return sources
+
+
+def level(points, time):
+    """Value of a PWL at a time, straight lines between points."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_code_schedule_steps_each_code_before_its_window():
+    print("checking that each clock code settles before its own window")
+    codes = [0, 8, 16, 24, 31]
+    sources = schedule(" ".join(map(str, codes)))
+    assert sorted(sources) == [f"vcode{bit}" for bit in range(5)]
+    for index, code in enumerate(codes):
+        opens = 1.2e-9 + index * 0.8e-9
+        for time in (opens - 0.2e-9, opens, opens + 0.5e-9):
+            read = sum(1 << bit for bit in range(5) if level(sources[f"vcode{bit}"], time) > 0.35)
+            assert read == code, (code, time)
+    # the step into code 16 lies 0.25 ns before its window, not earlier
+    assert level(sources["vcode4"], 1.2e-9 + 2 * 0.8e-9 - 0.27e-9) == 0.0
+
+
+def test_code_schedule_holds_a_single_code():
+    print("checking a one-code schedule")
+    sources = schedule("21", vdd=0.665)
+    assert [sources[f"vcode{bit}"] for bit in range(5)] == [[(0.0, 0.665)], [(0.0, 0.0)], [(0.0, 0.665)],
+                                                          [(0.0, 0.0)], [(0.0, 0.665)]]
+
+
+@pytest.mark.parametrize("codes", ["", "3 32", "4 x"])
+def test_code_schedule_refuses_a_bad_list(codes):
+    print(f"checking that the schedule '{codes}' is refused")
+    text = "".join(f"source {{{LIBRARY / name}}}\n" for name in ("spice.tcl", "deskew.tcl", "lane.tcl"))
+    script = text + f"if {{[catch {{lane::code_schedule {{{codes}}} 0.7 1e-9 1e-9 1e-10}} message]}} {{puts refused}}\n"
+    result = subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True, timeout=60)
+    assert result.stdout.split() == ["refused"]

@@ -21,10 +21,12 @@ namespace eval lane {
     variable floor_code 4
     # line buffer codes whose delay is simulated; the others are interpolated
     variable measured_codes {0 4 8 12 16 20 24 28 31}
-    # centring codes whose clock path is simulated
-    # rx_c2c's input coupling (50 kOhm, 20 fF) settles for about 1 ns after the tone starts, and its
-    # delay at ss_hot read 20 ps short at 0.2 ns, so each code runs 1.9 ns and is timed over three cycles after 1.2 ns.
+    # centring codes whose clock path is simulated, in one transient
+    # rx_c2c's delay at ss_hot read 20 ps short at 0.2 ns, before its input coupling had settled.
     variable clock_codes {0 8 16 24 31}
+    variable clock_first 1.2e-9
+    variable clock_dwell 0.925e-9
+    variable clock_wait 0.375e-9
     # time step control of the lane transient
     # The trapezoidal rule at a 2 ps largest step follows a 0.5 ps Gear run as closely as Gear at
     # 1 ps does (0.6 mV on the decoded bits, 0.2 ps on the slicer clock), at about half the points.
@@ -559,12 +561,20 @@ Cidle idle 0 {50f*cscale}
 # rx_c2c and its eight slicers as in the lane, because both the load and the tone's swing move
 # rx_c2c's and rx_clkbuf's delays by several ps against a step into a slicer pair. The tone's
 # mean is the operating point's input.
+# rx_c2c's input coupling (50 kOhm, 20 fF) settles for about 1 ns after the tone starts, so the
+# first code is timed from 1.2 ns. The codes then follow in the same transient: a code step only
+# switches deskew units and leaves the coupling settled, and each code is timed over three cycles
+# after three cycles of settling, and the next code steps in once its last ck edge is past.
 proc lane::clock_path {corner folder clock} {
     variable clock_codes
+    variable clock_first
+    variable clock_dwell
+    variable clock_wait
     variable period
     set mean [dict get $clock mean]
     set amplitude [dict get $clock amplitude]
-    set half [expr {[dict get $corner vdd] / 2.0}]
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
     set frequency [expr {1.0 / $period}]
     set body "[spice::header $corner][spice::cells]
 vline drive 0 SIN([expr {2 * $mean}] [expr {2 * $amplitude}] $frequency 0 0 0)
@@ -575,7 +585,7 @@ rclock clockdrive clk {70*rscale}
 Xclockterm clk vdd 0 term70
 vref vddref 0 {vdd}
 Xref clk ref vddref 0 rx_ref
-[deskew::code_sources]
+[code_schedule $clock_codes $vdd $clock_first $clock_dwell $clock_wait]
 vdd vdd 0 {vdd}
 vclkbuf vddclk 0 {vdd}
 Xclk in ref code0 code1 code2 code3 code4 ckp ckn vddclk 0 rx_clkbuf
@@ -591,14 +601,17 @@ vinputb inputn 0 {0.27*vdd - 0.005}
             append body "Xtrim$name 0 0 0 0 0 0 vdd tp$name tn$name vdd 0 rx_trim\n"
         }
     }
+    set stop [expr {$clock_first + [llength $clock_codes] * $clock_dwell}]
     append body ".options rshunt=1e9\n.control\nset noaskquit\noptran 1 1 1 0 1n 0\n"
+    append body "tran 1p [format %.4g $stop]\nlet din = v(in)-v(ref)\nlet dout = v(ckp)-v(ckn)\n"
     set names {}
-    foreach code $clock_codes {
-        append body "[deskew::set_code $corner $code]tran 1p 1.9n\nlet din = v(in)-v(ref)\nlet dout = v(ckp)-v(ckn)\n"
-        append body "meas tran ck_low_c$code min v(ck) from=1.2n to=1.9n\nmeas tran ck_high_c$code max v(ck) from=1.2n to=1.9n\n"
+    foreach code $clock_codes index [lsearch -all $clock_codes *] {
+        set from [format %.4g [expr {$clock_first + $index * $clock_dwell}]]
+        set to [format %.4g [expr {$clock_first + ($index + 1) * $clock_dwell}]]
+        append body "meas tran ck_low_c$code min v(ck) from=$from to=$to\nmeas tran ck_high_c$code max v(ck) from=$from to=$to\n"
         foreach cycle {1 2 3} {
             set tag c${code}_$cycle
-            append body "meas tran tin_$tag when din=0 rise=$cycle td=1.2n\nmeas tran tout_$tag when dout=0 rise=1 td=tin_$tag\n"
+            append body "meas tran tin_$tag when din=0 rise=$cycle td=$from\nmeas tran tout_$tag when dout=0 rise=1 td=tin_$tag\n"
             append body "let buf_$tag = (tout_$tag - tin_$tag)*1e12\necho \"buf_$tag = \$&buf_$tag\"\n"
             append body "if ck_low_c$code < [expr {0.2 * $half}] & ck_high_c$code > [expr {1.8 * $half}]\n"
             append body "meas tran tck_$tag when v(ck)=$half rise=1 td=tout_$tag\n"
@@ -635,6 +648,37 @@ vinputb inputn 0 {0.27*vdd - 0.005}
         dict set result path [interpolate $clock_codes $path]
     }
     return $result
+}
+
+# Code sources that step through a list of codes in one transient
+# Code i holds from first + (i - 1) * dwell - wait on (the first from 0) with 10 ps edges, so it
+# has settled for wait before its window at first + i * dwell opens.
+proc lane::code_schedule {codes vdd first dwell wait} {
+    if {![llength $codes]} {
+        error "no codes to schedule"
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "code '$code' is not a 5-bit code"
+        }
+    }
+    set text ""
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set points ""
+        set previous ""
+        foreach code $codes index [lsearch -all $codes *] {
+            set level [expr {($code >> $bit) & 1 ? $vdd : 0}]
+            if {$previous eq ""} {
+                append points "0 $level"
+            } elseif {$level != $previous} {
+                set change [expr {$first + $index * $dwell - $wait}]
+                append points [format " %.6g %s %.6g %s" $change $previous [expr {$change + 10e-12}] $level]
+            }
+            set previous $level
+        }
+        append text "vcode$bit code$bit 0 PWL($points)\n"
+    }
+    return $text
 }
 
 # Trim code and sampling instant from the slicer bench at the same corner
