@@ -15,10 +15,12 @@ set modes {t0 t1 t2 t3}
 # Cell currents of the transmitter
 set currents [transmit::currents]
 
-# Line level and the deskew codes of a trained bundle: line 3 latest, the others about 12 ps later
+# Line level, the launch delays that bring the lines into the bundle together past line 3's
+# 12 ps of extra length at the TX, and one deskew code for every line of a trained bundle
 set mean 0.111
 set step 0.010
-set codes {14 14 4 14}
+set launch {12e-12 12e-12 0 12e-12}
+set codes {4 4 4 4}
 
 # Bit time and the separation of the four test pulses
 set ui 62.5e-12
@@ -144,15 +146,16 @@ proc output_noise {} {
 # A line carries I0 + sum over bits of IU_k*(1 + T*d), following vdd and 1/rscale as the
 # transmitter's I*R-constant bias makes it.
 proc tx_currents {events stop} {
-    global hadamard modes
+    global hadamard modes launch
     set text ""
-    foreach line {1 2 3 4} {
+    foreach line {1 2 3 4} delay $launch {
         set levels {-1 -1 -1 -1}
         set points "0 [line_current $line $levels]"
         foreach {time bit level} $events {
             set before [line_current $line $levels]
             lset levels $bit $level
             set after [line_current $line $levels]
+            set time [expr {$time + $delay}]
             append points [format " %.4g %s %.4g %s" $time $before [expr {$time + 10e-12}] $after]
         }
         append text "Itx$line 0 t$line pwl($points)\n"

@@ -218,6 +218,8 @@ proc bundle_nodes {modes} {
             }
         }
     }
+    # every launch delay at code 0
+    lappend nodes {*}[lrepeat 25 0]
     lappend nodes l1 l2 l3 l4 lc vdd 0
     return $nodes
 }
@@ -270,9 +272,12 @@ proc start_values {nodes fixed} {
             dict set previous $complement [dict get $fixed $clock]
         }
     }
+    # The launch delays' starved sources conduct at any working vbp, so the logic pass takes vbp
+    # low and the bias run gives its value below.
+    dict set previous xtx.vbp 0
     set loaded [nodeset::solve $devices $previous $analog]
-    set levels [nodeset::solve $devices $fixed $analog $loaded]
-    set values [nodeset::volts $devices $fixed $levels $vdd $threshold_drop]
+    set levels [nodeset::solve $devices [dict merge $fixed {xtx.vbp 0}] $analog $loaded]
+    set values [nodeset::volts $devices [dict merge $fixed {xtx.vbp 0}] $levels $vdd $threshold_drop]
     dict for {node level} $fixed {
         if {$node ni {vdd 0}} {
             dict set values $node [expr {$level * $vdd}]

@@ -6,7 +6,17 @@ source [file join $here lib spice.tcl]
 source [file join $here lib nodeset.tcl]
 source [file join $here lib txdly.tcl]
 
-set corner [spice::arguments $argv]
+# The lane's block run: the delay of a few codes at this corner, no budgets
+set lane_codes {}
+set words {}
+foreach word $argv {
+    if {$word eq "lane"} {
+        set lane_codes {0 2 4 8 10 12 14 16 20 31}
+    } else {
+        lappend words $word
+    }
+}
+set corner [spice::arguments $words]
 set folder [spice::folder txdly $corner]
 set root [file normalize [file join $here ..]]
 puts "txdly: corner [dict get $corner name] ($corner), runs in $folder"
@@ -306,6 +316,17 @@ for {set code 0} {$code < 32} {incr code} {
     lappend all_codes $code
 }
 set reference_codes {0 8 9 10 11 12 13 14 15 16 17 18}
+
+if {[llength $lane_codes]} {
+    if {[catch {delays [sweep $corner lane $lane_codes] $lane_codes} delay]} {
+        puts stderr "txdly: $delay"
+        exit 1
+    }
+    dict for {code value} $delay {
+        spice::figure delay_ps_c$code $value "schematic, input crossing to line current midpoint, mean of 3 rises and 3 falls"
+    }
+    exit 0
+}
 
 if {[catch {
     set values [sweep $corner sweep $all_codes]

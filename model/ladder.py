@@ -13,6 +13,8 @@ LOSS_EVERY = 4
 COUPLING_FLOOR = 0.01
 AGGRESSOR_FLOOR = 0.001
 TARGET = Path(__file__).resolve().parent.parent / "channel" / "channel.sp"
+# The benches include the deck with line 3's extra length in its TX breakout.
+STUB = "tx"
 
 TX_PORTS = ("t1", "t2", "t3", "t4", "tc", "ta1", "ta2", "ta3", "ta4")
 RX_PORTS = ("r1", "r2", "r3", "r4", "rc", "ra1", "ra2", "ra3", "ra4")
@@ -65,7 +67,7 @@ class Writer:
             self.add(f"Cd{name}_{k} d{name}_{k} {node_b} {value(branch)}")
 
 
-def generate(segments=SEGMENTS, stub="rx"):
+def generate(segments=SEGMENTS, stub=STUB):
     channel.stub_end(stub)
     inductance, capacitance = channel.matrices()
     count = len(LABELS)
@@ -139,13 +141,13 @@ def generate(segments=SEGMENTS, stub="rx"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.ladder")
     parser.add_argument("segments", nargs="?", type=int, default=SEGMENTS, help="coupled sections")
-    parser.add_argument("--stub", choices=channel.STUB_ENDS, default="rx", help="end of line 3's extra length")
+    parser.add_argument("--stub", choices=channel.STUB_ENDS, default=STUB, help="end of line 3's extra length")
     parser.add_argument("--output", type=Path, default=None, help=f"deck to write (default {TARGET})")
     arguments = parser.parse_args(argv)
 
-    # Keep the checked-in deck at the RX end, which is what the benches include.
+    # Keep the checked-in deck at the end that the benches are built for.
     target = arguments.output or TARGET
-    if arguments.stub != "rx" and target.resolve() == TARGET:
+    if arguments.stub != STUB and target.resolve() == TARGET:
         parser.error(f"--stub {arguments.stub} needs an --output other than {TARGET}")
 
     text = generate(arguments.segments, arguments.stub)

@@ -208,7 +208,7 @@ def test_ladder_ac_matches_model(tmp_path):
     h_ladder = np.stack([table[:, 1::3] + 1j * table[:, 2::3] for table in tables], axis=2)
 
     print("comparing with the model")
-    h_model = channel.transfer(freqs)[:, :5, :5]
+    h_model = channel.transfer(freqs, stub=ladder.STUB)[:, :5, :5]
     ladder_modes = np.column_stack([decode(h_ladder), h_ladder[:, 4, 4]])
     model_modes = np.column_stack([decode(h_model), h_model[:, 4, 4]])
     ratio = ladder_modes / model_modes
@@ -252,7 +252,7 @@ def test_ladder_pulse_matches_model(tmp_path):
     used = freqs <= 100e9
     probe = freqs[used].copy()
     probe[0] = 1e3
-    h = channel.transfer(probe)[:, :5, :5]
+    h = channel.transfer(probe, stub=ladder.STUB)[:, :5, :5]
     stimulus = np.zeros((used.sum(), 5), dtype=complex)
     for slot, start in enumerate(starts):
         stimulus += trapezoid_spectrum(probe, start)[:, None] * drive[:, slot][None, :]

@@ -60,7 +60,7 @@ def test_tx_end_ladder_moves_the_extra_length():
     print("checking the TX-end ladder")
     text = ladder.generate(stub="tx")
     assert "at its TX end" in text
-    assert ladder.generate() != text
+    assert ladder.generate(stub="rx") != text
     assert " n3_0 n3_1 " in text and " t3 n3_1 " not in text
     assert any(line.startswith("Lx3_") and line.split()[2] == "t3" for line in text.splitlines())
     assert any(line.startswith("L3_43 ") and line.split()[2] == "r3" for line in text.splitlines())
@@ -176,7 +176,7 @@ def test_garbled_stub_and_weights_fail():
     with pytest.raises(ValueError):
         ladder.generate(stub="both")
     with pytest.raises(SystemExit):
-        ladder.main(["--stub", "tx"])
+        ladder.main(["--stub", "rx"])
     with pytest.raises(ValueError):
         transmit.pad_voltages([1e-3, 1e-3, 1e-3])
     with pytest.raises(ValueError):

@@ -19,6 +19,9 @@ namespace eval lane {
     variable settle 4e-9
     # the latest line sits this many codes above code 0, so data can still move earlier
     variable floor_code 4
+    # the latest line launches at this code, and the launch delay codes whose delay is simulated
+    variable launch_floor 2
+    variable launch_codes {0 2 4 8 10 12 14 16 20 31}
     # line buffer codes whose delay is simulated; the others are interpolated
     variable measured_codes {0 4 8 12 16 20 24 28 31}
     # centring codes whose clock path is simulated, in one transient
@@ -112,10 +115,10 @@ proc lane::source {name node shape} {
 }
 
 # Bits of a code as net names tied to the rails
-proc lane::code_nets {value width} {
+proc lane::code_nets {value width {supply vdd_rx}} {
     set nets {}
     for {set bit 0} {$bit < $width} {incr bit} {
-        lappend nets [expr {($value >> $bit) & 1 ? "vdd_rx" : "vss"}]
+        lappend nets [expr {($value >> $bit) & 1 ? $supply : "vss"}]
     }
     return $nets
 }
@@ -173,10 +176,14 @@ proc lane::sources {corner streams} {
     return "$text\n"
 }
 
-# Transmitter in data mode with its line pads and source terminations
-proc lane::transmitter {} {
+# Transmitter in data mode with its line pads and source terminations, launched at its codes
+proc lane::transmitter {codes} {
     set selects [lrepeat 32 vss]
-    set text "Xtx b0d0 b0d1 b1d0 b1d1 b2d0 b2d1 b3d0 b3d1 td0 td1 cki ckib ckq ckqb\n+ $selects\n+ t1 t2 t3 t4 tc vdd_tx vss tx_bundle\n"
+    set launch {}
+    foreach code [dict get $codes launch] {
+        lappend launch {*}[code_nets $code 5 vdd_tx]
+    }
+    set text "Xtx b0d0 b0d1 b1d0 b1d1 b2d0 b2d1 b3d0 b3d1 td0 td1 cki ckib ckq ckqb\n+ $selects\n+ $launch\n+ t1 t2 t3 t4 tc vdd_tx vss tx_bundle\n"
     foreach line {t1 t2 t3 t4 tc} {
         append text "Xterm_$line $line vdd_tx vss term70\nXpad_$line $line vdd_tx vss pad_esd\n"
     }
@@ -211,7 +218,7 @@ proc lane::netlist {corner streams codes} {
     set text [includes $corner]
     append text [sources $corner $streams]
     append text [aggressor_ends]
-    append text [transmitter]
+    append text [transmitter $codes]
     append text "Xchannel t1 t2 t3 t4 tc ta1 ta2 ta3 ta4 r1 r2 r3 r4 rc ra1 ra2 ra3 ra4 vss channel\n\n"
     append text [receiver $codes]
     return $text
@@ -268,12 +275,68 @@ proc lane::channel_resistance {} {
     return $total
 }
 
+# Logic levels of the transmitter at the start of the stimulus, as nodesets
+# The launch delays' latches leave Newton and gmin stepping without a point, so every logic node
+# of the bundle gets its level from a switch-level pass over its transistors. Their starved
+# sources conduct at any working vbp, so the pass takes vbp low, and the bias and lines are left
+# to Newton.
+proc lane::tx_nodesets {corner folder streams codes} {
+    variable root
+    set vdd [dict get $corner vdd]
+    set fixed [dict create vdd_tx 1 vss 0 0 0 cki 0 ckib 1 ckq 0 ckqb 1 xtx.vbp 0]
+    foreach stream {bit0 bit1 bit2 bit3 train} prefix {b0 b1 b2 b3 t} {
+        lassign [dict get $streams $stream] first second
+        dict set fixed ${prefix}d0 $first
+        dict set fixed ${prefix}d1 $second
+    }
+    set instance [string map {"\n+" " "} [transmitter $codes]]
+    set nets [lrange [lindex [split $instance \n] 0] 1 end-1]
+    set paths {}
+    foreach {-> path} [regexp -all -inline -line {^\.include "([^"]+)"$} [spice::cells]] {
+        lappend paths $path
+    }
+    lappend paths [file join $root cells levels tx_bundle.sp]
+    set devices [nodeset::flatten [nodeset::read $paths] xtx $nets tx_bundle]
+    set analog {xtx.xbias.* xtx.vbp *.common t1 t2 t3 t4 tc}
+    set levels [nodeset::solve $devices $fixed $analog]
+    set drop [expr {0.025 + 0.105 * [dict get $corner temp] / 105.0}]
+    set values [nodeset::volts $devices $fixed $levels $vdd $drop]
+    dict for {node level} $fixed {
+        dict unset values $node
+    }
+
+    # bias from tx_bias alone, its floors at the lines' level; every cell's common node sits
+    # where the replica's does, because each cell is made of the replica's fingers
+    set body "[spice::header $corner][spice::cells]Vdd vdd 0 {vdd}\n"
+    foreach floor {1 2 3 4 5} {
+        append body "Vfloor$floor floor$floor 0 0.11\n"
+    }
+    append body "Xbias vbp floor1 floor2 floor3 floor4 floor5 vdd 0 tx_bias\n.options rshunt=1e9\n"
+    append body ".control\noptran 1 1 1 0 1n 0\nop\nwrnodev [file join $folder tx_bias.ic]\necho bench done\n.endc\n"
+    spice::run $folder tx_bias "tx_bias alone, floors at the lines' level" $body -held refuse
+    dict for {node volts} [spice::read_solution [file join $folder tx_bias.ic]] {
+        if {[string match xbias.* $node]} {
+            dict set values xtx.$node $volts
+        } elseif {$node eq "vbp"} {
+            dict set values xtx.vbp $volts
+        }
+    }
+    set common [dict get $values xtx.xbias.ref_common]
+    foreach device $devices {
+        set source [lindex $device 4]
+        if {[string match *.common $source] && ![string match xtx.xbias.* $source]} {
+            dict set values $source $common
+        }
+    }
+    return $values
+}
+
 # Operating point of the transmitter bundle, loaded by the channel's DC resistance and the RX ends
-proc lane::tx_point {corner folder streams} {
+proc lane::tx_point {corner folder streams codes} {
     set text [includes $corner]
     append text [sources $corner $streams]
     append text [aggressor_ends]
-    append text [transmitter]
+    append text [transmitter $codes]
     dict for {label ohms} [channel_resistance] {
         append text "Rdc_$label t$label r$label [format %.6g $ohms]\n"
     }
@@ -281,7 +344,7 @@ proc lane::tx_point {corner folder streams} {
         append text "Xrxpad_$line $line vdd_rx vss pad_esd\n"
     }
     append text "Xtermnet r1 r2 r3 r4 vdd_rx vss rx_termnet\nXtermc rc vdd_rx vss term70\n"
-    append text ".options $lane::options\n"
+    append text "[spice::nodesets [tx_nodesets $corner $folder $streams $codes]]\n.options $lane::options\n"
     return [spice::operating_point $folder tx_point "amamode transmitter operating point, [dict get $corner name]" \
         $text -stepping 1 -shunt $lane::shunt]
 }
@@ -315,7 +378,7 @@ proc lane::rx_point {corner folder codes pads} {
 # differences between the bundles' loads and the lane's.
 proc lane::operating_point {corner folder streams codes} {
     set started [spice::cpu_seconds]
-    set tx [tx_point $corner $folder $streams]
+    set tx [tx_point $corner $folder $streams $codes]
     puts "lane: transmitter operating point by [dict get $tx method] in [format %.1f [dict get $tx cpu]] CPU-s"
     set solution [spice::read_solution [dict get $tx path]]
     set pads {}
@@ -473,7 +536,7 @@ proc lane::path_delays {corner folder name title circuit outputs} {
 # its peak at the decoder output is where a slicer should sample that bit. A step's midpoint is not:
 # at the decoder outputs it came 4 to 15 ps early against the lane's own eye centres, most on t2,
 # whose channel loss and decoder zero are the largest.
-proc lane::pulse_centres {corner folder deskew} {
+proc lane::pulse_centres {corner folder deskew launch} {
     variable ui
     set hadamard {{1 1 1 1} {1 1 -1 -1} {1 -1 1 -1} {1 -1 -1 1}}
     set settle 1.0e-9
@@ -497,7 +560,7 @@ proc lane::pulse_centres {corner folder deskew} {
                 append points "0 $low"
                 continue
             }
-            set start [expr {$settle + $pulse * $spacing}]
+            set start [expr {$settle + $pulse * $spacing + [lindex $launch [expr {$line - 1}]]}]
             append points [format " %.6g %s %.6g %s %.6g %s %.6g %s" $start $low \
                 [expr {$start + 10e-12}] $value [expr {$start + $ui}] $value [expr {$start + $ui + 10e-12}] $low]
         }
@@ -712,6 +775,54 @@ proc lane::slicer {corner} {
     return [dict create trim $trim sample [expr {[dict get $values sample_ps] * 1e-12}] cpu $seconds]
 }
 
+# Launch delay of each code from the launch delay bench at the same corner, with its CPU seconds
+# The bench exits non-zero when a block budget is missed; its delays still serve here, so only a
+# missing delay stops the lane.
+proc lane::launch_delays {corner} {
+    variable root
+    variable launch_codes
+    set bench [file join $root benches txdly.tcl]
+    set status [catch {exec tclsh $bench {*}[spice::words $corner] lane 2>@1} text]
+    set seconds 0
+    foreach line [split $text \n] {
+        if {[string match FAIL:* $line]} {
+            puts "lane: launch delay bench: $line"
+        }
+        if {[regexp {^ngspice: \S+ took ([0-9.]+) CPU-s$} $line -> value]} {
+            set seconds [expr {$seconds + $value}]
+        }
+    }
+    if {$status} {
+        puts "lane: launch delay bench exited non-zero"
+    }
+    set values [spice::values $text [lmap code $launch_codes {string cat delay_ps_c $code}]]
+    set measured {}
+    foreach code $launch_codes {
+        dict set measured $code [expr {[dict get $values delay_ps_c$code] * 1e-12}]
+    }
+    return [list [interpolate $launch_codes $measured] $seconds]
+}
+
+# Launch codes: every data line reaches the bundle with the latest one, which launches at
+# launch_floor, and the clock line launches at the data lines' mean code
+proc lane::launch_codes {arrivals delays} {
+    variable launch_floor
+    set latest [tcl::mathfunc::max {*}$arrivals]
+    set codes {}
+    foreach arrival $arrivals {
+        set wanted [expr {[lindex $delays $launch_floor] + ($latest - $arrival)}]
+        set best 0
+        for {set code 0} {$code < 32} {incr code} {
+            if {abs([lindex $delays $code] - $wanted) < abs([lindex $delays $best] - $wanted)} {
+                set best $code
+            }
+        }
+        lappend codes $best
+    }
+    lappend codes [expr {round([tcl::mathop::+ {*}$codes] / 4.0)}]
+    return $codes
+}
+
 # Deskew codes: every line lands with the latest one, which sits floor_code codes above code 0
 proc lane::deskew_codes {arrivals buffer} {
     variable floor_code
@@ -821,6 +932,14 @@ proc lane::main {corner folder} {
     }
     puts "lane: rx_clkbuf [apply $ps [lindex $clkbuf 0]] to [apply $ps [lindex $clkbuf 31]] ps over codes 0 to 31"
 
+    # launch codes from the arrivals at the pads, so that the lines reach the bundle together
+    lassign [launch_delays $corner] launch_delays launch_cpu
+    set launch [launch_codes $arrivals $launch_delays]
+    set launched [lmap code [lrange $launch 0 3] {lindex $launch_delays $code}]
+    set arrivals [lmap arrival $arrivals delay $launched {expr {$arrival + $delay}}]
+    set clock_arrival [expr {$clock_arrival + [lindex $launch_delays [lindex $launch 4]]}]
+    puts "lane: launch codes [lrange $launch 0 3], clock line [lindex $launch 4]: the latest line at code $lane::launch_floor, launch delays [lmap value $launched {apply $ps $value}] ps, arrivals with them [lmap a $arrivals {apply $ps $a}] ps, clock line [apply $ps $clock_arrival] ps"
+
     # deskew from the arrivals, centring from both paths, trims from the slicer's own offset
     set deskew [deskew_codes $arrivals $buffer]
     puts "lane: deskew codes $deskew: the latest line at code $lane::floor_code, the others later by their lead on it at the rx_linebuf's delay per code"
@@ -830,7 +949,7 @@ proc lane::main {corner folder} {
     } else {
         set clock_path [dict get $clock_paths path]
         puts "lane: clock path to ck [apply $ps [lindex $clock_path 0]] to [apply $ps [lindex $clock_path 31]] ps over codes 0 to 31, sampling [apply $ps $sample] ps after ck (slicer bench)"
-        set centres [pulse_centres $corner $folder $deskew]
+        set centres [pulse_centres $corner $folder $deskew $launched]
         puts "lane: pulse centres at the decoder outputs (ps): [lmap value $centres {apply $ps $value}] for bits 0 to 3"
         lassign [centring $centres $clock_arrival $deskew $data $clock_path $sample] centre shift
         set offsets [offsets $centres $clock_arrival $deskew $shift $data $clock_path $centre $sample]
@@ -846,8 +965,8 @@ proc lane::main {corner folder} {
     puts "lane: trim code $trim on every slicer, from the slicer bench's mean offset"
     # the duty trim stays at its middle code, where the clock path bench puts ckb within 2.4 ps of
     # half a period at every corner
-    set codes [dict create deskew $deskew centre $centre duty 8 trim [lrepeat 8 $trim]]
-    set block_cpu [expr {[spice::cpu_seconds] + [dict get $slicer cpu]}]
+    set codes [dict create deskew $deskew centre $centre duty 8 trim [lrepeat 8 $trim] launch $launch]
+    set block_cpu [expr {[spice::cpu_seconds] + [dict get $slicer cpu] + $launch_cpu}]
     puts "lane: block runs took [format %.1f $block_cpu] CPU-s"
 
     # operating point, then the one transient
@@ -866,8 +985,8 @@ proc lane::main {corner folder} {
     spice::figure operating_point_cpu_s $point_cpu "both bundles and the lane"
     spice::figure transient_cpu_s $transient
     spice::figure cpu_s_per_ui [expr {$transient / $simulated}] "ngspice's own transient time over [format %.0f $simulated] UI"
-    spice::figure cpu_s [expr {[spice::cpu_seconds] + [dict get $slicer cpu]}] "every ngspice run of the lane bench"
-    puts "codes: deskew $deskew centre $centre duty 8 trim $trim (from the block runs, not yet from the logic)"
+    spice::figure cpu_s [expr {[spice::cpu_seconds] + [dict get $slicer cpu] + $launch_cpu}] "every ngspice run of the lane bench"
+    puts "codes: launch $launch deskew $deskew centre $centre duty 8 trim $trim (from the block runs, not yet from the logic)"
     if {$sample eq ""} {
         error "no sampling instant from the slicer bench, so the lane's decisions cannot be read"
     }
