@@ -167,7 +167,7 @@ checks it against the analytic transfer.
 The mean modal loss is 4.00 dB at 8 GHz, 85 % of it in the conductors. The modal delay spread is 1.1 ps
 on pulse peaks and 0.74 ps in group delay at 8 GHz, within the 4 ps the shared sampling clock allows.
 The clock line is a 70.0 Ω line with 3.03 dB at 8 GHz and 190.8 ps. Line 3 carries 12 ps of extra,
-uncoupled length in its breakout at the RX end.
+uncoupled length in its breakout at the TX end, and the SPICE ladder places it there.
 
 The neighbouring bundles sit 3.5 line pitches away (bundle pitch 4.5 line pitches), which couples their
 near lines to the bundle with kL 0.0025 and kC 0.0018. The model's estimate of aggressor crosstalk at the
@@ -177,8 +177,10 @@ other bits.
 .. image:: plots/channel_loss.png
 
 Residual decoded crosstalk
-   The model's peak crosstalk share with the modal termination is 10 to 17 % of a bit's swing (15 % at
-   rscale 1), above the 5 % stretch row. Most of it is mode conversion at line 3's uncoupled breakout.
+   With line 3's extra length at the TX end and each bit's own cell current, the model's peak
+   crosstalk share with the modal termination is 5.3 to 6.9 % of a bit's swing over rscale 0.8 to
+   1.2, above the 5 % stretch row (``python -m model.transmit``). With the extra length at the RX end
+   it is 10 to 20 %, most of it mode conversion at line 3's uncoupled breakout.
 
 Line 3's extra length at either end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -564,12 +566,11 @@ the traffic mean at ss_hot and ss_cold.
 Launch delay
 ~~~~~~~~~~~~
 
-``tx_dly`` delays one cell's differential drive by a 5-bit code. It is built to sit between each
-``tx_sel`` and its ``tx_cell`` (16 data and 4 clock cells), with the four cells of a line at the same
-code, once line 3's 12 ps of extra length moves to its TX breakout: lines 1, 2 and 4 then launch
-later, and the clock line runs at the mean of the data codes, so that the block's own delay is common
-to clock and data. The transmitter bundle and the lane do not carry it yet (see the design failures,
-"Launch delay in the lane").
+``tx_dly`` delays one cell's differential drive by a 5-bit code. One instance is placed between each
+``tx_sel`` and its ``tx_cell`` (16 data and 4 clock cells), and the four cells of a line take the same
+code. Line 3's 12 ps of extra length sits in its TX breakout, so lines 1, 2 and 4 launch later, and
+the clock line runs at the mean of the data codes, so that the block's own delay is common to clock
+and data.
 
 Each edge of y or yb starts a ramp. A starved PMOS source, one 8-fin finger of the cell source
 biased from vbp, charges the ramp node, which carries five binary-weighted capacitors, each behind
@@ -609,7 +610,8 @@ every pad, ``rx_termnet``, floors and vbp from a ``tx_bias``). A second cell, dr
 without a delay, serves as the reference. Every code runs a pattern of 14 bits that contains a lone
 one and a lone zero. The delay of a code is the mean of three rises and three falls, from the block's
 input crossing to the line current's midpoint. The drift is the change of the code nearest 12 ps at
-tt (code 13), against a tt run in the same bench.
+tt (code 13), against a tt run in the same bench. With the word ``lane`` the bench gives only the
+delays of the lane's codes, which the lane reads for its launch codes.
 
 .. list-table:: Launch delay at each corner (schematic, ``tclsh benches/txdly.tcl CORNER``)
    :header-rows: 1
@@ -711,7 +713,38 @@ Crossed corners
 
 The bench takes KEY=VALUE settings after the corner (process, vdd, temp, rscale, cscale, wirex), so
 you can run it where process, supply, temperature and passives disagree, for example ``tclsh
-benches/tx.tcl ss_cold vdd=0.735 rscale=0.8``. Each crossed corner runs in its own folder.
+benches/tx.tcl ss_cold vdd=0.735 rscale=0.8``. Each crossed corner runs in its own folder. The short
+form ran once at each crossing below, outside CI, with the launch delays in the bundle, and missed no
+budget.
+
+.. list-table:: Transmitter at crossed corners (schematic, ``tclsh benches/tx.tcl CORNER short KEY=VALUE``)
+   :header-rows: 1
+
+   * - figure
+     - ss, 0 °C, 0.735 V
+     - ff, 105 °C, 0.665 V
+     - tt, rscale 0.8, cscale 1.2
+     - tt, rscale 1.2, cscale 0.8
+   * - IU2 × rscale (mA)
+     - 0.786
+     - 0.716
+     - 0.749
+     - 0.749
+   * - bias loop crossover, phase margin
+     - 317 MHz, 76°
+     - 378 MHz, 69°
+     - 334 MHz, 75°
+     - 499 MHz, 68°
+   * - power-up settled (UI)
+     - 58
+     - 44
+     - 54
+     - 34
+   * - lowest cell source Vsd: quiet, traffic, training (mV)
+     - 322, 328, 329
+     - 360, 370, 370
+     - 319, 325, 326
+     - 351, 357, 357
 
 Receiver
 --------
