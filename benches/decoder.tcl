@@ -283,6 +283,7 @@ foreach bit {0 1 2 3} mode $modes {
     spice::figure ${mode}_post_mv [expr {[dict get $figures post] * 1e3}] "one bit after the peak"
     spice::figure ${mode}_pre_mv [expr {[dict get $figures pre] * 1e3}] "one bit before the peak"
     spice::figure ${mode}_xtalk_pct [dict get $figures xtalk_pct] "largest other-mode pulse against the cursor, from t[dict get $figures from]"
+    spice::figure ${mode}_eye_mv [expr {[dict get $figures eye] * 1e3}] "cursor less |pre|, |post| and the three other modes' peaks"
     if {$cursor * 1e3 < [dict get $budgets cursor_mv]} {
         note "$mode: cursor [format %.1f [expr {$cursor * 1e3}]] mV is below the [dict get $budgets cursor_mv] mV budget"
     }

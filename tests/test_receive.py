@@ -107,6 +107,43 @@ def test_pulse_figures_pick_the_worst_other_mode(first, second):
     assert result["from"] == expected_from
 
 
+def test_eye_known_answer():
+    print("checking the eye of a pulse with pre- and post-cursor and three other modes")
+    result = figures(pulses(2, 0.04, {0: (0.004, 0.0), 1: (0.002, 0.006), 3: (0.0, 0.010)}), 2)
+    assert float(result["xtalk_sum"]) == pytest.approx(0.010)
+    assert float(result["eye"]) == pytest.approx(0.04 - 0.005 - 0.01 - 0.010)
+
+
+@pytest.mark.parametrize("post", [0.5, -0.5])
+def test_eye_takes_the_magnitude_of_the_isi(post):
+    print(f"checking that a post-cursor of {post} of the cursor costs the same eye either way")
+    values = pulses(1, 0.02, {0: (0.002, 0.0)})
+    values["post_1"] = 0.1 + post * 0.02
+    result = figures(values, 1)
+    assert float(result["post"]) == pytest.approx(post * 0.01)
+    assert float(result["eye"]) == pytest.approx(0.02 - 0.0025 - 0.005 - 0.001)
+
+
+@pytest.mark.parametrize("first, second", [((0.004, 0.0), (0.0, 0.010)), ((0.0, 0.010), (0.004, 0.0))])
+def test_eye_sums_the_other_modes_in_either_order(first, second):
+    print("checking that both other-mode pulses count against the eye, whichever is larger")
+    result = figures(pulses(3, 0.03, {0: first, 2: second}), 3)
+    assert float(result["xtalk_sum"]) == pytest.approx(0.007)
+    assert float(result["eye"]) == pytest.approx(0.03 - 0.00375 - 0.0075 - 0.007)
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled"])
+def test_eye_fails_on_a_bad_other_mode(change):
+    print(f"checking that a {change} other-mode pulse fails")
+    values = pulses(2, 0.04, {1: (0.002, 0.0)})
+    if change == "missing":
+        del values["low_3_2"]
+    else:
+        values["high_1_2"] = "0.1x"
+    status, _ = tcl(f"puts [receive::pulse_figures {dictionary(values)} 2]\n", check=False)
+    assert status != 0
+
+
 @pytest.mark.parametrize("change", ["falling", "missing"])
 def test_pulse_figures_fail_on_bad_input(change):
     print(f"checking that a {change} own pulse fails")

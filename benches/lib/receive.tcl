@@ -35,16 +35,23 @@ proc receive::input_gains {values bit mode} {
     return $gains
 }
 
-# Cursor, pre- and post-cursor of one bit's own pulse, and the largest other-mode pulse against it
+# Cursor, pre- and post-cursor of one bit's own pulse, and the other modes' pulses against it
 # values holds base_<pulse>_<bit>, high_<pulse>_<bit>, low_<pulse>_<bit>, and pre_<bit> and
 # post_<bit> for the bit's own pulse. A pulse of d from -1 to +1 swings twice the cursor.
+# The eye is the cursor less |pre|, |post| and every other mode's peak swing, each taken at its
+# worst instant, so it is a bound below the eye that a slicer sees.
 proc receive::pulse_figures {values bit} {
     set base [need $values base_${bit}_$bit]
     set cursor [expr {([need $values high_${bit}_$bit] - $base) / 2}]
     if {$cursor <= 0} {
         error "bit $bit's own pulse does not rise ([format %.4g $cursor] V)"
     }
+    set pre [expr {([need $values pre_$bit] - $base) / 2}]
+    set post [expr {([need $values post_$bit] - $base) / 2}]
+
+    # other modes, the largest and their sum
     set worst 0.0
+    set total 0.0
     set from ""
     foreach other {0 1 2 3} {
         if {$other == $bit} {
@@ -53,16 +60,17 @@ proc receive::pulse_figures {values bit} {
         set reference [need $values base_${other}_$bit]
         set rise [expr {[need $values high_${other}_$bit] - $reference}]
         set fall [expr {$reference - [need $values low_${other}_$bit]}]
-        set swing [expr {max($rise, $fall) / 2}]
+        set swing [expr {max($rise, $fall, 0.0) / 2}]
+        set total [expr {$total + $swing}]
         if {$swing > $worst} {
             set worst $swing
             set from $other
         }
     }
-    return [dict create cursor $cursor \
-        pre [expr {([need $values pre_$bit] - $base) / 2}] \
-        post [expr {([need $values post_$bit] - $base) / 2}] \
-        xtalk_pct [expr {100 * $worst / $cursor}] from $from]
+
+    set eye [expr {$cursor - abs($pre) - abs($post) - $total}]
+    return [dict create cursor $cursor pre $pre post $post \
+        xtalk_pct [expr {100 * $worst / $cursor}] from $from xtalk_sum $total eye $eye]
 }
 
 # Sample standard deviation of a list of numbers
