@@ -19,6 +19,7 @@ set currents [transmit::currents]
 # 12 ps of extra length at the TX, and one deskew code for every line of a trained bundle
 set mean 0.111
 set step 0.010
+set peak 0.060
 set launch {12e-12 12e-12 0 12e-12}
 set codes {4 4 4 4}
 
@@ -84,7 +85,7 @@ proc line_drive {} {
 
 # Step 1: DC gain of every decoder from every line, and the headroom of the decoder tails
 proc dc_gains {} {
-    global corner folder mean step
+    global corner folder mean step peak
     set body "[spice::header $corner][spice::cells][line_drive][receiver]\n.control\nset noaskquit\nop\n"
     foreach bit {0 1 2 3} {
         append body "let dec${bit}_cm = (v(dec${bit}p)+v(dec${bit}n))/2\necho \"dec${bit}_cm = \$&dec${bit}_cm\"\n"
@@ -107,6 +108,13 @@ proc dc_gains {} {
             }
         }
         append body "alter vline$line dc=[expr {2 * $mean}]\n"
+    }
+
+    # hold line 1 at its peak, which squeezes pair 1's tail in every decoder
+    append body "alter vline1 dc=[expr {2 * ($mean + $peak)}]\nop\n"
+    foreach bit {0 1 2 3} {
+        append body "let vsd = v(vdddec)-v(xdec$bit.s1p)\necho \"dec${bit}_tail_vsd_peak = \$&vsd\"\n"
+        lappend names dec${bit}_tail_vsd_peak
     }
     append body "echo bench done\n.endc"
     set log [spice::run $folder dc "four rx_linebuf and four rx_decoder, DC gains" $body]
@@ -256,6 +264,7 @@ foreach bit {0 1 2 3} mode $modes {
     spice::figure ${mode}_bw_ghz [dict get $ac bw${bit}_ghz]
     spice::figure ${mode}_output_cm_v [dict get $gains dec${bit}_cm]
     spice::figure ${mode}_tail_vsd_v [dict get $gains dec${bit}_tail_vsd]
+    spice::figure ${mode}_tail_vsd_peak_v [dict get $gains dec${bit}_tail_vsd_peak] "line 1 held [format %.0f [expr {$peak * 1e3}]] mV above its mean"
     if {$low <= 0} {
         note "$mode: an input has the wrong sign ([format %.3f $low])"
     }
