@@ -140,14 +140,20 @@ proc ac_response {} {
     return [spice::values $log $names]
 }
 
-# Step 3: output noise of bit 2's decoder, line buffers and reference included
+# Step 3: output noise of every decoder, line buffers and reference included
+# Each noise analysis adds two plots, so bit k's integrated noise is in plot noise<2k+2>.
 proc output_noise {} {
     global corner folder
     set body "[spice::header $corner][spice::cells][line_drive][receiver]\n.control\nset noaskquit\n"
-    append body "noise v(dec2p,dec2n) vline1 dec 20 1e7 2e10\nsetplot noise2\n"
-    append body "let noise_mv = onoise_total*1e3\necho \"noise_mv = \$&noise_mv\"\necho bench done\n.endc"
-    set log [spice::run $folder noise "bit 2 output noise" $body]
-    return [dict get [spice::values $log noise_mv] noise_mv]
+    set names {}
+    foreach bit {0 1 2 3} {
+        append body "noise v(dec${bit}p,dec${bit}n) vline1 dec 20 1e7 2e10\nsetplot noise[expr {2 * $bit + 2}]\n"
+        append body "let noise${bit}_mv = onoise_total*1e3\necho \"noise${bit}_mv = \$&noise${bit}_mv\"\n"
+        lappend names noise${bit}_mv
+    }
+    append body "echo bench done\n.endc"
+    set log [spice::run $folder noise "output noise of every decoder" $body]
+    return [spice::values $log $names]
 }
 
 # Transmitter currents of every line for a list of (time, bit, level) changes, with 10 ps edges
@@ -279,9 +285,12 @@ if {$t2_gain < [dict get $budgets gain_per_input]} {
 }
 spice::figure power_mw [dict get $gains power_mw] "four rx_linebuf and four rx_decoder"
 spice::figure decoder_power_mw [dict get $gains decoder_power_mw] "four rx_decoder"
-spice::figure noise_mv $noise "bit 2 output, 10 MHz to 20 GHz"
-if {[string match ss_hot [dict get $corner name]] && $noise > [dict get $budgets noise_mv]} {
-    note "noise [format %.3f $noise] mV rms is above the [dict get $budgets noise_mv] mV budget at ss_hot"
+foreach bit {0 1 2 3} mode $modes {
+    spice::figure ${mode}_noise_mv [dict get $noise noise${bit}_mv] "decoder output, 10 MHz to 20 GHz"
+}
+set t2_noise [dict get $noise noise2_mv]
+if {[string match ss_hot [dict get $corner name]] && $t2_noise > [dict get $budgets noise_mv]} {
+    note "t2 noise [format %.3f $t2_noise] mV rms is above the [dict get $budgets noise_mv] mV budget at ss_hot"
 }
 
 # Cursor of each bit from its own pulse, crosstalk from the other modes' pulses
