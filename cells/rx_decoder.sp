@@ -2,10 +2,11 @@
 
 .subckt rx_decoder a1p a1n a2p a2n a3p a3n a4p a4n outp outn vdd vss rshunt=40k rdeg=3k cdeg=100f
 
-* settings per decoded bit, the defaults being t2
-*   t0        rshunt=2k     rdeg=700    cdeg=40f
-*   t1, t3    rshunt=4k     rdeg=1.5k   cdeg=80f
-*   t2        rshunt=40k    rdeg=3k     cdeg=100f
+* settings per decoded bit in rx_bundle
+*   t0        rshunt=2k     rdeg=700    cdeg=90f
+*   t1, t3    rshunt=3k     rdeg=1.5k   cdeg=50f
+*   t2        rshunt=20k    rdeg=3k     cdeg=45f
+* The defaults serve the replica in rx_clkbuf and are no bit's settings.
 
 * constant-gm bias, a copy of rx_linebuf's
 * The tails then follow rx_linebuf's output current over the corners, so the pairs' Vsg and with it the

@@ -37,11 +37,14 @@ Xclock rc refc cc0 cc1 cc2 cc3 cc4 ckp ckn vdd vss rx_clkbuf
 Xc2c ckp ckn dt0 dt1 dt2 dt3 ck ckb vdd vss rx_c2c
 
 * decoders, Hadamard signs by wiring: a line whose sign is negative enters swapped
-* Gain trim and CTLE per mode, from each mode's loss at 8 GHz (t0 least, t2 most)
-Xdec0 o1p o1n o2p o2n o3p o3n o4p o4n dec0p dec0n vdd vss rx_decoder rshunt=2k rdeg=700 cdeg=40f
-Xdec1 o1p o1n o2p o2n o3n o3p o4n o4p dec1p dec1n vdd vss rx_decoder rshunt=4k rdeg=1.5k cdeg=80f
-Xdec2 o1p o1n o2n o2p o3p o3n o4n o4p dec2p dec2n vdd vss rx_decoder rshunt=40k rdeg=3k cdeg=100f
-Xdec3 o1p o1n o2n o2p o3n o3p o4p o4n dec3p dec3n vdd vss rx_decoder rshunt=4k rdeg=1.5k cdeg=80f
+* t0 zero at 63 ps, because bit 0 carries the least transmitter current and ISI sets its ff_cold eye
+Xdec0 o1p o1n o2p o2n o3p o3n o4p o4n dec0p dec0n vdd vss rx_decoder rshunt=2k rdeg=700 cdeg=90f
+* t1 trim and zero (75 ps) lowered for output bandwidth, because ISI sets its ff_cold eye
+Xdec1 o1p o1n o2p o2n o3n o3p o4n o4p dec1p dec1n vdd vss rx_decoder rshunt=3k rdeg=1.5k cdeg=50f
+* t2 zero at 135 ps and trim at 20 kOhm, for the most eye at ff_cold, its weakest corner
+Xdec2 o1p o1n o2n o2p o3p o3n o4n o4p dec2p dec2n vdd vss rx_decoder rshunt=20k rdeg=3k cdeg=45f
+* t3 as t1, its mirror image in the code
+Xdec3 o1p o1n o2n o2p o3n o3p o4p o4n dec3p dec3n vdd vss rx_decoder rshunt=3k rdeg=1.5k cdeg=50f
 
 * slicers: even on ck, odd on ckb, each with its own trim
 Xslice0e dec0p dec0n ck t0p t0n q0e q0eb vdd vss rx_slicer
