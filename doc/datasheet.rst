@@ -772,25 +772,29 @@ the slicer's PMOS pair. The decoder has its own copy of the constant-gm referenc
 the line buffer's output current. The Hadamard signs are set by wiring. Per mode, ``rdeg`` and
 ``cdeg`` set the zero and ``rshunt`` trims the gain.
 
-.. list-table:: Decoder settings per mode (``cells/levels/rx_bundle.sp``)
+.. list-table:: Decoder settings per bit (``cells/levels/rx_bundle.sp``)
    :header-rows: 1
 
-   * - mode
+   * - bit
      - rshunt
      - rdeg
      - cdeg
-   * - t0
+   * - 0 (t0)
      - 2 kΩ
      - 700 Ω
-     - 40 fF
-   * - t1, t3
-     - 4 kΩ
-     - 1.5 kΩ
-     - 80 fF
-   * - t2
-     - 40 kΩ
+     - 90 fF
+   * - 1 and 3 (t1, t3)
      - 3 kΩ
-     - 100 fF
+     - 1.5 kΩ
+     - 50 fF
+   * - 2 (t2)
+     - 20 kΩ
+     - 3 kΩ
+     - 45 fF
+
+The settings give each bit the largest worst eye over the four corners, which is at ff_cold for
+every bit. A larger ``rdeg`` would lower the tails' headroom with a line at its peak, so each bit
+keeps its ``rdeg`` and only the trim and the zero were set for the transmitter's bit currents.
 
 ``rx_slicer`` is a double-tail comparator with a PMOS input pair of 12 fins and a 4-fin trim pair.
 Its latch has 14-fin NMOS and 3-fin PMOS cross-coupled devices on a 45-fin tail, behind 8-fin PMOS
@@ -941,10 +945,13 @@ Decoder and main cursor
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The decoder bench drives four line buffers and the four decoders with the lane's wiring, at deskew
-codes 14, 14, 4 and 14. The pulses run through the channel model's SPICE ladder with the transmitter's
-currents behind 70 Ω (each bit's own IU_k, read from the cells' fingers), the modal termination and the
-pads. A pulse is one bit of one mode against all bits low, and its cursor is half its peak at the
-decoder output. The decoders' gain trims and zeros are still those set for equal cell currents.
+code 4 on every line. The pulses run through the channel model's SPICE ladder with the transmitter's
+currents behind 70 Ω, the modal termination and the pads. Bits 0 to 3 carry cell currents of 0.30,
+0.525, 0.75 and 0.525 mA, and lines 1, 2 and 4 launch 12 ps after line 3 to make up for its extra
+length at the TX end. A pulse is one bit of one mode against all bits low, and its cursor is half
+its peak at the decoder output. The eye of a bit is its cursor less the magnitudes of its pre- and
+post-cursor and of the other three modes' pulses, each at its peak, so it bounds the eye that the
+slicer sees from below.
 
 .. list-table:: Decoder and cursor (schematic, ``tclsh benches/decoder.tcl CORNER``)
    :header-rows: 1
@@ -995,11 +1002,9 @@ decoder output. The decoders' gain trims and zeros are still those set for equal
      - 6.32
      - 4.73
 
-With each bit's own cell current, bit 2's cursor rose from 54, 16, 39 and 65 mV to 87, 26, 64 and
-102 mV at tt, ss_hot, ss_cold and ff_cold, and the largest crosstalk fell from 30 % to 17 % at tt and
-from 69 % to 33 % at ff_cold. The cursor still misses its 70 mV budget at the slow corners, most of
-all at ss_hot, and the noise misses 1.2 mV. Part of the crosstalk is large-signal and the rest comes
-from line 3's extra length at the RX end (see the design failures).
+The worst eye is bit 2's at ff_cold (5.0 mV), where the other three modes' pulses add up to about
+75 % of every bit's cursor. The cursor misses its 70 mV budget at the slow corners, and bit 2's noise
+misses 1.2 mV at ss_hot (see the design failures).
 
 A decoder that sums currents instead of voltages was compared with these cells. There the line
 buffer ends in a PMOS diode, each decoder copies it with unity PMOS mirrors whose drains carry the

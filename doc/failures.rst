@@ -525,6 +525,27 @@ Decoded crosstalk
    The largest crosstalk of the four bits is 30 % at tt, 30 % at ss_hot, 29 % at ss_cold and 69 % at
    ff_cold (``tclsh benches/decoder.tcl CORNER``). Open.
 
+Decoder settings for the weighted transmitter currents
+   With bit currents of 0.30, 0.525, 0.75 and 0.525 mA and line 3's extra length at the TX end, the
+   settings made for equal currents left bit 2's eye at −3.9 mV at ff_cold (``tclsh benches/decoder.tcl
+   ff_cold``). At ff_cold the other three modes' pulses add up to about 75 % of every bit's cursor,
+   each a scaled copy of the cursor's own shape. The decoder's settings act on all four inputs alike,
+   so they leave that share where it is and can only trade gain against ISI. Settings that were tried
+   and dropped (eye in mV at ss_hot / ff_cold, the decoder bench's pulse step on copies of this tree):
+
+   - A higher gain trim (``rshunt`` 4 kΩ on bit 0, 8 kΩ and 40 kΩ on bits 1 and 3) gave 18.2 / 4.4,
+     14.6 / 6.9 and 15.8 / 6.6. The higher differential load lowers the output pole and adds
+     post-cursor, which costs more at ff_cold than the gain gives.
+   - ``rdeg`` 2 kΩ on bit 2 gave 10.4 / −12.6, and 1.2 kΩ on bit 3 gave 11.5 / 4.2. Less degeneration
+     makes the pairs less linear and raises the crosstalk share, although bit 3's tail kept 0.081 V
+     instead of 0.066 V with line 1 at its peak at ff_cold.
+   - ``cdeg`` on bit 0 of 20 fF (2.9 at ff_cold) and 120 fF (7.1), on bits 1 and 3 of 35 fF
+     (11.1 / 8.7) and 65 fF (9.7 at ff_cold), and on bit 2 of 150 fF (10.3 at ss_hot) and 30 fF
+     (10.7 / 4.3), each fell short of the settings used.
+
+   With the settings used, bit 2's eye is 11.2 mV at ss_hot and 5.0 mV at ff_cold, and the smallest
+   eye of any bit at any corner is that 5.0 mV. The crosstalk share at ff_cold remains open.
+
 Current-summing decoder
    The decoder pairs convert the line buffer's output voltage back to current, and at 105 °C and
    with a line at its peak they lose gm/Id, output resistance and tail headroom. A decoder that sums
