@@ -953,7 +953,7 @@ its peak at the decoder output. The eye of a bit is its cursor less the magnitud
 post-cursor and of the other three modes' pulses, each at its peak, so it bounds the eye that the
 slicer sees from below.
 
-.. list-table:: Decoder and cursor (schematic, ``tclsh benches/decoder.tcl CORNER``)
+.. list-table:: Decoder and cursor, bits 0 / 1 / 2 / 3 (schematic, ``tclsh benches/decoder.tcl CORNER``, for example ``tclsh benches/decoder.tcl ss_hot``)
    :header-rows: 1
 
    * - figure
@@ -961,44 +961,54 @@ slicer sees from below.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - t2 gain per input, decoder alone
-     - 0.50
-     - 0.40
-     - 0.49
-     - 0.53
-   * - t2 gain from a line to the decoder output
-     - 1.52
-     - 0.60
-     - 1.32
-     - 1.80
-   * - t2 response at 8 GHz over DC
-     - +0.3 dB
-     - −2.5 dB
-     - −1.7 dB
-     - +2.2 dB
-   * - main cursor, bits 0 / 1 / 2 / 3 (mV)
-     - 55 / 71 / 87 / 71
-     - 18 / 22 / 26 / 22
-     - 39 / 51 / 64 / 51
-     - 65 / 83 / 102 / 83
-   * - post-cursor on bit 2 (mV)
-     - 19.8
-     - 6.6
-     - 16.0
-     - 16.3
-   * - largest crosstalk, bits 0 / 1 / 2 / 3 (%)
-     - 17 / 17 / 17 / 17
-     - 10 / 16 / 17 / 16
-     - 14 / 16 / 17 / 17
-     - 29 / 33 / 33 / 33
-   * - bit 2 output noise, 10 MHz to 20 GHz (mV rms)
-     - 4.05
-     - 2.41
-     - 3.12
-     - 4.72
+   * - main cursor (mV)
+     - 68.2 / 66.8 / 78.8 / 66.6
+     - 23.1 / 21.8 / 25.1 / 21.8
+     - 48.9 / 49.1 / 59.5 / 49.0
+     - 77.2 / 75.5 / 89.2 / 75.3
+   * - pre-cursor (mV)
+     - 4.8 / 3.6 / 5.8 / 3.1
+     - 1.5 / 1.1 / 1.7 / 1.1
+     - 3.8 / 2.7 / 4.4 / 2.7
+     - 4.1 / 2.2 / 4.1 / 2.1
+   * - post-cursor (mV)
+     - 5.6 / 2.2 / 5.1 / 2.5
+     - 2.3 / 1.5 / 2.6 / 1.5
+     - 5.0 / 3.4 / 5.7 / 3.2
+     - 4.5 / 0.9 / 3.8 / 0.5
+   * - largest crosstalk (% of the cursor)
+     - 11 / 12 / 12 / 12
+     - 5 / 12 / 13 / 12
+     - 10 / 12 / 13 / 12
+     - 28 / 29 / 30 / 29
+   * - eye (mV)
+     - 35.4 / 37.6 / 40.0 / 37.6
+     - 17.0 / 12.0 / 11.2 / 12.0
+     - 28.1 / 26.3 / 27.8 / 26.4
+     - 8.2 / 9.9 / 5.0 / 10.3
+   * - gain from a line to the decoder output
+     - 1.54 / 1.36 / 1.45 / 1.36
+     - 0.58 / 0.53 / 0.58 / 0.53
+     - 1.26 / 1.15 / 1.26 / 1.15
+     - 1.87 / 1.63 / 1.72 / 1.63
+   * - response at 8 GHz over DC, from line 1 (dB)
+     - −1.0 / +1.1 / +2.9 / +1.1
+     - −2.3 / −0.6 / +0.9 / −0.6
+     - −2.0 / −0.1 / +1.6 / −0.1
+     - −0.1 / +2.2 / +4.0 / +2.2
+   * - output noise, 10 MHz to 20 GHz (mV rms)
+     - 4.78 / 2.84 / 3.73 / 2.84
+     - 2.05 / 1.81 / 2.30 / 1.81
+     - 3.25 / 2.19 / 2.92 / 2.19
+     - 6.88 / 3.26 / 4.26 / 3.26
+   * - tail Vsd with line 1 at its peak (V)
+     - 0.113 / 0.081 / 0.060 / 0.081
+     - 0.133 / 0.123 / 0.115 / 0.123
+     - 0.095 / 0.072 / 0.057 / 0.072
+     - 0.114 / 0.066 / 0.033 / 0.066
    * - four line buffers and four decoders (mW)
      - 5.80
-     - 8.62
+     - 8.63
      - 6.32
      - 4.73
 
