@@ -607,8 +607,8 @@ Current-summing decoder
    four copies and a bleed, gives no more than the pairs with their zero. Open.
 
 Receive noise
-   Bit 2's output carries 2.4 mV rms at ss_hot (10 MHz to 20 GHz, ``tclsh benches/decoder.tcl
-   ss_hot``), against the 1.2 mV budget. Four line buffers at gains of 1.5 to 3 feed each decoder, and
+   Bit 2's output carries 2.30 mV rms at ss_hot (10 MHz to 20 GHz, ``tclsh benches/decoder.tcl
+   ss_hot``), against the 1.2 mV budget, and 2.53 mV with the zero at 300 ps that it had before. Four line buffers at gains of 1.5 to 3 feed each decoder, and
    the mirror chain's diodes are its main sources. The triode decoder loads raised it to 3.30 mV with
    the cursor, the cursor over the noise going from 6.5 to 7.0. Open.
 
