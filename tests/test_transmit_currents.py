@@ -51,10 +51,10 @@ def test_line_current_known_answers(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("Xcell32 y32 y32b l3 vss vbp vdd vss tx_cell fingers=30",
-     "Xcell32 y32 y32b l3 vss vbp vdd vss tx_cell fingers=31", "bit 2's cells different fingers"),
-    ("Xcell10 y10 y10b l1 vss vbp vdd vss tx_cell fingers=12 drive=11",
-     "Xcell10 y10 y10b l1 vss vbp vdd vss tx_cell", "line 1, bit 0"),
+    ("Xcell32 z32 z32b l3 vss vbp vdd vss tx_cell fingers=30",
+     "Xcell32 z32 z32b l3 vss vbp vdd vss tx_cell fingers=31", "bit 2's cells different fingers"),
+    ("Xcell10 z10 z10b l1 vss vbp vdd vss tx_cell fingers=12 drive=11",
+     "Xcell10 z10 z10b l1 vss vbp vdd vss tx_cell", "line 1, bit 0"),
 ])
 def test_garbled_fingers_fail(tmp_path, old, new, message):
     print(f"checking that a garbled bundle fails with: {message}")
