@@ -191,6 +191,72 @@ Launch delay: pad edges at the slow corners
    budget. The cell driven by its select alone gives the same edge within 0.1 ps, so it comes from
    the cell and the pad, not from the launch delay. Open.
 
+Launch delay: second stage driven by the first ramp
+   The 20 instances of the 64-device cell add about 1,280 devices to the lane, so a leaner cell was
+   tried. A 32-device ``tx_dly`` of two starved inverter stages per side, with each stage's PMOS and NMOS
+   sources shared between the y and yb sides, fed the first ramp straight into the second stage's
+   switches, as a squarer and a driver followed the second ramp. At code 16, where the first ramp is
+   slow and the second fast, the second stage only followed the first ramp through its half-open
+   switches. Its sources then sat 2 to 62 mV below Vdsat at the crossing at tt, and a lone bit at
+   code 31 arrived 14 ps early at tt and 40 ps early at ss_hot. The first ramp is now squared before
+   the second stage, and the driver takes the second ramp. Fixed.
+
+Launch delay: wide stage switches
+   Switches of 12 and 8 fins in each stage (and 10 and 8, with 16-fin NMOS sources) kept the sources'
+   drop small at tt, but their junctions, the second stage's gates and a 2.2 fF bit 4 gave each ramp
+   node 6 fF or more at code 31. The first ramp took 60 ps to reach 0.6 V, and a lone bit at code 31
+   arrived 9 to 14 ps early at tt. With 8- and 6-fin switches and about 18 % less switched load the
+   range at tt is 26.6 ps and the lone bit 4.3 ps early. At ss_hot, 14- and 10-fin switches moved a
+   lone bit at code 31 from 35 to 23 ps early and cut the range to 23.4 ps. Dropped.
+
+Launch delay: finishing capacitors
+   A 1.5 fF capacitor from each first ramp to the other side's squarer, and 1 fF from each second ramp
+   to the other side's output, was meant to finish each ramp once the other side had crossed. The
+   other side's edges are themselves taken from ramps, so they came too late, and a lone bit at code
+   31 still arrived 9.3 ps early at tt. Dropped.
+
+Launch delay: lone bits with shared starved sources
+   The shared sources take their charge through a stage switch whose source sits near the ramp, so at
+   ss_hot each switch drops about 0.16 V, the PMOS sources' Vds at the crossing is 110 mV against a
+   Vdsat of 273 mV, and the upper half of every rising ramp runs in triode. A ramp then has not ended
+   when its input returns. A lone bit arrives 2 ps early at code 0 and 10 ps at code 13 at ss_hot,
+   and 35.5 ps at code 31, where the lone one's pulse is partly lost (the slowest fall at the cell's
+   driver inputs reaches 152 ps). At ss_cold the error is 2, 5.7 and 16.1 ps, and at tt 2.5, 2.8 and
+   4.3 ps. The step, the drift, the power and the pad edge against the reference cell pass at every
+   corner, but bit 4 weighs 1.1 ps more than bits 0 to 3 at ss_hot and ss_cold and 0.9 ps less at
+   ff_cold, so at ff_cold the delay falls into code 16 and the range is 23.5 ps. A lower-overdrive
+   PMOS bias would need wider sources whose junctions clip the head start at low codes, and a squarer
+   after the second stage needs another inverter pair to keep the outputs' polarity. Dropped.
+
+Launch delay: half the source current
+   With each starved source at half the current (50 uA at tt), the switched capacitors resized to
+   half their switched load, and the PMOS sources on a low-overdrive bias of their own (a 5-fin
+   diode fed from a mirror of vbp), the 8-fin switch still dropped 0.18 V at the crossing at
+   ss_hot. The PMOS sources kept 150 mV against a Vdsat of 204 mV. The stage's fixed load, now a
+   larger share, put the first ramp's crossing 46 ps after the source edge at code 14, and the
+   ramp was still 123 mV short of the rail when the lone one's input returned. A lone bit
+   arrived 6.3 ps early at code 14, 4.7 ps at code 16 and 14.0 ps at code 31, and the range fell
+   to 21 ps (``tclsh benches/txdly.tcl ss_hot lane``, codes 0, 14, 16 and 31). Dropped.
+
+Launch delay: low-overdrive sources at full current
+   The sources at full current on the low-overdrive bias (40-fin PMOS and 32-fin NMOS sources at
+   about 2.5 uA a fin) with the 8- and 6-fin switches gave lone bits 6.5, 5.3 and 16.9 ps early at
+   codes 14, 16 and 31 at ss_hot, and the PMOS headroom was −119 mV, because the switches, not
+   the sources, take most of the half supply. With 12- and 8-fin switches the lone bits are 4.9,
+   3.5 and 11.5 ps early and the headroom −100 mV (103 mV against 202 mV), the best of the lean
+   cells (34 devices). On the full bench (``tclsh benches/txdly.tcl CORNER``) a lone bit arrives up to 5.8 ps
+   early at ss_hot and 3.4 ps at ss_cold up to code 16 (both at code 15), and 11.9 and 5.0 ps at
+   code 31, while tt and ff_cold stay within 2 ps up to code 16. The switches' junctions cut the
+   range to 24.1 ps at tt and 20.3 ps at ff_cold, where the delay falls into code 16 and code 16
+   drifts by −2.27 ps. The PMOS sources are still 110 mV short of Vdsat at ss_hot. Dropped, and the
+   lane carries the 64-device cell, whose lone bits stay within about 1 ps at code 13.
+
+Launch delay: one starved direction per stage
+   A 42-device version starved only the rising ramp of the first stage and the falling ramp of the
+   second, each reset at full drive, with all five bits on both stages. The 4-fin resets took as
+   long to clear 31 units as the starved ramps took to cross, so at ss_hot code 24 and code 31 lost
+   an edge (the measure of a later transition ran out of the pattern). Dropped.
+
 Receiver
 --------
 
