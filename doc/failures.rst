@@ -1030,6 +1030,16 @@ Launch delay in the lane
    The launch delay needs fewer devices, or the transmitter bench a shorter run, before it can enter
    the lane, and the centring must reach that offset. Open.
 
+Later deskew codes for the centring at ss_hot
+   With the launch delays in the lane, the clock line launches at the data lines' mean code, about
+   9 ps after the aligned data, and at ss_hot the sampling instant stays about 10 ps late with the
+   centring at code 0. Letting the centring move every line later together (to deskew codes 14 and
+   15) put the sampling instant on the eye centres by the block runs, but the line buffers'
+   bandwidth at those codes closed more eye than the timing gained: 15 errors in 548 bits, with bits
+   0 and 2 closed and bits 1 and 3 at 7.3 and 7.9 mV, against 3 errors in 556 bits with the codes
+   low (``tclsh benches/lane.tcl ss_hot``, schematic, with the earlier decoder settings). Dropped.
+   The clock path locked to the clock's period is to bring the sampling instant onto the eyes.
+
 Clock converter stopped by mismatch at ff_cold
    In the offset bench at ff_cold, seed 5, every slicer's search ended beside a binary boundary
    (codes 64, 96 and 31, residuals beyond the measuring ramp), because the slicers got no clock:

@@ -83,26 +83,6 @@ def test_centring_moves_the_data_earlier_only_where_the_clock_runs_out():
     assert abs(error) < 0.05e-12
 
 
-def test_centring_moves_the_data_later_where_the_clock_comes_late():
-    print("checking that the data moves later once even code 0 samples late")
-    # sampling 240 + 0.5 c ps against eye centres at 234.4 ps: code 0 is 5.6 ps late, and five codes
-    # of 1.1 ps on every line leave it 0.1 ps late
-    centre, shift, error = centring(30, 0.5)
-    assert (centre, shift) == (0, 5)
-    assert error == pytest.approx(0.1e-12, abs=0.02e-12)
-
-
-def test_centring_keeps_the_data_at_or_below_the_ceiling():
-    print("checking that centring moves no line past the deskew ceiling")
-    # code 0 samples 20.6 ps late, and lines at codes 4 and 12 may move 3 codes later at most
-    script = (f"set data [lrepeat 4 {linear(30, 1.1)}]\n"
-              f"puts [lane::centring {{234.4e-12 234.4e-12 234.4e-12 234.4e-12}} 200e-12 {{4 12 4 4}} $data "
-              f"{linear(45, 0.5)} 10e-12]\n")
-    centre, shift, error = tcl(script)[0].split()
-    assert (int(centre), int(shift)) == (0, 3)
-    assert float(error) == pytest.approx(17.3e-12, abs=0.05e-12)
-
-
 def test_centring_judges_the_worst_bit_not_the_mean():
     print("checking that centring never samples between the eyes")
     # eye centres 265.4, 260.4, 267.4 and 260.4 ps lie beyond the sampling range of 232 to 247.5 ps

@@ -19,9 +19,6 @@ namespace eval lane {
     variable settle 4e-9
     # the latest line sits this many codes above code 0, so data can still move earlier
     variable floor_code 4
-    # centring may move every line later together up to this code, the highest at which the line
-    # buffer's bandwidth is stated
-    variable deskew_ceiling 15
     # the latest line launches at this code, and the launch delay codes whose delay is simulated
     variable launch_floor 2
     variable launch_codes {0 2 4 8 10 12 14 16 20 31}
@@ -870,16 +867,14 @@ proc lane::offsets {centres clock_arrival deskew shift data clock centre sample}
 # whose eye centre lies furthest from it
 # The worst bit is judged, not the mean, because a sampling instant half a UI from every eye
 # averages to zero once some bits wrap one way and the others the other way. The clock path moves
-# first. Only where its range runs out are all deskew codes moved together, earlier or later (up to
-# deskew_ceiling), by as little as centres the eyes within half a unit of the best reachable,
-# because every unit switched into a data line costs bandwidth.
+# first. Only where its range runs out are all deskew codes moved earlier together, by as little
+# as centres the eyes within half a unit of the best reachable, because every unit switched into a
+# data line costs bandwidth.
 proc lane::centring {centres clock_arrival deskew data clock sample} {
-    variable deskew_ceiling
     set unit [expr {([lindex $clock 31] - [lindex $clock 0]) / 31.0}]
     set lowest [tcl::mathfunc::min {*}$deskew]
-    set latest [expr {max(0, $deskew_ceiling - [tcl::mathfunc::max {*}$deskew])}]
     set candidates {}
-    for {set shift [expr {-$lowest}]} {$shift <= $latest} {incr shift} {
+    for {set shift [expr {-$lowest}]} {$shift <= 0} {incr shift} {
         for {set code 0} {$code < 32} {incr code} {
             set offsets [offsets $centres $clock_arrival $deskew $shift $data $clock $code $sample]
             set worst [tcl::mathfunc::max {*}[lmap offset $offsets {expr {abs($offset)}}]]
@@ -962,7 +957,7 @@ proc lane::main {corner folder} {
         if {$shift == 0} {
             puts "lane: centring code $centre, where the clock path's delay puts the sampling instant on the four bits' mean eye centre"
         } else {
-            puts "lane: centring code $centre and every deskew code moved by $shift to $deskew, because the clock path's range alone leaves the eyes off centre"
+            puts "lane: centring code $centre and every deskew code moved earlier by [expr {-$shift}] to $deskew, because the clock path's range alone leaves the eyes off centre"
         }
         puts "lane: eye centres from the sampling instant by the block runs (ps): [lmap value $offsets {apply $ps $value}] for bits 0 to 3"
     }
