@@ -229,8 +229,10 @@ Revision after the first lane
      - The stub moves to the TX end behind the 70 Ω source, and a per-line launch delay (``tx_dly``)
        launches lines 1, 2 and 4 later.
      - ``python -m model.transmit`` gives both ends. ``benches/txdly.tcl`` gives the launch delay's
-       step, range and drift at four corners. Open: the lane still has the stub at the RX end (see the
-       design failures, "Launch delay in the lane").
+       step, range and drift at four corners, and runs under sign-off at each. The lane carries the
+       stub in line 3's TX breakout and a ``tx_dly`` before every cell, takes its launch codes from
+       the launch delay bench at its own corner, and trains every RX line at deskew code 4 or 5
+       (``benches/lane.tcl`` at every corner in CI's signoff run).
    * - R20
      - The untracked CMOS clock delay spans 20.9 ps over the corners, and the drift is 18.6 ps
        against 6 ps.
@@ -274,14 +276,20 @@ Revision after the first lane
      - costs the drift row
      - The clock line's launch delay at the mean of the trained data codes, and the drift bench with
        the transmitter.
-     - Not built yet: the launch delay is not in the bundle.
+     - The clock line's four cells carry ``tx_dly`` at the rounded mean of the data lines' launch
+       codes in the lane (``benches/lane.tcl``). Open: the drift bench does not include the
+       transmitter yet.
    * - R27
      - A locking clock-path run before every lane corner, 20 launch delay instances and 16 seeds locked
        from reset take the lane and CI past their aims.
      - costs the CI aim
      - Lock once per corner, seeds and lane start from that lock, launch delay units merged per code.
-     - Not built yet. The launch delay's units are merged per code bit, but the block has 64 devices,
-       so 20 instances add about 1,280 devices to the lane, not 13 %.
+     - Open. The launch delay's units are merged per code bit, but the block has 64 devices, so its
+       20 instances add about 1,280 devices to the lane, not 13 %. Leaner cells of 32 and 34 devices
+       lost lone bits at the slow corners and range at ff_cold and were dropped (design failures),
+       so the lane carries the 64-device cell at 7.6 CPU-s per UI (``benches/lane.tcl ss_hot``,
+       standalone). The lane's clock path runs its five centring codes in one transient (140 CPU-s
+       against 302 at tt).
    * - R28
      - The receiver bundle's operating point fails Newton at ss_hot (NaN in the trim DACs' nodes), and
        its held-transient fallback was capped at 120 CPU-s. Under CI's load the cap was reached, so
