@@ -2038,17 +2038,24 @@ the 60 UI that the TX bias may take once traffic starts.
 Until the controller trains on the model, the bench takes its codes from block runs at the same
 corner, with no eye scan:
 
-- deskew: each data line's arrival at its RX pad for a current step, and the line buffer's delay per
-  code. The latest line (line 3, with its 12 ps of extra length) sits at code 4, so that the data can
-  still move earlier, and every other line is later by its lead on it.
+- launch: each data line's arrival at its RX pad for a current step, and the launch delay's delay
+  per code from the launch delay bench at the same corner (``tclsh benches/txdly.tcl CORNER lane``,
+  ten codes, the rest interpolated). The latest line (line 3, with its 12 ps of extra length in its
+  TX breakout) launches at code 2, and every other line later by its lead on it, so the lines reach
+  the bundle together. The clock line launches at the rounded mean of the four data codes.
+- deskew: the arrivals with their launch delays, and the line buffer's delay per code. The latest
+  line sits at code 4, so that the data can still move earlier, and every other line is later by its
+  lead on it, which leaves every line at code 4 or 5.
 - centring: the clock path's delay per code, from the clock line's 8 GHz tone at its RX level through
   ``rx_clkbuf``, ``rx_c2c`` and eight slicers (inputs at the decoder's output level) to the slicer's
-  sampling instant, against each bit's pulse centre. A one-bit pulse of each mode leaves the transmitter
-  side as line currents, runs through the channel, the pads, the modal termination, the four line
-  buffers at their deskew codes and the decoders with their slicer pairs, and its peak at the decoder
-  output, less the middle of the launched bit, is that bit's centre. The code puts the sampling instant
-  on the four bits' mean centre. Only where the clock path's range runs out do the deskew codes move
-  earlier together, and each bit then moves by its decoder output's delay change.
+  sampling instant, against each bit's pulse centre. The five simulated codes run in one transient,
+  each after three cycles at its code. A one-bit pulse of each mode leaves the transmitter side as
+  line currents at the lines' launch delays, runs through the channel, the pads, the modal
+  termination, the four line buffers at their deskew codes and the decoders with their slicer pairs,
+  and its peak at the decoder output, less the middle of the launched bit, is that bit's centre. The
+  code puts the sampling instant on the four bits' mean centre. Only where the clock path's range runs
+  out do the deskew codes move earlier together, and each bit then moves by its decoder output's
+  delay change.
 - duty: ``rx_c2c``'s duty trim stays at its middle code (8).
 - trims: the slicer bench's mean offset.
 

@@ -13,8 +13,9 @@ temperature of 0 to 105 °C.
         |                          |              |
   tx_mux2 x4, training tx_mux2 ----+     clock tx_mux2
         |                                         |
-  tx_sel x16 -> tx_cell x16 + floors      tx_sel x4 -> tx_cell x4 + floor
-        |   (line j = I0 + sum_k IU (1 + T_jk d_k))   |
+  tx_sel x16 -> tx_dly x16 -> tx_cell x16   tx_sel x4 -> tx_dly x4 -> tx_cell x4
+        |   (5-bit launch delay per line)         |   (at the data lines' mean code)
+        |   (line j = I0 + sum_k IU_k (1 + T_jk d_k), floors)   |
   term70, pad_esd                          term70, pad_esd
         |                                         |
   ===== 30 mm coupled bundle, 4 lines =====   === clock line ===   (2 aggressor bundles beside)
