@@ -199,3 +199,34 @@ def test_code_schedule_refuses_a_bad_list(codes):
     script = text + f"if {{[catch {{lane::code_schedule {{{codes}}} 0.7 1e-9 1e-9 1e-10}} message]}} {{puts refused}}\n"
     result = subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True, timeout=60)
     assert result.stdout.split() == ["refused"]
+
+
+def launch_codes(arrivals_ps, step_ps):
+    """Launch codes for arrivals in ps, the launch delay 100 ps plus step_ps a code."""
+    arrivals = " ".join(f"{value}e-12" for value in arrivals_ps)
+    return [int(code) for code in tcl(f"puts [lane::launch_codes {{{arrivals}}} {linear(100, step_ps)}]\n")[0].split()]
+
+
+def test_launch_codes_bring_the_lines_together():
+    print("checking the launch codes against line 3's extra length")
+    # line 3 arrives 12.6 to 12.8 ps after the others and launches at code 2; the clock takes the
+    # rounded mean of 15, 15, 2 and 15
+    assert launch_codes([202.6, 202.4, 215.2, 202.4], 1.0) == [15, 15, 2, 15, 12]
+    # twice the step halves the codes above the floor
+    assert launch_codes([202.6, 202.4, 215.2, 202.4], 2.0) == [8, 8, 2, 8, 7]
+
+
+def test_launch_codes_follow_the_latest_line_wherever_it_is():
+    print("checking that the latest line launches at the floor in either order")
+    assert launch_codes([215.2, 202.4, 202.6, 202.4], 1.0) == [2, 15, 15, 15, 12]
+    assert launch_codes([202.4, 202.6, 202.4, 215.2], 1.0) == [15, 15, 15, 2, 12]
+
+
+@pytest.mark.parametrize("arrivals, codes", [("200e-12 210e-12 205e-12", 32), ("200e-12 210e-12 205e-12 201e-12", 31)])
+def test_launch_codes_refuse_short_lists(arrivals, codes):
+    print("checking that a short list of arrivals or delays is refused")
+    text = "".join(f"source {{{LIBRARY / name}}}\n" for name in ("spice.tcl", "deskew.tcl", "lane.tcl"))
+    script = (text + f"set delays [lrange {linear(100, 1.0)} 0 {codes - 1}]\n"
+              f"if {{[catch {{lane::launch_codes {{{arrivals}}} $delays}} message]}} {{puts refused}}\n")
+    result = subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True, timeout=60)
+    assert result.stdout.split() == ["refused"]

@@ -807,6 +807,9 @@ proc lane::launch_delays {corner} {
 # launch_floor, and the clock line launches at the data lines' mean code
 proc lane::launch_codes {arrivals delays} {
     variable launch_floor
+    if {[llength $arrivals] != 4 || [llength $delays] != 32} {
+        error "launch codes need four arrivals and 32 delays, not [llength $arrivals] and [llength $delays]"
+    }
     set latest [tcl::mathfunc::max {*}$arrivals]
     set codes {}
     foreach arrival $arrivals {
