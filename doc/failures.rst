@@ -1022,13 +1022,16 @@ Launch delay in the lane
    (``tclsh benches/lane.tcl CORNER`` on that tree, schematic; ff_cold was not run to its end). The
    transmitter's operating point then needed logic levels for every launch delay's latches, from a
    switch-level pass with vbp taken low, and ``tx_bias`` solved alone for the bias nodes. Two things
-   kept it out. Its cost: 20 instances of 64 devices add about 1,280 devices, the lane took 8.2 to
-   9.3 CPU-s per UI and 2,650 to 2,810 CPU-s a corner against 5.3 to 5.7 and about 1,900, and the
-   transmitter bench 2,113 CPU-s at ff_cold, past sign-off's 30 minutes a run. And its timing: the
-   clock line at the data lines' mean code launches about 9 ps after the aligned data, so at ss_hot
-   the sampling instant landed 9.8 to 10.9 ps after the eye centres with the centring at code 0.
-   The launch delay needs fewer devices, or the transmitter bench a shorter run, before it can enter
-   the lane, and the centring must reach that offset. Open.
+   kept it out at first. Its cost: 20 instances of 64 devices add about 1,280 devices, the lane took
+   8.2 to 9.3 CPU-s per UI and 2,650 to 2,810 CPU-s a corner against 5.3 to 5.7 and about 1,900, and
+   the transmitter bench 2,113 CPU-s at ff_cold, past sign-off's 30 minutes a run. And its timing:
+   the clock line at the data lines' mean code launches about 9 ps after the aligned data, so at
+   ss_hot the sampling instant landed 9.8 to 10.9 ps after the eye centres with the centring at code
+   0. The leaner cells tried for the cost (above) lost lone bits and range, so the lane now carries
+   the 64-device cell. The clock path's five codes run in one transient to win back 160 CPU-s a
+   corner, and the transmitter bench runs under an hour's limit. The cost stays over the lane's
+   1,500 CPU-s (``signoff/pending``, lane_cost), and the timing at ss_hot waits for the clock path
+   locked to the clock's period. Open.
 
 Later deskew codes for the centring at ss_hot
    With the launch delays in the lane, the clock line launches at the data lines' mean code, about
