@@ -230,3 +230,18 @@ def test_launch_codes_refuse_short_lists(arrivals, codes):
               f"if {{[catch {{lane::launch_codes {{{arrivals}}} $delays}} message]}} {{puts refused}}\n")
     result = subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True, timeout=60)
     assert result.stdout.split() == ["refused"]
+
+
+def test_block_bench_sums_cpu_and_reports_failures(tmp_path):
+    print("checking the block bench runner on a stand-in bench")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "stand_in.tcl").write_text(
+        'puts "corner [lindex $argv 0] [lrange $argv 1 end]"\n'
+        'puts "ngspice: first took 1.5 CPU-s"\nputs "FAIL: a budget"\nputs "ngspice: second took 2 CPU-s"\nexit 1\n')
+    lines = tcl(f"set lane::root {{{tmp_path}}}\n"
+                "lassign [lane::block_bench stand_in \"stand-in bench\" [spice::corner tt] lane] text seconds\n"
+                "puts \"seconds $seconds\"\nputs [lindex [split $text \\n] 0]\n")
+    assert "lane: stand-in bench: FAIL: a budget" in lines
+    assert "lane: stand-in bench exited non-zero" in lines
+    assert "seconds 3.5" in lines
+    assert "corner tt lane" in lines

@@ -744,25 +744,33 @@ proc lane::code_schedule {codes vdd first dwell wait} {
     return $text
 }
 
-# Trim code and sampling instant from the slicer bench at the same corner
-# The bench exits non-zero when a block budget is missed; its figures still serve here, so a miss
-# is reported and only a missing figure stops the lane.
-proc lane::slicer {corner} {
+# Output and ngspice CPU seconds of another bench run at the same corner
+# A bench that misses a block budget still prints its figures, so its failures and its exit status
+# are reported and its figures read by the caller.
+proc lane::block_bench {name title corner args} {
     variable root
-    set bench [file join $root benches slicer.tcl]
-    set status [catch {exec tclsh $bench {*}[spice::words $corner] 2>@1} text]
+    set bench [file join $root benches $name.tcl]
+    set status [catch {exec tclsh $bench {*}[spice::words $corner] {*}$args 2>@1} text]
     set seconds 0
     foreach line [split $text \n] {
         if {[string match FAIL:* $line]} {
-            puts "lane: slicer bench: $line"
+            puts "lane: $title: $line"
         }
         if {[regexp {^ngspice: \S+ took ([0-9.]+) CPU-s$} $line -> value]} {
             set seconds [expr {$seconds + $value}]
         }
     }
     if {$status} {
-        puts "lane: slicer bench exited non-zero"
+        puts "lane: $title exited non-zero"
     }
+    return [list $text $seconds]
+}
+
+# Trim code and sampling instant from the slicer bench at the same corner
+# The bench exits non-zero when a block budget is missed; its figures still serve here, so a miss
+# is reported and only a missing figure stops the lane.
+proc lane::slicer {corner} {
+    lassign [block_bench slicer "slicer bench" $corner] text seconds
     # a slicer that gets no clock at this corner has no offset or sampling instant
     if {[catch {spice::values $text {offset_mv offset_odd_mv trim_step_mv sample_ps}} values]} {
         puts "lane: the slicer bench gives no offset or sampling instant ($values), so the trims stay at code 64"
@@ -779,22 +787,8 @@ proc lane::slicer {corner} {
 # The bench exits non-zero when a block budget is missed; its delays still serve here, so only a
 # missing delay stops the lane.
 proc lane::launch_delays {corner} {
-    variable root
     variable launch_codes
-    set bench [file join $root benches txdly.tcl]
-    set status [catch {exec tclsh $bench {*}[spice::words $corner] lane 2>@1} text]
-    set seconds 0
-    foreach line [split $text \n] {
-        if {[string match FAIL:* $line]} {
-            puts "lane: launch delay bench: $line"
-        }
-        if {[regexp {^ngspice: \S+ took ([0-9.]+) CPU-s$} $line -> value]} {
-            set seconds [expr {$seconds + $value}]
-        }
-    }
-    if {$status} {
-        puts "lane: launch delay bench exited non-zero"
-    }
+    lassign [block_bench txdly "launch delay bench" $corner lane] text seconds
     set values [spice::values $text [lmap code $launch_codes {string cat delay_ps_c $code}]]
     set measured {}
     foreach code $launch_codes {
