@@ -784,8 +784,6 @@ proc lane::slicer {corner} {
 }
 
 # Launch delay of each code from the launch delay bench at the same corner, with its CPU seconds
-# The bench exits non-zero when a block budget is missed; its delays still serve here, so only a
-# missing delay stops the lane.
 proc lane::launch_delays {corner} {
     variable launch_codes
     lassign [block_bench txdly "launch delay bench" $corner lane] text seconds
