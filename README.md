@@ -42,27 +42,23 @@ cscale 0.8).
 ### The lane on transistors
 
 `tclsh benches/lane.tcl CORNER` (schematic) simulates 210 bit times per line and compares every
-decision after 4 ns, 556 decoded bits in all. Its codes come from block runs at the same corner, not
-yet from the controller trained on the model. Each bit's cells carry their own current (0.30, 0.525,
-0.75 and 0.525 mA on t0 to t3), and line 3's extra length sits at the RX end of the channel.
+decision after 4 ns, 548 to 556 decoded bits in all. Its codes come from block runs at the same corner,
+not yet from the controller trained on the model. Each bit's cells carry their own current (0.30, 0.525,
+0.75 and 0.525 mA on t0 to t3), line 3's extra length sits in its TX breakout, and every cell has a
+launch delay, so lines 1, 2 and 4 launch about 13 ps after line 3 and every RX line trains at deskew
+code 4 or 5.
 
-The figures below come from CI's `signoff run` (schematic), which runs the six lanes beside the other
-benches, eight at a time. Standalone runs of `tclsh benches/lane.tcl CORNER` on the same tree gave
-the same errors and eyes.
+The figures below come from standalone runs of `tclsh benches/lane.tcl CORNER` on this tree.
 
-| corner | errors / bits compared | worst eye at the sampling instant | worst eye width | eyes at the sampling instant, bits 0 to 3 (mV) | energy | CPU-s per UI | CPU-s, whole bench |
-|---|---|---|---|---|---|---|---|
-| tt | 0 / 556 | 35.5 mV | 0.50 UI | 35.5 / 74.1 / 39.8 / 64.4 | 0.445 pJ/bit | 5.49 | 1973 |
-| ss_hot | 18 / 556 | -12.1 mV | 0.00 UI | -0.5 / 8.7 / -12.1 / 6.6 | 0.524 pJ/bit | 5.12 | 1862 |
-| ss_cold | 0 / 556 | 7.3 mV | 0.25 UI | 12.0 / 49.8 / 7.3 / 47.4 | 0.478 pJ/bit | 5.28 | 1913 |
-| ff_cold | 0 / 556 | 50.0 mV | 0.57 UI | 50.0 / 100.3 / 56.4 / 73.0 | 0.412 pJ/bit | 5.72 | 2081 |
-| ss_hot, wirex 2 | 69 / 552 | -83.6 mV | 0.00 UI | -18.4 / -38.4 / -83.6 / -37.2 | 0.523 pJ/bit | 5.03 | 1861 |
-| ss_cold, wirex 2 | no decisions read: the slicer bench gave no sampling instant | | | | | 5.31 | 1749 |
+| corner | errors / bits compared | worst eye at the sampling instant | worst eye width | eyes at the sampling instant, bits 0 to 3 (mV) | codes (launch lines 1 to 4 and clock; deskew; centring) | energy | CPU-s per UI | CPU-s, whole bench |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 552 | 83.1 mV | 0.65 UI | 83.1 / 102.1 / 114.4 / 99.0 | 16, 16, 2, 16, 13; 4, 4, 4, 4; 1 | 0.467 pJ/bit | 8.86 | 2547 |
+| ss_hot | 1 / 548 | 4.8 mV | 0.29 UI | 4.8 / 10.8 / 10.1 / 12.3 | 15, 15, 2, 16, 12; 5, 5, 4, 4; 0 | 0.546 pJ/bit | 8.57 | 2445 |
 
-With equal cell currents the worst eye was 12.8 mV at tt, and the lane erred at ff_cold (2 of 556)
-and at ss_hot (6 of 556). A trial with the launch delay in the transmitter and line 3's extra length
-at the TX end gave 64.2 mV at tt, 25.5 mV at ss_cold and 3 errors at ss_hot, but at too high a cost
-per run to enter CI yet (design failures, "Launch delay in the lane").
+With line 3's extra length at the RX end and no launch delays the worst eye was 35.5 mV at tt and
+−12.1 mV at ss_hot, with 18 errors in 556 bits there (CI's earlier signoff run). At ss_hot the clock
+line, which launches at the data lines' mean code, about 9 ps after the aligned data, still samples 6 to
+12 ps after the eye centres with the centring at code 0, the end of its range.
 
 The datasheet's lane section gives the codes and the causes.
 
@@ -107,7 +103,7 @@ the noise and jitter they assume.
 
 | command | what it does |
 |---|---|
-| `make lane` | runs the whole transistor lane at tt (about 25 CPU-minutes: block runs, operating point and a 210 UI transient) and prints its figures; `make lane CORNER=ss_hot` picks another corner and `OVERRIDES="vdd=0.735 temp=0"` crosses one |
+| `make lane` | runs the whole transistor lane at tt (about 45 CPU-minutes: block runs, operating point and a 210 UI transient) and prints its figures; `make lane CORNER=ss_hot` picks another corner and `OVERRIDES="vdd=0.735 temp=0"` crosses one |
 | `make test` | runs the tests and then `signoff run` on every configuration in `signoff/`, and prints the pending list |
 | `make blocks` | runs the block benches at `CORNER`: `tx`, `txdly` (the launch delay), `deskew`, `ref`, `refloop` (the reference's loop gain and margins), `decoder`, `slicer`, `topology`, `c2c`, `drift` and `offset` (the last two take several CPU-minutes) |
 | `make channel` | writes the channel ladder `channel/channel.sp` again from the model |
