@@ -239,7 +239,8 @@ Each bit has its own weight, so that the mode with the lowest load gets the most
 0.30, 0.525, 0.75 and 0.525 mA on t0 to t3 at tt. The clock line has four cells of one sign with
 IU = 0.5 mA and a floor of 1.25 mA, so that its mean at the receiver (35 Ω) equals the data lines'
 mean (70 Ω in parallel with the 151.8 Ω t0 termination, 112.6 mV at tt). The half-rate ``tx_mux2``
-puts d0 out while CK_I is high and d1 while it is low.
+puts d0 out while CK_I is high and d1 while it is low. Each cell takes its drive from its own
+``tx_sel`` through a ``tx_dly``, and the four cells of a line share that line's launch code.
 
 Every cell is a whole number of fingers of one unit, an 8-fin source finger with a 12-fin finger of
 each switch, which is also the replica in ``tx_bias``. Each cell's common node therefore sits where
