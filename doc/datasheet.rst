@@ -2070,9 +2070,10 @@ lane's solution, with the trapezoidal rule and a 2 ps largest step.
 
 Every lane corner below comes from one CI run of ``signoff run signoff/amamode.toml`` (bench lane),
 which runs the four corners and the two doubled-load rows beside the other benches, eight ngspice runs
-at a time. Standalone runs on the same tree gave the same errors and eyes. Each bit's cells carry
-their own current, and line 3's extra length sits at the RX end. Each run compares 139 decisions on each
-decoded bit. A run of 556 bits shows whether the lane works, not its error rate.
+at a time. Standalone runs on the same tree at tt and ss_hot gave the same errors and eyes. Each bit's
+cells carry their own current, line 3's extra length sits in its TX breakout and every cell has its
+launch delay. Each run compares 137 to 139 decisions on each decoded bit. A run of about 550 bits
+shows whether the lane works, not its error rate.
 
 .. list-table:: The lane per corner (schematic, ``signoff run signoff/amamode.toml``, bench lane)
    :header-rows: 1
@@ -2082,76 +2083,78 @@ decoded bit. A run of 556 bits shows whether the lane works, not its error rate.
      - worst eye at the sampling instant
      - worst eye width
      - eyes at the sampling instant, bits 0 to 3 (mV)
-     - codes (deskew lines 1 to 4, centring)
+     - codes (launch lines 1 to 4 and clock; deskew lines 1 to 4; centring)
      - energy (pJ/bit)
      - CPU-s per UI / whole bench
    * - tt
-     - 0 / 556
-     - 35.5 mV
-     - 0.50 UI
-     - 35.5 / 74.1 / 39.8 / 64.4
-     - 16, 16, 4, 16; 10
-     - 0.445
-     - 5.49 / 1973
+     - 0 / 552
+     - 83.1 mV
+     - 0.65 UI
+     - 83.1 / 102.1 / 114.4 / 99.0
+     - 16, 16, 2, 16, 13; 4, 4, 4, 4; 1
+     - 0.467
+     - 9.99 / 2935
    * - ss_hot
-     - 18 / 556
-     - -12.1 mV
-     - 0.00 UI
-     - -0.5 / 8.7 / -12.1 / 6.6
-     - 15, 15, 4, 15; 0
-     - 0.524
-     - 5.12 / 1862
+     - 1 / 548
+     - 4.8 mV
+     - 0.29 UI
+     - 4.8 / 10.8 / 10.1 / 12.3
+     - 15, 15, 2, 16, 12; 5, 5, 4, 4; 0
+     - 0.546
+     - 9.60 / 2836
    * - ss_cold
-     - 0 / 556
-     - 7.3 mV
-     - 0.25 UI
-     - 12.0 / 49.8 / 7.3 / 47.4
-     - 14, 14, 4, 14; 1
-     - 0.478
-     - 5.28 / 1913
+     - 0 / 552
+     - 36.7 mV
+     - 0.51 UI
+     - 36.7 / 56.1 / 69.9 / 59.1
+     - 15, 15, 2, 15, 12; 4, 4, 4, 4; 0
+     - 0.499
+     - 9.84 / 2883
    * - ff_cold
      - 0 / 556
-     - 50.0 mV
-     - 0.57 UI
-     - 50.0 / 100.3 / 56.4 / 73.0
-     - 18, 17, 4, 17; 14
-     - 0.412
-     - 5.72 / 2081
+     - 101.9 mV
+     - 0.70 UI
+     - 101.9 / 119.9 / 121.8 / 106.4
+     - 16, 17, 2, 17, 13; 5, 4, 4, 4; 4
+     - 0.437
+     - 10.19 / 3009
    * - ss_hot, wirex 2
-     - 69 / 552
-     - -83.6 mV
-     - 0.00 UI
-     - -18.4 / -38.4 / -83.6 / -37.2
-     - 15, 15, 4, 15; 0
-     - 0.523
-     - 5.03 / 1861
+     - no figure
+     -
+     -
+     -
+     -
+     -
+     -
    * - ss_cold, wirex 2
-     - no decisions read
+     - no figure
      -
      -
      -
-     - 14, 14, 4, 14; 15
      -
-     - 5.31 / 1749
+     -
+     -
 
-At tt the lane is error-free over 556 bits (row prbs_tt) at 0.445 pJ per decoded bit (TX 19.05 mW,
-RX 9.41 mW with the clock path). With each bit's own cell current the worst eye at tt rose from
-12.8 mV to 35.5 mV, and ff_cold, which erred on bit 2 with equal currents, is error-free with a
-50 mV eye. At ss_hot the eyes are closed by amplitude: the receive chain's gain at 105 °C leaves the
-cursors near 20 mV (decoder bench), and the clock path sits at centring code 0, the end of its range,
-and still samples 4 to 6 ps after the eye centres of bits 1 and 3. At ss_cold the lane is error-free
-over 556 bits, but bits 0 and 2 open only 12.0 and 7.3 mV, against the 40 mV and 0.5 UI of the eye
-rows. Bit 2's eye centre sits about 9 ps after the sampling instant at tt, ss_cold and ff_cold, because
-the centring takes the four bits' mean centre and bit 2's pulse peaks later than the others.
+At tt the lane is error-free over 552 bits (row prbs_tt) at 0.467 pJ per decoded bit (TX 20.48 mW,
+RX 9.41 mW with the clock path). The eye rows are met at tt and ff_cold, and at ss_cold on width
+(0.51 UI) but not on height (36.7 mV).
 
-With every wire load doubled (wirex 2) the eyes at ss_hot close on every bit (69 errors in 556 bits,
-61 with equal currents, 552 bits compared). At ss_cold with wirex 2 the slicer bench's sliding edge still ends short of
-that corner's sampling instant, so the bench gives none and the lane reads no decisions. Both rows
-with doubled loads are stretch rows and gate nothing.
+With line 3's extra length at the RX end and no launch delays the worst eye was 35.5 mV at tt,
+−12.1 mV at ss_hot (18 errors in 556 bits), 7.3 mV at ss_cold and 50.0 mV at ff_cold. The launch
+delays bring the lines into the bundle together, so every RX line trains at deskew code 4 or 5 and
+the four line buffers share one bandwidth. At ss_hot the eyes are small by amplitude, because the
+receive chain's gain at 105 °C leaves the cursors near 22 to 25 mV (decoder bench), and by timing:
+the clock line launches at the data lines' mean code, about 9 ps after the aligned data, and the
+clock path at centring code 0, the end of its range, samples 6 to 12 ps after the eye centres.
+Moving every line later together to deskew codes 14 and 15 cost more eye than it gained (see the
+design failures).
+
+With every wire load doubled (wirex 2) the lane gives no figure at ss_hot or ss_cold, because its
+launch delay block run fails there (see the design failures). Both rows with doubled loads are
+stretch rows and gate nothing.
 
 The bench's cost (CPU-s per UI of the transient, and the whole bench with its block runs) is in the
-table. Every corner took 1,749 to 2,081 CPU-s at 5.0 to 5.7 CPU-s per UI under CI's load, over the
-25 CPU-minute (1,500 CPU-s) budget. The last CI run, with equal cell
-currents, took 987 to 1,198 CPU-s at 3.3 to 3.8 CPU-s per UI, and a run at ss_hot on those cells
-under the same load as these took 1,700 CPU-s at 4.7 CPU-s per UI, so the figure moves with the
-machine's load by a third or more.
+table. Every corner took 2,836 to 3,009 CPU-s at 9.6 to 10.2 CPU-s per UI under CI's load, over the
+25 CPU-minute (1,500 CPU-s) budget, against 1,749 to 2,081 CPU-s without the launch delays. Their 20
+instances of 64 devices add about 1,280 devices to the lane. The clock path's five codes in one
+transient take 140 CPU-s against 302 at tt (standalone runs of the block run).

@@ -1043,6 +1043,13 @@ Later deskew codes for the centring at ss_hot
    low (``tclsh benches/lane.tcl ss_hot``, schematic, with the earlier decoder settings). Dropped.
    The clock path locked to the clock's period is to bring the sampling instant onto the eyes.
 
+Launch delays at doubled wire loads
+   With every wire load doubled, the lane's launch delay block run (``tclsh benches/txdly.tcl CORNER
+   wirex=2 lane``) failed at ss_hot and ss_cold: code 31's eighth output edge falls after the end of
+   the bench's 14-bit pattern, so that measure finds no crossing, ngspice voids the run and the lane
+   has no launch delays (CI's signoff run). The lane trains its lines at codes 2 to 17, so the block
+   run is to measure codes up to 20 only. Open.
+
 Clock converter stopped by mismatch at ff_cold
    In the offset bench at ff_cold, seed 5, every slicer's search ended beside a binary boundary
    (codes 64, 96 and 31, residuals beyond the measuring ramp), because the slicers got no clock:

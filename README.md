@@ -48,17 +48,23 @@ not yet from the controller trained on the model. Each bit's cells carry their o
 launch delay, so lines 1, 2 and 4 launch about 13 ps after line 3 and every RX line trains at deskew
 code 4 or 5.
 
-The figures below come from standalone runs of `tclsh benches/lane.tcl CORNER` on this tree.
+The figures below come from CI's `signoff run` (schematic), which runs the lanes beside the other
+benches, eight at a time. Standalone runs of `tclsh benches/lane.tcl CORNER` on the same tree at tt and
+ss_hot gave the same errors and eyes.
 
 | corner | errors / bits compared | worst eye at the sampling instant | worst eye width | eyes at the sampling instant, bits 0 to 3 (mV) | codes (launch lines 1 to 4 and clock; deskew; centring) | energy | CPU-s per UI | CPU-s, whole bench |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 / 552 | 83.1 mV | 0.65 UI | 83.1 / 102.1 / 114.4 / 99.0 | 16, 16, 2, 16, 13; 4, 4, 4, 4; 1 | 0.467 pJ/bit | 8.86 | 2547 |
-| ss_hot | 1 / 548 | 4.8 mV | 0.29 UI | 4.8 / 10.8 / 10.1 / 12.3 | 15, 15, 2, 16, 12; 5, 5, 4, 4; 0 | 0.546 pJ/bit | 8.57 | 2445 |
+| tt | 0 / 552 | 83.1 mV | 0.65 UI | 83.1 / 102.1 / 114.4 / 99.0 | 16, 16, 2, 16, 13; 4, 4, 4, 4; 1 | 0.467 pJ/bit | 9.99 | 2935 |
+| ss_hot | 1 / 548 | 4.8 mV | 0.29 UI | 4.8 / 10.8 / 10.1 / 12.3 | 15, 15, 2, 16, 12; 5, 5, 4, 4; 0 | 0.546 pJ/bit | 9.60 | 2836 |
+| ss_cold | 0 / 552 | 36.7 mV | 0.51 UI | 36.7 / 56.1 / 69.9 / 59.1 | 15, 15, 2, 15, 12; 4, 4, 4, 4; 0 | 0.499 pJ/bit | 9.84 | 2883 |
+| ff_cold | 0 / 556 | 101.9 mV | 0.70 UI | 101.9 / 119.9 / 121.8 / 106.4 | 16, 17, 2, 17, 13; 5, 4, 4, 4; 4 | 0.437 pJ/bit | 10.19 | 3009 |
+| ss_hot, wirex 2 | no figure: the launch delay bench's code 31 runs past its pattern at wirex 2 | | | | | | | |
+| ss_cold, wirex 2 | no figure, as at ss_hot with wirex 2 | | | | | | | |
 
-With line 3's extra length at the RX end and no launch delays the worst eye was 35.5 mV at tt and
-−12.1 mV at ss_hot, with 18 errors in 556 bits there (CI's earlier signoff run). At ss_hot the clock
-line, which launches at the data lines' mean code, about 9 ps after the aligned data, still samples 6 to
-12 ps after the eye centres with the centring at code 0, the end of its range.
+With line 3's extra length at the RX end and no launch delays the worst eye was 35.5 mV at tt,
+−12.1 mV at ss_hot (18 errors in 556 bits) and 7.3 mV at ss_cold (CI's earlier signoff run). At ss_hot
+the clock line, which launches at the data lines' mean code, about 9 ps after the aligned data, still
+samples 6 to 12 ps after the eye centres with the centring at code 0, the end of its range.
 
 The datasheet's lane section gives the codes and the causes.
 
