@@ -80,9 +80,9 @@ the noise and jitter they assume.
 | deskew range (ps) | 34.2 | 37.0 | 39.3 | 29.5 | `deskew_range` ≥ 24, met | `benches/deskew.tcl` under CI's `signoff run` |
 | clock line mean less data mean (mV) | +0.35 | −0.06 | +0.34 | +0.28 | `clock_mean_match` ±1, met | `benches/tx.tcl` under CI's `signoff run` |
 | quiet line less traffic mean, worst line (mV) | +0.43 | +1.35 | +0.66 | +0.34 | budget 0.2, pending | `benches/tx.tcl` |
-| launch delay step / range (ps) | 1.00 / 28.0 | 1.02 / 24.2 | 1.02 / 26.3 | 0.95 / 27.0 | budget 2.0 / 24, met | `benches/txdly.tcl` |
-| clock-to-decoded-data delay, codes trained at tt (ps) | 0.7 | 14.4 | 11.6 | −4.2 | drift ≤ 6 over the corners: 18.6, pending | `benches/drift.tcl` under CI's `signoff run` |
-| worst residual slicer offset after trim, 16 seeds (mV) | 2.00 | 2.49 | 2.53 | at least 19.6 (seed 5: rx_c2c stops) | `offset_residual` ≤ 10, pending | `benches/offset.tcl` under CI's `signoff run` |
+| launch delay step / range (ps) | 1.03 / 29.0 | 1.11 / 24.1 | 1.10 / 27.9 | 0.97 / 27.5 | `launch_step` ≤ 2.0 and `launch_range` ≥ 24, met | `benches/txdly.tcl` under CI's `signoff run` |
+| clock-to-decoded-data delay, codes trained at tt (ps) | 0.8 | 14.4 | 11.7 | −4.0 | drift ≤ 6 over the corners: 18.4, pending | `benches/drift.tcl` under CI's `signoff run` |
+| worst residual slicer offset after trim, 16 seeds (mV) | 1.98 | 2.74 | 2.67 | at least 15.7 (seed 5: rx_c2c stops) | `offset_residual` ≤ 10, pending | `benches/offset.tcl` under CI's `signoff run` |
 
 ### Model
 
