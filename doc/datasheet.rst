@@ -1637,10 +1637,10 @@ left, which is why OFFSET_CAL runs again after CENTRE.
      - ff_cold
    * - largest residual, ``offset.residual_mv`` (mV)
      - 10
-     - 2.00
-     - 2.49
-     - 2.53
-     - at least 19.57
+     - 1.98
+     - 2.74
+     - 2.67
+     - at least 15.66
    * - residuals beyond the measuring ramp (of 128)
      - 0
      - 0
@@ -1723,10 +1723,11 @@ left, which is why OFFSET_CAL runs again after CENTRE.
 
 
 
-With the quiet lines at the transmitter's held level and each bit's own cell current, the trim leaves
-at most 2.00, 2.49 and 2.53 mV at tt, ss_hot and ss_cold, and no search there ends at a range end. At ff_cold, seed 5 stops ``rx_c2c``: after about 0.5 ns ``ck`` and ``ckb`` both sit near
+With the quiet lines at the transmitter's held level, each bit's own cell current and the decoders'
+settings for it, the trim leaves at most 1.98, 2.74 and 2.67 mV at tt, ss_hot and ss_cold, and no
+search there ends at a range end. At ff_cold, seed 5 stops ``rx_c2c``: after about 0.5 ns ``ck`` and ``ckb`` both sit near
 0.69 V, so every slicer's search on that seed ends beside a binary boundary and all eight residuals lie
-beyond the measuring ramp (at least 10.7 to 19.6 mV).
+beyond the measuring ramp (at least 9.8 to 15.7 mV).
 The converter's second gain stage is self-biased at a trip point that its current limits set, while
 the squaring stage behind it is DC-coupled and unlimited, so this seed's mismatch moved the two trip
 points apart by more than the limited swing (see the design failures). The ff_cold σ column takes
