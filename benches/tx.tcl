@@ -373,10 +373,13 @@ set cpu_time "rusage time\n"
 
 # Edge and delay measures on every transition of a stream between two unit indices
 # Each measure is echoed as NAME = VALUE so a failed one leaves a name missing.
-proc transition_measures {tag stream clock shift current voltage first last} {
+proc transition_measures {tag stream clock shift current voltage first last {lag {}}} {
     global first_edge unit vdd
-    # sample each level a unit after the middle of the longest run of it, which stays inside
-    # the run at the pad for any delay up to half the run
+    # sample each level lag (a unit unless given) after the middle of the longest run of it, which
+    # stays inside the run at the pad for any delay within half the run of lag
+    if {$lag eq ""} {
+        set lag $unit
+    }
     set longest(0) {0 0}
     set longest(1) {0 0}
     set start $first
@@ -395,7 +398,7 @@ proc transition_measures {tag stream clock shift current voltage first last} {
     set text ""
     foreach level {max min} bit {1 0} {
         lassign $longest($bit) run length
-        set at [format %.2fp [expr {$first_edge + $shift + ($run + $length / 2.0 + 1) * $unit}]]
+        set at [format %.2fp [expr {$first_edge + $shift + ($run + $length / 2.0) * $unit + $lag}]]
         append text "meas tran ${tag}_i$level find $current at=$at\n"
         append text "meas tran ${tag}_v$level find $voltage at=$at\n"
     }
@@ -1153,14 +1156,18 @@ foreach j {1 2 3 4} {
 puts "tx: training on line 1, $train_periods clock periods"
 set units [expr {2 * $train_periods}]
 set text [training_circuit]
-set stop [expr {$first_edge + $train_periods * $period}]
+# The launch delays put the line current 100 to 170 ps after its clock edge, so the run ends two
+# periods after the last measured edge, and each level is sampled the traffic's mean delay after
+# the middle of its run.
+set stop [expr {$first_edge + ($train_periods + 2) * $period}]
+set train_lag [expr {[lindex [stats $bit_delays] 0] * 1e12}]
 append text ".options klu\n.control\n$newton_only"
 append text "tran 0.5p ${stop}p 0 1p [expr {$method eq "held" ? "uic" : ""}]\n$cpu_time"
 append text "set wr_singlescale\nset wr_vecnames\n"
 append text "wrdata [file join $folder train_lines.txt] v(pad1) v(pad2) v(pad3) v(pad4)\n"
 set start_time [expr {$first_edge + 2 * $train_skip * $unit}]
 set window_stop [expr {$start_time + int(($stop - $start_time) / $period) * $period - $period}]
-lassign [transition_measures train $stream(t) ckq $quadrature i(vsense1) v(pad1) [expr {2 * $train_skip}] [expr {$units - 1}]] measures names
+lassign [transition_measures train $stream(t) ckq $quadrature i(vsense1) v(pad1) [expr {2 * $train_skip}] [expr {$units - 1}] $train_lag] measures names
 append text $measures
 foreach j {2 3 4} {
     append text "meas tran held${j}_vmax max v(pad$j) from=${start_time}p to=${window_stop}p\n"

@@ -1033,6 +1033,15 @@ Launch delay in the lane
    1,500 CPU-s (``signoff/pending``, lane_cost), and the timing at ss_hot waits for the clock path
    locked to the clock's period. Open.
 
+Training levels behind the launch delays
+   With the launch delays in the bundle, the line current follows its clock edge by 100 to 170 ps,
+   and the transmitter bench's training run sampled each level one unit after the middle of its
+   longest run, which at ss_hot lay outside the run at the pad: the level of the ones read 0.123 V
+   and that of the zeros 0.162 V, and the 80 % crossings of the last two edges into runs were never
+   found, so the bench stopped and clock_mean_match had no value at ss_hot (CI's signoff run). The
+   training run now samples each level the traffic's mean delay after the middle of its run and ends
+   two periods after its last measured edge. Fixed.
+
 Later deskew codes for the centring at ss_hot
    With the launch delays in the lane, the clock line launches at the data lines' mean code, about
    9 ps after the aligned data, and at ss_hot the sampling instant stays about 10 ps late with the

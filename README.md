@@ -78,8 +78,8 @@ the noise and jitter they assume.
 |---|---|---|---|---|---|---|
 | deskew step (ps) | 1.44 | 1.64 | 1.66 | 1.22 | `deskew_step` ≤ 2.0, met | `benches/deskew.tcl` under CI's `signoff run` |
 | deskew range (ps) | 34.2 | 37.0 | 39.3 | 29.5 | `deskew_range` ≥ 24, met | `benches/deskew.tcl` under CI's `signoff run` |
-| clock line mean less data mean (mV) | +0.35 | −0.06 | +0.34 | +0.28 | `clock_mean_match` ±1, met | `benches/tx.tcl` under CI's `signoff run` |
-| quiet line less traffic mean, worst line (mV) | +0.43 | +1.35 | +0.66 | +0.34 | budget 0.2, pending | `benches/tx.tcl` |
+| clock line mean less data mean (mV) | +0.44 | +0.10 | +0.55 | +0.38 | `clock_mean_match` ±1, met | `benches/tx.tcl` (standalone runs with the launch delays) |
+| quiet line less traffic mean, worst line (mV) | +0.48 | +1.14 | +0.62 | +0.33 | budget 0.2, pending | `benches/tx.tcl` (standalone runs with the launch delays) |
 | launch delay step / range (ps) | 1.03 / 29.0 | 1.11 / 24.1 | 1.10 / 27.9 | 0.97 / 27.5 | `launch_step` ≤ 2.0 and `launch_range` ≥ 24, met | `benches/txdly.tcl` under CI's `signoff run` |
 | clock-to-decoded-data delay, codes trained at tt (ps) | 0.8 | 14.4 | 11.7 | −4.0 | drift ≤ 6 over the corners: 18.4, pending | `benches/drift.tcl` under CI's `signoff run` |
 | worst residual slicer offset after trim, 16 seeds (mV) | 1.98 | 2.74 | 2.67 | at least 15.7 (seed 5: rx_c2c stops) | `offset_residual` ≤ 10, pending | `benches/offset.tcl` under CI's `signoff run` |
@@ -121,11 +121,13 @@ simulates. Each run writes into its own folder under `build/runs/BENCH/`, named 
 
 `.ci/run` installs what the tests use, creates the Python environment, calls `make test` and prints its
 wall time. CI runs every bench at all four corners in parallel under `signoff`: six lane runs (four
-corners and the two doubled-load rows), four offset and drift runs, and the short benches. The last
-whole CI run took 5,243 s of wall time, over the 30-minute aim and within the 120-minute limit. The
-offset bench sets that time: it runs its 16 seeds at every corner (2,670 to 2,890 CPU-s a corner, one
-job each), and its ss_cold and ff_cold runs started only once the lanes (1,749 to 2,081 CPU-s each)
-had finished.
+corners and the two doubled-load rows), four offset, drift, transmitter and launch delay runs, and the
+short benches. The last whole CI run took 6,081 s of wall time, over the 30-minute aim and within the
+120-minute limit. It failed on the transmitter bench's training measure at ss_hot, which has since
+been fixed (design failures, "Training levels behind the launch delays"). The
+lanes (2,836 to 3,009 CPU-s each) and the offset bench (3,016 to 3,260 CPU-s a corner) set that time,
+and the transmitter bench (about 2,000 CPU-s a corner with the 20 launch delays) ran last. The two
+doubled-load lanes stopped after their block runs (see the pending list).
 
 ## Sign-off
 
