@@ -449,31 +449,31 @@ bits run PRBS7 from their 100 Ω sources with 10 ps edges for 194 UI. The supply
      - 2.5
      - 2.6
      - 6.0
-   * - whole supply once settled (mA)
-     - 27.09
-     - 30.79
-     - 31.00
-     - 24.44
-   * - power once settled: total (mW)
-     - 18.96
-     - 20.47
-     - 20.61
-     - 17.96
+   * - whole supply once settled, with the launch delays (mA)
+     - 28.96
+     - 32.73
+     - 32.81
+     - 26.42
+   * - power once settled: total, with the launch delays (mW)
+     - 20.27
+     - 21.76
+     - 21.82
+     - 19.42
    * - cells, floors and bias (mW)
      - 16.32
-     - 18.21
-     - 18.32
+     - 18.22
+     - 18.33
      - 15.03
-   * - muxes, selects and switch drivers (mW)
-     - 2.64
-     - 2.27
-     - 2.29
-     - 2.93
+   * - muxes, selects, launch delays and switch drivers (mW)
+     - 3.95
+     - 3.54
+     - 3.49
+     - 4.38
    * - clock line mean less the data lines' quiet mean (row ±1 mV)
-     - +0.35 mV
-     - −0.06 mV
-     - +0.34 mV
-     - +0.28 mV
+     - +0.44 mV
+     - +0.10 mV
+     - +0.55 mV
+     - +0.38 mV
 
 The cells', floors' and bias's current is within 1 % of its final value from the first clock period at
 every corner, so the bias is settled long before the 60 UI budget. The whole supply's period averages
@@ -484,7 +484,9 @@ fitted change. The cells, floors and bias are the part of the transmitter that t
 as "TX cells, floors and bias". The bench's limits at tt are 16.4 mW for them (23.45 mA of design
 current: 16.8 mA in the data cells, 1.0 mA in the floors, 4.0 mA in the clock cells, 1.25 mA in the
 clock floor and 0.4 mA for the bias) and 2.5 mW for the muxes, selects and switch drivers, which
-take 2.64 mW at tt because the larger cells' drivers load their selects more. At ss_hot the cells',
+took 2.64 mW at tt before the launch delays entered the bundle, because the larger cells' drivers
+load their selects more. The 20 launch delays add about 1.3 mW. The supply, power and clock mean
+rows come from standalone runs with the launch delays, the other rows from the runs before them. At ss_hot the cells',
 floors' and bias's period averages spread by 2.3 % with the data pattern, so they leave 1 % for the
 last time at 152 UI, while their fitted change over the counted window is −0.06 %.
 
