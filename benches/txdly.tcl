@@ -324,7 +324,9 @@ for {set code 0} {$code < 32} {incr code} {
 set reference_codes {0 8 9 10 11 12 13 14 15 16 17 18}
 
 if {[llength $lane_codes]} {
-    if {[catch {delays [sweep $corner lane $lane_codes] $lane_codes} delay]} {
+    # The lane runs this bench in its own folder under sign-off, so the decks take another name
+    # than the lane's own deck.
+    if {[catch {delays [sweep $corner launch $lane_codes] $lane_codes} delay]} {
         puts stderr "txdly: $delay"
         exit 1
     }

@@ -767,8 +767,7 @@ proc lane::block_bench {name title corner args} {
 }
 
 # Trim code and sampling instant from the slicer bench at the same corner
-# The bench exits non-zero when a block budget is missed; its figures still serve here, so a miss
-# is reported and only a missing figure stops the lane.
+# Only a missing figure stops the lane.
 proc lane::slicer {corner} {
     lassign [block_bench slicer "slicer bench" $corner] text seconds
     # a slicer that gets no clock at this corner has no offset or sampling instant
