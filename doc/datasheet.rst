@@ -679,8 +679,9 @@ The crossings (``tclsh benches/txdly.tcl ss_cold vdd=0.735`` and so on, run once
 step within 0.98 ps, the range at 25.9 ps or more and the drift within 0.78 ps. Against a cell driven
 by its select alone, the block adds 47 ps at code 0 at tt (39 to 62 ps over the corners), common to
 clock and data. The pad edge at the slow corners comes from the cell and the pad, not from the block.
-At ss_hot a lone bit at the highest codes arrives early (10 to 18 ps at code 31, about 1 ps of the
-block's own at code 13), so trained codes are kept low. The bench's missed budgets (the pad edge, which
+The table's figures are for a select driven from an ideal source. Behind the bundle's own mux at
+ss_hot, lone bits at the highest codes are lost and the delay falls there, so the step and range
+budgets fail at ss_hot, and trained codes are kept low. The bench's missed budgets (the pad edge, which
 the reference cell shares) are printed as notes, so that its figures reach sign-off.
 
 Timing and edges

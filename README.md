@@ -80,7 +80,7 @@ the noise and jitter they assume.
 | deskew range (ps) | 34.2 | 37.0 | 39.3 | 29.5 | `deskew_range` ≥ 24, met | `benches/deskew.tcl` under CI's `signoff run` |
 | clock line mean less data mean (mV) | +0.44 | +0.10 | +0.55 | +0.38 | `clock_mean_match` ±1, met | `benches/tx.tcl` (standalone runs with the launch delays) |
 | quiet line less traffic mean, worst line (mV) | +0.48 | +1.14 | +0.62 | +0.33 | budget 0.2, pending | `benches/tx.tcl` (standalone runs with the launch delays) |
-| launch delay step / range (ps) | 1.03 / 29.0 | 1.11 / 24.1 | 1.10 / 27.9 | 0.97 / 27.5 | `launch_step` ≤ 2.0 and `launch_range` ≥ 24, met | `benches/txdly.tcl` under CI's `signoff run` |
+| launch delay step / range (ps) | 1.03 / 29.0 | 1.11 / 24.1 | 1.10 / 27.9 | 0.97 / 27.5 | `launch_step` ≤ 2.0 and `launch_range` ≥ 24, met with an ideal drive at the select; failing at ss_hot behind the bundle's own mux | `benches/txdly.tcl` under CI's `signoff run` |
 | clock-to-decoded-data delay, codes trained at tt (ps) | 0.8 | 14.4 | 11.7 | −4.0 | drift ≤ 6 over the corners: 18.4, pending | `benches/drift.tcl` under CI's `signoff run` |
 | worst residual slicer offset after trim, 16 seeds (mV) | 1.98 | 2.74 | 2.67 | at least 15.7 (seed 5: rx_c2c stops) | `offset_residual` ≤ 10, pending | `benches/offset.tcl` under CI's `signoff run` |
 
